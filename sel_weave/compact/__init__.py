@@ -1,0 +1,1 @@
+"""klayout.db compactor: the only stage that draws polygons."""

@@ -1,0 +1,1 @@
+"""Verification stages: DRC, LVS, simulation."""
