@@ -382,16 +382,3 @@ class Compactor:
             cell.shapes(pin_li).insert(kdb.Box(0, b, width, top))
             cell.shapes(txt_li).insert(kdb.Text(net, kdb.Trans(width // 2, (b + top) // 2)))
         return ly
-
-
-def compact(spec, gds_path=None):
-    """Build the layout of a described cell; write GDS atomically when a path is given."""
-    import os
-    comp = Compactor(spec)
-    ly = comp.build()
-    if gds_path:
-        os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
-        tmp = gds_path + ".tmp"
-        ly.write(tmp, kdb.SaveLayoutOptions())
-        os.replace(tmp, gds_path)
-    return ly, comp.width

@@ -1,0 +1,58 @@
+# sel-weave: build every cell and its views; run the tests.
+#   make all     set up the venv, build every cell and its views into build/ and libs/
+#   make test    set up the venv, run the test suite (what CI runs)
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+STAMP   := $(VENV)/.installed
+SHARED  ?= ../shared
+NPROC   := $(shell nproc 2>/dev/null || echo 2)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all setup build views verify abut test references template clean
+
+all: setup build views verify abut
+
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+# Layout, netlists and sticks of every release cell (build/).
+build: setup
+	$(PY) -m sel_weave build
+
+# Library views, committed under libs/: LEF, Verilog, Liberty (typ and slow).
+views: build
+	$(PY) -m sel_weave.views.lef libs/sel_weave.lef
+	$(PY) -m sel_weave.views.verilog libs/sel_weave.v
+	$(PY) -m sel_weave.characterize --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
+	$(PY) -m sel_weave.characterize --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
+
+# Kit DRC + kit LVS + functional simulation of every cell, nproc-aware.
+verify: setup
+	$(PY) -m sel_weave verify
+
+abut: setup
+	$(PY) -m sel_weave abut
+
+test: setup
+	$(PY) -m pytest -q -rA tests
+
+# Copies of the reference documents (never retyped): committed, checked by a test.
+references:
+	mkdir -p docs/references
+	cp $(SHARED)/references/*.txt $(SHARED)/references/INDEX.md docs/references/
+
+# The ONE row template, measured from the kit.
+template: setup
+	$(PY) scripts/extract_row_template.py sel_weave/tech/sg13g2_row.yaml
+
+clean:
+	rm -rf build

@@ -1,0 +1,93 @@
+"""sel-weave command line: build cells and their views, verify them, show sticks.
+
+    sel-weave build [CELL ...]        build every (or the named) cell into build/
+    sel-weave verify [CELL ...]       kit DRC + kit LVS + functional simulation
+    sel-weave abut                    abutment array (ours beside kit cells) through DRC
+    sel-weave sticks CELL             print a cell's stick diagram
+    sel-weave list                    the cells of the current release
+"""
+import argparse
+import sys
+from pathlib import Path
+
+from . import SelWeaveError
+
+
+def parse_args(argv=None):
+    p = argparse.ArgumentParser(prog="sel-weave", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = p.add_subparsers(dest="cmd", required=True)
+    for name, help_ in (("build", "build cells and views"), ("verify", "verify cells")):
+        s = sub.add_parser(name, help=help_)
+        s.add_argument("cells", nargs="*", help="cell names (default: the release)")
+        s.add_argument("-j", "--jobs", type=int, default=None, help="parallel cells (default: nproc/2)")
+    sub.add_parser("abut", help="DRC of the abutment array")
+    s = sub.add_parser("sticks", help="print a stick diagram")
+    s.add_argument("cell")
+    sub.add_parser("list", help="list release cells")
+    return p.parse_args(argv)
+
+
+def _cells(args):
+    from .cells import RELEASE
+    return args.cells or list(RELEASE)
+
+
+def cmd_build(args) -> int:
+    from .build import build_cell
+    for name in _cells(args):
+        b = build_cell(name)
+        print(f"{name}: {b.width_sites} sites -> {b.gds.parent.parent}")
+    return 0
+
+
+def cmd_verify(args) -> int:
+    from .verify.runner import verify_cells
+    reports = verify_cells(_cells(args), args.jobs)
+    print("\nsummary:")
+    for r in reports:
+        print("  " + r.line())
+        if not r.ok and not r.error:
+            for what in (r.drc_rules and f"DRC {r.drc_rules}", not r.lvs_match and r.lvs_detail,
+                         r.functional_detail):
+                if what:
+                    print(f"      {what}")
+    ok = sum(r.ok for r in reports)
+    print(f"{ok}/{len(reports)} cells clean")
+    return 0 if ok == len(reports) else 1
+
+
+def cmd_abut(args) -> int:
+    from .build import BUILD, build_cell
+    from .cells import RELEASE
+    from .verify.abut import TOP, build_array
+    from .verify.drc import run_drc
+    gds = build_array({n: build_cell(n).gds for n in RELEASE}, BUILD / "abut" / f"{TOP}.gds")
+    res = run_drc(gds, TOP, BUILD / "drc" / TOP)
+    print(res.summary())
+    return 0 if res.clean else 1
+
+
+def cmd_sticks(args) -> int:
+    from .cells import describe
+    print(describe(args.cell).sticks.render(), end="")
+    return 0
+
+
+def cmd_list(args) -> int:
+    from .cells import RELEASE
+    print("\n".join(RELEASE))
+    return 0
+
+
+def main(argv=None) -> int:
+    args = parse_args(argv)
+    try:
+        return globals()[f"cmd_{args.cmd}"](args)
+    except SelWeaveError as e:
+        print(f"sel-weave: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+"""The kit's KLayout LVS (run_lvs.py) of a layout against the Hdl21 netlist.
+
+The runner exits 0 even when the netlists differ, so the verdict is read from the
+.lvsdb cross-reference (every circuit, net, device and pin matched) and from the log.
+"""
+import re
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .kit import KitError, kit_python, kit_root, run
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    match: bool
+    detail: str
+    lvsdb: Path
+    log: Path
+
+    def summary(self) -> str:
+        return f"{self.cell}: LVS {'MATCH' if self.match else 'MISMATCH'} ({self.detail})"
+
+
+def verdict_from_lvsdb(lvsdb: Path):
+    """(match, detail) from the cross-reference of a KLayout LVS database."""
+    db = kdb.LayoutVsSchematic()
+    db.read(str(lvsdb))
+    xref = db.xref()
+    if xref is None:
+        return False, "no cross-reference in the database"
+    bad = []
+    for cp in xref.each_circuit_pair():
+        if cp.status() != kdb.NetlistCrossReference.Match:
+            bad.append(f"circuit {cp.first().name if cp.first() else cp.second().name}: {cp.status()}")
+        for kind, it in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
+                         ("pin", xref.each_pin_pair(cp))):
+            for pair in it:
+                if pair.status() not in (kdb.NetlistCrossReference.Match,
+                                         kdb.NetlistCrossReference.MatchWithWarning):
+                    a = pair.first().expanded_name() if pair.first() else "-"
+                    b = pair.second().expanded_name() if pair.second() else "-"
+                    bad.append(f"{kind} {a} <-> {b}")
+    return (not bad), ("all circuits, nets, devices and pins matched" if not bad
+                       else "; ".join(bad[:8]) + (" ..." if len(bad) > 8 else ""))
+
+
+def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, mode="flat") -> LvsResult:
+    runner = kit_root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    log = run_dir / "run_lvs.log"
+    run([kit_python(), runner, f"--layout={gds}", f"--netlist={netlist}", f"--topcell={cell}",
+         f"--run_mode={mode}", f"--run_dir={run_dir}"], log)
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise KitError(f"{cell}: run_lvs.py wrote no .lvsdb; see {log}")
+    match, detail = verdict_from_lvsdb(dbs[0])
+    text = log.read_text(errors="replace")
+    says = re.search(r"Comparison mode: (PASS|FAIL)", text)
+    if says is None:
+        raise KitError(f"{cell}: LVS log states no comparison verdict; see {log}")
+    if (says.group(1) == "PASS") != match:
+        raise KitError(f"{cell}: LVS log says {says.group(1)} but the database says "
+                       f"{'match' if match else 'mismatch'}; see {log}")
+    return LvsResult(cell, match, detail, dbs[0], log)

@@ -1,0 +1,1 @@
+"""Abstract views generated from the layout and the descriptions: LEF, Verilog."""

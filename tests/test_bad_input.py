@@ -1,0 +1,62 @@
+"""Bad input gets one clear error line and leaves nothing half-written."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sel_weave.cells import DescriptionError, describe
+from sel_weave.compact.compactor import CompactionError, Compactor
+from sel_weave.sticks import StickError
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import bad_sticks  # noqa: E402
+
+
+@pytest.mark.parametrize("name, words", [
+    ("sw_mux2_zz_1", "unknown style"),
+    ("sw_mux7_cm_1", "unknown function"),
+    ("sw_mux2_cm_4", "does not fit the row"),
+    ("sw_einvn_bst_1", "not described"),
+    ("mux2", "not a cell name"),
+])
+def test_bad_names(name, words):
+    with pytest.raises(DescriptionError, match=words):
+        describe(name)
+
+
+def test_cli_one_line_error_and_nothing_written(tmp_path):
+    env = {"SEL_WEAVE_BUILD": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    import os
+    env = {**os.environ, **env}
+    p = subprocess.run([sys.executable, "-m", "sel_weave", "build", "sw_mux2_cm_4"],
+                       capture_output=True, text=True, env=env)
+    assert p.returncode == 2
+    assert p.stderr.count("\n") == 1 and "does not fit the row" in p.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_undefined_net():
+    spec = bad_sticks.undefined_net()
+    with pytest.raises(StickError, match="GHOST"):
+        spec.sticks.validate()
+
+
+def test_adjacent_diffusions_without_break():
+    spec = bad_sticks.deleted_break_neighbours()
+    with pytest.raises(StickError, match="no gate or break"):
+        spec.sticks.validate()
+
+
+def test_compactor_refuses_short(tmp_path):
+    spec = bad_sticks.crossing_wire()
+    spec.sticks.validate()          # topologically legal, geometrically a short
+    with pytest.raises(CompactionError, match="'TE' and '(Z|A)'|'(Z|A)' and 'TE'"):
+        Compactor(spec).build()
+
+
+def test_sticks_imply_the_circuit():
+    from sel_weave.cells import RELEASE
+    for name in RELEASE:
+        spec = describe(name)
+        assert spec.sticks.implied_devices() == spec.circuit.device_signature(), name
