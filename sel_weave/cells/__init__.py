@@ -8,12 +8,15 @@ from dataclasses import dataclass
 from . import einvn, mux2
 from .model import Circuit, Device, DescriptionError, Function
 
-FUNCTIONS = {f.name: f for f in (mux2.FUNCTION, einvn.FUNCTION)}
+FUNCTIONS = {f.name: f for f in (mux2.MUX2, mux2.MUX2I, einvn.EINVN, einvn.EINV)}
 STYLES = {"cm": "complementary CMOS", "tg": "transmission gate",
           "ptl": "pass transistor with restorer", "cpl": "complementary pass logic",
           "bst": "bulk bootstrapped pass logic"}
-DRIVES = (1,)          # drives that fit the row today (folded fingers come later)
-RELEASE = [f"sw_{f}_{s}_1" for f in ("mux2", "einvn") for s in ("cm", "tg")]
+DRIVES = (1, 2, 4)
+# Release 1 asks for every function x (cm, tg) x drive; TARGETS lists them all, RELEASE
+# the ones the descriptions build today (see `unbuilt()` for the others and why).
+TARGETS = [f"sw_{f}_{s}_{d}" for f in ("mux2", "mux2i", "einvn", "einv")
+           for s in ("cm", "tg") for d in DRIVES]
 
 
 @dataclass(frozen=True)
@@ -51,3 +54,17 @@ def describe(name: str) -> CellSpec:
     check_fit(name, sticks.wn, sticks.wp)
     sticks.validate()
     return CellSpec(name, f, style, drive, circuit, sticks)
+
+
+def unbuilt():
+    """{name: reason} for the targets the descriptions refuse."""
+    out = {}
+    for name in TARGETS:
+        try:
+            describe(name)
+        except DescriptionError as e:
+            out[name] = str(e)
+    return out
+
+
+RELEASE = [n for n in TARGETS if n not in unbuilt()]

@@ -1,55 +1,92 @@
-"""einvn: tri-state inverter, active-low enable. Z = TE_B ? 'z' : !A (kit pin names).
+"""Tri-state inverters, kit pin names:
+    einvn  Z = TE_B ? z : !A   (active-low enable, as sg13g2_einvn)
+    einv   Z = TE   ? !A : z   (active-high enable; the kit has none)
 
-  cm: clocked inverter  VDD-TE_B-A-Z-A-TE-VSS, with TE_B inverted locally to TE.
-  tg: inverter A -> An, then a transmission gate (TE / TE_B) from An to Z.
+One description builds both functions, both styles and every drive:
+  cm  clocked inverter  VDD - en_p - A - Z - A - en_n - VSS
+  tg  inverter A -> An, then a transmission gate An -> Z
+The enable pin drives one side of the stack and a local inverter makes the other.
+Drive d mirrors the output stack d times around shared Z and rail columns; from drive 2
+on, Z is joined N-to-P in Metal2 so that A and the enables cross it in Metal1.
 """
-from ..sticks import Contact, Diff, Gate, Jog, Shared, Sticks, Wire
-from .model import Circuit, Device, Function
+from ..sticks import Bridge, Contact, Diff, Gate, Jog, Shared, Sticks, Wire
+from .model import Circuit, DescriptionError, Device, Function
 
-WN, WP = 0.58, 0.96   # drive-1 widths per gate (um); the row frame limits what fits
+WN, WP = 0.58, 0.96
+N, P = "nmos", "pmos"
 
 
-def build(style, cell, drive):
-    wn, wp = WN * drive, WP * drive
-    n, p = "nmos", "pmos"
-    dev = [Device("MNE", n, "TE", "TE_B", "VSS", wn), Device("MPE", p, "TE", "TE_B", "VDD", wp)]
-    if style == "cm":
-        dev += [Device("MNT", n, "n1", "TE", "VSS", wn), Device("MNA", n, "Z", "A", "n1", wn),
-                Device("MPT", p, "p1", "TE_B", "VDD", wp), Device("MPA", p, "Z", "A", "p1", wp)]
-        internal = ("TE", "n1", "p1")
-        columns = (
-            ("DTE", Diff(Contact("TE"), Contact("TE"))),
-            ("GE", Gate("TE_B", "TE_B", pad="hi")),
-            ("D2", Diff(Contact("VSS"), Contact("VDD"))),
-            ("GT", Gate("TE", "TE_B", n_pad="lo", p_pad="hi")),
-            ("D4", Diff(Shared("n1"), Shared("p1"))),
-            ("GA", Gate("A", "A", pad="mid")),
-            ("DZ", Diff(Contact("Z"), Contact("Z"))),
-        )
-        links = (Wire("TE", "lo", "DTE", "GT"), Wire("TE_B", "hi", "GE", "GT"),
-                 Jog("TE_B", "GE", "mid", "hi"), Jog("A", "GA", "lo", "hi"))
+def build(function, style, cell, drive):
+    # en_pin is the pin; en_int its local inverse. en_n gates the NMOS, en_p the PMOS.
+    if function == "einvn":
+        en_pin, en_int = "TE_B", "TE"
+        en_n, en_p = en_int, en_pin
     else:
-        dev += [Device("MNA", n, "An", "A", "VSS", wn), Device("MPA", p, "An", "A", "VDD", wp),
-                Device("MNT", n, "Z", "TE", "An", wn), Device("MPT", p, "Z", "TE_B", "An", wp)]
-        internal = ("TE", "An")
-        columns = (
-            ("DTE", Diff(Contact("TE"), Contact("TE"))),
-            ("GE", Gate("TE_B", "TE_B", pad="hi")),
-            ("D2", Diff(Contact("VSS"), Contact("VDD"))),
-            ("GA", Gate("A", "A", pad="mid")),
-            ("DAN", Diff(Contact("An"), Contact("An"), bridge=True)),
-            ("GT", Gate("TE", "TE_B", n_pad="lo", p_pad="hi")),
-            ("DZ", Diff(Contact("Z"), Contact("Z"))),
-        )
-        links = (Wire("TE", "lo", "DTE", "GT"), Wire("TE_B", "hi", "GE", "GT"),
-                 Jog("TE_B", "GE", "mid", "hi"), Jog("A", "GA", "mid", "mid"))
-    circuit = Circuit(cell, ("A", "TE_B"), ("Z",), tuple(dev), internal)
-    return circuit, Sticks(cell, columns, links, wn, wp, circuit.nets)
+        en_pin, en_int = "TE", "TE_B"
+        en_n, en_p = en_pin, en_int
+    if drive not in (1, 2, 4):
+        raise DescriptionError(f"{cell}: drives are 1, 2 and 4")
+    if style == "tg" and drive == 4:
+        raise DescriptionError(f"{cell}: the transmission-gate tri-state is described for drives "
+                               f"1 and 2 (at 4 the Z and An bridges would cross)")
+    wn, wp = WN, WP
+    dev = [Device("MNE", N, en_int, en_pin, "VSS", wn), Device("MPE", P, en_int, en_pin, "VDD", wp)]
+    # The enable inverter; its gate pad sits on the track from which the pin's wire
+    # leaves toward the stack gates (the NMOS side is 'lo', the PMOS side 'hi').
+    pin_track = "lo" if en_pin == en_n else "hi"
+    cols = [("DEN", Diff(Contact(en_int), Contact(en_int))),
+            ("GE", Gate(en_pin, en_pin, pad=pin_track)),
+            ("D2", Diff(Contact("VSS"), Contact("VDD")))]
+    links = [Jog(en_pin, "GE", "lo", "mid") if pin_track == "lo" else Jog(en_pin, "GE", "mid", "hi")]
+    internal = [en_int]
+    wide = drive > 1
+    zcols, stack_gates, agates = [], [], []
+    for k in range(drive):
+        mirror = k % 2 == 1
+        sfx = str(k)
+        if style == "cm":
+            nn, pn = f"n{sfx}", f"p{sfx}"
+            internal += [nn, pn]
+            dev += [Device(f"MNT{sfx}", N, nn, en_n, "VSS", wn), Device(f"MNA{sfx}", N, "Z", "A", nn, wn),
+                    Device(f"MPT{sfx}", P, pn, en_p, "VDD", wp), Device(f"MPA{sfx}", P, "Z", "A", pn, wp)]
+            half = [(f"GT{sfx}", Gate(en_n, en_p, n_pad="lo", p_pad="hi")),
+                    (f"DS{sfx}", Diff(Shared(nn), Shared(pn))),
+                    (f"GA{sfx}", Gate("A", "A", pad="mid"))]
+        else:
+            an = f"An{sfx}"
+            internal.append(an)
+            dev += [Device(f"MNA{sfx}", N, an, "A", "VSS", wn), Device(f"MPA{sfx}", P, an, "A", "VDD", wp),
+                    Device(f"MNT{sfx}", N, "Z", en_n, an, wn), Device(f"MPT{sfx}", P, "Z", en_p, an, wp)]
+            half = [(f"GA{sfx}", Gate("A", "A", pad="mid")),
+                    (f"DAN{sfx}", Diff(Contact(an), Contact(an), bridge=True)),
+                    (f"GT{sfx}", Gate(en_n, en_p, n_pad="lo", p_pad="hi"))]
+        zlab = f"DZ{k // 2}"
+        if mirror:   # Z | half reversed | rail
+            cols += list(reversed(half)) + [(f"DR{sfx}", Diff(Contact("VSS"), Contact("VDD")))]
+        else:        # rail (already placed) | half | Z
+            cols += half + [(zlab, Diff(Contact("Z"), Contact("Z"), bridge=wide))]
+            zcols.append(zlab)
+        stack_gates.append(f"GT{sfx}")
+        agates.append(f"GA{sfx}")
+    links += [Wire(en_n, "lo", "DEN" if en_n == en_int else "GE", stack_gates[-1]),
+              Wire(en_p, "hi", "DEN" if en_p == en_int else "GE", stack_gates[-1])]
+    if wide:
+        links.append(Wire("A", "mid", agates[0], agates[-1]))
+        if len(zcols) > 1:
+            links.append(Bridge("Z", "mid", tuple(zcols)))
+    elif style == "cm":   # the enable wires stop short of A: a full-height pin bar
+        links.append(Jog("A", agates[0], "lo", "hi"))
+    else:                 # the enable wires pass over A's gate: a pad between them
+        links.append(Jog("A", agates[0], "mid", "mid"))
+    circuit = Circuit(cell, ("A", en_pin), ("Z",), tuple(dev), tuple(internal))
+    return circuit, Sticks(cell, tuple(cols), tuple(links), WN, WP, circuit.nets)
 
 
-def _logic(v):
-    return {"Z": "z" if v["TE_B"] else 1 - v["A"]}
-
-
-FUNCTION = Function("einvn", ("A", "TE_B"), ("Z",), _logic, "TE_B ? 1'bz : ~A",
-                    {"cm": build, "tg": build}, three_state=True)
+EINVN = Function("einvn", ("A", "TE_B"), ("Z",),
+                 lambda v: {"Z": "z" if v["TE_B"] else 1 - v["A"]}, "TE_B ? 1'bz : ~A",
+                 {"cm": lambda s, c, d: build("einvn", s, c, d),
+                  "tg": lambda s, c, d: build("einvn", s, c, d)}, three_state=True)
+EINV = Function("einv", ("A", "TE"), ("Z",),
+                lambda v: {"Z": 1 - v["A"] if v["TE"] else "z"}, "TE ? ~A : 1'bz",
+                {"cm": lambda s, c, d: build("einv", s, c, d),
+                 "tg": lambda s, c, d: build("einv", s, c, d)}, three_state=True)

@@ -19,7 +19,7 @@ class Device:
     d: str
     g: str
     s: str
-    w: float       # um, per finger
+    w: float       # um, total over all fingers (as the kit's CDL)
     l: float = 0.13
     ng: int = 1
 
@@ -43,7 +43,11 @@ class Circuit:
     def device_signature(self):
         """Same shape as Sticks.implied_devices(), for the pre-layout self-check."""
         from collections import Counter
-        return Counter((d.kind, d.g, frozenset((d.d, d.s))) for d in self.devices)
+        # A device of ng fingers draws ng gates.
+        c = Counter()
+        for d in self.devices:
+            c[(d.kind, d.g, frozenset((d.d, d.s)))] += d.ng
+        return c
 
 
 @dataclass(frozen=True)

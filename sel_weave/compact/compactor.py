@@ -52,6 +52,7 @@ class Column:
     label: str
     shapes: list = field(default_factory=list)
     activ: list = field(default_factory=list)   # (row, left, right) extents, local x
+    m2_x: list = field(default_factory=list)    # local x of vertical Metal2 bridges
 
     def add(self, layer, box, net):
         self.shapes.append(Shape(layer, box, net))
@@ -94,33 +95,32 @@ class Compactor:
     def _links_at(self, label, kind):
         return [l for l in self.sticks.links if isinstance(l, kind) and
                 label in (getattr(l, "a", None), getattr(l, "b", None), getattr(l, "col", None),
-                          getattr(l, "to", None))]
+                          *getattr(l, "cols", ()))]
 
     # ---------------------------------------------------------------- columns
     def _diff_column(self, label, c: Diff):
         col = Column(label)
         r = self.t.rule
-        strap_w = {}
+        strap_w, nets_at = {}, {}
         for row in ("n", "p"):
             e = getattr(c, row)
             if isinstance(e, Shared):
                 continue
             if isinstance(e, Break):
-                off = r("Act.b") // 2 + r("Cnt.c") + self.cont // 2
-                off = self.t.snap_up(off)
+                off = self.t.snap_up(r("Act.b") // 2 + r("Cnt.c") + self.cont // 2)
+                edge = self.t.snap_up(r("Act.b") // 2)
                 stacks = [(-off, e.left), (off, e.right)]
-                edge = r("Act.b") // 2
-                edge = self.t.snap_up(edge)
                 col.activ.append((row, -off - self.cont // 2 - r("Cnt.c"), -edge))
                 col.activ.append((row, edge, off + self.cont // 2 + r("Cnt.c")))
             else:
                 stacks = [(0, e.net)]
                 col.activ.append((row, -self.cont // 2 - r("Cnt.c"), self.cont // 2 + r("Cnt.c")))
             for x, net in stacks:
+                nets_at[(row, x)] = net
                 ys = self._contacts(row)
                 for y in ys:
                     col.add("Cont", self._box(x, y, self.cont, self.cont), net)
-                wide = net in self.pins or c.bridge
+                wide = net in self.pins or (c.bridge and net not in RAILS.values())
                 w = self.via_pad[0] if wide else r("M1.a")
                 strap_w[(row, x)] = w
                 y0, y1 = ys[0] - self.cont // 2 - r("M1.c1"), ys[-1] + self.cont // 2 + r("M1.c1")
@@ -133,20 +133,25 @@ class Compactor:
                     grow = max(0, self._min_area_side(w) - (y1 - y0))
                     y0, y1 = y0 - grow // 2, y1 + grow - grow // 2
                 col.add("Metal1", kdb.Box(x - w // 2, y0, x + w - w // 2, y1), net)
-        # One net on both rows of a column: join them across the channel.
-        if isinstance(c.n, Contact) and isinstance(c.p, Contact) and c.n.net == c.p.net:
-            net = c.n.net
+        # One net on both rows at one x: join them across the channel, in Metal1, or in
+        # Metal2 for a bridge column (so that Metal1 wires may cross the channel there).
+        joined = False
+        for (row, x), net in sorted(nets_at.items()):
+            if row != "n" or nets_at.get(("p", x)) != net or net in RAILS.values():
+                continue
+            joined = True
             if c.bridge:
-                ys = [sum(self._contacts(row)) // len(self._contacts(row)) for row in ("n", "p")]
+                col.m2_x.append(x)
+                ys = [sum(self._contacts(rw)) // len(self._contacts(rw)) for rw in ("n", "p")]
                 for y in ys:
-                    col.add("Via1", self._box(0, y, self.via, self.via), net)
-                col.add("Metal2", kdb.Box(-self.m2_w // 2, ys[0] - self.via // 2 - self.m2_end,
-                                          self.m2_w // 2, ys[1] + self.via // 2 + self.m2_end), net)
+                    col.add("Via1", self._box(x, y, self.via, self.via), net)
+                col.add("Metal2", kdb.Box(x - self.m2_w // 2, ys[0] - self.via // 2 - self.m2_end,
+                                          x + self.m2_w // 2, ys[1] + self.via // 2 + self.m2_end), net)
             else:
-                w = min(strap_w[("n", 0)], strap_w[("p", 0)])
-                col.add("Metal1", kdb.Box(-w // 2, self._contacts("n")[0], w - w // 2,
+                w = min(strap_w[("n", x)], strap_w[("p", x)])
+                col.add("Metal1", kdb.Box(x - w // 2, self._contacts("n")[0], x + w - w // 2,
                                           self._contacts("p")[-1]), net)
-        elif c.bridge:
+        if c.bridge and not joined:
             raise CompactionError(f"{self.sticks.cell}: {label}: a bridge joins one net contacted on both rows")
         return col
 
@@ -182,13 +187,12 @@ class Compactor:
             col.add("GatPoly", kdb.Box(-half, p_bot, self.L - half, top), c.p)
         for j in self._links_at(label, Jog):
             self._jog(col, j)
-        for b in self._links_at(label, Bridge):
-            if b.to == label:    # landing of a Metal2 bridge on this gate's pad
-                y = f.track(b.track)
-                w, h = self.via_pad
-                h = max(h, self._min_area_side(w))
-                col.add("Metal1", self._box(0, y, w, h), b.net)
-                col.add("Via1", self._box(0, y, self.via, self.via), b.net)
+        for b in self._links_at(label, Bridge):   # a Metal2 bridge lands on this gate's pad
+            y = f.track(b.track)
+            w, h = self.via_pad
+            h = max(h, self._min_area_side(w))
+            col.add("Metal1", self._box(0, y, w, h), b.net)
+            col.add("Via1", self._box(0, y, self.via, self.via), b.net)
         return col
 
     def _min_area_side(self, other):
@@ -265,6 +269,7 @@ class Compactor:
         cols, xs, width = self.pack()
         self.width = width
         xat = {c.label: x for c, x in zip(cols, xs)}
+        colmap = {c.label: c for c in cols}
         by_layer = defaultdict(lambda: defaultdict(kdb.Region))   # layer -> net -> region
 
         def put(layer, box, net=""):
@@ -298,8 +303,9 @@ class Compactor:
                 y = f.track(l.track)
                 put("GatPoly", kdb.Box(xa - self.L // 2, y - self.L // 2,
                                        xb + self.L - self.L // 2, y + self.L - self.L // 2), l.net)
-            elif isinstance(l, Bridge) and l.to:
-                xa, xb = sorted((xat[l.col], xat[l.to]))
+            elif isinstance(l, Bridge):
+                xs_ = [xat[c] + dx for c in l.cols for dx in (colmap[c].m2_x or [0])]
+                xa, xb = min(xs_), max(xs_)
                 y = f.track(l.track)
                 ext = self.via // 2 + self.m2_end
                 put("Metal2", kdb.Box(xa - ext, y - self.m2_w // 2, xb + ext, y + self.m2_w // 2), l.net)

@@ -86,12 +86,11 @@ class PolyJog:
 
 @dataclass(frozen=True)
 class Bridge:
-    """Metal2 from a Diff column's contacts (vertical, when it is a bridge column) along
-    a channel track to a gate pad of column `to` (Via1 at both ends)."""
+    """Metal2 along a channel track across columns `cols`, with a Via1 on the pad of each
+    gate column; a bridge Diff column among them joins through its own vertical Metal2."""
     net: str
-    col: str
-    track: Optional[str] = None
-    to: Optional[str] = None
+    track: str
+    cols: Tuple[str, ...]
 
 
 Column = Union[Diff, Gate]
@@ -141,10 +140,15 @@ class Sticks:
         if dup:
             raise StickError(f"{self.cell}: column labels repeated: {dup}")
         for link in self.links:
-            for attr in ("a", "b", "col", "to"):
+            for attr in ("a", "b", "col"):
                 lab = getattr(link, attr, None)
                 if lab is not None:
                     self.index(lab)
+            for lab in getattr(link, "cols", ()):
+                c = self.column(lab)
+                if isinstance(c, Diff) and not c.bridge:
+                    raise StickError(f"{self.cell}: Metal2 bridge of '{link.net}' lands on {lab}, "
+                                     f"which is not a bridge column")
             for attr in ("track", "t0", "t1"):
                 t = getattr(link, attr, None)
                 if t is not None and t not in TRACKS:

@@ -118,9 +118,9 @@ def _testbench(circuit, seq, step_ns=STEP_NS) -> str:
 def run_verilog(spec, seq, workdir: Path, verilog_model: Optional[Path] = None) -> List[Dict[str, object]]:
     """Simulate seq on the behavioural model; per step, output -> 0/1/'z'/'x'."""
     circuit = spec.circuit
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    model = Path(verilog_model) if verilog_model else model_source(spec, workdir)
+    model = Path(verilog_model).resolve() if verilog_model else model_source(spec, workdir)
     if not model.is_file():
         raise ExtractedSimError(f"Verilog model {model} does not exist")
     tb = workdir / f"tb_{circuit.name}.v"
@@ -255,7 +255,7 @@ def run_spice(spec, netlist: Path, seq, corner: str, workdir: Path):
     if corner not in CORNERS:
         raise ExtractedSimError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
     circuit = spec.circuit
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     text, probes, vdd, tstop = _deck(circuit, Path(netlist), seq, corner)
     deck = workdir / f"tran_{corner}.sp"

@@ -47,6 +47,7 @@ class LefError(SelWeaveError):
 
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
+_DBU = 1000          # dbu per um; the number formats below are exact for it
 
 
 # ----------------------------------------------------------------------------- numbers
@@ -82,6 +83,8 @@ def _read_top(name: str, gds_path) -> Tuple[db.Layout, db.Cell]:
         raise LefError(f"{name}: no layout at {gds_path}")
     ly = db.Layout()
     ly.read(str(gds_path))
+    if round(1 / ly.dbu) != _DBU:
+        raise LefError(f"{name}: {gds_path} has dbu {ly.dbu}, expected {1 / _DBU}")
     top = ly.cell(name)
     if top is None:
         raise LefError(f"{name}: {gds_path} has no cell '{name}'")
@@ -220,7 +223,7 @@ def _shapes(region: db.Region) -> List[str]:
     covered = db.Region()
     for line in out:
         if line.startswith("RECT"):
-            x1, y1, x2, y2 = (int(round(float(v) * 1000)) for v in line.split()[1:5])
+            x1, y1, x2, y2 = (int(round(float(v) * _DBU)) for v in line.split()[1:5])
             covered.insert(db.Box(x1, y1, x2, y2))
     if not (covered ^ manh).is_empty():
         raise LefError(f"rectangle cover of {region.bbox()} is not exact")
@@ -354,6 +357,9 @@ def parse_lef(text: str) -> Dict[str, LefMacro]:
                 continue
             if tk == "OBS":
                 where, layer, i = "obs", None, i + 1
+                continue
+            if tk == "PORT":
+                layer, i = None, i + 1
                 continue
             args, i = upto_semicolon(i + 1)
             if tk == "SIZE":

@@ -1,0 +1,171 @@
+"""Magic extraction of every released cell, and the extracted netlist against the Verilog model
+at tt and ss; a damaged layout (A0/A1 labels swapped) must be caught."""
+import os
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from sel_weave import SelWeaveError
+from sel_weave.build import build_cell
+from sel_weave.cells import RELEASE, describe
+from sel_weave.verify.extracted_sim import (ExtractedSimError, compare, stimulus,
+                                            transitions_covered)
+from sel_weave.verify.pex import PexError, extract, load_summary
+
+BUILD = Path(__file__).resolve().parents[1] / "build" / "test_pex"
+CORNERS = ("tt", "ss")
+MUX2 = [c for c in RELEASE if c.startswith("sw_mux2_")]
+WORKERS = 4
+
+pytestmark = pytest.mark.skipif(
+    not all(shutil.which(t) for t in ("magic", "ngspice", "iverilog", "vvp"))
+    or not os.environ.get("PDK_ROOT"),
+    reason="magic, ngspice, iverilog/vvp and PDK_ROOT are needed")
+
+
+def swap_labels(src: Path, dst: Path, a: str, b: str) -> None:
+    """Copy src to dst with the text labels a and b exchanged (shapes untouched)."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(src))
+    swapped = 0
+    for cell in layout.each_cell():
+        for li in layout.layer_indexes():
+            for shape in cell.shapes(li).each():
+                if shape.is_text() and shape.text_string in (a, b):
+                    shape.text_string = b if shape.text_string == a else a
+                    swapped += 1
+    assert swapped == 2, f"expected one {a} and one {b} label in {src}, swapped {swapped}"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(dst))
+
+
+def _labels(gds: Path):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return {s.text_string: (s.text_pos.x, s.text_pos.y)
+            for li in layout.layer_indexes() for s in top.shapes(li).each() if s.is_text()}
+
+
+def _job(name, gds, workdir):
+    """Extract, then compare at every corner. Returns a dict; never raises (errors kept)."""
+    t0 = time.monotonic()
+    out = {"netlist": None, "error": None, "cmp": {}, "t_extract": None}
+    try:
+        spec = describe(name)
+        out["netlist"] = extract(name, gds, workdir / "pex", circuit=spec.circuit)
+        out["t_extract"] = time.monotonic() - t0
+        for c in CORNERS:
+            out["cmp"][c] = compare(spec, out["netlist"], c, workdir / c)
+    except SelWeaveError as e:
+        out["error"] = e
+    out["seconds"] = time.monotonic() - t0
+    return out
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """Every released cell and, in the same run, a label-swapped copy of every mux2."""
+    if BUILD.exists():
+        shutil.rmtree(BUILD)
+    views = BUILD / "views"
+    jobs = {}
+    for name in RELEASE:                       # layout generation serially, tools in parallel
+        gds = build_cell(name, build=views).gds
+        jobs[("ok", name)] = (name, gds, BUILD / name)
+    for name in MUX2:
+        bad = BUILD / "damaged" / f"{name}.gds"
+        swap_labels(views / "gds" / f"{name}.gds", bad, "A0", "A1")
+        jobs[("damaged", name)] = (name, bad, BUILD / f"damaged_{name}")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {k: pool.submit(_job, *args) for k, args in jobs.items()}
+        results = {k: f.result() for k, f in futures.items()}
+    for (kind, name), r in sorted(results.items()):
+        print(f"{kind:8s} {name}: {r['seconds']:.2f} s (extract {r['t_extract'] or 0:.2f} s)")
+    return results
+
+
+def test_stimulus_walks_every_single_input_transition():
+    for n in (1, 2, 3, 4):
+        ins = tuple(f"I{i}" for i in range(n))
+        seq = stimulus(ins)
+        assert len(seq) == n * 2 ** n + 1
+        assert all(sum(a[k] != b[k] for k in ins) == 1 for a, b in zip(seq, seq[1:]))
+        assert len({tuple(v.values()) for v in seq}) == 2 ** n
+        assert len(transitions_covered(seq)) == n * 2 ** n   # each input 0->1 and 1->0, every context
+
+
+@pytest.mark.parametrize("cell", RELEASE)
+def test_extraction_matches_schematic(runs, cell):
+    r = runs[("ok", cell)]
+    if isinstance(r["error"], PexError):
+        raise r["error"]
+    assert r["netlist"] is not None, r["error"]
+    s = load_summary(r["netlist"])
+    circuit = describe(cell).circuit
+    assert sum(s.devices.values()) == sum(d.ng for d in circuit.devices)
+    assert set(circuit.pins) <= set(s.ports)
+    assert s.total_cap_ff > 0 and all(p in s.net_caps_ff for p in circuit.pins)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", RELEASE)
+def test_extracted_matches_verilog(runs, cell, corner):
+    r = runs[("ok", cell)]
+    if r["error"]:
+        raise r["error"]
+    cmp = r["cmp"][corner]
+    assert cmp.ok, cmp.describe()
+    if describe(cell).function.three_state:     # the check really sees Z, not just 0/1
+        assert {"z", 0, 1} <= {v for s in cmp.steps for v in s.expected.values()}
+
+
+@pytest.mark.parametrize("cell", MUX2)
+def test_swapped_labels_are_caught(runs, cell):
+    good, bad = runs[("ok", cell)], runs[("damaged", cell)]
+    labels_good = _labels(good["netlist"].parents[2] / "views" / "gds" / f"{cell}.gds")
+    labels_bad = _labels(BUILD / "damaged" / f"{cell}.gds")
+    assert labels_bad["A0"] == labels_good["A1"] and labels_bad["A1"] == labels_good["A0"]
+    # The damage is invisible to the extraction checks: same devices, same port names ...
+    assert bad["error"] is None, bad["error"]
+    assert load_summary(bad["netlist"]).devices == load_summary(good["netlist"]).devices
+    for corner in CORNERS:
+        ok, broken = good["cmp"][corner], bad["cmp"][corner]
+        assert ok.ok, ok.describe()
+        # ... but the function is wrong exactly where A0 != A1.
+        assert not broken.ok
+        assert {s.index for s in broken.mismatches} == \
+            {s.index for s in broken.steps if s.vector["A0"] != s.vector["A1"]}
+        text = broken.describe()
+        assert "step" in text and "verilog" in text and "extracted" in text
+
+
+def test_wrong_model_is_caught(runs):
+    """The expected values come from the Verilog module: a wrong one fails the good netlist."""
+    cell = MUX2[0]
+    r = runs[("ok", cell)]
+    model = BUILD / "wrong_model" / f"{cell}.v"
+    model.parent.mkdir(parents=True, exist_ok=True)
+    model.write_text(f"module {cell} (X, A0, A1, S);\n  output X;\n  input A0, A1, S;\n"
+                     f"  assign X = S ? A0 : A1;\nendmodule\n")
+    cmp = compare(describe(cell), r["netlist"], "tt", BUILD / "wrong_model" / "run",
+                  verilog_model=model)
+    assert not cmp.ok and cmp.mismatches
+
+
+def test_device_count_mismatch_raises(runs):
+    """A schematic with other devices than the layout is refused."""
+    mux, inv = MUX2[0], [c for c in RELEASE if c.startswith("sw_einvn_")][0]
+    gds = BUILD / "views" / "gds" / f"{mux}.gds"
+    with pytest.raises(PexError, match="devices"):
+        extract(mux, gds, BUILD / "mismatch", circuit=describe(inv).circuit)
+
+
+def test_missing_gds_raises(tmp_path):
+    with pytest.raises(PexError):
+        extract(RELEASE[0], tmp_path / "nope.gds", tmp_path)
