@@ -2,9 +2,12 @@
 
     sel-weave build [CELL ...]        build every (or the named) cell into build/
     sel-weave verify [CELL ...]       kit DRC + kit LVS + functional simulation
+    sel-weave views                   library LEF and Verilog into libs/ (from build/)
     sel-weave abut                    abutment array (ours beside kit cells) through DRC
     sel-weave sticks CELL             print a cell's stick diagram
     sel-weave list                    the cells of the current release
+    sel-weave damage --fault F CELL   damage a COPY of a cell in build/ and run the check
+                                      that must catch it (see --help there)
 """
 import argparse
 import sys
@@ -22,9 +25,13 @@ def parse_args(argv=None):
         s.add_argument("cells", nargs="*", help="cell names (default: the release)")
         s.add_argument("-j", "--jobs", type=int, default=None, help="parallel cells (default: nproc/2)")
     sub.add_parser("abut", help="DRC of the abutment array")
+    s = sub.add_parser("views", help="write libs/sel_weave.lef and libs/sel_weave.v")
+    s.add_argument("--out", default="libs", help="output folder (default: libs)")
     s = sub.add_parser("sticks", help="print a stick diagram")
     s.add_argument("cell")
     sub.add_parser("list", help="list release cells")
+    s = sub.add_parser("damage", help="fault injection on a copy", add_help=False)
+    s.add_argument("rest", nargs=argparse.REMAINDER)
     return p.parse_args(argv)
 
 
@@ -57,6 +64,19 @@ def cmd_verify(args) -> int:
     return 0 if ok == len(reports) else 1
 
 
+def cmd_views(args) -> int:
+    from .cells import RELEASE
+    from .views.lef import write_library_lef
+    from .views.verilog import write_library_verilog
+    from .views.delays import liberty_delays
+    out = Path(args.out)
+    lef = write_library_lef(RELEASE, out / "sel_weave.lef")
+    delays = liberty_delays(out / "sel_weave_typ_1p20V_25C.lib", RELEASE)
+    v = write_library_verilog(RELEASE, out / "sel_weave.v", delays=delays)
+    print(f"wrote {lef} and {v} ({'delays from our typ Liberty' if delays else 'zero delays: no Liberty yet'})")
+    return 0
+
+
 def cmd_abut(args) -> int:
     from .build import BUILD, build_cell
     from .cells import RELEASE
@@ -78,6 +98,11 @@ def cmd_list(args) -> int:
     from .cells import RELEASE
     print("\n".join(RELEASE))
     return 0
+
+
+def cmd_damage(args) -> int:
+    from .verify import damage
+    return damage.main(args.rest)
 
 
 def main(argv=None) -> int:

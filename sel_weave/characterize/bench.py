@@ -236,11 +236,8 @@ def crossing(t, v, level, direction, after) -> Optional[float]:
             continue
         a, b = v[k - 1] - level, v[k] - level
         if direction == "rise" and a < 0 <= b or direction == "fall" and a > 0 >= b:
-            if b == a:
-                return t[k]
-            ta = max(t[k - 1], after) if t[k - 1] < after else t[k - 1]
-            x = t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a)
-            return max(x, ta)
+            x = t[k] if b == a else t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a)
+            return max(x, after)
     return None
 
 
@@ -254,20 +251,7 @@ def value_at(t, v, when) -> float:
 
 
 def integral(t, v, a, b, positive_only=False) -> float:
-    """Trapezoid integral of v over [a, b] (sample points inside the window)."""
-    s = 0.0
-    for k in range(1, len(t)):
-        lo, hi = max(t[k - 1], a), min(t[k], b)
-        if hi <= lo:
-            continue
-        va, vb = value_at(t, v, lo) if lo != t[k - 1] else v[k - 1], value_at(t, v, hi) if hi != t[k] else v[k]
-        if positive_only:
-            va, vb = max(va, 0.0), max(vb, 0.0)
-        s += 0.5 * (va + vb) * (hi - lo)
-    return s
-
-
-def _integral_fast(t, v, a, b, positive_only=False) -> float:
+    """Trapezoid integral of v over [a, b], linear interpolation at the window ends."""
     s = 0.0
     n = len(t)
     for k in range(1, n):
@@ -286,8 +270,6 @@ def _integral_fast(t, v, a, b, positive_only=False) -> float:
         s += 0.5 * (v0 + v1) * (t1 - t0)
     return s
 
-
-integral = _integral_fast   # noqa: F811  (the clipped version above is kept for reference clarity)
 
 
 def _edge(c: Corner, w: Wave, vout, direction, t_in50, t_start, t_end, ivdd, iouts, where):
