@@ -16,7 +16,8 @@ import bad_sticks  # noqa: E402
 @pytest.mark.parametrize("name, words", [
     ("sw_mux2_zz_1", "unknown style"),
     ("sw_mux7_cm_1", "unknown function"),
-    ("sw_mux2_cm_4", "does not fit the row"),
+    ("sw_mux2_cm_3", "drives are 1, 2 and 4"),
+    ("sw_mux2i_cm_2", "drive 1 only"),
     ("sw_einvn_bst_1", "not described"),
     ("mux2", "not a cell name"),
 ])
@@ -29,10 +30,10 @@ def test_cli_one_line_error_and_nothing_written(tmp_path):
     env = {"SEL_WEAVE_BUILD": str(tmp_path), "PATH": "/usr/bin:/bin"}
     import os
     env = {**os.environ, **env}
-    p = subprocess.run([sys.executable, "-m", "sel_weave", "build", "sw_mux2_cm_4"],
+    p = subprocess.run([sys.executable, "-m", "sel_weave", "build", "sw_mux2_cm_3"],
                        capture_output=True, text=True, env=env)
     assert p.returncode == 2
-    assert p.stderr.count("\n") == 1 and "does not fit the row" in p.stderr
+    assert p.stderr.count("\n") == 1 and "drives are 1, 2 and 4" in p.stderr
     assert list(tmp_path.iterdir()) == []
 
 
@@ -60,3 +61,10 @@ def test_sticks_imply_the_circuit():
     for name in RELEASE:
         spec = describe(name)
         assert spec.sticks.implied_devices() == spec.circuit.device_signature(), name
+
+
+def test_widths_that_do_not_fit_the_row():
+    from sel_weave.compact.frame import check_fit
+    with pytest.raises(DescriptionError, match="does not fit the row"):
+        check_fit("sw_wide", 0.9, 1.2)
+    check_fit("sw_ok", 0.58, 0.96)

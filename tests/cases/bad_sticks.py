@@ -10,14 +10,14 @@ def undefined_net():
     spec = describe("sw_einvn_cm_1")
     s = spec.sticks
     return dataclasses.replace(spec, sticks=dataclasses.replace(
-        s, links=s.links + (Wire("GHOST", "mid", "DTE", "DZ"),)))
+        s, links=s.links + (Wire("GHOST", "mid", "DEN", "DZ0"),)))
 
 
 def crossing_wire():
     """A Metal1 wire of TE run on through the Z strap: a short the compactor must refuse."""
     spec = describe("sw_einvn_cm_1")
     s = spec.sticks
-    links = tuple(Wire("TE", "lo", "DTE", "DZ") if isinstance(l, Wire) and l.net == "TE" else l
+    links = tuple(Wire("TE", "lo", "DEN", "DZ0") if isinstance(l, Wire) and l.net == "TE" else l
                   for l in s.links)
     return dataclasses.replace(spec, sticks=dataclasses.replace(s, links=links))
 

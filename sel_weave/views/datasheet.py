@@ -1,0 +1,138 @@
+"""One-page datasheet per cell (Markdown + a PNG of the layout drawn by KLayout).
+
+Numbers come from our typ Liberty (our ngspice runs); the nearest kit cell's numbers come
+from the kit's own typ Liberty, and are labelled so.
+"""
+import itertools
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import SelWeaveError
+from ..build import REPO, build_cell
+from ..cells import describe
+from . import libread as L
+
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
+    "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+LOADS_PF = (0.0, 0.010, 0.020, 0.040)
+SLEW_NS = 0.1
+
+# The kit cell a user would otherwise pick (the kit has no mux2i and no active-high einv).
+NEAREST = {("mux2", 1): "sg13g2_mux2_1", ("mux2", 2): "sg13g2_mux2_2", ("mux2", 4): "sg13g2_mux2_2",
+           ("mux2i", 1): "sg13g2_mux2_1", ("mux2i", 2): "sg13g2_mux2_2", ("mux2i", 4): "sg13g2_mux2_2",
+           ("einvn", 1): "sg13g2_einvn_2", ("einvn", 2): "sg13g2_einvn_2", ("einvn", 4): "sg13g2_einvn_4",
+           ("einv", 1): "sg13g2_einvn_2", ("einv", 2): "sg13g2_einvn_2", ("einv", 4): "sg13g2_einvn_4"}
+
+
+class DatasheetError(SelWeaveError):
+    pass
+
+
+def render_png(gds: Path, cell: str, out: Path, width=480):
+    script = REPO / "scripts" / "render_png.py"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    p = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={gds}", "-rd", f"cell={cell}",
+                        "-rd", f"out={out}", "-rd", f"width={width}"], capture_output=True, text=True)
+    if p.returncode != 0 or not out.exists():
+        raise DatasheetError(f"{cell}: KLayout could not draw the layout: {p.stderr[-300:]}")
+
+
+def _fmt(x, unit_scale=1.0, nd=1):
+    return f"{x * unit_scale:.{nd}f}"
+
+
+def arcs_table(lib, cell):
+    """Rows: arc, condition, delay rise/fall and transition rise/fall at each load (ps)."""
+    rows = []
+    for pin in cell.sub("pin"):
+        for t in pin.sub("timing"):
+            rel, when = t.attrs.get("related_pin"), t.attrs.get("when", "")
+            ttype = t.attrs.get("timing_type", "combinational")
+            vals = []
+            for load in LOADS_PF:
+                d = []
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    g = t.sub(kind)
+                    d.append(L.table(lib, g[0]).at(SLEW_NS, load) * 1000 if g else None)
+                vals.append(d)
+            rows.append((f"{rel}->{pin.name}", when, ttype, vals))
+    return rows
+
+
+def _energy(lib, cell, load=0.010):
+    """Internal energy per output transition at 10 fF, fJ (Liberty internal_power in pJ)."""
+    out = []
+    for pin in cell.sub("pin"):
+        for ip in pin.sub("internal_power"):
+            rel = ip.attrs.get("related_pin")
+            for kind in ("rise_power", "fall_power"):
+                g = ip.sub(kind)
+                if g:
+                    out.append((f"{rel}->{pin.name} {kind.split('_')[0]}" +
+                                (f" when {ip.attrs['when']}" if "when" in ip.attrs else ""),
+                                L.table(lib, g[0]).at(SLEW_NS, load) * 1000))
+    return out
+
+
+def page(name: str, lib_path: Path, img_rel: str) -> str:
+    spec = describe(name)
+    lib = L.read(lib_path)
+    cell = lib.one("cell", name)
+    f = spec.function
+    b = build_cell(name)
+    width = b.width_sites * 0.48
+    lines = [f"# {name}", "",
+             f"{f.name}: `{', '.join(f.outputs)} = {f.verilog}` — style {spec.style}, drive {spec.drive}. "
+             f"{b.width_sites} sites ({width:.2f} x 3.78 um, {width * 3.78:.3f} um²).", "",
+             f"![layout]({img_rel})", "", "## Truth table", "",
+             "| " + " | ".join(f.inputs + f.outputs) + " |", "|" + "---|" * (len(f.inputs) + len(f.outputs))]
+    for vals in itertools.product((0, 1), repeat=len(f.inputs)):
+        v = dict(zip(f.inputs, vals))
+        o = f.logic(v)
+        lines.append("| " + " | ".join(str(x) for x in list(vals) + [o[k] for k in f.outputs]) + " |")
+    lines += ["", "## Pins (typ, 1.20 V, 25 C)", "", "| pin | capacitance (fF) |", "|---|---|"]
+    for p in cell.sub("pin"):
+        if "capacitance" in p.attrs:
+            lines.append(f"| {p.name} | {float(p.attrs['capacitance']) * 1000:.2f} |")
+    lines += ["", f"## Delay and transition (ps) at input slew {SLEW_NS * 1000:.0f} ps", "",
+              "| arc | when | type | " + " | ".join(f"{l * 1000:.0f} fF rise/fall (tr r/f)" for l in LOADS_PF) + " |",
+              "|---|---|---|" + "---|" * len(LOADS_PF)]
+    for arc, when, ttype, vals in arcs_table(lib, cell):
+        cellstr = []
+        for d in vals:
+            cellstr.append(" / ".join("-" if x is None else f"{x:.0f}" for x in d[:2]) + " (" +
+                           " / ".join("-" if x is None else f"{x:.0f}" for x in d[2:]) + ")")
+        lines.append(f"| {arc} | {when} | {ttype} | " + " | ".join(cellstr) + " |")
+    lines += ["", "## Energy per transition (internal, 10 fF load, fJ)", ""]
+    lines += [f"- {k}: {v:.2f}" for k, v in _energy(lib, cell)]
+    leak = cell.attrs.get("cell_leakage_power")
+    lines += ["", f"Leakage (cell_leakage_power): {float(leak):.4g} (library leakage unit)" if leak else ""]
+    kit_name = NEAREST.get((f.name, spec.drive))
+    if kit_name and KIT_LIB.exists():
+        kit = L.read(KIT_LIB)
+        kc = kit.one("cell", kit_name)
+        lines += ["", f"## Nearest kit cell: {kit_name} (kit Liberty, typ)", "",
+                  f"Area {float(kc.attrs['area']):.3f} um²; input capacitance " +
+                  ", ".join(f"{p.name} {float(p.attrs['capacitance']) * 1000:.2f} fF"
+                            for p in kc.sub("pin") if "capacitance" in p.attrs) + ".", "",
+                  "| arc | when | type | " + " | ".join(f"{l * 1000:.0f} fF rise/fall" for l in LOADS_PF) + " |",
+                  "|---|---|---|" + "---|" * len(LOADS_PF)]
+        for arc, when, ttype, vals in arcs_table(kit, kc):
+            lines.append(f"| {arc} | {when} | {ttype} | " + " | ".join(
+                " / ".join("-" if x is None else f"{x:.0f}" for x in d[:2]) for d in vals) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def write_datasheets(names, lib_path, outdir: Path):
+    outdir = Path(outdir)
+    img = outdir / "img"
+    for name in names:
+        gds = build_cell(name).gds
+        render_png(gds, name, img / f"{name}.png")
+        text = page(name, lib_path, f"img/{name}.png")
+        tmp = outdir / f".{name}.md.tmp"
+        tmp.write_text(text)
+        tmp.replace(outdir / f"{name}.md")
+    return outdir
