@@ -9,7 +9,7 @@ The enable pin drives one side of the stack and a local inverter makes the other
 Drive d mirrors the output stack d times around shared Z and rail columns; from drive 2
 on, Z is joined N-to-P in Metal2 so that A and the enables cross it in Metal1.
 """
-from ..sticks import Bridge, Contact, Diff, Gate, Jog, Shared, Sticks, Wire
+from ..sticks import Bridge, Contact, Diff, Gate, Jog, PolyJog, Shared, Sticks, Tap, Wire
 from .model import Circuit, DescriptionError, Device, Function
 
 WN, WP = 0.58, 0.96
@@ -26,9 +26,6 @@ def build(function, style, cell, drive):
         en_n, en_p = en_pin, en_int
     if drive not in (1, 2, 4):
         raise DescriptionError(f"{cell}: drives are 1, 2 and 4")
-    if style == "tg" and drive == 4:
-        raise DescriptionError(f"{cell}: the transmission-gate tri-state is described for drives "
-                               f"1 and 2 (at 4 the Z and An bridges would cross)")
     wn, wp = WN, WP
     dev = [Device("MNE", N, en_int, en_pin, "VSS", wn), Device("MPE", P, en_int, en_pin, "VDD", wp)]
     # The enable inverter; its gate pad sits on the track from which the pin's wire
@@ -57,7 +54,8 @@ def build(function, style, cell, drive):
             internal.append(an)
             dev += [Device(f"MNA{sfx}", N, an, "A", "VSS", wn), Device(f"MPA{sfx}", P, an, "A", "VDD", wp),
                     Device(f"MNT{sfx}", N, "Z", en_n, an, wn), Device(f"MPT{sfx}", P, "Z", en_p, an, wp)]
-            half = [(f"GA{sfx}", Gate("A", "A", pad="mid")),
+            a_pad = "mid" if (k == 0 or drive < 4) else None   # drive 4: A joins in poly
+            half = [(f"GA{sfx}", Gate("A", "A", pad=a_pad)),
                     (f"DAN{sfx}", Diff(Contact(an), Contact(an), bridge=True)),
                     (f"GT{sfx}", Gate(en_n, en_p, n_pad="lo", p_pad="hi"))]
         zlab = f"DZ{k // 2}"
@@ -70,7 +68,13 @@ def build(function, style, cell, drive):
         agates.append(f"GA{sfx}")
     links += [Wire(en_n, "lo", "DEN" if en_n == en_int else "GE", stack_gates[-1]),
               Wire(en_p, "hi", "DEN" if en_p == en_int else "GE", stack_gates[-1])]
-    if wide:
+    if wide and style == "tg" and len(zcols) > 1:
+        # The An bridges stand between the Z columns, so Z cannot join in Metal2: A runs
+        # in poly along 'mid' (between the split enable gates' parts) and Z takes the
+        # Metal1 'mid' track, tapped down from each Z bridge.
+        links += [PolyJog("A", "mid", agates[0], agates[-1]), Jog("A", agates[0], "mid", "mid")]
+        links += [Tap("Z", z, "mid") for z in zcols] + [Wire("Z", "mid", zcols[0], zcols[-1])]
+    elif wide:
         links.append(Wire("A", "mid", agates[0], agates[-1]))
         if len(zcols) > 1:
             links.append(Bridge("Z", "mid", tuple(zcols)))

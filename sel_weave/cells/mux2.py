@@ -56,8 +56,7 @@ def build(function, style, cell, drive):
     if drive not in (1, 2, 4):
         raise DescriptionError(f"{cell}: drives are 1, 2 and 4")
     if not buffered and drive != 1:
-        raise DescriptionError(f"{cell}: the unbuffered CMOS mux2i is described for drive 1 only "
-                               f"(its output is the select stack itself)")
+        return _mux2i_cm_buffered(style, cell, drive)
     wn, wp = WN, WP
     dev = []
     if style == "cm":
@@ -118,6 +117,50 @@ def build(function, style, cell, drive):
     if style == "cm" or function == "mux2":
         links.append(Jog("A1", "GA1", "mid", "mid"))
     circuit = Circuit(cell, ("A0", "A1", "S"), (out,), tuple(dev), tuple(internal))
+    return circuit, Sticks(cell, tuple(cols), tuple(links), wn, wp, circuit.nets)
+
+
+def _mux2i_cm_buffered(style, cell, drive):
+    """mux2i, CMOS, drive 2 or 4: the clocked-inverter core drives Yn = !(sel); a small
+    inverter makes selb = sel; the output stage inverts selb into Y with `drive` fingers.
+        selb | selb-inverter | rail | GO Y GO rail ... | core ... | S inverter
+    The output gates are joined by a poly jog under the Y straps; Yn reaches the small
+    inverter in Metal2."""
+    wn, wp = WN, WP
+    dev = [Device("MNA0", N, "n1", "A0", "VSS", wn), Device("MPA0", P, "p1", "A0", "VDD", wp),
+           Device("MNA1", N, "n3", "A1", "VSS", wn), Device("MPA1", P, "p3", "A1", "VDD", wp),
+           Device("MNS0", N, "Yn", "Sb", "n1", wn), Device("MPS0", P, "Yn", "S", "p1", wp),
+           Device("MNS1", N, "Yn", "S", "n3", wn), Device("MPS1", P, "Yn", "Sb", "p3", wp),
+           Device("MNSI", N, "Sb", "S", "VSS", wn), Device("MPSI", P, "Sb", "S", "VDD", wp),
+           Device("MNI", N, "selb", "Yn", "VSS", wn), Device("MPI", P, "selb", "Yn", "VDD", wp),
+           Device("MNO", N, "Y", "selb", "VSS", wn * drive, ng=drive),
+           Device("MPO", P, "Y", "selb", "VDD", wp * drive, ng=drive)]
+    cols = [("DSBUF", Diff(Contact("selb"), Contact("selb"))),
+            ("GI", Gate("Yn", "Yn", pad="hi"))]
+    gates, ys = [], []
+    for i in range(drive):
+        if i % 2 == 0:
+            cols.append((f"DR{i}", Diff(Contact("VSS"), Contact("VDD"))))
+        else:
+            ys.append(f"DYO{i}")
+            cols.append((ys[-1], Diff(Contact("Y"), Contact("Y"))))
+        gates.append(f"GO{i}")
+        cols.append((gates[-1], Gate("selb", "selb", pad="lo" if i == 0 else None)))
+    cols += [("D0", Diff(Contact("VSS"), Contact("VDD"))),
+             ("GA0", Gate("A0", "A0", pad="lo")), ("D2", Diff(Shared("n1"), Shared("p1")))]
+    core_cols, core_links = _select_core("Yn")
+    cols += list(core_cols) + [("D6", Diff(Shared("n3"), Shared("p3"))),
+                               ("GA1", Gate("A1", "A1", pad="mid")),
+                               ("D8", Diff(Contact("VSS"), Contact("VDD"))),
+                               ("GSI", Gate("S", "S", pad="lo")),
+                               ("DSB", Diff(Contact("Sb"), Contact("Sb")))]
+    links = [Wire("selb", "lo", "DSBUF", gates[0]), PolyJog("selb", "mid", gates[0], gates[-1]),
+             Bridge("Yn", "hi", ("DY", "GI")), Jog("A0", "GA0", "lo", "mid"),
+             Jog("A1", "GA1", "mid", "mid")] + list(core_links)
+    if len(ys) > 1:
+        links.append(Wire("Y", "lo", ys[0], ys[-1]))
+    circuit = Circuit(cell, ("A0", "A1", "S"), ("Y",), tuple(dev),
+                      ("Yn", "selb", "Sb", "n1", "p1", "n3", "p3"))
     return circuit, Sticks(cell, tuple(cols), tuple(links), wn, wp, circuit.nets)
 
 

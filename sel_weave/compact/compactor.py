@@ -17,7 +17,7 @@ import klayout.db as kdb
 
 from .. import SelWeaveError
 from .. import tech as techmod
-from ..sticks import Break, Contact, Diff, Gate, Jog, PolyJog, Shared, Wire, Bridge
+from ..sticks import Break, Bridge, Contact, Diff, Gate, Jog, PolyJog, Shared, Tap, Wire
 from ..sticks.model import RAILS
 from . import frame as framemod
 
@@ -151,6 +151,13 @@ class Compactor:
                 w = min(strap_w[("n", x)], strap_w[("p", x)])
                 col.add("Metal1", kdb.Box(x - w // 2, self._contacts("n")[0], x + w - w // 2,
                                           self._contacts("p")[-1]), net)
+        for tap in self._links_at(label, Tap):   # Metal1 leaves the bridge on a track
+            if not col.m2_x:
+                raise CompactionError(f"{self.sticks.cell}: {label}: a tap needs a bridge column")
+            y = self.f.track(tap.track)
+            w, h = self.via_pad
+            col.add("Metal1", self._box(col.m2_x[0], y, w, h), tap.net)   # merges with its wire
+            col.add("Via1", self._box(col.m2_x[0], y, self.via, self.via), tap.net)
         if c.bridge and not joined:
             raise CompactionError(f"{self.sticks.cell}: {label}: a bridge joins one net contacted on both rows")
         return col

@@ -6,7 +6,7 @@ Between the rows lies the channel with three Metal1 tracks: 'lo', 'mid', 'hi'.
 Links say how nets are strapped: Metal1 wires and jogs, poly jogs, Metal2 bridges.
 """
 from .model import (Bridge, Break, Contact, Diff, Gate, Jog, PolyJog, Shared, Sticks,
-                    StickError, Wire, TRACKS)
+                    StickError, Tap, Wire, TRACKS)
 
 __all__ = ["Bridge", "Break", "Contact", "Diff", "Gate", "Jog", "PolyJog", "Shared",
-           "Sticks", "StickError", "Wire", "TRACKS"]
+           "Sticks", "StickError", "Tap", "Wire", "TRACKS"]

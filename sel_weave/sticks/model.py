@@ -93,8 +93,17 @@ class Bridge:
     cols: Tuple[str, ...]
 
 
+@dataclass(frozen=True)
+class Tap:
+    """Via1 from a bridge column's vertical Metal2 down to a Metal1 pad on a channel
+    track, so that a Metal1 wire can leave the bridged net there."""
+    net: str
+    col: str
+    track: str
+
+
 Column = Union[Diff, Gate]
-Link = Union[Wire, Jog, PolyJog, Bridge]
+Link = Union[Wire, Jog, PolyJog, Bridge, Tap]
 
 
 @dataclass(frozen=True)
