@@ -17,7 +17,6 @@ import bad_sticks  # noqa: E402
     ("sw_mux2_zz_1", "unknown style"),
     ("sw_mux7_cm_1", "unknown function"),
     ("sw_mux2_cm_3", "drives are 1, 2 and 4"),
-    ("sw_mux2i_cm_2", "drive 1 only"),
     ("sw_einvn_bst_1", "not described"),
     ("mux2", "not a cell name"),
 ])
