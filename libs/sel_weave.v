@@ -24,6 +24,48 @@ endmodule
 `endcelldefine
 
 `celldefine
+// sw_mux2_cm_2: mux2, style 'cm', drive 2: X = S ? A1 : A0
+module sw_mux2_cm_2 (X, A0, A1, S);
+  output X;
+  input A0, A1, S;
+
+  assign X = S ? A1 : A0;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 +=> X) = (0.000, 0.000);
+    ifnone (A0 +=> X) = (0.000, 0.000);
+    if (S) (A1 +=> X) = (0.000, 0.000);
+    ifnone (A1 +=> X) = (0.000, 0.000);
+    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
+    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
+    ifnone (S => X) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_mux2_cm_4: mux2, style 'cm', drive 4: X = S ? A1 : A0
+module sw_mux2_cm_4 (X, A0, A1, S);
+  output X;
+  input A0, A1, S;
+
+  assign X = S ? A1 : A0;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 +=> X) = (0.000, 0.000);
+    ifnone (A0 +=> X) = (0.000, 0.000);
+    if (S) (A1 +=> X) = (0.000, 0.000);
+    ifnone (A1 +=> X) = (0.000, 0.000);
+    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
+    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
+    ifnone (S => X) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // sw_mux2_tg_1: mux2, style 'tg', drive 1: X = S ? A1 : A0
 module sw_mux2_tg_1 (X, A0, A1, S);
   output X;
@@ -45,8 +87,210 @@ endmodule
 `endcelldefine
 
 `celldefine
+// sw_mux2_tg_2: mux2, style 'tg', drive 2: X = S ? A1 : A0
+module sw_mux2_tg_2 (X, A0, A1, S);
+  output X;
+  input A0, A1, S;
+
+  assign X = S ? A1 : A0;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 +=> X) = (0.000, 0.000);
+    ifnone (A0 +=> X) = (0.000, 0.000);
+    if (S) (A1 +=> X) = (0.000, 0.000);
+    ifnone (A1 +=> X) = (0.000, 0.000);
+    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
+    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
+    ifnone (S => X) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_mux2_tg_4: mux2, style 'tg', drive 4: X = S ? A1 : A0
+module sw_mux2_tg_4 (X, A0, A1, S);
+  output X;
+  input A0, A1, S;
+
+  assign X = S ? A1 : A0;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 +=> X) = (0.000, 0.000);
+    ifnone (A0 +=> X) = (0.000, 0.000);
+    if (S) (A1 +=> X) = (0.000, 0.000);
+    ifnone (A1 +=> X) = (0.000, 0.000);
+    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
+    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
+    ifnone (S => X) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_mux2i_cm_1: mux2i, style 'cm', drive 1: Y = ~(S ? A1 : A0)
+module sw_mux2i_cm_1 (Y, A0, A1, S);
+  output Y;
+  input A0, A1, S;
+
+  assign Y = ~(S ? A1 : A0);
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 -=> Y) = (0.000, 0.000);
+    ifnone (A0 -=> Y) = (0.000, 0.000);
+    if (S) (A1 -=> Y) = (0.000, 0.000);
+    ifnone (A1 -=> Y) = (0.000, 0.000);
+    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
+    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
+    ifnone (S => Y) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_mux2i_cm_2: mux2i, style 'cm', drive 2: Y = ~(S ? A1 : A0)
+module sw_mux2i_cm_2 (Y, A0, A1, S);
+  output Y;
+  input A0, A1, S;
+
+  assign Y = ~(S ? A1 : A0);
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 -=> Y) = (0.000, 0.000);
+    ifnone (A0 -=> Y) = (0.000, 0.000);
+    if (S) (A1 -=> Y) = (0.000, 0.000);
+    ifnone (A1 -=> Y) = (0.000, 0.000);
+    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
+    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
+    ifnone (S => Y) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_mux2i_cm_4: mux2i, style 'cm', drive 4: Y = ~(S ? A1 : A0)
+module sw_mux2i_cm_4 (Y, A0, A1, S);
+  output Y;
+  input A0, A1, S;
+
+  assign Y = ~(S ? A1 : A0);
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 -=> Y) = (0.000, 0.000);
+    ifnone (A0 -=> Y) = (0.000, 0.000);
+    if (S) (A1 -=> Y) = (0.000, 0.000);
+    ifnone (A1 -=> Y) = (0.000, 0.000);
+    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
+    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
+    ifnone (S => Y) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_mux2i_tg_1: mux2i, style 'tg', drive 1: Y = ~(S ? A1 : A0)
+module sw_mux2i_tg_1 (Y, A0, A1, S);
+  output Y;
+  input A0, A1, S;
+
+  assign Y = ~(S ? A1 : A0);
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 -=> Y) = (0.000, 0.000);
+    ifnone (A0 -=> Y) = (0.000, 0.000);
+    if (S) (A1 -=> Y) = (0.000, 0.000);
+    ifnone (A1 -=> Y) = (0.000, 0.000);
+    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
+    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
+    ifnone (S => Y) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_mux2i_tg_2: mux2i, style 'tg', drive 2: Y = ~(S ? A1 : A0)
+module sw_mux2i_tg_2 (Y, A0, A1, S);
+  output Y;
+  input A0, A1, S;
+
+  assign Y = ~(S ? A1 : A0);
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 -=> Y) = (0.000, 0.000);
+    ifnone (A0 -=> Y) = (0.000, 0.000);
+    if (S) (A1 -=> Y) = (0.000, 0.000);
+    ifnone (A1 -=> Y) = (0.000, 0.000);
+    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
+    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
+    ifnone (S => Y) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_mux2i_tg_4: mux2i, style 'tg', drive 4: Y = ~(S ? A1 : A0)
+module sw_mux2i_tg_4 (Y, A0, A1, S);
+  output Y;
+  input A0, A1, S;
+
+  assign Y = ~(S ? A1 : A0);
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!S) (A0 -=> Y) = (0.000, 0.000);
+    ifnone (A0 -=> Y) = (0.000, 0.000);
+    if (S) (A1 -=> Y) = (0.000, 0.000);
+    ifnone (A1 -=> Y) = (0.000, 0.000);
+    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
+    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
+    ifnone (S => Y) = (0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 // sw_einvn_cm_1: einvn, style 'cm', drive 1: Z = TE_B ? 1'bz : ~A
 module sw_einvn_cm_1 (Z, A, TE_B);
+  output Z;
+  input A, TE_B;
+
+  assign Z = TE_B ? 1'bz : ~A;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!TE_B) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einvn_cm_2: einvn, style 'cm', drive 2: Z = TE_B ? 1'bz : ~A
+module sw_einvn_cm_2 (Z, A, TE_B);
+  output Z;
+  input A, TE_B;
+
+  assign Z = TE_B ? 1'bz : ~A;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!TE_B) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einvn_cm_4: einvn, style 'cm', drive 4: Z = TE_B ? 1'bz : ~A
+module sw_einvn_cm_4 (Z, A, TE_B);
   output Z;
   input A, TE_B;
 
@@ -74,6 +318,142 @@ module sw_einvn_tg_1 (Z, A, TE_B);
     if (!TE_B) (A -=> Z) = (0.000, 0.000);
     ifnone (A -=> Z) = (0.000, 0.000);
     (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einvn_tg_2: einvn, style 'tg', drive 2: Z = TE_B ? 1'bz : ~A
+module sw_einvn_tg_2 (Z, A, TE_B);
+  output Z;
+  input A, TE_B;
+
+  assign Z = TE_B ? 1'bz : ~A;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!TE_B) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einvn_tg_4: einvn, style 'tg', drive 4: Z = TE_B ? 1'bz : ~A
+module sw_einvn_tg_4 (Z, A, TE_B);
+  output Z;
+  input A, TE_B;
+
+  assign Z = TE_B ? 1'bz : ~A;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (!TE_B) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einv_cm_1: einv, style 'cm', drive 1: Z = TE ? ~A : 1'bz
+module sw_einv_cm_1 (Z, A, TE);
+  output Z;
+  input A, TE;
+
+  assign Z = TE ? ~A : 1'bz;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (TE) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einv_cm_2: einv, style 'cm', drive 2: Z = TE ? ~A : 1'bz
+module sw_einv_cm_2 (Z, A, TE);
+  output Z;
+  input A, TE;
+
+  assign Z = TE ? ~A : 1'bz;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (TE) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einv_cm_4: einv, style 'cm', drive 4: Z = TE ? ~A : 1'bz
+module sw_einv_cm_4 (Z, A, TE);
+  output Z;
+  input A, TE;
+
+  assign Z = TE ? ~A : 1'bz;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (TE) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einv_tg_1: einv, style 'tg', drive 1: Z = TE ? ~A : 1'bz
+module sw_einv_tg_1 (Z, A, TE);
+  output Z;
+  input A, TE;
+
+  assign Z = TE ? ~A : 1'bz;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (TE) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einv_tg_2: einv, style 'tg', drive 2: Z = TE ? ~A : 1'bz
+module sw_einv_tg_2 (Z, A, TE);
+  output Z;
+  input A, TE;
+
+  assign Z = TE ? ~A : 1'bz;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (TE) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+// sw_einv_tg_4: einv, style 'tg', drive 4: Z = TE ? ~A : 1'bz
+module sw_einv_tg_4 (Z, A, TE);
+  output Z;
+  input A, TE;
+
+  assign Z = TE ? ~A : 1'bz;
+
+  specify
+    // no delays given: every path is 0 (placeholder until Liberty timing)
+    if (TE) (A -=> Z) = (0.000, 0.000);
+    ifnone (A -=> Z) = (0.000, 0.000);
+    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
   endspecify
 endmodule
 `endcelldefine

@@ -121,7 +121,10 @@ def test_antenna_areas_measured_from_layout(builds, cell):
         assert a.diff_area[pin] > 0 and a.gate_area[pin] == 0
     text = lef_macro(cell, builds[cell].gds)
     for pin in spec.circuit.inputs:
-        assert re.search(rf"PIN {pin}\n.*?ANTENNAGATEAREA [0-9.]+ LAYER Metal1 ;.*?END {pin}",
+        # a gate input declares its gate area, a pass-gate input its diffusion area
+        kind = "ANTENNAGATEAREA" if a.gate_area[pin] else "ANTENNADIFFAREA"
+        assert a.gate_area[pin] or a.diff_area[pin], pin
+        assert re.search(rf"PIN {pin}\n.*?{kind} [0-9.]+ LAYER Metal1 ;.*?END {pin}",
                          text, flags=re.S)
     direction = "OUTPUT TRISTATE" if spec.function.three_state else "OUTPUT"
     for pin in spec.circuit.outputs:

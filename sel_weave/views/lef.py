@@ -262,6 +262,8 @@ def lef_macro(name: str, gds_path) -> str:
                 L.append(f"    ANTENNADIFFAREA {_area(a.diff_area[pin])} LAYER Metal1 ;")
         else:
             L += ["    DIRECTION INPUT ;", "    USE SIGNAL ;"]
+            if a.diff_area.get(pin):   # a pass-gate input reaches diffusion
+                L.append(f"    ANTENNADIFFAREA {_area(a.diff_area[pin])} LAYER Metal1 ;")
             if a.gate_area[pin]:
                 L += ["    ANTENNAMODEL OXIDE1 ;",
                       f"      ANTENNAGATEAREA {_area(a.gate_area[pin])} LAYER Metal1 ;"]
