@@ -48,9 +48,32 @@ bridges. A node that other nets must cross (the mux's output node, a transmissio
 is joined N-to-P in Metal2 instead of a Metal1 strap; those Metal2 pieces are OBS in the LEF.
 Pins are Metal1 only.
 
+## Cells (Release 1: 24 of 24 described and built)
+
+Widths in 0.48 um sites; every cell below is 0 errors in the kit DRC (`run_drc.py --no_density`,
+full deck), matches in the kit LVS against its Hdl21 netlist, and works over every input vector in
+ngspice (schematic and Magic-extracted, tt and ss). Kit cells for scale: `sg13g2_mux2_1` 10,
+`sg13g2_mux2_2` 11, `sg13g2_einvn_2` 9, `sg13g2_einvn_4` 13, `sg13g2_ebufn_2` 10.
+
+| function | style | drive 1 | drive 2 | drive 4 |
+|---|---|---|---|---|
+| mux2  (X = S ? A1 : A0)      | cm | 9 | 10 | 13 |
+| mux2  | tg | 9 | 11 | 14 |
+| mux2i (Y = !(S ? A1 : A0))   | cm | 7 (unbuffered) | 11 | 13 |
+| mux2i | tg | 9 | 11 | 14 |
+| einvn (Z = TE_B ? z : !A)    | cm | 5 | 7 | 11 |
+| einvn | tg | 5 | 7 | 13 |
+| einv  (Z = TE ? !A : z)      | cm | 5 | 7 | 11 |
+| einv  | tg | 5 | 7 | 13 |
+
 ## Known limits (measured, not hidden)
 
-- Drive 1 only for now: widths are 0.58 um (N) / 0.96 um (P) per gate, narrower than the kit's
-  0.74 / 1.12, because the rules pSD.i / pSD.j and the three-track channel leave 1.55 um of N+P
-  width per gate. Larger drives need folded fingers (issue 3).
+- Gate widths are 0.58 um (N) / 0.96 um (P) per finger, narrower than the kit's 0.74 / 1.12:
+  rules pSD.i / pSD.j and the three-track channel leave 1.55 um of N+P width per gate. Drives 2
+  and 4 fold the output stage into 2 or 4 fingers (`ng`); input stages stay at drive 1.
+- `sw_mux2i_cm_1` is unbuffered (its output is the select stack itself); drives 2 and 4 of the
+  CMOS mux2i are buffered (two more stages), so they are slower but stronger.
+- Some internal nodes are joined in Metal2 (bridges); they appear as Metal2/Via1 OBS in the LEF.
+  Pins are Metal1 only.
+- The styles `ptl`, `cpl` and `bst` are named but not yet described (Release 2).
 - References in `docs/references/` are copies made by `make references`.
