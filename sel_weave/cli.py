@@ -106,6 +106,10 @@ def cmd_damage(args) -> int:
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["damage"]:   # its options start with '--': hand them over whole
+        from .verify import damage
+        return damage.main(argv[1:])
     args = parse_args(argv)
     try:
         return globals()[f"cmd_{args.cmd}"](args)

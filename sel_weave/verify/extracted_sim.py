@@ -37,7 +37,7 @@ TSTEP_PS = 10.0
 C_LOAD = "5f"
 R_PULL = "50k"         # weak: a driven output ignores it, a floating one follows it
 PULLS = ("lo", "hi")
-TIMEOUT_S = 120
+TIMEOUT_S = 900       # a drive-4 transient on a loaded 2-core machine
 
 
 class ExtractedSimError(SelWeaveError):

@@ -36,6 +36,11 @@ def verdict_from_lvsdb(lvsdb: Path):
     for cp in xref.each_circuit_pair():
         if cp.status() != kdb.NetlistCrossReference.Match:
             bad.append(f"circuit {cp.first().name if cp.first() else cp.second().name}: {cp.status()}")
+        # A pin matched by position but named differently is a mislabelled layout.
+        for pair in xref.each_pin_pair(cp):
+            a, b = pair.first(), pair.second()
+            if a and b and a.name() and b.name() and a.name().upper() != b.name().upper():
+                bad.append(f"pin {a.name()} (layout) <-> {b.name()} (schematic)")
         for kind, it in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
                          ("pin", xref.each_pin_pair(cp))):
             for pair in it:

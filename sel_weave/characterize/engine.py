@@ -1,0 +1,514 @@
+"""Characterize cells on ngspice: jobs from the function, a process pool, tables out.
+
+A cell is a Target: a name, a truth table (from a sel_weave Function, or any object with
+.inputs/.outputs/.logic), a SPICE netlist and the subckt to call in it, and an area.
+Jobs, one ngspice process each:
+  arc   one (output, input, side state): the whole slew x load grid;
+  pin   one input: every side state x every slew (capacitance, passive energy);
+  leak  every input state (operating points).
+Benches run in a private directory per run under <build>/char (SEL_WEAVE_BUILD or build/),
+removed when the run succeeds; a failing job's bench stays there for inspection.
+"""
+import contextlib
+import itertools
+import os
+import re
+import shutil
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, replace
+from pathlib import Path
+from statistics import mean
+from typing import Dict, Iterable, List, Mapping, Optional, Tuple, Union
+
+from .bench import CAP_SLEW_INDEX, Job, run_job, subckt_ports
+from .data import CellData, InputPin, LibraryData, OutputPin, PowerGroup, TimingGroup
+from .errors import CharError
+from .kitlib import Corner, corner_info
+from .libparse import floats, parse_file, table
+from .logic import (ArcState, TruthTable, arc_states, function_expr, parse_when, passive_sides,
+                    three_state_expr, when_expr)
+
+REPO = Path(__file__).resolve().parents[2]
+
+
+def _build_root() -> Path:
+    return Path(os.environ.get("SEL_WEAVE_BUILD", REPO / "build"))
+
+
+@dataclass(frozen=True)
+class Target:
+    name: str
+    tt: TruthTable
+    netlist: str
+    subckt: str
+    area: float
+    source: str = "schematic"
+
+
+def make_target(name: str, function=None, netlist=None, subckt: Optional[str] = None,
+                area: Optional[float] = None) -> Target:
+    """A cell to characterize. Without `function`, `name` is a sel_weave cell (describe());
+    without `netlist`, its schematic SPICE from build_cell(). Kit or foreign cells: pass the
+    function (anything with .inputs, .outputs, .logic), the netlist and the subckt name."""
+    source = "schematic" if netlist is None else f"netlist {Path(netlist).name}"
+    if function is None or netlist is None or area is None:
+        from ..cells import describe
+        from ..build import build_cell
+        spec = describe(name)
+        function = function or spec.function
+        if netlist is None or area is None:
+            b = build_cell(name)
+            netlist = netlist or b.spice
+            if area is None:
+                from ..tech import load
+                site = load().data["site"]
+                area = round(b.width_sites * site["width"] * site["height"], 6)
+    path = Path(netlist).resolve()
+    if not path.is_file():
+        raise CharError(f"{name}: netlist {path} does not exist")
+    tt = TruthTable.from_logic(tuple(function.inputs), tuple(function.outputs), function.logic)
+    return Target(name, tt, str(path), subckt or name, float(area), source)
+
+
+def _slug(text: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_.-]+", "_", text.replace("!", "n").replace("&", "_"))
+
+
+def _jobs(t: Target, c: Corner, run_dir: Path, only_arcs=None, points=None) -> List[Job]:
+    ports = tuple(subckt_ports(t.netlist, t.subckt))
+    tri = tuple(o for o in t.tt.outputs if t.tt.three_state(o))
+    grid = tuple(points) if points else tuple((s, l) for s in c.slews for l in c.loads)
+    base = dict(cell=t.name, corner=c.name, netlist=t.netlist, subckt=t.subckt, ports=ports,
+                inputs=t.tt.inputs, outputs=t.tt.outputs, three_state=tri)
+    d = run_dir / _slug(t.name)
+    jobs = []
+    for a in (only_arcs if only_arcs is not None else arc_states(t.tt)):
+        wd = d / _slug(f"arc_{a.related}_{a.output}_{a.when or 'all'}")
+        jobs.append(Job(kind="arc", workdir=str(wd), arc=a, points=grid, **base))
+    if only_arcs is None:
+        for pin in t.tt.inputs:
+            others = [i for i in t.tt.inputs if i != pin]
+            states = tuple(tuple(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others)))
+            jobs.append(Job(kind="pin", workdir=str(d / f"pin_{_slug(pin)}"), pin=pin, states=states,
+                            passive=tuple(passive_sides(t.tt, pin)),
+                            points=tuple((s, c.loads[0]) for s in c.slews), **base))
+        full = tuple(tuple(zip(t.tt.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(t.tt.inputs)))
+        jobs.append(Job(kind="leak", workdir=str(d / "leak"), states=full, **base))
+    return jobs
+
+
+def _worker_init():
+    os.environ["OMP_NUM_THREADS"] = "1"      # one ngspice thread per worker
+
+
+def _work(job: Job):
+    """Run one job; its bench directory (decks, logs, waveforms: megabytes) is removed once
+    the waveforms are measured, and kept for inspection when the job fails."""
+    t0 = time.monotonic()
+    r = run_job(job, corner_info(job.corner))
+    shutil.rmtree(job.workdir, ignore_errors=True)
+    return r, time.monotonic() - t0
+
+
+@contextlib.contextmanager
+def _private_root(corner: str, label: str):
+    """A fresh directory under <build>/char for one run: concurrent runs (other processes,
+    other threads) never share a bench directory. Removed when the run succeeds."""
+    base = _build_root() / "char"
+    base.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix=f"{corner}-{_slug(label)}-", dir=base))
+    yield d
+    shutil.rmtree(d, ignore_errors=True)
+
+
+def default_jobs() -> int:
+    return max(1, (os.cpu_count() or 2) // 2)
+
+
+def _run_all(jobs: List[Job], n_workers: int, progress=True) -> List:
+    results = [None] * len(jobs)
+    if n_workers <= 1:
+        _worker_init()
+        for k, j in enumerate(jobs):
+            results[k], dt = _work(j)
+            if progress:
+                print(f"[{k + 1}/{len(jobs)}] {j.label} ({dt:.1f} s)", flush=True)
+        return results
+    with ProcessPoolExecutor(max_workers=n_workers, initializer=_worker_init) as ex:
+        futs = {ex.submit(_work, j): k for k, j in enumerate(jobs)}
+        done = 0
+        for f in as_completed(futs):
+            k = futs[f]
+            try:
+                results[k], dt = f.result()
+            except CharError:
+                for other in futs:
+                    other.cancel()
+                raise
+            done += 1
+            if progress:
+                print(f"[{done}/{len(jobs)}] {jobs[k].label} ({dt:.1f} s)", flush=True)
+    return results
+
+
+# ---------- assembly ----------
+
+def _tbl2(c: Corner, data: Dict, pick) -> Tuple[Tuple[float, ...], ...]:
+    return tuple(tuple(pick(data[(s, l)]) for l in c.loads) for s in c.slews)
+
+
+def _elementwise(tables, fn):
+    return tuple(tuple(fn(vals) for vals in zip(*rows)) for rows in zip(*tables))
+
+
+def _combine_sense(senses):
+    s = set(senses)
+    return s.pop() if len(s) == 1 else "non_unate"
+
+
+def _sdf(side):
+    return " && ".join(f"{p} == 1'b{v}" for p, v in side)
+
+
+def _assemble(t: Target, c: Corner, jobs: List[Job], results: List) -> CellData:
+    tu, cu, eu, lu = c.time_unit, c.cap_unit, c.energy_unit, c.leak_unit
+    by_arc = {j.arc: r for j, r in zip(jobs, results) if j.kind == "arc"}
+    by_pin = {j.pin: r for j, r in zip(jobs, results) if j.kind == "pin"}
+    leak = next(r for j, r in zip(jobs, results) if j.kind == "leak")
+    outputs = []
+    for o in t.tt.outputs:
+        timing, power = [], []
+        for i in t.tt.inputs:
+            comb = [a for a in by_arc if a.output == o and a.related == i and a.kind == "comb"]
+            tri = [a for a in by_arc if a.output == o and a.related == i and a.kind == "tri"]
+            if comb:
+                groups = []
+                for a in comb:
+                    r = by_arc[a]
+                    tabs = (("cell_rise", _tbl2(c, r, lambda x: x["rise"][0] / tu)),
+                            ("rise_transition", _tbl2(c, r, lambda x: x["rise"][1] / tu)),
+                            ("cell_fall", _tbl2(c, r, lambda x: x["fall"][0] / tu)),
+                            ("fall_transition", _tbl2(c, r, lambda x: x["fall"][1] / tu)))
+                    pw = (_tbl2(c, r, lambda x: x["rise"][2] / eu), _tbl2(c, r, lambda x: x["fall"][2] / eu))
+                    groups.append((a, tabs, pw))
+                multi = len(groups) > 1
+                for a, tabs, pw in groups:
+                    timing.append(TimingGroup(i, "combinational", a.sense, a.when if multi else None, tabs))
+                    power.append(PowerGroup(i, a.when if multi else None, pw[0], pw[1]))
+                if multi:   # default arc: worst case over the conditions (as the kit does for mux2 S)
+                    names = [n for n, _ in groups[0][1]]
+                    timing.append(TimingGroup(i, "combinational", _combine_sense(a.sense for a, _, _ in groups),
+                                              None, tuple((n, _elementwise([dict(g[1])[n] for g in groups], max))
+                                                          for n in names)))
+                    power.append(PowerGroup(i, None, _elementwise([g[2][0] for g in groups], mean),
+                                            _elementwise([g[2][1] for g in groups], mean)))
+            if tri:
+                timing += _tri_groups(c, i, tri, by_arc, power)
+        outputs.append(OutputPin(o, function_expr(t.tt, o), three_state_expr(t.tt, o),
+                                 c.delay_template.indices[1][0], c.delay_template.indices[1][-1],
+                                 tuple(timing), tuple(power)))
+    inputs = []
+    for i in t.tt.inputs:
+        r = by_pin[i]
+        cap_slew = c.slews[CAP_SLEW_INDEX]
+        rise = [v["rise"][0] / cu for (side, s), v in r.items() if s == cap_slew]
+        fall = [v["fall"][0] / cu for (side, s), v in r.items() if s == cap_slew]
+        pgroups = []
+        ps = passive_sides(t.tt, i)
+        ptabs = []
+        for side in ps:
+            rt = tuple(r[(side, s)]["rise"][1] / eu for s in c.slews)
+            ft = tuple(r[(side, s)]["fall"][1] / eu for s in c.slews)
+            ptabs.append((side, rt, ft))
+        multi = len(ptabs) > 1
+        for side, rt, ft in ptabs:
+            pgroups.append(PowerGroup(None, when_expr(side) if multi else None, (rt,), (ft,)))
+        if multi:
+            pgroups.append(PowerGroup(None, None, (tuple(mean(x) for x in zip(*[p[1] for p in ptabs])),),
+                                      (tuple(mean(x) for x in zip(*[p[2] for p in ptabs])),)))
+        inputs.append(InputPin(i, mean(rise + fall), mean(rise), mean(fall), (min(rise), max(rise)),
+                               (min(fall), max(fall)), c.delay_template.indices[0][-1], tuple(pgroups)))
+    leakage = tuple((when_expr(state), leak[state] / lu) for state in leak)
+    return CellData(t.name, t.area, mean(v for _, v in leakage), leakage, tuple(outputs), tuple(inputs),
+                    t.source)
+
+
+def _tri_groups(c: Corner, pin, tri: List[ArcState], by_arc, power: list) -> List[TimingGroup]:
+    """Enable (Z->1 cell_rise, Z->0 cell_fall) and disable (0->Z cell_rise, 1->Z cell_fall) groups."""
+    tu, eu = c.time_unit, c.energy_unit
+    enable_sense = lambda a: "negative_unate" if a.z_value == 1 else "positive_unate"   # noqa: E731
+    disable_sense = lambda a: "positive_unate" if a.z_value == 1 else "negative_unate"  # noqa: E731
+    ones = [a for a in tri if a.driven == 1]
+    zeros = [a for a in tri if a.driven == 0]
+    en = {a: (_tbl2(c, by_arc[a]["enable"], lambda x: x[0] / tu), _tbl2(c, by_arc[a]["enable"], lambda x: x[1] / tu),
+              _tbl2(c, by_arc[a]["enable"], lambda x: x[2] / eu)) for a in tri}
+    dis = {a: tuple(tuple(by_arc[a]["disable"][s] / tu for _ in c.loads) for s in c.slews) for a in tri}
+
+    def enable_tabs(a):
+        d, tr, _ = en[a]
+        return (("cell_rise", d), ("rise_transition", tr)) if a.driven == 1 else \
+            (("cell_fall", d), ("fall_transition", tr))
+
+    def disable_tabs(a):
+        # A floating output has no transition; readers (OpenSTA) want one next to each delay.
+        # As the kit does for its einvn, the delay is repeated there (negative values -> 0).
+        tr = tuple(tuple(max(0.0, v) for v in row) for row in dis[a])
+        return (("cell_rise", dis[a]), ("rise_transition", tr)) if a.driven == 0 else \
+            (("cell_fall", dis[a]), ("fall_transition", tr))
+
+    groups = []
+    if len(ones) <= 1 and len(zeros) <= 1:
+        groups.append(TimingGroup(pin, "three_state_enable", _combine_sense(map(enable_sense, tri)), None,
+                                  sum((enable_tabs(a) for a in ones + zeros), ())))
+        groups.append(TimingGroup(pin, "three_state_disable", _combine_sense(map(disable_sense, tri)), None,
+                                  sum((disable_tabs(a) for a in zeros + ones), ())))
+        power.append(PowerGroup(pin, None, en[ones[0]][2] if ones else None, en[zeros[0]][2] if zeros else None))
+        return groups
+    for a in tri:
+        groups.append(TimingGroup(pin, "three_state_enable", enable_sense(a), a.when, enable_tabs(a)))
+        groups.append(TimingGroup(pin, "three_state_disable", disable_sense(a), a.when, disable_tabs(a)))
+        power.append(PowerGroup(pin, a.when, en[a][2] if a.driven == 1 else None,
+                                en[a][2] if a.driven == 0 else None))
+    for ttype, fn, sense in (("three_state_enable", enable_tabs, enable_sense),
+                             ("three_state_disable", disable_tabs, disable_sense)):
+        merged: Dict[str, list] = {}
+        for a in tri:
+            for name, tab in fn(a):
+                merged.setdefault(name, []).append(tab)
+        order = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+        groups.append(TimingGroup(pin, ttype, _combine_sense(map(sense, tri)), None,
+                                  tuple((n, _elementwise(merged[n], max)) for n in order if n in merged)))
+    return groups
+
+
+# ---------- public API ----------
+
+TargetLike = Union[str, Target]
+
+
+def characterize(names: Iterable[TargetLike], corner: str, netlists: Optional[Mapping[str, str]] = None,
+                 jobs: Optional[int] = None, progress: bool = True) -> LibraryData:
+    """Characterize cells at one corner. `names`: sel_weave cell names or Targets (make_target).
+    `netlists`: cell name -> SPICE netlist to use instead of the schematic (its .subckt header
+    gives the port order). `jobs`: ngspice workers (default: half the cores)."""
+    c = corner_info(corner)
+    netlists = dict(netlists or {})
+    targets = []
+    for n in names:
+        if not isinstance(n, Target):
+            t = make_target(n, netlist=netlists.get(n))
+        elif n.name in netlists:
+            t = make_target(n.name, function=_FunctionOf(n.tt), netlist=netlists[n.name],
+                            subckt=n.subckt, area=n.area)
+        else:
+            t = n
+        targets.append(t)
+    if not targets:
+        raise CharError("no cells to characterize")
+    if len({t.name for t in targets}) != len(targets):
+        raise CharError("a cell is listed twice")
+    n_workers = default_jobs() if jobs is None else int(jobs)
+    if n_workers < 1:
+        raise CharError("jobs must be 1 or more")
+    with _private_root(corner, targets[0].name if len(targets) == 1 else "lib") as run_dir:
+        all_jobs, owner = [], []
+        for t in targets:
+            js = _jobs(t, c, run_dir)
+            all_jobs += js
+            owner += [t.name] * len(js)
+        if progress:
+            print(f"characterize {corner}: {len(targets)} cells, {len(all_jobs)} jobs, {n_workers} workers",
+                  flush=True)
+        results = _run_all(all_jobs, n_workers, progress)
+    cells = []
+    for t in targets:
+        idx = [k for k, o in enumerate(owner) if o == t.name]
+        cells.append(_assemble(t, c, [all_jobs[k] for k in idx], [results[k] for k in idx]))
+    return LibraryData(corner, tuple(cells))
+
+
+@dataclass(frozen=True)
+class _FunctionOf:
+    tt: TruthTable
+
+    @property
+    def inputs(self):
+        return self.tt.inputs
+
+    @property
+    def outputs(self):
+        return self.tt.outputs
+
+    def logic(self, v):
+        bits = tuple(v[i] for i in self.tt.inputs)
+        return dict(zip(self.tt.outputs, dict(self.tt.rows)[bits]))
+
+
+@dataclass(frozen=True)
+class ArcSpec:
+    """One Liberty table of one timing group: related pin -> output, timing_type, table
+    (cell_rise | cell_fall | rise_transition | fall_transition), `when` for conditional groups."""
+    related_pin: str
+    output: str
+    timing_type: str
+    table: str
+    when: Optional[str] = None
+
+
+_KIND = {"combinational": "comb", "three_state_enable": "tri", "three_state_disable": "tri"}
+
+
+def _state_for(t: Target, spec: ArcSpec) -> ArcState:
+    if spec.timing_type not in _KIND:
+        raise CharError(f"unsupported timing_type '{spec.timing_type}'")
+    if spec.table not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        raise CharError(f"unsupported table '{spec.table}'")
+    rising = spec.table in ("cell_rise", "rise_transition")
+    cands = [a for a in arc_states(t.tt)
+             if a.output == spec.output and a.related == spec.related_pin and a.kind == _KIND[spec.timing_type]]
+    if spec.timing_type == "three_state_enable":
+        cands = [a for a in cands if a.driven == (1 if rising else 0)]
+    elif spec.timing_type == "three_state_disable":
+        if spec.table not in ("cell_rise", "cell_fall"):
+            raise CharError("three_state_disable arcs have delays only")
+        cands = [a for a in cands if a.driven == (0 if rising else 1)]
+    if spec.when:
+        want = parse_when(spec.when)
+        cands = [a for a in cands if dict(a.side) == want]
+    if len(cands) != 1:
+        raise CharError(f"{t.name}: {spec} matches {len(cands)} arcs; give the `when` of a conditional group")
+    return cands[0]
+
+
+def simulate_arc(name: TargetLike, corner: str, arc_spec: ArcSpec, slew: float, load: float,
+                 netlist: Optional[str] = None) -> float:
+    """Re-simulate one Liberty table entry at (slew s, load F) with the same bench as
+    characterize(); returns seconds (delay, or transition for *_transition tables). For
+    three_state_disable the bench's method applies (smallest table load, see bench.py)."""
+    c = corner_info(corner)
+    t = name if isinstance(name, Target) else make_target(name, netlist=netlist)
+    if isinstance(name, Target) and netlist:
+        t = make_target(name.name, function=_FunctionOf(name.tt), netlist=netlist, subckt=name.subckt,
+                        area=name.area)
+    a = _state_for(t, arc_spec)
+    with _private_root(corner, t.name) as run_dir:
+        job = _jobs(t, c, run_dir, only_arcs=[a], points=[(slew, load)])[0]
+        old = os.environ.get("OMP_NUM_THREADS")
+        os.environ["OMP_NUM_THREADS"] = "1"
+        try:
+            r = run_job(job, c)
+        finally:
+            if old is None:
+                os.environ.pop("OMP_NUM_THREADS", None)
+            else:
+                os.environ["OMP_NUM_THREADS"] = old
+    rising = arc_spec.table in ("cell_rise", "rise_transition")
+    k = 0 if arc_spec.table.startswith("cell_") else 1
+    if a.kind == "comb":
+        return r[(slew, load)]["rise" if rising else "fall"][k]
+    if arc_spec.timing_type == "three_state_enable":
+        return r["enable"][(slew, load)][k]
+    return r["disable"][slew]
+
+
+@dataclass(frozen=True)
+class ArcCheck:
+    spec: ArcSpec
+    slew: float
+    load: float
+    liberty: float        # s
+    simulated: float      # s
+    tol: float
+
+    @property
+    def error(self) -> float:
+        return (self.simulated - self.liberty) / self.liberty
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.error) <= self.tol
+
+    def describe(self) -> str:
+        return (f"{self.spec.related_pin}->{self.spec.output} {self.spec.timing_type} {self.spec.table}"
+                f"{' when ' + self.spec.when if self.spec.when else ''} at slew {self.slew * 1e9:.4g} ns, "
+                f"load {self.load * 1e15:.4g} fF: Liberty {self.liberty * 1e12:.1f} ps, simulated "
+                f"{self.simulated * 1e12:.1f} ps ({self.error:+.1%}, tolerance {self.tol:.0%})")
+
+
+def _liberty_scale(lib, attr, base):
+    from .kitlib import _scale
+    return _scale(lib.attr(attr), base)
+
+
+def check_arc(lib_path, name: TargetLike, corner: str, spec: ArcSpec, i: int, j: int,
+              netlist: Optional[str] = None, tol: float = 0.10) -> ArcCheck:
+    """Liberty trust check: re-simulate entry [i][j] of one table of a Liberty file and compare."""
+    lib = parse_file(lib_path)
+    cname = name.name if isinstance(name, Target) else name
+    cell = lib.group("cell", cname)
+    if cell is None:
+        raise CharError(f"{lib_path}: no cell {cname}")
+    pin = cell.group("pin", spec.output)
+    if pin is None:
+        raise CharError(f"{lib_path}: {cname} has no pin {spec.output}")
+    found = [g for g in pin.groups("timing")
+             if g.attr("related_pin") == spec.related_pin and g.attr("timing_type", "combinational") == spec.timing_type
+             and (g.attr("when") or None) == (spec.when or None)]
+    if len(found) != 1:
+        raise CharError(f"{lib_path}: {cname}/{spec.output}: {len(found)} timing groups match {spec}")
+    tabs = found[0].groups(spec.table)
+    if len(tabs) != 1:
+        raise CharError(f"{lib_path}: timing group has no {spec.table}")
+    tg = tabs[0]
+    tu = _liberty_scale(lib, "time_unit", "s")
+    cap = lib.complex("capacitive_load_unit")
+    from .kitlib import _scale
+    cu = float(cap[0]) * _scale("1" + cap[1], "f")
+    tmpl = lib.group("lu_table_template", tg.args[0]) if tg.args else None
+    idx1 = tg.complex("index_1") or (tmpl and tmpl.complex("index_1"))
+    idx2 = tg.complex("index_2") or (tmpl and tmpl.complex("index_2"))
+    if not idx1 or not idx2:
+        raise CharError(f"{lib_path}: table without indices")
+    slew, load = floats(idx1[0])[i] * tu, floats(idx2[0])[j] * cu
+    value = table(tg)[i][j] * tu
+    sim = simulate_arc(name, corner, spec, slew, load, netlist=netlist)
+    return ArcCheck(spec, slew, load, value, sim, tol)
+
+
+def kit_target(cell: str, function, corner: str = "typ") -> Target:
+    """A kit standard cell (e.g. sg13g2_mux2_1) as a Target: the kit's schematic SPICE, the
+    area from the kit Liberty, and a logic function supplied by the caller (pins by name)."""
+    from .kitlib import kit_library
+    lib = kit_library(corner)
+    g = lib.group("cell", cell)
+    if g is None:
+        raise CharError(f"the kit Liberty has no cell {cell}")
+    spice = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    t = make_target(cell, function=function, netlist=str(spice), subckt=cell, area=float(g.attr("area")))
+    return replace(t, source="kit schematic")
+
+
+def trust_arc(name: TargetLike, lib_path, netlist: Optional[str] = None, corner: str = "typ",
+              tol: float = 0.10) -> Tuple[str, float]:
+    """Liberty trust check with a fixed choice of arc: the first timing group of the cell's first
+    output in the Liberty file, its first delay table, at the middle of the table. Returns
+    (description, relative error of the re-simulation against the Liberty entry)."""
+    lib = parse_file(lib_path)
+    cname = name.name if isinstance(name, Target) else name
+    cell = lib.group("cell", cname)
+    if cell is None:
+        raise CharError(f"{lib_path}: no cell {cname}")
+    for pin in cell.groups("pin"):
+        if pin.attr("direction") != "output" or not pin.groups("timing"):
+            continue
+        g = pin.groups("timing")[0]
+        tname = next(n for n in ("cell_rise", "cell_fall") if g.groups(n))
+        tg = g.groups(tname)[0]
+        rows = table(tg)
+        spec = ArcSpec(g.attr("related_pin"), pin.args[0], g.attr("timing_type", "combinational"), tname,
+                       g.attr("when") or None)
+        chk = check_arc(lib_path, name, corner, spec, len(rows) // 2, len(rows[0]) // 2, netlist=netlist, tol=tol)
+        return chk.describe(), chk.error
+    raise CharError(f"{lib_path}: {cname} has no output with timing")

@@ -1,0 +1,1121 @@
+"""Fault injection: damage a COPY of a cell's artefact and run the real check that must catch it.
+
+Every fault in FAULTS
+  * builds the undamaged cell into its own work directory (never the source tree, never the
+    shared build/gds of the other stages),
+  * `apply(cell, workdir, seed)` writes a damaged copy of one artefact (GDS, LEF, pickled
+    sticks, Liberty) next to it and returns the artefact paths,
+  * `check(cell, artefacts, workdir)` runs the real check(s) on those artefacts and returns
+    (caught, detail): caught only if EVERY check the fault names flags it.
+`run_fault` runs the checks on the damaged copy AND on the undamaged original in the same
+run; a fault is demonstrated only if the damaged copy is caught and the original is clean.
+
+    sel-weave damage --fault NAME CELL [--out DIR] [--seed N]
+    sel-weave damage --list
+
+Exit code 0 when the fault is caught and the original passes, 1 otherwise, 2 on an error.
+"""
+import argparse
+import contextlib
+import dataclasses
+import os
+import pickle
+import random
+import re
+import shutil
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Dict, List, Optional, Tuple
+
+import klayout.db as kdb
+
+from .. import SelWeaveError
+from .. import tech as techmod
+
+REPO = Path(__file__).resolve().parents[2]
+DEFAULT_OUT = REPO / "build" / "damage"
+WAITING_BST = "waiting for the bulk-bootstrapped style (Release 2)"
+M1B_UNDER = 10            # dbu (0.01 um) under M1.b for the m1-space fault
+CORNER = "tt"             # extracted-simulation corner
+LIB_CORNER = "typ"        # Liberty corner of halve-delay
+
+
+class DamageError(SelWeaveError):
+    """A fault cannot be applied to this cell, or its damage did not take."""
+
+
+class FaultWaiting(DamageError):
+    """The fault targets something the library does not build yet."""
+
+
+# ============================================================== verdicts
+
+@dataclass
+class Verdict:
+    """One real check on one artefact set.
+    flagged: the check fails the way the fault predicts (e.g. DRC reports M1.b);
+    clean:   the check passes outright (what the undamaged original must do)."""
+    check: str
+    flagged: bool
+    clean: bool
+    detail: str
+    required: bool = True       # False: run for information (why another check is the place)
+
+    def line(self) -> str:
+        state = "FAILS" if self.flagged else ("passes" if self.clean else "fails otherwise")
+        opt = "" if self.required else " [informative]"
+        return f"{self.check}{opt}: {state} -- {self.detail}"
+
+
+@dataclass
+class Outcome:
+    fault: str
+    cell: str
+    seed: int
+    damaged: List[Verdict] = field(default_factory=list)
+    original: List[Verdict] = field(default_factory=list)
+    what: str = ""            # description of the damage
+    artefacts: Dict[str, Path] = field(default_factory=dict)
+    error: str = ""
+    seconds: float = 0.0
+
+    @property
+    def caught(self) -> bool:
+        req = [v for v in self.damaged if v.required]
+        return bool(req) and all(v.flagged for v in req)
+
+    @property
+    def original_clean(self) -> bool:
+        req = [v for v in self.original if v.required]
+        return bool(req) and all(v.clean for v in req)
+
+    @property
+    def ok(self) -> bool:
+        return not self.error and self.caught and self.original_clean
+
+    @property
+    def caught_by(self) -> List[str]:
+        return [v.check for v in self.damaged if v.flagged]
+
+    def report(self) -> str:
+        head = (f"{self.fault} on {self.cell} (seed {self.seed}): "
+                f"{'CAUGHT' if self.ok else 'NOT DEMONSTRATED'} ({self.seconds:.1f} s)")
+        lines = [head]
+        if self.what:
+            lines.append(f"  damage: {self.what}")
+        if self.error:
+            lines.append(f"  error: {self.error}")
+        for v in self.damaged:
+            lines.append(f"  damaged  {v.line()}")
+        for v in self.original:
+            lines.append(f"  original {v.line()}")
+        if self.ok:
+            lines.append(f"  caught by: {', '.join(self.caught_by)}")
+        return "\n".join(lines)
+
+
+# ============================================================== builds and geometry
+
+_BUILD_LOCK = threading.Lock()   # Hdl21 and the compactor are not known to be thread-safe
+# Simulations and kit runs at once: ngspice and the kit DRC use threads of their own.
+def _heavy_slots() -> int:
+    """Half the cores, fewer when the machine is already busy (a starved ngspice runs into
+    the extracted simulation's timeout)."""
+    cpus = os.cpu_count() or 2
+    try:
+        busy = int(os.getloadavg()[0])
+    except OSError:
+        busy = 0
+    return max(2, min(cpus // 2, cpus - busy))
+
+
+_HEAVY = threading.BoundedSemaphore(_heavy_slots())
+
+
+def original(cell: str, workdir: Path) -> Dict[str, Path]:
+    """Build the undamaged cell into workdir/orig (once); its artefacts."""
+    from ..build import build_cell, paths
+    out = Path(workdir) / "orig"
+    with _BUILD_LOCK:
+        p = paths(cell, out)
+        if not (p["gds"].is_file() and p["cdl"].is_file()):
+            build_cell(cell, out)
+    return {"gds": p["gds"], "cdl": p["cdl"], "spice": p["spice"]}
+
+
+@dataclass
+class Geometry:
+    """The compactor's own net-tagged shapes of a cell (same coordinates as its GDS)."""
+    spec: object
+    frame: object
+    xat: Dict[str, int]
+    width: int
+    by_layer: Dict[str, Dict[str, kdb.Region]]
+    strap: Dict[Tuple[str, str], Tuple[int, int]]   # (label,row) -> Metal1 strap (x0,x1)
+
+    def net_region(self, layer: str, net: str) -> kdb.Region:
+        r = kdb.Region()
+        r += self.by_layer.get(layer, {}).get(net, kdb.Region())
+        return r.merged()
+
+
+def geometry(cell: str) -> Geometry:
+    """Compact the cell again and keep the per-net regions the compactor checks for shorts
+    (read through its `_check_nets` hook: the layout it returns has lost the nets)."""
+    from ..cells import describe
+    from ..compact.compactor import Compactor
+    spec = describe(cell)
+    with _BUILD_LOCK:
+        comp = Compactor(spec)
+        seen = {}
+        real = comp._check_nets
+
+        def spy(by_layer):
+            seen["by_layer"] = by_layer
+            return real(by_layer)
+        comp._check_nets = spy
+        comp.build()
+        cols, xs, width = comp.pack()
+    t = comp.t
+    by_layer = {layer: {net: reg.dup() for net, reg in nets.items()}
+                for layer, nets in seen["by_layer"].items()}
+    # The frame's rails are drawn without a net: they are VSS and VDD.
+    m1 = by_layer.setdefault("Metal1", {})
+    for net, key in (("VSS", "vss_rail_y"), ("VDD", "vdd_rail_y")):
+        b, top = t.row(key)
+        m1.setdefault(net, kdb.Region()).insert(kdb.Box(0, b, width, top))
+    strap = {}
+    for col, x in zip(cols, xs):
+        for s in col.shapes:
+            if s.layer == "Metal1":
+                for row in ("n", "p"):
+                    lo, hi = comp.f.row(row)
+                    if s.box.bottom < hi and s.box.top > lo and s.box.left <= 0 <= s.box.right:
+                        strap.setdefault((col.label, row), (x + s.box.left, x + s.box.right))
+    return Geometry(spec, comp.f, {c.label: x for c, x in zip(cols, xs)}, width, by_layer, strap)
+
+
+def _layers(ly: kdb.Layout):
+    t = techmod.load()
+    return {key: ly.layer(*t.layer(*key)) for key in (
+        ("Metal1", "drawing"), ("Metal1", "pin"), ("Metal1", "text"), ("Cont", "drawing"),
+        ("Activ", "drawing"), ("GatPoly", "drawing"), ("Metal2", "drawing"), ("Via1", "drawing"))}
+
+
+def _read(gds: Path, cell: str):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise DamageError(f"{gds} has no cell {cell}")
+    return ly, top
+
+
+def _write(ly: kdb.Layout, dst: Path) -> Path:
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dst.with_name(dst.name + ".tmp.gds")
+    ly.write(str(tmp))
+    os.replace(tmp, dst)
+    return dst
+
+
+def _replace_region(top: kdb.Cell, li: int, region: kdb.Region):
+    top.shapes(li).clear()
+    top.shapes(li).insert(region)
+
+
+def _region(top: kdb.Cell, li: int) -> kdb.Region:
+    return kdb.Region(top.shapes(li))
+
+
+def _labels(top: kdb.Cell, li: int) -> Dict[str, kdb.Point]:
+    return {s.text_string: s.text_pos for s in top.shapes(li).each() if s.is_text()}
+
+
+def _swap_labels(src: Path, dst: Path, cell: str, a: str, b: str) -> Path:
+    """Copy with the text labels a and b exchanged (shapes untouched)."""
+    ly, top = _read(src, cell)
+    swapped = 0
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_text() and s.text_string in (a, b):
+                s.text_string = b if s.text_string == a else a
+                swapped += 1
+    if swapped != 2:
+        raise DamageError(f"{cell}: expected one {a} and one {b} label, swapped {swapped}")
+    return _write(ly, dst)
+
+
+def _piece_at(region: kdb.Region, pt: kdb.Point) -> Optional[int]:
+    """Index of the merged polygon of region containing pt (None if none)."""
+    probe = kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))
+    for i, poly in enumerate(region.merged().each()):
+        if not (kdb.Region(poly) & probe).is_empty():
+            return i
+    return None
+
+
+def _cut_metal1(src: Path, dst: Path, cell: str, cut: kdb.Box) -> Path:
+    """Copy with the box removed from Metal1 drawing and pin (the wire is gone)."""
+    ly, top = _read(src, cell)
+    L = _layers(ly)
+    for key in (("Metal1", "drawing"), ("Metal1", "pin")):
+        li = L[key]
+        reg = _region(top, li)
+        if key == ("Metal1", "drawing") and (reg & kdb.Region(cut)).is_empty():
+            raise DamageError(f"{cell}: the cut {cut} removes no Metal1")
+        _replace_region(top, li, (reg - kdb.Region(cut)).merged())
+    return _write(ly, dst)
+
+
+# ============================================================== checks
+
+def _lvs(cell, art, rundir) -> Verdict:
+    from .kit import KitError
+    from .lvs import run_lvs
+    try:
+        r = run_lvs(art["gds"], art["cdl"], cell, Path(rundir) / "lvs")
+    except KitError as e:
+        # run_lvs refuses when the kit's verdict (strict port mode) and the database's
+        # cross-reference disagree. A label swap does exactly that: the cross-reference
+        # pairs pins by topology (A0<->A1, both 'Match'), the kit flags the misnamed port.
+        flagged = _kit_port_failure(Path(rundir) / "lvs", cell)
+        if flagged is None:
+            raise
+        return Verdict("kit LVS", True, False,
+                       f"kit LVS FAIL in strict port mode, pins paired by topology under other "
+                       f"names: {flagged} (run_lvs raised: {e})")
+    return Verdict("kit LVS", not r.match, r.match, r.detail)
+
+
+def _kit_port_failure(rundir: Path, cell: str) -> Optional[str]:
+    """If the kit log says FAIL and the top circuit pairs pins of different names: those."""
+    log = rundir / "run_lvs.log"
+    dbs = sorted(rundir.glob("*.lvsdb"))
+    if not log.is_file() or not dbs or "Comparison mode: FAIL" not in log.read_text(errors="replace"):
+        return None
+    db = kdb.LayoutVsSchematic()
+    db.read(str(dbs[0]))
+    xref = db.xref()
+    bad = []
+    for cp in xref.each_circuit_pair():
+        if not cp.first() or cp.first().name != cell:
+            continue
+        for pair in xref.each_pin_pair(cp):
+            a, b = pair.first(), pair.second()
+            if a and b and a.expanded_name().upper() != b.expanded_name().upper():
+                bad.append(f"layout {a.expanded_name()} <-> schematic {b.expanded_name()}")
+    return "; ".join(bad) or None
+
+
+def _drc_m1b(cell, art, rundir) -> Verdict:
+    from .drc import run_drc
+    with _HEAVY:
+        r = run_drc(art["gds"], cell, Path(rundir) / "drc")
+    return Verdict("kit DRC", "M1.b" in r.by_rule, r.clean, r.summary())
+
+
+def _drc_info(cell, art, rundir) -> Verdict:
+    from .drc import run_drc
+    if art.get("gds") is None:
+        return Verdict("kit DRC", False, False, "no layout to check", required=False)
+    with _HEAVY:
+        r = run_drc(art["gds"], cell, Path(rundir) / "drc")
+    return Verdict("kit DRC", not r.clean, r.clean, r.summary(), required=False)
+
+
+def _extracted_sim(cell, art, rundir) -> Verdict:
+    """Magic extraction of the GDS, then ngspice vs the Verilog model (one corner)."""
+    from ..cells import describe
+    from .extracted_sim import compare
+    from .pex import PexError, check, run_magic, summarize
+    spec = describe(cell)
+    with _HEAVY:
+        net = run_magic(cell, art["gds"], Path(rundir) / "pex")   # tool errors propagate
+        try:
+            check(summarize(net, cell), spec.circuit)
+        except PexError as e:                                      # the extraction's own check
+            return Verdict("extracted sim", True, False, f"extraction check: {e}")
+        cmp = compare(spec, net, CORNER, Path(rundir) / "xsim")
+    return Verdict("extracted sim", not cmp.ok, cmp.ok, cmp.describe(limit=3).replace("\n", " | "))
+
+
+def _sticks(cell, art, rundir) -> Verdict:
+    """The sticks' own check: validate(), then the devices they imply against the circuit."""
+    from ..cells import describe
+    from ..sticks import StickError
+    with open(art["sticks"], "rb") as f:
+        sticks = pickle.load(f)
+    try:
+        sticks.validate()
+    except StickError as e:
+        return Verdict("stick validation", True, False, str(e))
+    want = describe(cell).circuit.device_signature()
+    got = sticks.implied_devices()
+    if got != want:
+        diff = (got - want) + (want - got)
+        return Verdict("stick validation", True, False,
+                       f"implied devices differ from the circuit: {dict(diff)}")
+    return Verdict("stick validation", False, True, "valid; implies the circuit's devices")
+
+
+def _compactor(cell, art, rundir) -> Verdict:
+    """Informative: what the compactor makes of the sticks when validation is bypassed."""
+    note = art.get("compaction")
+    if note:
+        return Verdict("compactor", True, False, note, required=False)
+    return Verdict("compactor", False, True, "draws it without complaint (it checks Metal1, "
+                   "GatPoly and Metal2 nets, not which nets share an Activ)", required=False)
+
+
+def _lef(cell, art, rundir) -> Verdict:
+    from ..views.lef import check_lef_against_layout
+    problems = check_lef_against_layout(art["lef"], cell, art["gds"])
+    pin = art.get("pin")
+    hit = [p for p in problems if pin and f"pin {pin} " in p]
+    return Verdict("LEF vs layout", bool(hit), not problems,
+                   "; ".join(problems[:4]) if problems else "LEF matches the layout")
+
+
+def _liberty(cell, art, rundir) -> Verdict:
+    """The Liberty trust check: re-simulate the entry (characterize.check_arc) and compare
+    with the table, on the cell's own schematic netlist (built in the work directory)."""
+    from ..characterize import ArcSpec, check_arc
+    e = art["entry"]
+    spec = ArcSpec(e["related_pin"], e["output"], e["timing_type"], e["table"], e["when"])
+    # check_arc simulates under build/char/<corner>/<cell>/ whatever the caller: one check
+    # of a cell at a time, or the original's and the copy's runs overwrite each other.
+    with _char_root(Path(rundir)), _HEAVY:
+        r = check_arc(art["liberty"], _char_target(cell, art), LIB_CORNER, spec, e["i"], e["j"])
+    return Verdict("Liberty arc re-simulation", not r.ok, r.ok, r.describe())
+
+
+_CHAR_LOCK = threading.Lock()
+
+
+@contextlib.contextmanager
+def _char_root(root: Path):
+    """The characterizer writes its benches under $SEL_WEAVE_BUILD/char (shared build/ by
+    default, where another run of the same cell may be writing): point it at our work
+    directory, one characterization at a time in this process (the variable is global)."""
+    with _CHAR_LOCK:
+        old = os.environ.get("SEL_WEAVE_BUILD")
+        os.environ["SEL_WEAVE_BUILD"] = str(Path(root).resolve())
+        try:
+            yield
+        finally:
+            if old is None:
+                os.environ.pop("SEL_WEAVE_BUILD", None)
+            else:
+                os.environ["SEL_WEAVE_BUILD"] = old
+
+
+def _char_target(cell, art):
+    """A characterization Target on the work directory's schematic SPICE (no shared build)."""
+    from ..characterize import make_target
+    return make_target(cell, function=_spec(cell).function, netlist=str(art["spice"]),
+                       area=float(art.get("area") or 1.0))
+
+
+# ============================================================== the faults
+
+def _style(cell):
+    from ..cells import parse_name
+    return parse_name(cell)
+
+
+def _spec(cell):
+    from ..cells import describe
+    return describe(cell)
+
+
+# ---- 1. swap-data
+def _apply_swap_data(cell, workdir, rng):
+    o = original(cell, workdir)
+    dst = _swap_labels(o["gds"], Path(workdir) / "damaged" / f"{cell}.gds", cell, "A0", "A1")
+    return {**o, "gds": dst}, "labels A0 and A1 exchanged in the GDS (shapes untouched)"
+
+
+# ---- 7a. swap-inputs
+def _swap_pairs(cell):
+    spec = _spec(cell)
+    ins = spec.circuit.inputs
+    if set(ins) == {"A0", "A1", "S"}:
+        return [("A0", "S"), ("A1", "S")]
+    return [(ins[0], ins[1])]          # A and the enable
+
+
+def _apply_swap_inputs(cell, workdir, rng):
+    a, b = rng.choice(_swap_pairs(cell))
+    o = original(cell, workdir)
+    dst = _swap_labels(o["gds"], Path(workdir) / "damaged" / f"{cell}.gds", cell, a, b)
+    return {**o, "gds": dst}, f"labels {a} and {b} exchanged in the GDS (not symmetric inputs)"
+
+
+# ---- 2. delete-break
+def _breaks(cell):
+    from ..sticks import Break, Diff
+    return [lab for lab, c in _spec(cell).sticks.columns
+            if isinstance(c, Diff) and (isinstance(c.n, Break) or isinstance(c.p, Break))]
+
+
+def _apply_delete_break(cell, workdir, rng):
+    """The Break column becomes two contacted columns on one diffusion: the break is gone,
+    the contacts of its two sides stay (what deleting a break from a stick drawing does)."""
+    spec = _spec(cell)            # cells before the compactor (their imports are circular)
+    from ..compact.compactor import Compactor
+    from ..sticks import Break, Contact, Diff
+    lab = rng.choice(_breaks(cell))
+    side = lambda e, k: Contact(getattr(e, k)) if isinstance(e, Break) else e
+    c = dict(spec.sticks.columns)[lab]
+    halves = {lab + "L": (side(c.n, "left"), side(c.p, "left")),
+              lab + "R": (side(c.n, "right"), side(c.p, "right"))}
+    # A Metal2 bridge stays with the half that has one non-rail net on both rows.
+    joined = [h for h, (n, p) in halves.items() if c.bridge and n.net == p.net
+              and n.net not in ("VSS", "VDD")]
+    cols = []
+    for l, col in spec.sticks.columns:
+        if l != lab:
+            cols.append((l, col))
+            continue
+        for h, (n, p) in halves.items():
+            cols.append((h, Diff(n, p, bridge=h in joined)))
+    sticks = dataclasses.replace(spec.sticks, columns=tuple(cols))
+
+    def half_for(net):
+        hits = [h for h, (n, p) in halves.items() if net in (n.net, p.net)]
+        return (joined or hits or [lab + "R"])[0]
+    links = []
+    for k in sticks.links:     # links that named the break column name the half of their net
+        for attr in ("a", "b", "col"):
+            if getattr(k, attr, None) == lab:
+                k = dataclasses.replace(k, **{attr: half_for(k.net)})
+        if lab in getattr(k, "cols", ()):
+            k = dataclasses.replace(k, cols=tuple(half_for(k.net) if x == lab else x for x in k.cols))
+        links.append(k)
+    sticks = dataclasses.replace(sticks, links=tuple(links))
+    o = original(cell, workdir)
+    d = Path(workdir) / "damaged"
+    d.mkdir(parents=True, exist_ok=True)
+    art = {**o, "sticks": d / f"{cell}.sticks.pkl"}
+    with open(art["sticks"], "wb") as f:
+        pickle.dump(sticks, f)
+    (d / f"{cell}.sticks.txt").write_text(sticks.render())
+    # Downstream, with validation bypassed: the compactor draws the merged diffusion.
+    from ..compact.compactor import CompactionError
+    try:
+        ly = Compactor(dataclasses.replace(spec, sticks=sticks)).build()
+        art["gds"] = _write(ly, d / f"{cell}.gds")
+    except CompactionError as e:
+        art["gds"], art["compaction"] = None, f"refuses: {e}"
+    n, p = dict(spec.sticks.columns)[lab].n, dict(spec.sticks.columns)[lab].p
+    return art, (f"break column {lab} ({n.left}|{n.right} / {p.left}|{p.right}) replaced by "
+                 f"contacted {lab}L/{lab}R on one continuous diffusion")
+
+
+def _original_sticks(cell, workdir):
+    o = original(cell, workdir)
+    path = Path(workdir) / "orig" / f"{cell}.sticks.pkl"
+    with open(path, "wb") as f:
+        pickle.dump(_spec(cell).sticks, f)
+    return {**o, "sticks": path}
+
+
+def _lvs_if_layout(cell, art, rundir) -> Verdict:
+    if art.get("gds") is None:
+        return Verdict("kit LVS", False, False, "no layout (the compactor refused)", required=False)
+    v = _lvs(cell, art, rundir)
+    v.required = False
+    return v
+
+
+# ---- 3. cut-enable
+def _apply_cut_enable(cell, workdir, rng):
+    """Remove the Metal1 wire from the enable pin's pad (column GE) to the stack gates,
+    where it crosses the rail column D2 (between the pin and the first stack gate)."""
+    g = geometry(cell)
+    spec = g.spec
+    pin = [p for p in spec.circuit.inputs if p.startswith("TE")]
+    if not pin:
+        raise DamageError(f"{cell} has no enable pin")
+    pin = pin[0]
+    from ..sticks import Wire
+    wires = [k for k in spec.sticks.links if isinstance(k, Wire) and k.net == pin]
+    if len(wires) != 1 or "GE" not in (wires[0].a, wires[0].b):
+        raise DamageError(f"{cell}: expected one {pin} wire from GE, found {wires}")
+    w = wires[0]
+    t = techmod.load()
+    y = g.frame.track(w.track)
+    x = g.xat["D2"]
+    half = t.rule("M1.a") // 2 + 5
+    cut = kdb.Box(x - 80, y - half, x + 80, y + half)
+    o = original(cell, workdir)
+    dst = _cut_metal1(o["gds"], Path(workdir) / "damaged" / f"{cell}.gds", cell, cut)
+    # The pin must stay on the GE side, and GE must be apart from every stack gate pad.
+    ly, top = _read(dst, cell)
+    L = _layers(ly)
+    m1 = _region(top, L[("Metal1", "drawing")]).merged()
+    ge = _piece_at(m1, kdb.Point(g.xat["GE"], y))
+    stacks = [lab for lab, c in spec.sticks.columns if lab.startswith("GT")]
+    far = {_piece_at(m1, kdb.Point(g.xat[s], y)) for s in stacks}
+    if ge is None or ge in far or None in far:
+        raise DamageError(f"{cell}: the cut at {cut} did not separate GE from the stack gates")
+    lab = _labels(top, L[("Metal1", "text")])[pin]
+    if _piece_at(m1, lab) != ge:      # the label sat on the removed part: back onto the pin
+        for s in top.shapes(L[("Metal1", "text")]).each():
+            if s.is_text() and s.text_string == pin:
+                s.text = kdb.Text(pin, kdb.Trans(g.xat["GE"], y))
+        _write(ly, dst)
+    return ({**o, "gds": dst},
+            f"{pin} wire ({w.track} track) cut at column D2, x={x / t.dbu:.3f} um: the stack "
+            f"gates {', '.join(stacks)} lose the pin")
+
+
+# ---- 5. m1-space
+def _apply_m1_space(cell, workdir, rng):
+    """Two facing Metal1 shapes of different nets: the edge of one moved toward the other
+    until they are M1.b - 0.01 um apart (the damage is that edge, nothing else)."""
+    t = techmod.load()
+    g = geometry(cell)
+    s_rule = t.rule("M1.b")
+    target = s_rule - M1B_UNDER
+    nets = {n: r.merged() for n, r in g.by_layer["Metal1"].items() if n and not r.is_empty()}
+    cands = []
+    names = sorted(nets)
+    for a in names:
+        for b in names:
+            if a == b:
+                continue
+            pairs = nets[a].separation_check(nets[b], s_rule + 600, False,
+                                             kdb.Metrics.Projection)
+            for ep in pairs.each():
+                e1, e2 = ep.first, ep.second
+                if e1.dx() == 0 and e2.dx() == 0:          # vertical edges facing in x
+                    d = e2.p1.x - e1.p1.x
+                    lo = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y))
+                    hi = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+                    if abs(d) < s_rule or hi - lo < t.rule("M1.a"):
+                        continue
+                    sgn = 1 if d > 0 else -1
+                    box = kdb.Box(min(e1.p1.x, e2.p1.x - sgn * target), lo,
+                                  max(e1.p1.x, e2.p1.x - sgn * target), hi)
+                    ext = box.width()
+                elif e1.dy() == 0 and e2.dy() == 0:        # horizontal edges facing in y
+                    d = e2.p1.y - e1.p1.y
+                    lo = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
+                    hi = min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+                    if abs(d) < s_rule or hi - lo < t.rule("M1.a"):
+                        continue
+                    sgn = 1 if d > 0 else -1
+                    box = kdb.Box(lo, min(e1.p1.y, e2.p1.y - sgn * target),
+                                  hi, max(e1.p1.y, e2.p1.y - sgn * target))
+                    ext = box.height()
+                else:
+                    continue
+                cands.append((a, b, box, ext))
+    good = []
+    for a, b, box, ext in sorted(set(cands), key=lambda c: (c[0], c[1], c[2].left, c[2].bottom,
+                                                            c[2].right, c[2].top)):
+        grown = (nets[a] + kdb.Region(box)).merged()
+        ok = True
+        for c, rc in nets.items():
+            if c == a:
+                continue
+            if not (grown & rc).is_empty():
+                ok = False
+                break
+            close = grown.separation_check(rc, s_rule)
+            if c != b and not close.is_empty():
+                ok = False
+                break
+            if c == b:
+                dmin = min((ep.distance() for ep in close.each()), default=None)
+                if dmin != target:
+                    ok = False
+                    break
+        if ok:
+            good.append((a, b, box, ext))
+    if not good:
+        raise DamageError(f"{cell}: no pair of facing Metal1 shapes of two nets to bring together")
+    a, b, box, ext = rng.choice(good)
+    o = original(cell, workdir)
+    ly, top = _read(o["gds"], cell)
+    L = _layers(ly)
+    li = L[("Metal1", "drawing")]
+    _replace_region(top, li, (_region(top, li) + kdb.Region(box)).merged())
+    dst = _write(ly, Path(workdir) / "damaged" / f"{cell}.gds")
+    um = lambda v: f"{v / t.dbu:.3f}"
+    return ({**o, "gds": dst},
+            f"Metal1 edge of net {a} moved {um(ext)} um toward net {b}, to {um(target)} um "
+            f"from it (M1.b = {um(s_rule)} um), added box "
+            f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)})")
+
+
+# ---- 6. drop-contact
+def _only_rail_devices(cols, i, row, rail):
+    """True if every transistor of `row` next to diffusion column i goes to `rail` on its
+    other side (a pure pull-down / pull-up: cut off from the node, it does nothing)."""
+    from ..sticks import Break, Gate
+    others = []
+    for step in (-1, 1):
+        j = i + 2 * step
+        if 0 <= j < len(cols) and isinstance(cols[i + step][1], Gate):
+            e = getattr(cols[j][1], row)
+            others.append((e.left if step > 0 else e.right) if isinstance(e, Break) else e.net)
+    return bool(others) and all(o == rail for o in others)
+
+
+def _drop_candidates(cell):
+    """(column, net) of N-row contacts that are the ONLY N-row contact of a node, where every
+    NMOS on that diffusion column goes to VSS on its other side: without the contact those
+    NMOS are cut off from the node, so it cannot be pulled low and the function breaks as
+    well as the connectivity. (A column between a pull-down and a pass device, e.g. An of
+    the tg tri-state, still works as a path through the shared diffusion: LVS catches that,
+    a simulation rightly does not, so it is not drawn here.)"""
+    from ..sticks import Contact, Diff
+    spec = _spec(cell)
+    cols = spec.sticks.columns
+    labels = [lab for lab, _ in cols]
+    count = {}
+    for lab, c in cols:
+        if isinstance(c, Diff) and isinstance(c.n, Contact):
+            count.setdefault(c.n.net, []).append(lab)
+    return [(labs[0], net) for net, labs in sorted(count.items())
+            if net not in ("VSS", "VDD") and len(labs) == 1
+            and _only_rail_devices(cols, labels.index(labs[0]), "n", "VSS")]
+
+
+def _apply_drop_contact(cell, workdir, rng):
+    g = geometry(cell)
+    t = techmod.load()
+    cands = _drop_candidates(cell)
+    if not cands:
+        raise DamageError(f"{cell}: no node with a single N-row contact")
+    lab, net = rng.choice(cands)
+    nlo, nhi = g.frame.row("n")
+    x = g.xat[lab]
+    conts = [b for b in g.net_region("Cont", net).each()
+             if nlo <= b.bbox().center().y <= nhi and abs(b.bbox().center().x - x) < 100]
+    if len(conts) != 1:
+        raise DamageError(f"{cell}: expected one N-row contact of {net} at {lab}, found {len(conts)}")
+    victim = conts[0].bbox()
+    o = original(cell, workdir)
+    ly, top = _read(o["gds"], cell)
+    li = _layers(ly)[("Cont", "drawing")]
+    gone = 0
+    for s in list(top.shapes(li).each()):
+        if s.bbox() == victim:
+            top.shapes(li).erase(s)
+            gone += 1
+    if gone != 1:
+        raise DamageError(f"{cell}: removed {gone} contacts at {victim}")
+    dst = _write(ly, Path(workdir) / "damaged" / f"{cell}.gds")
+    c = victim.center()
+    return ({**o, "gds": dst},
+            f"the only N-row Cont of node {net} (column {lab}) at ({c.x / t.dbu:.3f}, "
+            f"{c.y / t.dbu:.3f}) um removed")
+
+
+# ---- 7b. cut-node
+def _cut_candidates(cell):
+    """Internal nodes contacted on both rows of one column and joined there by a Metal1
+    strap across the channel (not a Metal2 bridge), whose PMOS at that column are pure
+    pull-ups: cut off, the node can no longer be pulled high. (Where the P side also
+    passes the node on, e.g. A0b of the tg mux2, each half still works: LVS only.)"""
+    from ..sticks import Contact, Diff
+    spec = _spec(cell)
+    cols = spec.sticks.columns
+    return [(lab, c.n.net) for i, (lab, c) in enumerate(cols)
+            if isinstance(c, Diff) and not c.bridge and isinstance(c.n, Contact)
+            and isinstance(c.p, Contact) and c.n.net == c.p.net
+            and c.n.net in spec.circuit.internal and _only_rail_devices(cols, i, "p", "VDD")]
+
+
+def _apply_cut_node(cell, workdir, rng):
+    """Cut an internal node's N-to-P Metal1 strap just under the P diffusion: the PMOS
+    side of the node is left on its own."""
+    g = geometry(cell)
+    t = techmod.load()
+    cands = _cut_candidates(cell)
+    if not cands:
+        raise DamageError(f"{cell}: no internal node with a Metal1 strap across the channel")
+    lab, net = rng.choice(cands)
+    x0, x1 = g.strap[(lab, "n")]
+    pad_top = g.frame.hi + (t.rule("Cnt.a") + 2 * t.rule("M1.c1")) // 2
+    cut = kdb.Box(x0 - 5, pad_top + 5, x1 + 5, g.frame.pbot)
+    if cut.height() < t.rule("M1.a") // 2:
+        raise DamageError(f"{cell}: no room to cut the {net} strap at {lab}")
+    o = original(cell, workdir)
+    dst = _cut_metal1(o["gds"], Path(workdir) / "damaged" / f"{cell}.gds", cell, cut)
+    ly, top = _read(dst, cell)
+    m1 = _region(top, _layers(ly)[("Metal1", "drawing")]).merged()
+    nlo, nhi = g.frame.row("n")
+    plo, phi = g.frame.row("p")
+    x = g.xat[lab]
+    a = _piece_at(m1, kdb.Point(x, (nlo + nhi) // 2))
+    b = _piece_at(m1, kdb.Point(x, (plo + phi) // 2))
+    if a is None or b is None or a == b:
+        raise DamageError(f"{cell}: the cut {cut} did not split {net} at {lab}")
+    return ({**o, "gds": dst},
+            f"Metal1 strap of internal node {net} (column {lab}) cut between the channel and "
+            f"the P diffusion, y {cut.bottom / t.dbu:.3f}..{cut.top / t.dbu:.3f} um")
+
+
+# ---- 8. lef-pin-off
+def _lef_original(cell, workdir):
+    from ..views.lef import library_lef
+    o = original(cell, workdir)
+    path = Path(workdir) / "orig" / f"{cell}.lef"
+    path.write_text(library_lef([cell], {cell: o["gds"]}))
+    return {**o, "lef": path}
+
+
+def _apply_lef_pin_off(cell, workdir, rng):
+    from ..views.lef import extract
+    o = _lef_original(cell, workdir)
+    text = o["lef"].read_text()
+    spec = _spec(cell)
+    pins = list(spec.circuit.inputs + spec.circuit.outputs)
+    pin = rng.choice(pins)
+    at = text.index(f"  PIN {pin}\n")
+    end = text.index(f"  END {pin}\n", at)
+    rects = list(re.finditer(r"RECT (\S+) (\S+) (\S+) (\S+) ;", text[at:end]))
+    m = rng.choice(rects)
+    x1, y1, x2, y2 = (float(v) for v in m.groups())
+    metal = extract(cell, o["gds"]).pin_metal[pin]
+    dirs = [(0.5, 0), (-0.5, 0), (0, 0.5), (0, -0.5)]
+    rng.shuffle(dirs)
+    t = techmod.load()
+    for dx, dy in dirs:
+        box = kdb.Box(t.to_dbu(x1 + dx), t.to_dbu(y1 + dy), t.to_dbu(x2 + dx), t.to_dbu(y2 + dy))
+        if not (kdb.Region(box) - metal).is_empty():
+            break
+    else:
+        raise DamageError(f"{cell}: every move of pin {pin}'s RECT stays on its metal")
+    moved = f"RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;"
+    s, e = at + m.start(), at + m.end()
+    dst = Path(workdir) / "damaged" / f"{cell}.lef"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(text[:s] + moved + text[e:])
+    return ({**o, "lef": dst, "pin": pin},
+            f"LEF pin {pin}: {m.group(0)} moved by ({dx:+.2f}, {dy:+.2f}) um to {moved}")
+
+
+# ---- 4. bootstrap-strap
+def _apply_bootstrap(cell, workdir, rng):
+    raise FaultWaiting(f"bootstrap-strap: {WAITING_BST}")
+
+
+# ---- 9. halve-delay
+def _liberty_original(cell, workdir):
+    """The library's Liberty (libs/<lib_name>.lib) if it has the cell, else the cell
+    characterized here; copied into workdir/orig."""
+    from ..characterize import characterize, corner_info
+    from ..characterize.libparse import parse_file
+    o = original(cell, workdir)
+    dst = Path(workdir) / "orig" / f"{cell}.lib"
+    lib = REPO / "libs" / f"{corner_info(LIB_CORNER).lib_name}.lib"
+    note = Path(workdir) / "orig" / f"{cell}.lib.source"
+    if dst.is_file() and note.is_file():
+        source = note.read_text()
+    elif lib.is_file() and parse_file(lib).group("cell", cell) is not None:
+        shutil.copyfile(lib, dst)
+        source = lib
+        note.write_text(str(source))
+    else:
+        from ..views.liberty import write_liberty
+        with _char_root(Path(workdir) / "orig"):
+            data = characterize([_char_target(cell, o)], LIB_CORNER,
+                                jobs=max(1, (os.cpu_count() or 2) // 4), progress=False)
+        write_liberty(data, LIB_CORNER, dst)
+        source = "characterized here"
+    note.write_text(str(source))
+    area = parse_file(dst).group("cell", cell).attr("area")
+    return {**o, "liberty": dst, "liberty_source": str(source), "area": area}
+
+
+def _delay_entries(lib_path, cell):
+    """Every delay entry of the cell's timing tables: dicts naming group, table, i, j, value."""
+    from ..characterize.libparse import parse_file, table
+    g = parse_file(lib_path).group("cell", cell)
+    out = []
+    for pin in g.groups("pin"):
+        for tg in pin.groups("timing"):
+            tt = tg.attr("timing_type", "combinational")
+            if tt not in ("combinational", "three_state_enable"):
+                continue
+            for name in ("cell_rise", "cell_fall"):
+                for tab in tg.groups(name):
+                    for i, row in enumerate(table(tab)):
+                        for j, v in enumerate(row):
+                            out.append(dict(output=pin.args[0], related_pin=tg.attr("related_pin"),
+                                            timing_type=tt, when=tg.attr("when") or None,
+                                            table=name, i=i, j=j, value=v))
+    return out
+
+
+def _rewrite_entry(text, cell, e, new):
+    """Text of a Liberty (as views.liberty writes it) with entry e replaced by `new`."""
+    lines = text.split("\n")
+    stack, attrs, hits = [], [], []
+    in_values, row = False, -1
+    for k, line in enumerate(lines):
+        st = line.strip()
+        if in_values:
+            if st.startswith(");"):
+                in_values = False
+                continue
+            row += 1
+            if row == e["i"] and _path_matches(stack, attrs, cell, e):
+                hits.append(k)
+            continue
+        if st.endswith("{"):
+            m = re.match(r"(\w+)\s*\((.*)\)\s*\{$", st)
+            if not m:
+                raise DamageError(f"cannot read Liberty line '{st}'")
+            stack.append((m.group(1), m.group(2).strip().strip('"')))
+            attrs.append({})
+        elif st == "}":
+            stack.pop()
+            attrs.pop()
+        elif st.startswith("values ("):
+            in_values, row = True, -1
+        else:
+            m = re.match(r"(\w+)\s*:\s*(.*?);$", st)
+            if m and attrs:
+                attrs[-1][m.group(1)] = m.group(2).strip().strip('"')
+    if len(hits) != 1:
+        raise DamageError(f"{cell}: found {len(hits)} places for {e} in the Liberty text")
+    k = hits[0]
+    m = re.match(r'^(\s*)"([^"]*)"(.*)$', lines[k])
+    vals = [v.strip() for v in m.group(2).split(",")]
+    vals[e["j"]] = new
+    lines[k] = f'{m.group(1)}"{", ".join(vals)}"{m.group(3)}'
+    return "\n".join(lines)
+
+
+def _path_matches(stack, attrs, cell, e):
+    types = [t for t, _ in stack]
+    if types[-4:] != ["cell", "pin", "timing", e["table"]]:
+        return False
+    (_, c), (_, pin), _, _ = stack[-4:]
+    ta = attrs[-2]
+    return (c == cell and pin == e["output"] and ta.get("related_pin") == e["related_pin"]
+            and ta.get("timing_type", "combinational") == e["timing_type"]
+            and (ta.get("when") or None) == e["when"])
+
+
+def _resimulable(cell, art, e) -> bool:
+    """Whether check_arc can re-simulate the entry: one arc behind its timing group. (The
+    unconditional group that is the worst case over several side states is refused by
+    check_arc -- 'matches 2 arcs' -- so its entries are not drawn.)"""
+    from ..characterize import ArcSpec, CharError
+    from ..characterize.engine import _state_for
+    spec = ArcSpec(e["related_pin"], e["output"], e["timing_type"], e["table"], e["when"])
+    try:
+        _state_for(_char_target(cell, art), spec)
+    except CharError:
+        return False
+    return True
+
+
+def _apply_halve_delay(cell, workdir, rng):
+    from ..views.liberty import num
+    o = _liberty_original(cell, workdir)
+    entries = [e for e in _delay_entries(o["liberty"], cell)
+               if e["value"] > 0 and _resimulable(cell, o, e)]
+    if not entries:
+        raise DamageError(f"{cell}: the Liberty has no delay entry the arc check can re-simulate")
+    e = rng.choice(entries)
+    dst = Path(workdir) / "damaged" / f"{cell}.lib"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(_rewrite_entry(o["liberty"].read_text(), cell, e, num(e["value"] / 2)))
+    # The damage is exactly that entry: every other entry reads back unchanged.
+    before = _delay_entries(o["liberty"], cell)
+    after = _delay_entries(dst, cell)
+    changed = [(x, y) for x, y in zip(before, after) if x != y]
+    if len(before) != len(after) or len(changed) != 1 or \
+            abs(changed[0][1]["value"] - e["value"] / 2) > 1e-6 * max(1.0, e["value"]):
+        raise DamageError(f"{cell}: halving {e} changed {len(changed)} entries")
+    when = f" when {e['when']}" if e["when"] else ""
+    return ({**o, "liberty": dst, "entry": e},
+            f"{e['related_pin']}->{e['output']} {e['timing_type']} {e['table']}{when} "
+            f"[{e['i']}][{e['j']}] halved {e['value']} -> {num(e['value'] / 2)} (Liberty from "
+            f"{o['liberty_source']})")
+
+
+def _gds_orig(cell, workdir):
+    return original(cell, workdir)
+
+
+@dataclass(frozen=True)
+class Fault:
+    name: str
+    summary: str
+    why: str                          # why these checks are the place that must catch it
+    eligible: Callable[[str], bool]
+    _apply: Callable
+    checks: Tuple[Callable, ...]
+    _original: Callable = _gds_orig
+    waiting: Optional[str] = None
+
+    def apply(self, cell: str, workdir, seed: int = 0):
+        """Damage a copy: (artefacts dict, description). Raises DamageError/FaultWaiting."""
+        if self.waiting:
+            raise FaultWaiting(f"{self.name}: {self.waiting}")
+        if not self.eligible(cell):
+            raise DamageError(f"fault {self.name} does not apply to {cell}")
+        return self._apply(cell, Path(workdir), random.Random(f"{seed}:{self.name}:{cell}"))
+
+    def original(self, cell: str, workdir):
+        return self._original(cell, Path(workdir))
+
+    def verdicts(self, cell, artefacts, workdir) -> List[Verdict]:
+        return [chk(cell, artefacts, Path(workdir) / chk.__name__.strip("_")) for chk in self.checks]
+
+    def check(self, cell, artefacts, workdir) -> Tuple[bool, str]:
+        """(caught, detail): caught if every required check flags the artefacts."""
+        vs = self.verdicts(cell, artefacts, workdir)
+        req = [v for v in vs if v.required]
+        return bool(req) and all(v.flagged for v in req), "\n".join(v.line() for v in vs)
+
+
+def _is(func=None, style=None):
+    def ok(cell):
+        try:
+            f, s, _ = _style(cell)
+        except SelWeaveError:
+            return False
+        return (func is None or f in func) and (style is None or s in style)
+    return ok
+
+
+def _all(cell):
+    return _is()(cell)
+
+
+_FAULTS = [
+    Fault("swap-data", "A0 and A1 of a mux2/mux2i exchanged in the layout (labels)",
+          "The shapes are intact, so DRC and the extraction's device/port counts cannot see it; "
+          "LVS compares pin names against the schematic, and the extracted netlist simulated "
+          "against the Verilog model gives the wrong output wherever A0 != A1.",
+          _is(("mux2", "mux2i")), _apply_swap_data, (_lvs, _extracted_sim)),
+    Fault("delete-break", "a diffusion break deleted from a stick diagram",
+          "A break is a topology decision of the sticks: the stick model knows the nets on both "
+          "sides, so its own validation (two different nets meeting on one diffusion with no gate "
+          "or break) catches it before any geometry exists. Downstream the compactor only checks "
+          "Metal1/GatPoly/Metal2 nets and DRC sees a legal Activ, so only LVS would catch it, "
+          "late (its result here is informative).",
+          lambda c: _all(c) and bool(_breaks(c)), _apply_delete_break,
+          (_sticks, _compactor, _lvs_if_layout), _original_sticks),
+    Fault("cut-enable", "the tri-state enable wire cut between the enable pin and the stack gates",
+          "Geometry stays legal (no DRC rule is broken by a missing wire); LVS sees the stack "
+          "gates on a net of their own, apart from the enable pin.",
+          _is(("einvn", "einv")), _apply_cut_enable, (_lvs,)),
+    Fault("bootstrap-strap", "the bootstrap node's strap removed (bst style)",
+          "Waits for the bulk-bootstrapped style.",
+          lambda c: _is(style=("bst",))(c), _apply_bootstrap, (_lvs,), waiting=WAITING_BST),
+    Fault("m1-space", "two Metal1 shapes of different nets 0.01 um under M1.b",
+          "A spacing violation between two nets that do not touch: connectivity is unchanged, "
+          "so only the kit DRC (rule M1.b) can catch it.",
+          _all, _apply_m1_space, (_drc_m1b,)),
+    Fault("drop-contact", "the only contact of a node removed",
+          "The device terminal is left unconnected: LVS sees a device with a floating terminal; "
+          "the extracted netlist can no longer pull the node low.",
+          lambda c: _all(c) and bool(_drop_candidates(c)), _apply_drop_contact,
+          (_lvs, _extracted_sim)),
+    Fault("swap-inputs", "two non-equivalent inputs exchanged in the layout (labels)",
+          "Same as swap-data for inputs that are not interchangeable: LVS (port names) and the "
+          "extracted simulation against the Verilog model.",
+          _all, _apply_swap_inputs, (_lvs, _extracted_sim)),
+    Fault("cut-node", "an internal node's Metal1 strap cut across the channel",
+          "The node splits into an N part and a P part: LVS sees two nets where the schematic "
+          "has one; the extracted netlist can only pull the node one way.",
+          lambda c: _all(c) and bool(_cut_candidates(c)), _apply_cut_node,
+          (_lvs, _extracted_sim)),
+    Fault("lef-pin-off", "a LEF pin RECT moved off its layout shape",
+          "The LEF is the router's view of the layout: only the LEF-against-layout check "
+          "compares them.",
+          _all, _apply_lef_pin_off, (_lef,), _lef_original),
+    Fault("halve-delay", "a Liberty delay halved",
+          "A table value is data, not geometry: only re-simulating the arc finds it wrong.",
+          _all, _apply_halve_delay, (_liberty,), _liberty_original),
+]
+FAULTS: Dict[str, Fault] = {f.name: f for f in _FAULTS}
+
+
+# ============================================================== running
+
+def run_fault(name: str, cell: str, out=None, seed: int = 0) -> Outcome:
+    """Apply fault `name` to a copy of `cell` under out/<fault>/<cell>, then run its checks
+    on the damaged copy and on the undamaged original, concurrently. Raises DamageError for
+    an unknown fault or a cell it does not apply to, FaultWaiting for a waiting fault; any
+    other SelWeaveError (a tool failing) is kept in Outcome.error, which is then not ok."""
+    if name not in FAULTS:
+        raise DamageError(f"unknown fault '{name}' (known: {', '.join(FAULTS)})")
+    f = FAULTS[name]
+    if not f.waiting and not f.eligible(cell):
+        raise DamageError(f"fault {name} does not apply to {cell}")
+    # ngspice spreads over OpenMP threads; many runs at once on a loaded machine then crawl
+    # into their timeouts. One thread each (the characterizer does the same).
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    work = Path(out or DEFAULT_OUT) / name / cell
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    res = Outcome(name, cell, seed)
+    t0 = time.monotonic()
+    try:
+        art, res.what = f.apply(cell, work, seed)
+        res.artefacts = {k: v for k, v in art.items() if isinstance(v, Path)}
+        orig = f.original(cell, work)
+        for key in ("entry", "pin"):          # what the check looks at: the same place
+            if key in art:
+                orig[key] = art[key]
+        with ThreadPoolExecutor(2) as pool:
+            fd = pool.submit(f.verdicts, cell, art, work / "check_damaged")
+            fo = pool.submit(f.verdicts, cell, orig, work / "check_original")
+            res.damaged, res.original = fd.result(), fo.result()
+    except FaultWaiting:
+        raise
+    except SelWeaveError as e:
+        res.error = f"{type(e).__name__}: {e}"
+    res.seconds = time.monotonic() - t0
+    return res
+
+
+def parse_args(argv):
+    p = argparse.ArgumentParser(prog="sel-weave damage", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("--fault", choices=sorted(FAULTS), help="the fault to inject")
+    p.add_argument("cell", nargs="?", help="cell name, e.g. sw_mux2_cm_1")
+    p.add_argument("--out", type=Path, default=DEFAULT_OUT, help=f"work directory (default {DEFAULT_OUT})")
+    p.add_argument("--seed", type=int, default=0, help="picks which break/contact/pin/... to damage")
+    p.add_argument("--list", action="store_true", help="list the faults and their checks")
+    args = p.parse_args(argv)
+    if not args.list and (not args.fault or not args.cell):
+        p.error("--fault and CELL are required (or --list)")
+    return args
+
+
+def main(argv=None) -> int:
+    args = parse_args(sys.argv[1:] if argv is None else argv)
+    if args.list:
+        for f in _FAULTS:
+            checks = ", ".join(c.__name__.strip("_") for c in f.checks)
+            print(f"{f.name:16s} {f.summary} [{checks}]" + (f" ({f.waiting})" if f.waiting else ""))
+        return 0
+    try:
+        out = run_fault(args.fault, args.cell, args.out, args.seed)
+    except FaultWaiting as e:
+        print(f"{args.fault} on {args.cell}: NOT RUN -- {e}")
+        return 1
+    except DamageError as e:
+        print(f"sel-weave damage: error: {e}", file=sys.stderr)
+        return 2
+    print(out.report())
+    print(f"  why: {FAULTS[args.fault].why}")
+    return 0 if out.ok else 1
