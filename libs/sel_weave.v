@@ -11,14 +11,13 @@ module sw_mux2_cm_1 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 +=> X) = (0.000, 0.000);
-    ifnone (A0 +=> X) = (0.000, 0.000);
-    if (S) (A1 +=> X) = (0.000, 0.000);
-    ifnone (A1 +=> X) = (0.000, 0.000);
-    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
-    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
-    ifnone (S => X) = (0.000, 0.000);
+    if (!S) (A0 +=> X) = (0.151, 0.159);
+    ifnone (A0 +=> X) = (0.151, 0.159);
+    if (S) (A1 +=> X) = (0.149, 0.160);
+    ifnone (A1 +=> X) = (0.149, 0.160);
+    if (A0 & !A1) (S -=> X) = (0.159, 0.173);
+    if (!A0 & A1) (S +=> X) = (0.127, 0.132);
+    ifnone (S => X) = (0.159, 0.173);
   endspecify
 endmodule
 `endcelldefine
@@ -32,14 +31,13 @@ module sw_mux2_cm_2 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 +=> X) = (0.000, 0.000);
-    ifnone (A0 +=> X) = (0.000, 0.000);
-    if (S) (A1 +=> X) = (0.000, 0.000);
-    ifnone (A1 +=> X) = (0.000, 0.000);
-    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
-    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
-    ifnone (S => X) = (0.000, 0.000);
+    if (!S) (A0 +=> X) = (0.147, 0.160);
+    ifnone (A0 +=> X) = (0.147, 0.160);
+    if (S) (A1 +=> X) = (0.145, 0.161);
+    ifnone (A1 +=> X) = (0.145, 0.161);
+    if (A0 & !A1) (S -=> X) = (0.154, 0.174);
+    if (!A0 & A1) (S +=> X) = (0.124, 0.132);
+    ifnone (S => X) = (0.154, 0.174);
   endspecify
 endmodule
 `endcelldefine
@@ -53,14 +51,13 @@ module sw_mux2_cm_4 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 +=> X) = (0.000, 0.000);
-    ifnone (A0 +=> X) = (0.000, 0.000);
-    if (S) (A1 +=> X) = (0.000, 0.000);
-    ifnone (A1 +=> X) = (0.000, 0.000);
-    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
-    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
-    ifnone (S => X) = (0.000, 0.000);
+    if (!S) (A0 +=> X) = (0.165, 0.187);
+    ifnone (A0 +=> X) = (0.165, 0.187);
+    if (S) (A1 +=> X) = (0.163, 0.189);
+    ifnone (A1 +=> X) = (0.163, 0.189);
+    if (A0 & !A1) (S -=> X) = (0.170, 0.201);
+    if (!A0 & A1) (S +=> X) = (0.142, 0.158);
+    ifnone (S => X) = (0.170, 0.201);
   endspecify
 endmodule
 `endcelldefine
@@ -74,14 +71,13 @@ module sw_mux2_tg_1 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 +=> X) = (0.000, 0.000);
-    ifnone (A0 +=> X) = (0.000, 0.000);
-    if (S) (A1 +=> X) = (0.000, 0.000);
-    ifnone (A1 +=> X) = (0.000, 0.000);
-    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
-    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
-    ifnone (S => X) = (0.000, 0.000);
+    if (!S) (A0 +=> X) = (0.146, 0.151);
+    ifnone (A0 +=> X) = (0.146, 0.151);
+    if (S) (A1 +=> X) = (0.144, 0.153);
+    ifnone (A1 +=> X) = (0.144, 0.153);
+    if (A0 & !A1) (S -=> X) = (0.145, 0.151);
+    if (!A0 & A1) (S +=> X) = (0.122, 0.130);
+    ifnone (S => X) = (0.145, 0.151);
   endspecify
 endmodule
 `endcelldefine
@@ -95,14 +91,13 @@ module sw_mux2_tg_2 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 +=> X) = (0.000, 0.000);
-    ifnone (A0 +=> X) = (0.000, 0.000);
-    if (S) (A1 +=> X) = (0.000, 0.000);
-    ifnone (A1 +=> X) = (0.000, 0.000);
-    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
-    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
-    ifnone (S => X) = (0.000, 0.000);
+    if (!S) (A0 +=> X) = (0.140, 0.149);
+    ifnone (A0 +=> X) = (0.140, 0.149);
+    if (S) (A1 +=> X) = (0.138, 0.151);
+    ifnone (A1 +=> X) = (0.138, 0.151);
+    if (A0 & !A1) (S -=> X) = (0.137, 0.149);
+    if (!A0 & A1) (S +=> X) = (0.118, 0.131);
+    ifnone (S => X) = (0.137, 0.149);
   endspecify
 endmodule
 `endcelldefine
@@ -116,14 +111,13 @@ module sw_mux2_tg_4 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 +=> X) = (0.000, 0.000);
-    ifnone (A0 +=> X) = (0.000, 0.000);
-    if (S) (A1 +=> X) = (0.000, 0.000);
-    ifnone (A1 +=> X) = (0.000, 0.000);
-    if (A0 & !A1) (S -=> X) = (0.000, 0.000);
-    if (!A0 & A1) (S +=> X) = (0.000, 0.000);
-    ifnone (S => X) = (0.000, 0.000);
+    if (!S) (A0 +=> X) = (0.153, 0.170);
+    ifnone (A0 +=> X) = (0.153, 0.170);
+    if (S) (A1 +=> X) = (0.151, 0.172);
+    ifnone (A1 +=> X) = (0.151, 0.172);
+    if (A0 & !A1) (S -=> X) = (0.149, 0.168);
+    if (!A0 & A1) (S +=> X) = (0.134, 0.155);
+    ifnone (S => X) = (0.149, 0.168);
   endspecify
 endmodule
 `endcelldefine
@@ -137,14 +131,13 @@ module sw_mux2i_cm_1 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 -=> Y) = (0.000, 0.000);
-    ifnone (A0 -=> Y) = (0.000, 0.000);
-    if (S) (A1 -=> Y) = (0.000, 0.000);
-    ifnone (A1 -=> Y) = (0.000, 0.000);
-    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
-    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
-    ifnone (S => Y) = (0.000, 0.000);
+    if (!S) (A0 -=> Y) = (0.144, 0.130);
+    ifnone (A0 -=> Y) = (0.144, 0.130);
+    if (S) (A1 -=> Y) = (0.145, 0.129);
+    ifnone (A1 -=> Y) = (0.145, 0.129);
+    if (!A0 & A1) (S -=> Y) = (0.116, 0.105);
+    if (A0 & !A1) (S +=> Y) = (0.157, 0.136);
+    ifnone (S => Y) = (0.157, 0.136);
   endspecify
 endmodule
 `endcelldefine
@@ -158,14 +151,13 @@ module sw_mux2i_cm_2 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 -=> Y) = (0.000, 0.000);
-    ifnone (A0 -=> Y) = (0.000, 0.000);
-    if (S) (A1 -=> Y) = (0.000, 0.000);
-    ifnone (A1 -=> Y) = (0.000, 0.000);
-    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
-    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
-    ifnone (S => Y) = (0.000, 0.000);
+    if (!S) (A0 -=> Y) = (0.181, 0.173);
+    ifnone (A0 -=> Y) = (0.181, 0.173);
+    if (S) (A1 -=> Y) = (0.182, 0.171);
+    ifnone (A1 -=> Y) = (0.182, 0.171);
+    if (!A0 & A1) (S -=> Y) = (0.154, 0.149);
+    if (A0 & !A1) (S +=> Y) = (0.195, 0.181);
+    ifnone (S => Y) = (0.195, 0.181);
   endspecify
 endmodule
 `endcelldefine
@@ -179,14 +171,13 @@ module sw_mux2i_cm_4 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 -=> Y) = (0.000, 0.000);
-    ifnone (A0 -=> Y) = (0.000, 0.000);
-    if (S) (A1 -=> Y) = (0.000, 0.000);
-    ifnone (A1 -=> Y) = (0.000, 0.000);
-    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
-    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
-    ifnone (S => Y) = (0.000, 0.000);
+    if (!S) (A0 -=> Y) = (0.191, 0.186);
+    ifnone (A0 -=> Y) = (0.191, 0.186);
+    if (S) (A1 -=> Y) = (0.192, 0.184);
+    ifnone (A1 -=> Y) = (0.192, 0.184);
+    if (!A0 & A1) (S -=> Y) = (0.164, 0.162);
+    if (A0 & !A1) (S +=> Y) = (0.205, 0.194);
+    ifnone (S => Y) = (0.205, 0.194);
   endspecify
 endmodule
 `endcelldefine
@@ -200,14 +191,13 @@ module sw_mux2i_tg_1 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 -=> Y) = (0.000, 0.000);
-    ifnone (A0 -=> Y) = (0.000, 0.000);
-    if (S) (A1 -=> Y) = (0.000, 0.000);
-    ifnone (A1 -=> Y) = (0.000, 0.000);
-    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
-    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
-    ifnone (S => Y) = (0.000, 0.000);
+    if (!S) (A0 -=> Y) = (0.103, 0.102);
+    ifnone (A0 -=> Y) = (0.103, 0.102);
+    if (S) (A1 -=> Y) = (0.101, 0.103);
+    ifnone (A1 -=> Y) = (0.101, 0.103);
+    if (!A0 & A1) (S -=> Y) = (0.131, 0.129);
+    if (A0 & !A1) (S +=> Y) = (0.107, 0.106);
+    ifnone (S => Y) = (0.131, 0.129);
   endspecify
 endmodule
 `endcelldefine
@@ -221,14 +211,13 @@ module sw_mux2i_tg_2 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 -=> Y) = (0.000, 0.000);
-    ifnone (A0 -=> Y) = (0.000, 0.000);
-    if (S) (A1 -=> Y) = (0.000, 0.000);
-    ifnone (A1 -=> Y) = (0.000, 0.000);
-    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
-    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
-    ifnone (S => Y) = (0.000, 0.000);
+    if (!S) (A0 -=> Y) = (0.091, 0.093);
+    ifnone (A0 -=> Y) = (0.091, 0.093);
+    if (S) (A1 -=> Y) = (0.089, 0.094);
+    ifnone (A1 -=> Y) = (0.089, 0.094);
+    if (!A0 & A1) (S -=> Y) = (0.119, 0.120);
+    if (A0 & !A1) (S +=> Y) = (0.099, 0.102);
+    ifnone (S => Y) = (0.119, 0.120);
   endspecify
 endmodule
 `endcelldefine
@@ -242,14 +231,13 @@ module sw_mux2i_tg_4 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!S) (A0 -=> Y) = (0.000, 0.000);
-    ifnone (A0 -=> Y) = (0.000, 0.000);
-    if (S) (A1 -=> Y) = (0.000, 0.000);
-    ifnone (A1 -=> Y) = (0.000, 0.000);
-    if (!A0 & A1) (S -=> Y) = (0.000, 0.000);
-    if (A0 & !A1) (S +=> Y) = (0.000, 0.000);
-    ifnone (S => Y) = (0.000, 0.000);
+    if (!S) (A0 -=> Y) = (0.095, 0.098);
+    ifnone (A0 -=> Y) = (0.095, 0.098);
+    if (S) (A1 -=> Y) = (0.093, 0.100);
+    ifnone (A1 -=> Y) = (0.093, 0.100);
+    if (!A0 & A1) (S -=> Y) = (0.123, 0.127);
+    if (A0 & !A1) (S +=> Y) = (0.107, 0.114);
+    ifnone (S => Y) = (0.123, 0.127);
   endspecify
 endmodule
 `endcelldefine
@@ -263,10 +251,9 @@ module sw_einvn_cm_1 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!TE_B) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (!TE_B) (A -=> Z) = (0.118, 0.104);
+    ifnone (A -=> Z) = (0.118, 0.104);
+    (TE_B => Z) = (0.127, 0.124, 0.112, 0.127, 0.083, 0.124);
   endspecify
 endmodule
 `endcelldefine
@@ -280,10 +267,9 @@ module sw_einvn_cm_2 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!TE_B) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (!TE_B) (A -=> Z) = (0.083, 0.076);
+    ifnone (A -=> Z) = (0.083, 0.076);
+    (TE_B => Z) = (0.091, 0.106, 0.176, 0.091, 0.155, 0.106);
   endspecify
 endmodule
 `endcelldefine
@@ -297,10 +283,9 @@ module sw_einvn_cm_4 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!TE_B) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (!TE_B) (A -=> Z) = (0.065, 0.061);
+    ifnone (A -=> Z) = (0.065, 0.061);
+    (TE_B => Z) = (0.073, 0.107, 0.299, 0.073, 0.293, 0.107);
   endspecify
 endmodule
 `endcelldefine
@@ -314,10 +299,9 @@ module sw_einvn_tg_1 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!TE_B) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (!TE_B) (A -=> Z) = (0.117, 0.111);
+    ifnone (A -=> Z) = (0.117, 0.111);
+    (TE_B => Z) = (0.097, 0.096, 0.084, 0.097, 0.032, 0.096);
   endspecify
 endmodule
 `endcelldefine
@@ -331,10 +315,9 @@ module sw_einvn_tg_2 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!TE_B) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (!TE_B) (A -=> Z) = (0.090, 0.090);
+    ifnone (A -=> Z) = (0.090, 0.090);
+    (TE_B => Z) = (0.070, 0.081, 0.122, 0.070, 0.046, 0.081);
   endspecify
 endmodule
 `endcelldefine
@@ -348,10 +331,9 @@ module sw_einvn_tg_4 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (!TE_B) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE_B => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (!TE_B) (A -=> Z) = (0.075, 0.080);
+    ifnone (A -=> Z) = (0.075, 0.080);
+    (TE_B => Z) = (0.056, 0.081, 0.198, 0.056, 0.065, 0.081);
   endspecify
 endmodule
 `endcelldefine
@@ -365,10 +347,9 @@ module sw_einv_cm_1 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (TE) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (TE) (A -=> Z) = (0.118, 0.104);
+    ifnone (A -=> Z) = (0.118, 0.104);
+    (TE => Z) = (0.147, 0.108, 0.053, 0.147, 0.137, 0.108);
   endspecify
 endmodule
 `endcelldefine
@@ -382,10 +363,9 @@ module sw_einv_cm_2 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (TE) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (TE) (A -=> Z) = (0.083, 0.076);
+    ifnone (A -=> Z) = (0.083, 0.076);
+    (TE => Z) = (0.121, 0.080, 0.115, 0.121, 0.222, 0.080);
   endspecify
 endmodule
 `endcelldefine
@@ -399,10 +379,9 @@ module sw_einv_cm_4 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (TE) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (TE) (A -=> Z) = (0.064, 0.061);
+    ifnone (A -=> Z) = (0.064, 0.061);
+    (TE => Z) = (0.120, 0.065, 0.220, 0.120, 0.383, 0.065);
   endspecify
 endmodule
 `endcelldefine
@@ -416,10 +395,9 @@ module sw_einv_tg_1 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (TE) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (TE) (A -=> Z) = (0.118, 0.110);
+    ifnone (A -=> Z) = (0.118, 0.110);
+    (TE => Z) = (0.110, 0.086, 0.021, 0.110, 0.101, 0.086);
   endspecify
 endmodule
 `endcelldefine
@@ -433,10 +411,9 @@ module sw_einv_tg_2 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (TE) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (TE) (A -=> Z) = (0.092, 0.087);
+    ifnone (A -=> Z) = (0.092, 0.087);
+    (TE => Z) = (0.090, 0.064, 0.034, 0.090, 0.152, 0.064);
   endspecify
 endmodule
 `endcelldefine
@@ -450,10 +427,9 @@ module sw_einv_tg_4 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    // no delays given: every path is 0 (placeholder until Liberty timing)
-    if (TE) (A -=> Z) = (0.000, 0.000);
-    ifnone (A -=> Z) = (0.000, 0.000);
-    (TE => Z) = (0.000, 0.000, 0.000, 0.000, 0.000, 0.000);
+    if (TE) (A -=> Z) = (0.080, 0.075);
+    ifnone (A -=> Z) = (0.080, 0.075);
+    (TE => Z) = (0.088, 0.052, 0.051, 0.088, 0.250, 0.052);
   endspecify
 endmodule
 `endcelldefine

@@ -23,37 +23,43 @@ def _truth(expr, names):
     return out
 
 
-def _group(cell, frm, to, ttype, cond, names):
+def _groups(cell, frm, to, ttype, cond, names):
+    """Timing groups for a specify path: the unconditional group, or the conditional
+    groups whose `when` states together make up exactly the path's condition."""
     groups = [t for t in L.timings(cell, to, frm)
               if t.attrs.get("timing_type", "combinational") == ttype]
     if cond is None:
         plain = [t for t in groups if "when" not in t.attrs]
-        return (plain or groups)[0] if (plain or groups) else None
+        return plain[:1] or groups
     want = _truth(cond, names)
-    for t in groups:
-        if "when" in t.attrs and _truth(t.attrs["when"], names) == want:
-            return t
-    return None
+    parts = [t for t in groups if "when" in t.attrs and _truth(t.attrs["when"], names) <= want]
+    covered = set().union(*(_truth(t.attrs["when"], names) for t in parts)) if parts else set()
+    if covered == want:
+        return parts
+    # One unconditional group holds wherever the path is sensitized (e.g. A->Z of a
+    # tri-state, whose enable state is implied by three_state).
+    return [t for t in groups if "when" not in t.attrs][:1]
 
 
 def cell_delays(lib, name):
     spec = describe(name)
     cell = lib.one("cell", name)
-    at = lambda t, kind: round(L.table(lib, t.one(kind)).at(SLEW_NS, LOAD_PF), 4)
+    # A path that covers several Liberty states takes the slowest of them.
+    at = lambda ts, kind: round(max(L.table(lib, t.one(kind)).at(SLEW_NS, LOAD_PF) for t in ts), 4)
     out = {}
     for a in timing_arcs(spec):
         if a.ifnone:
             continue
         names = list(spec.function.inputs)
         if a.kind == "data":
-            t = _group(cell, a.frm, a.to, "combinational", a.cond, names)
-            if t is None:
+            t = _groups(cell, a.frm, a.to, "combinational", a.cond, names)
+            if not t:
                 raise L.LibertyError(f"{name}: no Liberty timing for {a.key}")
             out[a.key] = {"rise": at(t, "cell_rise"), "fall": at(t, "cell_fall")}
         else:
-            en = _group(cell, a.frm, a.to, "three_state_enable", a.cond, names)
-            dis = _group(cell, a.frm, a.to, "three_state_disable", a.cond, names)
-            if en is None or dis is None:
+            en = _groups(cell, a.frm, a.to, "three_state_enable", a.cond, names)
+            dis = _groups(cell, a.frm, a.to, "three_state_disable", a.cond, names)
+            if not en or not dis:
                 raise L.LibertyError(f"{name}: no three-state timing for {a.key}")
             z1, z0 = at(en, "cell_rise"), at(en, "cell_fall")
             out[a.key] = {"01": z1, "10": z0, "0z": at(dis, "cell_rise"), "z1": z1,
