@@ -40,25 +40,15 @@ class BlockDrc:
 
 
 def run_block_drc(gds: Path, top: str, run_dir: Path, mp: int) -> BlockDrc:
-    """The kit's full deck (deep mode, --no_density, split in `mp` parts). The verdict is the
-    item count of every .lyrdb; the exit code must agree with it."""
-    runner = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    log = run_dir / "run_drc.log"
-    rc = run([kit_python(), runner, f"--path={gds}", f"--topcell={top}", "--no_density",
-              "--run_mode=deep", f"--mp={max(1, mp)}", f"--run_dir={run_dir}"], log, timeout=3600)
-    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        raise FlowError(f"{top}: run_drc.py wrote no report (exit {rc}); see {log}")
-    by_rule = Counter()
-    for rep in reports:
-        by_rule += count_items(rep)
-    errors = sum(by_rule.values())
-    if (errors == 0) != (rc == 0):
-        raise FlowError(f"{top}: DRC reports count {errors} error(s) but run_drc.py exited {rc}; "
-                        f"see {log}")
-    return BlockDrc(errors, dict(by_rule), reports, log, rc)
+    """The kit's full deck on the block: the shared runner in deep mode, split in `mp`
+    parts (same verdict rules: item count of the reports, exit code must agree)."""
+    from ..verify.drc import run_drc
+    from ..verify.kit import KitError
+    try:
+        r = run_drc(gds, top, run_dir, mode="deep", parts=max(1, mp), timeout=3600)
+    except KitError as e:
+        raise FlowError(str(e)) from e
+    return BlockDrc(r.errors, r.by_rule, [r.report], r.log, 0 if r.clean else 1)
 
 
 # ----------------------------------------------------------------------------- STA

@@ -156,16 +156,7 @@ def _check_cdl(circuit, text):
         raise NetlistError(f"{circuit.name}: CDL lacks the header {header!r}")
 
 
-def _write_atomic(path: Path, text: str):
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
+from ..fileio import write_atomic as _write_atomic
 
 
 def write_views(circuit: Circuit, outdir) -> dict:

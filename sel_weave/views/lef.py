@@ -292,13 +292,7 @@ def library_lef(names, gds_paths=None) -> str:
     return "\n".join(parts) + "\n"
 
 
-def _write_atomic(path, text: str):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    with open(tmp, "w", newline="\n") as f:
-        f.write(text)
-    os.replace(tmp, path)
+from ..fileio import write_atomic as _write_atomic
 
 
 def write_library_lef(names, path, gds_paths=None) -> Path:

@@ -204,11 +204,5 @@ def library_verilog(names, delays=None) -> str:
 
 def write_library_verilog(names, path, delays=None) -> Path:
     """Write the library Verilog whole or not at all (temp file, then rename)."""
-    text = library_verilog(names, delays)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    with open(tmp, "w", newline="\n") as fh:
-        fh.write(text)
-    os.replace(tmp, path)
-    return path
+    from ..fileio import write_atomic
+    return write_atomic(path, library_verilog(names, delays))
