@@ -29,10 +29,11 @@ build: setup
 	$(PY) -m sel_weave build
 
 # Library views, committed under libs/: LEF, Verilog, Liberty (typ and slow).
-# Liberty first: the Verilog specify delays are read from it.
+# Liberty first (on Magic-extracted netlists, as the kit characterizes): the Verilog
+# specify delays are read from it.
 views: build
-	$(PY) -m sel_weave.characterize --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
-	$(PY) -m sel_weave.characterize --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
+	$(PY) -m sel_weave.characterize --extracted --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
+	$(PY) -m sel_weave.characterize --extracted --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
 	$(PY) -m sel_weave views
 
 # Kit DRC + kit LVS + functional simulation of every cell, nproc-aware.

@@ -80,6 +80,27 @@ def test_moved_pin_is_reported(builds, cell):
                    for p in problems), problems
 
 
+def test_metal2_pins_are_checked(builds):
+    """Pins whose net has Metal2 (bridged outputs, pass-gate inputs) carry it as a second
+    PORT layer, for router access; a Metal2 RECT moved off its metal is reported."""
+    text = LEF.read_text()
+    macros = parse_lef(text)
+    with_m2 = [(c, p) for c in RELEASE for p, shapes in macros[c].pins.items()
+               if any(s[0] == "Metal2" for s in shapes)]
+    assert {c for c, _ in with_m2} >= {"sw_einvn_cm_2", "sw_mux2i_cm_1", "sw_mux2i_tg_1"}
+    for cell, pin in with_m2[:4]:
+        start = text.index(f"  PIN {pin}\n", text.index(f"MACRO {cell}\n"))
+        at = text.index("LAYER Metal2 ;", start)
+        m = re.compile(r"RECT (\S+) (\S+) (\S+) (\S+) ;").search(text, at)
+        x1, y1, x2, y2 = (float(v) for v in m.groups())
+        bad = OUT / f"damaged_m2_{cell}_{pin}.lef"
+        bad.write_text(text[:m.start()] + f"RECT {x1 + 0.5:.3f} {y1:.3f} {x2 + 0.5:.3f} {y2:.3f} ;"
+                       + text[m.end():])
+        problems = check_lef_against_layout(bad, cell, builds[cell].gds)
+        assert any(f"pin {pin} RECT" in p and "Metal2" in p and "not inside" in p
+                   for p in problems), problems
+
+
 def test_check_reports_wrong_size_and_missing_pin(builds):
     cell = RELEASE[0]
     text = lef_macro(cell, builds[cell].gds)

@@ -82,6 +82,13 @@ def build(function, style, cell, drive):
         links.append(Jog("A", agates[0], "lo", "hi"))
     else:                 # the enable wires pass over A's gate: a pad between them
         links.append(Jog("A", agates[0], "mid", "mid"))
+    # A's pads stand beside Metal2 bridges (An in tg, Z from drive 2 on), too close for a
+    # router's Via1: the pin reaches left along 'mid' to a pad clear of them, over the
+    # rail column D2 (tg) or the uncontacted stack node DS0 (cm).
+    if style == "tg":
+        links += [Jog("A", "D2", "mid", "mid"), Wire("A", "mid", "D2", agates[0])]
+    elif wide:
+        links += [Jog("A", "DS0", "mid", "mid"), Wire("A", "mid", "DS0", agates[0])]
     circuit = Circuit(cell, ("A", en_pin), ("Z",), tuple(dev), tuple(internal))
     return circuit, Sticks(cell, tuple(cols), tuple(links), WN, WP, circuit.nets)
 

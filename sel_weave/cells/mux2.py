@@ -116,6 +116,10 @@ def build(function, style, cell, drive):
     links += list(core_links)
     if style == "cm" or function == "mux2":
         links.append(Jog("A1", "GA1", "mid", "mid"))
+    if style == "tg" and function == "mux2":
+        # GA1's pad stands beside D6's Metal2 bridge, too close for a router's Via1:
+        # the pin reaches on along 'mid' to a second pad over the rail column D8.
+        links += [Jog("A1", "D8", "mid", "mid"), Wire("A1", "mid", "GA1", "D8")]
     circuit = Circuit(cell, ("A0", "A1", "S"), (out,), tuple(dev), tuple(internal))
     return circuit, Sticks(cell, tuple(cols), tuple(links), wn, wp, circuit.nets)
 

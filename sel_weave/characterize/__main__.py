@@ -1,10 +1,32 @@
-"""python -m sel_weave.characterize --corner typ|slow --out PATH [--jobs N]
-                                   [--netlist CELL=PATH ...] [cells...]   (default: RELEASE)"""
+"""python -m sel_weave.characterize --corner typ|slow --out PATH [--jobs N] [--extracted]
+                                   [--netlist CELL=PATH ...] [cells...]   (default: RELEASE)
+
+--extracted characterizes each cell on its Magic extraction (build/pex/CELL, ext2spice
+cthresh 0) of the freshly built layout, as the kit's own Liberty includes parasitics."""
 import argparse
 import sys
 import time
 
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+
 from .. import SelWeaveError
+
+EXTRACTED = "Magic extraction of the layout (ext2spice cthresh 0)"
+
+
+def _extract_all(cells):
+    """Build and extract every cell (Magic, in parallel); cell -> extracted netlist."""
+    import os
+    from ..build import build_cell
+    from ..verify import pex
+
+    def one(c):
+        return c, str(pex.extract(c, build_cell(c).gds))
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+        out = dict(ex.map(one, cells))
+    print(f"extracted {len(out)} cells with Magic", flush=True)
+    return out
 
 
 def main(argv=None) -> int:
@@ -19,6 +41,8 @@ def main(argv=None) -> int:
                     help=f"parallel ngspice workers (default {default_jobs()}: half the cores)")
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH",
                     help="use this SPICE netlist for CELL instead of its schematic (repeatable)")
+    ap.add_argument("--extracted", action="store_true",
+                    help="characterize every cell on its Magic extraction (default: schematic)")
     ap.add_argument("cells", nargs="*", help="cell names (default: the release list)")
     a = ap.parse_args(argv)
     netlists = {}
@@ -30,7 +54,12 @@ def main(argv=None) -> int:
     cells = a.cells or list(RELEASE)
     t0 = time.monotonic()
     try:
+        if a.extracted:
+            netlists = {**_extract_all([c for c in cells if c not in netlists]), **netlists}
         data = characterize(cells, a.corner, netlists=netlists, jobs=a.jobs)
+        if a.extracted:   # one name for the netlist kind in the Liberty header, not 24 files
+            data = replace(data, cells=tuple(
+                replace(c, source=EXTRACTED) if c.name in netlists else c for c in data.cells))
         out = write_liberty(data, a.corner, a.out)
     except SelWeaveError as e:
         print(f"error: {type(e).__name__}: {e}", file=sys.stderr)

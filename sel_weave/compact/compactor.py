@@ -158,6 +158,8 @@ class Compactor:
             w, h = self.via_pad
             col.add("Metal1", self._box(col.m2_x[0], y, w, h), tap.net)   # merges with its wire
             col.add("Via1", self._box(col.m2_x[0], y, self.via, self.via), tap.net)
+        for j in self._links_at(label, Jog):   # a pin pad on a free track (router access)
+            self._jog(col, j)
         if c.bridge and not joined:
             raise CompactionError(f"{self.sticks.cell}: {label}: a bridge joins one net contacted on both rows")
         return col
@@ -390,6 +392,13 @@ class Compactor:
             parts = reg.decompose_trapezoids_to_region(kdb.Polygon.TD_simple)
             biggest = max(parts.each(), key=lambda p: p.area()).bbox()
             cell.shapes(txt_li).insert(kdb.Text(net, kdb.Trans(biggest.center().x, biggest.center().y)))
+        # A pin net's Metal2 (a bridge) is pin too: the router may land on it instead of
+        # squeezing a Via1 onto the Metal1 beside it.
+        m2pin_li = L("Metal2", "pin")
+        for net in sorted(self.pins):
+            reg = by_layer["Metal2"][net].merged() if net in by_layer["Metal2"] else kdb.Region()
+            if not reg.is_empty():
+                cell.shapes(m2pin_li).insert(reg)
         for net, key in (("VSS", "vss_rail_y"), ("VDD", "vdd_rail_y")):
             b, top = t.row(key)
             cell.shapes(pin_li).insert(kdb.Box(0, b, width, top))

@@ -24,7 +24,9 @@ Connectivity is extracted with ``klayout.db.LayoutToNetlist`` on these layers:
   _rects: slabs from klayout's trapezoid decomposition, grown to maximal rectangles,
   redundant ones dropped; they may overlap, as in the kit); any non-Manhattan
   polygon would be written as a POLYGON.
-* OBS: Metal1 (8/0 + 8/2) minus all pin shapes, all Metal2, all Via1.
+* A pin net's Metal2 (a bridge, drawn on 10/2 as well) is a second PORT layer, so
+  that the router can land on it where a Via1 beside the bridge would not fit.
+* OBS: Metal1 (8/0 + 8/2) minus all pin shapes, Metal2 minus Metal2 pins, all Via1.
 
 Coordinates are written with at most 3 decimals (exact: the grid is 5 nm), areas with
 4 decimals like the kit, trailing zeros removed; no dates, so output is reproducible.
@@ -76,6 +78,8 @@ class CellAbstract:
     gate_area: Dict[str, int]           # net -> dbu^2
     diff_area: Dict[str, int]           # net -> dbu^2
     obs: Dict[str, db.Region] = field(default_factory=dict)   # LEF layer -> region
+    pins_m2: Dict[str, db.Region] = field(default_factory=dict)       # net -> Metal2 pin (10/2)
+    pin_metal2: Dict[str, db.Region] = field(default_factory=dict)    # net -> all its Metal2
 
 
 def _read_top(name: str, gds_path) -> Tuple[db.Layout, db.Cell]:
@@ -97,7 +101,7 @@ def extract(name: str, gds_path) -> CellAbstract:
     ly, top = _read_top(name, gds_path)
     li = {key: ly.layer(*t.layer(*key)) for key in (
         ("Metal1", "drawing"), ("Metal1", "pin"), ("Metal1", "text"), ("Metal2", "drawing"),
-        ("Via1", "drawing"), ("Cont", "drawing"), ("GatPoly", "drawing"), ("Activ", "drawing"),
+        ("Metal2", "pin"), ("Via1", "drawing"), ("Cont", "drawing"), ("GatPoly", "drawing"), ("Activ", "drawing"),
         ("prBoundary", "boundary"))}
 
     bnd = db.Region(top.begin_shapes_rec(li[("prBoundary", "boundary")]))
@@ -113,13 +117,15 @@ def extract(name: str, gds_path) -> CellAbstract:
     m1txt = l2n.make_text_layer(li[("Metal1", "text")], "m1txt")
     via1 = l2n.make_layer(li[("Via1", "drawing")], "via1")
     m2 = l2n.make_layer(li[("Metal2", "drawing")], "m2")
+    m2pin = l2n.make_layer(li[("Metal2", "pin")], "m2pin")
     cont = l2n.make_layer(li[("Cont", "drawing")], "cont")
     poly = l2n.make_layer(li[("GatPoly", "drawing")], "poly")
     activ = l2n.make_layer(li[("Activ", "drawing")], "activ")
     diff = activ - poly
     l2n.register(diff, "diff")
-    for a in (m1, m1pin, via1, m2, cont, poly, diff):
+    for a in (m1, m1pin, via1, m2, m2pin, cont, poly, diff):
         l2n.connect(a)
+    l2n.connect(m2, m2pin)
     l2n.connect(m1, m1pin)
     l2n.connect(m1, m1txt)
     l2n.connect(m1pin, m1txt)
@@ -135,7 +141,7 @@ def extract(name: str, gds_path) -> CellAbstract:
 
     activ_r = db.Region(top.begin_shapes_rec(li[("Activ", "drawing")]))
     texts = db.Texts(top.begin_shapes_rec(li[("Metal1", "text")]))
-    pins, metal, gate_area, diff_area = {}, {}, {}, {}
+    pins, metal, gate_area, diff_area, pins2, metal2 = {}, {}, {}, {}, {}, {}
     for net in circ.each_net():
         pr = l2n.shapes_of_net(net, m1pin, True).merged()
         nm = net.name or ""
@@ -151,18 +157,25 @@ def extract(name: str, gds_path) -> CellAbstract:
             raise LefError(f"{name}: label '{nm}' is not inside one of its pin shapes")
         pins[nm] = pr
         metal[nm] = (l2n.shapes_of_net(net, m1, True) + pr).merged()
+        pins2[nm] = l2n.shapes_of_net(net, m2pin, True).merged()
+        metal2[nm] = (l2n.shapes_of_net(net, m2, True) + pins2[nm]).merged()
         gate_area[nm] = (l2n.shapes_of_net(net, poly, True) & activ_r).area()
         diff_area[nm] = l2n.shapes_of_net(net, diff, True).merged().area()
 
     allm1 = (db.Region(top.begin_shapes_rec(li[("Metal1", "drawing")]))
              + db.Region(top.begin_shapes_rec(li[("Metal1", "pin")]))).merged()
-    allpins = db.Region()
+    allm2 = (db.Region(top.begin_shapes_rec(li[("Metal2", "drawing")]))
+             + db.Region(top.begin_shapes_rec(li[("Metal2", "pin")]))).merged()
+    allpins, allpins2 = db.Region(), db.Region()
     for r in pins.values():
         allpins += r
+    for r in pins2.values():
+        allpins2 += r
+    # Via1 stays OBS even under a pin: the router reaches a Metal2 pin in Metal2.
     obs = {"Metal1": allm1 - allpins.merged(),
            "Via1": db.Region(top.begin_shapes_rec(li[("Via1", "drawing")])).merged(),
-           "Metal2": db.Region(top.begin_shapes_rec(li[("Metal2", "drawing")])).merged()}
-    return CellAbstract(name, box, pins, metal, gate_area, diff_area, obs)
+           "Metal2": allm2 - allpins2.merged()}
+    return CellAbstract(name, box, pins, metal, gate_area, diff_area, obs, pins2, metal2)
 
 
 def _rects(region: db.Region) -> List[db.Box]:
@@ -269,6 +282,9 @@ def lef_macro(name: str, gds_path) -> str:
                       f"      ANTENNAGATEAREA {_area(a.gate_area[pin])} LAYER Metal1 ;"]
         L += ["    PORT", "      LAYER Metal1 ;"]
         L += [f"        {s}" for s in _shapes(a.pins[pin])]
+        if pin in a.pins_m2 and not a.pins_m2[pin].is_empty():
+            L.append("      LAYER Metal2 ;")
+            L += [f"        {s}" for s in _shapes(a.pins_m2[pin])]
         L += ["    END", f"  END {pin}"]
     obs = [(layer, _shapes(r)) for layer, r in a.obs.items() if not r.is_empty()]
     if obs:
@@ -413,21 +429,30 @@ def check_lef_against_layout(lef_path, name: str, gds_path) -> List[str]:
             continue
         if not shapes:
             problems.append(f"{name}: LEF pin {pin} has no shapes")
-        covered = db.Region()
+        covered, covered2 = db.Region(), db.Region()
         for item in shapes:
             layer = item[0] if len(item) == 2 else item[1]
             r = _to_region(item, dbu)
             desc = f"{name}: pin {pin} {'RECT' if len(item) == 2 else 'POLYGON'} " \
                    f"{' '.join(str(v) for v in item[-1])}"
-            if layer != "Metal1":
-                problems.append(f"{desc} on layer {layer}, expected Metal1")
+            if layer not in ("Metal1", "Metal2"):
+                problems.append(f"{desc} on layer {layer}, expected Metal1 or Metal2")
                 continue
-            if not (r - a.pin_metal[pin]).is_empty():
-                problems.append(f"{desc} is not inside the layout's Metal1 of net {pin}")
-            if not (r - a.pins[pin]).is_empty():
-                problems.append(f"{desc} is not covered by the pin layer of net {pin}")
+            metal = a.pin_metal if layer == "Metal1" else a.pin_metal2
+            pinl = a.pins if layer == "Metal1" else a.pins_m2
+            if not (r - metal.get(pin, db.Region())).is_empty():
+                problems.append(f"{desc} is not inside the layout's {layer} of net {pin}")
+            if not (r - pinl.get(pin, db.Region())).is_empty():
+                problems.append(f"{desc} is not covered by the pin layer ({layer}) of net {pin}")
+            if layer == "Metal2":
+                covered2 += r
+                continue
             covered += r
         if not (a.pins[pin] - covered).is_empty():
             problems.append(f"{name}: pin {pin}: layout pin shapes "
                             f"{(a.pins[pin] - covered).bbox()} are not in the LEF")
+        left2 = a.pins_m2.get(pin, db.Region()) - covered2
+        if not left2.is_empty():
+            problems.append(f"{name}: pin {pin}: layout Metal2 pin shapes {left2.bbox()} "
+                            f"are not in the LEF")
     return problems
