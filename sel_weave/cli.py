@@ -49,19 +49,21 @@ def cmd_build(args) -> int:
 
 
 def cmd_verify(args) -> int:
-    from .verify.runner import verify_cells
-    reports = verify_cells(_cells(args), args.jobs)
+    from .build import BUILD
+    from .signoff import QUICK, run
+    rep = run(_cells(args), args.jobs, root=BUILD / "verify", stages=QUICK, library=False,
+              block=False)
     print("\nsummary:")
-    for r in reports:
+    for r in rep.cells.values():
         print("  " + r.line())
         if not r.ok and not r.error:
-            for what in (r.drc_rules and f"DRC {r.drc_rules}", not r.lvs_match and r.lvs_detail,
-                         r.functional_detail):
+            for what in (r.drc_rules and f"DRC {r.drc_rules}", not r.lvs and r.lvs_detail,
+                         r.function_detail):
                 if what:
                     print(f"      {what}")
-    ok = sum(r.ok for r in reports)
-    print(f"{ok}/{len(reports)} cells clean")
-    return 0 if ok == len(reports) else 1
+    ok = sum(r.ok for r in rep.cells.values())
+    print(f"{ok}/{len(rep.cells)} cells clean")
+    return 0 if ok == len(rep.cells) else 1
 
 
 def cmd_views(args) -> int:

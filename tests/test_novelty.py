@@ -1,16 +1,9 @@
-"""No cell of ours equals a kit cell (XOR of Activ, GatPoly, Metal1); and the check can
-fail: a kit cell compared with itself is found equal."""
+"""The novelty check can fail: a kit cell compared with itself is found equal. (That no
+cell of ours equals a kit cell is asserted on the sign-off report, test_signoff_cells.)"""
 import pytest
 
-from sel_weave.build import BUILD, build_cell
-from sel_weave.cells import RELEASE
+from sel_weave.build import BUILD
 from sel_weave.verify import novelty
-
-
-@pytest.mark.parametrize("name", RELEASE)
-def test_not_a_kit_cell(name):
-    res = novelty.check(name, build_cell(name).gds)
-    assert res.novel, f"{name} equals kit cell(s) {res.equal_to}"
 
 
 def test_check_finds_an_equal_cell():

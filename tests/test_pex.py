@@ -1,5 +1,7 @@
-"""Magic extraction of every released cell, and the extracted netlist against the Verilog model
-at tt and ss; a damaged layout (A0/A1 labels swapped) must be caught."""
+"""Magic extraction against the Verilog model: the checks can fail. A damaged layout (A0/A1
+labels swapped) is caught where A0 != A1, a wrong model fails a good netlist, a schematic
+with other devices is refused. (Every cell's own extraction is asserted on the sign-off
+report, test_signoff_cells.)"""
 import os
 import shutil
 import time
@@ -69,24 +71,23 @@ def _job(name, gds, workdir):
 
 
 @pytest.fixture(scope="module")
-def runs():
-    """Every released cell and, in the same run, a label-swapped copy of every mux2."""
+def runs(signoff):
+    """The sign-off's extractions of every mux2 (good), and in this run a label-swapped
+    copy of each (damaged), extracted and compared with the Verilog at tt and ss."""
     if BUILD.exists():
         shutil.rmtree(BUILD)
-    views = BUILD / "views"
+    root = Path(signoff.paths["json"]).parent
     jobs = {}
-    for name in RELEASE:                       # layout generation serially, tools in parallel
-        gds = build_cell(name, build=views).gds
-        jobs[("ok", name)] = (name, gds, BUILD / name)
     for name in MUX2:
         bad = BUILD / "damaged" / f"{name}.gds"
-        swap_labels(views / "gds" / f"{name}.gds", bad, "A0", "A1")
+        swap_labels(root / "gds" / f"{name}.gds", bad, "A0", "A1")
         jobs[("damaged", name)] = (name, bad, BUILD / f"damaged_{name}")
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {k: pool.submit(_job, *args) for k, args in jobs.items()}
         results = {k: f.result() for k, f in futures.items()}
-    for (kind, name), r in sorted(results.items()):
-        print(f"{kind:8s} {name}: {r['seconds']:.2f} s (extract {r['t_extract'] or 0:.2f} s)")
+    for name in MUX2:
+        results[("ok", name)] = {"netlist": Path(signoff.cells[name].netlist), "error": None,
+                                 "gds": root / "gds" / f"{name}.gds", "signoff": signoff.cells[name]}
     return results
 
 
@@ -100,43 +101,18 @@ def test_stimulus_walks_every_single_input_transition():
         assert len(transitions_covered(seq)) == n * 2 ** n   # each input 0->1 and 1->0, every context
 
 
-@pytest.mark.parametrize("cell", RELEASE)
-def test_extraction_matches_schematic(runs, cell):
-    r = runs[("ok", cell)]
-    if isinstance(r["error"], PexError):
-        raise r["error"]
-    assert r["netlist"] is not None, r["error"]
-    s = load_summary(r["netlist"])
-    circuit = describe(cell).circuit
-    assert sum(s.devices.values()) == sum(d.ng for d in circuit.devices)
-    assert set(circuit.pins) <= set(s.ports)
-    assert s.total_cap_ff > 0 and all(p in s.net_caps_ff for p in circuit.pins)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", RELEASE)
-def test_extracted_matches_verilog(runs, cell, corner):
-    r = runs[("ok", cell)]
-    if r["error"]:
-        raise r["error"]
-    cmp = r["cmp"][corner]
-    assert cmp.ok, cmp.describe()
-    if describe(cell).function.three_state:     # the check really sees Z, not just 0/1
-        assert {"z", 0, 1} <= {v for s in cmp.steps for v in s.expected.values()}
-
-
 @pytest.mark.parametrize("cell", MUX2)
 def test_swapped_labels_are_caught(runs, cell):
     good, bad = runs[("ok", cell)], runs[("damaged", cell)]
-    labels_good = _labels(good["netlist"].parents[2] / "views" / "gds" / f"{cell}.gds")
+    labels_good = _labels(good["gds"])
     labels_bad = _labels(BUILD / "damaged" / f"{cell}.gds")
     assert labels_bad["A0"] == labels_good["A1"] and labels_bad["A1"] == labels_good["A0"]
     # The damage is invisible to the extraction checks: same devices, same port names ...
     assert bad["error"] is None, bad["error"]
     assert load_summary(bad["netlist"]).devices == load_summary(good["netlist"]).devices
+    assert good["signoff"].pex_tt and good["signoff"].pex_ss, good["signoff"].pex_detail
     for corner in CORNERS:
-        ok, broken = good["cmp"][corner], bad["cmp"][corner]
-        assert ok.ok, ok.describe()
+        broken = bad["cmp"][corner]
         # ... but the function is wrong exactly where A0 != A1.
         assert not broken.ok
         assert {s.index for s in broken.mismatches} == \
@@ -161,7 +137,7 @@ def test_wrong_model_is_caught(runs):
 def test_device_count_mismatch_raises(runs):
     """A schematic with other devices than the layout is refused."""
     mux, inv = MUX2[0], [c for c in RELEASE if c.startswith("sw_einvn_")][0]
-    gds = BUILD / "views" / "gds" / f"{mux}.gds"
+    gds = runs[("ok", mux)]["gds"]
     with pytest.raises(PexError, match="devices"):
         extract(mux, gds, BUILD / "mismatch", circuit=describe(inv).circuit)
 

@@ -3,7 +3,6 @@
 
 Slow (a few minutes on 8 cores): the flow runs once per module."""
 import json
-import os
 
 import pytest
 
@@ -19,10 +18,10 @@ def enable_of_or_none(name):
 
 
 @pytest.fixture(scope="module")
-def block():
-    from sel_weave.build import BUILD
-    from sel_weave.flow import run_block
-    return run_block(BUILD, jobs=os.cpu_count() or 2)
+def block(signoff):
+    """The block of the session's sign-off run (build/signoff/flow)."""
+    assert not signoff.block_error, signoff.block_error
+    return signoff.block
 
 
 def _kit_gate(master, ins):

@@ -6,33 +6,16 @@ cthresh 0) of the freshly built layout, as the kit's own Liberty includes parasi
 import argparse
 import sys
 import time
-
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 from .. import SelWeaveError
-
-EXTRACTED = "Magic extraction of the layout (ext2spice cthresh 0)"
-
-
-def _extract_all(cells):
-    """Build and extract every cell (Magic, in parallel); cell -> extracted netlist."""
-    import os
-    from ..build import build_cell
-    from ..verify import pex
-
-    def one(c):
-        return c, str(pex.extract(c, build_cell(c).gds))
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
-        out = dict(ex.map(one, cells))
-    print(f"extracted {len(out)} cells with Magic", flush=True)
-    return out
 
 
 def main(argv=None) -> int:
     from ..cells import RELEASE
     from ..views.liberty import write_liberty
     from . import CORNERS, characterize, default_jobs
+    from .extracted import SOURCE, extracted_netlists
     ap = argparse.ArgumentParser(prog="python -m sel_weave.characterize",
                                  description="Characterize cells on ngspice and write a Liberty file.")
     ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
@@ -55,11 +38,11 @@ def main(argv=None) -> int:
     t0 = time.monotonic()
     try:
         if a.extracted:
-            netlists = {**_extract_all([c for c in cells if c not in netlists]), **netlists}
+            netlists = {**extracted_netlists([c for c in cells if c not in netlists]), **netlists}
         data = characterize(cells, a.corner, netlists=netlists, jobs=a.jobs)
         if a.extracted:   # one name for the netlist kind in the Liberty header, not 24 files
             data = replace(data, cells=tuple(
-                replace(c, source=EXTRACTED) if c.name in netlists else c for c in data.cells))
+                replace(c, source=SOURCE) if c.name in netlists else c for c in data.cells))
         out = write_liberty(data, a.corner, a.out)
     except SelWeaveError as e:
         print(f"error: {type(e).__name__}: {e}", file=sys.stderr)
