@@ -12,7 +12,7 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build views verify abut test references template clean
+.PHONY: all setup build views verify abut signoff test references template clean
 
 all: setup build views verify abut
 
@@ -35,6 +35,7 @@ views: build
 	$(PY) -m sel_weave.characterize --extracted --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
 	$(PY) -m sel_weave.characterize --extracted --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
 	$(PY) -m sel_weave views
+	$(PY) -m sel_weave datasheets
 
 # Kit DRC + kit LVS + functional simulation of every cell, nproc-aware.
 verify: setup
@@ -42,6 +43,15 @@ verify: setup
 
 abut: setup
 	$(PY) -m sel_weave abut
+
+# The whole sign-off from scratch (build/signoff), then the committed summary.
+signoff: setup
+	$(PY) -m sel_weave.signoff --summary docs/signoff-summary.md
+
+# Our cells beside the kit's, both on our bench (extracted and schematic): docs/compare-release1.{md,png}.
+.PHONY: compare
+compare: setup
+	$(PY) -m sel_weave.reports.compare --jobs $(NPROC)
 
 test: setup
 	$(PY) -m pytest -q -rA tests

@@ -3,6 +3,7 @@
     sel-weave build [CELL ...]        build every (or the named) cell into build/
     sel-weave verify [CELL ...]       kit DRC + kit LVS + functional simulation
     sel-weave views                   library LEF and Verilog into libs/ (from build/)
+    sel-weave datasheets [CELL ...]   one-page datasheets into docs/datasheets (typ Liberty)
     sel-weave abut                    abutment array (ours beside kit cells) through DRC
     sel-weave sticks CELL             print a cell's stick diagram
     sel-weave list                    the cells of the current release
@@ -25,6 +26,9 @@ def parse_args(argv=None):
         s.add_argument("cells", nargs="*", help="cell names (default: the release)")
         s.add_argument("-j", "--jobs", type=int, default=None, help="parallel cells (default: nproc/2)")
     sub.add_parser("abut", help="DRC of the abutment array")
+    s = sub.add_parser("datasheets", help="one-page datasheets (Markdown + layout PNG)")
+    s.add_argument("cells", nargs="*", help="cell names (default: the release)")
+    s.add_argument("--out", default="docs/datasheets", help="output folder")
     s = sub.add_parser("views", help="write libs/sel_weave.lef and libs/sel_weave.v")
     s.add_argument("--out", default="libs", help="output folder (default: libs)")
     s = sub.add_parser("sticks", help="print a stick diagram")
@@ -76,6 +80,14 @@ def cmd_views(args) -> int:
     delays = liberty_delays(out / "sel_weave_typ_1p20V_25C.lib", RELEASE)
     v = write_library_verilog(RELEASE, out / "sel_weave.v", delays=delays)
     print(f"wrote {lef} and {v} ({'delays from our typ Liberty' if delays else 'zero delays: no Liberty yet'})")
+    return 0
+
+
+def cmd_datasheets(args) -> int:
+    from .views.datasheet import write_datasheets
+    names = _cells(args)
+    out = write_datasheets(names, Path("libs") / "sel_weave_typ_1p20V_25C.lib", Path(args.out))
+    print(f"wrote {len(names)} datasheets into {out}")
     return 0
 
 

@@ -70,10 +70,21 @@ def _energy(lib, cell, load=0.010):
             for kind in ("rise_power", "fall_power"):
                 g = ip.sub(kind)
                 if g:
-                    out.append((f"{rel}->{pin.name} {kind.split('_')[0]}" +
+                    arc = f"{rel}->{pin.name}" if rel else f"{pin.name} (input pin)"
+                    out.append((f"{arc} {kind.split('_')[0]}" +
                                 (f" when {ip.attrs['when']}" if "when" in ip.attrs else ""),
                                 L.table(lib, g[0]).at(SLEW_NS, load) * 1000))
     return out
+
+
+def _leak_nw(lib, cell) -> str:
+    """cell_leakage_power in nW (the library's leakage_power_unit, e.g. "1pW")."""
+    leak = cell.attrs.get("cell_leakage_power")
+    if leak is None:
+        return "-"
+    unit = lib.attrs.get("leakage_power_unit", "1pW").strip('"')
+    scale = {"pW": 1e-3, "nW": 1.0, "uW": 1e3}[unit.lstrip("0123456789.")]
+    return f"{float(leak) * float(unit.rstrip('pnuW') or 1) * scale:.3g} nW"
 
 
 def page(name: str, lib_path: Path, img_rel: str) -> str:
@@ -94,7 +105,7 @@ def page(name: str, lib_path: Path, img_rel: str) -> str:
         lines.append("| " + " | ".join(str(x) for x in list(vals) + [o[k] for k in f.outputs]) + " |")
     lines += ["", "## Pins (typ, 1.20 V, 25 C)", "", "| pin | capacitance (fF) |", "|---|---|"]
     for p in cell.sub("pin"):
-        if "capacitance" in p.attrs:
+        if "capacitance" in p.attrs and p.attrs.get("direction") == "input":
             lines.append(f"| {p.name} | {float(p.attrs['capacitance']) * 1000:.2f} |")
     lines += ["", f"## Delay and transition (ps) at input slew {SLEW_NS * 1000:.0f} ps", "",
               "| arc | when | type | " + " | ".join(f"{l * 1000:.0f} fF rise/fall (tr r/f)" for l in LOADS_PF) + " |",
@@ -107,8 +118,7 @@ def page(name: str, lib_path: Path, img_rel: str) -> str:
         lines.append(f"| {arc} | {when} | {ttype} | " + " | ".join(cellstr) + " |")
     lines += ["", "## Energy per transition (internal, 10 fF load, fJ)", ""]
     lines += [f"- {k}: {v:.2f}" for k, v in _energy(lib, cell)]
-    leak = cell.attrs.get("cell_leakage_power")
-    lines += ["", f"Leakage (cell_leakage_power): {float(leak):.4g} (library leakage unit)" if leak else ""]
+    lines += ["", f"Leakage, average over input states: {_leak_nw(lib, cell)}"]
     kit_name = NEAREST.get((f.name, spec.drive))
     if kit_name and KIT_LIB.exists():
         kit = L.read(KIT_LIB)
@@ -116,12 +126,16 @@ def page(name: str, lib_path: Path, img_rel: str) -> str:
         lines += ["", f"## Nearest kit cell: {kit_name} (kit Liberty, typ)", "",
                   f"Area {float(kc.attrs['area']):.3f} um²; input capacitance " +
                   ", ".join(f"{p.name} {float(p.attrs['capacitance']) * 1000:.2f} fF"
-                            for p in kc.sub("pin") if "capacitance" in p.attrs) + ".", "",
+                            for p in kc.sub("pin") if "capacitance" in p.attrs
+                            and p.attrs.get("direction") == "input") + ".", "",
                   "| arc | when | type | " + " | ".join(f"{l * 1000:.0f} fF rise/fall" for l in LOADS_PF) + " |",
                   "|---|---|---|" + "---|" * len(LOADS_PF)]
         for arc, when, ttype, vals in arcs_table(kit, kc):
             lines.append(f"| {arc} | {when} | {ttype} | " + " | ".join(
                 " / ".join("-" if x is None else f"{x:.0f}" for x in d[:2]) for d in vals) + " |")
+        lines += ["", "Kit energy per transition (internal, 10 fF, fJ): " +
+                  "; ".join(f"{k} {v:.2f}" for k, v in _energy(kit, kc)) + ".",
+                  "", f"Kit leakage, average over input states: {_leak_nw(kit, kc)}"]
     return "\n".join(lines) + "\n"
 
 

@@ -131,6 +131,9 @@ class Table:
 
 def table(lib: Group, g: Group) -> Table:
     tmpl = g.name
+    if tmpl == "scalar":      # one value, whatever the slew and load
+        v = _floats(g.attrs["values"])
+        return Table([0.0], [0.0], [v[:1]])
     idx1 = g.attrs.get("index_1")
     idx2 = g.attrs.get("index_2")
     if (idx1 is None or idx2 is None) and tmpl:
