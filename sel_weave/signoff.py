@@ -26,6 +26,7 @@ from typing import Dict, Optional
 from . import SelWeaveError
 from .build import REPO, build_cell
 from .cells import RELEASE, describe, unbuilt
+from . import nproc
 
 LIBS = REPO / "libs"
 ARC_TOLERANCE = 0.10      # the bound for Liberty trust; never raised to pass
@@ -35,7 +36,7 @@ FULL = QUICK + ("pex", "pex_sim", "novelty", "arc")
 
 def default_jobs() -> int:
     # The kit DRC runs threads of its own: one cell per two cores.
-    return max(1, (os.cpu_count() or 2) // 2)
+    return max(1, (nproc() or 2) // 2)
 
 
 @dataclass
@@ -198,7 +199,7 @@ def run(names=None, jobs=None, root=None, stages=FULL, library=True, block=True,
     shutil.rmtree(root, ignore_errors=True)      # nothing reused from earlier runs
     root.mkdir(parents=True)
     jobs = jobs or default_jobs()
-    rep = Signoff({}, nproc=os.cpu_count() or 0)
+    rep = Signoff({}, nproc=nproc() or 0)
     t0 = time.monotonic()
     done = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -218,7 +219,7 @@ def run(names=None, jobs=None, root=None, stages=FULL, library=True, block=True,
         from .flow import run_block
         t1 = time.monotonic()
         try:
-            rep.block = run_block(root, os.cpu_count() or 2, cells=names, progress=progress)
+            rep.block = run_block(root, nproc() or 2, cells=names, progress=progress)
         except SelWeaveError as e:
             rep.block_error = f"{type(e).__name__}: {e}"
         rep.seconds["block"] = round(time.monotonic() - t1, 1)

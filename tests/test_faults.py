@@ -20,10 +20,11 @@ from sel_weave.build import BUILD
 from sel_weave.cells import RELEASE, STYLES, TARGETS
 from sel_weave.verify import damage
 from sel_weave.verify.damage import FAULTS, WAITING_BST, FaultWaiting, run_fault
+from sel_weave import nproc
 
 OUT = Path(__file__).resolve().parents[1] / "build" / "damage_test"
 CELLS_PER_FAULT = 2
-WORKERS = max(2, os.cpu_count() or 2)
+WORKERS = max(2, nproc() or 2)
 SEED = int(os.environ.get("SEL_WEAVE_FAULT_SEED") or random.SystemRandom().randrange(1_000_000))
 WAITING = ("bootstrap-strap",)
 RUNNABLE = [f for f in FAULTS if f not in WAITING]

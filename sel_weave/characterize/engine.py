@@ -29,6 +29,7 @@ from .kitlib import Corner, corner_info
 from .libparse import floats, parse_file, table
 from .logic import (ArcState, TruthTable, arc_states, function_expr, parse_when, passive_sides,
                     three_state_expr, when_expr)
+from .. import nproc
 
 REPO = Path(__file__).resolve().parents[2]
 
@@ -124,7 +125,7 @@ def _private_root(corner: str, label: str):
 
 
 def default_jobs() -> int:
-    return max(1, (os.cpu_count() or 2) // 2)
+    return max(1, (nproc() or 2) // 2)
 
 
 def _run_all(jobs: List[Job], n_workers: int, progress=True) -> List:

@@ -5,6 +5,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Dict, Iterable, Optional
+from .. import nproc
 
 SOURCE = "Magic extraction of the layout (ext2spice cthresh 0)"
 
@@ -19,5 +20,5 @@ def extracted_netlists(cells: Iterable[str], outdir: Optional[Path] = None) -> D
         out = Path(outdir) / c if outdir else None
         return c, str(pex.extract(c, build_cell(c).gds, out))
     cells = list(cells)
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+    with ThreadPoolExecutor(max_workers=nproc() or 2) as ex:
         return dict(ex.map(one, cells))

@@ -15,6 +15,7 @@ from pathlib import Path
 from typing import Dict, List, Optional
 
 from .errors import FlowError
+from .. import nproc
 
 __all__ = ["BlockReport", "FlowError", "run_block"]
 
@@ -111,7 +112,7 @@ def run_block(build_dir=None, jobs: Optional[int] = None, cells=None, progress=N
     out = flow_dir / "block_report.json"
     rep.paths["report"] = str(out)
     try:
-        _run(rep, flow_dir, jobs or os.cpu_count() or 2, release, progress or (lambda msg: None))
+        _run(rep, flow_dir, jobs or nproc() or 2, release, progress or (lambda msg: None))
     except SelWeaveError as e:
         rep.error = f"{type(e).__name__}: {e}"
         out.write_text(rep.to_json())

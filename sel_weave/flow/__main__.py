@@ -6,12 +6,13 @@ from pathlib import Path
 
 from .. import SelWeaveError
 from . import run_block
+from .. import nproc
 
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m sel_weave.flow", description=__doc__)
     p.add_argument("--build", type=Path, default=None, help="build directory (default: build/)")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2,
+    p.add_argument("-j", "--jobs", type=int, default=nproc() or 2,
                    help="cores for ORFS and the kit DRC (default: nproc)")
     args = p.parse_args(argv)
     try:

@@ -22,6 +22,7 @@ from ..build import REPO, build_cell
 from ..cells import RELEASE
 from . import block as blk
 from .errors import FlowError
+from .. import nproc
 
 FLOW_SRC = REPO / "flow"
 LIBS = REPO / "libs"
@@ -156,7 +157,7 @@ def prepare(flow_dir: Path, cells=None, jobs=None, period_ns=PERIOD_NS) -> Desig
     s.write_text(blk.sdc(b, period_ns))
     gds = merge_gds({n: x.gds for n, x in builds.items()}, d / "sel_weave.gds")
     cdl = merge_cdl({n: x.cdl for n, x in builds.items()}, d / "cells.cdl")
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or nproc() or 2
     values = {
         "TOP": b.top, "VERILOG": str(v), "SDC": str(s), "LEF": str(LEF), "GDS": str(gds),
         "TYP_LIB": str(TYP_LIB), "SLOW_LIB": str(SLOW_LIB), "CDL": str(cdl),

@@ -35,6 +35,7 @@ import klayout.db as kdb
 
 from .. import SelWeaveError
 from .. import tech as techmod
+from .. import nproc
 
 REPO = Path(__file__).resolve().parents[2]
 DEFAULT_OUT = REPO / "build" / "damage"
@@ -125,7 +126,7 @@ _BUILD_LOCK = threading.Lock()   # Hdl21 and the compactor are not known to be t
 def _heavy_slots() -> int:
     """Half the cores, fewer when the machine is already busy (a starved ngspice runs into
     the extracted simulation's timeout)."""
-    cpus = os.cpu_count() or 2
+    cpus = nproc() or 2
     try:
         busy = int(os.getloadavg()[0])
     except OSError:
@@ -830,7 +831,7 @@ def _liberty_original(cell, workdir):
         from ..views.liberty import write_liberty
         with _char_root(Path(workdir) / "orig"):
             data = characterize([_char_target(cell, o)], LIB_CORNER,
-                                jobs=max(1, (os.cpu_count() or 2) // 4), progress=False)
+                                jobs=max(1, (nproc() or 2) // 4), progress=False)
         write_liberty(data, LIB_CORNER, dst)
         source = "characterized here"
     note.write_text(str(source))
