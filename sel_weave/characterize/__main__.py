@@ -38,7 +38,9 @@ def main(argv=None) -> int:
     t0 = time.monotonic()
     try:
         if a.extracted:
-            netlists = {**extracted_netlists([c for c in cells if c not in netlists]), **netlists}
+            from ..build import BUILD   # one folder per corner: two corners may run at once
+            netlists = {**extracted_netlists([c for c in cells if c not in netlists],
+                                             BUILD / "pex" / f"char_{a.corner}"), **netlists}
         data = characterize(cells, a.corner, netlists=netlists, jobs=a.jobs)
         if a.extracted:   # one name for the netlist kind in the Liberty header, not 24 files
             data = replace(data, cells=tuple(
