@@ -29,12 +29,13 @@ build: setup
 	$(PY) -m sel_weave build
 
 # Library views, committed under libs/: LEF, Verilog, Liberty (typ and slow).
-# Liberty first: the Verilog specify delays are read from it. Characterized on schematic
-# netlists until the internal-power fix lands with an extracted regeneration (--extracted).
+# Liberty first (on Magic-extracted netlists, as the kit characterizes): the Verilog
+# specify delays are read from it.
 views: build
-	$(PY) -m sel_weave.characterize --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
-	$(PY) -m sel_weave.characterize --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
+	$(PY) -m sel_weave.characterize --extracted --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
+	$(PY) -m sel_weave.characterize --extracted --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
 	$(PY) -m sel_weave views
+	$(PY) -m sel_weave datasheets
 
 # Kit DRC + kit LVS + functional simulation of every cell, nproc-aware.
 verify: setup
@@ -47,6 +48,10 @@ abut: setup
 signoff: setup
 	$(PY) -m sel_weave.signoff --summary docs/signoff-summary.md
 
+# Our cells beside the kit's, both on our bench (extracted and schematic): docs/compare-release1.{md,png}.
+.PHONY: compare
+compare: setup
+	$(PY) -m sel_weave.reports.compare --jobs $(NPROC)
 
 test: setup
 	$(PY) -m pytest -q -rA tests

@@ -89,13 +89,14 @@ def test_opensta_check_catches_a_broken_file():
 # ---------------------------------------------------------------- (b) determinism
 
 def _extracted(*cells):
+    """The committed Liberty is characterized on Magic extractions: so are the checks."""
     return extracted_netlists(cells, WORK / "pex")
 
 
 def test_regenerated_cell_matches_committed_tables():
     """One cell's typ data regenerated now gives exactly the committed text."""
-    # The committed Liberty is still characterized on schematic netlists (see make views).
-    data = characterize([DETERMINISM_CELL], "typ", progress=False)
+    data = characterize([DETERMINISM_CELL], "typ", netlists=_extracted(DETERMINISM_CELL),
+                        progress=False)
     fresh = _cell_block(render(data, "typ"), DETERMINISM_CELL)
     committed = _cell_block(LIBS["typ"].read_text(), DETERMINISM_CELL)
     assert fresh == committed, "regenerated tables differ from libs/ (stale Liberty or a non-deterministic bench)"
@@ -107,7 +108,7 @@ def test_full_regeneration_is_byte_identical(corner, tmp_path):
     """What `make views` does, into a temporary file, byte for byte."""
     from sel_weave.characterize.__main__ import main
     out = tmp_path / LIBS[corner].name
-    assert main(["--corner", corner, "--out", str(out)]) == 0
+    assert main(["--extracted", "--corner", corner, "--out", str(out)]) == 0
     assert out.read_bytes() == LIBS[corner].read_bytes()
 
 
@@ -162,3 +163,64 @@ def test_arcs_and_expressions_from_the_function():
     tri = [a for a in arc_states(einvn) if a.kind == "tri"]
     assert {(a.when, a.z_value, a.driven) for a in tri} == {("!A", 1, 1), ("A", 1, 0)}
     assert function_expr(einvn, "Z") == "!A" and three_state_expr(einvn, "Z") == "TE_B"
+
+
+# ---------------------------------------------------------------- internal power
+
+POWER_CELL = "sw_einvn_cm_2"
+
+
+def _power_target():
+    from sel_weave.characterize import make_target
+    spice = REPO / "build" / "netlist" / f"{POWER_CELL}.spice"
+    if spice.is_file():     # the schematic netlist `python -m sel_weave build` wrote (area unused here)
+        return make_target(POWER_CELL, netlist=str(spice), area=0.0)
+    return make_target(POWER_CELL)
+
+
+def test_internal_power_is_non_negative_and_sums_to_the_cycle_energy(monkeypatch):
+    """The internal energies of one cell -- A->Z rise and fall, both TE_B enables (3 x 3 corners
+    and middle of the slew x load grid), A's passive power (every slew) -- are all >= 0, and on
+    the A->Z arc rise + fall equals the energy the VDD source delivers over the two edges less
+    C_load * VDD^2 (the split between the edges must not create or lose energy)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from sel_weave.characterize import engine
+    from sel_weave.characterize.bench import _schedule, integral, read_wave, run_job, value_at
+    from sel_weave.characterize.kitlib import corner_info
+
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    c = corner_info("typ")
+    t = _power_target()
+    grid = [(c.slews[i], c.loads[j]) for i in (0, 3, 6) for j in (0, 3, 6)]
+    with engine._private_root("typ", f"power-{POWER_CELL}") as run_dir:
+        jobs = [j for j in engine._jobs(t, c, run_dir) if j.kind == "pin" and j.pin == "A"]
+        jobs += engine._jobs(t, c, run_dir, only_arcs=arc_states(t.tt), points=grid)
+        with ThreadPoolExecutor(max_workers=max(1, min(4, os.cpu_count() or 1))) as ex:
+            results = list(ex.map(lambda j: run_job(j, c), jobs))
+
+        entries = []
+        for job, res in zip(jobs, results):
+            if job.kind == "pin":
+                entries += [(f"pin A {side} slew {s:.3g} {d}", e[1]) for (side, s), v in res.items()
+                            for d, e in v.items() if e[1] is not None]
+            elif job.arc.kind == "tri":
+                entries += [(f"{job.arc.label} enable {k}", v[2]) for k, v in res["enable"].items()]
+            else:
+                entries += [(f"{job.arc.label} {k} {d}", e[2]) for k, v in res.items() for d, e in v.items()]
+        assert len(entries) == 7 * 2 + 9 * 2 + 9 * 2, len(entries)   # passive, TE_B enables, A->Z
+        negative = [(k, v) for k, v in entries if v < 0]
+        assert not negative, f"negative internal energy (J): {negative[:5]}"
+
+        (k_arc,) = [k for k, j in enumerate(jobs) if j.kind == "arc" and j.arc.kind == "comb"]
+        job, res = jobs[k_arc], results[k_arc]
+        for n, (slew, load) in enumerate(job.points):
+            w = read_wave(Path(job.workdir) / f"p{n:03d}.txt", 5)    # v(in) v(out) i(vdd) i(vss) pdiss
+            p = _schedule(c, slew, load, "rise", scale=job.settle_scale)
+            e_vdd = -c.vdd * integral(w.t, w.cols[2], p.t0, p.tstop)
+            v0, v1, v2 = (value_at(w.t, w.cols[1], x) for x in (p.t0, p.t1, p.tstop))
+            cycle = e_vdd - load * c.vdd * max(v1 - v0, v2 - v1)     # the load charges on the rising edge
+            split = res[(slew, load)]["rise"][2] + res[(slew, load)]["fall"][2]
+            # They differ by VDD/2 times the charge the inputs do not take back within the cycle and
+            # by the load's last few mV of settling: measured <= 0.05 %.
+            assert abs(split - cycle) <= 0.005 * cycle, \
+                f"slew {slew:.3g} load {load:.3g}: rise+fall {split * 1e15:.3f} fJ, cycle {cycle * 1e15:.3f} fJ"

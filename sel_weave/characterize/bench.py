@@ -13,19 +13,63 @@ Measurements (all in SI units, from the waveforms that ngspice writes, linear in
               from the kit Liberty), first output crossing in the expected direction after the
               input edge starts;
   transition  output lower->upper slew threshold time, times slew_derate;
-  energy      internal energy of an output edge: VDD * (charge drawn from the cell's VDD pin over
-              the edge window) minus the energy the supply delivers to the external load, which
-              is VDD * C_load * (rise of the output over the window), plus VDD * (charge into
-              the weak resistor while it pulls the driven-high output to VSS, three-state
-              benches only). The rest is the cell's internal and short-circuit energy -- the
-              Liberty internal_power convention (tables almost flat in load). The split
-              between rise and fall follows where VDD charge flows (a non-inverting two-stage
-              cell draws more on its falling output, when its inner node rises); the kit's
-              tables split the cycle energy about evenly, the sum per cycle agrees. External pulls
-              run from their own sources, never from the cell's VDD source. Leakage during the
-              window is not subtracted (pW * ns = 1e-21 J, below the table resolution).
-              Input-pin (passive) energy, when toggling an input switches no output: the whole
-              VDD energy of the edge window;
+  energy      internal energy of an output edge (Liberty internal_power: the energy of the
+              transition less the switching energy of the external load, which the tools add
+              from the net capacitance; energy_unit = cap unit * voltage unit^2). The cell's
+              VSS pin goes through a 0 V source, so both rail charges are measured.
+              Rail-mean energy of a window: the mean of the VDD-pin and VSS-pin energies,
+              VDD * (Q_vdd + Q_vss) / 2, less half of VDD times the charge the cell passes to
+              the load capacitor (0.5 * VDD * C_load * |dV|).
+              Combinational arcs: the bench makes a full cycle (output edge, then back). The
+              cycle's internal energy is the sum of the two windows' rail-mean energies, which
+              equals the VDD energy of the cycle less C_load * VDD^2 (checked to 0.05 %:
+              whatever charge the inputs and the load take on one edge they return on the
+              other). It is split between the two edges in proportion to what each edge
+              dissipates in the cell: the channel power sum(ids * vds) of every transistor
+              (ngspice saves the PSP devices' ids and vds; conduction current only) integrated
+              over the window, less 0.5 * C_load * dV^2, the part of it that charges or
+              discharges the load (a share below zero would count as zero). So each entry is
+              >= 0 whenever the cycle energy is (a cycle cannot give energy back to the
+              supply), and rise + fall is the cycle energy exactly.
+              Why not the energy at the pins of each window on its own: part of the charge
+              that flows through a rail during an edge is displacement charge that the input's
+              swing pushes through the gate, junction and overlap capacitances of the nodes it
+              drives (the PMOS gate to VDD, a pass-gate's internal node to both rails) and that
+              comes back on the opposite edge. It dissipates nothing in the cell but moves
+              energy from one edge to the other. VDD alone (the former measurement) put
+              -Cgp * VDD^2 on one edge and +Cgp * VDD^2 on the other: sw_einvn_cm_2 A->Z fall
+              was -0.8 to -2.3 fJ and rise too large by as much. The rail mean cancels most of it
+              but keeps VDD^2 * (Cn - Cp) / 2 of a node's capacitance to VSS and VDD: still
+              -0.1 fJ on sw_mux2i_tg_1 A0->Y, whose input charges a pass-gate node. The
+              channel dissipation contains no displacement term. It is not used as the energy
+              itself because it includes energy that the input driver delivers (Miller charge,
+              pass-gate current), which Liberty charges to the driver's net through this pin's
+              capacitance; scaling the cycle energy by the shares removes that double count.
+              On the kit's own sg13g2_einvn_2 A->Z and sg13g2_mux2_1 A0/A1->X this bench
+              gives both edges within 16 % of the kit Liberty entries, most within 10 % (the
+              kit splits the cycle about evenly too; the VDD-only split was off by 2-3x, or < 0).
+              Three-state enable arcs: one edge, no partner edge in the tables; the entry is
+              the rail-mean energy of the enable window, the weak pull's charge counted with
+              the load's (> 2.5 fJ on every cell; the VDD-only energy of the edge was -0.5 fJ
+              on sw_einv_tg_1 TE->Z fall, and carried the full charge of nodes that the
+              disable discharges). The disable edge, which has its own internal energy (the
+              other half of those nodes, the enable inverter's short-circuit current), has no
+              table: Liberty has no output transition to hang it on, and the kit's einvn
+              tables have no disable energy either. Per enable-disable cycle the Liberty is
+              short by that energy (a few fJ).
+              External pulls run from their own sources, never from the cell's VDD source.
+              Leakage in an edge window is not subtracted
+              (at most ~2 nW over < 10 ns, 0.02 fJ: under 1 % of the smallest arc entry).
+              Input-pin (passive) energy, when toggling an input switches no output: the input
+              makes PASSIVE_WARMUP + 1 cycles (floating internal nodes leave their DC start
+              values), and each edge gets half of the VDD energy of the last cycle less the
+              leakage of the two states over their windows (leakage from operating points).
+              The VDD charge of one such edge is mostly the displacement charge above (+-0.9 fJ
+              on einvn A with the output off) and only the cycle's sum is dissipated, hence the
+              even split. A cycle in which nothing switches dissipates almost nothing, and
+              its measured value carries the charge-conservation error of the transient
+              (reltol 1e-3 of the ~1 fJ displacement energy that each edge moves):
+              entries down to about -0.002 fJ (-2e-6 pJ) are that noise;
   input cap   the charge the input source delivers over an edge window divided by VDD (so it
               includes the Miller charge of the gate-drain overlap), every side state, at the
               table slew CAP_SLEW_INDEX and the smallest load; rise/fall averages and ranges;
@@ -130,7 +174,7 @@ def port_nodes(ports: Sequence[str], inputs, outputs) -> List[str]:
         elif u == "VDD":
             nodes.append("vdd")
         elif u in ("VSS", "GND"):
-            nodes.append("0")
+            nodes.append("vss")
         else:
             raise BenchError(f"subckt port '{p}' is not a pin of the function "
                              f"({', '.join(inputs + outputs)}, VDD, VSS)")
@@ -142,6 +186,53 @@ def port_nodes(ports: Sequence[str], inputs, outputs) -> List[str]:
     if missing:
         raise BenchError(f"subckt has no port for {', '.join(missing)} (ports: {' '.join(ports)})")
     return nodes
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def mos_devices(path, subckt: str) -> List[str]:
+    """ngspice names of the PSP transistors inside `.subckt <subckt>`, as instantiated from
+    the bench (XDUT): '@n.xdut.<instance>.n<model>'. The kit's model subckts wrap one PSP
+    device named N<model>. Flat cells only: an instance of anything else is an error."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as e:
+        raise BenchError(f"cannot read netlist {path}: {e}") from e
+    joined: List[str] = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    inside, devs = False, []
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+        elif key.startswith(".ends"):
+            inside = False
+        elif inside and key[0] == "x":
+            model = [w.lower() for w in words[1:] if "=" not in w]
+            model = model[-1] if model else ""
+            if model not in MOS_MODELS:
+                raise BenchError(f"{path}: {words[0]} in {subckt} is a '{model}', not one of {MOS_MODELS}: "
+                                 "the dissipation probe wants a flat transistor netlist")
+            devs.append(f"@n.xdut.{key}.n{model}")
+    if not devs:
+        raise BenchError(f"{path}: no transistors found in .subckt {subckt}")
+    return devs
+
+
+def _dissipation_cmds(devs: Sequence[str]) -> List[str]:
+    """ngspice commands (after a tran) that build vector pdiss = sum of ids * vds: the power the
+    transistor channels dissipate (conduction current only, never a capacitive one)."""
+    cmds = [f"let pdiss = {devs[0]}[ids] * {devs[0]}[vds]"]
+    cmds += [f"let pdiss = pdiss + {d}[ids] * {d}[vds]" for d in devs[1:]]
+    return cmds
 
 
 # ---------- jobs ----------
@@ -224,6 +315,7 @@ def _head(job: Job, c: Corner, title: str) -> List[str]:
             f".include {job.netlist}",
             f".temp {c.temp}",
             f"VDD vdd 0 {c.vdd}",
+            "VSS vss 0 0",                     # ammeter: the cell's VSS charge (energy measure)
             f"VPULL vpull 0 {c.vdd}",          # weak pulls to VDD: not through the cell's VDD source
             "XDUT " + " ".join(nodes) + f" {job.subckt}"]
 
@@ -311,9 +403,36 @@ def integral(t, v, a, b, positive_only=False) -> float:
 
 
 
-def _edge(c: Corner, w: Wave, vout, direction, t_in50, t_start, t_end, ivdd, load, r_to_vss, where,
-          settled=SETTLED):
-    """delay, transition, energy of one output edge (see the module doc for the energy)."""
+def rail_mean_energy(c: Corner, w: Wave, ivdd, ivss, t_start, t_end, vout, load,
+                     pull: Optional[str] = None) -> float:
+    """Rail-mean energy of the window [t_start, t_end] (see the module doc): the mean of the
+    energies through the VDD and VSS pins, less half of VDD times the net charge the cell passes
+    through its output to the bench -- the load capacitor and, on three-state benches, the weak
+    pull ('vss': resistor to VSS; 'vdd': resistor from the separate pull source). That charge
+    comes from VDD (sourced) or goes to VSS (sunk), and the mean counts VDD / 2 per coulomb."""
+    vdd = c.vdd
+    q_vdd = -integral(w.t, ivdd, t_start, t_end)      # charge the cell draws from VDD
+    q_vss = integral(w.t, ivss, t_start, t_end)       # charge the cell returns to VSS
+    q_out = load * (value_at(w.t, vout, t_end) - value_at(w.t, vout, t_start))
+    if pull == "vss":
+        q_out += integral(w.t, vout, t_start, t_end) / R_WEAK
+    elif pull == "vdd":
+        q_out -= integral(w.t, [vdd - v for v in vout], t_start, t_end) / R_WEAK
+    return 0.5 * vdd * (q_vdd + q_vss - abs(q_out))
+
+
+def apportion(e_cycle: float, d1: float, d2: float) -> Tuple[float, float]:
+    """Split the cycle's internal energy between its two edges in proportion to what each edge
+    dissipates in the cell (d1, d2: channel dissipation less the load's share; a value below
+    zero counts as zero; two zeros split evenly)."""
+    d1, d2 = max(d1, 0.0), max(d2, 0.0)
+    if d1 + d2 <= 0.0:
+        return 0.5 * e_cycle, 0.5 * e_cycle
+    return e_cycle * d1 / (d1 + d2), e_cycle * d2 / (d1 + d2)
+
+
+def _edge(c: Corner, w: Wave, vout, direction, t_in50, t_start, t_end, where, settled=SETTLED):
+    """delay and transition of one output edge, which must have settled by t_end."""
     vdd = c.vdd
     th = c.thresholds
     lo, hi = th[f"slew_lower_{direction}"] * vdd, th[f"slew_upper_{direction}"] * vdd
@@ -329,11 +448,7 @@ def _edge(c: Corner, w: Wave, vout, direction, t_in50, t_start, t_end, ivdd, loa
     if abs(v_end - target) > settled * vdd:
         raise NotSettled(f"{where}: output at {v_end:.3f} V, not settled to {target} V by "
                          f"{t_end * 1e9:.2f} ns; lengthen the window")
-    e_sup = -vdd * integral(w.t, ivdd, t_start, t_end)
-    e_load = vdd * load * max(0.0, v_end - value_at(w.t, vout, t_start))
-    if r_to_vss:
-        e_load += vdd * integral(w.t, vout, t_start, t_end, positive_only=True) / R_WEAK
-    return t_mid - t_in50, (t_b - t_a) * c.slew_derate, e_sup - e_load
+    return t_mid - t_in50, (t_b - t_a) * c.slew_derate
 
 
 def _run(job: Job, deck_lines: List[str], name: str) -> Path:
@@ -379,8 +494,10 @@ def run_arc(job: Job, c: Corner) -> Dict:
     if tri:
         rails[k_out] = "vpull" if a.driven == 0 else "0"     # hold Z at the opposite rail
     lines += _outputs_block(job, c, k_out, job.points[0][1], rails)
-    probes = f"v(in{k_in}) v(out{k_out}) i(vdd)"
-    ncols = 3
+    probes = f"v(in{k_in}) v(out{k_out}) i(vdd) i(vss)" + ("" if tri else " pdiss")
+    ncols = 4 if tri else 5
+    devs = [] if tri else mos_devices(job.netlist, job.subckt)
+    diss = _dissipation_cmds(devs) if devs else []
     cmds, sched = [], []
     first = "rise" if start == 0 else "fall"
     for n, (slew, load) in enumerate(job.points):
@@ -389,8 +506,8 @@ def run_arc(job: Job, c: Corner) -> Dict:
         cmds.append([f"alter @vi{k_in}[pwl] = [ {_pwl(p, vdd * start, vdd * (1 - start))} ]",
                      f"alter cl{k_out} {_fmt(load)}",
                      f"alter rt{k_out} {_fmt(R_WEAK)}" if tri else "",
-                     f"tran {_fmt(tstep(load, p.r1))} {_fmt(p.tstop)}",
-                     f"wrdata p{n:03d}.txt {probes}"])
+                     f"tran {_fmt(tstep(load, p.r1))} {_fmt(p.tstop)}"] + diss +
+                    [f"wrdata p{n:03d}.txt {probes}"])
     if tri:   # disable points: start driven, one edge back to the floating value, smallest load
         slews = sorted({s for s, _ in job.points})
         back = "rise" if a.z_value == 1 else "fall"
@@ -403,6 +520,8 @@ def run_arc(job: Job, c: Corner) -> Dict:
                          f"tran {_fmt(tstep(c.loads[0], p.r1))} {_fmt(p.tstop)}",
                          f"wrdata d{m:03d}.txt {probes}"])
     cmds = [[x for x in cm if x] for cm in cmds]
+    if devs:   # keep everything ngspice keeps by default, and the transistors' ids and vds
+        cmds[0].insert(0, "save all " + " ".join(f"{d}[ids] {d}[vds]" for d in devs))
     wd = _run(job, lines + _control(cmds), "arc")
     out: Dict = {"enable": {}, "disable": {}} if tri else {}
     n_e = n_d = 0
@@ -410,7 +529,7 @@ def run_arc(job: Job, c: Corner) -> Dict:
         fname = f"p{n_e:03d}.txt" if kind == "e" else f"d{n_d:03d}.txt"
         w = read_wave(wd / fname, ncols)
         where = f"{job.label} slew={slew * 1e9:.4g}ns load={load * 1e15:.4g}fF"
-        vout, ivdd = w.cols[1], w.cols[2]
+        vout, ivdd, ivss = w.cols[1], w.cols[2], w.cols[3]
         if kind == "e":
             n_e += 1
             if not tri:
@@ -419,19 +538,26 @@ def run_arc(job: Job, c: Corner) -> Dict:
                 v0 = 0.0 if d1 == "rise" else vdd
                 if abs(value_at(w.t, vout, p.t0) - v0) > SETTLED * vdd:
                     raise BenchError(f"{where}: output does not start at {v0} V")
-                r1 = _edge(c, w, vout, d1, _in50(c, p.t0, p.r1, first), p.t0, p.t1, ivdd, load, False, where)
+                r1 = _edge(c, w, vout, d1, _in50(c, p.t0, p.r1, first), p.t0, p.t1, where)
                 second = "fall" if first == "rise" else "rise"
-                r2 = _edge(c, w, vout, d2, _in50(c, p.t1, p.r2, second), p.t1, p.tstop, ivdd, load, False,
-                           where)
-                out[(slew, load)] = {d1: r1, d2: r2}
+                r2 = _edge(c, w, vout, d2, _in50(c, p.t1, p.r2, second), p.t1, p.tstop, where)
+                pdiss = w.cols[4]
+                e_cycle, dis = 0.0, []
+                for t_a, t_b in ((p.t0, p.t1), (p.t1, p.tstop)):
+                    e_cycle += rail_mean_energy(c, w, ivdd, ivss, t_a, t_b, vout, load)
+                    dv = value_at(w.t, vout, t_b) - value_at(w.t, vout, t_a)
+                    dis.append(integral(w.t, pdiss, t_a, t_b) - 0.5 * load * dv * dv)
+                e1, e2 = apportion(e_cycle, *dis)
+                out[(slew, load)] = {d1: r1 + (e1,), d2: r2 + (e2,)}
             else:
                 d = "rise" if a.driven == 1 else "fall"
                 v0 = 0.0 if d == "rise" else vdd
                 if abs(value_at(w.t, vout, p.t0) - v0) > SETTLED_WEAK * vdd:
                     raise BenchError(f"{where}: floating output does not start at {v0} V")
                 out["enable"][(slew, load)] = _edge(c, w, vout, d, _in50(c, p.t0, p.r1, first), p.t0,
-                                                    p.tstop, ivdd, load, a.driven == 1, where,
-                                                    settled=SETTLED_WEAK)
+                                                    p.tstop, where, settled=SETTLED_WEAK) + \
+                    (rail_mean_energy(c, w, ivdd, ivss, p.t0, p.tstop, vout, load,
+                                      "vss" if a.driven == 1 else "vdd"),)
         else:
             n_d += 1
             back = "rise" if a.z_value == 1 else "fall"
@@ -453,19 +579,52 @@ def run_arc(job: Job, c: Corner) -> Dict:
 CAP_SLEW_INDEX = 1   # input capacitance is measured at this table slew (0.0966 ns in the kit grid)
 
 
+PASSIVE_WARMUP = 1   # input cycles before the measured one on a passive-energy bench
+
+
+def _pwl_cycles(p: Point, v0, v1, n: int) -> str:
+    """n input cycles (rise at t0, fall at t1, the next rise at tstop, ...), period tstop - t0."""
+    per = p.tstop - p.t0
+    pts = [(0.0, v0)]
+    for k in range(n):
+        o = k * per
+        pts += [(p.t0 + o, v0), (p.t0 + p.r1 + o, v1), (p.t1 + o, v1), (p.t1 + p.r2 + o, v0)]
+    pts.append((pts[-1][0] + FAR, v0))
+    times = [float(_fmt(t)) for t, _ in pts]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise BenchError(f"PWL time points not increasing: {times}")
+    return " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in pts)
+
+
+def passive_energy(c: Corner, w: Wave, ivdd, p: Point, cycle: int, leak_low: float, leak_high: float):
+    """(rise, fall) internal energy of a passive input toggle (see the module doc): half of the
+    VDD energy of input cycle `cycle` (0 = the first), less the leakage of the input-high state
+    over the rise window and of the input-low state over the fall window, to each edge."""
+    o = cycle * (p.tstop - p.t0)
+    rise_a, rise_b, fall_b = p.t0 + o, p.t1 + o, p.tstop + o
+    e = -c.vdd * integral(w.t, ivdd, rise_a, fall_b)
+    e -= leak_high * (rise_b - rise_a) + leak_low * (fall_b - rise_b)
+    return 0.5 * e, 0.5 * e
+
+
 def run_pin(job: Job, c: Corner) -> Dict:
-    """Per (side state, slew): {'rise': (cap F, energy J), 'fall': (...)} for input job.pin.
-    Every side state is simulated at the capacitance slew (c.slews[CAP_SLEW_INDEX]); the
-    passive states (no output switches) also at every table slew, for their energy."""
+    """Per (side state, slew): {'rise': (cap F, energy J or None), 'fall': (...)} for input
+    job.pin. Every side state is simulated at the capacitance slew (c.slews[CAP_SLEW_INDEX]);
+    the passive states (no output switches) also at every table slew, for their energy. The
+    capacitance is measured on the first input cycle; on a passive state the input then toggles
+    again (PASSIVE_WARMUP + 1 cycles in all) and the energy is measured on the last cycle, once
+    floating internal nodes have left the values of the DC start; an operating point with the
+    input high gives that state's leakage."""
     k_in = job.inputs.index(job.pin)
     vdd = c.vdd
     load = c.loads[0]
+    ncyc = PASSIVE_WARMUP + 1
     lines = _head(job, c, job.label)
     for k, pin in enumerate(job.inputs):
         if k != k_in:
             lines.append(f"VI{k} in{k} 0 0")
     p0 = _schedule(c, job.points[0][0], load, "rise", scale=job.settle_scale)
-    lines.append(f"VI{k_in} in{k_in} 0 pwl({_pwl(p0, 0.0, vdd)})")
+    lines.append(f"VI{k_in} in{k_in} 0 pwl({_pwl_cycles(p0, 0.0, vdd, ncyc)})")
     rails = {k: "0" for k, o in enumerate(job.outputs) if o in job.three_state}
     lines += _outputs_block(job, c, None, load, rails)
     probes = f"v(in{k_in}) i(vi{k_in}) i(vdd)"
@@ -473,26 +632,45 @@ def run_pin(job: Job, c: Corner) -> Dict:
     cmds, sched = [], []
     cap_slew = c.slews[CAP_SLEW_INDEX]
     for side in job.states:
-        for slew in (sorted({s for s, _ in job.points}) if side in job.passive else [cap_slew]):
+        passive = side in job.passive
+        for slew in (sorted({s for s, _ in job.points}) if passive else [cap_slew]):
             p = _schedule(c, slew, load, "rise", scale=job.settle_scale)
+            n = len(sched)
             cm = [f"alter vi{job.inputs.index(pin)} {_fmt(vdd * v)}" for pin, v in side]
-            cm += [f"alter @vi{k_in}[pwl] = [ {_pwl(p, 0.0, vdd)} ]",
-                   f"tran {_fmt(tstep(load, p.r1))} {_fmt(p.tstop)}",
-                   f"wrdata q{len(sched):03d}.txt {probes}"]
+            if passive:      # the input-high operating point: leakage of that state
+                cm += [f"alter @vi{k_in}[pwl] = [ {_pwl_cycles(p, vdd, vdd, ncyc)} ]", "op",
+                       f"wrdata h{n:03d}.txt i(vdd)"]
+            tstop = p.tstop + (ncyc - 1) * (p.tstop - p.t0) if passive else p.tstop
+            cm += [f"alter @vi{k_in}[pwl] = [ {_pwl_cycles(p, 0.0, vdd, ncyc)} ]",
+                   f"tran {_fmt(tstep(load, p.r1))} {_fmt(tstop)}",
+                   f"wrdata q{n:03d}.txt {probes}"]
             cmds.append(cm)
-            sched.append((side, slew, p))
+            sched.append((side, slew, p, passive))
     wd = _run(job, lines + _control(cmds), "pin")
     out = {}
-    for n, (side, slew, p) in enumerate(sched):
+    for n, (side, slew, p, passive) in enumerate(sched):
         w = read_wave(wd / f"q{n:03d}.txt", ncols)
         iin, ivdd = w.cols[1], w.cols[2]
+        energy = {"rise": None, "fall": None}
+        if passive:
+            leak_low = -vdd * ivdd[0]                  # the transient starts at its operating point
+            leak_high = -vdd * _op_value(wd / f"h{n:03d}.txt", job.label)
+            energy["rise"], energy["fall"] = passive_energy(c, w, ivdd, p, ncyc - 1, leak_low, leak_high)
         res = {}
         for direction, a, b in (("rise", p.t0, p.t1), ("fall", p.t1, p.tstop)):
             q = integral(w.t, iin, a, b)
             cap = (-q if direction == "rise" else q) / vdd
-            res[direction] = (cap, -vdd * integral(w.t, ivdd, a, b))
+            res[direction] = (cap, energy[direction])
         out[(side, slew)] = res
     return out
+
+
+def _op_value(path: Path, label: str) -> float:
+    rows = [r.split() for r in path.read_text().splitlines() if r.strip()]
+    try:
+        return float(rows[1][-1])
+    except (IndexError, ValueError) as e:
+        raise BenchError(f"{label}: unreadable operating point in {path.name}") from e
 
 
 # ---------- leakage ----------
