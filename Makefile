@@ -30,10 +30,11 @@ build: setup
 
 # Library views, committed under libs/: LEF, Verilog, Liberty (typ and slow).
 # Liberty first (on Magic-extracted netlists, as the kit characterizes): the Verilog
-# specify delays are read from it.
+# specify delays are read from it. About 1 h per corner on 8 cores; --resume keeps each
+# job's result in build/char-cache, so an interrupted run picks up where it stopped.
 views: build
-	$(PY) -m sel_weave.characterize --extracted --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
-	$(PY) -m sel_weave.characterize --extracted --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
+	$(PY) -m sel_weave.characterize --extracted --resume --jobs $(NPROC) --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
+	$(PY) -m sel_weave.characterize --extracted --resume --jobs $(NPROC) --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
 	$(PY) -m sel_weave views
 	$(PY) -m sel_weave datasheets
 
@@ -48,7 +49,7 @@ abut: setup
 signoff: setup
 	$(PY) -m sel_weave.signoff --summary docs/signoff-summary.md
 
-# Our cells beside the kit's, both on our bench (extracted and schematic): docs/compare-release1.{md,png}.
+# Our cells beside the kit's, both on our bench (extracted and schematic): docs/compare-release1.{md,svg}.
 .PHONY: compare
 compare: setup
 	$(PY) -m sel_weave.reports.compare --jobs $(NPROC)

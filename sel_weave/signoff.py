@@ -56,10 +56,8 @@ class CellSignoff:
     pex_detail: str = ""
     novel: bool = False
     equal_to: list = field(default_factory=list)
-    arc: str = ""             # described arc and its error, on the netlist the Liberty
-    arc_error: float = float("nan")   # was characterized on (today: the schematic)
-    arc_extracted: str = ""   # the same arc on the Magic extraction (issue 4's criterion)
-    arc_extracted_error: float = float("nan")
+    arc: str = ""             # one arc re-simulated on the Magic extraction (the netlist the
+    arc_error: float = float("nan")   # committed Liberty is characterized on) and its error
     error: str = ""           # a stage that could not run (raised)
     seconds: dict = field(default_factory=dict)
 
@@ -128,9 +126,7 @@ def signoff_cell(name: str, root: Path, stages=FULL) -> CellSignoff:
             nv = _timed(rep, "novelty", novelty.check, name, b.gds)
             rep.novel, rep.equal_to = nv.novel, list(nv.equal_to)
         if "arc" in stages:
-            rep.arc, rep.arc_error = _timed(rep, "arc", liberty_trust, name, None)
-            rep.arc_extracted, rep.arc_extracted_error = _timed(
-                rep, "arc_extracted", liberty_trust, name, rep.netlist)
+            rep.arc, rep.arc_error = _timed(rep, "arc", liberty_trust, name, rep.netlist)
     except SelWeaveError as e:
         rep.error = f"{type(e).__name__}: {e}"
     except Exception:   # a crash is a failed sign-off, reported with its trace
@@ -138,16 +134,11 @@ def signoff_cell(name: str, root: Path, stages=FULL) -> CellSignoff:
     return rep
 
 
-def liberty_trust(name, netlist=None):
-    """Re-simulate one arc of the cell at a table point on `netlist` (None: the schematic);
+def liberty_trust(name, netlist):
+    """Re-simulate one arc of the cell at a table point on `netlist` (its Magic extraction);
     return (description, relative error against the committed typ Liberty)."""
     from .characterize import trust_arc
     return trust_arc(name, LIBS / "sel_weave_typ_1p20V_25C.lib", netlist, tol=ARC_TOLERANCE)
-
-
-def extracted_arc_ok(c) -> bool:
-    e = c["arc_extracted_error"] if isinstance(c, dict) else c.arc_extracted_error
-    return e == e and abs(e) <= ARC_TOLERANCE
 
 
 def library_checks(root: Path, gds: Dict[str, Path]) -> dict:
@@ -248,18 +239,17 @@ def markdown(rep: dict, title="Sign-off") -> str:
     cells = rep["cells"]
     ok = sum(c["ok"] for c in cells.values())
     sec = rep["seconds"]
-    lines = [f"# {title}: {ok}/{len(cells)} cells pass every CI check (extracted-arc misses listed below)", "",
+    lines = [f"# {title}: {ok}/{len(cells)} cells pass every CI check", "",
              f"nproc {rep['nproc']}; wall time: cells {sec.get('cells')} s, library {sec.get('library')} s, "
              f"routed block {sec.get('block')} s, total {sec.get('total')} s.", "",
-             "Liberty arc: one arc re-simulated at the table middle, error against the committed typ",
-             "Liberty, on the schematic (what the Liberty is characterized on) and on the Magic",
-             "extraction (bound 10 %; a Liberty from schematic netlists misses the parasitics).", "",
-             "| cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | arc (schematic) | arc (extracted) | s |",
+             "Liberty arc: one arc re-simulated on the cell's fresh Magic extraction at the table",
+             "middle, error against the committed typ Liberty (bound 10 %).", "",
+             "| cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | arc | error | s |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells.values():
-        arc = f"{c['arc']}".split(" at ")[0] + f" {c['arc_error']:+.1%}" if c["arc"] else "-"
-        arcx = (f"{c['arc_extracted_error']:+.1%}" + ("" if extracted_arc_ok(c) else " FAIL")
-                if c["arc_extracted"] else "-")
+        arc = f"{c['arc']}".split(" at ")[0] if c["arc"] else "-"
+        err = c["arc_error"]
+        arcx = f"{err:+.1%}" + ("" if err == err and abs(err) <= ARC_TOLERANCE else " FAIL") if c["arc"] else "-"
         lines.append(f"| {c['name']} | {c['sites']} | {c['drc']} | {'match' if c['lvs'] else 'MISMATCH'} | "
                      f"{_yn(c['function'])} | {_yn(c['pex_tt'])} | {_yn(c['pex_ss'])} | {_yn(c['novel'])} | "
                      f"{arc} | {arcx} | {sum(c['seconds'].values()):.0f} |")
@@ -290,8 +280,6 @@ def markdown(rep: dict, title="Sign-off") -> str:
     if rep.get("unbuilt"):
         lines += ["", "Not built (refused by their description):"]
         lines += [f"- {n}: {why}" for n, why in rep["unbuilt"].items()]
-    bad_x = [c["name"] for c in cells.values() if c["arc_extracted"] and not extracted_arc_ok(c)]
-    lines += ["", f"Extracted arc beyond {ARC_TOLERANCE:.0%}: {', '.join(bad_x) or 'none'}."]
     failing = [c for c in cells.values() if not c["ok"]]
     if failing:
         lines += ["", "## Failures"]

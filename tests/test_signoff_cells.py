@@ -58,13 +58,11 @@ def test_not_a_kit_cell(signoff, name):
 
 @pytest.mark.parametrize("name", RELEASE)
 def test_liberty_arc_resimulated(signoff, name):
-    """On the netlist the committed Liberty is characterized on (schematic). The same arc
-    on the extracted netlist is in the report; issue 4 asks for it within 10 %, which the
-    schematic Liberty misses on some drive-4 muxes (see docs/signoff-summary.md)."""
+    """One arc re-simulated on the cell's fresh Magic extraction lands within 10 % of the
+    committed typ Liberty (characterized on such extractions)."""
     r = _cell(signoff, name)
-    assert r.arc_error == r.arc_error, r.arc
+    assert r.arc_error == r.arc_error, r.arc or r.error
     assert abs(r.arc_error) <= ARC_TOLERANCE, r.arc
-    assert r.arc_extracted_error == r.arc_extracted_error, r.arc_extracted
 
 
 def test_width_on_sites(signoff):

@@ -1,4 +1,4 @@
-"""python -m sel_weave.characterize --corner typ|slow --out PATH [--jobs N] [--extracted]
+"""python -m sel_weave.characterize --corner typ|slow --out PATH [--jobs N] [--extracted] [--resume]
                                    [--netlist CELL=PATH ...] [cells...]   (default: RELEASE)
 
 --extracted characterizes each cell on its Magic extraction (build/pex/CELL, ext2spice
@@ -26,6 +26,9 @@ def main(argv=None) -> int:
                     help="use this SPICE netlist for CELL instead of its schematic (repeatable)")
     ap.add_argument("--extracted", action="store_true",
                     help="characterize every cell on its Magic extraction (default: schematic)")
+    ap.add_argument("--resume", action="store_true",
+                    help="keep each job's result in <build>/char-cache and reuse it: an interrupted "
+                         "run restarts where it stopped (keys: job, netlist text, bench source)")
     ap.add_argument("cells", nargs="*", help="cell names (default: the release list)")
     a = ap.parse_args(argv)
     netlists = {}
@@ -37,11 +40,12 @@ def main(argv=None) -> int:
     cells = a.cells or list(RELEASE)
     t0 = time.monotonic()
     try:
-        if a.extracted:
-            from ..build import BUILD   # one folder per corner: two corners may run at once
+        from ..build import BUILD
+        if a.extracted:   # one folder per corner: two corners may run at once
             netlists = {**extracted_netlists([c for c in cells if c not in netlists],
                                              BUILD / "pex" / f"char_{a.corner}"), **netlists}
-        data = characterize(cells, a.corner, netlists=netlists, jobs=a.jobs)
+        cache = BUILD / "char-cache" / a.corner if a.resume else None
+        data = characterize(cells, a.corner, netlists=netlists, jobs=a.jobs, cache_dir=cache)
         if a.extracted:   # one name for the netlist kind in the Liberty header, not 24 files
             data = replace(data, cells=tuple(
                 replace(c, source=SOURCE) if c.name in netlists else c for c in data.cells))

@@ -10,8 +10,10 @@ Benches run in a private directory per run under <build>/char (SEL_WEAVE_BUILD o
 removed when the run succeeds; a failing job's bench stays there for inspection.
 """
 import contextlib
+import hashlib
 import itertools
 import os
+import pickle
 import re
 import shutil
 import tempfile
@@ -22,6 +24,7 @@ from pathlib import Path
 from statistics import mean
 from typing import Dict, Iterable, List, Mapping, Optional, Tuple, Union
 
+from . import bench as bench_module
 from .bench import CAP_SLEW_INDEX, Job, run_job, subckt_ports
 from .data import CellData, InputPin, LibraryData, OutputPin, PowerGroup, TimingGroup
 from .errors import CharError
@@ -104,12 +107,33 @@ def _worker_init():
     os.environ["OMP_NUM_THREADS"] = "1"      # one ngspice thread per worker
 
 
-def _work(job: Job):
+def _cache_key(job: Job) -> str:
+    """What decides a job's result: the job without its paths, the netlist's lines and the
+    bench's source. A changed bench or netlist never hits an old entry."""
+    h = hashlib.sha256()
+    h.update(repr(replace(job, workdir="", netlist="")).encode())
+    # Magic writes the same extraction with its elements in a varying order: sort the lines.
+    h.update(b"\n".join(sorted(Path(job.netlist).read_bytes().splitlines())))
+    h.update(Path(bench_module.__file__).read_bytes())
+    return h.hexdigest()
+
+
+def _work(job: Job, cache_dir: Optional[str] = None):
     """Run one job; its bench directory (decks, logs, waveforms: megabytes) is removed once
-    the waveforms are measured, and kept for inspection when the job fails."""
+    the waveforms are measured, and kept for inspection when the job fails. With cache_dir
+    (opt-in, `--resume`: a long run interrupted part-way picks up where it stopped), a job
+    whose key is there is read back instead of simulated."""
     t0 = time.monotonic()
+    path = Path(cache_dir) / f"{_cache_key(job)}.pickle" if cache_dir else None
+    if path is not None and path.is_file():
+        return pickle.loads(path.read_bytes()), 0.0
     r = run_job(job, corner_info(job.corner))
     shutil.rmtree(job.workdir, ignore_errors=True)
+    if path is not None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_bytes(pickle.dumps(r))
+        tmp.replace(path)
     return r, time.monotonic() - t0
 
 
@@ -128,22 +152,27 @@ def default_jobs() -> int:
     return max(1, (nproc() or 2) // 2)
 
 
-def _run_all(jobs: List[Job], n_workers: int, progress=True) -> List:
+def _run_all(jobs: List[Job], n_workers: int, progress=True, cache_dir=None,
+             seconds: Optional[List[float]] = None) -> List:
+    """Results in job order; `seconds` (if given) receives each job's simulation time."""
     results = [None] * len(jobs)
+    seconds = seconds if seconds is not None else [0.0] * len(jobs)
     if n_workers <= 1:
         _worker_init()
         for k, j in enumerate(jobs):
-            results[k], dt = _work(j)
+            results[k], dt = _work(j, cache_dir)
+            seconds[k] = dt
             if progress:
                 print(f"[{k + 1}/{len(jobs)}] {j.label} ({dt:.1f} s)", flush=True)
         return results
     with ProcessPoolExecutor(max_workers=n_workers, initializer=_worker_init) as ex:
-        futs = {ex.submit(_work, j): k for k, j in enumerate(jobs)}
+        futs = {ex.submit(_work, j, cache_dir): k for k, j in enumerate(jobs)}
         done = 0
         for f in as_completed(futs):
             k = futs[f]
             try:
                 results[k], dt = f.result()
+                seconds[k] = dt
             except CharError:
                 for other in futs:
                     other.cancel()
@@ -290,10 +319,12 @@ TargetLike = Union[str, Target]
 
 
 def characterize(names: Iterable[TargetLike], corner: str, netlists: Optional[Mapping[str, str]] = None,
-                 jobs: Optional[int] = None, progress: bool = True) -> LibraryData:
+                 jobs: Optional[int] = None, progress: bool = True,
+                 cache_dir: Optional[Path] = None) -> LibraryData:
     """Characterize cells at one corner. `names`: sel_weave cell names or Targets (make_target).
     `netlists`: cell name -> SPICE netlist to use instead of the schematic (its .subckt header
-    gives the port order). `jobs`: ngspice workers (default: half the cores)."""
+    gives the port order). `jobs`: ngspice workers (default: half the cores). `cache_dir`:
+    keep each job's result there and reuse it (resumable runs; never used by the checks)."""
     c = corner_info(corner)
     netlists = dict(netlists or {})
     targets = []
@@ -322,7 +353,14 @@ def characterize(names: Iterable[TargetLike], corner: str, netlists: Optional[Ma
         if progress:
             print(f"characterize {corner}: {len(targets)} cells, {len(all_jobs)} jobs, {n_workers} workers",
                   flush=True)
-        results = _run_all(all_jobs, n_workers, progress)
+        seconds = [0.0] * len(all_jobs)
+        t_run = time.monotonic()
+        results = _run_all(all_jobs, n_workers, progress, str(cache_dir) if cache_dir else None, seconds)
+        if progress:    # the issue's characterization time: per cell (job seconds summed) and wall
+            per_cell = {t.name: sum(d for d, o in zip(seconds, owner) if o == t.name) for t in targets}
+            print(f"characterize {corner}: wall {time.monotonic() - t_run:.0f} s with {n_workers} workers; "
+                  "simulation seconds per cell (cached jobs count 0): "
+                  + ", ".join(f"{n} {v:.0f}" for n, v in per_cell.items()), flush=True)
     cells = []
     for t in targets:
         idx = [k for k, o in enumerate(owner) if o == t.name]
