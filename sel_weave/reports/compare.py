@@ -100,9 +100,10 @@ def kit_extraction(cell: str, outdir: Path) -> str:
     return str(out)
 
 
-def characterize_sources(corners, jobs: int, progress=True) -> Dict[Tuple[str, str, str], Path]:
+def characterize_sources(corners, jobs: int, progress=True, schematic_cells=None) -> Dict[Tuple[str, str, str], Path]:
     """Write the three Liberty files per corner that are not committed; return every source's
-    path: (side, kind, corner) -> Liberty."""
+    path: (side, kind, corner) -> Liberty. `schematic_cells`: which of our cells to run on
+    schematic netlists (default all; a full set costs as much as a Liberty corner)."""
     from concurrent.futures import ThreadPoolExecutor
     from ..cells import RELEASE
     from ..characterize import characterize, kit_target
@@ -119,7 +120,7 @@ def characterize_sources(corners, jobs: int, progress=True) -> Dict[Tuple[str, s
         targets = [kit_target(c, kit_function(c), corner) for c in KIT_CELLS]
         runs = (("kit", "schematic", targets, {}),
                 ("kit", "extracted", targets, kit_pex),
-                ("ours", "schematic", list(RELEASE), {}))
+                ("ours", "schematic", list(schematic_cells or RELEASE), {}))
         for side, kind, names, netlists in runs:
             out = OUT_DIR / f"{side}_{kind}_{corner}.lib"
             t0 = time.monotonic()
@@ -213,7 +214,7 @@ def collect(paths) -> Dict[Tuple[str, str], Dict[str, Figures]]:
     out: Dict[Tuple[str, str], Dict[str, Figures]] = {}
     for (side, kind, corner), p in sorted(paths.items()):
         lib = L.read(p)
-        names = RELEASE if side == "ours" else KIT_CELLS
+        names = [g.name for g in lib.sub("cell")]
         out.setdefault((kind, corner), {}).update({n: figures(lib, n) for n in names})
     return out
 
@@ -326,10 +327,16 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=None, help=f"ngspice workers (default {default_jobs()})")
     ap.add_argument("--corners", nargs="+", default=["typ", "slow"], choices=["typ", "slow"])
     ap.add_argument("--out", default=str(REPO / "docs" / "compare-release1.md"))
+    ap.add_argument("--schematic-cells", nargs="+", default=None, metavar="CELL",
+                    help="our cells to characterize on schematic netlists (default: every release cell)")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
     try:
-        paths = characterize_sources(a.corners, a.jobs or default_jobs())
+        from ..cells import RELEASE
+        unknown = [c for c in a.schematic_cells or () if c not in RELEASE]
+        if unknown:
+            raise CompareError(f"not release cells: {', '.join(unknown)}")
+        paths = characterize_sources(a.corners, a.jobs or default_jobs(), schematic_cells=a.schematic_cells)
         sec = time.monotonic() - t0
         figs = collect(paths)
     except SelWeaveError as e:
