@@ -11,13 +11,13 @@ module sw_mux2_cm_1 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    if (!S) (A0 +=> X) = (0.151, 0.159);
-    ifnone (A0 +=> X) = (0.151, 0.159);
-    if (S) (A1 +=> X) = (0.149, 0.160);
-    ifnone (A1 +=> X) = (0.149, 0.160);
-    if (A0 & !A1) (S -=> X) = (0.159, 0.173);
-    if (!A0 & A1) (S +=> X) = (0.127, 0.132);
-    ifnone (S => X) = (0.159, 0.173);
+    if (!S) (A0 +=> X) = (0.157, 0.165);
+    ifnone (A0 +=> X) = (0.157, 0.165);
+    if (S) (A1 +=> X) = (0.155, 0.166);
+    ifnone (A1 +=> X) = (0.155, 0.166);
+    if (A0 & !A1) (S -=> X) = (0.183, 0.195);
+    if (!A0 & A1) (S +=> X) = (0.133, 0.140);
+    ifnone (S => X) = (0.183, 0.195);
   endspecify
 endmodule
 `endcelldefine
@@ -31,13 +31,13 @@ module sw_mux2_cm_2 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    if (!S) (A0 +=> X) = (0.147, 0.160);
-    ifnone (A0 +=> X) = (0.147, 0.160);
-    if (S) (A1 +=> X) = (0.145, 0.161);
-    ifnone (A1 +=> X) = (0.145, 0.161);
-    if (A0 & !A1) (S -=> X) = (0.154, 0.174);
-    if (!A0 & A1) (S +=> X) = (0.124, 0.132);
-    ifnone (S => X) = (0.154, 0.174);
+    if (!S) (A0 +=> X) = (0.161, 0.177);
+    ifnone (A0 +=> X) = (0.161, 0.177);
+    if (S) (A1 +=> X) = (0.158, 0.178);
+    ifnone (A1 +=> X) = (0.158, 0.178);
+    if (A0 & !A1) (S -=> X) = (0.185, 0.206);
+    if (!A0 & A1) (S +=> X) = (0.137, 0.151);
+    ifnone (S => X) = (0.185, 0.206);
   endspecify
 endmodule
 `endcelldefine
@@ -51,13 +51,13 @@ module sw_mux2_cm_4 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    if (!S) (A0 +=> X) = (0.165, 0.187);
-    ifnone (A0 +=> X) = (0.165, 0.187);
-    if (S) (A1 +=> X) = (0.163, 0.189);
-    ifnone (A1 +=> X) = (0.163, 0.189);
-    if (A0 & !A1) (S -=> X) = (0.170, 0.201);
-    if (!A0 & A1) (S +=> X) = (0.142, 0.158);
-    ifnone (S => X) = (0.170, 0.201);
+    if (!S) (A0 +=> X) = (0.193, 0.221);
+    ifnone (A0 +=> X) = (0.193, 0.221);
+    if (S) (A1 +=> X) = (0.190, 0.222);
+    ifnone (A1 +=> X) = (0.190, 0.222);
+    if (A0 & !A1) (S -=> X) = (0.215, 0.249);
+    if (!A0 & A1) (S +=> X) = (0.169, 0.193);
+    ifnone (S => X) = (0.215, 0.249);
   endspecify
 endmodule
 `endcelldefine
@@ -71,13 +71,13 @@ module sw_mux2_tg_1 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    if (!S) (A0 +=> X) = (0.146, 0.151);
-    ifnone (A0 +=> X) = (0.146, 0.151);
-    if (S) (A1 +=> X) = (0.144, 0.153);
-    ifnone (A1 +=> X) = (0.144, 0.153);
-    if (A0 & !A1) (S -=> X) = (0.145, 0.151);
-    if (!A0 & A1) (S +=> X) = (0.122, 0.130);
-    ifnone (S => X) = (0.145, 0.151);
+    if (!S) (A0 +=> X) = (0.160, 0.166);
+    ifnone (A0 +=> X) = (0.160, 0.166);
+    if (S) (A1 +=> X) = (0.151, 0.160);
+    ifnone (A1 +=> X) = (0.151, 0.160);
+    if (A0 & !A1) (S -=> X) = (0.166, 0.171);
+    if (!A0 & A1) (S +=> X) = (0.132, 0.141);
+    ifnone (S => X) = (0.166, 0.171);
   endspecify
 endmodule
 `endcelldefine
@@ -91,13 +91,13 @@ module sw_mux2_tg_2 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    if (!S) (A0 +=> X) = (0.140, 0.149);
-    ifnone (A0 +=> X) = (0.140, 0.149);
-    if (S) (A1 +=> X) = (0.138, 0.151);
-    ifnone (A1 +=> X) = (0.138, 0.151);
-    if (A0 & !A1) (S -=> X) = (0.137, 0.149);
-    if (!A0 & A1) (S +=> X) = (0.118, 0.131);
-    ifnone (S => X) = (0.137, 0.149);
+    if (!S) (A0 +=> X) = (0.160, 0.172);
+    ifnone (A0 +=> X) = (0.160, 0.172);
+    if (S) (A1 +=> X) = (0.151, 0.167);
+    ifnone (A1 +=> X) = (0.151, 0.167);
+    if (A0 & !A1) (S -=> X) = (0.164, 0.176);
+    if (!A0 & A1) (S +=> X) = (0.136, 0.152);
+    ifnone (S => X) = (0.164, 0.176);
   endspecify
 endmodule
 `endcelldefine
@@ -111,13 +111,13 @@ module sw_mux2_tg_4 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    if (!S) (A0 +=> X) = (0.153, 0.170);
-    ifnone (A0 +=> X) = (0.153, 0.170);
-    if (S) (A1 +=> X) = (0.151, 0.172);
-    ifnone (A1 +=> X) = (0.151, 0.172);
-    if (A0 & !A1) (S -=> X) = (0.149, 0.168);
-    if (!A0 & A1) (S +=> X) = (0.134, 0.155);
-    ifnone (S => X) = (0.149, 0.168);
+    if (!S) (A0 +=> X) = (0.185, 0.206);
+    ifnone (A0 +=> X) = (0.185, 0.206);
+    if (S) (A1 +=> X) = (0.176, 0.202);
+    ifnone (A1 +=> X) = (0.176, 0.202);
+    if (A0 & !A1) (S -=> X) = (0.186, 0.207);
+    if (!A0 & A1) (S +=> X) = (0.164, 0.192);
+    ifnone (S => X) = (0.186, 0.207);
   endspecify
 endmodule
 `endcelldefine
@@ -131,13 +131,13 @@ module sw_mux2i_cm_1 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    if (!S) (A0 -=> Y) = (0.144, 0.130);
-    ifnone (A0 -=> Y) = (0.144, 0.130);
-    if (S) (A1 -=> Y) = (0.145, 0.129);
-    ifnone (A1 -=> Y) = (0.145, 0.129);
-    if (!A0 & A1) (S -=> Y) = (0.116, 0.105);
-    if (A0 & !A1) (S +=> Y) = (0.157, 0.136);
-    ifnone (S => Y) = (0.157, 0.136);
+    if (!S) (A0 -=> Y) = (0.141, 0.128);
+    ifnone (A0 -=> Y) = (0.141, 0.128);
+    if (S) (A1 -=> Y) = (0.142, 0.126);
+    ifnone (A1 -=> Y) = (0.142, 0.126);
+    if (!A0 & A1) (S -=> Y) = (0.117, 0.106);
+    if (A0 & !A1) (S +=> Y) = (0.169, 0.152);
+    ifnone (S => Y) = (0.169, 0.152);
   endspecify
 endmodule
 `endcelldefine
@@ -151,13 +151,13 @@ module sw_mux2i_cm_2 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    if (!S) (A0 -=> Y) = (0.181, 0.173);
-    ifnone (A0 -=> Y) = (0.181, 0.173);
-    if (S) (A1 -=> Y) = (0.182, 0.171);
-    ifnone (A1 -=> Y) = (0.182, 0.171);
-    if (!A0 & A1) (S -=> Y) = (0.154, 0.149);
-    if (A0 & !A1) (S +=> Y) = (0.195, 0.181);
-    ifnone (S => Y) = (0.195, 0.181);
+    if (!S) (A0 -=> Y) = (0.200, 0.191);
+    ifnone (A0 -=> Y) = (0.200, 0.191);
+    if (S) (A1 -=> Y) = (0.201, 0.189);
+    ifnone (A1 -=> Y) = (0.201, 0.189);
+    if (!A0 & A1) (S -=> Y) = (0.175, 0.167);
+    if (A0 & !A1) (S +=> Y) = (0.229, 0.217);
+    ifnone (S => Y) = (0.229, 0.217);
   endspecify
 endmodule
 `endcelldefine
@@ -171,13 +171,13 @@ module sw_mux2i_cm_4 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    if (!S) (A0 -=> Y) = (0.191, 0.186);
-    ifnone (A0 -=> Y) = (0.191, 0.186);
-    if (S) (A1 -=> Y) = (0.192, 0.184);
-    ifnone (A1 -=> Y) = (0.192, 0.184);
-    if (!A0 & A1) (S -=> Y) = (0.164, 0.162);
-    if (A0 & !A1) (S +=> Y) = (0.205, 0.194);
-    ifnone (S => Y) = (0.205, 0.194);
+    if (!S) (A0 -=> Y) = (0.217, 0.211);
+    ifnone (A0 -=> Y) = (0.217, 0.211);
+    if (S) (A1 -=> Y) = (0.218, 0.209);
+    ifnone (A1 -=> Y) = (0.218, 0.209);
+    if (!A0 & A1) (S -=> Y) = (0.192, 0.188);
+    if (A0 & !A1) (S +=> Y) = (0.247, 0.237);
+    ifnone (S => Y) = (0.247, 0.237);
   endspecify
 endmodule
 `endcelldefine
@@ -191,13 +191,13 @@ module sw_mux2i_tg_1 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    if (!S) (A0 -=> Y) = (0.103, 0.102);
-    ifnone (A0 -=> Y) = (0.103, 0.102);
-    if (S) (A1 -=> Y) = (0.101, 0.103);
-    ifnone (A1 -=> Y) = (0.101, 0.103);
-    if (!A0 & A1) (S -=> Y) = (0.131, 0.129);
-    if (A0 & !A1) (S +=> Y) = (0.107, 0.106);
-    ifnone (S => Y) = (0.131, 0.129);
+    if (!S) (A0 -=> Y) = (0.110, 0.108);
+    ifnone (A0 -=> Y) = (0.110, 0.108);
+    if (S) (A1 -=> Y) = (0.106, 0.109);
+    ifnone (A1 -=> Y) = (0.106, 0.109);
+    if (!A0 & A1) (S -=> Y) = (0.149, 0.146);
+    if (A0 & !A1) (S +=> Y) = (0.116, 0.116);
+    ifnone (S => Y) = (0.149, 0.146);
   endspecify
 endmodule
 `endcelldefine
@@ -211,13 +211,13 @@ module sw_mux2i_tg_2 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    if (!S) (A0 -=> Y) = (0.091, 0.093);
-    ifnone (A0 -=> Y) = (0.091, 0.093);
-    if (S) (A1 -=> Y) = (0.089, 0.094);
-    ifnone (A1 -=> Y) = (0.089, 0.094);
-    if (!A0 & A1) (S -=> Y) = (0.119, 0.120);
-    if (A0 & !A1) (S +=> Y) = (0.099, 0.102);
-    ifnone (S => Y) = (0.119, 0.120);
+    if (!S) (A0 -=> Y) = (0.102, 0.103);
+    ifnone (A0 -=> Y) = (0.102, 0.103);
+    if (S) (A1 -=> Y) = (0.098, 0.104);
+    ifnone (A1 -=> Y) = (0.098, 0.104);
+    if (!A0 & A1) (S -=> Y) = (0.141, 0.142);
+    if (A0 & !A1) (S +=> Y) = (0.112, 0.116);
+    ifnone (S => Y) = (0.141, 0.142);
   endspecify
 endmodule
 `endcelldefine
@@ -231,13 +231,13 @@ module sw_mux2i_tg_4 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    if (!S) (A0 -=> Y) = (0.095, 0.098);
-    ifnone (A0 -=> Y) = (0.095, 0.098);
-    if (S) (A1 -=> Y) = (0.093, 0.100);
-    ifnone (A1 -=> Y) = (0.093, 0.100);
-    if (!A0 & A1) (S -=> Y) = (0.123, 0.127);
-    if (A0 & !A1) (S +=> Y) = (0.107, 0.114);
-    ifnone (S => Y) = (0.123, 0.127);
+    if (!S) (A0 -=> Y) = (0.111, 0.114);
+    ifnone (A0 -=> Y) = (0.111, 0.114);
+    if (S) (A1 -=> Y) = (0.107, 0.115);
+    ifnone (A1 -=> Y) = (0.107, 0.115);
+    if (!A0 & A1) (S -=> Y) = (0.151, 0.155);
+    if (A0 & !A1) (S +=> Y) = (0.127, 0.137);
+    ifnone (S => Y) = (0.151, 0.155);
   endspecify
 endmodule
 `endcelldefine
@@ -251,9 +251,9 @@ module sw_einvn_cm_1 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    if (!TE_B) (A -=> Z) = (0.118, 0.104);
-    ifnone (A -=> Z) = (0.118, 0.104);
-    (TE_B => Z) = (0.127, 0.124, 0.112, 0.127, 0.083, 0.124);
+    if (!TE_B) (A -=> Z) = (0.127, 0.112);
+    ifnone (A -=> Z) = (0.127, 0.112);
+    (TE_B => Z) = (0.131, 0.137, 0.126, 0.131, 0.086, 0.137);
   endspecify
 endmodule
 `endcelldefine
@@ -269,7 +269,7 @@ module sw_einvn_cm_2 (Z, A, TE_B);
   specify
     if (!TE_B) (A -=> Z) = (0.083, 0.076);
     ifnone (A -=> Z) = (0.083, 0.076);
-    (TE_B => Z) = (0.091, 0.106, 0.176, 0.091, 0.155, 0.106);
+    (TE_B => Z) = (0.090, 0.118, 0.186, 0.090, 0.149, 0.118);
   endspecify
 endmodule
 `endcelldefine
@@ -285,7 +285,7 @@ module sw_einvn_cm_4 (Z, A, TE_B);
   specify
     if (!TE_B) (A -=> Z) = (0.065, 0.061);
     ifnone (A -=> Z) = (0.065, 0.061);
-    (TE_B => Z) = (0.073, 0.107, 0.299, 0.073, 0.293, 0.107);
+    (TE_B => Z) = (0.072, 0.121, 0.308, 0.072, 0.276, 0.121);
   endspecify
 endmodule
 `endcelldefine
@@ -299,9 +299,9 @@ module sw_einvn_tg_1 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    if (!TE_B) (A -=> Z) = (0.117, 0.111);
-    ifnone (A -=> Z) = (0.117, 0.111);
-    (TE_B => Z) = (0.097, 0.096, 0.084, 0.097, 0.032, 0.096);
+    if (!TE_B) (A -=> Z) = (0.120, 0.114);
+    ifnone (A -=> Z) = (0.120, 0.114);
+    (TE_B => Z) = (0.106, 0.108, 0.106, 0.106, 0.043, 0.108);
   endspecify
 endmodule
 `endcelldefine
@@ -315,9 +315,9 @@ module sw_einvn_tg_2 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    if (!TE_B) (A -=> Z) = (0.090, 0.090);
-    ifnone (A -=> Z) = (0.090, 0.090);
-    (TE_B => Z) = (0.070, 0.081, 0.122, 0.070, 0.046, 0.081);
+    if (!TE_B) (A -=> Z) = (0.088, 0.088);
+    ifnone (A -=> Z) = (0.088, 0.088);
+    (TE_B => Z) = (0.075, 0.091, 0.145, 0.075, 0.057, 0.091);
   endspecify
 endmodule
 `endcelldefine
@@ -331,9 +331,9 @@ module sw_einvn_tg_4 (Z, A, TE_B);
   assign Z = TE_B ? 1'bz : ~A;
 
   specify
-    if (!TE_B) (A -=> Z) = (0.075, 0.080);
-    ifnone (A -=> Z) = (0.075, 0.080);
-    (TE_B => Z) = (0.056, 0.081, 0.198, 0.056, 0.065, 0.081);
+    if (!TE_B) (A -=> Z) = (0.076, 0.081);
+    ifnone (A -=> Z) = (0.076, 0.081);
+    (TE_B => Z) = (0.064, 0.096, 0.278, 0.064, 0.084, 0.096);
   endspecify
 endmodule
 `endcelldefine
@@ -347,9 +347,9 @@ module sw_einv_cm_1 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    if (TE) (A -=> Z) = (0.118, 0.104);
-    ifnone (A -=> Z) = (0.118, 0.104);
-    (TE => Z) = (0.147, 0.108, 0.053, 0.147, 0.137, 0.108);
+    if (TE) (A -=> Z) = (0.127, 0.112);
+    ifnone (A -=> Z) = (0.127, 0.112);
+    (TE => Z) = (0.159, 0.112, 0.058, 0.159, 0.150, 0.112);
   endspecify
 endmodule
 `endcelldefine
@@ -365,7 +365,7 @@ module sw_einv_cm_2 (Z, A, TE);
   specify
     if (TE) (A -=> Z) = (0.083, 0.076);
     ifnone (A -=> Z) = (0.083, 0.076);
-    (TE => Z) = (0.121, 0.080, 0.115, 0.121, 0.222, 0.080);
+    (TE => Z) = (0.131, 0.079, 0.111, 0.131, 0.230, 0.079);
   endspecify
 endmodule
 `endcelldefine
@@ -379,9 +379,9 @@ module sw_einv_cm_4 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    if (TE) (A -=> Z) = (0.064, 0.061);
-    ifnone (A -=> Z) = (0.064, 0.061);
-    (TE => Z) = (0.120, 0.065, 0.220, 0.120, 0.383, 0.065);
+    if (TE) (A -=> Z) = (0.065, 0.061);
+    ifnone (A -=> Z) = (0.065, 0.061);
+    (TE => Z) = (0.131, 0.065, 0.208, 0.131, 0.387, 0.065);
   endspecify
 endmodule
 `endcelldefine
@@ -395,9 +395,9 @@ module sw_einv_tg_1 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    if (TE) (A -=> Z) = (0.118, 0.110);
-    ifnone (A -=> Z) = (0.118, 0.110);
-    (TE => Z) = (0.110, 0.086, 0.021, 0.110, 0.101, 0.086);
+    if (TE) (A -=> Z) = (0.121, 0.113);
+    ifnone (A -=> Z) = (0.121, 0.113);
+    (TE => Z) = (0.121, 0.094, 0.030, 0.121, 0.125, 0.094);
   endspecify
 endmodule
 `endcelldefine
@@ -411,9 +411,9 @@ module sw_einv_tg_2 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    if (TE) (A -=> Z) = (0.092, 0.087);
-    ifnone (A -=> Z) = (0.092, 0.087);
-    (TE => Z) = (0.090, 0.064, 0.034, 0.090, 0.152, 0.064);
+    if (TE) (A -=> Z) = (0.090, 0.086);
+    ifnone (A -=> Z) = (0.090, 0.086);
+    (TE => Z) = (0.099, 0.068, 0.044, 0.099, 0.175, 0.068);
   endspecify
 endmodule
 `endcelldefine
@@ -427,9 +427,9 @@ module sw_einv_tg_4 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    if (TE) (A -=> Z) = (0.080, 0.075);
-    ifnone (A -=> Z) = (0.080, 0.075);
-    (TE => Z) = (0.088, 0.052, 0.051, 0.088, 0.250, 0.052);
+    if (TE) (A -=> Z) = (0.082, 0.076);
+    ifnone (A -=> Z) = (0.082, 0.076);
+    (TE => Z) = (0.102, 0.059, 0.071, 0.102, 0.331, 0.059);
   endspecify
 endmodule
 `endcelldefine
