@@ -45,6 +45,9 @@ def main(argv=None) -> int:
         tot = sum(v.get(c, 0.0) for v in per.values())
         w = f"{float(wall[c]) / 60:.0f}" if c in wall else "-"
         out.append(f"| {c} | {jobs} | {workers} | {w} | {tot / 60:.0f} |")
+    missing = [c for c in ("typ", "slow") if c not in corners]
+    if missing:
+        out += ["", f"Not in these logs (not characterized on extracted netlists by this run): {', '.join(missing)}."]
     out += ["", "| cell | " + " | ".join(f"{c} (s)" for c in corners) + " |", "|---|" + "---|" * len(corners)]
     for cell in sorted(per):
         out.append(f"| {cell} | " + " | ".join(f"{per[cell].get(c, 0):.0f}" for c in corners) + " |")
