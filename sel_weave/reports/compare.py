@@ -100,7 +100,8 @@ def kit_extraction(cell: str, outdir: Path) -> str:
     return str(out)
 
 
-def characterize_sources(corners, jobs: int, progress=True, schematic_cells=None) -> Dict[Tuple[str, str, str], Path]:
+def characterize_sources(corners, jobs: int, progress=True, schematic_cells=None,
+                         kinds=("extracted", "schematic")) -> Dict[Tuple[str, str, str], Path]:
     """Write the three Liberty files per corner that are not committed; return every source's
     path: (side, kind, corner) -> Liberty. `schematic_cells`: which of our cells to run on
     schematic netlists (default all; a full set costs as much as a Liberty corner)."""
@@ -110,18 +111,22 @@ def characterize_sources(corners, jobs: int, progress=True, schematic_cells=None
     from ..views.liberty import write_liberty
     OUT_DIR.mkdir(parents=True, exist_ok=True)
     cache = BUILD / "char-cache"
-    with ThreadPoolExecutor(max_workers=min(len(KIT_CELLS), nproc())) as ex:
-        kit_pex = dict(zip(KIT_CELLS, ex.map(lambda c: kit_extraction(c, OUT_DIR / "pex"), KIT_CELLS)))
+    kit_pex = {}
+    if "extracted" in kinds:
+        with ThreadPoolExecutor(max_workers=min(len(KIT_CELLS), nproc())) as ex:
+            kit_pex = dict(zip(KIT_CELLS, ex.map(lambda c: kit_extraction(c, OUT_DIR / "pex"), KIT_CELLS)))
     paths = {}
     for corner in corners:
         if not OUR_LIBS[corner].is_file():
             raise CompareError(f"{OUR_LIBS[corner]} is missing: make views")
         paths[("ours", "extracted", corner)] = OUR_LIBS[corner]
         targets = [kit_target(c, kit_function(c), corner) for c in KIT_CELLS]
-        runs = (("kit", "schematic", targets, {}),
-                ("kit", "extracted", targets, kit_pex),
+        runs = (("kit", "extracted", targets, kit_pex),
+                ("kit", "schematic", targets, {}),
                 ("ours", "schematic", list(schematic_cells or RELEASE), {}))
         for side, kind, names, netlists in runs:
+            if kind not in kinds:
+                continue
             out = OUT_DIR / f"{side}_{kind}_{corner}.lib"
             t0 = time.monotonic()
             data = characterize(names, corner, netlists=netlists, jobs=jobs, progress=progress,
@@ -293,6 +298,11 @@ def markdown(figs, seconds: Optional[float] = None) -> str:
             for fn in ("mux2", "mux2i", "einvn", "einv"):
                 lines += [_row(x, f[reference(n)]) for n, x in f.items() if n.startswith("sw_") and _fn(n) == fn]
             lines.append("")
+    for kind in ("extracted", "schematic"):
+        missing = [c for c in ("typ", "slow") if (kind, c) not in figs]
+        if missing:
+            lines += [f"Not in this report: {kind} netlists at {', '.join(missing)} (not characterized "
+                      f"for it; see the README's known limits).", ""]
     if seconds is not None:
         lines += [f"Characterization for this report (kit cells and our schematic netlists, cached jobs "
                   f"reused): {seconds:.0f} s on {nproc()} cores.", ""]
@@ -327,6 +337,8 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=None, help=f"ngspice workers (default {default_jobs()})")
     ap.add_argument("--corners", nargs="+", default=["typ", "slow"], choices=["typ", "slow"])
     ap.add_argument("--out", default=str(REPO / "docs" / "compare-release1.md"))
+    ap.add_argument("--kinds", nargs="+", default=["extracted", "schematic"], choices=["extracted", "schematic"],
+                    help="netlist kinds to compare (default both)")
     ap.add_argument("--schematic-cells", nargs="+", default=None, metavar="CELL",
                     help="our cells to characterize on schematic netlists (default: every release cell)")
     a = ap.parse_args(argv)
@@ -336,7 +348,8 @@ def main(argv=None) -> int:
         unknown = [c for c in a.schematic_cells or () if c not in RELEASE]
         if unknown:
             raise CompareError(f"not release cells: {', '.join(unknown)}")
-        paths = characterize_sources(a.corners, a.jobs or default_jobs(), schematic_cells=a.schematic_cells)
+        paths = characterize_sources(a.corners, a.jobs or default_jobs(), schematic_cells=a.schematic_cells,
+                                     kinds=tuple(a.kinds))
         sec = time.monotonic() - t0
         figs = collect(paths)
     except SelWeaveError as e:
