@@ -273,7 +273,9 @@ def markdown(figs, seconds: Optional[float] = None) -> str:
              "arc (mean of rise and fall; the load's own C*V^2 is not included). Ratios (in brackets),",
              f"at {HEADLINE_LOAD_PF * 1000:.0f} fF, are against sg13g2_mux2_1 (drive-1 muxes), sg13g2_mux2_2 (drives",
              "2 and 4) or sg13g2_einvn_2 (every tri-state; the kit has no active-high einv and no mux2i).",
-             "Kit areas are the kit Liberty's.", ""]
+             "Kit areas are the kit Liberty's. A pass-gate data arc (the tg muxes and mux2i) draws part of",
+             "its switching charge through the data input, not the rails: that share is the input's larger",
+             "capacitance (C data), booked as the driver's energy, so compare those energies with it in view.", ""]
     kinds = sorted({k for k, _ in figs}, key=lambda k: k != "extracted")
     corners = sorted({c for _, c in figs}, key=lambda c: c != "typ")
     if ("extracted", "typ") in figs:
@@ -304,8 +306,8 @@ def markdown(figs, seconds: Optional[float] = None) -> str:
             lines += [f"Not in this report: {kind} netlists at {', '.join(missing)} (not characterized "
                       f"for it; see the README's known limits).", ""]
     if seconds is not None:
-        lines += [f"Characterization for this report (kit cells and our schematic netlists, cached jobs "
-                  f"reused): {seconds:.0f} s on {nproc()} cores.", ""]
+        lines += [f"Characterization for this report (what was not committed; cached jobs reused): "
+                  f"{seconds:.0f} s on {nproc()} cores.", ""]
     lines += ["![data delay at 10 fF, extracted, typ](compare-release1.svg)", ""]
     return "\n".join(lines)
 
