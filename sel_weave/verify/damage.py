@@ -384,14 +384,14 @@ def _lef(cell, art, rundir) -> Verdict:
 
 def _liberty(cell, art, rundir) -> Verdict:
     """The Liberty trust check: re-simulate the entry (characterize.check_arc) and compare
-    with the table, on the cell's own schematic netlist (built in the work directory)."""
+    with the table, on the Magic extraction of the cell's layout (built in the work directory)."""
     from ..characterize import ArcSpec, check_arc
     e = art["entry"]
     spec = ArcSpec(e["related_pin"], e["output"], e["timing_type"], e["table"], e["when"])
     # check_arc simulates under build/char/<corner>/<cell>/ whatever the caller: one check
     # of a cell at a time, or the original's and the copy's runs overwrite each other.
     with _char_root(Path(rundir)), _HEAVY:
-        r = check_arc(art["liberty"], _char_target(cell, art), LIB_CORNER, spec, e["i"], e["j"])
+        r = check_arc(art["liberty"], _char_target(cell, art, Path(rundir)), LIB_CORNER, spec, e["i"], e["j"])
     return Verdict("Liberty arc re-simulation", not r.ok, r.ok, r.describe())
 
 
@@ -415,10 +415,16 @@ def _char_root(root: Path):
                 os.environ["SEL_WEAVE_BUILD"] = old
 
 
-def _char_target(cell, art):
-    """A characterization Target on the work directory's schematic SPICE (no shared build)."""
+def _char_target(cell, art, rundir: Optional[Path] = None):
+    """A characterization Target on the Magic extraction (into rundir) of the work
+    directory's GDS: the netlist kind the committed Liberty is characterized on (no shared
+    build). Without rundir, the schematic SPICE: for questions about arcs, not values."""
     from ..characterize import make_target
-    return make_target(cell, function=_spec(cell).function, netlist=str(art["spice"]),
+    from .pex import extract
+    spec = _spec(cell)
+    netlist = art["spice"] if rundir is None else \
+        extract(cell, art["gds"], Path(rundir) / "pex", circuit=spec.circuit)
+    return make_target(cell, function=spec.function, netlist=str(netlist),
                        area=float(art.get("area") or 1.0))
 
 
@@ -830,7 +836,7 @@ def _liberty_original(cell, workdir):
     else:
         from ..views.liberty import write_liberty
         with _char_root(Path(workdir) / "orig"):
-            data = characterize([_char_target(cell, o)], LIB_CORNER,
+            data = characterize([_char_target(cell, o, Path(workdir) / "orig")], LIB_CORNER,
                                 jobs=max(1, (nproc() or 2) // 4), progress=False)
         write_liberty(data, LIB_CORNER, dst)
         source = "characterized here"
