@@ -187,13 +187,6 @@ def _energy(lib, cell, data_pins, load):
     return sum(vals) / len(vals) * 1000.0       # pJ -> fJ
 
 
-def _leak_nw(lib, cell) -> float:
-    unit = lib.attrs.get("leakage_power_unit", "1pW").strip('"')
-    num = float(unit.rstrip("pnuW") or 1)
-    scale = {"pW": 1e-3, "nW": 1.0, "uW": 1e3}[unit.lstrip("0123456789.")]
-    return float(cell.attrs["cell_leakage_power"]) * num * scale
-
-
 def figures(lib: L.Group, name: str) -> Figures:
     cell = lib.one("cell", name)
     ins = {p.name: float(p.attrs["capacitance"]) * 1000 for p in cell.sub("pin")
@@ -210,7 +203,7 @@ def figures(lib: L.Group, name: str) -> Figures:
         {l: _worst(lib, cg, ("cell_rise", "cell_fall"), l) for l in LOADS_PF},
         {l: _worst(lib, dg, ("rise_transition", "fall_transition"), l) for l in LOADS_PF},
         {l: _energy(lib, cell, data, l) for l in LOADS_PF},
-        _leak_nw(lib, cell))
+        L.leakage_nw(lib, cell))
 
 
 def collect(paths) -> Dict[Tuple[str, str], Dict[str, Figures]]:

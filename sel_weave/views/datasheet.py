@@ -78,13 +78,9 @@ def _energy(lib, cell, load=0.010):
 
 
 def _leak_nw(lib, cell) -> str:
-    """cell_leakage_power in nW (the library's leakage_power_unit, e.g. "1pW")."""
-    leak = cell.attrs.get("cell_leakage_power")
-    if leak is None:
+    if cell.attrs.get("cell_leakage_power") is None:
         return "-"
-    unit = lib.attrs.get("leakage_power_unit", "1pW").strip('"')
-    scale = {"pW": 1e-3, "nW": 1.0, "uW": 1e3}[unit.lstrip("0123456789.")]
-    return f"{float(leak) * float(unit.rstrip('pnuW') or 1) * scale:.3g} nW"
+    return f"{L.leakage_nw(lib, cell):.3g} nW"
 
 
 def page(name: str, lib_path: Path, img_rel: str) -> str:

@@ -155,3 +155,10 @@ def timings(cell: Group, pin: str, related: Optional[str] = None):
             if related is None or t.attrs.get("related_pin") == related:
                 out.append(t)
     return out
+
+
+def leakage_nw(lib: Group, cell: Group) -> float:
+    """cell_leakage_power in nW, read in the library's leakage_power_unit (e.g. "1pW")."""
+    unit = str(lib.attrs.get("leakage_power_unit", "1pW")).strip('"')
+    scale = {"pW": 1e-3, "nW": 1.0, "uW": 1e3}[unit.lstrip("0123456789.")]
+    return float(cell.attrs["cell_leakage_power"]) * float(unit.rstrip("pnuW") or 1) * scale
