@@ -39,12 +39,16 @@ def main(argv=None) -> int:
            f"Machine: {os.cpu_count()} cores. Per corner: jobs and workers, wall time, and the sum of",
            "ngspice seconds over its jobs (what one core would take). Per cell: ngspice seconds summed over",
            "its jobs (7 x 7 slew x load grid per arc, plus pin and leakage jobs).", "",
-           "| corner | jobs | workers | wall (min) | ngspice, summed (min) |", "|---|---|---|---|---|"]
+           "| corner | jobs | workers | wall (s) | ngspice, summed (s) |", "|---|---|---|---|---|"]
     for c in corners:
         jobs, workers = runs.get(c, (0, 0))
         tot = sum(v.get(c, 0.0) for v in per.values())
-        w = f"{float(wall[c]) / 60:.0f}" if c in wall else "-"
-        out.append(f"| {c} | {jobs} | {workers} | {w} | {tot / 60:.0f} |")
+        w = f"{float(wall[c]):.0f}" if c in wall else "-"
+        out.append(f"| {c} | {jobs} | {workers} | {w} | {tot:.0f} |")
+    if all(c in wall for c in corners) and len(corners) > 1:
+        out.append(f"| all | {sum(runs.get(c, (0, 0))[0] for c in corners)} | | "
+                   f"{sum(float(wall[c]) for c in corners):.0f} | "
+                   f"{sum(v.get(c, 0.0) for v in per.values() for c in corners):.0f} |")
     missing = [c for c in ("typ", "slow") if c not in corners]
     if missing:
         out += ["", f"Not in these logs (not characterized on extracted netlists by this run): {', '.join(missing)}."]

@@ -61,7 +61,6 @@ def outcomes():
     """Every runnable fault on its cells, in parallel threads; {fault: [Outcome]}."""
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
     plan = {f: pick(f) for f in RUNNABLE}
     head = [f"fault suite seed {SEED} (reproduce with SEL_WEAVE_FAULT_SEED={SEED})"]
     head += [f"  {f}: {', '.join(cells)}" for f, cells in plan.items()]

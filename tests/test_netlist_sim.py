@@ -103,3 +103,17 @@ def test_wrong_circuit_fails(cell):
     assert any(not r.ok for r in results), f"swapping gates of {swapped} went unnoticed"
     with pytest.raises(SimError, match=r"vectors fail:\n  \["):
         assert_functional(bad_spec, corner="tt", workdir=workdir)
+
+
+def test_ngspice_runs_one_thread(tmp_path):
+    """ngspice picks its own OpenMP thread count (2 unless `num_threads` is set) and ignores
+    OMP_NUM_THREADS; with one run per core, two spinning threads each made every run 20-50x
+    slower. The runner's .spiceinit must pin one thread, and ngspice must accept it."""
+    from sel_weave.verify.sim import run_ngspice
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc\nV1 a 0 pulse(0 1 0 1f 1f 1 2)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 1n\n"
+                    "print v(b)[length(v(b))-1]\n.endc\n.end\n")
+    log = run_ngspice(deck, tmp_path)
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
+    m = re.search(r"=\s*([0-9.e+-]+)", log.read_text().split("v(b)[length(v(b))-1]")[-1])
+    assert m and abs(float(m.group(1)) - (1 - 2.718281828 ** -1)) < 0.01, log.read_text()[-500:]

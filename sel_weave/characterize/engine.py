@@ -33,6 +33,7 @@ from .libparse import floats, parse_file, table
 from .logic import (ArcState, TruthTable, arc_states, function_expr, parse_when, passive_sides,
                     three_state_expr, when_expr)
 from .. import nproc
+from ..verify import sim as sim_module
 
 REPO = Path(__file__).resolve().parents[2]
 
@@ -103,10 +104,6 @@ def _jobs(t: Target, c: Corner, run_dir: Path, only_arcs=None, points=None) -> L
     return jobs
 
 
-def _worker_init():
-    os.environ["OMP_NUM_THREADS"] = "1"      # one ngspice thread per worker
-
-
 def _cache_key(job: Job) -> str:
     """What decides a job's result: the job without its paths, the netlist's lines and the
     bench's source. A changed bench or netlist never hits an old entry."""
@@ -115,6 +112,7 @@ def _cache_key(job: Job) -> str:
     # Magic writes the same extraction with its elements in a varying order: sort the lines.
     h.update(b"\n".join(sorted(Path(job.netlist).read_bytes().splitlines())))
     h.update(Path(bench_module.__file__).read_bytes())
+    h.update(Path(sim_module.__file__).read_bytes())     # how ngspice is run (threads, .spiceinit)
     return h.hexdigest()
 
 
@@ -158,14 +156,13 @@ def _run_all(jobs: List[Job], n_workers: int, progress=True, cache_dir=None,
     results = [None] * len(jobs)
     seconds = seconds if seconds is not None else [0.0] * len(jobs)
     if n_workers <= 1:
-        _worker_init()
         for k, j in enumerate(jobs):
             results[k], dt = _work(j, cache_dir)
             seconds[k] = dt
             if progress:
                 print(f"[{k + 1}/{len(jobs)}] {j.label} ({dt:.1f} s)", flush=True)
         return results
-    with ProcessPoolExecutor(max_workers=n_workers, initializer=_worker_init) as ex:
+    with ProcessPoolExecutor(max_workers=n_workers) as ex:
         futs = {ex.submit(_work, j, cache_dir): k for k, j in enumerate(jobs)}
         done = 0
         for f in as_completed(futs):
@@ -434,15 +431,7 @@ def simulate_arc(name: TargetLike, corner: str, arc_spec: ArcSpec, slew: float, 
     a = _state_for(t, arc_spec)
     with _private_root(corner, t.name) as run_dir:
         job = _jobs(t, c, run_dir, only_arcs=[a], points=[(slew, load)])[0]
-        old = os.environ.get("OMP_NUM_THREADS")
-        os.environ["OMP_NUM_THREADS"] = "1"
-        try:
-            r = run_job(job, c)
-        finally:
-            if old is None:
-                os.environ.pop("OMP_NUM_THREADS", None)
-            else:
-                os.environ["OMP_NUM_THREADS"] = old
+        r = run_job(job, c)
     rising = arc_spec.table in ("cell_rise", "rise_transition")
     k = 0 if arc_spec.table.startswith("cell_") else 1
     if a.kind == "comb":

@@ -1067,9 +1067,6 @@ def run_fault(name: str, cell: str, out=None, seed: int = 0) -> Outcome:
     f = FAULTS[name]
     if not f.waiting and not f.eligible(cell):
         raise DamageError(f"fault {name} does not apply to {cell}")
-    # ngspice spreads over OpenMP threads; many runs at once on a loaded machine then crawl
-    # into their timeouts. One thread each (the characterizer does the same).
-    os.environ.setdefault("OMP_NUM_THREADS", "1")
     work = Path(out or DEFAULT_OUT) / name / cell
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
