@@ -101,6 +101,7 @@ ngspice (schematic and Magic-extracted, tt and ss). Kit cells for scale: `sg13g2
 - The styles `ptl`, `cpl` and `bst` are named but not yet described (Release 2).
 - Passive (input-pin) internal power on a few pass-gate cells is slightly negative
   (down to -0.6 aJ): the transient's charge-conservation noise where nothing switches.
-- `docs/compare-release1.md` compares the schematic netlists of four of our cells only (a full set
-  costs as much as a Liberty corner); the extracted comparison covers all 24, at typ.
+- `docs/compare-release1.md` sets all 24 cells beside the four kit cells on both netlist kinds
+  (Magic extraction beside Magic extraction of the kit GDS, our Hdl21 SPICE beside the kit's
+  SPICE) at typ and slow; `make compare` takes about 9 min on 8 workers.
 - References in `docs/references/` are copies made by `make references`.
