@@ -145,3 +145,25 @@ def test_device_count_mismatch_raises(runs):
 def test_missing_gds_raises(tmp_path):
     with pytest.raises(PexError):
         extract(RELEASE[0], tmp_path / "nope.gds", tmp_path)
+
+
+def test_extraction_is_written_in_one_order(tmp_path):
+    """Magic numbers its capacitors in a varying order; run_magic rewrites the netlist in one
+    canonical order, so the same layout always gives the same text (the Liberty's
+    byte-equality rests on it). Two extractions of one cell, and a shuffled copy, agree."""
+    import random
+    from sel_weave.verify.pex import canonical_order, run_magic
+    cell = "sw_mux2_cm_1"
+    gds = build_cell(cell).gds
+    a = run_magic(cell, gds, tmp_path / "a").read_text()
+    b = run_magic(cell, gds, tmp_path / "b").read_text()
+    assert a == b
+    lines = a.splitlines()
+    body = [l for l in lines if l.startswith(("C", "X"))]
+    assert len(body) > 20
+    random.Random(7).shuffle(body)
+    renamed = [f"{l[0]}{k} {l.partition(' ')[2]}" for k, l in enumerate(body)]
+    head = [l for l in lines if l.lower().startswith(("*", ".subckt")) or not l.strip()]
+    shuffled = "\n".join(head + renamed + [".ends"]) + "\n"
+    assert shuffled != a
+    assert canonical_order(shuffled) == canonical_order(a) == a

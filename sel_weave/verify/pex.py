@@ -156,6 +156,48 @@ def check(summary: PexSummary, circuit) -> None:
         raise PexError(f"{circuit.name}: " + "; ".join(problems))
 
 
+def canonical_order(text: str) -> str:
+    """The same extraction in one order. Magic numbers its parasitic capacitors in a varying
+    order from run to run; ngspice then sums the same matrix in another order, and a Liberty
+    value at the edge of its 6th digit flips (a full regeneration differed in 4 numbers).
+    Inside each .subckt the element statements (with their '+' continuation lines) are sorted
+    by everything but their name and renamed <letter>0, <letter>1, ... in that order."""
+    out, body, inside = [], [], False
+
+    def flush():
+        keyed = []
+        for stmt in body:
+            head, _, rest = stmt[0].partition(" ")
+            keyed.append(((head[0].upper(), rest, tuple(stmt[1:])), stmt))
+        keyed.sort(key=lambda kv: kv[0])
+        count = Counter()
+        for (letter, rest, cont), stmt in keyed:
+            out.append(f"{stmt[0][0]}{count[letter]} {rest}")
+            out.extend(cont)
+            count[letter] += 1
+        body.clear()
+
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            inside = True
+            out.append(line)
+        elif low.startswith(".ends"):
+            flush()
+            inside = False
+            out.append(line)
+        elif inside and line.startswith("+") and body:
+            body[-1].append(line)
+        elif inside and line.strip() and not line.startswith("*") and not line.startswith("."):
+            body.append([line])
+        else:
+            if inside:
+                flush()
+            out.append(line)
+    flush()
+    return "\n".join(out) + "\n"
+
+
 def run_magic(name: str, gds: Path, outdir: Path, timeout=TIMEOUT_S) -> Path:
     """Run the Magic extraction only; return the netlist path (unchecked)."""
     kit = _kit()
@@ -190,6 +232,7 @@ def run_magic(name: str, gds: Path, outdir: Path, timeout=TIMEOUT_S) -> Path:
                        + "\n".join(text.splitlines()[-15:]))
     if re.search(rf"Cell {re.escape(name)} couldn't be read|No cell named|not found", text):
         raise PexError(f"magic could not load cell {name} from {gds}; see {log}")
+    out.write_text(canonical_order(out.read_text()))
     return out
 
 
