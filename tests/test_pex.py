@@ -148,7 +148,8 @@ def test_missing_gds_raises(tmp_path):
 
 
 def test_extraction_is_written_in_one_order(tmp_path):
-    """Magic numbers its capacitors in a varying order; run_magic rewrites the netlist in one
+    """Magic numbers its capacitors in a varying order and writes their nodes either way
+    round; run_magic rewrites the netlist in one
     canonical order, so the same layout always gives the same text (the Liberty's
     byte-equality rests on it). Two extractions of one cell, and a shuffled copy, agree."""
     import random
@@ -162,7 +163,12 @@ def test_extraction_is_written_in_one_order(tmp_path):
     body = [l for l in lines if l.startswith(("C", "X"))]
     assert len(body) > 20
     random.Random(7).shuffle(body)
-    renamed = [f"{l[0]}{k} {l.partition(' ')[2]}" for k, l in enumerate(body)]
+    def scramble(k, line):          # another name, and a capacitor's nodes swapped
+        words = line.split(" ")
+        if line.startswith("C"):
+            words[1], words[2] = words[2], words[1]
+        return " ".join([f"{line[0]}{k}"] + words[1:])
+    renamed = [scramble(k, l) for k, l in enumerate(body)]
     head = [l for l in lines if l.lower().startswith(("*", ".subckt")) or not l.strip()]
     shuffled = "\n".join(head + renamed + [".ends"]) + "\n"
     assert shuffled != a

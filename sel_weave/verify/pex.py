@@ -160,14 +160,19 @@ def canonical_order(text: str) -> str:
     """The same extraction in one order. Magic numbers its parasitic capacitors in a varying
     order from run to run; ngspice then sums the same matrix in another order, and a Liberty
     value at the edge of its 6th digit flips (a full regeneration differed in 4 numbers).
-    Inside each .subckt the element statements (with their '+' continuation lines) are sorted
-    by everything but their name and renamed <letter>0, <letter>1, ... in that order."""
+    It also writes a capacitor's two nodes either way round. Inside each .subckt the element
+    statements (with their '+' continuation lines) get their C/R nodes sorted, are sorted by
+    everything but their name and renamed <letter>0, <letter>1, ... in that order."""
     out, body, inside = [], [], False
 
     def flush():
         keyed = []
         for stmt in body:
             head, _, rest = stmt[0].partition(" ")
+            words = rest.split(" ")
+            if head[0].upper() in "CR" and len(words) >= 3:   # two-terminal, symmetric:
+                words[:2] = sorted(words[:2])                 # Magic writes either way round
+                rest = " ".join(words)
             keyed.append(((head[0].upper(), rest, tuple(stmt[1:])), stmt))
         keyed.sort(key=lambda kv: kv[0])
         count = Counter()
