@@ -1,43 +1,44 @@
-# Sign-off summary (last full run: clean-clone CI on 8 cores, 2026-12-16, commit cfdf3fb): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI, taskset 6 cores, 2026-12-16, commit 0671fa3): 24/24 cells pass every CI check
 
-CI at cfdf3fb: 503 passed, 3 skipped, 1 failed (fault test halve-delay: its re-simulation still used the schematic netlist while the Liberty is now extracted; fixed in the next commit, both drawn cells then caught); pytest 634 s.
+CI at 0671fa3 on a clean clone: 6 cores (taskset -c 2-7): 507 passed, 3 skipped, 0 failed; pytest 831 s, CI wall time 869 s. 2 cores (taskset -c 0,1, nproc 2), same commit, at the same time as the 6-core run: 507 passed, 3 skipped, 0 failed; pytest 1691 s, CI wall time 1732 s (29 min).
 
-nproc 8; wall time: cells 210.8 s, library 38.4 s, routed block 216.2 s, total 465.5 s.
+nproc 6; wall time: cells 335.4 s, library 39.0 s, routed block 232.4 s, total 606.8 s.
 
 Liberty arc: one arc re-simulated on the cell's fresh Magic extraction at the table
 middle, error against the committed typ Liberty (bound 10 %).
 
 | cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | arc | error | s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 35 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 37 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 40 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 35 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 37 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 39 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.1% | 36 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 38 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 40 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 34 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 34 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 36 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.1% | 29 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 32 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 33 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 30 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 31 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 34 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.1% | 32 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 32 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 34 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 30 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 32 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 34 |
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 41 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 43 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 46 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 42 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 42 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 47 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.1% | 39 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 45 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 49 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 40 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 41 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 42 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.1% | 34 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 35 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 37 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 32 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 33 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 37 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.1% | 33 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 35 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 40 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 33 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 37 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 40 |
 
 Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
+Liberty: OpenSTA reads both files; one cell (sw_einv_tg_4) regenerated from a fresh build and extraction equals the committed text at typ and slow (CI); the full regeneration of both files (SEL_WEAVE_LIBERTY_FULL=1, not in CI) was byte-identical at 0671fa3's Liberty (1151 s, 3 workers).
 
 Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, kit DRC 0, kit LVS (deep) match; STA WNS typ 3.3315 ns, slow 2.9432 ns.
-Block stages (s): prepare 1, synth 6, floorplan 10, place 13, cts 10, route 57, finish 17, drc 85, lvs 18, sta_typ 0, sta_slow 0, total 216
+Block stages (s): prepare 1, synth 6, floorplan 10, place 13, cts 10, route 66, finish 18, drc 89, lvs 19, sta_typ 0, sta_slow 0, total 232
 
-Cell-stage time summed over cells (s): build 0, drc 480, lvs 169, function 16, pex 13, pex_sim_tt 60, pex_sim_ss 61, novelty 0, arc 24
+Cell-stage time summed over cells (s): build 0, drc 525, lvs 183, function 17, pex 13, pex_sim_tt 92, pex_sim_ss 91, novelty 0, arc 23
