@@ -149,8 +149,7 @@ def test_missing_gds_raises(tmp_path):
 
 def test_extraction_is_written_in_one_order(tmp_path):
     """Magic numbers its capacitors in a varying order and writes their nodes either way
-    round; run_magic rewrites the netlist in one
-    canonical order, so the same layout always gives the same text (the Liberty's
+    round; run_magic rewrites the netlist in one canonical order, so the same layout always gives the same text (the Liberty's
     byte-equality rests on it). Two extractions of one cell, and a shuffled copy, agree."""
     import random
     from sel_weave.verify.pex import canonical_order, run_magic

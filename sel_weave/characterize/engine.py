@@ -109,7 +109,8 @@ def _cache_key(job: Job) -> str:
     bench's source. A changed bench or netlist never hits an old entry."""
     h = hashlib.sha256()
     h.update(repr(replace(job, workdir="", netlist="")).encode())
-    # Magic writes the same extraction with its elements in a varying order: sort the lines.
+    # run_magic writes one canonical order; sorting also keeps any other netlist's key
+    # (a hand-given --netlist) independent of element order.
     h.update(b"\n".join(sorted(Path(job.netlist).read_bytes().splitlines())))
     h.update(Path(bench_module.__file__).read_bytes())
     h.update(Path(sim_module.__file__).read_bytes())     # how ngspice is run (threads, .spiceinit)

@@ -128,7 +128,7 @@ def run_ngspice(deck: Path, workdir: Path, timeout=TIMEOUT_S) -> Path:
         raise SimError("ngspice is not on PATH")
     # ngspice (built with OpenMP) calls omp_set_num_threads itself, 2 unless `num_threads` is
     # set, so OMP_NUM_THREADS is ignored. Two spinning threads per run, with one run per core,
-    # made every run 30-50x slower (8 runs of a 4 s deck took 200 s each): one thread per run.
+    # made every run 20-50x slower (8 runs of a 4 s deck took 200 s each): one thread per run.
     kit = (root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
     (workdir / ".spiceinit").write_text(f"set num_threads={NGSPICE_THREADS}\n" + kit)
     # The machine defaults PDK to sky130A; the .spiceinit resolves OSDI models from PDK/PDK_ROOT.
