@@ -34,8 +34,7 @@ def count_items(lyrdb: Path) -> Counter:
     return Counter(item.findtext("category").strip("'") for item in root.iter("item"))
 
 
-def run_drc(gds: Path, cell: str, run_dir: Path, mode: str = "flat", parts: int = 1,
-            timeout: int = 1800) -> DrcResult:
+def run_drc(gds: Path, cell: str, run_dir: Path, mode: str = "flat", parts: int = 1) -> DrcResult:
     """Flat mode is fastest on a lone cell; a routed block wants deep mode split in parts."""
     runner = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     shutil.rmtree(run_dir, ignore_errors=True)
@@ -43,7 +42,7 @@ def run_drc(gds: Path, cell: str, run_dir: Path, mode: str = "flat", parts: int 
     log = run_dir / "run_drc.log"
     rc = run([kit_python(), runner, f"--path={gds}", f"--topcell={cell}", "--no_density",
               f"--run_mode={mode}", *([f"--mp={parts}"] if parts > 1 else []),
-              f"--run_dir={run_dir}"], log, timeout=timeout)
+              f"--run_dir={run_dir}"], log)
     reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise KitError(f"{cell}: run_drc.py wrote no report (exit {rc}); see {log}")
