@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 from . import SelWeaveError
+from .verify.kit import check_selected
 
 
 def parse_args(argv=None):
@@ -119,13 +120,21 @@ def cmd_damage(args) -> int:
     return damage.main(args.rest)
 
 
+# Commands that read nothing of the kit and write nothing.
+KIT_FREE = ("list", "sticks")
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] == ["damage"]:   # its options start with '--': hand them over whole
-        from .verify import damage
-        return damage.main(argv[1:])
-    args = parse_args(argv)
     try:
+        if argv[:1] == ["damage"]:   # its options start with '--': hand them over whole
+            from .verify import damage
+            if not {"-h", "--help", "--list"} & set(argv):
+                check_selected()
+            return damage.main(argv[1:])
+        args = parse_args(argv)
+        if args.cmd not in KIT_FREE:
+            check_selected()         # a wrong kit is refused before anything is written
         return globals()[f"cmd_{args.cmd}"](args)
     except SelWeaveError as e:
         print(f"sel-weave: error: {e}", file=sys.stderr)

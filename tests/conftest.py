@@ -5,6 +5,8 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+# The suite is about this kit; the machine's default PDK names another one.
+os.environ["PDK"] = "ihp-sg13g2"
 
 
 @pytest.fixture(scope="session")

@@ -67,3 +67,33 @@ def test_widths_that_do_not_fit_the_row():
     with pytest.raises(DescriptionError, match="does not fit the row"):
         check_fit("sw_wide", 0.9, 1.2)
     check_fit("sw_ok", 0.58, 0.96)
+
+
+@pytest.mark.parametrize("kit", ["PDK", "PDK_ROOT"])
+@pytest.mark.parametrize("command", [["build", "sw_mux2_cm_1"], ["views", "--out", "{out}"],
+                                     ["datasheets", "sw_mux2_cm_1", "--out", "{out}"],
+                                     ["damage", "--fault", "lef-pin-off", "sw_mux2_cm_1", "--out", "{out}"]])
+def test_wrong_kit_one_line_and_nothing_written(tmp_path, kit, command):
+    """A kit that is not ours (PDK=nokit), or a PDK_ROOT without ihp-sg13g2: one clear line,
+    exit 2, and no file written anywhere the command would write."""
+    import os
+    out = tmp_path / "out"
+    build = tmp_path / "build"
+    empty_root = tmp_path / "pdk_root"
+    empty_root.mkdir()
+    env = {**os.environ, "SEL_WEAVE_BUILD": str(build), "PDK": "ihp-sg13g2"}
+    if kit == "PDK":
+        env["PDK"] = "nokit"
+    else:
+        env["PDK_ROOT"] = str(empty_root)
+    argv = [a.format(out=out) for a in command]
+    p = subprocess.run([sys.executable, "-m", "sel_weave", *argv], capture_output=True, text=True,
+                       env=env, cwd=tmp_path)
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert p.stdout == "" and p.stderr.count("\n") == 1, p.stderr
+    if kit == "PDK":
+        assert "PDK=nokit" in p.stderr and "ihp-sg13g2" in p.stderr, p.stderr
+    else:
+        assert f"{empty_root}/ihp-sg13g2" in p.stderr and "PDK_ROOT" in p.stderr, p.stderr
+    left = sorted(str(q.relative_to(tmp_path)) for q in tmp_path.rglob("*"))
+    assert left == ["pdk_root"], left

@@ -114,7 +114,9 @@ SETTLED = 0.05             # output must be within this fraction of VDD of its t
 SETTLED_WEAK = 0.10        # ... or of this where the weak pull shifts a level (~5 % of VDD)
 FAR = 1.0                  # s: the last PWL point, beyond any simulation end
 AFTER_END = 1e-9           # s: an unused second edge starts this long after the simulation end
-TIMEOUT_S = 900
+# ngspice's own iteration bounds, stated (its defaults): a run that cannot converge stops
+# with 'timestep too small' or an iteration error; no limit in seconds decides anything.
+ITERATION_LIMITS = ".options itl1=100 itl2=50 itl4=10"
 TSTEP_MIN, TSTEP_MAX = 2e-12, 10e-12
 TSTEP_PER_F, TSTEP_PER_RAMP = 40.0, 0.003    # + 40 ps per pF of load, + 0.3 % of the input ramp
 # ngspice's print step is also its largest internal step; the time-step control refines it
@@ -314,6 +316,7 @@ def _head(job: Job, c: Corner, title: str) -> List[str]:
             f".lib cornerMOSlv.lib {c.section}",
             f".include {job.netlist}",
             f".temp {c.temp}",
+            ITERATION_LIMITS,
             f"VDD vdd 0 {c.vdd}",
             "VSS vss 0 0",                     # ammeter: the cell's VSS charge (energy measure)
             f"VPULL vpull 0 {c.vdd}",          # weak pulls to VDD: not through the cell's VDD source
@@ -459,7 +462,7 @@ def _run(job: Job, deck_lines: List[str], name: str) -> Path:
     deck = wd / f"{name}.sp"
     deck.write_text("\n".join(deck_lines) + "\n")
     try:
-        run_ngspice(deck, wd, timeout=TIMEOUT_S)
+        run_ngspice(deck, wd)
     except SimError as e:
         raise BenchError(f"{job.label}: {e}") from e
     return wd

@@ -22,7 +22,6 @@ from .. import SelWeaveError
 
 REPO = Path(__file__).resolve().parents[2]
 DEFAULT_BUILD = REPO / "build" / "pex"
-TIMEOUT_S = 60
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 _UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}   # -> fF
 
@@ -203,7 +202,7 @@ def canonical_order(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def run_magic(name: str, gds: Path, outdir: Path, timeout=TIMEOUT_S) -> Path:
+def run_magic(name: str, gds: Path, outdir: Path) -> Path:
     """Run the Magic extraction only; return the netlist path (unchecked)."""
     kit = _kit()
     exe = shutil.which("magic")
@@ -221,15 +220,12 @@ def run_magic(name: str, gds: Path, outdir: Path, timeout=TIMEOUT_S) -> Path:
     script = outdir / "extract.tcl"
     script.write_text(_script(name, gds, out))
     log = outdir / "magic.log"
-    try:
-        with open(log, "w") as f:
-            proc = subprocess.run(
-                [exe, "-dnull", "-noconsole", "-rcfile", str(kit / "libs.tech/magic/ihp-sg13g2.magicrc"),
-                 str(script)], cwd=outdir, stdin=subprocess.DEVNULL, stdout=f,
-                stderr=subprocess.STDOUT, timeout=timeout,
-                env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent)))
-    except subprocess.TimeoutExpired as e:
-        raise PexError(f"magic timed out after {timeout} s on {gds}") from e
+    with open(log, "w") as f:    # the script ends in quit; stdin closed, so Magic never waits
+        proc = subprocess.run(
+            [exe, "-dnull", "-noconsole", "-rcfile", str(kit / "libs.tech/magic/ihp-sg13g2.magicrc"),
+             str(script)], cwd=outdir, stdin=subprocess.DEVNULL, stdout=f,
+            stderr=subprocess.STDOUT,
+            env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent)))
     text = log.read_text(errors="replace")
     if proc.returncode != 0 or not out.is_file():
         raise PexError(f"magic failed on {gds} (exit {proc.returncode}, netlist "
