@@ -12,11 +12,16 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build views verify abut signoff test references template clean
+.PHONY: all setup tools build views verify abut signoff test references template clean liberty-regen
 
 all: setup build views verify abut
 
-setup: $(STAMP)
+# Every tool and kit used, checked first (apt-get installs what Debian serves); a missing one
+# stops here with one line, so no test is ever skipped for it.
+setup: tools $(STAMP)
+
+tools:
+	bash scripts/check_tools.sh
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,13 +35,22 @@ build: setup
 
 # Library views, committed under libs/: LEF, Verilog, Liberty (typ and slow).
 # Liberty first (on Magic-extracted netlists, as the kit characterizes): the Verilog
-# specify delays are read from it. About 1 h per corner on 8 cores; --resume keeps each
+# specify delays are read from it. About 4 min per corner on 8 cores; --resume keeps each
 # job's result in build/char-cache, so an interrupted run picks up where it stopped.
 views: build
 	$(PY) -m sel_weave.characterize --extracted --resume --jobs $(NPROC) --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
 	$(PY) -m sel_weave.characterize --extracted --resume --jobs $(NPROC) --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
 	$(PY) -m sel_weave views
 	$(PY) -m sel_weave datasheets
+
+# Both Liberty files regenerated from scratch into build/ and compared byte for byte with
+# libs/ (not in CI: about 29 min on 2 cores; see docs/unmet.md).
+liberty-regen: build
+	mkdir -p build/liberty-regen
+	$(PY) -m sel_weave.characterize --extracted --jobs $(NPROC) --corner typ --out build/liberty-regen/sel_weave_typ_1p20V_25C.lib
+	$(PY) -m sel_weave.characterize --extracted --jobs $(NPROC) --corner slow --out build/liberty-regen/sel_weave_slow_1p08V_125C.lib
+	cmp build/liberty-regen/sel_weave_typ_1p20V_25C.lib libs/sel_weave_typ_1p20V_25C.lib
+	cmp build/liberty-regen/sel_weave_slow_1p08V_125C.lib libs/sel_weave_slow_1p08V_125C.lib
 
 # Kit DRC + kit LVS + functional simulation of every cell, nproc-aware.
 verify: setup

@@ -56,8 +56,7 @@ def test_compare_report_reads_the_committed_liberty():
 def test_compare_figures_read_the_kit_liberty_faithfully():
     """The report's reader on the kit's own Liberty returns the kit's own table entries."""
     from sel_weave.reports.compare import figures
-    if not KIT_TYP.is_file():
-        pytest.skip("kit Liberty not installed")
+    assert KIT_TYP.is_file(), f"kit Liberty {KIT_TYP} is missing (set PDK_ROOT)"
     lib = L.read(KIT_TYP)
     f = figures(lib, "sg13g2_einvn_2")
     cell = lib.one("cell", "sg13g2_einvn_2")

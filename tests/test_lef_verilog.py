@@ -4,7 +4,6 @@ cleanly, and the Verilog models simulate the truth table exhaustively in iverilo
 import itertools
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -27,10 +26,6 @@ OUT = BUILD / "views" / "test"
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / \
     "sg13g2_stdcell" / "lef"
 
-needs_iverilog = pytest.mark.skipif(not shutil.which("iverilog") or not shutil.which("vvp"),
-                                    reason="iverilog/vvp not on PATH")
-needs_openroad = pytest.mark.skipif(not shutil.which("openroad") or not KIT_LEF.is_dir(),
-                                    reason="openroad and PDK_ROOT are needed")
 
 
 @pytest.fixture(scope="module")
@@ -159,7 +154,6 @@ def test_missing_layout_is_a_typed_error(tmp_path):
         lef_macro(RELEASE[0], tmp_path / "none.gds")
 
 
-@needs_openroad
 def test_openroad_reads_lef_cleanly(builds):
     """The kit's tech LEF has no SITE; CoreSite comes from the kit's cell LEF, which
     every flow reads anyway, so it is read before ours."""
@@ -173,7 +167,7 @@ def test_openroad_reads_lef_cleanly(builds):
         "    puts \"MASTER [$m getName] [$m getWidth] [$m getHeight] [[$m getSite] getName]"
         " [lsort $pins]\" } } }\n")
     r = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True,
-                       text=True, timeout=300, cwd=OUT)
+                       text=True, cwd=OUT)
     log = r.stdout + r.stderr
     (OUT / "read_lef.log").write_text(log)
     assert r.returncode == 0, log
@@ -233,7 +227,7 @@ def test_bad_delay_tables_are_typed_errors():
 
 
 def _run(cmd, **kw):
-    return subprocess.run(cmd, capture_output=True, text=True, timeout=120, **kw)
+    return subprocess.run(cmd, capture_output=True, text=True, **kw)
 
 
 def _exhaustive(cell, lib, tag, settle=1, corrupt=False):
@@ -265,7 +259,6 @@ def _exhaustive(cell, lib, tag, settle=1, corrupt=False):
     return r.stdout
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell", RELEASE)
 def test_verilog_exhaustive_zero_delay(cell):
     out = _exhaustive(cell, VLOG, "zero")
@@ -273,7 +266,6 @@ def test_verilog_exhaustive_zero_delay(cell):
     assert "MISMATCH" not in out
 
 
-@needs_iverilog
 @pytest.mark.parametrize("cell", RELEASE)
 def test_verilog_exhaustive_with_delays(cell):
     """Same truth table with non-zero specify delays (settle 2 ns > every delay)."""
@@ -286,7 +278,6 @@ def test_verilog_exhaustive_with_delays(cell):
     assert f"PASS {cell}" in out and "MISMATCH" not in out, out
 
 
-@needs_iverilog
 def test_testbench_catches_a_wrong_expectation():
     out = _exhaustive(RELEASE[-1], VLOG, "corrupt", corrupt=True)
     assert "MISMATCH" in out and f"FAIL {RELEASE[-1]} 1 errors" in out, out

@@ -2,7 +2,6 @@
 labels swapped) is caught where A0 != A1, a wrong model fails a good netlist, a schematic
 with other devices is refused. (Every cell's own extraction is asserted on the sign-off
 report, test_signoff_cells.)"""
-import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -22,10 +21,6 @@ CORNERS = ("tt", "ss")
 MUX2 = [c for c in RELEASE if c.startswith("sw_mux2_")]
 WORKERS = 4
 
-pytestmark = pytest.mark.skipif(
-    not all(shutil.which(t) for t in ("magic", "ngspice", "iverilog", "vvp"))
-    or not os.environ.get("PDK_ROOT"),
-    reason="magic, ngspice, iverilog/vvp and PDK_ROOT are needed")
 
 
 def swap_labels(src: Path, dst: Path, a: str, b: str) -> None:
