@@ -1,9 +1,6 @@
 """Netlists (CDL for LVS, SPICE for ngspice) and the DC functional check of every cell."""
 import dataclasses
-import os
 import re
-import shutil
-import time
 from pathlib import Path
 
 import pytest
@@ -13,10 +10,6 @@ from sel_weave.netlist import to_cdl, to_spice, write_views
 from sel_weave.verify.sim import SimError, assert_functional, functional_check
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
-
-needs_ngspice = pytest.mark.skipif(
-    not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-    reason="ngspice and PDK_ROOT are needed for simulation")
 
 M_LINE = re.compile(r"^M\S+ (\S+) (\S+) (\S+) (\S+) (sg13_lv_nmos|sg13_lv_pmos) "
                     r"w=([0-9.]+)u l=([0-9.]+)u ng=(\d+) m=1$")
@@ -66,18 +59,14 @@ def test_write_views(tmp_path):
                                                                  f"{circuit.name}.spice"])
 
 
-@needs_ngspice
 @pytest.mark.parametrize("cell", RELEASE)
 def test_functional_tt(cell):
     spec = describe(cell)
-    t0 = time.perf_counter()
     results = assert_functional(spec, corner="tt")
-    elapsed = time.perf_counter() - t0
     assert len(results) == 2 ** len(spec.circuit.inputs)
     assert all(r.ok for r in results)
     if spec.function.three_state:
         assert any(r.observed[o] == "z" for r in results for o in r.observed)
-    assert elapsed < 10, f"{cell}: functional check took {elapsed:.1f} s"
 
 
 def _swap_gates(circuit):
@@ -92,7 +81,6 @@ def _swap_gates(circuit):
     raise AssertionError("no pair to swap")
 
 
-@needs_ngspice
 @pytest.mark.parametrize("cell", RELEASE)
 def test_wrong_circuit_fails(cell):
     spec = describe(cell)

@@ -11,10 +11,10 @@ visits every vector). The same sequence drives
 * the behavioural Verilog model in iverilog/vvp, which prints each output (0/1/z/x) per step.
 
 The expected values come only from the Verilog simulation; any step where the two differ is
-a mismatch naming the step, the vector and both values.
+a mismatch naming the step, the vector and both values. Levels are classed by sim.classify
+(the schematic check's). No run is limited in seconds: the transient states ngspice's
+iteration limits and stops after a bounded number of time points (MAX_POINTS_PER_TMAX).
 """
-import os
-import re
 import shutil
 import subprocess
 import time
@@ -25,7 +25,7 @@ from typing import Dict, List, Optional, Sequence, Tuple
 
 from .. import SelWeaveError
 from .pex import extract
-from .sim import CORNERS, HI, LO, run_ngspice
+from .sim import CORNERS, ITERATION_LIMITS, cell_ports, classify, run_ngspice
 
 REPO = Path(__file__).resolve().parents[2]
 DEFAULT_BUILD = REPO / "build" / "extracted_sim"
@@ -37,7 +37,11 @@ TSTEP_PS = 10.0
 C_LOAD = "5f"
 R_PULL = "50k"         # weak: a driven output ignores it, a floating one follows it
 PULLS = ("lo", "hi")
-TIMEOUT_S = 900       # a drive-4 transient on a loaded 2-core machine
+# The transient's time points are bounded by count: tstop/TSTEP is the least it takes (the
+# largest step is TSTEP); a good run takes about 2 % more (edges, breakpoints). A run that
+# keeps cutting its step stops at this multiple and is reported, never waited out.
+MAX_POINTS_PER_TMAX = 2
+STOP_MARK = "condition met: stop"   # ngspice's log line when `stop after` ends the run
 
 
 class ExtractedSimError(SelWeaveError):
@@ -131,16 +135,13 @@ def run_verilog(spec, seq, workdir: Path, verilog_model: Optional[Path] = None) 
     vvp_out = workdir / f"tb_{circuit.name}.vvp"
     if vvp_out.exists():
         vvp_out.unlink()
-    try:
-        comp = subprocess.run([exe_iv, "-g2005", "-s", f"tb_{circuit.name}", "-o", str(vvp_out),
-                               str(tb), str(model)], cwd=workdir, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
-        if comp.returncode != 0:
-            raise ExtractedSimError(f"iverilog failed on {tb} + {model}:\n{comp.stdout}{comp.stderr}")
-        run = subprocess.run([exe_vvp, "-n", str(vvp_out)], cwd=workdir, capture_output=True,
-                             text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as e:
-        raise ExtractedSimError(f"Verilog simulation timed out on {tb}") from e
+    # No limit in seconds: the testbench is a straight sequence of len(seq) steps and $finish.
+    comp = subprocess.run([exe_iv, "-g2005", "-s", f"tb_{circuit.name}", "-o", str(vvp_out),
+                           str(tb), str(model)], cwd=workdir, capture_output=True, text=True)
+    if comp.returncode != 0:
+        raise ExtractedSimError(f"iverilog failed on {tb} + {model}:\n{comp.stdout}{comp.stderr}")
+    run = subprocess.run([exe_vvp, "-n", str(vvp_out)], cwd=workdir, capture_output=True,
+                         text=True)
     if run.returncode != 0:
         raise ExtractedSimError(f"vvp failed on {vvp_out}:\n{run.stdout}{run.stderr}")
     (workdir / "verilog.log").write_text(run.stdout)
@@ -163,14 +164,6 @@ def run_verilog(spec, seq, workdir: Path, verilog_model: Optional[Path] = None) 
 
 # ---------------------------------------------------------------- SPICE side
 
-def subckt_ports(netlist: Path, name: str) -> Tuple[str, ...]:
-    joined = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined, flags=re.M | re.I)
-    if not m:
-        raise ExtractedSimError(f"{netlist}: no .subckt {name}")
-    return tuple(m.group(1).split())
-
-
 def _pwl(values: List[int], vdd: float) -> str:
     pts = [(0.0, values[0] * vdd)]
     for k in range(1, len(values)):
@@ -184,17 +177,20 @@ def _node(out: str, pull: str) -> str:
     return f"o_{out.lower()}_{pull}"
 
 
+def max_points(tstop: float) -> int:
+    """The most time points the transient may take (ngspice `stop after`)."""
+    return int(MAX_POINTS_PER_TMAX * round(tstop / (TSTEP_PS * 1e-12)))
+
+
 def _deck(circuit, netlist: Path, seq, corner: str) -> Tuple[str, List[str], float, float]:
     section, vdd, temp = CORNERS[corner]
-    ports = subckt_ports(netlist, circuit.name)
-    unknown = [p for p in ports if p not in circuit.pins]
-    if unknown or set(circuit.pins) - set(ports):
-        raise ExtractedSimError(f"{netlist}: ports {ports} do not match pins {circuit.pins}")
+    ports = cell_ports(circuit, netlist)   # SimError (a SelWeaveError) if they differ
     tstop = len(seq) * STEP_NS * 1e-9
     lines = [f"* extracted-netlist transient of {circuit.name}, corner {corner}",
              f".lib cornerMOSlv.lib {section}",
              f".include {netlist.resolve()}",
              f".temp {temp}",
+             ITERATION_LIMITS,
              f"VDD vdd 0 {vdd}"]
     for p in circuit.inputs:
         lines.append(f"V_{p} in_{p.lower()} 0 {_pwl([v[p] for v in seq], vdd)}")
@@ -211,6 +207,7 @@ def _deck(circuit, netlist: Path, seq, corner: str) -> Tuple[str, List[str], flo
             lines.append(f"R_{o}_{pull} {n} {'0' if pull == 'lo' else 'vdd'} {R_PULL}")
             probes.append(n)
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"stop after {max_points(tstop)}",
               f"tran {TSTEP_PS:g}p {tstop:.6e} 0 {TSTEP_PS:g}p",
               "wrdata waves.txt " + " ".join(f"v({p})" for p in probes),
               ".endc", ".end"]
@@ -237,19 +234,6 @@ def _at(times, vals, t):
     return vals[i - 1] + (vals[i] - vals[i - 1]) * (t - t0) / (t1 - t0) if t1 > t0 else vals[i]
 
 
-def _level(v, vdd):
-    return 1 if v > HI * vdd else 0 if v < LO * vdd else None
-
-
-def _classify(v_lo, v_hi, vdd):
-    a, b = _level(v_lo, vdd), _level(v_hi, vdd)
-    if a is not None and a == b:
-        return a
-    if a == 0 and b == 1:
-        return "z"
-    return "x"
-
-
 def run_spice(spec, netlist: Path, seq, corner: str, workdir: Path):
     """Per step: (observed output -> 0/1/'z'/'x', volts output -> (pull-down V, pull-up V))."""
     if corner not in CORNERS:
@@ -263,7 +247,10 @@ def run_spice(spec, netlist: Path, seq, corner: str, workdir: Path):
     waves = workdir / "waves.txt"
     if waves.exists():
         waves.unlink()
-    log = run_ngspice(deck, workdir, timeout=TIMEOUT_S)
+    log = run_ngspice(deck, workdir)
+    if STOP_MARK in log.read_text(errors="replace"):
+        raise ExtractedSimError(f"{circuit.name} ({corner}): transient reached its bound of "
+                                f"{max_points(tstop)} time points before {tstop:.3e} s; see {log}")
     if not waves.exists():
         raise ExtractedSimError(f"{circuit.name} ({corner}): ngspice wrote no waveforms; see {log}")
     times, cols = _read_waves(waves)
@@ -277,7 +264,7 @@ def run_spice(spec, netlist: Path, seq, corner: str, workdir: Path):
         for o in circuit.outputs:
             v_lo = _at(times, cols[f"v({_node(o, 'lo')})"], t)
             v_hi = _at(times, cols[f"v({_node(o, 'hi')})"], t)
-            o_step[o] = _classify(v_lo, v_hi, vdd)
+            o_step[o] = classify(v_lo, v_hi, vdd)
             v_step[o] = (v_lo, v_hi)
         obs.append(o_step)
         volts.append(v_step)

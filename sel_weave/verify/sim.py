@@ -4,9 +4,16 @@ All vectors go into one deck as separate copies of the cell (inputs tied to VDD/
 so a cell costs one ngspice run and one operating point. Each vector is simulated twice,
 with a weak load (R_LOAD) to VSS and to VDD: a driven output ignores the load, a
 three-state ('z') output follows it both ways.
+
+The netlist is the cell's Hdl21 SPICE by default, or any SPICE file that defines the
+cell's subckt (functional_check(netlist=...)), connected by its own port order. The level
+classing here (HI/LO, classify) is also the extracted-netlist check's (extracted_sim).
+No run is limited in seconds: every deck states ngspice's iteration limits, so a run that
+cannot converge stops with an error by count.
 """
 import itertools
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -23,7 +30,11 @@ CORNERS = {  # corner -> (model section, VDD, temperature)
 R_LOAD = "100k"
 LOADS = ("lo", "hi")          # weak pull to VSS, then to VDD
 HI, LO = 0.8, 0.2             # fractions of VDD for a logic 1 / 0
-TIMEOUT_S = 120
+# ngspice's own defaults, stated in every deck: Newton iterations for the operating point
+# (itl1), for each gmin/source step and DC sweep point (itl2), and per transient time point
+# (itl4) before the step is cut; ngspice raises any of them below 100 to 100. A run that
+# cannot converge ends with an error ("no convergence", "timestep too small").
+ITERATION_LIMITS = ".options itl1=100 itl2=50 itl4=10"
 
 REPO = Path(__file__).resolve().parents[2]
 DEFAULT_BUILD = REPO / "build" / "sim"
@@ -62,7 +73,8 @@ def _pdk_root() -> Path:
     return Path(root)
 
 
-def _level(v: float, vdd: float) -> Optional[int]:
+def level(v: float, vdd: float) -> Optional[int]:
+    """1 above HI*vdd, 0 below LO*vdd, None between (not a logic level)."""
     if v > HI * vdd:
         return 1
     if v < LO * vdd:
@@ -70,13 +82,29 @@ def _level(v: float, vdd: float) -> Optional[int]:
     return None
 
 
-def _classify(v_lo: float, v_hi: float, vdd: float):
-    a, b = _level(v_lo, vdd), _level(v_hi, vdd)
+def classify(v_lo: float, v_hi: float, vdd: float):
+    """One output seen with a weak pull to VSS (v_lo) and to VDD (v_hi): 0/1 if both
+    agree, 'z' if it follows the pull, 'x' otherwise."""
+    a, b = level(v_lo, vdd), level(v_hi, vdd)
     if a is not None and a == b:
         return a
     if a == 0 and b == 1:
         return "z"
     return "x"   # mid-rail or moves against the pull: neither driven nor floating
+
+
+def subckt_ports(netlist, name: str) -> Tuple[str, ...]:
+    """Port names of `.subckt <name> ...` in a SPICE file (continuation lines joined)."""
+    path = Path(netlist)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as e:
+        raise SimError(f"cannot read netlist {path}: {e}") from e
+    joined = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", joined, flags=re.M | re.I)
+    if not m:
+        raise SimError(f"{path}: no .subckt {name}")
+    return tuple(m.group(1).split())
 
 
 def vectors(inputs) -> List[Dict[str, int]]:
@@ -87,23 +115,35 @@ def _node(i, load, out_idx):
     return f"o_{i}_{load}_{out_idx}"   # lower case: ngspice folds node names
 
 
-def _deck(circuit, vecs, corner):
+def cell_ports(circuit, netlist: Path) -> Tuple[str, ...]:
+    """The subckt's ports in the netlist's order; they must be exactly the circuit's pins."""
+    ports = subckt_ports(netlist, circuit.name)
+    if sorted(ports) != sorted(circuit.pins):
+        raise SimError(f"{netlist}: ports {ports} of {circuit.name} do not match pins {circuit.pins}")
+    return ports
+
+
+def _deck(circuit, netlist: Path, vecs, corner):
     section, vdd, temp = CORNERS[corner]
+    ports = cell_ports(circuit, netlist)
     lines = [f"* functional check of {circuit.name}, corner {corner}",
              f".lib cornerMOSlv.lib {section}",
-             f".include {circuit.name}.spice",
+             f".include {netlist.resolve()}",
              f".temp {temp}",
+             ITERATION_LIMITS,
              f"VDD vdd 0 {vdd}"]
     probes = []
     for i, vec in enumerate(vecs):
         for load in LOADS:
-            outs = [_node(i, load, k) for k in range(len(circuit.outputs))]
-            ins = ["vdd" if vec[p] else "0" for p in circuit.inputs]
-            # Port order of the subckt: outputs, inputs, VDD, VSS.
-            lines.append(f"X_{i}_{load} " + " ".join(outs + ins + ["vdd", "0"]) + f" {circuit.name}")
-            for k, o in enumerate(outs):
+            conn = {"VDD": "vdd", "VSS": "0"}
+            conn.update({p: "vdd" if vec[p] else "0" for p in circuit.inputs})
+            conn.update({o: _node(i, load, k) for k, o in enumerate(circuit.outputs)})
+            # The X line in the netlist's own port order.
+            lines.append(f"X_{i}_{load} " + " ".join(conn[p] for p in ports) + f" {circuit.name}")
+            for k in range(len(circuit.outputs)):
+                o = _node(i, load, k)
                 lines.append(f"R_{i}_{load}_{k} {o} {'0' if load == 'lo' else 'vdd'} {R_LOAD}")
-            probes += outs
+                probes.append(o)
     lines += [".control", "op", "set wr_singlescale", "set wr_vecnames",
               "wrdata results.txt " + " ".join(f"v({p})" for p in probes),
               ".endc", ".end"]
@@ -120,8 +160,9 @@ def _parse(path: Path) -> Dict[str, float]:
 NGSPICE_THREADS = 1
 
 
-def run_ngspice(deck: Path, workdir: Path, timeout=TIMEOUT_S) -> Path:
-    """Run ngspice in batch in workdir with the kit's .spiceinit; return the log path."""
+def run_ngspice(deck: Path, workdir: Path) -> Path:
+    """Run ngspice in batch in workdir with the kit's .spiceinit; return the log path.
+    No limit in seconds: the deck bounds the run by its iteration limits (ITERATION_LIMITS)."""
     root = _pdk_root()
     exe = shutil.which("ngspice")
     if not exe:
@@ -134,12 +175,9 @@ def run_ngspice(deck: Path, workdir: Path, timeout=TIMEOUT_S) -> Path:
     # The machine defaults PDK to sky130A; the .spiceinit resolves OSDI models from PDK/PDK_ROOT.
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(root))
     log = workdir / (deck.stem + ".log")
-    try:
-        with open(log, "w") as f:
-            proc = subprocess.run([exe, "-b", deck.name], cwd=workdir, env=env, stdout=f,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"ngspice timed out after {timeout} s on {deck}") from e
+    with open(log, "w") as f:
+        proc = subprocess.run([exe, "-b", deck.name], cwd=workdir, env=env, stdout=f,
+                              stderr=subprocess.STDOUT)
     if proc.returncode != 0:
         raise SimError(f"ngspice exited {proc.returncode} on {deck}; see {log}:\n{_tail(log)}")
     return log
@@ -149,10 +187,12 @@ def _tail(log: Path, n=15):
     return "\n".join(log.read_text(errors="replace").splitlines()[-n:])
 
 
-def functional_check(spec, corner="tt", workdir=None) -> List[VectorResult]:
+def functional_check(spec, corner="tt", workdir=None, netlist=None) -> List[VectorResult]:
     """Simulate every input vector of spec.circuit at DC; one VectorResult per vector.
 
-    spec needs .circuit and .function (a CellSpec, or anything shaped like one).
+    spec needs .circuit and .function (a CellSpec, or anything shaped like one). netlist is
+    a SPICE file defining the subckt spec.circuit.name (any port order); by default the
+    Hdl21 SPICE of spec.circuit, written into workdir.
     """
     if corner not in CORNERS:
         raise SimError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
@@ -162,9 +202,13 @@ def functional_check(spec, corner="tt", workdir=None) -> List[VectorResult]:
                        f"match function pins {func.inputs}->{func.outputs}")
     workdir = Path(workdir) if workdir else DEFAULT_BUILD / circuit.name
     workdir.mkdir(parents=True, exist_ok=True)
-    write_views(circuit, workdir)
+    if netlist is None:
+        netlist = write_views(circuit, workdir)["spice"]
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SimError(f"{circuit.name}: netlist {netlist} does not exist")
     vecs = vectors(circuit.inputs)
-    text, probes, vdd = _deck(circuit, vecs, corner)
+    text, probes, vdd = _deck(circuit, netlist, vecs, corner)
     deck = workdir / f"func_{corner}.sp"
     deck.write_text(text)
     result_file = workdir / "results.txt"
@@ -186,14 +230,14 @@ def functional_check(spec, corner="tt", workdir=None) -> List[VectorResult]:
             v_lo = volts[f"v({_node(i, 'lo', k)})"]
             v_hi = volts[f"v({_node(i, 'hi', k)})"]
             vv[out] = (v_lo, v_hi)
-            observed[out] = _classify(v_lo, v_hi, vdd)
+            observed[out] = classify(v_lo, v_hi, vdd)
         results.append(VectorResult(vec, {o: expected[o] for o in circuit.outputs}, observed, vv))
     return results
 
 
-def assert_functional(spec, corner="tt", workdir=None) -> List[VectorResult]:
+def assert_functional(spec, corner="tt", workdir=None, netlist=None) -> List[VectorResult]:
     """functional_check, raising SimError that names every failing vector."""
-    results = functional_check(spec, corner=corner, workdir=workdir)
+    results = functional_check(spec, corner=corner, workdir=workdir, netlist=netlist)
     bad = [r for r in results if not r.ok]
     if bad:
         raise SimError(f"{spec.circuit.name} ({corner}): {len(bad)}/{len(results)} vectors fail:\n  "
