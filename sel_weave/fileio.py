@@ -17,3 +17,30 @@ def write_atomic(path, text: str) -> Path:
             os.unlink(tmp)
         raise
     return path
+
+
+def first_difference(a: bytes, b: bytes):
+    """None when a == b, else where they first differ (the byte-equality gates' verdict)."""
+    if a == b:
+        return None
+    n = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+    if n == min(len(a), len(b)) and len(a) != len(b):
+        return f"lengths {len(a)} and {len(b)}, equal up to byte {n}"
+    line = a[:n].count(b"\n") + 1
+    return f"byte {n} (line {line}): {a[n:n + 1]!r} != {b[n:n + 1]!r}"
+
+
+def change_one_byte(src, dst) -> str:
+    """Copy src to dst with one byte changed: the digit nearest the middle of the file, plus
+    one (mod 10). For the just-past cases of the byte-equality gates; returns what changed."""
+    data = bytearray(Path(src).read_bytes())
+    mid = len(data) // 2
+    at = min((i for i, c in enumerate(data) if 48 <= c <= 57), key=lambda i: (abs(i - mid), i),
+             default=None)
+    if at is None:
+        raise ValueError(f"{src} has no digit to change")
+    old = data[at]
+    data[at] = 48 + (old - 48 + 1) % 10
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    Path(dst).write_bytes(bytes(data))
+    return f"byte {at}: {chr(old)!r} -> {chr(data[at])!r}"

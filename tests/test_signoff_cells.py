@@ -6,7 +6,7 @@ schematic; the extracted error is reported); the abutment array is DRC-clean and
 import pytest
 
 from sel_weave.cells import RELEASE, describe
-from sel_weave.signoff import ARC_TOLERANCE
+from sel_weave.signoff import ARC_TOLERANCE, LIBS, VIEW_FILES, view_differences
 from sel_weave.verify.pex import load_summary
 
 
@@ -65,10 +65,37 @@ def test_liberty_arc_resimulated(signoff, name):
     assert abs(r.arc_error) <= ARC_TOLERANCE, r.arc
 
 
+def published_widths():
+    """{cell: sites} from the README's cell table (the figures a user reads)."""
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "README.md").read_text()
+    out = {}
+    for func, style, *drives in re.findall(r"^\| (mux2i?|einvn?)\b[^|]*\| (\w+) \| (\d+)[^|]*\| (\d+) \| (\d+) \|$",
+                                           text, re.M):
+        for drive, sites in zip((1, 2, 4), drives):
+            out[f"sw_{func}_{style}_{drive}"] = int(sites)
+    return out
+
+
 def test_width_on_sites(signoff):
-    # Kit references: sg13g2_mux2_1 is 10 sites, sg13g2_einvn_2 is 9 sites.
-    for name, r in signoff.cells.items():
-        assert 1 <= r.sites <= 16, (name, r.sites)
+    """Every cell is exactly as wide as the README says, and the Liberty area of both corners
+    is that width times the site (0.48 x 3.78 um)."""
+    from sel_weave.characterize.libparse import parse_file
+    table = published_widths()
+    assert sorted(table) == sorted(RELEASE), sorted(set(table) ^ set(RELEASE))
+    wrong = {n: (r.sites, table[n]) for n, r in signoff.cells.items() if r.sites != table[n]}
+    assert not wrong, f"built sites != README sites: {wrong}"
+    for lib in sorted(LIBS.glob("sel_weave_*.lib")):
+        parsed = parse_file(lib)
+        for name in RELEASE:
+            area = float(parsed.group("cell", name).attr("area"))
+            assert area == pytest.approx(table[name] * 0.48 * 3.78, abs=1e-6), (lib.name, name, area)
+
+
+def test_width_table_reader():
+    t = published_widths()
+    assert t["sw_mux2i_cm_1"] == 7 and t["sw_einv_tg_4"] == 14 and len(t) == 24
 
 
 def test_abutment_array_drc_clean(signoff):
@@ -77,13 +104,34 @@ def test_abutment_array_drc_clean(signoff):
 
 def test_views_regenerate_byte_equal(signoff):
     lib = signoff.library
-    assert lib["lef_equal"] and lib["verilog_equal"]
+    assert lib["lef_equal"] and lib["verilog_equal"], lib["view_differences"]
     assert lib["lef_problems"] == {}
+
+
+@pytest.mark.parametrize("kind", sorted(VIEW_FILES))
+def test_one_byte_changed_view_is_caught(signoff, kind):
+    """Just past the byte-equality gate: the committed views copied into build/ with ONE byte
+    of one of them changed; the sign-off's freshly regenerated views are compared with the
+    copy by the gate's own function: that view differs (at that byte), the other does not,
+    and against the undamaged committed views nothing differs."""
+    from pathlib import Path
+    from sel_weave.fileio import change_one_byte
+    root = Path(signoff.paths["json"]).parent
+    fresh = {k: root / "views" / name for k, name in VIEW_FILES.items()}
+    damaged = root / "just_past" / f"one_byte_{kind}"
+    for k, name in VIEW_FILES.items():
+        damaged.mkdir(parents=True, exist_ok=True)
+        (damaged / name).write_bytes((LIBS / name).read_bytes())
+    what = change_one_byte(LIBS / VIEW_FILES[kind], damaged / VIEW_FILES[kind])
+    assert view_differences(fresh) == {k: None for k in VIEW_FILES}
+    diff = view_differences(fresh, damaged)
+    assert diff[kind] is not None and what.split(":")[0] in diff[kind], (what, diff)
+    assert all(v is None for k, v in diff.items() if k != kind), diff
 
 
 def test_report_written(signoff):
     from pathlib import Path
     text = Path(signoff.paths["md"]).read_text()
-    assert f"/{len(RELEASE)} cells pass every CI check" in text
+    assert f"{len(RELEASE)}/{len(RELEASE)} cells pass every CI check" in text, text.splitlines()[0]
     for name in RELEASE:
         assert f"| {name} |" in text
