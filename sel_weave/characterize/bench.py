@@ -99,7 +99,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
-from ..verify.sim import SimError, run_ngspice
+from ..verify.sim import ITERATION_LIMITS, SimError, run_ngspice
 from .errors import CharError
 from .kitlib import Corner
 from .logic import ArcState
@@ -114,9 +114,6 @@ SETTLED = 0.05             # output must be within this fraction of VDD of its t
 SETTLED_WEAK = 0.10        # ... or of this where the weak pull shifts a level (~5 % of VDD)
 FAR = 1.0                  # s: the last PWL point, beyond any simulation end
 AFTER_END = 1e-9           # s: an unused second edge starts this long after the simulation end
-# ngspice's own iteration bounds, stated (its defaults): a run that cannot converge stops
-# with 'timestep too small' or an iteration error; no limit in seconds decides anything.
-ITERATION_LIMITS = ".options itl1=100 itl2=50 itl4=10"
 TSTEP_MIN, TSTEP_MAX = 2e-12, 10e-12
 TSTEP_PER_F, TSTEP_PER_RAMP = 40.0, 0.003    # + 40 ps per pF of load, + 0.3 % of the input ramp
 # ngspice's print step is also its largest internal step; the time-step control refines it
