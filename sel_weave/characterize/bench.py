@@ -100,6 +100,7 @@ from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
 from ..verify.sim import ITERATION_LIMITS, SimError, run_ngspice
+from ..verify.sim import subckt_ports as sim_subckt_ports
 from .errors import CharError
 from .kitlib import Corner
 from .logic import ArcState
@@ -138,25 +139,11 @@ class NotSettled(BenchError):
 # ---------- netlist ports ----------
 
 def subckt_ports(path, subckt: str) -> List[str]:
-    """Port names of `.subckt <subckt> ...` in a SPICE file (continuation lines joined)."""
+    """Port names of `.subckt <subckt> ...` in a SPICE file (the functional check's reader)."""
     try:
-        lines = Path(path).read_text(errors="replace").splitlines()
-    except OSError as e:
-        raise BenchError(f"cannot read netlist {path}: {e}") from e
-    for k, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
-            for nxt in lines[k + 1:]:
-                s = nxt.strip()
-                if s.startswith("+"):
-                    words += s[1:].split()
-                elif s.startswith("*") or not s:
-                    continue
-                else:
-                    break
-            ports = [w for w in words[2:] if "=" not in w and w.lower() not in ("params:",)]
-            return ports
-    raise BenchError(f"{path}: no .subckt {subckt}")
+        return list(sim_subckt_ports(path, subckt))
+    except SimError as e:
+        raise BenchError(str(e)) from e
 
 
 def port_nodes(ports: Sequence[str], inputs, outputs) -> List[str]:
