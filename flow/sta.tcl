@@ -8,9 +8,12 @@ foreach lib $::env(SW_LIBS) {
 read_verilog $::env(SW_NETLIST)
 link_design $::env(SW_TOP)
 read_sdc $::env(SW_SDC)
+# The netlist is routed with its clock tree: clock arrival through the tree (as in ORFS's
+# 6_final.sdc), not ideal.
+set_propagated_clock [all_clocks]
 if { $::env(SW_SPEF) ne "" } {
   read_spef $::env(SW_SPEF)
-  puts "SW_SPEF read"
+  puts "SW_SPEF read $::env(SW_SPEF)"
 }
 
 # Instances whose master has no Liberty cell (black boxes after link).
@@ -57,6 +60,12 @@ if { $::env(SW_SPEF) ne "" } {
 check_setup -verbose
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -digits 3
+# The worst slack to each design-rule limit (max transition / capacitance / fanout) and
+# the limit at that pin.  (sta::max_fanout_violation_count crashes this OpenSTA 3.1.)
+foreach check {max_slew max_capacitance max_fanout} {
+  puts "SW_LIMIT $check [sta::${check}_check_slack] [sta::${check}_check_limit]"
+}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4

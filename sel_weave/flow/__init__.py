@@ -1,25 +1,26 @@
 """A routed block of our cells among kit cells: ORFS (ihp-sg13g2) from structural Verilog
-to a finished GDS, then the kit's DRC, the kit's LVS (deep) and OpenSTA at typ and slow.
+to a finished GDS, then the kit's DRC, the kit's LVS (deep), OpenRCX per RC corner and
+OpenSTA per Liberty corner, each corner reading the SPEF of the RC corner it pairs with.
+Every constraint, floor-plan value and corner pairing comes from flow/spec.yaml (.spec).
 
     from sel_weave.flow import run_block
     rep = run_block(Path("build"), jobs=8)      # -> BlockReport, also build/flow/block_report.json
 
 Tool failures (a stage that exits non-zero, a missing report) raise FlowError; check
-verdicts (DRC errors, LVS mismatch, unlinked or untimed cells) are recorded in the report.
+verdicts (DRC errors, LVS mismatch, unlinked or untimed cells, negative slack) are recorded
+in the report.
 """
 import json
-import os
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 from typing import Dict, List, Optional
 
+from . import spec as specmod
 from .errors import FlowError
 from .. import nproc
 
-__all__ = ["BlockReport", "FlowError", "run_block"]
-
-CORNERS = ("typ", "slow")
+__all__ = ["BlockReport", "FlowError", "run_block", "sta_at_period"]
 
 
 @dataclass
@@ -42,23 +43,40 @@ class BlockReport:
     drc_total: Optional[int] = None
     lvs_match: bool = False
     lvs_detail: str = ""
+    corners: List[str] = field(default_factory=list)                # Liberty corners of the spec
+    rc_rules: Dict[str, str] = field(default_factory=dict)           # RC corner -> OpenRCX rules
+    rc_spef: Dict[str, str] = field(default_factory=dict)            # RC corner -> SPEF written
+    sta_rc: Dict[str, str] = field(default_factory=dict)             # corner -> its RC corner
+    sta_spef: Dict[str, Optional[str]] = field(default_factory=dict)  # corner -> SPEF its STA read
+    sta_sdc: str = ""                                                # SDC every STA corner read
     sta_wns: Dict[str, Optional[float]] = field(default_factory=dict)  # ns, per corner
     sta_whs: Dict[str, Optional[float]] = field(default_factory=dict)
+    sta_limit_slack: Dict[str, Dict[str, List[float]]] = field(default_factory=dict)
     sta_unlinked: Dict[str, List[str]] = field(default_factory=dict)
     sta_untimed: Dict[str, List[str]] = field(default_factory=dict)
     sta_unannotated_ours: Dict[str, List[str]] = field(default_factory=dict)
     sta_ours: Dict[str, Dict[str, dict]] = field(default_factory=dict)
-    sta_spef: bool = False
     seconds: Dict[str, float] = field(default_factory=dict)          # wall time per stage
     paths: Dict[str, str] = field(default_factory=dict)
     error: str = ""                                                  # a stage that failed
 
+    def sta_met(self, corner: str) -> bool:
+        """The timing gate of one corner: setup and hold slack >= 0, every design-rule limit
+        of the SDC kept, the SPEF of its paired RC corner read."""
+        from .checks import constraints_met
+        rc = self.sta_rc.get(corner)
+        return (constraints_met(self.sta_wns.get(corner), self.sta_whs.get(corner),
+                                self.sta_limit_slack.get(corner, {}))
+                and rc is not None and self.sta_spef.get(corner) is not None
+                and self.sta_spef.get(corner) == self.rc_spef.get(rc))
+
     @property
     def ok(self) -> bool:
         return (not self.error and not self.missing_cells and self.drc_total == 0 and self.lvs_match
+                and bool(self.corners)
                 and all(not self.sta_unlinked.get(c) and not self.sta_untimed.get(c)
-                        and not self.sta_unannotated_ours.get(c) and self.sta_wns.get(c) is not None
-                        for c in CORNERS))
+                        and not self.sta_unannotated_ours.get(c) and self.sta_met(c)
+                        for c in self.corners))
 
     def _die(self) -> str:
         if len(self.die_um) != 4:
@@ -76,8 +94,12 @@ class BlockReport:
             + (f" {self.drc_errors}" if self.drc_errors else ""),
             f"  kit LVS (deep): {'MATCH' if self.lvs_match else 'MISMATCH'} ({self.lvs_detail})",
         ]
-        for c in CORNERS:
-            lines.append(f"  STA {c}: WNS {self.sta_wns.get(c)} ns, WHS {self.sta_whs.get(c)} ns, "
+        for c in self.corners:
+            spef = self.sta_spef.get(c)
+            lines.append(f"  STA {c} (RC {self.sta_rc.get(c)}, {Path(spef).name if spef else 'no SPEF'}): "
+                         f"WNS {self.sta_wns.get(c)} ns, WHS {self.sta_whs.get(c)} ns, limit slack "
+                         + ", ".join(f"{k} {v[0]:.3g}" for k, v in self.sta_limit_slack.get(c, {}).items())
+                         + f", {'met' if self.sta_met(c) else 'NOT MET'}; "
                          f"unlinked {len(self.sta_unlinked.get(c, []))}, untimed ours "
                          f"{len(self.sta_untimed.get(c, []))}, unannotated ours "
                          f"{len(self.sta_unannotated_ours.get(c, []))}")
@@ -136,13 +158,16 @@ def _run(rep: BlockReport, flow_dir: Path, jobs: int, release: List[str], say) -
             rep.seconds[stage] = round(time.monotonic() - t0, 1)
             say(f"[flow] {stage}: {rep.seconds[stage]:.0f} s")
 
-    design = timed("prepare", orfs.prepare, flow_dir, release, jobs)
+    spec = specmod.load()
+    design = timed("prepare", orfs.prepare, flow_dir, release, jobs, spec)
     rep.top, rep.buses = design.top, design.block.buses
     for st in orfs.STAGES:
         timed(st, orfs.run_flow, design, (st,), clean=(st == orfs.STAGES[0]))
     res = design.results
     rep.paths.update(gds=str(res / "6_final.gds"), netlist=str(res / "6_final.v"),
-                     config=str(design.config), work=str(design.work))
+                     config=str(design.config), sdc=str(design.sdc), verilog=str(design.verilog),
+                     spec=str(spec.path), work=str(design.work), results=str(res),
+                     logs=str(design.logs))
 
     # (a) our cells in the routed netlist
     masters = checks.netlist_masters(res / "6_final.v")
@@ -158,7 +183,7 @@ def _run(rep: BlockReport, flow_dir: Path, jobs: int, release: List[str], say) -
     rep.utilization = float(fin.get("finish__design__instance__utilization__stdcell", 0.0))
     rep.router_drc_errors = route.get("detailedroute__route__drc_errors")
     rep.antenna_violating_nets = route.get("detailedroute__antenna__violating__nets")
-    rep.die_um = [float(v) for v in orfs.DIE]
+    rep.die_um = list(spec.die_um)
 
     # (b) kit DRC
     drc = timed("drc", checks.run_block_drc, res / "6_final.gds", design.top, flow_dir / "drc", jobs)
@@ -173,16 +198,43 @@ def _run(rep: BlockReport, flow_dir: Path, jobs: int, release: List[str], say) -
     rep.lvs_match, rep.lvs_detail = lv.match, lv.detail
     rep.paths.update(lvs_netlist=str(net), lvsdb=str(lv.lvsdb))
 
-    # (d) OpenSTA at typ and slow
-    spef = res / "6_final.spef"
-    rep.sta_spef = spef.is_file()
-    for corner in CORNERS:
-        st = timed(f"sta_{corner}", checks.run_sta, corner, res / "6_final.v", res / "6_final.sdc",
-                   spef if rep.sta_spef else None, design.top, design.block.ours, flow_dir / "sta")
-        rep.sta_wns[corner], rep.sta_whs[corner] = st.wns, st.whs
-        rep.sta_unlinked[corner], rep.sta_untimed[corner] = st.unlinked, st.untimed
-        rep.sta_unannotated_ours[corner] = st.unannotated_ours
-        rep.sta_ours[corner] = st.ours
-        rep.paths[f"sta_{corner}"] = str(st.log)
+    # (d) OpenRCX: one SPEF per RC corner of the spec
+    for rc in spec.rc_rules:
+        rep.rc_rules[rc] = str(spec.rules_file(rc))
+        rep.rc_spef[rc] = str(timed(f"rcx_{rc}", orfs.extract_spef, design, rc, flow_dir / "rcx"))
+
+    # (e) OpenSTA per Liberty corner, on the SPEF of the RC corner it pairs with
+    rep.corners, rep.sta_sdc = list(spec.corners), str(design.sdc)
+    for corner in spec.corners.values():
+        rep.sta_rc[corner.name] = corner.rc
+        st = timed(f"sta_{corner.name}", checks.run_sta, corner, res / "6_final.v", design.sdc,
+                   Path(rep.rc_spef[corner.rc]), design.top, design.block.ours, flow_dir / "sta")
+        _record_sta(rep, st)
+        rep.paths[f"sta_{corner.name}"] = str(st.log)
 
     rep.seconds["total"] = round(time.monotonic() - t_all, 1)
+
+
+def _record_sta(rep: BlockReport, st) -> None:
+    c = st.corner
+    rep.sta_spef[c] = st.spef
+    rep.sta_wns[c], rep.sta_whs[c] = st.wns, st.whs
+    rep.sta_limit_slack[c] = st.limit_slack
+    rep.sta_unlinked[c], rep.sta_untimed[c] = st.unlinked, st.untimed
+    rep.sta_unannotated_ours[c] = st.unannotated_ours
+    rep.sta_ours[c] = st.ours
+
+
+def sta_at_period(rep: BlockReport, corner: str, period_ns: float, run_dir: Path):
+    """OpenSTA alone on a finished block (its routed netlist, the SPEF its corner read) with
+    the spec's SDC written for another clock period into run_dir; -> checks.StaResult."""
+    from . import checks
+    spec = specmod.load()
+    if corner not in spec.corners or not rep.sta_spef.get(corner):
+        raise FlowError(f"corner {corner} was not timed in the block report {rep.paths.get('report')}")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sdc = run_dir / f"{rep.top}.sdc"
+    sdc.write_text(specmod.write_sdc(spec, rep.top, period_ns))
+    return checks.run_sta(spec.corners[corner], Path(rep.paths["netlist"]), sdc,
+                          Path(rep.sta_spef[corner]), rep.top, list(rep.sta_ours[corner]), run_dir)

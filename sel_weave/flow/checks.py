@@ -4,14 +4,13 @@ import re
 import shutil
 import subprocess
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Dict, List, Optional
 
-from ..verify.drc import count_items
-from ..verify.kit import kit_python, kit_root, run
 from .errors import FlowError
-from .orfs import FLOW_SRC, SLOW_LIB, TYP_LIB, kit_stdcell
+from .orfs import FLOW_SRC, kit_stdcell
+from .spec import Corner
 
 _NOT_INST = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0",
              "supply1", "tri", "wand", "wor"}
@@ -45,13 +44,22 @@ def run_block_drc(gds: Path, top: str, run_dir: Path, mp: int) -> BlockDrc:
     from ..verify.drc import run_drc
     from ..verify.kit import KitError
     try:
-        r = run_drc(gds, top, run_dir, mode="deep", parts=max(1, mp), timeout=3600)
+        r = run_drc(gds, top, run_dir, mode="deep", parts=max(1, mp))
     except KitError as e:
         raise FlowError(str(e)) from e
     return BlockDrc(r.errors, r.by_rule, [r.report], r.log, 0 if r.clean else 1)
 
 
 # ----------------------------------------------------------------------------- STA
+LIMITS = ("max_slew", "max_capacitance", "max_fanout")
+
+
+def constraints_met(wns: Optional[float], whs: Optional[float], limit_slack: Dict[str, list]) -> bool:
+    """The slack gate: setup and hold slack >= 0 and every design-rule limit of the SDC kept."""
+    return (wns is not None and wns >= 0 and whs is not None and whs >= 0
+            and set(limit_slack) == set(LIMITS) and all(sl >= 0 for sl, _ in limit_slack.values()))
+
+
 @dataclass
 class StaResult:
     corner: str
@@ -61,47 +69,53 @@ class StaResult:
     unlinked: List[str]
     ours: Dict[str, dict]                # instance -> {master, library, slack, untimed_pins}
     untimed: List[str]                   # our instances with a pin no timed path goes through
-    spef: bool
+    spef: Optional[str]                  # the SPEF the run read (from its log)
     unannotated: List[str]               # drivers without parasitics (unconnected pins too)
     unannotated_ours: List[str]          # ... of which on our instances
+    limit_slack: Dict[str, List[float]]  # max_slew/_capacitance/_fanout -> [worst slack, its limit]
     warnings: List[str]
     log: Path
 
     @property
+    def met(self) -> bool:
+        """Setup and hold slack non-negative, no pin over a limit of the SDC."""
+        return constraints_met(self.wns, self.whs, self.limit_slack)
+
+    @property
     def ok(self) -> bool:
-        """Everything linked, every instance of ours timed (and annotated when a SPEF was read)."""
-        return (not self.unlinked and not self.untimed and not self.unannotated_ours
-                and self.wns is not None)
+        """Everything linked, every instance of ours timed (and annotated when a SPEF was
+        read), and the constraints met."""
+        return not self.unlinked and not self.untimed and not self.unannotated_ours and self.met
 
 
-def kit_liberty(corner: str) -> Path:
-    name = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}[corner]
-    p = kit_stdcell() / "lib" / name
-    if not p.is_file():
-        raise FlowError(f"kit Liberty {p} not found")
-    return p
+def corner_liberty(corner: Corner) -> List[Path]:
+    """The kit's Liberty of the corner, then ours."""
+    libs = [kit_stdcell() / "lib" / corner.kit_liberty, corner.our_liberty]
+    for p in libs:
+        if not p.is_file():
+            raise FlowError(f"Liberty {p} of corner {corner.name} not found")
+    return libs
 
 
-def run_sta(corner: str, netlist: Path, sdc: Path, spef: Optional[Path], top: str, ours: List[str],
-            run_dir: Path) -> StaResult:
+def run_sta(corner: Corner, netlist: Path, sdc: Path, spef: Optional[Path], top: str,
+            ours: List[str], run_dir: Path) -> StaResult:
     """OpenSTA at one corner: the kit Liberty and our Liberty of that corner, the routed
-    netlist, the SDC and (if given) the SPEF."""
+    netlist, the SDC (clocks propagated) and (if given) the SPEF."""
     exe = shutil.which("sta")
     if exe is None:
         raise FlowError("OpenSTA (sta) not found on PATH")
-    ours_lib = {"typ": TYP_LIB, "slow": SLOW_LIB}[corner]
-    libs = [kit_liberty(corner), ours_lib]
     run_dir.mkdir(parents=True, exist_ok=True)
-    log = run_dir / f"sta_{corner}.log"
-    env = {"SW_LIBS": " ".join(map(str, libs)), "SW_NETLIST": str(netlist), "SW_TOP": top,
-           "SW_SDC": str(sdc), "SW_SPEF": str(spef) if spef else "", "SW_OURS": " ".join(ours)}
+    log = run_dir / f"sta_{corner.name}.log"
+    env = {"SW_LIBS": " ".join(map(str, corner_liberty(corner))), "SW_NETLIST": str(netlist),
+           "SW_TOP": top, "SW_SDC": str(sdc), "SW_SPEF": str(spef) if spef else "",
+           "SW_OURS": " ".join(ours)}
     with open(log, "w") as f:
-        proc = subprocess.run([exe, "-no_splash", "-exit", str(FLOW_SRC / "sta.tcl")], stdout=f,
-                              stderr=subprocess.STDOUT, env={**os.environ, **env}, timeout=1800)
+        proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(FLOW_SRC / "sta.tcl")],
+                              stdout=f, stderr=subprocess.STDOUT, env={**os.environ, **env})
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
-        raise FlowError(f"sta ({corner}) failed (exit {proc.returncode}); see {log}")
-    return parse_sta(corner, text, log, spef is not None)
+        raise FlowError(f"sta ({corner.name}) failed (exit {proc.returncode}); see {log}")
+    return parse_sta(corner.name, text, log, spef is not None)
 
 
 def _num(pattern, text):
@@ -133,6 +147,11 @@ def parse_sta(corner, text, log, spef) -> StaResult:
     elif spef:
         raise FlowError(f"sta ({corner}): SPEF read but no annotation report; see {log}")
     mine = [d for d in unannotated if d.split("/")[0] in ours]
+    read = re.search(r"^SW_SPEF read (\S+)$", text, re.M)
+    if spef and read is None:
+        raise FlowError(f"sta ({corner}): a SPEF was given but the log states none read; see {log}")
+    limits = {k: [float(slack), float(limit)]
+              for k, slack, limit in re.findall(r"^SW_LIMIT (\S+) (\S+) (\S+)$", text, re.M)}
     return StaResult(corner, _num(r"^worst slack max (\S+)", text), _num(r"^worst slack min (\S+)", text),
-                     _num(r"^tns max (\S+)", text), unlinked, ours, untimed, spef, unannotated, mine,
-                     warnings, log)
+                     _num(r"^tns max (\S+)", text), unlinked, ours, untimed,
+                     read.group(1) if read else None, unannotated, mine, limits, warnings, log)

@@ -5,9 +5,11 @@ Everything generated goes to ``<build>/flow``:
     design/   sw_block.v, sw_block.sdc, config.mk, sel_weave.gds (our cells merged),
               cells.cdl (kit CDL + ours), per-stage make logs
     work/     ORFS WORK_HOME (results/, logs/, reports/, objects/)
+    rcx/      one SPEF per RC corner (OpenRCX on 6_final.odb) and its log
 
-The committed inputs are ``flow/config.mk.in`` (the template filled here) and
-``flow/preserve.tcl`` (PRE_FLOORPLAN_TCL).
+The committed inputs are ``flow/spec.yaml`` (every constraint and floor-plan value; the SDC
+and the numbers of config.mk are written from it), ``flow/config.mk.in`` (the template
+filled here), ``flow/preserve.tcl`` (PRE_FLOORPLAN_TCL) and ``flow/extract_rc.tcl``.
 """
 import os
 import re
@@ -16,27 +18,20 @@ import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Dict, List
+from typing import Dict, List, Optional
 
 from ..build import REPO, build_cell
 from ..cells import RELEASE
 from . import block as blk
+from . import spec as specmod
 from .errors import FlowError
 from .. import nproc
 
 FLOW_SRC = REPO / "flow"
 LIBS = REPO / "libs"
 LEF = LIBS / "sel_weave.lef"
-TYP_LIB = LIBS / "sel_weave_typ_1p20V_25C.lib"
-SLOW_LIB = LIBS / "sel_weave_slow_1p08V_125C.lib"
 PLATFORM = "ihp-sg13g2"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
-
-# Die / core (um). The platform's power ring (TopMetal1/2, 5 um wide, 2 um apart, 4.5 um
-# off the core) needs a core of 100 um or more, 20 um inside the die.
-DIE = (0, 0, 150, 150)
-CORE = (20, 20, 130, 130)
-PERIOD_NS = 5.0
 
 
 def flow_home() -> Path:
@@ -62,10 +57,10 @@ def lef_macros(path: Path) -> set:
     return set(re.findall(r"^MACRO\s+(\S+)", path.read_text(), re.M))
 
 
-def check_views(cells) -> None:
-    """Every cell of the block must be in our LEF and in both Liberty files."""
+def check_views(cells, liberty: List[Path]) -> None:
+    """Every cell of the block must be in our LEF and in each of our Liberty files."""
     problems = []
-    for path, read in ((LEF, lef_macros), (TYP_LIB, liberty_cells), (SLOW_LIB, liberty_cells)):
+    for path, read in [(LEF, lef_macros)] + [(p, liberty_cells) for p in liberty]:
         if not path.is_file():
             problems.append(f"{path.relative_to(REPO)} does not exist")
             continue
@@ -117,6 +112,11 @@ def _fill(template: str, values: Dict[str, str]) -> str:
     return re.sub(r"@([A-Z_]+)@", sub, template)
 
 
+def config_text(spec: specmod.Spec, fields: Dict[str, str]) -> str:
+    """flow/config.mk.in filled: the spec's values, and `fields` for the rest (paths, top)."""
+    return _fill((FLOW_SRC / "config.mk.in").read_text(), {**fields, **specmod.config_values(spec)})
+
+
 @dataclass
 class Design:
     dir: Path
@@ -128,6 +128,7 @@ class Design:
     cdl: Path
     block: blk.Block
     top: str
+    spec: specmod.Spec
 
     @property
     def results(self) -> Path:
@@ -142,10 +143,12 @@ class Design:
         return self.work / "reports" / PLATFORM / self.top / "base"
 
 
-def prepare(flow_dir: Path, cells=None, jobs=None, period_ns=PERIOD_NS) -> Design:
-    """Build our cells, merge their GDS/CDL, write the block, its SDC and config.mk."""
+def prepare(flow_dir: Path, cells=None, jobs=None, spec: Optional[specmod.Spec] = None) -> Design:
+    """Build our cells, merge their GDS/CDL, write the block, and its SDC and config.mk
+    from the spec (flow/spec.yaml)."""
     cells = list(RELEASE if cells is None else cells)
-    check_views(cells)
+    spec = spec or specmod.load()
+    check_views(cells, specmod.liberty_files(spec))
     flow_dir = Path(flow_dir).resolve()
     d = flow_dir / "design"
     d.mkdir(parents=True, exist_ok=True)
@@ -154,20 +157,18 @@ def prepare(flow_dir: Path, cells=None, jobs=None, period_ns=PERIOD_NS) -> Desig
     v = d / f"{b.top}.v"
     v.write_text(blk.verilog(b))
     s = d / f"{b.top}.sdc"
-    s.write_text(blk.sdc(b, period_ns))
+    s.write_text(specmod.write_sdc(spec, b.top))
     gds = merge_gds({n: x.gds for n, x in builds.items()}, d / "sel_weave.gds")
     cdl = merge_cdl({n: x.cdl for n, x in builds.items()}, d / "cells.cdl")
     jobs = jobs or nproc() or 2
     values = {
         "TOP": b.top, "VERILOG": str(v), "SDC": str(s), "LEF": str(LEF), "GDS": str(gds),
-        "TYP_LIB": str(TYP_LIB), "SLOW_LIB": str(SLOW_LIB), "CDL": str(cdl),
-        "DIE_AREA": " ".join(map(str, DIE)), "CORE_AREA": " ".join(map(str, CORE)),
-        "PLACE_DENSITY": "0.35", "FLOW_DIR": str(FLOW_SRC),
-        "BUS_NETS": " ".join(b.buses), "NUM_CORES": str(jobs),
+        "CDL": str(cdl), "FLOW_DIR": str(FLOW_SRC), "BUS_NETS": " ".join(b.buses),
+        "NUM_CORES": str(jobs),
     }
     config = d / "config.mk"
-    config.write_text(_fill((FLOW_SRC / "config.mk.in").read_text(), values))
-    return Design(d, flow_dir / "work", config, v, s, gds, cdl, b, b.top)
+    config.write_text(config_text(spec, values))
+    return Design(d, flow_dir / "work", config, v, s, gds, cdl, b, b.top, spec)
 
 
 def flow_env() -> Dict[str, str]:
@@ -177,7 +178,7 @@ def flow_env() -> Dict[str, str]:
     return env
 
 
-def make(design: Design, target: str, log: Path, timeout=3600) -> float:
+def make(design: Design, target: str, log: Path) -> float:
     """Run one ORFS make target; its whole output goes to `log`. Returns seconds."""
     fh = flow_home()
     args = ["make", "-f", str(fh / "Makefile"), "-C", str(fh),
@@ -186,10 +187,7 @@ def make(design: Design, target: str, log: Path, timeout=3600) -> float:
     t0 = time.monotonic()
     with open(log, "w") as f:
         try:
-            proc = subprocess.run(args, stdout=f, stderr=subprocess.STDOUT, env=flow_env(),
-                                  timeout=timeout)
-        except subprocess.TimeoutExpired as e:
-            raise FlowError(f"ORFS '{target}' did not finish in {timeout} s; see {log}") from e
+            proc = subprocess.run(args, stdout=f, stderr=subprocess.STDOUT, env=flow_env())
         except FileNotFoundError as e:
             raise FlowError(f"make not found: {e}") from e
     if proc.returncode != 0:
@@ -216,14 +214,14 @@ def run_flow(design: Design, stages=STAGES, clean=True) -> Dict[str, float]:
     return times
 
 
-def openroad(script: Path, log: Path, env_extra: Dict[str, str], timeout=1800) -> None:
+def openroad(script: Path, log: Path, env_extra: Dict[str, str]) -> None:
     exe = shutil.which("openroad")
     if exe is None:
         raise FlowError("openroad not found on PATH")
     env = {**flow_env(), **env_extra}
     with open(log, "w") as f:
         proc = subprocess.run([exe, "-exit", "-no_init", "-no_splash", str(script)], stdout=f,
-                              stderr=subprocess.STDOUT, env=env, timeout=timeout)
+                              stderr=subprocess.STDOUT, env=env)
     if proc.returncode != 0:
         raise FlowError(f"openroad {script.name} failed (exit {proc.returncode}); see {log}")
 
@@ -241,3 +239,19 @@ def write_cdl(design: Design, out: Path) -> Path:
         raise FlowError(f"{body}: write_cdl wrote no .SUBCKT {design.top}")
     out.write_text(design.cdl.read_text() + "\n* ---- routed block\n" + text)
     return out
+
+
+def extract_spef(design: Design, rc: str, out_dir: Path) -> Path:
+    """OpenRCX on 6_final.odb with the rules of RC corner `rc` (from the spec), written to
+    <out_dir>/<top>_<rc>.spef; the OpenROAD log is <out_dir>/<rc>.log."""
+    rules = design.spec.rules_file(rc)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    spef = out_dir / f"{design.top}_{rc}.spef"
+    spef.unlink(missing_ok=True)
+    log = out_dir / f"{rc}.log"
+    openroad(FLOW_SRC / "extract_rc.tcl", log,
+             {"SW_ODB": str(design.results / "6_final.odb"), "SW_RC_CORNER": rc,
+              "SW_RC_RULES": str(rules), "SW_SPEF": str(spef)})
+    if not spef.is_file() or f"SW_RCX {rc} {rules} {spef}" not in log.read_text(errors="replace"):
+        raise FlowError(f"OpenRCX ({rc}) wrote no {spef}; see {log}")
+    return spef
