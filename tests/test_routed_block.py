@@ -1,15 +1,29 @@
 """The routed block: every release cell placed and routed among kit cells by ORFS
-(ihp-sg13g2), then the kit's DRC, the kit's LVS (deep) and OpenSTA at typ and slow.
+(ihp-sg13g2), then the kit's DRC, the kit's LVS (deep) and OpenSTA at each corner of
+flow/spec.yaml on the SPEF of its paired RC corner, with a slack gate.
 
-Slow (a few minutes on 8 cores): the flow runs once per module."""
+The block is the session's sign-off run (build/signoff/flow). Its just-past gates damage
+COPIES under build/signoff/flow/just_past/ and run the same check on them: one Metal1 bar a
+grid step under M1.a (kit DRC), two nets swapped on one of our instances (kit LVS), the
+clock period cut by WNS + 0.01 ns and WNS - 0.01 ns (STA gate); the originals' verdicts are
+the sign-off's own."""
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
-from sel_weave.cells import RELEASE
+from sel_weave import nproc
+from sel_weave.cells import RELEASE, describe
+from sel_weave.flow import checks, faults, sta_at_period
+from sel_weave.flow import spec as specmod
 from sel_weave.flow.block import enable_of, make_block
+from sel_weave.verify.lvs import run_lvs
 
-CORNERS = ("typ", "slow")
+SPEC = specmod.load()
+CORNERS = tuple(SPEC.corners)
+NEAR = 0.01          # ns: the period cut lands this far on each side of zero slack
+SHIFT_TOL = 0.002    # ns: the WNS moves by the cut within this (reports have 4 decimals)
 
 
 def enable_of_or_none(name):
@@ -83,6 +97,19 @@ def test_kit_lvs_match(block):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_sta_slack_gate(block, corner):
+    """Setup and hold slack non-negative at every corner, every SDC limit kept, on the SPEF
+    of the corner's RC pair."""
+    assert block.sta_wns[corner] is not None and block.sta_wns[corner] >= 0, block.sta_wns
+    assert block.sta_whs[corner] is not None and block.sta_whs[corner] >= 0, block.sta_whs
+    limits = block.sta_limit_slack[corner]
+    assert set(limits) == set(checks.LIMITS), limits
+    assert all(slack >= 0 for slack, _ in limits.values()), limits
+    assert block.sta_spef[corner] == block.rc_spef[SPEC.corners[corner].rc]
+    assert block.sta_met(corner)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_sta_links_and_times_every_cell(block, corner):
     assert block.sta_unlinked[corner] == [], block.sta_unlinked[corner]
     assert block.sta_untimed[corner] == [], block.sta_untimed[corner]
@@ -98,3 +125,63 @@ def test_sta_links_and_times_every_cell(block, corner):
 def test_report_written(block):
     data = json.loads(open(block.paths["report"]).read())
     assert data["missing_cells"] == [] and data["lvs_match"] is True
+    assert data["ok"] is True
+
+
+# ----------------------------------------------------------------------------- just past
+@pytest.fixture(scope="module")
+def just_past(block):
+    """build/signoff/flow/just_past: the damaged copies (never the originals)."""
+    out = Path(block.paths["report"]).parent / "just_past"
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    return out
+
+
+def test_just_past_kit_drc(block, just_past):
+    """One Metal1 bar a grid step narrower than M1.a, clear of everything: the block DRC
+    flags exactly that rule once; the original (the sign-off's run) has no error."""
+    copy = just_past / "drc" / f"{block.top}.gds"
+    rule, bar = faults.narrow_metal1(Path(block.paths["gds"]), block.top, copy)
+    drc = checks.run_block_drc(copy, block.top, just_past / "drc" / "run", nproc() or 2)
+    assert drc.by_rule == {rule: 1}, (bar, drc.by_rule)
+    assert block.drc_total == 0 and block.drc_errors == {}, block.drc_errors
+
+
+def _two_inputs_of_ours(block):
+    """An instance of ours in the routed block and two of its signal inputs (the first
+    release cell with two or more; no two inputs of our cells are interchangeable)."""
+    for name in RELEASE:
+        inputs = describe(name).circuit.inputs
+        if block.cells_in_block.get(name) and len(inputs) >= 2:
+            return f"u_{name}", inputs[0], inputs[1]
+    raise AssertionError("no cell of ours with two inputs in the block")
+
+
+def test_just_past_kit_lvs(block, just_past):
+    """The block's LVS netlist with two nets swapped on the inputs of one of our cells:
+    the kit LVS (deep) reports a mismatch; the original matched in the sign-off."""
+    inst, pin_a, pin_b = _two_inputs_of_ours(block)
+    copy = just_past / "lvs" / f"{block.top}.cdl"
+    nets = faults.swap_instance_nets(Path(block.paths["lvs_netlist"]), inst, pin_a, pin_b, copy)
+    lv = run_lvs(Path(block.paths["gds"]), copy, block.top, just_past / "lvs" / "run", mode="deep")
+    assert not lv.match, (inst, pin_a, pin_b, nets, lv.detail)
+    assert block.lvs_match, block.lvs_detail
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_just_past_sta_period(block, just_past, corner):
+    """STA alone on the routed netlist and its paired SPEF, with the spec's SDC at a period
+    cut by WNS + 0.01 ns (gate must fail) and by WNS - 0.01 ns (gate must pass); the WNS
+    moves by the cut. The original passes the gate (test_sta_slack_gate)."""
+    wns = block.sta_wns[corner]
+    assert wns is not None and wns >= 0 and block.sta_met(corner), block.sta_wns
+    seen = {}
+    for side, cut in (("fail", wns + NEAR), ("pass", wns - NEAR)):
+        st = sta_at_period(block, corner, SPEC.period_ns - cut, just_past / "sta" / f"{corner}_{side}")
+        assert st.spef == block.sta_spef[corner]
+        assert st.wns == pytest.approx(wns - cut, abs=SHIFT_TOL), (side, st.wns, wns, cut)
+        assert st.whs == pytest.approx(block.sta_whs[corner], abs=SHIFT_TOL), (side, st.whs)
+        seen[side] = st
+    assert seen["fail"].wns < 0 and not seen["fail"].met, seen["fail"].wns
+    assert seen["pass"].wns >= 0 and seen["pass"].met, seen["pass"].wns
