@@ -284,8 +284,9 @@ def markdown(rep: dict, title="Sign-off") -> str:
                       f"{len(b['cells_in_block'])}/{len(b['release'])} release cells, die "
                       f"{b['die_um'][2] - b['die_um'][0]:g} x {b['die_um'][3] - b['die_um'][1]:g} um; "
                       f"router DRC {b['router_drc_errors']}, kit DRC {b['drc_total']}, kit LVS (deep) "
-                      f"{'match' if b['lvs_match'] else 'MISMATCH'}; STA WNS typ {b['sta_wns'].get('typ')} ns, "
-                      f"slow {b['sta_wns'].get('slow')} ns.",
+                      f"{'match' if b['lvs_match'] else 'MISMATCH'}; STA (corner/RC corner: WNS, WHS) "
+                      + "; ".join(f"{c}/{b.get('sta_rc', {}).get(c, '?')}: {b['sta_wns'].get(c)}, "
+                                  f"{b['sta_whs'].get(c)} ns" for c in b.get("corners") or b["sta_wns"]) + ".",
                   "Block stages (s): " + ", ".join(f"{k} {v:.0f}" for k, v in b["seconds"].items())]
     if rep.get("block_error"):
         lines += ["", f"Routed block FAILED: {rep['block_error']}"]
