@@ -166,6 +166,7 @@ def test_just_past_kit_lvs(block, just_past):
     nets = faults.swap_instance_nets(Path(block.paths["lvs_netlist"]), inst, pin_a, pin_b, copy)
     lv = run_lvs(Path(block.paths["gds"]), copy, block.top, just_past / "lvs" / "run", mode="deep")
     assert not lv.match, (inst, pin_a, pin_b, nets, lv.detail)
+    assert all(n.upper() in lv.detail.upper() for n in nets), (nets, lv.detail)   # and names them
     assert block.lvs_match, block.lvs_detail
 
 
