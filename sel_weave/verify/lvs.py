@@ -25,6 +25,17 @@ class LvsResult:
         return f"{self.cell}: LVS {'MATCH' if self.match else 'MISMATCH'} ({self.detail})"
 
 
+def _parameter_difference(layout: kdb.Device, schematic: kdb.Device) -> str:
+    """The primary parameters that differ, 'W 0.58 (layout) vs 0.575 (schematic)'."""
+    diffs = []
+    for p in layout.device_class().parameter_definitions():
+        if p.is_primary:
+            x, y = layout.parameter(p.name), schematic.parameter(p.name)
+            if abs(x - y) > 1e-9 * max(abs(x), abs(y), 1.0):
+                diffs.append(f"{p.name} {x:.6g} (layout) vs {y:.6g} (schematic)")
+    return "; ".join(diffs) or "parameters differ"
+
+
 def verdict_from_lvsdb(lvsdb: Path):
     """(match, detail) from the cross-reference of a KLayout LVS database."""
     db = kdb.LayoutVsSchematic()
@@ -41,13 +52,19 @@ def verdict_from_lvsdb(lvsdb: Path):
             a, b = pair.first(), pair.second()
             if a and b and a.name() and b.name() and a.name().upper() != b.name().upper():
                 bad.append(f"pin {a.name()} (layout) <-> {b.name()} (schematic)")
-        for kind, it in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
+        # Devices first: their pairing says what differs, the nets only where.
+        for kind, it in (("device", xref.each_device_pair(cp)), ("net", xref.each_net_pair(cp)),
                          ("pin", xref.each_pin_pair(cp))):
             for pair in it:
-                if pair.status() not in (kdb.NetlistCrossReference.Match,
-                                         kdb.NetlistCrossReference.MatchWithWarning):
-                    a = pair.first().expanded_name() if pair.first() else "-"
-                    b = pair.second().expanded_name() if pair.second() else "-"
+                a = pair.first().expanded_name() if pair.first() else "-"
+                b = pair.second().expanded_name() if pair.second() else "-"
+                if kind == "device" and pair.first() and pair.second() \
+                        and pair.status() == kdb.NetlistCrossReference.MatchWithWarning:
+                    # Paired by their nets, but the parameters differ (a W off by a grid
+                    # step, or two parallel devices combined into one of twice the W).
+                    bad.append(f"device {a} <-> {b}: {_parameter_difference(pair.first(), pair.second())}")
+                elif pair.status() not in (kdb.NetlistCrossReference.Match,
+                                           kdb.NetlistCrossReference.MatchWithWarning):
                     bad.append(f"{kind} {a} <-> {b}")
     return (not bad), ("all circuits, nets, devices and pins matched" if not bad
                        else "; ".join(bad[:8]) + (" ..." if len(bad) > 8 else ""))
