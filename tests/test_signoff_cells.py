@@ -100,6 +100,7 @@ def test_width_table_reader():
 
 def test_abutment_array_drc_clean(signoff):
     assert signoff.library["abutment_drc"] == 0, signoff.library["abutment_rules"]
+    assert signoff.library["abutment_boundaries"] == [], signoff.library["abutment_boundaries"]
 
 
 def test_views_regenerate_byte_equal(signoff):
