@@ -2,12 +2,21 @@
 build/damage_test and must be caught by its real check, while the undamaged original passes
 the same check in the same run.
 
-Each fault runs on CELLS_PER_FAULT different cells drawn from the eligible release cells by a
-generator seeded per run. The seed and the cells are printed (and written to
-build/damage_test/last_run.txt); reproduce a run with SEL_WEAVE_FAULT_SEED=<seed>.
+The geometric faults sit one grid step (0.005 um) past their gate, and each test measures the
+step back from the damaged copy: Metal1 space under M1.b, width under M1.a, Activ enclosure of
+a contact under Cnt.c (kit DRC, exactly that rule); a device W, a missing and an extra device
+in the CDL (kit LVS); a LEF pin moved (LEF against layout); a cell moved into or away from its
+neighbour in the abutment array (boundary check; kit DRC of the array). The Liberty arc gate
+is shown at +-10.5 % (fails) and +-9.5 % (passes) by re-simulation.
+
+Cells are drawn from the eligible release cells by the committed SEED (a new seed is a new
+commit); faults that share an original draw the same cells, so that original's verdict is
+computed once (damage.original_verdict). Each fault runs on CELLS_PER_FAULT cells, except the
+abutment faults (one cell each: each kit DRC of the array costs about as much as three cell
+DRCs). The plan and the verdicts are written to build/damage_test/last_run.txt.
 """
-import os
 import random
+import re
 import shutil
 import sys
 import time
@@ -16,38 +25,43 @@ from pathlib import Path
 
 import pytest
 
+from sel_weave import nproc, tech
 from sel_weave.build import BUILD
 from sel_weave.cells import RELEASE, STYLES, TARGETS
+from sel_weave.signoff import ARC_TOLERANCE
 from sel_weave.verify import damage
-from sel_weave.verify.damage import FAULTS, WAITING_BST, FaultWaiting, run_fault
-from sel_weave import nproc
+from sel_weave.verify.damage import (FAULTS, MARGIN_ERRORS, FaultWaiting, cdl_devices, grid_step,
+                                     liberty_margins, run_fault, under_rule)
+from sel_weave.views.lef import parse_lef
 
 OUT = Path(__file__).resolve().parents[1] / "build" / "damage_test"
+SEED = 1729                 # fixed: CI draws the same cells every run
 CELLS_PER_FAULT = 2
-WORKERS = max(2, nproc() or 2)
-SEED = int(os.environ.get("SEL_WEAVE_FAULT_SEED") or random.SystemRandom().randrange(1_000_000))
+ONE_CELL = ("abut-into", "abut-away")
+SAME_CELLS = {"m1-width": "m1-space", "cont-enclosure": "m1-space",
+              "lvs-missing-device": "lvs-w-step", "lvs-extra-device": "lvs-w-step",
+              "abut-away": "abut-into"}
+MARGIN_CELLS = 2
 WAITING = ("bootstrap-strap",)
 RUNNABLE = [f for f in FAULTS if f not in WAITING]
-
-pytestmark = pytest.mark.skipif(
-    not all(shutil.which(t) for t in ("magic", "ngspice", "iverilog", "vvp"))
-    or not os.environ.get("PDK_ROOT"),
-    reason="magic, ngspice, iverilog/vvp and PDK_ROOT are needed")
-
-
-ALL_DRIVES = os.environ.get("SEL_WEAVE_FAULT_ALL_DRIVES") == "1"
+WORKERS = max(2, nproc() or 2)
 
 
 def pick(fault: str):
-    """CELLS_PER_FAULT different eligible release cells, from the run's seed. Faults checked
-    by the extracted simulation draw from drives 1 and 2 unless SEL_WEAVE_FAULT_ALL_DRIVES=1:
-    a drive-4 extracted transient alone costs about a minute of CPU (tests/test_pex.py
-    covers those cells' extraction against the Verilog model)."""
+    """The fault's cells from SEED (drawn under the name of the fault it shares cells with).
+    Faults checked by the extracted simulation draw from drives 1 and 2: a drive-4 extracted
+    transient alone costs about a minute of CPU (tests/test_pex.py covers those cells'
+    extraction against the Verilog model)."""
     eligible = [c for c in RELEASE if FAULTS[fault].eligible(c)]
-    if damage._extracted_sim in FAULTS[fault].checks and not ALL_DRIVES:
+    if damage._extracted_sim in FAULTS[fault].checks:
         eligible = [c for c in eligible if not c.endswith("_4")]
-    rng = random.Random(f"{SEED}:{fault}")
-    return sorted(rng.sample(eligible, min(CELLS_PER_FAULT, len(eligible))))
+    n = 1 if fault in ONE_CELL else CELLS_PER_FAULT
+    rng = random.Random(f"{SEED}:{SAME_CELLS.get(fault, fault)}")
+    return sorted(rng.sample(eligible, min(n, len(eligible))))
+
+
+def margin_cells():
+    return sorted(random.Random(f"{SEED}:liberty-margin").sample(RELEASE, MARGIN_CELLS))
 
 
 def _say(text):
@@ -58,19 +72,23 @@ def _say(text):
 
 @pytest.fixture(scope="module")
 def outcomes():
-    """Every runnable fault on its cells, in parallel threads; {fault: [Outcome]}."""
+    """Every runnable fault on its cells and the Liberty margins, in parallel threads;
+    {fault: [Outcome]} and {'liberty-margin': [Margins]}."""
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
     plan = {f: pick(f) for f in RUNNABLE}
-    head = [f"fault suite seed {SEED} (reproduce with SEL_WEAVE_FAULT_SEED={SEED})"]
-    head += [f"  {f}: {', '.join(cells)}" for f, cells in plan.items()]
+    plan["liberty-margin"] = margin_cells()
+    head = [f"fault suite seed {SEED}"] + [f"  {f}: {', '.join(cells)}" for f, cells in plan.items()]
     _say("\n".join(head))
     t0 = time.monotonic()
     jobs = [(f, c) for f, cells in plan.items() for c in cells]
 
     def one(fc):
+        fault, cell = fc
+        if fault == "liberty-margin":
+            return liberty_margins(cell, OUT, SEED)
         try:
-            return run_fault(fc[0], fc[1], OUT, SEED)
+            return run_fault(fault, cell, OUT, SEED)
         except FaultWaiting as e:
             return e
 
@@ -93,8 +111,8 @@ def _assert_caught(outcomes, fault):
     for o in outs:
         if isinstance(o, FaultWaiting):
             pytest.fail(f"{fault} (seed {SEED}): {o}")
-    assert len({o.cell for o in outs}) >= min(CELLS_PER_FAULT, 2), \
-        f"{fault} ran on {[o.cell for o in outs]} only"
+    want = 1 if fault in ONE_CELL else min(CELLS_PER_FAULT, 2)
+    assert len({o.cell for o in outs}) >= want, f"{fault} ran on {[o.cell for o in outs]} only"
     for o in outs:
         assert o.ok, f"seed {SEED}:\n{o.report()}"
         # caught on the damaged copy, by every check the fault names ...
@@ -106,6 +124,18 @@ def _assert_caught(outcomes, fault):
 
 def _names(o):
     return {v.check for v in o.damaged if v.required and v.flagged}
+
+
+def _verdict(verdicts, check):
+    (v,) = [v for v in verdicts if v.check == check]
+    return v
+
+
+def _drc_rules(detail: str) -> dict:
+    """{rule: count} from a DrcResult summary '<cell>: DRC n error(s) (A: 1, B: 2)'."""
+    m = re.search(r"error\(s\)(?: \((.*?)\))?", detail)
+    assert m, detail
+    return {r: int(n) for r, n in re.findall(r"([\w.]+): (\d+)", m.group(1) or "")}
 
 
 def test_swap_data(outcomes):
@@ -124,22 +154,6 @@ def test_cut_enable(outcomes):
         assert _names(o) == {"kit LVS"}
 
 
-def test_bootstrap_strap():
-    if not any(n.split("_")[2] == "bst" for n in RELEASE):
-        pytest.skip(WAITING_BST)
-    # The style exists: the fault must be implemented and demonstrated like the others.
-    cells = [c for c in RELEASE if FAULTS["bootstrap-strap"].eligible(c)][:CELLS_PER_FAULT]
-    outs = [run_fault("bootstrap-strap", c, OUT, SEED) for c in cells]
-    assert len(outs) >= 2 and all(o.ok for o in outs), "\n".join(o.report() for o in outs)
-
-
-def test_m1_space(outcomes):
-    for o in _assert_caught(outcomes, "m1-space"):
-        assert _names(o) == {"kit DRC"}
-        drc = [v for v in o.damaged if v.check == "kit DRC"][0]
-        assert "M1.b" in drc.detail
-
-
 def test_drop_contact(outcomes):
     for o in _assert_caught(outcomes, "drop-contact"):
         assert _names(o) == {"kit LVS", "extracted sim"}
@@ -155,32 +169,163 @@ def test_cut_node(outcomes):
         assert _names(o) == {"kit LVS", "extracted sim"}
 
 
-def test_lef_pin_off(outcomes):
-    for o in _assert_caught(outcomes, "lef-pin-off"):
-        assert _names(o) == {"LEF vs layout"}
-
-
 def test_halve_delay(outcomes):
     for o in _assert_caught(outcomes, "halve-delay"):
         assert _names(o) == {"Liberty arc re-simulation"}
+
+
+# ------------------------------------------------------------------ kit DRC, one grid step past
+
+def _assert_one_step_under(outcomes, fault, rule):
+    """Caught by the kit DRC with exactly `rule`; the damaged copy measures exactly one grid
+    step under the rule, the original nowhere under it."""
+    t = tech.load()
+    for o in _assert_caught(outcomes, fault):
+        assert _names(o) == {"kit DRC"}
+        assert set(_drc_rules(_verdict(o.damaged, "kit DRC").detail)) == {rule}, o.report()
+        assert _drc_rules(_verdict(o.original, "kit DRC").detail) == {}, o.report()
+        assert under_rule(o.artefacts["gds"], o.cell, rule) == [t.rule(rule) - grid_step()], o.report()
+        assert under_rule(o.original_artefacts["gds"], o.cell, rule) == [], o.report()
+
+
+def test_grid_step_is_5nm():
+    assert grid_step() == 5 and tech.load().dbu == 1000
+
+
+def test_m1_space(outcomes):
+    _assert_one_step_under(outcomes, "m1-space", "M1.b")
+
+
+def test_m1_width(outcomes):
+    _assert_one_step_under(outcomes, "m1-width", "M1.a")
+
+
+def test_cont_enclosure(outcomes):
+    _assert_one_step_under(outcomes, "cont-enclosure", "Cnt.c")
+
+
+# ------------------------------------------------------------------ kit LVS, one device
+
+def _cdl_change(o):
+    before, after = cdl_devices(o.original_artefacts["cdl"]), cdl_devices(o.artefacts["cdl"])
+    gone = {d: w for d, w in before.items() if d not in after}
+    new = {d: w for d, w in after.items() if d not in before}
+    changed = {d: (before[d], after[d]) for d in before if d in after and before[d] != after[d]}
+    return gone, new, changed, before
+
+
+def test_lvs_w_step(outcomes):
+    """The kit LVS compares MOS W with KLayout's default relative tolerance (1e-6): one
+    device narrower by one grid step in the CDL is a mismatch on that device's W."""
+    for o in _assert_caught(outcomes, "lvs-w-step"):
+        assert _names(o) == {"kit LVS"}
+        gone, new, changed, _ = _cdl_change(o)
+        assert not gone and not new and len(changed) == 1, o.report()
+        (dev, (w0, w1)), = changed.items()
+        assert w0 - w1 == grid_step(), o.report()          # nm == dbu here
+        assert f"W {w0 / 1000:g} (layout) vs {w1 / 1000:g} (schematic)" in \
+            _verdict(o.damaged, "kit LVS").detail, o.report()
+
+
+def test_lvs_missing_device(outcomes):
+    for o in _assert_caught(outcomes, "lvs-missing-device"):
+        assert _names(o) == {"kit LVS"}
+        gone, new, changed, _ = _cdl_change(o)
+        assert len(gone) == 1 and not new and not changed, o.report()
+        # a layout device is left without a schematic partner
+        assert re.search(r"device \$\d+ <-> -", _verdict(o.damaged, "kit LVS").detail), o.report()
+
+
+def test_lvs_extra_device(outcomes):
+    for o in _assert_caught(outcomes, "lvs-extra-device"):
+        assert _names(o) == {"kit LVS"}
+        gone, new, changed, before = _cdl_change(o)
+        assert not gone and len(new) == 1 and not changed, o.report()
+        (extra, w), = new.items()
+        assert before[extra[:-1]] == w, o.report()         # a copy of an existing device
+        assert "device " in _verdict(o.damaged, "kit LVS").detail, o.report()
+
+
+# ------------------------------------------------------------------ LEF against layout
+
+def test_lef_pin_off(outcomes):
+    t = tech.load()
+    for o in _assert_caught(outcomes, "lef-pin-off"):
+        assert _names(o) == {"LEF vs layout"}
+        a = parse_lef(o.original_artefacts["lef"].read_text())[o.cell]
+        b = parse_lef(o.artefacts["lef"].read_text())[o.cell]
+        assert a.obs == b.obs and set(a.pins) == set(b.pins)
+        moved = [(p, x, y) for p in a.pins for x, y in zip(a.pins[p], b.pins[p]) if x != y]
+        assert len(moved) == 1 and all(len(a.pins[p]) == len(b.pins[p]) for p in a.pins), moved
+        _, (layer_a, ra), (layer_b, rb) = moved[0]
+        d = [t.to_dbu(v1) - t.to_dbu(v0) for v0, v1 in zip(ra, rb)]
+        # both corners shifted alike (a move, not a resize), by one grid step along one axis
+        assert layer_a == layer_b and (d[0], d[1]) == (d[2], d[3]), moved
+        assert sorted(map(abs, d[:2])) == [0, grid_step()], moved
+
+
+# ------------------------------------------------------------------ abutment gate
+
+def test_abut_into(outcomes):
+    """A cell a grid step into its neighbour: the shapes at the edge merge into legal
+    geometry, so the gate's boundary check is what catches it (the array's kit DRC verdict
+    is shown in the report, informative)."""
+    for o in _assert_caught(outcomes, "abut-into"):
+        assert _names(o) == {"abutment boundaries"}
+        problems = _verdict(o.damaged, "abutment boundaries").detail.split("; ")
+        assert len(problems) == 2 and all(p.endswith("by 0.005 um") and "overlaps" in p
+                                          for p in problems), o.report()
+        assert not _verdict(o.damaged, "abutment kit DRC").required
+
+
+def test_abut_away(outcomes):
+    for o in _assert_caught(outcomes, "abut-away"):
+        assert _names(o) == {"abutment boundaries", "abutment kit DRC"}
+        problems = _verdict(o.damaged, "abutment boundaries").detail.split("; ")
+        assert len(problems) == 2 and all("leaves a gap of 0.005 um" in p for p in problems), o.report()
+        assert _drc_rules(_verdict(o.damaged, "abutment kit DRC").detail), o.report()
+
+
+# ------------------------------------------------------------------ Liberty arc gate
+
+def test_liberty_margins(outcomes):
+    """Set so that the gate's (simulated - liberty) / liberty is +-10.5 % (must fail) and
+    +-9.5 % (must pass), each copy re-simulated through check_arc; the original passes."""
+    assert damage.ARC_TOLERANCE == ARC_TOLERANCE
+    runs = outcomes["liberty-margin"]
+    assert len({m.cell for m in runs}) == MARGIN_CELLS
+    for m in runs:
+        assert m.original.ok and m.original.tol == ARC_TOLERANCE, m.report()
+        assert [c.target for c in m.cases] == list(MARGIN_ERRORS)
+        for c in m.cases:
+            assert abs(c.check.error - c.target) < 0.001, m.report()
+            assert c.check.ok == (abs(c.target) < ARC_TOLERANCE), m.report()
+        assert {c.target for c in m.cases if not c.check.ok} == {0.105, -0.105}, m.report()
 
 
 # ------------------------------------------------------------------ registry and CLI
 
 def test_registry_names_every_fault():
     assert set(FAULTS) == {"swap-data", "delete-break", "cut-enable", "bootstrap-strap",
-                           "m1-space", "drop-contact", "swap-inputs", "cut-node",
-                           "lef-pin-off", "halve-delay"}
+                           "m1-space", "m1-width", "cont-enclosure", "drop-contact",
+                           "swap-inputs", "cut-node", "lvs-w-step", "lvs-missing-device",
+                           "lvs-extra-device", "lef-pin-off", "abut-into", "abut-away",
+                           "halve-delay"}
     for f in FAULTS.values():
         assert f.checks and f.why and f.summary
+    assert FAULTS["bootstrap-strap"].waiting and not any(FAULTS[f].waiting for f in RUNNABLE)
     assert "bst" in STYLES and not any("_bst_" in n for n in TARGETS)
     with pytest.raises(FaultWaiting, match="Release 2"):
         FAULTS["bootstrap-strap"].apply("sw_mux2_bst_1", OUT / "never")
 
 
-def test_every_runnable_fault_has_two_cells():
+def test_every_runnable_fault_has_its_cells():
     for f in RUNNABLE:
-        assert len([c for c in RELEASE if FAULTS[f].eligible(c)]) >= 2, f
+        n = 1 if f in ONE_CELL else 2
+        assert len([c for c in RELEASE if FAULTS[f].eligible(c)]) >= n, f
+    for f, leader in SAME_CELLS.items():      # shared cells: the same eligible set
+        assert [c for c in RELEASE if FAULTS[f].eligible(c)] == \
+            [c for c in RELEASE if FAULTS[leader].eligible(c)], f
 
 
 def test_cli_exit_codes(tmp_path):

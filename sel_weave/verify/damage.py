@@ -10,6 +10,12 @@ Every fault in FAULTS
 `run_fault` runs the checks on the damaged copy AND on the undamaged original in the same
 run; a fault is demonstrated only if the damaged copy is caught and the original is clean.
 
+The geometric faults are just past their rule: one grid step (0.005 um) under M1.b, under
+M1.a, short of Cnt.c; a device W one grid step off in the CDL; a LEF pin one grid step off
+its shape; a cell one grid step into or away from its neighbour in the abutment array.
+`under_rule` measures such a step back from a GDS. `liberty_margins` sets one Liberty entry
+so that the arc check reports +-10.5 % (must fail) and +-9.5 % (must pass).
+
     sel-weave damage --fault NAME CELL [--out DIR] [--seed N]
     sel-weave damage --list
 
@@ -18,6 +24,7 @@ Exit code 0 when the fault is caught and the original passes, 1 otherwise, 2 on 
 import argparse
 import contextlib
 import dataclasses
+import hashlib
 import os
 import pickle
 import random
@@ -40,9 +47,16 @@ from .. import nproc
 REPO = Path(__file__).resolve().parents[2]
 DEFAULT_OUT = REPO / "build" / "damage"
 WAITING_BST = "waiting for the bulk-bootstrapped style (Release 2)"
-M1B_UNDER = 10            # dbu (0.01 um) under M1.b for the m1-space fault
 CORNER = "tt"             # extracted-simulation corner
 LIB_CORNER = "typ"        # Liberty corner of halve-delay
+ARC_TOLERANCE = 0.10      # the sign-off's Liberty trust bound (signoff.ARC_TOLERANCE)
+MARGIN_ERRORS = (0.105, -0.105, 0.095, -0.095)   # just past and just inside ARC_TOLERANCE
+
+
+def grid_step() -> int:
+    """The manufacturing grid in dbu (0.005 um = 5): the size of every just-past step."""
+    t = techmod.load()
+    return t.to_dbu(t.data["grid"])
 
 
 class DamageError(SelWeaveError):
@@ -81,6 +95,7 @@ class Outcome:
     original: List[Verdict] = field(default_factory=list)
     what: str = ""            # description of the damage
     artefacts: Dict[str, Path] = field(default_factory=dict)
+    original_artefacts: Dict[str, Path] = field(default_factory=dict)
     error: str = ""
     seconds: float = 0.0
 
@@ -124,8 +139,8 @@ class Outcome:
 _BUILD_LOCK = threading.Lock()   # Hdl21 and the compactor are not known to be thread-safe
 # Simulations and kit runs at once: ngspice and the kit DRC use threads of their own.
 def _heavy_slots() -> int:
-    """Half the cores, fewer when the machine is already busy (a starved ngspice runs into
-    the extracted simulation's timeout)."""
+    """Half the cores, fewer when the machine is already busy (how many run at once, never
+    a verdict)."""
     cpus = nproc() or 2
     try:
         busy = int(os.getloadavg()[0])
@@ -137,15 +152,63 @@ def _heavy_slots() -> int:
 _HEAVY = threading.BoundedSemaphore(_heavy_slots())
 
 
+_BUILT: Dict[str, Dict[str, bytes]] = {}     # cell -> its first build's files, this process
+
+
 def original(cell: str, workdir: Path) -> Dict[str, Path]:
-    """Build the undamaged cell into workdir/orig (once); its artefacts."""
+    """The undamaged cell in workdir/orig: built once per process, then the same bytes
+    written into every work directory (a GDS carries its write time: two builds differ in
+    bytes, one build copied does not, so the originals' verdicts can be shared)."""
     from ..build import build_cell, paths
     out = Path(workdir) / "orig"
+    keys = ("gds", "cdl", "spice")
     with _BUILD_LOCK:
         p = paths(cell, out)
         if not (p["gds"].is_file() and p["cdl"].is_file()):
-            build_cell(cell, out)
-    return {"gds": p["gds"], "cdl": p["cdl"], "spice": p["spice"]}
+            if cell not in _BUILT:
+                build_cell(cell, out)
+                _BUILT[cell] = {k: p[k].read_bytes() for k in keys}
+            else:
+                for k in keys:
+                    p[k].parent.mkdir(parents=True, exist_ok=True)
+                    p[k].write_bytes(_BUILT[cell][k])
+    return {k: p[k] for k in keys}
+
+
+_VERDICTS: Dict[tuple, "Verdict"] = {}
+_VERDICT_LOCKS: Dict[tuple, threading.Lock] = {}
+_VERDICT_GUARD = threading.Lock()
+
+
+def _fingerprint(art: dict) -> str:
+    """Digest of everything a check can read: each artefact file's bytes, each other value."""
+    h = hashlib.sha256()
+    for key in sorted(art):
+        v = art[key]
+        h.update(key.encode() + b"\0")
+        if isinstance(v, Path):
+            h.update(v.read_bytes() if v.is_file() else b"<no file>")
+        else:
+            h.update(repr(v).encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def original_verdict(chk: Callable, cell: str, art: dict, rundir: Path) -> "Verdict":
+    """chk on an undamaged original, once per (check, cell, artefact bytes) in this process:
+    several faults of one cell share their original (e.g. one kit DRC for m1-space, m1-width
+    and cont-enclosure)."""
+    key = (chk.__name__, cell, _fingerprint(art))
+    with _VERDICT_GUARD:
+        lock = _VERDICT_LOCKS.setdefault(key, threading.Lock())
+    with lock:
+        if key in _VERDICTS:
+            v = _VERDICTS[key]
+            return dataclasses.replace(v, detail=v.detail + " [same check on the same bytes "
+                                       "earlier in this run]")
+        v = chk(cell, art, rundir)
+        _VERDICTS[key] = v
+        return v
 
 
 @dataclass
@@ -313,11 +376,31 @@ def _kit_port_failure(rundir: Path, cell: str) -> Optional[str]:
     return "; ".join(bad) or None
 
 
-def _drc_m1b(cell, art, rundir) -> Verdict:
+def _drc(cell, art, rundir) -> Verdict:
+    """Kit DRC of the cell: flags the damage only if EXACTLY the fault's rule (art['rule'])
+    is violated; an original carries no rule and must be clean."""
     from .drc import run_drc
     with _HEAVY:
         r = run_drc(art["gds"], cell, Path(rundir) / "drc")
-    return Verdict("kit DRC", "M1.b" in r.by_rule, r.clean, r.summary())
+    rule = art.get("rule")
+    return Verdict("kit DRC", rule is not None and set(r.by_rule) == {rule}, r.clean, r.summary())
+
+
+def _abut_drc(cell, art, rundir) -> Verdict:
+    """The abutment gate's kit DRC on the array (what signoff.library_checks runs)."""
+    from .abut import TOP
+    from .drc import run_drc
+    with _HEAVY:
+        r = run_drc(art["array"], TOP, Path(rundir) / "drc")
+    return Verdict("abutment kit DRC", not r.clean, r.clean, r.summary())
+
+
+def _abut_bounds(cell, art, rundir) -> Verdict:
+    """The abutment gate's geometric check: neighbouring prBoundary boxes meet exactly."""
+    from .abut import boundary_problems
+    problems = boundary_problems(art["array"])
+    return Verdict("abutment boundaries", bool(problems), not problems,
+                   "; ".join(problems) if problems else "every neighbour meets exactly")
 
 
 def _drc_info(cell, art, rundir) -> Verdict:
@@ -391,7 +474,8 @@ def _liberty(cell, art, rundir) -> Verdict:
     # check_arc simulates under build/char/<corner>/<cell>/ whatever the caller: one check
     # of a cell at a time, or the original's and the copy's runs overwrite each other.
     with _char_root(Path(rundir)), _HEAVY:
-        r = check_arc(art["liberty"], _char_target(cell, art, Path(rundir)), LIB_CORNER, spec, e["i"], e["j"])
+        r = check_arc(art["liberty"], _char_target(cell, art, Path(rundir)), LIB_CORNER, spec,
+                      e["i"], e["j"], tol=ARC_TOLERANCE)
     return Verdict("Liberty arc re-simulation", not r.ok, r.ok, r.describe())
 
 
@@ -585,11 +669,11 @@ def _apply_cut_enable(cell, workdir, rng):
 # ---- 5. m1-space
 def _apply_m1_space(cell, workdir, rng):
     """Two facing Metal1 shapes of different nets: the edge of one moved toward the other
-    until they are M1.b - 0.01 um apart (the damage is that edge, nothing else)."""
+    until they are M1.b - one grid step apart (the damage is that edge, nothing else)."""
     t = techmod.load()
     g = geometry(cell)
     s_rule = t.rule("M1.b")
-    target = s_rule - M1B_UNDER
+    target = s_rule - grid_step()
     nets = {n: r.merged() for n, r in g.by_layer["Metal1"].items() if n and not r.is_empty()}
     cands = []
     names = sorted(nets)
@@ -656,10 +740,143 @@ def _apply_m1_space(cell, workdir, rng):
     _replace_region(top, li, (_region(top, li) + kdb.Region(box)).merged())
     dst = _write(ly, Path(workdir) / "damaged" / f"{cell}.gds")
     um = lambda v: f"{v / t.dbu:.3f}"
-    return ({**o, "gds": dst},
+    return ({**o, "gds": dst, "rule": "M1.b"},
             f"Metal1 edge of net {a} moved {um(ext)} um toward net {b}, to {um(target)} um "
             f"from it (M1.b = {um(s_rule)} um), added box "
             f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)})")
+
+
+# ---- just past a kit DRC rule: measured back
+def _flat_regions(top: kdb.Cell, ly: kdb.Layout) -> Dict[str, kdb.Region]:
+    t = techmod.load()
+    return {name: kdb.Region(top.begin_shapes_rec(ly.layer(*t.layer(name)))).merged()
+            for name in ("Metal1", "Activ", "Cont")}
+
+
+def _under(regions: Dict[str, kdb.Region], rule: str) -> List[int]:
+    t = techmod.load()
+    d = t.rule(rule)
+    if rule == "M1.a":
+        pairs = regions["Metal1"].width_check(d)
+    elif rule == "M1.b":
+        pairs = regions["Metal1"].space_check(d)
+    elif rule == "Cnt.c":
+        act = regions["Activ"]
+        pairs = regions["Cont"].interacting(act).enclosed_check(act, d)
+    else:
+        raise DamageError(f"no measure for rule {rule}")
+    return sorted({ep.distance() for ep in pairs.each()})
+
+
+def under_rule(gds: Path, cell: str, rule: str) -> List[int]:
+    """The distinct distances (dbu) at which a cell's layout comes under `rule`, measured on
+    its merged flat shapes as the kit deck measures them (euclidian): M1.a (Metal1 width),
+    M1.b (Metal1 space or notch), Cnt.c (Activ enclosure of a Cont on Activ). [] = none;
+    a just-past fault gives [rule - one grid step]."""
+    ly, top = _read(gds, cell)
+    return _under(_flat_regions(top, ly), rule)
+
+
+def _strip_inside(edge: kdb.Edge, region: kdb.Region, depth: int) -> Optional[kdb.Box]:
+    """The box `depth` deep along an axis-parallel edge, on the side where `region` is."""
+    for sign in (1, -1):
+        if edge.dx() == 0:
+            y0, y1 = sorted((edge.p1.y, edge.p2.y))
+            box = kdb.Box(min(edge.p1.x, edge.p1.x + sign * depth), y0,
+                          max(edge.p1.x, edge.p1.x + sign * depth), y1)
+        else:
+            x0, x1 = sorted((edge.p1.x, edge.p2.x))
+            box = kdb.Box(x0, min(edge.p1.y, edge.p1.y + sign * depth),
+                          x1, max(edge.p1.y, edge.p1.y + sign * depth))
+        if not box.empty() and (kdb.Region(box) - region).is_empty():
+            return box
+    return None
+
+
+def _apply_m1_width(cell, workdir, rng):
+    """A Metal1 wire exactly M1.a wide narrowed by one grid step: a strip one step deep
+    taken off one long edge (Metal1 drawing and pin alike), along a run of at least M1.b (a
+    shorter recess would also be a notch under M1.b), clear of every Cont and Via1 by the
+    endcap rule M1.c1 (so no enclosure rule is touched)."""
+    t = techmod.load()
+    step, width = grid_step(), t.rule("M1.a")
+    o = original(cell, workdir)
+    ly, top = _read(o["gds"], cell)
+    L = _layers(ly)
+    m1 = _region(top, L[("Metal1", "drawing")]).merged()
+    vias = _region(top, L[("Cont", "drawing")]) + _region(top, L[("Via1", "drawing")])
+    keep_out = vias.sized(t.rule("M1.c1") + step)
+    cands = set()
+    # Projection metrics: the edge pairs end at the wire's own vertices (on the grid);
+    # euclidian ones end where a corner's circle meets them (off the grid).
+    for ep in m1.width_check(width + 1, False, kdb.Metrics.Projection).each():
+        if ep.distance() != width:
+            continue
+        for edge in (ep.first, ep.second):
+            if edge.dx() and edge.dy():
+                continue
+            strip = _strip_inside(edge, m1, step)
+            if strip is None:
+                continue
+            for piece in (kdb.Region(strip) - keep_out).merged().each():
+                b = piece.bbox()
+                if piece.is_box() and max(b.width(), b.height()) >= t.rule("M1.b") \
+                        and all(v % step == 0 for v in (b.left, b.bottom, b.right, b.top)):
+                    cands.add((b.left, b.bottom, b.right, b.top))
+    regions = _flat_regions(top, ly)
+    good = []
+    for c in sorted(cands):
+        cut = kdb.Box(*c)
+        after = dict(regions, Metal1=(regions["Metal1"] - kdb.Region(cut)).merged())
+        if (_under(after, "M1.a") == [width - step] and not _under(after, "M1.b")
+                and after["Metal1"].count() == regions["Metal1"].count()
+                and (vias - after["Metal1"]).is_empty()):
+            good.append(cut)
+    if not good:
+        raise DamageError(f"{cell}: no Metal1 run of width M1.a, M1.b long, clear of contacts")
+    cut = rng.choice(good)
+    dst = _cut_metal1(o["gds"], Path(workdir) / "damaged" / f"{cell}.gds", cell, cut)
+    um = lambda v: f"{v / t.dbu:.3f}"
+    return ({**o, "gds": dst, "rule": "M1.a"},
+            f"Metal1 wire of width {um(width)} um (M1.a) narrowed by {um(step)} um to "
+            f"{um(width - step)} um over ({um(cut.left)}, {um(cut.bottom)}; {um(cut.right)}, "
+            f"{um(cut.top)})")
+
+
+def _apply_cont_enclosure(cell, workdir, rng):
+    """An Activ end pulled in past Cnt.c: the whole end edge of a diffusion whose contact
+    sits exactly Cnt.c inside it moves in by one grid step (the whole edge: a recess along
+    part of it would be an Activ notch too). Away from the gates and the cell's sides."""
+    t = techmod.load()
+    step, rule = grid_step(), t.rule("Cnt.c")
+    o = original(cell, workdir)
+    ly, top = _read(o["gds"], cell)
+    L = _layers(ly)
+    li = L[("Activ", "drawing")]
+    act = _region(top, li).merged()
+    poly = _region(top, L[("GatPoly", "drawing")])
+    bnd = top.bbox_per_layer(ly.layer(*t.layer("prBoundary", "boundary")))
+    regions = _flat_regions(top, ly)
+    good = []
+    for edge in sorted(act.edges().each(), key=lambda e: (e.p1.x, e.p1.y, e.p2.x, e.p2.y)):
+        if edge.dx() or edge.p1.x in (bnd.left, bnd.right):
+            continue
+        strip = _strip_inside(edge, act, step)
+        if strip is None or not (poly & kdb.Region(strip.enlarged(step, step))).is_empty():
+            continue
+        after = dict(regions, Activ=(act - kdb.Region(strip)).merged())
+        if _under(after, "Cnt.c") == [rule - step] and after["Activ"].count() == act.count():
+            good.append((edge.p1.x, strip))
+    if not good:
+        raise DamageError(f"{cell}: no Activ end edge at exactly Cnt.c from its contact")
+    x, strip = rng.choice(good)
+    _replace_region(top, li, (act - kdb.Region(strip)).merged())
+    dst = _write(ly, Path(workdir) / "damaged" / f"{cell}.gds")
+    um = lambda v: f"{v / t.dbu:.3f}"
+    return ({**o, "gds": dst, "rule": "Cnt.c"},
+            f"Activ end edge at x = {um(x)} um "
+            f"(y {um(strip.bottom)}..{um(strip.top)}) moved in by {um(step)} um: its contact's "
+            f"Activ enclosure {um(rule)} -> {um(rule - step)} um (Cnt.c = {um(rule)} um)")
 
 
 # ---- 6. drop-contact
@@ -782,34 +999,171 @@ def _lef_original(cell, workdir):
 
 
 def _apply_lef_pin_off(cell, workdir, rng):
+    """One RECT of a signal pin moved by one grid step, in a direction that takes it off
+    the layout's pin shape of its layer (Metal1 or Metal2)."""
     from ..views.lef import extract
     o = _lef_original(cell, workdir)
     text = o["lef"].read_text()
     spec = _spec(cell)
-    pins = list(spec.circuit.inputs + spec.circuit.outputs)
-    pin = rng.choice(pins)
+    pin = rng.choice(list(spec.circuit.inputs + spec.circuit.outputs))
     at = text.index(f"  PIN {pin}\n")
     end = text.index(f"  END {pin}\n", at)
-    rects = list(re.finditer(r"RECT (\S+) (\S+) (\S+) (\S+) ;", text[at:end]))
-    m = rng.choice(rects)
-    x1, y1, x2, y2 = (float(v) for v in m.groups())
-    metal = extract(cell, o["gds"]).pin_metal[pin]
-    dirs = [(0.5, 0), (-0.5, 0), (0, 0.5), (0, -0.5)]
-    rng.shuffle(dirs)
+    rects, layer = [], None
+    for m in re.finditer(r"LAYER (\S+) ;|RECT (\S+) (\S+) (\S+) (\S+) ;", text[at:end]):
+        if m.group(1):
+            layer = m.group(1)
+        else:
+            rects.append((layer, m))
+    layer, m = rng.choice(rects)
     t = techmod.load()
+    x1, y1, x2, y2 = (t.to_dbu(float(v)) for v in m.groups()[1:])
+    a = extract(cell, o["gds"])
+    shape = (a.pins if layer == "Metal1" else a.pins_m2)[pin]
+    step = grid_step()
+    dirs = [(step, 0), (-step, 0), (0, step), (0, -step)]
+    rng.shuffle(dirs)
     for dx, dy in dirs:
-        box = kdb.Box(t.to_dbu(x1 + dx), t.to_dbu(y1 + dy), t.to_dbu(x2 + dx), t.to_dbu(y2 + dy))
-        if not (kdb.Region(box) - metal).is_empty():
+        if not (kdb.Region(kdb.Box(x1 + dx, y1 + dy, x2 + dx, y2 + dy)) - shape).is_empty():
             break
     else:
-        raise DamageError(f"{cell}: every move of pin {pin}'s RECT stays on its metal")
-    moved = f"RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;"
+        raise DamageError(f"{cell}: every one-step move of pin {pin}'s RECT stays on its shape")
+    um = lambda v: f"{v / t.dbu:.3f}"
+    moved = f"RECT {um(x1 + dx)} {um(y1 + dy)} {um(x2 + dx)} {um(y2 + dy)} ;"
     s, e = at + m.start(), at + m.end()
     dst = Path(workdir) / "damaged" / f"{cell}.lef"
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.write_text(text[:s] + moved + text[e:])
     return ({**o, "lef": dst, "pin": pin},
-            f"LEF pin {pin}: {m.group(0)} moved by ({dx:+.2f}, {dy:+.2f}) um to {moved}")
+            f"LEF pin {pin} ({layer}): {m.group(0)} moved by ({um(dx)}, {um(dy)}) um to {moved}")
+
+
+# ---- just past the kit LVS: one device of the CDL copy
+_MOS_LINE = re.compile(r"^(M\S+)\s.*\bw=([0-9.]+)u\b", re.IGNORECASE)
+
+
+def cdl_devices(cdl: Path) -> Dict[str, int]:
+    """{device name: W in nm} of the MOS lines of a CDL (w=...u as Hdl21 writes it)."""
+    out = {}
+    for line in Path(cdl).read_text().splitlines():
+        m = _MOS_LINE.match(line)
+        if m:
+            out[m.group(1)] = round(float(m.group(2)) * 1000)
+    return out
+
+
+def _cdl_copy(cell, workdir, rng, edit):
+    """Copy of the cell's CDL with edit(lines, k) applied at one MOS line k (drawn by rng)."""
+    o = original(cell, workdir)
+    lines = o["cdl"].read_text().split("\n")
+    mos = [k for k, line in enumerate(lines) if _MOS_LINE.match(line)]
+    if not mos:
+        raise DamageError(f"{o['cdl']}: no MOS line")
+    k = rng.choice(mos)
+    name = _MOS_LINE.match(lines[k]).group(1)
+    what = edit(lines, k)
+    dst = Path(workdir) / "damaged" / f"{cell}.cdl"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(lines))
+    return {**o, "cdl": dst, "device": name}, f"CDL copy: {what}"
+
+
+def _apply_w_step(cell, workdir, rng):
+    """One device's W one grid step (5 nm) narrower in the CDL copy; the layout untouched."""
+    step_nm = grid_step() * 1000 // techmod.load().dbu
+
+    def narrower(lines, k):
+        m = _MOS_LINE.match(lines[k])
+        w = round(float(m.group(2)) * 1000)
+        lines[k] = lines[k][:m.start(2)] + f"{(w - step_nm) / 1000:g}" + lines[k][m.end(2):]
+        return f"{m.group(1)} w={w / 1000:g}u -> {(w - step_nm) / 1000:g}u"
+    art, what = _cdl_copy(cell, workdir, rng, narrower)
+    before, after = cdl_devices(original(cell, workdir)["cdl"]), cdl_devices(art["cdl"])
+    changed = {d: (before[d], after.get(d)) for d in before if before[d] != after.get(d)}
+    if set(before) != set(after) or changed != {art["device"]: (before[art["device"]],
+                                                              before[art["device"]] - step_nm)}:
+        raise DamageError(f"{cell}: the W step changed {changed}")
+    return art, what
+
+
+def _apply_drop_device(cell, workdir, rng):
+    """One MOS line deleted from the CDL copy: the layout has a device the schematic lacks."""
+    def drop(lines, k):
+        gone = lines.pop(k)
+        return f"deleted '{gone.strip()}'"
+    return _cdl_copy(cell, workdir, rng, drop)
+
+
+def _apply_extra_device(cell, workdir, rng):
+    """One MOS line duplicated under a new name in the CDL copy: a device in parallel with
+    an existing one (same nets, same W), which the layout does not have."""
+    def duplicate(lines, k):
+        name = _MOS_LINE.match(lines[k]).group(1)
+        extra = name + "X"
+        lines.insert(k + 1, extra + lines[k][len(name):])
+        return f"added {extra}, a copy of {name} in parallel with it"
+    return _cdl_copy(cell, workdir, rng, duplicate)
+
+
+# ---- just past the abutment gate: one cell a grid step into / away from its neighbour
+def _abut_original(cell, workdir):
+    """The abutment array of the undamaged cell (abut.build_array, as the sign-off builds
+    it for all cells) in workdir/orig/abut."""
+    from .abut import TOP, build_array
+    o = original(cell, workdir)
+    arr = Path(workdir) / "orig" / "abut" / f"{TOP}.gds"
+    if not arr.is_file():
+        build_array({cell: o["gds"]}, arr)
+    return {**o, "array": arr}
+
+
+def _shift_from(src: Path, dst: Path, cell: str, place: int, dx: int) -> str:
+    """Copy of the array with the `place`-th copy of `cell` in each row and everything to its
+    right moved dx: only the junction before it changes (both rows alike, so the rows'
+    shared VDD rail stays aligned). Returns the left neighbour's name."""
+    from .abut import TOP
+    t = techmod.load()
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.cell(TOP)
+    bnd_li = ly.layer(*t.layer("prBoundary", "boundary"))
+    rows = {}
+    for inst in top.each_inst():
+        box = inst.cell.bbox_per_layer(bnd_li).transformed(inst.cplx_trans)
+        rows.setdefault(box.bottom, []).append((box.left, inst))
+    left = set()
+    for bottom in sorted(rows):
+        insts = [i for _, i in sorted(rows[bottom], key=lambda p: p[0])]
+        ours = [k for k, i in enumerate(insts) if i.cell.name == cell]
+        if len(ours) <= place or ours[place] == 0:
+            raise DamageError(f"{src}: row at {bottom} has no copy {place} of {cell} with a left neighbour")
+        k0 = ours[place]
+        left.add(insts[k0 - 1].cell.name)
+        for inst in insts[k0:]:
+            inst.transform(kdb.Trans(dx, 0))
+    opts = kdb.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst), opts)
+    return "/".join(sorted(left))
+
+
+def _abut_shift(cell, workdir, rng, dx):
+    o = _abut_original(cell, workdir)
+    place = rng.randrange(4)            # the array holds four copies of the cell per row
+    dst = Path(workdir) / "damaged" / "abut" / o["array"].name
+    left = _shift_from(o["array"], dst, cell, place, dx)
+    um = abs(dx) / techmod.load().dbu
+    how = f"{um:.3f} um into its left neighbour" if dx < 0 else f"{um:.3f} um away from its left neighbour"
+    return ({**o, "array": dst},
+            f"copy {place} of {cell} (and the rest of its row, both rows) placed {how} ({left})")
+
+
+def _apply_abut_into(cell, workdir, rng):
+    return _abut_shift(cell, workdir, rng, -grid_step())
+
+
+def _apply_abut_away(cell, workdir, rng):
+    return _abut_shift(cell, workdir, rng, grid_step())
 
 
 # ---- 4. bootstrap-strap
@@ -930,29 +1284,102 @@ def _resimulable(cell, art, e) -> bool:
     return True
 
 
-def _apply_halve_delay(cell, workdir, rng):
-    from ..views.liberty import num
-    o = _liberty_original(cell, workdir)
-    entries = [e for e in _delay_entries(o["liberty"], cell)
-               if e["value"] > 0 and _resimulable(cell, o, e)]
-    if not entries:
-        raise DamageError(f"{cell}: the Liberty has no delay entry the arc check can re-simulate")
-    e = rng.choice(entries)
-    dst = Path(workdir) / "damaged" / f"{cell}.lib"
+def _write_entry(src: Path, dst: Path, cell: str, e: dict, value: str) -> Path:
+    """Copy of the Liberty src with entry e set to `value` (text); raises unless exactly
+    that entry reads back changed, to float(value)."""
     dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(_rewrite_entry(o["liberty"].read_text(), cell, e, num(e["value"] / 2)))
-    # The damage is exactly that entry: every other entry reads back unchanged.
-    before = _delay_entries(o["liberty"], cell)
+    dst.write_text(_rewrite_entry(Path(src).read_text(), cell, e, value))
+    before = _delay_entries(src, cell)
     after = _delay_entries(dst, cell)
     changed = [(x, y) for x, y in zip(before, after) if x != y]
     if len(before) != len(after) or len(changed) != 1 or \
-            abs(changed[0][1]["value"] - e["value"] / 2) > 1e-6 * max(1.0, e["value"]):
-        raise DamageError(f"{cell}: halving {e} changed {len(changed)} entries")
+            abs(changed[0][1]["value"] - float(value)) > 1e-9 * max(1.0, abs(float(value))):
+        raise DamageError(f"{dst}: setting {e} to {value} changed {len(changed)} entries")
+    return dst
+
+
+def _resimulable_entries(cell, art) -> List[dict]:
+    entries = [e for e in _delay_entries(art["liberty"], cell)
+               if e["value"] > 0 and _resimulable(cell, art, e)]
+    if not entries:
+        raise DamageError(f"{cell}: the Liberty has no delay entry the arc check can re-simulate")
+    return entries
+
+
+def _apply_halve_delay(cell, workdir, rng):
+    from ..views.liberty import num
+    o = _liberty_original(cell, workdir)
+    e = rng.choice(_resimulable_entries(cell, o))
+    dst = _write_entry(o["liberty"], Path(workdir) / "damaged" / f"{cell}.lib", cell, e,
+                       num(e["value"] / 2))
     when = f" when {e['when']}" if e["when"] else ""
     return ({**o, "liberty": dst, "entry": e},
             f"{e['related_pin']}->{e['output']} {e['timing_type']} {e['table']}{when} "
             f"[{e['i']}][{e['j']}] halved {e['value']} -> {num(e['value'] / 2)} (Liberty from "
             f"{o['liberty_source']})")
+
+
+# ---- just past (and just inside) the Liberty arc tolerance
+@dataclass
+class MarginCase:
+    target: float             # the error this copy is set to give
+    value: str                # the entry as written in the copy (Liberty time unit)
+    liberty: Path
+    check: object             # characterize.ArcCheck of check_arc on the copy
+
+
+@dataclass
+class Margins:
+    cell: str
+    entry: dict
+    original: object          # ArcCheck of the original Liberty (must pass)
+    cases: List[MarginCase]
+    seconds: float = 0.0
+
+    def report(self) -> str:
+        e = self.entry
+        when = f" when {e['when']}" if e["when"] else ""
+        lines = [f"liberty-margin on {self.cell}: {e['related_pin']}->{e['output']} "
+                 f"{e['timing_type']} {e['table']}{when} [{e['i']}][{e['j']}] ({self.seconds:.1f} s)",
+                 f"  original {e['value']}: {'passes' if self.original.ok else 'FAILS'} -- "
+                 f"{self.original.describe()}"]
+        for c in self.cases:
+            lines.append(f"  set to {c.value} for {c.target:+.1%}: "
+                         f"{'passes' if c.check.ok else 'FAILS'} -- {c.check.describe()} "
+                         f"(error {c.check.error:+.3%})")
+        return "\n".join(lines)
+
+
+def liberty_margins(cell: str, out=None, seed: int = 0, errors=MARGIN_ERRORS) -> Margins:
+    """The Liberty arc gate at its edge. One re-simulable delay entry of the cell (drawn like
+    halve-delay's) is checked on the original Liberty (check_arc on the Magic extraction:
+    simulated S); then for each target error x a copy with that entry set to S / (1 + x), so
+    that the gate's (simulated - liberty) / liberty reads x, goes through check_arc again
+    (a fresh simulation per copy). +-10.5 % must fail, +-9.5 % must pass."""
+    from ..characterize import ArcSpec, check_arc
+    from ..views.liberty import num
+    t0 = time.monotonic()
+    work = Path(out or DEFAULT_OUT) / "liberty-margin" / cell
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    o = _liberty_original(cell, work)
+    e = random.Random(f"{seed}:liberty-margin:{cell}").choice(_resimulable_entries(cell, o))
+    spec = ArcSpec(e["related_pin"], e["output"], e["timing_type"], e["table"], e["when"])
+    with _HEAVY:
+        target = _char_target(cell, o, work)          # one extraction for every run
+
+    def check(lib: Path, where: str):
+        with _char_root(work / where), _HEAVY:
+            return check_arc(lib, target, LIB_CORNER, spec, e["i"], e["j"], tol=ARC_TOLERANCE)
+
+    base = check(o["liberty"], "check_original")
+    per_second = e["value"] / base.liberty           # Liberty time unit per second
+    cases = []
+    for x in errors:
+        value = num(base.simulated / (1 + x) * per_second)
+        lib = _write_entry(o["liberty"], work / "copies" / f"{cell}_{x:+.3f}.lib", cell, e, value)
+        cases.append(MarginCase(x, value, lib, check(lib, f"check_{x:+.3f}")))
+    return Margins(cell, e, base, cases, time.monotonic() - t0)
 
 
 def _gds_orig(cell, workdir):
@@ -969,6 +1396,7 @@ class Fault:
     checks: Tuple[Callable, ...]
     _original: Callable = _gds_orig
     waiting: Optional[str] = None
+    informative: Tuple[Callable, ...] = ()    # checks run to show what they make of it
 
     def apply(self, cell: str, workdir, seed: int = 0):
         """Damage a copy: (artefacts dict, description). Raises DamageError/FaultWaiting."""
@@ -981,8 +1409,16 @@ class Fault:
     def original(self, cell: str, workdir):
         return self._original(cell, Path(workdir))
 
-    def verdicts(self, cell, artefacts, workdir) -> List[Verdict]:
-        return [chk(cell, artefacts, Path(workdir) / chk.__name__.strip("_")) for chk in self.checks]
+    def verdicts(self, cell, artefacts, workdir, original: bool = False) -> List[Verdict]:
+        """Every check on the artefacts; an original's verdict is shared with the other
+        faults that check the same bytes in this run (original_verdict)."""
+        out = []
+        for chk in self.checks:
+            rundir = Path(workdir) / chk.__name__.strip("_")
+            v = original_verdict(chk, cell, artefacts, rundir) if original else \
+                chk(cell, artefacts, rundir)
+            out.append(dataclasses.replace(v, required=False) if chk in self.informative else v)
+        return out
 
     def check(self, cell, artefacts, workdir) -> Tuple[bool, str]:
         """(caught, detail): caught if every required check flags the artefacts."""
@@ -1026,10 +1462,43 @@ _FAULTS = [
     Fault("bootstrap-strap", "the bootstrap node's strap removed (bst style)",
           "Waits for the bulk-bootstrapped style.",
           lambda c: _is(style=("bst",))(c), _apply_bootstrap, (_lvs,), waiting=WAITING_BST),
-    Fault("m1-space", "two Metal1 shapes of different nets 0.01 um under M1.b",
+    Fault("m1-space", "two Metal1 shapes of different nets one grid step (0.005 um) under M1.b",
           "A spacing violation between two nets that do not touch: connectivity is unchanged, "
-          "so only the kit DRC (rule M1.b) can catch it.",
-          _all, _apply_m1_space, (_drc_m1b,)),
+          "so only the kit DRC (rule M1.b, and no other rule) can catch it.",
+          _all, _apply_m1_space, (_drc,)),
+    Fault("m1-width", "a Metal1 wire one grid step (0.005 um) narrower than M1.a",
+          "A width violation on a wire that still connects what it connected: only the kit "
+          "DRC (rule M1.a, and no other rule) can catch it.",
+          _all, _apply_m1_width, (_drc,)),
+    Fault("cont-enclosure", "an Activ end one grid step (0.005 um) short of enclosing its "
+          "contact by Cnt.c",
+          "The contact still lands on the diffusion: connectivity and W are unchanged, so only "
+          "the kit DRC (rule Cnt.c, and no other rule) can catch it.",
+          _all, _apply_cont_enclosure, (_drc,)),
+    Fault("lvs-w-step", "one device's W one grid step (0.005 um) narrower in the CDL",
+          "The topology is intact; the kit LVS compares MOS W and L as primary parameters "
+          "(KLayout's default comparer: relative tolerance 1e-6; the kit deck sets no "
+          "tolerance for sg13_lv_nmos/pmos), so a 5 nm W difference is a mismatch.",
+          _all, _apply_w_step, (_lvs,)),
+    Fault("lvs-missing-device", "one MOS line deleted from the CDL",
+          "The layout has a device the schematic lacks: the kit LVS leaves it unpaired.",
+          _all, _apply_drop_device, (_lvs,)),
+    Fault("lvs-extra-device", "one MOS line duplicated in parallel in the CDL",
+          "The schematic has one device more, on the same nets as another: the kit LVS "
+          "combines the two (W doubled) and no layout device has that W.",
+          _all, _apply_extra_device, (_lvs,)),
+    Fault("abut-into", "one cell placed one grid step (0.005 um) into its left neighbour "
+          "in the abutment array",
+          "Shapes near the cell edges overlap and merge into legal geometry, so the kit DRC "
+          "of the array does not see a 5 nm overlap (its verdict is shown, informative); the "
+          "abutment gate's boundary check (neighbouring prBoundary boxes meet exactly) does.",
+          _all, _apply_abut_into, (_abut_bounds, _abut_drc), _abut_original,
+          informative=(_abut_drc,)),
+    Fault("abut-away", "one cell placed one grid step (0.005 um) away from its left "
+          "neighbour in the abutment array",
+          "The rails, tie strips and wells of the two cells no longer meet: a 5 nm gap is a "
+          "spacing violation to the kit DRC of the array, and the boundary check sees it.",
+          _all, _apply_abut_away, (_abut_bounds, _abut_drc), _abut_original),
     Fault("drop-contact", "the only contact of a node removed",
           "The device terminal is left unconnected: LVS sees a device with a floating terminal; "
           "the extracted netlist can no longer pull the node low.",
@@ -1044,7 +1513,7 @@ _FAULTS = [
           "has one; the extracted netlist can only pull the node one way.",
           lambda c: _all(c) and bool(_cut_candidates(c)), _apply_cut_node,
           (_lvs, _extracted_sim)),
-    Fault("lef-pin-off", "a LEF pin RECT moved off its layout shape",
+    Fault("lef-pin-off", "a LEF pin RECT moved one grid step (0.005 um) off its layout shape",
           "The LEF is the router's view of the layout: only the LEF-against-layout check "
           "compares them.",
           _all, _apply_lef_pin_off, (_lef,), _lef_original),
@@ -1079,9 +1548,10 @@ def run_fault(name: str, cell: str, out=None, seed: int = 0) -> Outcome:
         for key in ("entry", "pin"):          # what the check looks at: the same place
             if key in art:
                 orig[key] = art[key]
+        res.original_artefacts = {k: v for k, v in orig.items() if isinstance(v, Path)}
         with ThreadPoolExecutor(2) as pool:
             fd = pool.submit(f.verdicts, cell, art, work / "check_damaged")
-            fo = pool.submit(f.verdicts, cell, orig, work / "check_original")
+            fo = pool.submit(f.verdicts, cell, orig, work / "check_original", True)
             res.damaged, res.original = fd.result(), fo.result()
     except FaultWaiting:
         raise
@@ -1109,8 +1579,9 @@ def main(argv=None) -> int:
     args = parse_args(sys.argv[1:] if argv is None else argv)
     if args.list:
         for f in _FAULTS:
-            checks = ", ".join(c.__name__.strip("_") for c in f.checks)
-            print(f"{f.name:16s} {f.summary} [{checks}]" + (f" ({f.waiting})" if f.waiting else ""))
+            checks = ", ".join(c.__name__.strip("_") + (" (informative)" if c in f.informative else "")
+                               for c in f.checks)
+            print(f"{f.name:19s} {f.summary} [{checks}]" + (f" ({f.waiting})" if f.waiting else ""))
         return 0
     try:
         out = run_fault(args.fault, args.cell, args.out, args.seed)
