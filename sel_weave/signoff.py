@@ -264,7 +264,7 @@ def markdown(rep: dict, title="Sign-off") -> str:
              f"nproc {rep['nproc']}; wall time: cells {sec.get('cells')} s, library {sec.get('library')} s, "
              f"routed block {sec.get('block')} s, total {sec.get('total')} s.", "",
              "Liberty arc: one arc re-simulated on the cell's fresh Magic extraction at the table",
-             "middle, error against the committed typ Liberty (bound 10 %).", "",
+             "middle; error of the committed typ Liberty entry against it (bound 10 %).", "",
              "| cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | arc | error | s |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells.values():

@@ -289,8 +289,8 @@ def test_abut_away(outcomes):
 # ------------------------------------------------------------------ Liberty arc gate
 
 def test_liberty_margins(outcomes):
-    """Set so that the gate's (simulated - liberty) / liberty is +-10.5 % (must fail) and
-    +-9.5 % (must pass), each copy re-simulated through check_arc; the original passes."""
+    """The entry set 10.5 % above and below the simulated delay (must fail) and 9.5 % above
+    and below (must pass), each copy re-simulated through check_arc; the original passes."""
     assert damage.ARC_TOLERANCE == ARC_TOLERANCE
     runs = outcomes["liberty-margin"]
     assert len({m.cell for m in runs}) == MARGIN_CELLS
@@ -298,6 +298,7 @@ def test_liberty_margins(outcomes):
         assert m.original.ok and m.original.tol == ARC_TOLERANCE, m.report()
         assert [c.target for c in m.cases] == list(MARGIN_ERRORS)
         for c in m.cases:
+            assert abs(c.check.liberty / c.check.simulated - (1 + c.target)) < 0.001, m.report()
             assert abs(c.check.error - c.target) < 0.001, m.report()
             assert c.check.ok == (abs(c.target) < ARC_TOLERANCE), m.report()
         assert {c.target for c in m.cases if not c.check.ok} == {0.105, -0.105}, m.report()

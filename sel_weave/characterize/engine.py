@@ -453,7 +453,10 @@ class ArcCheck:
 
     @property
     def error(self) -> float:
-        return (self.simulated - self.liberty) / self.liberty
+        """The Liberty entry's error against the re-simulation (the reference): an entry
+        10.5 % above the simulated delay reads +10.5 %, one 10.5 % below reads -10.5 %, so
+        the tolerance is the same on both sides of the truth."""
+        return (self.liberty - self.simulated) / self.simulated
 
     @property
     def ok(self) -> bool:
@@ -463,7 +466,7 @@ class ArcCheck:
         return (f"{self.spec.related_pin}->{self.spec.output} {self.spec.timing_type} {self.spec.table}"
                 f"{' when ' + self.spec.when if self.spec.when else ''} at slew {self.slew * 1e9:.4g} ns, "
                 f"load {self.load * 1e15:.4g} fF: Liberty {self.liberty * 1e12:.1f} ps, simulated "
-                f"{self.simulated * 1e12:.1f} ps ({self.error:+.1%}, tolerance {self.tol:.0%})")
+                f"{self.simulated * 1e12:.1f} ps (Liberty {self.error:+.1%} off it, tolerance {self.tol:.0%})")
 
 
 def _liberty_scale(lib, attr, base):
@@ -523,7 +526,7 @@ def trust_arc(name: TargetLike, lib_path, netlist: Optional[str] = None, corner:
               tol: float = 0.10) -> Tuple[str, float]:
     """Liberty trust check with a fixed choice of arc: the first timing group of the cell's first
     output in the Liberty file, its first delay table, at the middle of the table. Returns
-    (description, relative error of the re-simulation against the Liberty entry)."""
+    (description, relative error of the Liberty entry against the re-simulation)."""
     lib = parse_file(lib_path)
     cname = name.name if isinstance(name, Target) else name
     cell = lib.group("cell", cname)

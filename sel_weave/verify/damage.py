@@ -1353,9 +1353,10 @@ class Margins:
 def liberty_margins(cell: str, out=None, seed: int = 0, errors=MARGIN_ERRORS) -> Margins:
     """The Liberty arc gate at its edge. One re-simulable delay entry of the cell (drawn like
     halve-delay's) is checked on the original Liberty (check_arc on the Magic extraction:
-    simulated S); then for each target error x a copy with that entry set to S / (1 + x), so
-    that the gate's (simulated - liberty) / liberty reads x, goes through check_arc again
-    (a fresh simulation per copy). +-10.5 % must fail, +-9.5 % must pass."""
+    simulated S); then for each target error x a copy with that entry set to S * (1 + x), the
+    entry x off the simulation (the gate's error, (liberty - simulated) / simulated), goes
+    through check_arc again (a fresh simulation per copy). +-10.5 % must fail, +-9.5 % must
+    pass."""
     from ..characterize import ArcSpec, check_arc
     from ..views.liberty import num
     t0 = time.monotonic()
@@ -1376,7 +1377,7 @@ def liberty_margins(cell: str, out=None, seed: int = 0, errors=MARGIN_ERRORS) ->
     per_second = e["value"] / base.liberty           # Liberty time unit per second
     cases = []
     for x in errors:
-        value = num(base.simulated / (1 + x) * per_second)
+        value = num(base.simulated * (1 + x) * per_second)
         lib = _write_entry(o["liberty"], work / "copies" / f"{cell}_{x:+.3f}.lib", cell, e, value)
         cases.append(MarginCase(x, value, lib, check(lib, f"check_{x:+.3f}")))
     return Margins(cell, e, base, cases, time.monotonic() - t0)
