@@ -26,7 +26,8 @@ each corner) plus a case just past every gate that must fail (fault injection on
 `docs/unmet.md` at the end: the ONE list of figures not yet met. Nothing is skipped and a missing
 tool fails; no release is tagged or claimed while that list holds a row. Set `PDK=ihp-sg13g2`
 when calling the tools yourself (the Makefile does): any other `PDK` is refused with one line.
-Parallel work is sized by `nproc` (CPU affinity).
+Parallel work is sized by `nproc` (CPU affinity). CI's wall time on a clean clone, on 8 cores and
+on 2 (`taskset -c 0,1`), is in `docs/signoff-summary.md` with the commit it was measured on.
 
 Characterization of all 24 cells takes about 4 min per corner on 8 workers here (typ 230 s,
 slow 236 s, on the Magic extractions; per cell in `docs/characterization-time.md`). It took
