@@ -1,44 +1,62 @@
-# Sign-off summary (last full run: clean-clone CI, taskset 6 cores, 2026-12-16, commit 0671fa3): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI at 8caac00, 8 cores, 2026-12-16): 24/24 cells pass every CI check
 
-CI at 0671fa3 on a clean clone: 6 cores (taskset -c 2-7): 507 passed, 3 skipped, 0 failed; pytest 831 s, CI wall time 869 s. 2 cores (taskset -c 0,1, nproc 2), same commit, at the same time as the 6-core run: 507 passed, 3 skipped, 0 failed; pytest 1691 s, CI wall time 1732 s (29 min).
+CI at 8caac00 on a clean clone with an empty HOME: 8 cores: 592 passed, 0 skipped, 0 failed; pytest 612 s, CI wall time 645 s. 2 cores (`taskset -c 0,1`, nproc 2), the same commit, run after it on a quiet machine: 592 passed, 0 skipped, 0 failed; pytest 1206 s, CI wall time 1238 s (21 min). The sign-off below is the 8-core run's.
 
-nproc 6; wall time: cells 335.4 s, library 39.0 s, routed block 232.4 s, total 606.8 s.
+nproc 8; wall time: cells 167.3 s, library 18.0 s, routed block 158.8 s, total 344.2 s.
 
 Liberty arc: one arc re-simulated on the cell's fresh Magic extraction at the table
-middle, error against the committed typ Liberty (bound 10 %).
+middle; error of the committed typ Liberty entry against it (bound 10 %).
 
 | cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | arc | error | s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 41 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 43 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 46 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 42 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 42 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 47 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.1% | 39 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 45 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 49 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 40 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 41 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 42 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.1% | 34 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 35 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 37 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 32 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 33 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 37 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.1% | 33 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 35 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 40 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 33 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 37 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 40 |
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 28 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 29 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 32 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 28 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 30 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 32 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.1% | 27 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 31 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 35 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 27 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 29 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 31 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.1% | 23 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 24 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 26 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 23 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 24 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 26 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.1% | 23 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 24 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 26 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 22 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 24 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 25 |
 
-Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors.
+Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors; cells not meeting their neighbours exactly: 0.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
-Liberty: OpenSTA reads both files; one cell (sw_einv_tg_4) regenerated from a fresh build and extraction equals the committed text at typ and slow (CI); the full regeneration of both files (SEL_WEAVE_LIBERTY_FULL=1, not in CI) was byte-identical at 0671fa3's Liberty (1151 s, 3 workers).
 
-Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, kit DRC 0, kit LVS (deep) match; STA WNS typ 3.3315 ns, slow 2.9432 ns.
-Block stages (s): prepare 1, synth 6, floorplan 10, place 13, cts 10, route 66, finish 18, drc 89, lvs 19, sta_typ 0, sta_slow 0, total 232
+Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
+Block stages (s): prepare 0, synth 4, floorplan 6, place 8, cts 5, route 36, finish 12, drc 75, lvs 12, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 159
 
-Cell-stage time summed over cells (s): build 0, drc 525, lvs 183, function 17, pex 13, pex_sim_tt 92, pex_sim_ss 91, novelty 0, arc 23
+Cell-stage time summed over cells (s): build 1, drc 342, lvs 123, function 13, pex 10, pex_sim_tt 72, pex_sim_ss 72, novelty 0, arc 18
+
+## Just-past cases (CI at 8caac00, fault seed 1729): every damaged copy caught, every original passing in the same run
+
+| gate | case(s) just past the limit | caught by | seen |
+|---|---|---|---|
+| kit DRC, spacing | Metal1 of two nets 0.175 um apart (M1.b 0.180) | kit DRC | exactly M1.b (sw_einvn_tg_2, sw_mux2_cm_2) |
+| kit DRC, width | Metal1 wire 0.155 um (M1.a 0.160) | kit DRC | exactly M1.a |
+| kit DRC, enclosure | Activ end 0.065 um past its contact (Cnt.c 0.070) | kit DRC | exactly Cnt.c |
+| kit LVS | one device W 5 nm narrow in the CDL; one device deleted; one added in parallel | kit LVS | NoMatch, `W 0.96 (layout) vs 0.955 (schematic)`; `device $3 <-> -`; `W 0.58 vs 1.16` (sw_einv_tg_1, sw_einvn_cm_4) |
+| schematic function | one wrong vector; output held at 0.79 / 0.21 VDD (fail) and 0.81 / 0.19 VDD (pass) | DC functional check | exactly that vector; exactly the driven vectors (sw_mux2_cm_1, sw_einvn_tg_1) |
+| extracted function | the same on the Magic extraction | ngspice vs Verilog model | exactly the steps visiting that vector / those levels |
+| Liberty arc (10 %) | entry 10.5 % above / below the simulated delay (fail), 9.5 % (pass) | re-simulation (check_arc) | +10.500 / -10.500 % fail, +9.500 / -9.500 % pass (sw_mux2i_tg_1, sw_mux2i_tg_4) |
+| byte equality | one byte changed in a copy of the LEF, the Verilog, the Liberty (typ, slow) | view comparison | reported at that byte |
+| abutment | a cell 5 nm into its neighbour; 5 nm away | boundary check (into); boundary check and kit DRC Act.b/M1.b (away) | the kit DRC passes the 5 nm overlap: the boundary check is the gate for it |
+| novelty XOR | kit sg13g2_inv_1 renamed as ours; the same with one Activ shape moved 5 nm | novelty check | equal; novel (XOR 0.0112 um2) |
+| LEF vs layout | a pin RECT moved 5 nm | LEF check | pin not inside its layout Metal1 |
+| routed block, DRC | one Metal1 bar 0.155 um wide in a copy of the final GDS | block kit DRC | exactly `{M1.a: 1}` |
+| routed block, LVS | A0/A1 nets swapped on one of our instances in the LVS netlist | kit LVS (deep) | NoMatch naming both nets |
+| routed block, slack | period cut by WNS + 0.01 ns / WNS - 0.01 ns | STA gate WNS >= 0 | typ: 1.7488 ns -0.0100 ns fails, 1.7688 ns +0.0100 passes; slow: 2.227 ns -0.0100 fails, 2.247 ns +0.0100 passes |
