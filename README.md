@@ -40,7 +40,9 @@ full characterization; it regenerates one cell at both corners and re-simulates 
 
 Other targets: `make signoff` (the sign-off alone, then `docs/signoff-summary.md`),
 `make compare` (our cells beside the kit's, both on our bench: `docs/compare-release1.md`),
-`make references`, `make template` (re-measure the row template from the kit).
+`make references`, `make template` (re-measure the row template from the kit), `make liberty-regen`
+(both Liberty files regenerated from scratch into build/ and compared byte for byte with libs/;
+not in CI, a row of `docs/unmet.md`), `make tools` (the tool and kit check alone).
 
 Needs on the machine (used where they lie, never copied): `$PDK_ROOT/ihp-sg13g2` (0.3.0),
 `$PYTHON_EXE` with the kit's `run_drc.py`/`run_lvs.py` requirements, ngspice 45, Magic,
