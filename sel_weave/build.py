@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cells import describe
+from .fileio import write_layout
 from .netlist import write_views
 
 REPO = Path(__file__).resolve().parents[1]
@@ -40,9 +41,7 @@ def build_cell(name: str, build=None) -> CellBuild:
     layout = comp.build()                      # raises before anything is written
     for key in ("gds", "sticks"):
         p[key].parent.mkdir(parents=True, exist_ok=True)
-    tmp = str(p["gds"]) + ".tmp.gds"
-    layout.write(tmp)
-    os.replace(tmp, p["gds"])
+    write_layout(layout, p["gds"])
     write_views(spec.circuit, p["cdl"].parent)
     tmp = str(p["sticks"]) + ".tmp"
     with open(tmp, "w") as f:

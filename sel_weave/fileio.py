@@ -44,3 +44,22 @@ def change_one_byte(src, dst) -> str:
     Path(dst).parent.mkdir(parents=True, exist_ok=True)
     Path(dst).write_bytes(bytes(data))
     return f"byte {at}: {chr(old)!r} -> {chr(data[at])!r}"
+
+
+def write_layout(layout, path, options=None) -> Path:
+    """A KLayout layout written whole or not at all (temp file beside the target, then a
+    rename); `options` a klayout.db.SaveLayoutOptions, if any."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.tmp.gds")
+    try:
+        if options is None:
+            layout.write(str(tmp))
+        else:
+            layout.write(str(tmp), options)
+        os.replace(tmp, path)
+    except BaseException:
+        if tmp.exists():
+            tmp.unlink()
+        raise
+    return path

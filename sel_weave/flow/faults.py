@@ -6,12 +6,12 @@
 
 The originals are only read; each copy goes where the caller says.
 """
-import os
 from pathlib import Path
 from typing import Tuple
 
 from .. import tech as techmod
 from .errors import FlowError
+from ..fileio import write_layout
 
 WIDTH_RULE = "M1.a"      # Metal1 min width
 AREA_RULE = "M1.d"       # Metal1 min area (um^2): the bar keeps twice of it
@@ -55,10 +55,7 @@ def narrow_metal1(gds: Path, top: str, out: Path) -> Tuple[str, Tuple[float, flo
             if not metal1.interacting(kdb.Region(bar.enlarged(clear, clear))).is_empty():
                 continue
             cell.shapes(ly.layer(*t.layer("Metal1", "drawing"))).insert(bar)
-            out.parent.mkdir(parents=True, exist_ok=True)
-            tmp = out.with_name(out.name + ".tmp.gds")
-            ly.write(str(tmp))
-            os.replace(tmp, out)
+            write_layout(ly, out)
             return WIDTH_RULE, tuple(v / t.dbu for v in (bar.left, bar.bottom, bar.right, bar.top))
     raise FlowError(f"{gds}: no spot {clear / t.dbu} um clear of Metal1 for the narrow bar")
 

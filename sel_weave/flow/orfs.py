@@ -25,6 +25,7 @@ from ..cells import RELEASE
 from . import block as blk
 from . import spec as specmod
 from .errors import FlowError
+from ..fileio import write_layout
 from .. import nproc
 
 FLOW_SRC = REPO / "flow"
@@ -85,11 +86,7 @@ def merge_gds(gds: Dict[str, Path], out: Path) -> Path:
         if top is None:
             raise FlowError(f"{path} has no cell {name}")
         merged.create_cell(name).copy_tree(top)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp.gds")
-    merged.write(str(tmp))
-    os.replace(tmp, out)
-    return out
+    return write_layout(merged, out)
 
 
 def merge_cdl(cdls: Dict[str, Path], out: Path) -> Path:

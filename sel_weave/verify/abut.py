@@ -9,6 +9,7 @@ import klayout.db as kdb
 
 from .. import SelWeaveError
 from .. import tech as techmod
+from ..fileio import write_layout
 from .kit import kit_root
 
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_mux2_1")
@@ -54,14 +55,10 @@ def build_array(gds_by_cell: dict, out: Path) -> Path:
                 tr = kdb.Trans(kdb.Trans.R180, x + w, 2 * H) if mirror else kdb.Trans(kdb.Trans.M0, x, 2 * H)
             top.insert(kdb.CellInstArray(cell.cell_index(), tr))
             x += w
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_suffix(".tmp.gds")
     opts = kdb.SaveLayoutOptions()
     opts.select_cell(top.cell_index())
     opts.gds2_write_timestamps = False      # the same cells give the same bytes
-    ly.write(str(tmp), opts)
-    tmp.replace(out)
-    return out
+    return write_layout(ly, out, opts)
 
 
 def _row_boxes(gds: Path, top: str):

@@ -42,6 +42,7 @@ import klayout.db as kdb
 
 from .. import SelWeaveError
 from .. import tech as techmod
+from ..fileio import write_layout
 from .. import nproc
 
 REPO = Path(__file__).resolve().parents[2]
@@ -280,11 +281,7 @@ def _read(gds: Path, cell: str):
 
 
 def _write(ly: kdb.Layout, dst: Path) -> Path:
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    tmp = dst.with_name(dst.name + ".tmp.gds")
-    ly.write(str(tmp))
-    os.replace(tmp, dst)
-    return dst
+    return write_layout(ly, dst)
 
 
 def _replace_region(top: kdb.Cell, li: int, region: kdb.Region):
