@@ -2,17 +2,20 @@
 point, all points of a job run in one ngspice process (models load once).
 
 Stimulus: an ideal linear ramp on the toggled input. Its 0-100 % duration is
-slew / slew_derate / (upper - lower threshold), so the input's measured 20-80 % time
-times the derate equals the table's input transition. Other inputs are DC. The output
-under test drives the table load capacitance. Each edge has a window (input ramp + a settle
-time growing with the load) at whose end the output must be within SETTLED of its rail,
-otherwise the job reruns with longer windows.
+slew * slew_derate / (upper - lower threshold), so the input's measured 20-80 % time
+divided by the derate equals the table's input transition (Liberty's slew_derate_from_library:
+table value * derate = time between the slew thresholds; the kit's derate is 1).
+Other inputs are DC. The output under test drives the table load capacitance. Each edge has
+a window (input ramp + a settle time growing with the load) at whose end the output must be
+within SETTLED (1 %) of VDD of its final level, otherwise the job reruns with longer windows:
+an edge's energy is then all inside its own window (with 5 %, the slow corner's drive-1
+outputs at 300 fF put up to 0.4x of an edge's energy into the other edge).
 
 Measurements (all in SI units, from the waveforms that ngspice writes, linear interpolation):
   delay       input crossing its 50 % point -> output crossing its 50 % point (thresholds read
               from the kit Liberty), first output crossing in the expected direction after the
               input edge starts;
-  transition  output lower->upper slew threshold time, times slew_derate;
+  transition  output lower->upper slew threshold time, divided by slew_derate;
   energy      internal energy of an output edge (Liberty internal_power: the energy of the
               transition less the switching energy of the external load, which the tools add
               from the net capacitance; energy_unit = cap unit * voltage unit^2). The cell's
@@ -27,8 +30,9 @@ Measurements (all in SI units, from the waveforms that ngspice writes, linear in
               other). It is split between the two edges in proportion to what each edge
               dissipates in the cell: the channel power sum(ids * vds) of every transistor
               (ngspice saves the PSP devices' ids and vds; conduction current only) integrated
-              over the window, less 0.5 * C_load * dV^2, the part of it that charges or
-              discharges the load (a share below zero would count as zero). So each entry is
+              over the window, less the part of it that charges or discharges the load
+              (load_dissipation: 0.5 * C_load * VDD^2 for a full swing, exact for a partial
+              one; a share below zero would count as zero). So each entry is
               >= 0 whenever the cycle energy is (a cycle cannot give energy back to the
               supply), and rise + fall is the cycle energy exactly.
               Why not the energy at the pins of each window on its own: part of the charge
@@ -52,11 +56,12 @@ Measurements (all in SI units, from the waveforms that ngspice writes, linear in
               the rail-mean energy of the enable window, the weak pull's charge counted with
               the load's (> 2.5 fJ on every cell; the VDD-only energy of the edge was -0.5 fJ
               on sw_einv_tg_1 TE->Z fall, and carried the full charge of nodes that the
-              disable discharges). The disable edge, which has its own internal energy (the
-              other half of those nodes, the enable inverter's short-circuit current), has no
-              table: Liberty has no output transition to hang it on, and the kit's einvn
-              tables have no disable energy either. Per enable-disable cycle the Liberty is
-              short by that energy (a few fJ).
+              disable discharges). The disable edge has its own internal energy (the
+              other half of those nodes, the enable logic's short-circuit current): the
+              rail-mean energy of the disable window, pull charge counted as above, per
+              input slew. Liberty has no output transition to hang it on, so it goes on the
+              enable pin's own internal_power, on its disabling edge, with the side state
+              as `when` (the enabling edge's energy is the output's three-state arc).
               External pulls run from their own sources, never from the cell's VDD source.
               Leakage in an edge window is not subtracted
               (at most ~2 nW over < 10 ns, 0.02 fJ: under 1 % of the smallest arc entry).
@@ -108,11 +113,13 @@ from .logic import ArcState
 R_WEAK = 100e3            # holds a floating output; ~20x the on-resistance of a drive-1 stack
 DISABLE_FRACTION = 0.10
 SETTLE_FIXED = 0.4e-9      # s after an input ramp before the next edge ...
-SETTLE_PER_F = 15e3        # ... plus this times the load (s/F): 4.5 ns at 300 fF;
+SETTLE_PER_F = 60e3        # ... plus this times the load (s/F): 18 ns at 300 fF, 4.6 time
+                           # constants of a drive-1 output at the slow corner (1 % of VDD left)
 SETTLE_RETRIES = 3         # a job whose output has not settled reruns with windows x2 (up to x8)
 T_START = 50e-12           # first edge starts here
-SETTLED = 0.05             # output must be within this fraction of VDD of its target rail ...
-SETTLED_WEAK = 0.10        # ... or of this where the weak pull shifts a level (~5 % of VDD)
+SETTLED = 0.01             # at a window's end the output is within this fraction of VDD of its
+                           # final level: the energy of the edge is all inside its own window
+SETTLED_WEAK = 0.10        # a three-state output's start (held by the weak pull) is this near its rail
 FAR = 1.0                  # s: the last PWL point, beyond any simulation end
 AFTER_END = 1e-9           # s: an unused second edge starts this long after the simulation end
 TSTEP_MIN, TSTEP_MAX = 2e-12, 10e-12
@@ -227,7 +234,7 @@ def _dissipation_cmds(devs: Sequence[str]) -> List[str]:
 class Job:
     cell: str
     corner: str
-    kind: str                               # 'arc' | 'pin' | 'leak'
+    kind: str                               # 'arc' | 'pin' | 'leak' | 'zpin'
     netlist: str
     subckt: str
     ports: Tuple[str, ...]
@@ -237,7 +244,7 @@ class Job:
     workdir: str
     arc: Optional[ArcState] = None
     pin: str = ""
-    states: Tuple[Tuple[Tuple[str, int], ...], ...] = ()   # pin: side states; leak: full states
+    states: Tuple[Tuple[Tuple[str, int], ...], ...] = ()   # pin: side states; leak, zpin: full states
     passive: Tuple[Tuple[Tuple[str, int], ...], ...] = ()  # pin: side states that switch no output
     points: Tuple[Tuple[float, float], ...] = ()            # (slew s, load F)
     settle_scale: float = 1.0
@@ -248,6 +255,8 @@ class Job:
             return f"{self.cell} {self.corner} {self.arc.label}"
         if self.kind == "pin":
             return f"{self.cell} {self.corner} pin {self.pin}"
+        if self.kind == "zpin":
+            return f"{self.cell} {self.corner} floating output {self.pin}"
         return f"{self.cell} {self.corner} leakage"
 
 
@@ -418,8 +427,9 @@ def apportion(e_cycle: float, d1: float, d2: float) -> Tuple[float, float]:
     return e_cycle * d1 / (d1 + d2), e_cycle * d2 / (d1 + d2)
 
 
-def _edge(c: Corner, w: Wave, vout, direction, t_in50, t_start, t_end, where, settled=SETTLED):
-    """delay and transition of one output edge, which must have settled by t_end."""
+def _edge(c: Corner, w: Wave, vout, direction, t_in50, t_start, t_end, where, final=None):
+    """delay and transition of one output edge, which must have settled by t_end to within
+    SETTLED of its final level (`final`: the rail, unless a weak pull shifts it)."""
     vdd = c.vdd
     th = c.thresholds
     lo, hi = th[f"slew_lower_{direction}"] * vdd, th[f"slew_upper_{direction}"] * vdd
@@ -430,12 +440,12 @@ def _edge(c: Corner, w: Wave, vout, direction, t_in50, t_start, t_end, where, se
     t_b = crossing(w.t, vout, second, direction, t_start)
     if t_mid is None or t_a is None or t_b is None or t_mid > t_end or t_b > t_end:
         raise BenchError(f"{where}: output did not {direction} through its thresholds in the window")
-    target = vdd if direction == "rise" else 0.0
+    target = (vdd if direction == "rise" else 0.0) if final is None else final
     v_end = value_at(w.t, vout, t_end)
-    if abs(v_end - target) > settled * vdd:
-        raise NotSettled(f"{where}: output at {v_end:.3f} V, not settled to {target} V by "
+    if abs(v_end - target) > SETTLED * vdd:
+        raise NotSettled(f"{where}: output at {v_end:.3f} V, not settled to {target:.3f} V by "
                          f"{t_end * 1e9:.2f} ns; lengthen the window")
-    return t_mid - t_in50, (t_b - t_a) * c.slew_derate
+    return t_mid - t_in50, (t_b - t_a) / c.slew_derate
 
 
 def _run(job: Job, deck_lines: List[str], name: str) -> Path:
@@ -510,55 +520,80 @@ def run_arc(job: Job, c: Corner) -> Dict:
     if devs:   # keep everything ngspice keeps by default, and the transistors' ids and vds
         cmds[0].insert(0, "save all " + " ".join(f"{d}[ids] {d}[vds]" for d in devs))
     wd = _run(job, lines + _control(cmds), "arc")
-    out: Dict = {"enable": {}, "disable": {}} if tri else {}
-    n_e = n_d = 0
-    for kind, slew, load, p in sched:
-        fname = f"p{n_e:03d}.txt" if kind == "e" else f"d{n_d:03d}.txt"
+    pull = "vss" if a.driven == 1 else "vdd"        # three-state benches: where the weak pull goes
+    out: Dict = {"enable": {}, "disable": {}, "disable_energy": {}} if tri else {}
+    v_driven = None     # three-state: the driven level with the weak pull (a disable bench's start)
+    for kind, slew, load, p, fname in _files(sched):
+        if kind != "d":
+            continue
+        w = read_wave(wd / fname, ncols)
+        where = f"{job.label} disable slew={slew * 1e9:.4g}ns"
+        vout, ivdd, ivss = w.cols[1], w.cols[2], w.cols[3]
+        back = "rise" if a.z_value == 1 else "fall"
+        v_drv = value_at(w.t, vout, p.t0)
+        want = vdd if a.driven == 1 else 0.0
+        if abs(v_drv - want) > SETTLED_WEAK * vdd:
+            raise BenchError(f"{where}: driven output at {v_drv:.3f} V, expected near {want} V")
+        v_driven = v_drv
+        direction = "fall" if a.driven == 1 else "rise"      # toward the pull rail
+        level = v_drv - DISABLE_FRACTION * vdd if a.driven == 1 else v_drv + DISABLE_FRACTION * vdd
+        tx = crossing(w.t, vout, level, direction, p.t0)
+        if tx is None:
+            raise BenchError(f"{where}: output never moved {DISABLE_FRACTION:.0%} of VDD after disable")
+        out["disable"][slew] = tx - _in50(c, p.t0, p.r1, back)
+        # The disable edge's own energy: the enable logic switching back, and the driver's
+        # short-circuit current while it turns off (the pull's charge is the bench's, not the cell's).
+        out["disable_energy"][slew] = rail_mean_energy(c, w, ivdd, ivss, p.t0, p.tstop, vout, load, pull)
+    for kind, slew, load, p, fname in _files(sched):
+        if kind != "e":
+            continue
         w = read_wave(wd / fname, ncols)
         where = f"{job.label} slew={slew * 1e9:.4g}ns load={load * 1e15:.4g}fF"
         vout, ivdd, ivss = w.cols[1], w.cols[2], w.cols[3]
-        if kind == "e":
-            n_e += 1
-            if not tri:
-                d1 = "rise" if a.sense == "positive_unate" else "fall"
-                d2 = "fall" if d1 == "rise" else "rise"
-                v0 = 0.0 if d1 == "rise" else vdd
-                if abs(value_at(w.t, vout, p.t0) - v0) > SETTLED * vdd:
-                    raise BenchError(f"{where}: output does not start at {v0} V")
-                r1 = _edge(c, w, vout, d1, _in50(c, p.t0, p.r1, first), p.t0, p.t1, where)
-                second = "fall" if first == "rise" else "rise"
-                r2 = _edge(c, w, vout, d2, _in50(c, p.t1, p.r2, second), p.t1, p.tstop, where)
-                pdiss = w.cols[4]
-                e_cycle, dis = 0.0, []
-                for t_a, t_b in ((p.t0, p.t1), (p.t1, p.tstop)):
-                    e_cycle += rail_mean_energy(c, w, ivdd, ivss, t_a, t_b, vout, load)
-                    dv = value_at(w.t, vout, t_b) - value_at(w.t, vout, t_a)
-                    dis.append(integral(w.t, pdiss, t_a, t_b) - 0.5 * load * dv * dv)
-                e1, e2 = apportion(e_cycle, *dis)
-                out[(slew, load)] = {d1: r1 + (e1,), d2: r2 + (e2,)}
-            else:
-                d = "rise" if a.driven == 1 else "fall"
-                v0 = 0.0 if d == "rise" else vdd
-                if abs(value_at(w.t, vout, p.t0) - v0) > SETTLED_WEAK * vdd:
-                    raise BenchError(f"{where}: floating output does not start at {v0} V")
-                out["enable"][(slew, load)] = _edge(c, w, vout, d, _in50(c, p.t0, p.r1, first), p.t0,
-                                                    p.tstop, where, settled=SETTLED_WEAK) + \
-                    (rail_mean_energy(c, w, ivdd, ivss, p.t0, p.tstop, vout, load,
-                                      "vss" if a.driven == 1 else "vdd"),)
+        if not tri:
+            d1 = "rise" if a.sense == "positive_unate" else "fall"
+            d2 = "fall" if d1 == "rise" else "rise"
+            v0 = 0.0 if d1 == "rise" else vdd
+            if abs(value_at(w.t, vout, p.t0) - v0) > SETTLED * vdd:
+                raise BenchError(f"{where}: output does not start at {v0} V")
+            r1 = _edge(c, w, vout, d1, _in50(c, p.t0, p.r1, first), p.t0, p.t1, where)
+            second = "fall" if first == "rise" else "rise"
+            r2 = _edge(c, w, vout, d2, _in50(c, p.t1, p.r2, second), p.t1, p.tstop, where)
+            pdiss = w.cols[4]
+            e_cycle, dis = 0.0, []
+            for t_a, t_b in ((p.t0, p.t1), (p.t1, p.tstop)):
+                e_cycle += rail_mean_energy(c, w, ivdd, ivss, t_a, t_b, vout, load)
+                dis.append(integral(w.t, pdiss, t_a, t_b)
+                           - load_dissipation(vdd, load, value_at(w.t, vout, t_a), value_at(w.t, vout, t_b)))
+            e1, e2 = apportion(e_cycle, *dis)
+            out[(slew, load)] = {d1: r1 + (e1,), d2: r2 + (e2,)}
         else:
-            n_d += 1
-            back = "rise" if a.z_value == 1 else "fall"
-            v_drv = value_at(w.t, vout, p.t0)
-            want = vdd if a.driven == 1 else 0.0
-            if abs(v_drv - want) > SETTLED_WEAK * vdd:
-                raise BenchError(f"{where}: driven output at {v_drv:.3f} V, expected near {want} V")
-            direction = "fall" if a.driven == 1 else "rise"      # toward the pull rail
-            level = v_drv - DISABLE_FRACTION * vdd if a.driven == 1 else v_drv + DISABLE_FRACTION * vdd
-            tx = crossing(w.t, vout, level, direction, p.t0)
-            if tx is None:
-                raise BenchError(f"{where}: output never moved {DISABLE_FRACTION:.0%} of VDD after disable")
-            out["disable"][slew] = tx - _in50(c, p.t0, p.r1, back)
+            d = "rise" if a.driven == 1 else "fall"
+            v0 = 0.0 if d == "rise" else vdd
+            if abs(value_at(w.t, vout, p.t0) - v0) > SETTLED_WEAK * vdd:
+                raise BenchError(f"{where}: floating output does not start at {v0} V")
+            out["enable"][(slew, load)] = _edge(c, w, vout, d, _in50(c, p.t0, p.r1, first), p.t0,
+                                                p.tstop, where, final=v_driven) + \
+                (rail_mean_energy(c, w, ivdd, ivss, p.t0, p.tstop, vout, load, pull),)
     return out
+
+
+def _files(sched):
+    """(kind, slew, load, point, waveform file) of an arc bench's schedule: enable or
+    combinational points write p000.txt, p001.txt ..., disable points d000.txt ..."""
+    n = {"e": 0, "d": 0}
+    for kind, slew, load, p in sched:
+        yield kind, slew, load, p, f"{'p' if kind == 'e' else 'd'}{n[kind]:03d}.txt"
+        n[kind] += 1
+
+
+def load_dissipation(vdd: float, load: float, v_start: float, v_end: float) -> float:
+    """Energy the cell's channels dissipate moving the load capacitor from v_start to v_end:
+    charging from VDD, C * VDD * dV less what the capacitor stores; discharging to VSS, what
+    it gave up. (0.5 * C * VDD^2 for a full swing either way; exact for a partial one.)"""
+    if v_end >= v_start:
+        return load * (vdd * (v_end - v_start) - 0.5 * (v_end ** 2 - v_start ** 2))
+    return 0.5 * load * (v_start ** 2 - v_end ** 2)
 
 
 # ---------- input pin jobs (capacitance, passive energy) ----------
@@ -652,6 +687,31 @@ def run_pin(job: Job, c: Corner) -> Dict:
     return out
 
 
+def run_zpin(job: Job, c: Corner) -> Dict:
+    """Capacitance of three-state output job.pin while it floats: per floating input state
+    (job.states), {'rise': F, 'fall': F}, the charge that a source ramping the output up (and
+    back down) by VDD at the capacitance slew delivers, divided by VDD -- the load a disabled
+    driver puts on its bus. Other outputs carry the smallest table load."""
+    k_out = job.outputs.index(job.pin)
+    vdd = c.vdd
+    lines = _head(job, c, job.label)
+    for k, _ in enumerate(job.inputs):
+        lines.append(f"VI{k} in{k} 0 0")
+    lines += [f"CL{k} out{k} 0 {_fmt(c.loads[0])}" for k, _ in enumerate(job.outputs) if k != k_out]
+    p = _schedule(c, c.slews[CAP_SLEW_INDEX], c.loads[0], "rise", scale=job.settle_scale)
+    lines.append(f"VZ out{k_out} 0 pwl({_pwl(p, 0.0, vdd)})")
+    cmds = [[f"alter vi{job.inputs.index(pin)} {_fmt(vdd * v)}" for pin, v in state]
+            + [f"tran {_fmt(tstep(c.loads[0], p.r1))} {_fmt(p.tstop)}", f"wrdata z{n:03d}.txt v(out{k_out}) i(vz)"]
+            for n, state in enumerate(job.states)]
+    wd = _run(job, lines + _control(cmds), "zpin")
+    out = {}
+    for n, state in enumerate(job.states):
+        w = read_wave(wd / f"z{n:03d}.txt", 2)
+        iz = w.cols[1]
+        out[state] = {"rise": -integral(w.t, iz, p.t0, p.t1) / vdd, "fall": integral(w.t, iz, p.t1, p.tstop) / vdd}
+    return out
+
+
 def _op_value(path: Path, label: str) -> float:
     rows = [r.split() for r in path.read_text().splitlines() if r.strip()]
     try:
@@ -699,4 +759,6 @@ def run_job(job: Job, c: Corner):
         return run_pin(job, c)
     if job.kind == "leak":
         return run_leak(job, c)
+    if job.kind == "zpin":
+        return run_zpin(job, c)
     raise BenchError(f"unknown job kind {job.kind}")

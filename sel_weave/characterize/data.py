@@ -27,6 +27,19 @@ class PowerGroup:
 
 
 @dataclass(frozen=True)
+class PinCapacitance:
+    """A pin's own capacitance: rise and fall means over the states measured, and their ranges."""
+    rise: float
+    fall: float
+    rise_range: Tuple[float, float]
+    fall_range: Tuple[float, float]
+
+    @property
+    def mean(self) -> float:
+        return 0.5 * (self.rise + self.fall)
+
+
+@dataclass(frozen=True)
 class OutputPin:
     name: str
     function: str
@@ -35,16 +48,13 @@ class OutputPin:
     max_capacitance: float
     timing: Tuple[TimingGroup, ...]
     power: Tuple[PowerGroup, ...]
+    capacitance: Optional[PinCapacitance] = None    # three-state outputs: while floating
 
 
 @dataclass(frozen=True)
 class InputPin:
     name: str
-    capacitance: float
-    rise_capacitance: float
-    fall_capacitance: float
-    rise_range: Tuple[float, float]
-    fall_range: Tuple[float, float]
+    capacitance: PinCapacitance
     max_transition: float
     power: Tuple[PowerGroup, ...]
 
@@ -58,6 +68,7 @@ class CellData:
     outputs: Tuple[OutputPin, ...]
     inputs: Tuple[InputPin, ...]
     source: str = ""                           # netlist kind, for the Liberty comment
+    footprint: Optional[str] = None            # shared by the drives of one function
 
 
 @dataclass(frozen=True)

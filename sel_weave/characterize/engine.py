@@ -26,7 +26,7 @@ from typing import Dict, Iterable, List, Mapping, Optional, Tuple, Union
 
 from . import bench as bench_module
 from .bench import CAP_SLEW_INDEX, Job, run_job, subckt_ports
-from .data import CellData, InputPin, LibraryData, OutputPin, PowerGroup, TimingGroup
+from .data import CellData, InputPin, LibraryData, OutputPin, PinCapacitance, PowerGroup, TimingGroup
 from .errors import CharError
 from .kitlib import Corner, corner_info
 from .libparse import floats, parse_file, table
@@ -50,6 +50,7 @@ class Target:
     subckt: str
     area: float
     source: str = "schematic"
+    footprint: Optional[str] = None     # Liberty cell_footprint: one per function
 
 
 def make_target(name: str, function=None, netlist=None, subckt: Optional[str] = None,
@@ -58,10 +59,12 @@ def make_target(name: str, function=None, netlist=None, subckt: Optional[str] = 
     without `netlist`, its schematic SPICE from build_cell(). Kit or foreign cells: pass the
     function (anything with .inputs, .outputs, .logic), the netlist and the subckt name."""
     source = "schematic" if netlist is None else f"netlist {Path(netlist).name}"
+    footprint = None
     if function is None or netlist is None or area is None:
         from ..cells import describe
         from ..build import build_cell
         spec = describe(name)
+        footprint = f"sw_{spec.function.name}"      # the drives and styles of one function swap freely
         function = function or spec.function
         if netlist is None or area is None:
             b = build_cell(name)
@@ -74,7 +77,7 @@ def make_target(name: str, function=None, netlist=None, subckt: Optional[str] = 
     if not path.is_file():
         raise CharError(f"{name}: netlist {path} does not exist")
     tt = TruthTable.from_logic(tuple(function.inputs), tuple(function.outputs), function.logic)
-    return Target(name, tt, str(path), subckt or name, float(area), source)
+    return Target(name, tt, str(path), subckt or name, float(area), source, footprint)
 
 
 def _slug(text: str) -> str:
@@ -101,6 +104,9 @@ def _jobs(t: Target, c: Corner, run_dir: Path, only_arcs=None, points=None) -> L
                             points=tuple((s, c.loads[0]) for s in c.slews), **base))
         full = tuple(tuple(zip(t.tt.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(t.tt.inputs)))
         jobs.append(Job(kind="leak", workdir=str(d / "leak"), states=full, **base))
+        for o in tri:
+            floating = tuple(s for s in full if t.tt.value(dict(s), o) == "z")
+            jobs.append(Job(kind="zpin", workdir=str(d / f"zpin_{_slug(o)}"), pin=o, states=floating, **base))
     return jobs
 
 
@@ -205,6 +211,7 @@ def _assemble(t: Target, c: Corner, jobs: List[Job], results: List) -> CellData:
     by_arc = {j.arc: r for j, r in zip(jobs, results) if j.kind == "arc"}
     by_pin = {j.pin: r for j, r in zip(jobs, results) if j.kind == "pin"}
     leak = next(r for j, r in zip(jobs, results) if j.kind == "leak")
+    by_zpin = {j.pin: r for j, r in zip(jobs, results) if j.kind == "zpin"}
     outputs = []
     for o in t.tt.outputs:
         timing, power = [], []
@@ -235,32 +242,65 @@ def _assemble(t: Target, c: Corner, jobs: List[Job], results: List) -> CellData:
             if tri:
                 timing += _tri_groups(c, i, tri, by_arc, power)
         outputs.append(OutputPin(o, function_expr(t.tt, o), three_state_expr(t.tt, o),
-                                 c.delay_template.indices[1][0], c.delay_template.indices[1][-1],
-                                 tuple(timing), tuple(power)))
+                                 c.delay_template.indices[1][0], _max_capacitance(c, t.name, o, timing),
+                                 tuple(timing), tuple(power),
+                                 _pin_capacitance(by_zpin[o].values(), cu) if o in by_zpin else None))
     inputs = []
     for i in t.tt.inputs:
         r = by_pin[i]
         cap_slew = c.slews[CAP_SLEW_INDEX]
-        rise = [v["rise"][0] / cu for (side, s), v in r.items() if s == cap_slew]
-        fall = [v["fall"][0] / cu for (side, s), v in r.items() if s == cap_slew]
+        caps = [{d: v[d][0] for d in ("rise", "fall")} for (side, s), v in r.items() if s == cap_slew]
+        # Passive power: only in the side states where toggling the pin switches no output (in
+        # the others the output arc's energy holds all of it), so each group carries its state
+        # as `when` and there is no unconditioned group, which tools would also apply there.
         pgroups = []
-        ps = passive_sides(t.tt, i)
-        ptabs = []
-        for side in ps:
+        for side in passive_sides(t.tt, i):
             rt = tuple(r[(side, s)]["rise"][1] / eu for s in c.slews)
             ft = tuple(r[(side, s)]["fall"][1] / eu for s in c.slews)
-            ptabs.append((side, rt, ft))
-        multi = len(ptabs) > 1
-        for side, rt, ft in ptabs:
-            pgroups.append(PowerGroup(None, when_expr(side) if multi else None, (rt,), (ft,)))
-        if multi:
-            pgroups.append(PowerGroup(None, None, (tuple(mean(x) for x in zip(*[p[1] for p in ptabs])),),
-                                      (tuple(mean(x) for x in zip(*[p[2] for p in ptabs])),)))
-        inputs.append(InputPin(i, mean(rise + fall), mean(rise), mean(fall), (min(rise), max(rise)),
-                               (min(fall), max(fall)), c.delay_template.indices[0][-1], tuple(pgroups)))
+            pgroups.append(PowerGroup(None, when_expr(side) or None, (rt,), (ft,)))
+        # A three-state enable pin: its disabling edge's energy (the enabling edge's is the
+        # output's three-state power group), per side state.
+        for a in (a for a in by_arc if a.related == i and a.kind == "tri"):
+            row = (tuple(by_arc[a]["disable_energy"][s] / eu for s in c.slews),)
+            rising = a.z_value == 1
+            pgroups.append(PowerGroup(None, a.when or None, row if rising else None, None if rising else row))
+        inputs.append(InputPin(i, _pin_capacitance(caps, cu), c.delay_template.indices[0][-1], tuple(pgroups)))
     leakage = tuple((when_expr(state), leak[state] / lu) for state in leak)
     return CellData(t.name, t.area, mean(v for _, v in leakage), leakage, tuple(outputs), tuple(inputs),
-                    t.source)
+                    t.source, t.footprint)
+
+
+def _pin_capacitance(measured, cu: float) -> PinCapacitance:
+    """Liberty capacitances (capacitance units) from per-state {'rise': F, 'fall': F}."""
+    rise = [m["rise"] / cu for m in measured]
+    fall = [m["fall"] / cu for m in measured]
+    return PinCapacitance(mean(rise), mean(fall), (min(rise), max(rise)), (min(fall), max(fall)))
+
+
+def _max_capacitance(c: Corner, cell: str, output: str, timing) -> float:
+    """The largest load (capacitance units) at which every output transition of the pin, at
+    the largest table input slew, stays within max_transition (the largest table slew, the
+    input pins' limit): the table's largest load unless a transition crosses the limit
+    before it (linear between table loads)."""
+    limit = c.delay_template.indices[0][-1]
+    loads = c.delay_template.indices[1]
+    best = loads[-1]
+    for g in timing:
+        if g.timing_type == "three_state_disable":     # a floating output has no transition
+            continue
+        for name, tab in g.tables:
+            if not name.endswith("_transition"):
+                continue
+            row = tab[-1]
+            if row[0] > limit:
+                raise CharError(f"{cell}: {output} {name} from {g.related_pin} is {row[0]:.4g} at the smallest "
+                                f"load, beyond max_transition {limit:.4g}")
+            for k in range(1, len(loads)):
+                if row[k] > limit:
+                    x = loads[k - 1] + (loads[k] - loads[k - 1]) * (limit - row[k - 1]) / (row[k] - row[k - 1])
+                    best = min(best, x)
+                    break
+    return best
 
 
 def _tri_groups(c: Corner, pin, tri: List[ArcState], by_arc, power: list) -> List[TimingGroup]:
@@ -330,8 +370,8 @@ def characterize(names: Iterable[TargetLike], corner: str, netlists: Optional[Ma
         if not isinstance(n, Target):
             t = make_target(n, netlist=netlists.get(n))
         elif n.name in netlists:
-            t = make_target(n.name, function=_FunctionOf(n.tt), netlist=netlists[n.name],
-                            subckt=n.subckt, area=n.area)
+            t = replace(make_target(n.name, function=_FunctionOf(n.tt), netlist=netlists[n.name],
+                                    subckt=n.subckt, area=n.area), footprint=n.footprint)
         else:
             t = n
         targets.append(t)
@@ -427,8 +467,8 @@ def simulate_arc(name: TargetLike, corner: str, arc_spec: ArcSpec, slew: float, 
     c = corner_info(corner)
     t = name if isinstance(name, Target) else make_target(name, netlist=netlist)
     if isinstance(name, Target) and netlist:
-        t = make_target(name.name, function=_FunctionOf(name.tt), netlist=netlist, subckt=name.subckt,
-                        area=name.area)
+        t = replace(make_target(name.name, function=_FunctionOf(name.tt), netlist=netlist, subckt=name.subckt,
+                                area=name.area), footprint=name.footprint)
     a = _state_for(t, arc_spec)
     with _private_root(corner, t.name) as run_dir:
         job = _jobs(t, c, run_dir, only_arcs=[a], points=[(slew, load)])[0]

@@ -88,9 +88,10 @@ class Corner:
 
     def ramp(self, slew: float, direction: str) -> float:
         """0-100 % duration of a linear input ramp whose Liberty slew is `slew` (s).
-        Liberty slew = measured (lower..upper threshold) time * slew_derate."""
+        Liberty: the table's transition times the slew derate is the time between the slew
+        thresholds (slew_derate_from_library), so that time is slew * slew_derate."""
         lo, hi = self.thresholds[f"slew_lower_{direction}"], self.thresholds[f"slew_upper_{direction}"]
-        return slew / self.slew_derate / (hi - lo)
+        return slew * self.slew_derate / (hi - lo)
 
 
 def kit_lib_dir() -> Path:

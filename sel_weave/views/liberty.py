@@ -10,13 +10,28 @@ import re
 from pathlib import Path
 from typing import List, Optional
 
-from ..characterize.data import CellData, InputPin, LibraryData, OutputPin, PowerGroup, TimingGroup
+from ..characterize.data import CellData, InputPin, LibraryData, OutputPin, PinCapacitance, PowerGroup, TimingGroup
 from ..characterize.errors import CharError
+from ..characterize.bench import DISABLE_FRACTION, R_WEAK
 from ..characterize.kitlib import Corner, Template, corner_info
 
 NUM_FMT = "{:.6g}"
 _IDENT = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _NUMBER = re.compile(r"^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$")
+
+
+# How the three-state tables are defined (the header comment states it; the independent bench
+# sel_weave.verify.resim reads it back from there).
+THREE_STATE_DEFINITION = (
+    f"Three-state arcs: the floating output is held by a {R_WEAK / 1e3:g} kohm pull to the rail opposite",
+    "the value it is driven to. three_state_enable: from the enable input's threshold crossing to the",
+    "output's threshold crossing, table load attached. three_state_disable: from the enable input's",
+    f"threshold crossing until the output has moved {DISABLE_FRACTION * 100:g} % of VDD from its driven level "
+    "toward the pull,",
+    "at the smallest table load (the same value at every load). Both can be negative at large input",
+    "slews: the driver turns on (off) before the input reaches its threshold. The disabling edge's",
+    "energy is the enable pin's internal_power on that edge, per side state.",
+)
 
 
 class LibertyWriteError(CharError):
@@ -118,6 +133,14 @@ def _power(w: _W, c: Corner, g: PowerGroup, passive: bool):
     w.close()
 
 
+def _capacitance(w: _W, cap: PinCapacitance):
+    w(f"capacitance : {num(cap.mean)};")
+    w(f"rise_capacitance : {num(cap.rise)};")
+    w(f"rise_capacitance_range ({num(cap.rise_range[0])}, {num(cap.rise_range[1])});")
+    w(f"fall_capacitance : {num(cap.fall)};")
+    w(f"fall_capacitance_range ({num(cap.fall_range[0])}, {num(cap.fall_range[1])});")
+
+
 def _output(w: _W, c: Corner, p: OutputPin):
     w.open(f"pin ({p.name})")
     w("direction : output;")
@@ -126,6 +149,8 @@ def _output(w: _W, c: Corner, p: OutputPin):
         w(f'three_state : "{p.three_state}";')
     w(f"min_capacitance : {num(p.min_capacitance)};")
     w(f"max_capacitance : {num(p.max_capacitance)};")
+    if p.capacitance is not None:      # a floating three-state output: the load it puts on its bus
+        _capacitance(w, p.capacitance)
     for g in p.timing:
         _timing(w, c, g)
     for g in p.power:
@@ -136,11 +161,7 @@ def _output(w: _W, c: Corner, p: OutputPin):
 def _input(w: _W, c: Corner, p: InputPin):
     w.open(f"pin ({p.name})")
     w("direction : input;")
-    w(f"capacitance : {num(p.capacitance)};")
-    w(f"rise_capacitance : {num(p.rise_capacitance)};")
-    w(f"rise_capacitance_range ({num(p.rise_range[0])}, {num(p.rise_range[1])});")
-    w(f"fall_capacitance : {num(p.fall_capacitance)};")
-    w(f"fall_capacitance_range ({num(p.fall_range[0])}, {num(p.fall_range[1])});")
+    _capacitance(w, p.capacitance)
     w(f"max_transition : {num(p.max_transition)};")
     for g in p.power:
         _power(w, c, g, passive=True)
@@ -150,6 +171,8 @@ def _input(w: _W, c: Corner, p: InputPin):
 def _cell(w: _W, c: Corner, cell: CellData):
     w.open(f"cell ({cell.name})")
     w(f"area : {num(cell.area)};")
+    if cell.footprint:
+        w(f'cell_footprint : "{cell.footprint}";')
     w(f"cell_leakage_power : {num(cell.cell_leakage_power)};")
     for when, v in cell.leakage:
         w.open("leakage_power ()")
@@ -174,6 +197,8 @@ def render(data: LibraryData, corner: Optional[str] = None) -> str:
     w(f" {c.lib_name}: sel_weave cells, corner {corner} ({c.section}, {num(c.vdd)} V, {num(c.temp)} C).")
     w(f" Characterized on ngspice by sel_weave.characterize from: {', '.join(sources) or '-'}.")
     w(f" Units, thresholds, templates and indices from the kit's {c.kit_lib.name}.")
+    for line in THREE_STATE_DEFINITION:
+        w(" " + line)
     w("*/")
     w.open(f"library ({c.lib_name})")
     for k, v in c.header:
