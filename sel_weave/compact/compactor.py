@@ -381,16 +381,27 @@ class Compactor:
             for net, reg in nets.items():
                 cell.shapes(li).insert(reg.merged() if layer in ("Metal1", "Activ", "GatPoly", "Metal2") else reg)
         # Pins: every Metal1 piece of a pin net, rails included, and one label each.
+        # The pin shapes are rectangles: the net's merged Metal1 cut into abutting boxes
+        # (their union is exactly that Metal1; the LEF merges them back). Magic's GDS reader
+        # makes a port only of a label that lies in a rectangular pin shape: a label in an L
+        # or any other polygon on Metal1 pin names the net but is no port, and the pin drops
+        # out of the .subckt of a plain `extract all` (tests/test_magic_ports.py).
         pin_li, txt_li = L("Metal1", "pin"), L("Metal1", "text")
         m1 = by_layer["Metal1"]
         for net in sorted(self.pins):
             reg = m1[net].merged()
             if reg.is_empty():
                 raise CompactionError(f"{self.sticks.cell}: pin '{net}' has no Metal1 shape")
-            cell.shapes(pin_li).insert(reg)
-            # The label must sit inside the pin: centre of its largest rectangular part.
-            parts = reg.decompose_trapezoids_to_region(kdb.Polygon.TD_simple)
-            biggest = max(parts.each(), key=lambda p: p.area()).bbox()
+            parts = list(reg.decompose_trapezoids_to_region(kdb.Polygon.TD_simple).each())
+            skew = [p for p in parts if not p.is_box()]
+            if skew:
+                raise CompactionError(f"{self.sticks.cell}: pin '{net}' Metal1 is not Manhattan "
+                                      f"near {skew[0].bbox()}")
+            boxes = sorted((p.bbox() for p in parts), key=lambda b: (b.bottom, b.left, b.top, b.right))
+            for b in boxes:
+                cell.shapes(pin_li).insert(b)
+            # The label sits inside one pin rectangle: the centre of the largest.
+            biggest = max(boxes, key=lambda b: b.area())
             cell.shapes(txt_li).insert(kdb.Text(net, kdb.Trans(biggest.center().x, biggest.center().y)))
         # A pin net's Metal2 (a bridge) is pin too: the router may land on it instead of
         # squeezing a Via1 onto the Metal1 beside it.

@@ -1,9 +1,11 @@
 """Parasitic extraction of a cell's GDS with Magic (kit tech file), for post-layout simulation.
 
-Magic runs in batch: read the GDS, load the cell, make every label a port (Magic only makes
-ports of labels on rectangular pin shapes; our pins may be polygons), extract with parasitic
-capacitance and write an ngspice netlist with `ext2spice cthresh 0` (default style: devices
-are `X` calls of the kit's sg13_lv_nmos/pmos subcircuits, ready for ngspice).
+Magic runs in batch: read the GDS, load the cell, extract with parasitic capacitance and
+write an ngspice netlist with `ext2spice cthresh 0` (default style: devices are `X` calls of
+the kit's sg13_lv_nmos/pmos subcircuits, ready for ngspice). No `port makeall`: the ports are
+what Magic's GDS reader makes of the layout as any user reads it (a label inside a rectangular
+Metal1 pin shape; the compactor draws pin shapes as rectangles), and check() below fails if a
+pin is not one.
 
 The result is checked against the schematic (device count per kind, every pin in the .subckt
 header) and summarised: total extracted capacitance per net.
@@ -64,7 +66,6 @@ def _script(name: str, gds: Path, out: Path) -> str:
         f"gds read {{{gds}}}",
         f"load {name}",
         "select top cell",
-        "port makeall",            # labels -> ports, polygon pin shapes included
         "extract do capacitance",
         "extract do local",
         "extract all",
