@@ -20,6 +20,16 @@ _IDENT = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _NUMBER = re.compile(r"^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$")
 
 
+# How the energies are defined (the header comment states it).
+ENERGY_DEFINITION = (
+    "internal_power of an output arc: a cycle (the output edge and the edge back) draws",
+    "VDD * (Q_VDD + Q_VSS) / 2 less VDD / 2 * |charge through the output| per edge; the cycle's sum is",
+    "split between the two edges in proportion to the transistors' channel dissipation (ids * vds)",
+    "in each edge's window less what moving the load dissipates. Passive (input pin) power: half of",
+    "an input cycle's energy to each edge, only in the states in which the pin switches no output.",
+    "Three-state enable: the enable window's energy as above.",
+)
+
 # How the three-state tables are defined (the header comment states it; the independent bench
 # sel_weave.verify.resim reads it back from there).
 THREE_STATE_DEFINITION = (
@@ -28,7 +38,8 @@ THREE_STATE_DEFINITION = (
     "output's threshold crossing, table load attached. three_state_disable: from the enable input's",
     f"threshold crossing until the output has moved {DISABLE_FRACTION * 100:g} % of VDD from its driven level "
     "toward the pull,",
-    "at the smallest table load (the same value at every load). Both can be negative at large input",
+    "at the smallest table load (the same value at every load); its transition tables repeat the delay",
+    "(0 where it is negative), as a floating output has none. Both can be negative at large input",
     "slews: the driver turns on (off) before the input reaches its threshold. The disabling edge's",
     "energy is the enable pin's internal_power on that edge, per side state.",
 )
@@ -197,7 +208,7 @@ def render(data: LibraryData, corner: Optional[str] = None) -> str:
     w(f" {c.lib_name}: sel_weave cells, corner {corner} ({c.section}, {num(c.vdd)} V, {num(c.temp)} C).")
     w(f" Characterized on ngspice by sel_weave.characterize from: {', '.join(sources) or '-'}.")
     w(f" Units, thresholds, templates and indices from the kit's {c.kit_lib.name}.")
-    for line in THREE_STATE_DEFINITION:
+    for line in ENERGY_DEFINITION + THREE_STATE_DEFINITION:
         w(" " + line)
     w("*/")
     w.open(f"library ({c.lib_name})")
