@@ -29,12 +29,12 @@ def test_datasheet_numbers_come_from_the_liberty():
     """A table entry on the page is the Liberty's own interpolated value (not typed in)."""
     name = "sw_mux2_cm_1"
     text = (SHEETS / f"{name}.md").read_text()
-    lib = L.read(TYP)
+    lib = L.parse_file(TYP)
     cell = lib.one("cell", name)
-    cap = float(cell.one("pin", "S").attrs["capacitance"]) * 1000
+    cap = float(cell.one("pin", "S").attr("capacitance")) * 1000
     assert f"| S | {cap:.2f} |" in text
     row = next(l for l in text.splitlines() if l.startswith("| A0->X |  | combinational |"))
-    g = [t for t in L.timings(cell, "X", "A0") if "when" not in t.attrs][0]
+    g = [t for t in L.timings(cell, "X", "A0") if t.attr("when") is None][0]
     rise_10ff = L.table(lib, g.one("cell_rise")).at(0.1, 0.010) * 1000
     assert f"{rise_10ff:.0f}" == re.split(r"\s*\|\s*", row)[5].split(" / ")[0]
 
@@ -48,7 +48,7 @@ def test_compare_report_reads_the_committed_liberty():
     rows = {l.split(" | ")[0][2:]: re.sub(r" \([0-9.]+x\)", "", l) for l in section.splitlines()
             if l.startswith("| ")}
     assert {"sg13g2_mux2_1", "sg13g2_mux2_2", "sg13g2_einvn_2", "sg13g2_ebufn_2"} <= set(rows)
-    lib = L.read(TYP)
+    lib = L.parse_file(TYP)
     for name in RELEASE:
         assert rows.get(name) == _row(figures(lib, name), None), f"{name}: stale report (make compare)"
 
@@ -57,10 +57,10 @@ def test_compare_figures_read_the_kit_liberty_faithfully():
     """The report's reader on the kit's own Liberty returns the kit's own table entries."""
     from sel_weave.reports.compare import figures
     assert KIT_TYP.is_file(), f"kit Liberty {KIT_TYP} is missing (set PDK_ROOT)"
-    lib = L.read(KIT_TYP)
+    lib = L.parse_file(KIT_TYP)
     f = figures(lib, "sg13g2_einvn_2")
     cell = lib.one("cell", "sg13g2_einvn_2")
-    assert f.area == float(cell.attrs["area"])
+    assert f.area == float(cell.attr("area"))
     g = L.timings(cell, "Z", "A")[0]
     want = max(L.table(lib, g.one(k)).at(0.1, 0.020) for k in ("cell_rise", "cell_fall")) * 1000
     assert abs(f.data_delay[0.020] - want) < 1e-9

@@ -11,9 +11,9 @@ from sel_weave import nproc
 from sel_weave.fileio import change_one_byte, first_difference
 from sel_weave.characterize import ArcSpec, check_arc, characterize
 from sel_weave.characterize.extracted import extracted_netlists
-from sel_weave.characterize.libparse import parse_file, table
 from sel_weave.characterize.logic import TruthTable, arc_states, function_expr, three_state_expr
 from sel_weave.views.liberty import render
+from sel_weave.views.libread import parse_file, values
 
 REPO = Path(__file__).resolve().parents[1]
 LIBS = {"typ": REPO / "libs" / "sel_weave_typ_1p20V_25C.lib",
@@ -50,7 +50,7 @@ def _first_arc(lib: Path, cell: str):
         if pin.attr("direction") == "output" and pin.groups("timing"):
             g = pin.groups("timing")[0]
             name = next(n for n in ("cell_rise", "cell_fall") if g.groups(n))
-            rows = table(g.groups(name)[0])
+            rows = values(g.groups(name)[0])
             spec = ArcSpec(g.attr("related_pin"), pin.args[0], g.attr("timing_type"), name, g.attr("when") or None)
             return spec, len(rows) // 2, len(rows[0]) // 2
     raise AssertionError(f"{cell} has no timing arc in {lib}")

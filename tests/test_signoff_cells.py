@@ -81,7 +81,7 @@ def published_widths():
 def test_width_on_sites(signoff):
     """Every cell is exactly as wide as the README says, and the Liberty area of both corners
     is that width times the site (0.48 x 3.78 um)."""
-    from sel_weave.characterize.libparse import parse_file
+    from sel_weave.views.libread import parse_file
     table = published_widths()
     assert sorted(table) == sorted(RELEASE), sorted(set(table) ^ set(RELEASE))
     wrong = {n: (r.sites, table[n]) for n, r in signoff.cells.items() if r.sites != table[n]}

@@ -15,9 +15,11 @@ from .engine import (ArcCheck, ArcSpec, Target, characterize, check_arc, default
                      simulate_arc)
 from .errors import CharError
 from .kitlib import CORNERS, corner_info
-from .libparse import LibertyParseError
+from ..views.libread import LibertyError
+
+LibertyParseError = LibertyError    # the reader's error under its former name here
 
 __all__ = ["ArcCheck", "ArcSpec", "BenchError", "CellData", "CharError", "CORNERS", "DISABLE_FRACTION",
-           "InputPin", "LibertyParseError", "LibraryData", "OutputPin", "PowerGroup", "R_WEAK", "Target",
-           "TimingGroup", "characterize", "check_arc", "corner_info", "default_jobs", "kit_target", "make_target",
-           "simulate_arc", "trust_arc"]
+           "InputPin", "LibertyError", "LibertyParseError", "LibraryData", "OutputPin", "PowerGroup",
+           "R_WEAK", "Target", "TimingGroup", "characterize", "check_arc", "corner_info", "default_jobs",
+           "kit_target", "make_target", "simulate_arc", "trust_arc"]

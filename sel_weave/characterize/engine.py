@@ -29,7 +29,7 @@ from .bench import CAP_SLEW_INDEX, Job, run_job, subckt_ports
 from .data import CellData, InputPin, LibraryData, OutputPin, PinCapacitance, PowerGroup, TimingGroup
 from .errors import CharError
 from .kitlib import Corner, corner_info
-from .libparse import floats, parse_file, table
+from ..views.libread import floats, parse_file, values
 from .logic import (ArcState, TruthTable, arc_states, function_expr, parse_when, passive_sides,
                     three_state_expr, when_expr)
 from .. import nproc
@@ -544,7 +544,7 @@ def check_arc(lib_path, name: TargetLike, corner: str, spec: ArcSpec, i: int, j:
     if not idx1 or not idx2:
         raise CharError(f"{lib_path}: table without indices")
     slew, load = floats(idx1[0])[i] * tu, floats(idx2[0])[j] * cu
-    value = table(tg)[i][j] * tu
+    value = values(tg)[i][j] * tu
     sim = simulate_arc(name, corner, spec, slew, load, netlist=netlist)
     return ArcCheck(spec, slew, load, value, sim, tol)
 
@@ -578,7 +578,7 @@ def trust_arc(name: TargetLike, lib_path, netlist: Optional[str] = None, corner:
         g = pin.groups("timing")[0]
         tname = next(n for n in ("cell_rise", "cell_fall") if g.groups(n))
         tg = g.groups(tname)[0]
-        rows = table(tg)
+        rows = values(tg)
         spec = ArcSpec(g.attr("related_pin"), pin.args[0], g.attr("timing_type", "combinational"), tname,
                        g.attr("when") or None)
         chk = check_arc(lib_path, name, corner, spec, len(rows) // 2, len(rows[0]) // 2, netlist=netlist, tol=tol)

@@ -11,8 +11,8 @@ from pathlib import Path
 from typing import Dict, Tuple
 
 from ..verify.sim import CORNERS as SIM_CORNERS
+from ..views.libread import Group, floats, parse_file
 from .errors import CharError
-from .libparse import Group, floats, parse_file
 
 # corner -> (sel_weave.verify.sim corner, kit Liberty file of the same conditions)
 CORNERS = {

@@ -157,15 +157,15 @@ CTRL_PINS = ("S", "TE_B", "TE")
 
 
 def _groups(cell: L.Group, related_pins, ttype):
-    gs = [t for p in cell.sub("pin") if p.attrs.get("direction") == "output" for t in p.sub("timing")
-          if t.attrs.get("related_pin") in related_pins
-          and t.attrs.get("timing_type", "combinational").startswith(ttype)]   # kit: ..._enable_rise
-    plain = [t for t in gs if "when" not in t.attrs]    # the default (worst-case) group, if any
+    gs = [t for p in cell.groups("pin") if p.attr("direction") == "output" for t in p.groups("timing")
+          if t.attr("related_pin") in related_pins
+          and t.attr("timing_type", "combinational").startswith(ttype)]   # kit: ..._enable_rise
+    plain = [t for t in gs if t.attr("when") is None]    # the default (worst-case) group, if any
     return plain or gs
 
 
 def _worst(lib, groups, names, load):
-    vals = [L.table(lib, g.one(n)).at(SLEW_NS, load) for g in groups for n in names if g.sub(n)]
+    vals = [L.table(lib, g.one(n)).at(SLEW_NS, load) for g in groups for n in names if g.group(n)]
     if not vals:
         raise CompareError("no table for " + "/".join(names))
     return max(vals) * 1000.0          # ns -> ps
@@ -173,14 +173,14 @@ def _worst(lib, groups, names, load):
 
 def _energy(lib, cell, data_pins, load):
     vals = []
-    for p in cell.sub("pin"):
-        if p.attrs.get("direction") != "output":
+    for p in cell.groups("pin"):
+        if p.attr("direction") != "output":
             continue
-        ips = [ip for ip in p.sub("internal_power") if ip.attrs.get("related_pin") in data_pins]
-        plain = [ip for ip in ips if "when" not in ip.attrs] or ips
+        ips = [ip for ip in p.groups("internal_power") if ip.attr("related_pin") in data_pins]
+        plain = [ip for ip in ips if ip.attr("when") is None] or ips
         for ip in plain:
             for kind in ("rise_power", "fall_power"):
-                if ip.sub(kind):
+                if ip.group(kind):
                     vals.append(L.table(lib, ip.one(kind)).at(SLEW_NS, load))
     if not vals:
         raise CompareError(f"{cell.name}: no internal power on the data arc")
@@ -189,8 +189,8 @@ def _energy(lib, cell, data_pins, load):
 
 def figures(lib: L.Group, name: str) -> Figures:
     cell = lib.one("cell", name)
-    ins = {p.name: float(p.attrs["capacitance"]) * 1000 for p in cell.sub("pin")
-           if p.attrs.get("direction") == "input"}
+    ins = {p.name: float(p.attr("capacitance")) * 1000 for p in cell.groups("pin")
+           if p.attr("direction") == "input"}
     ctrl = [p for p in ins if p in CTRL_PINS]
     data = [p for p in ins if p not in CTRL_PINS]
     if len(ctrl) != 1 or not data:
@@ -198,7 +198,7 @@ def figures(lib: L.Group, name: str) -> Figures:
     dg = _groups(cell, data, "combinational")
     cg = _groups(cell, ctrl, "combinational") or _groups(cell, ctrl, "three_state_enable")
     return Figures(
-        name, float(cell.attrs["area"]), max(ins[p] for p in data), ins[ctrl[0]],
+        name, float(cell.attr("area")), max(ins[p] for p in data), ins[ctrl[0]],
         {l: _worst(lib, dg, ("cell_rise", "cell_fall"), l) for l in LOADS_PF},
         {l: _worst(lib, cg, ("cell_rise", "cell_fall"), l) for l in LOADS_PF},
         {l: _worst(lib, dg, ("rise_transition", "fall_transition"), l) for l in LOADS_PF},
@@ -211,8 +211,8 @@ def collect(paths) -> Dict[Tuple[str, str], Dict[str, Figures]]:
     from ..cells import RELEASE
     out: Dict[Tuple[str, str], Dict[str, Figures]] = {}
     for (side, kind, corner), p in sorted(paths.items()):
-        lib = L.read(p)
-        names = [g.name for g in lib.sub("cell")]
+        lib = L.parse_file(p)
+        names = [g.name for g in lib.groups("cell")]
         out.setdefault((kind, corner), {}).update({n: figures(lib, n) for n in names})
     return out
 

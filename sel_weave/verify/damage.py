@@ -1173,7 +1173,7 @@ def _liberty_original(cell, workdir):
     """The library's Liberty (libs/<lib_name>.lib) if it has the cell, else the cell
     characterized here; copied into workdir/orig."""
     from ..characterize import characterize, corner_info
-    from ..characterize.libparse import parse_file
+    from ..views.libread import parse_file
     o = original(cell, workdir)
     dst = Path(workdir) / "orig" / f"{cell}.lib"
     lib = REPO / "libs" / f"{corner_info(LIB_CORNER).lib_name}.lib"
@@ -1198,7 +1198,7 @@ def _liberty_original(cell, workdir):
 
 def _delay_entries(lib_path, cell):
     """Every delay entry of the cell's timing tables: dicts naming group, table, i, j, value."""
-    from ..characterize.libparse import parse_file, table
+    from ..views.libread import parse_file, values
     g = parse_file(lib_path).group("cell", cell)
     out = []
     for pin in g.groups("pin"):
@@ -1208,7 +1208,7 @@ def _delay_entries(lib_path, cell):
                 continue
             for name in ("cell_rise", "cell_fall"):
                 for tab in tg.groups(name):
-                    for i, row in enumerate(table(tab)):
+                    for i, row in enumerate(values(tab)):
                         for j, v in enumerate(row):
                             out.append(dict(output=pin.args[0], related_pin=tg.attr("related_pin"),
                                             timing_type=tt, when=tg.attr("when") or None,

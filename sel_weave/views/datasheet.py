@@ -46,15 +46,15 @@ def _fmt(x, unit_scale=1.0, nd=1):
 def arcs_table(lib, cell):
     """Rows: arc, condition, delay rise/fall and transition rise/fall at each load (ps)."""
     rows = []
-    for pin in cell.sub("pin"):
-        for t in pin.sub("timing"):
-            rel, when = t.attrs.get("related_pin"), t.attrs.get("when", "")
-            ttype = t.attrs.get("timing_type", "combinational")
+    for pin in cell.groups("pin"):
+        for t in pin.groups("timing"):
+            rel, when = t.attr("related_pin"), t.attr("when", "")
+            ttype = t.attr("timing_type", "combinational")
             vals = []
             for load in LOADS_PF:
                 d = []
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    g = t.sub(kind)
+                    g = t.groups(kind)
                     d.append(L.table(lib, g[0]).at(SLEW_NS, load) * 1000 if g else None)
                 vals.append(d)
             rows.append((f"{rel}->{pin.name}", when, ttype, vals))
@@ -64,28 +64,28 @@ def arcs_table(lib, cell):
 def _energy(lib, cell, load=0.010):
     """Internal energy per output transition at 10 fF, fJ (Liberty internal_power in pJ)."""
     out = []
-    for pin in cell.sub("pin"):
-        for ip in pin.sub("internal_power"):
-            rel = ip.attrs.get("related_pin")
+    for pin in cell.groups("pin"):
+        for ip in pin.groups("internal_power"):
+            rel = ip.attr("related_pin")
             for kind in ("rise_power", "fall_power"):
-                g = ip.sub(kind)
+                g = ip.groups(kind)
                 if g:
                     arc = f"{rel}->{pin.name}" if rel else f"{pin.name} (input pin)"
                     out.append((f"{arc} {kind.split('_')[0]}" +
-                                (f" when {ip.attrs['when']}" if "when" in ip.attrs else ""),
+                                (f" when {ip.attr('when')}" if ip.attr("when") is not None else ""),
                                 L.table(lib, g[0]).at(SLEW_NS, load) * 1000))
     return out
 
 
 def _leak_nw(lib, cell) -> str:
-    if cell.attrs.get("cell_leakage_power") is None:
+    if cell.attr("cell_leakage_power") is None:
         return "-"
     return f"{L.leakage_nw(lib, cell):.3g} nW"
 
 
 def page(name: str, lib_path: Path, img_rel: str) -> str:
     spec = describe(name)
-    lib = L.read(lib_path)
+    lib = L.parse_file(lib_path)
     cell = lib.one("cell", name)
     f = spec.function
     b = build_cell(name)
@@ -100,9 +100,9 @@ def page(name: str, lib_path: Path, img_rel: str) -> str:
         o = f.logic(v)
         lines.append("| " + " | ".join(str(x) for x in list(vals) + [o[k] for k in f.outputs]) + " |")
     lines += ["", "## Pins (typ, 1.20 V, 25 C)", "", "| pin | capacitance (fF) |", "|---|---|"]
-    for p in cell.sub("pin"):
-        if "capacitance" in p.attrs and p.attrs.get("direction") == "input":
-            lines.append(f"| {p.name} | {float(p.attrs['capacitance']) * 1000:.2f} |")
+    for p in cell.groups("pin"):
+        if p.attr("capacitance") is not None and p.attr("direction") == "input":
+            lines.append(f"| {p.name} | {float(p.attr('capacitance')) * 1000:.2f} |")
     lines += ["", f"## Delay and transition (ps) at input slew {SLEW_NS * 1000:.0f} ps", "",
               "| arc | when | type | " + " | ".join(f"{l * 1000:.0f} fF rise/fall (tr r/f)" for l in LOADS_PF) + " |",
               "|---|---|---|" + "---|" * len(LOADS_PF)]
@@ -117,13 +117,13 @@ def page(name: str, lib_path: Path, img_rel: str) -> str:
     lines += ["", f"Leakage, average over input states: {_leak_nw(lib, cell)}"]
     kit_name = NEAREST.get((f.name, spec.drive))
     if kit_name and KIT_LIB.exists():
-        kit = L.read(KIT_LIB)
+        kit = L.parse_file(KIT_LIB)
         kc = kit.one("cell", kit_name)
         lines += ["", f"## Nearest kit cell: {kit_name} (kit Liberty, typ)", "",
-                  f"Area {float(kc.attrs['area']):.3f} um²; input capacitance " +
-                  ", ".join(f"{p.name} {float(p.attrs['capacitance']) * 1000:.2f} fF"
-                            for p in kc.sub("pin") if "capacitance" in p.attrs
-                            and p.attrs.get("direction") == "input") + ".", "",
+                  f"Area {float(kc.attr('area')):.3f} um²; input capacitance " +
+                  ", ".join(f"{p.name} {float(p.attr('capacitance')) * 1000:.2f} fF"
+                            for p in kc.groups("pin") if p.attr("capacitance") is not None
+                            and p.attr("direction") == "input") + ".", "",
                   "| arc | when | type | " + " | ".join(f"{l * 1000:.0f} fF rise/fall" for l in LOADS_PF) + " |",
                   "|---|---|---|" + "---|" * len(LOADS_PF)]
         for arc, when, ttype, vals in arcs_table(kit, kc):

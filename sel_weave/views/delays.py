@@ -27,18 +27,18 @@ def _groups(cell, frm, to, ttype, cond, names):
     """Timing groups for a specify path: the unconditional group, or the conditional
     groups whose `when` states together make up exactly the path's condition."""
     groups = [t for t in L.timings(cell, to, frm)
-              if t.attrs.get("timing_type", "combinational") == ttype]
+              if t.attr("timing_type", "combinational") == ttype]
     if cond is None:
-        plain = [t for t in groups if "when" not in t.attrs]
+        plain = [t for t in groups if t.attr("when") is None]
         return plain[:1] or groups
     want = _truth(cond, names)
-    parts = [t for t in groups if "when" in t.attrs and _truth(t.attrs["when"], names) <= want]
-    covered = set().union(*(_truth(t.attrs["when"], names) for t in parts)) if parts else set()
+    parts = [t for t in groups if t.attr("when") is not None and _truth(t.attr("when"), names) <= want]
+    covered = set().union(*(_truth(t.attr("when"), names) for t in parts)) if parts else set()
     if covered == want:
         return parts
     # One unconditional group holds wherever the path is sensitized (e.g. A->Z of a
     # tri-state, whose enable state is implied by three_state).
-    return [t for t in groups if "when" not in t.attrs][:1]
+    return [t for t in groups if t.attr("when") is None][:1]
 
 
 def cell_delays(lib, name):
@@ -71,5 +71,5 @@ def liberty_delays(lib_path, names):
     """{cell: {arc key: delays}} or None when the Liberty file does not exist yet."""
     if not Path(lib_path).exists():
         return None
-    lib = L.read(lib_path)
+    lib = L.parse_file(lib_path)
     return {n: cell_delays(lib, n) for n in names}
