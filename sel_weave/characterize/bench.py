@@ -111,8 +111,11 @@ from .kitlib import Corner
 from .logic import ArcState
 
 R_WEAK = 100e3            # holds a floating output; ~20x the on-resistance of a drive-1 stack
+R_OPEN = 1e12             # a pull switched off
 DISABLE_FRACTION = 0.10
-SETTLE_FIXED = 0.4e-9      # s after an input ramp before the next edge ...
+SETTLE_FIXED = 1.5e-9      # s after an input ramp before the next edge (internal nodes of the
+                           # drive-4 mux2 at the slow corner need ~1 ns: with 0.4 ns its S->X
+                           # rise after a fast edge was 6 % short, found by verify.resim) ...
 SETTLE_PER_F = 60e3        # ... plus this times the load (s/F): 18 ns at 300 fF, 4.6 time
                            # constants of a drive-1 output at the slow corner (1 % of VDD left)
 SETTLE_RETRIES = 3         # a job whose output has not settled reruns with windows x2 (up to x8)
@@ -246,6 +249,8 @@ class Job:
     pin: str = ""
     states: Tuple[Tuple[Tuple[str, int], ...], ...] = ()   # pin: side states; leak, zpin: full states
     passive: Tuple[Tuple[Tuple[str, int], ...], ...] = ()  # pin: side states that switch no output
+    pull_up: Tuple[Tuple[str, ...], ...] = ()              # pin: per side state, the three-state
+                                                            # outputs held at VDD (driven to 0 there)
     points: Tuple[Tuple[float, float], ...] = ()            # (slew s, load F)
     settle_scale: float = 1.0
 
@@ -649,6 +654,10 @@ def run_pin(job: Job, c: Corner) -> Dict:
     lines.append(f"VI{k_in} in{k_in} 0 pwl({_pwl_cycles(p0, 0.0, vdd, ncyc)})")
     rails = {k: "0" for k, o in enumerate(job.outputs) if o in job.three_state}
     lines += _outputs_block(job, c, None, load, rails)
+    # A three-state output is held at the rail opposite the value the toggled pin lets it be
+    # driven to (the Liberty's stated three-state hold), so an enable edge swings it as in use:
+    # RT to VSS or RU to the pull source, the other one open.
+    lines += [f"RU{k} out{k} vpull {_fmt(R_OPEN)}" for k in rails]
     probes = f"v(in{k_in}) i(vi{k_in}) i(vdd)"
     ncols = 3
     cmds, sched = [], []
@@ -659,6 +668,10 @@ def run_pin(job: Job, c: Corner) -> Dict:
             p = _schedule(c, slew, load, "rise", scale=job.settle_scale)
             n = len(sched)
             cm = [f"alter vi{job.inputs.index(pin)} {_fmt(vdd * v)}" for pin, v in side]
+            ups = dict(zip(job.states, job.pull_up)).get(side, ())
+            for k in rails:
+                up = job.outputs[k] in ups
+                cm += [f"alter rt{k} {_fmt(R_OPEN if up else R_WEAK)}", f"alter ru{k} {_fmt(R_WEAK if up else R_OPEN)}"]
             if passive:      # the input-high operating point: leakage of that state
                 cm += [f"alter @vi{k_in}[pwl] = [ {_pwl_cycles(p, vdd, vdd, ncyc)} ]", "op",
                        f"wrdata h{n:03d}.txt i(vdd)"]

@@ -99,8 +99,11 @@ def _jobs(t: Target, c: Corner, run_dir: Path, only_arcs=None, points=None) -> L
         for pin in t.tt.inputs:
             others = [i for i in t.tt.inputs if i != pin]
             states = tuple(tuple(zip(others, bits)) for bits in itertools.product((0, 1), repeat=len(others)))
+            pull_up = tuple(tuple(o for o in tri if 0 in (t.tt.value({**dict(st), pin: 0}, o),
+                                                          t.tt.value({**dict(st), pin: 1}, o)))
+                            for st in states)
             jobs.append(Job(kind="pin", workdir=str(d / f"pin_{_slug(pin)}"), pin=pin, states=states,
-                            passive=tuple(passive_sides(t.tt, pin)),
+                            passive=tuple(passive_sides(t.tt, pin)), pull_up=pull_up,
                             points=tuple((s, c.loads[0]) for s in c.slews), **base))
         full = tuple(tuple(zip(t.tt.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(t.tt.inputs)))
         jobs.append(Job(kind="leak", workdir=str(d / "leak"), states=full, **base))

@@ -34,7 +34,8 @@ ENERGY_DEFINITION = (
 # sel_weave.verify.resim reads it back from there).
 THREE_STATE_DEFINITION = (
     f"Three-state arcs: the floating output is held by a {R_WEAK / 1e3:g} kohm pull to the rail opposite",
-    "the value it is driven to. three_state_enable: from the enable input's threshold crossing to the",
+    "the value it is driven to (to VSS where it floats either way; so also while input capacitance and",
+    "passive power are measured). three_state_enable: from the enable input's threshold crossing to the",
     "output's threshold crossing, table load attached. three_state_disable: from the enable input's",
     f"threshold crossing until the output has moved {DISABLE_FRACTION * 100:g} % of VDD from its driven level "
     "toward the pull,",
