@@ -12,7 +12,7 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tools build views verify abut signoff test references template clean liberty-regen
+.PHONY: all setup tools build views verify abut signoff test references template clean liberty-regen resim
 
 all: setup build views verify abut
 
@@ -51,6 +51,13 @@ liberty-regen: build
 	$(PY) -m sel_weave.characterize --extracted --jobs $(NPROC) --corner slow --out build/liberty-regen/sel_weave_slow_1p08V_125C.lib
 	cmp build/liberty-regen/sel_weave_typ_1p20V_25C.lib libs/sel_weave_typ_1p20V_25C.lib
 	cmp build/liberty-regen/sel_weave_slow_1p08V_125C.lib libs/sel_weave_slow_1p08V_125C.lib
+
+# Both Liberty files against the independent re-simulation (sel_weave.verify.resim, which shares
+# no code with the characterizer): every cell, every entry type, five points per table; the
+# short report is committed (docs/liberty-resim.md). CI runs a fixed sample (tests/test_resim.py).
+resim: build
+	$(PY) -m sel_weave.verify.resim --full --jobs $(NPROC) --report docs/liberty-resim.md \
+		libs/sel_weave_typ_1p20V_25C.lib libs/sel_weave_slow_1p08V_125C.lib
 
 # Kit DRC + kit LVS + functional simulation of every cell, nproc-aware.
 verify: setup

@@ -329,7 +329,12 @@ def _cut_metal1(src: Path, dst: Path, cell: str, cut: kdb.Box) -> Path:
         reg = _region(top, li)
         if key == ("Metal1", "drawing") and (reg & kdb.Region(cut)).is_empty():
             raise DamageError(f"{cell}: the cut {cut} removes no Metal1")
-        _replace_region(top, li, (reg - kdb.Region(cut)).merged())
+        left = reg - kdb.Region(cut)
+        if key == ("Metal1", "pin"):   # pin shapes stay rectangles, as Magic needs for ports
+            left = left.decompose_trapezoids_to_region(kdb.Polygon.TD_simple)
+        else:
+            left = left.merged()
+        _replace_region(top, li, left)
     return _write(ly, dst)
 
 
@@ -1592,3 +1597,160 @@ def main(argv=None) -> int:
     print(out.report())
     print(f"  why: {FAULTS[args.fault].why}")
     return 0 if out.ok else 1
+
+
+# ============================================================== Liberty copies for the re-simulation
+# Each damage edits one cell of a copy of a Liberty file as views.liberty writes it (one group
+# or attribute per line); the independent re-simulation (verify.resim) must catch each one.
+LIBERTY_DAMAGES = ("scale-x2", "scale-x0.5", "swap-rise-fall", "default-min", "three-state-inverted",
+                   "sense-flipped", "disable-as-enable")
+
+
+@dataclass
+class _Group:
+    kind: str
+    arg: str
+    start: int           # line of "kind (arg) {"
+    end: int             # line of its "}"
+    children: list
+
+
+def _liberty_groups(lines: List[str]) -> List[_Group]:
+    root = _Group("<root>", "", -1, len(lines), [])
+    stack = [root]
+    for k, line in enumerate(lines):
+        st = line.strip()
+        m = re.match(r"(\w+)\s*\((.*?)\)\s*\{$", st)
+        if m:
+            g = _Group(m.group(1), m.group(2).strip().strip('"'), k, -1, [])
+            stack[-1].children.append(g)
+            stack.append(g)
+        elif st == "}":
+            stack.pop().end = k
+    return root.children
+
+
+def _attr(lines, g: _Group, name: str) -> Optional[str]:
+    for k in range(g.start + 1, g.end):
+        m = re.match(rf"\s*{name}\s*:\s*\"?(.*?)\"?;$", lines[k])
+        if m:
+            return m.group(1)
+    return None
+
+
+def _set_attr(lines, g: _Group, name: str, value: str) -> None:
+    for k in range(g.start + 1, g.end):
+        m = re.match(rf"(\s*{name}\s*:\s*)(\"?)(.*?)(\"?);$", lines[k])
+        if m:
+            lines[k] = f"{m.group(1)}{m.group(2)}{value}{m.group(4)};"
+            return
+    raise DamageError(f"no attribute {name} in group {g.kind} at line {g.start + 1}")
+
+
+def _rows(lines, t: _Group):
+    """(line index, values) of each row of a table group."""
+    out = []
+    for k in range(t.start + 1, t.end):
+        m = re.match(r'^\s*"([^"]*)"', lines[k])
+        if m and not lines[k].lstrip().startswith(("index_", "values")):
+            out.append((k, [float(x) for x in m.group(1).split(",")]))
+    return out
+
+
+def _set_rows(lines, t: _Group, rows: List[List[float]]) -> None:
+    for (k, _), vals in zip(_rows(lines, t), rows):
+        m = re.match(r'^(\s*)"[^"]*"(.*)$', lines[k])
+        lines[k] = f'{m.group(1)}"{", ".join(f"{v:.6g}" for v in vals)}"{m.group(2)}'
+
+
+def damage_liberty(src: Path, dst: Path, cell: str, kind: str, factor: Optional[float] = None,
+                   entry: str = "delay") -> str:
+    """A copy of Liberty `src` at `dst` with one damage of `kind` on `cell`; returns what changed.
+    kind 'scale' multiplies one entry by `factor` (the just-past cases): `entry` 'delay' the
+    table scale-x2 doubles (the first combinational cell_rise), 'power' the first output
+    internal_power's rise_power, 'capacitance' the first input pin's capacitance."""
+    if kind == "scale":
+        if factor is None:
+            raise DamageError("damage 'scale' needs a factor")
+    elif kind not in LIBERTY_DAMAGES:
+        raise DamageError(f"unknown Liberty damage '{kind}' (known: {', '.join(LIBERTY_DAMAGES)})")
+    lines = Path(src).read_text().split("\n")
+    lib = _liberty_groups(lines)
+    cg = next((g for lg in lib for g in lg.children if g.kind == "cell" and g.arg == cell), None)
+    if cg is None:
+        raise DamageError(f"{src}: no cell {cell}")
+    outs = [p for p in cg.children if p.kind == "pin" and _attr(lines, p, "direction") == "output"]
+    timings = [(p, t) for p in outs for t in p.children if t.kind == "timing"]
+
+    def ttype(t):
+        return _attr(lines, t, "timing_type") or "combinational"
+    comb = [(p, t) for p, t in timings if ttype(t) == "combinational"]
+    if kind in ("scale", "scale-x2", "scale-x0.5", "swap-rise-fall", "sense-flipped") and not comb:
+        raise DamageError(f"{cell}: no combinational timing group")
+    if kind == "scale" and entry == "power":
+        p, ig = next((p, g) for p in outs for g in p.children if g.kind == "internal_power")
+        tab = next(x for x in ig.children if x.kind == "rise_power")
+        _set_rows(lines, tab, [[v * factor for v in r] for _, r in _rows(lines, tab)])
+        what = f"{_attr(lines, ig, 'related_pin')}->{p.arg} rise_power x{factor:g}"
+    elif kind == "scale" and entry == "capacitance":
+        p = next(p for p in cg.children if p.kind == "pin" and _attr(lines, p, "direction") == "input")
+        c = float(_attr(lines, p, "capacitance"))
+        _set_attr(lines, p, "capacitance", f"{c * factor:.6g}")
+        what = f"{p.arg} capacitance x{factor:g}"
+    elif kind in ("scale", "scale-x2", "scale-x0.5"):
+        p, t = comb[0]
+        tab = next(x for x in t.children if x.kind == "cell_rise")
+        f = {"scale-x2": 2.0, "scale-x0.5": 0.5}.get(kind, factor)
+        _set_rows(lines, tab, [[v * f for v in r] for _, r in _rows(lines, tab)])
+        what = f"{_attr(lines, t, 'related_pin')}->{p.arg} cell_rise x{f:g}"
+    elif kind == "swap-rise-fall":
+        p, t = comb[0]
+        rise = next(x for x in t.children if x.kind == "cell_rise")
+        fall = next(x for x in t.children if x.kind == "cell_fall")
+        r_rows, f_rows = [r for _, r in _rows(lines, rise)], [r for _, r in _rows(lines, fall)]
+        _set_rows(lines, rise, f_rows)
+        _set_rows(lines, fall, r_rows)
+        what = f"{_attr(lines, t, 'related_pin')}->{p.arg} cell_rise and cell_fall swapped"
+    elif kind == "sense-flipped":
+        p, t = comb[0]
+        sense = _attr(lines, t, "timing_sense")
+        flip = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}.get(sense)
+        if flip is None:
+            raise DamageError(f"{cell}: first combinational group is {sense}")
+        _set_attr(lines, t, "timing_sense", flip)
+        what = f"{_attr(lines, t, 'related_pin')}->{p.arg} timing_sense {sense} -> {flip}"
+    elif kind == "default-min":
+        fams = {}
+        for p, t in comb:
+            fams.setdefault((p.arg, _attr(lines, t, "related_pin")), []).append(t)
+        fam = next(((k, ts) for k, ts in fams.items() if any(_attr(lines, t, "when") for t in ts)
+                    and any(not _attr(lines, t, "when") for t in ts)), None)
+        if fam is None:
+            raise DamageError(f"{cell}: no timing family with conditional and default groups")
+        (out, rel), ts = fam
+        default = next(t for t in ts if not _attr(lines, t, "when"))
+        conds = [t for t in ts if _attr(lines, t, "when")]
+        for tab in default.children:
+            others = [[r for _, r in _rows(lines, next(x for x in c.children if x.kind == tab.kind))] for c in conds]
+            _set_rows(lines, tab, [[min(vals) for vals in zip(*rows)] for rows in zip(*others)])
+        what = f"{rel}->{out} default group built with min"
+    elif kind == "three-state-inverted":
+        p = next((p for p in outs if _attr(lines, p, "three_state")), None)
+        if p is None:
+            raise DamageError(f"{cell}: no three-state output")
+        expr = _attr(lines, p, "three_state")
+        _set_attr(lines, p, "three_state", f"!({expr})")
+        what = f"{p.arg} three_state {expr} -> !({expr})"
+    else:   # disable-as-enable
+        pt = next(((p, t) for p, t in timings if ttype(t) == "three_state_disable"), None)
+        if pt is None:
+            raise DamageError(f"{cell}: no three_state_disable group")
+        _set_attr(lines, pt[1], "timing_type", "three_state_enable")
+        what = f"{_attr(lines, pt[1], 'related_pin')}->{pt[0].arg} three_state_disable labelled three_state_enable"
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    text = "\n".join(lines)
+    if text == Path(src).read_text():
+        raise DamageError(f"{cell}: {kind} changed nothing")
+    dst.write_text(text)
+    return f"{cell}: {what}"

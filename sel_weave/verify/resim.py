@@ -282,6 +282,10 @@ def _node(cell: Cell, port: str) -> str:
     raise ResimError(f"{cell.name}: subckt port {port} is not a pin of its description")
 
 
+def _three_state(cell: Cell, output: str) -> bool:
+    return any(out[cell.outputs.index(output)] == "z" for _, out in cell.table)
+
+
 def floating_value(cell: Cell, pin: str, output: str, side: Side) -> int:
     """The value of input `pin` that floats `output` with the others at `side`."""
     for v in (0, 1):
@@ -353,6 +357,11 @@ def _deck(cell: Cell, sem: Semantics, reqs: Sequence[Request], scale: float, kit
         lines.append(f"CL_{o} o_{o} 0 {'{cl}' if o == watched else '1e-15'}")
         if o == watched and r0.kind in ("enable", "disable"):
             lines += [f"RP_{o} o_{o} pp {{rp}}", "VPP pp 0 {vpp}"]
+        elif r0.kind in ("cap", "passive") and _three_state(cell, o):
+            # the stated hold: toward the rail opposite the value the pin lets it be driven to
+            # (VSS while it floats either way)
+            vals = {cell.value({**side, r0.pin: b}, o) for b in (0, 1)}
+            lines += [f"RH_{o} o_{o} hold_{o} {_e(sem.pull)}", f"VH_{o} hold_{o} 0 {v if 0 in vals else 0:g}"]
     lines.append("XDUT " + " ".join(_node(cell, p) for p in cell.ports) + f" {cell.name}")
     src = f"VI_{r0.pin} i_{r0.pin}" if driven else f"VZ o_{r0.pin}" if r0.kind == "zcap" else ""
     if src:
@@ -366,12 +375,21 @@ def _deck(cell: Cell, sem: Semantics, reqs: Sequence[Request], scale: float, kit
             continue
         p = _plan(cell, sem, r, scale)
         plans.append(p)
-        ctl += [f"alter @{src.split()[0].lower()}[pwl] = [ {_pwl(p, v)} ]"]
+        pwl = f"alter @{src.split()[0].lower()}[pwl]"
         if r.kind in ("comb", "enable", "disable"):
             ctl.append(f"alter cl_{watched.lower()} {_e(r.load)}")
         if r.kind in ("enable", "disable"):
             high = cell.value({**side, r.pin: 1 - floating_value(cell, r.pin, watched, r.side)}, watched)
             ctl += [f"alter rp_{watched.lower()} {_e(sem.pull)}", f"alter vpp {0 if high == 1 else v:g}"]
+        if r.kind in ("comb", "enable", "disable", "passive"):
+            # the static currents with the input at each value: the leakage that each edge's
+            # window holds once the edge is over (an operating point: no capacitive current)
+            for x in (0, 1):
+                ctl += [f"{pwl} = [ 0 {v * x:g} 1 {v * x:g} ]", "op"]
+                ctl += [f'echo "RES {n} dc{x}_{name} $&{name}#branch"'
+                        for name in ["vdd", "vss"] + [f"vo_{o.lower()}" for o in cell.outputs]]
+                ctl.append("destroy all")
+        ctl.append(f"{pwl} = [ {_pwl(p, v)} ]")
         step = min(10e-12, 1e-12 + 20.0 * r.load + 0.005 * p.tr)
         if r.kind == "comb":        # the transistors' channel power, to split the cycle's energy
             ctl.append("save all " + " ".join(f"{d}[ids] {d}[vds]" for d in cell.devices))
@@ -397,9 +415,8 @@ def _measures(cell: Cell, sem: Semantics, r: Request, p: Plan, watched: str):
         d = "rise" if rising else "fall"
         span = f"from={_e(a)} to={_e(b)}"
         out += [(f"{e}_qvdd", f"integ i(VDD) {span}"), (f"{e}_qvss", f"integ i(VSS) {span}"),
-                (f"{e}_ivdd", f"find i(VDD) at={_e(b)}"), (f"{e}_ivss", f"find i(VSS) at={_e(b)}")]
+                ]
         out += [(f"{e}_qo_{o}", f"integ i(VO_{o}) {span}") for o in cell.outputs]
-        out += [(f"{e}_io_{o}", f"find i(VO_{o}) at={_e(b)}") for o in cell.outputs]
         if r.kind in ("cap", "passive"):
             out.append((f"{e}_qin", f"integ i(VI_{r.pin}) {span}"))
         if r.kind == "comb":
@@ -470,11 +487,17 @@ def _figures(cell: Cell, sem: Semantics, r: Request, p: Optional[Plan], m: dict,
     for k, (a, b) in enumerate(p.windows):
         e = f"w{k}"
         rising = (p.start == 0) == (k % 2 == 0)
-        qo = sum(abs(need(f"{e}_qo_{o}")) for o in cell.outputs if not (r.kind == "zcap" and o == r.pin))
-        io = sum(abs(need(f"{e}_io_{o}")) for o in cell.outputs if not (r.kind == "zcap" and o == r.pin))
+        # charge the cell passes out through its outputs; a passive toggle drives none (what a
+        # floating output takes by coupling it gives back on the other edge)
+        qo = 0.0 if r.kind == "passive" else sum(abs(need(f"{e}_qo_{o}")) for o in cell.outputs
+                                                 if not (r.kind == "zcap" and o == r.pin))
         q = -need(f"{e}_qvdd") + need(f"{e}_qvss") - qo
-        i_end = -need(f"{e}_ivdd") + need(f"{e}_ivss") - io
-        fig = {"energy": 0.5 * v * (q - i_end * (b - a)), "_window": k}
+        x = int(rising)            # the input's value once this window's edge is over
+        i_static = 0.0
+        if r.kind in ("comb", "enable", "disable", "passive"):
+            i_static = -need(f"dc{x}_vdd") + need(f"dc{x}_vss") - (0.0 if r.kind == "passive" else sum(
+                abs(need(f"dc{x}_vo_{o.lower()}")) for o in cell.outputs))
+        fig = {"energy": 0.5 * v * (q - i_static * (b - a)), "_window": k}
         edge = "rise" if rising else "fall"           # the input's edge; the output's for arcs
         if r.kind == "zcap":
             qz = need(f"{e}_qo_{r.pin}")
@@ -563,7 +586,10 @@ class Finding:
         return f"{self.cell}: {self.what}"
 
 
-FLOOR = {"delay": 1e-12, "power": 0.02e-15, "cap": 0.02e-15, "leak": 0.5e-12}
+# Absolute floors, the resolution of each measurement near zero: 1 ps (the time step at the
+# fastest edges); 0.05 fJ, ngspice's charge accuracy (reltol 1e-3) on the ~40 fC a window moves
+# through the rails and a three-state pull at the largest input slew; 0.02 fF; 0.5 pW.
+FLOOR = {"delay": 1e-12, "power": 0.05e-15, "cap": 0.02e-15, "leak": 0.5e-12}
 TOL = {"delay": DELAY_TOL, "power": POWER_TOL, "cap": POWER_TOL, "leak": POWER_TOL}
 
 
@@ -974,16 +1000,24 @@ def extracted_cells(names: Sequence[str], workdir: Path, jobs: int) -> Dict[str,
         return dict(ex.map(one, names))
 
 
-def check(libs: Sequence[Path], cells: Dict[str, Cell], workdir: Path, jobs: int, full: bool) -> List[Result]:
-    """Re-simulate the sampled entries of each Liberty file for `cells`; one Result per file."""
+def check(libs: Sequence[Path], cells: Dict[str, Cell], workdir: Path, jobs: int, full: bool,
+          cache: Optional[Dict[tuple, dict]] = None) -> List[Result]:
+    """Re-simulate the sampled entries of each Liberty file for `cells`; one Result per file.
+    `cache` ((corner, request) -> figures) keeps results across calls: a damaged copy of a file
+    is compared with the same simulations as its original, simulating only what it adds."""
+    cache = {} if cache is None else cache
     checkers = [Checker(p, cells, full).plan() for p in libs]
-    plans = [c.batches(Path(workdir)) for c in checkers]
+    for c in checkers:
+        for r in c.requests:
+            c.requests[r] = cache.get((c.sem.corner, r))
+    plans = [[b for b in c.batches(Path(workdir)) if any(c.requests[r] is None for r in b[2])] for c in checkers]
     flat = [b for bs in plans for b in bs]
     results = run_batches(flat, jobs)
     k = 0
     for c, bs in zip(checkers, plans):
         c.take(bs, results[k:k + len(bs)])
         k += len(bs)
+        cache.update({(c.sem.corner, r): fg for r, fg in c.requests.items()})
     return [c.compare() for c in checkers]
 
 
@@ -1033,6 +1067,7 @@ def main(argv=None) -> int:
         for p in a.libs:
             if not p.is_file():
                 raise ResimError(f"{p}: no such Liberty file")
+            semantics(p)          # a file the bench cannot read stops here, before any work
         cells = extracted_cells(names, a.workdir, a.jobs)
         results = check(a.libs, cells, a.workdir, a.jobs, a.full)
     except SelWeaveError as e:
