@@ -6,8 +6,9 @@ The geometric faults sit one grid step (0.005 um) past their gate, and each test
 step back from the damaged copy: Metal1 space under M1.b, width under M1.a, Activ enclosure of
 a contact under Cnt.c (kit DRC, exactly that rule); a device W, a missing and an extra device
 in the CDL (kit LVS); a LEF pin moved (LEF against layout); a cell moved into or away from its
-neighbour in the abutment array (boundary check; kit DRC of the array). The Liberty arc gate
-is shown at +-10.5 % (fails) and +-9.5 % (passes) by re-simulation.
+neighbour in the abutment array (boundary check; kit DRC of the array). A halved Liberty delay
+is caught by the independent re-simulation (its own tolerances are shown just past on both
+sides in tests/test_resim.py).
 
 Cells are drawn from the eligible release cells by the committed SEED (a new seed is a new
 commit); faults that share an original draw the same cells, so that original's verdict is
@@ -28,10 +29,8 @@ import pytest
 from sel_weave import nproc, tech
 from sel_weave.build import BUILD
 from sel_weave.cells import RELEASE, STYLES, TARGETS
-from sel_weave.signoff import ARC_TOLERANCE
 from sel_weave.verify import damage
-from sel_weave.verify.damage import (FAULTS, MARGIN_ERRORS, FaultWaiting, cdl_devices, grid_step,
-                                     liberty_margins, run_fault, under_rule)
+from sel_weave.verify.damage import FAULTS, FaultWaiting, cdl_devices, grid_step, run_fault, under_rule
 from sel_weave.views.lef import parse_lef
 
 OUT = Path(__file__).resolve().parents[1] / "build" / "damage_test"
@@ -41,7 +40,6 @@ ONE_CELL = ("abut-into", "abut-away")
 SAME_CELLS = {"m1-width": "m1-space", "cont-enclosure": "m1-space",
               "lvs-missing-device": "lvs-w-step", "lvs-extra-device": "lvs-w-step",
               "abut-away": "abut-into"}
-MARGIN_CELLS = 2
 WAITING = ("bootstrap-strap",)
 RUNNABLE = [f for f in FAULTS if f not in WAITING]
 WORKERS = max(2, nproc() or 2)
@@ -60,10 +58,6 @@ def pick(fault: str):
     return sorted(rng.sample(eligible, min(n, len(eligible))))
 
 
-def margin_cells():
-    return sorted(random.Random(f"{SEED}:liberty-margin").sample(RELEASE, MARGIN_CELLS))
-
-
 def _say(text):
     print(text)
     sys.__stdout__.write(text + "\n")
@@ -72,12 +66,10 @@ def _say(text):
 
 @pytest.fixture(scope="module")
 def outcomes():
-    """Every runnable fault on its cells and the Liberty margins, in parallel threads;
-    {fault: [Outcome]} and {'liberty-margin': [Margins]}."""
+    """Every runnable fault on its cells, in parallel threads; {fault: [Outcome]}."""
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
     plan = {f: pick(f) for f in RUNNABLE}
-    plan["liberty-margin"] = margin_cells()
     head = [f"fault suite seed {SEED}"] + [f"  {f}: {', '.join(cells)}" for f, cells in plan.items()]
     _say("\n".join(head))
     t0 = time.monotonic()
@@ -85,8 +77,6 @@ def outcomes():
 
     def one(fc):
         fault, cell = fc
-        if fault == "liberty-margin":
-            return liberty_margins(cell, OUT, SEED)
         try:
             return run_fault(fault, cell, OUT, SEED)
         except FaultWaiting as e:
@@ -171,7 +161,7 @@ def test_cut_node(outcomes):
 
 def test_halve_delay(outcomes):
     for o in _assert_caught(outcomes, "halve-delay"):
-        assert _names(o) == {"Liberty arc re-simulation"}
+        assert _names(o) == {"Liberty re-simulation (resim)"}
 
 
 # ------------------------------------------------------------------ kit DRC, one grid step past
@@ -284,24 +274,6 @@ def test_abut_away(outcomes):
         problems = _verdict(o.damaged, "abutment boundaries").detail.split("; ")
         assert len(problems) == 2 and all("leaves a gap of 0.005 um" in p for p in problems), o.report()
         assert _drc_rules(_verdict(o.damaged, "abutment kit DRC").detail), o.report()
-
-
-# ------------------------------------------------------------------ Liberty arc gate
-
-def test_liberty_margins(outcomes):
-    """The entry set 10.5 % above and below the simulated delay (must fail) and 9.5 % above
-    and below (must pass), each copy re-simulated through check_arc; the original passes."""
-    assert damage.ARC_TOLERANCE == ARC_TOLERANCE
-    runs = outcomes["liberty-margin"]
-    assert len({m.cell for m in runs}) == MARGIN_CELLS
-    for m in runs:
-        assert m.original.ok and m.original.tol == ARC_TOLERANCE, m.report()
-        assert [c.target for c in m.cases] == list(MARGIN_ERRORS)
-        for c in m.cases:
-            assert abs(c.check.liberty / c.check.simulated - (1 + c.target)) < 0.001, m.report()
-            assert abs(c.check.error - c.target) < 0.001, m.report()
-            assert c.check.ok == (abs(c.target) < ARC_TOLERANCE), m.report()
-        assert {c.target for c in m.cases if not c.check.ok} == {0.105, -0.105}, m.report()
 
 
 # ------------------------------------------------------------------ registry and CLI

@@ -1,5 +1,6 @@
-"""Committed Liberty files (libs/): OpenSTA reads them, they are reproducible, and their
-delays agree with a fresh simulation (the check catches a damaged table)."""
+"""Committed Liberty files (libs/): OpenSTA reads them and they are reproducible (one cell
+regenerated at both corners); the characterizer's energies keep their invariants. Their
+values against an independent simulation: tests/test_resim.py and the sign-off."""
 import re
 import shutil
 import subprocess
@@ -9,11 +10,11 @@ import pytest
 
 from sel_weave import nproc
 from sel_weave.fileio import change_one_byte, first_difference
-from sel_weave.characterize import ArcSpec, check_arc, characterize
+from sel_weave.characterize import characterize
 from sel_weave.characterize.extracted import extracted_netlists
 from sel_weave.characterize.logic import TruthTable, arc_states, function_expr, three_state_expr
 from sel_weave.views.liberty import render
-from sel_weave.views.libread import parse_file, values
+from sel_weave.views.libread import parse_file
 
 REPO = Path(__file__).resolve().parents[1]
 LIBS = {"typ": REPO / "libs" / "sel_weave_typ_1p20V_25C.lib",
@@ -22,7 +23,6 @@ WORK = REPO / "build" / "test_liberty"
 # The cheapest cell to characterize (docs/characterization-time.md): CI regenerates it at both
 # corners, and on a 2-core machine each corner costs its summed ngspice time over two.
 DETERMINISM_CELL = "sw_einv_tg_4"
-TOL = 0.10
 
 
 def _sta(lib: Path, tmp: Path) -> str:
@@ -40,20 +40,6 @@ def _problems(out: str):
 
 def _cells(lib: Path):
     return [g.args[0] for g in parse_file(lib).groups("cell")]
-
-
-def _first_arc(lib: Path, cell: str):
-    """The first timing group of the cell's first output with timing: (spec, i, j) at the
-    middle of its first delay table."""
-    c = parse_file(lib).group("cell", cell)
-    for pin in c.groups("pin"):
-        if pin.attr("direction") == "output" and pin.groups("timing"):
-            g = pin.groups("timing")[0]
-            name = next(n for n in ("cell_rise", "cell_fall") if g.groups(n))
-            rows = values(g.groups(name)[0])
-            spec = ArcSpec(g.attr("related_pin"), pin.args[0], g.attr("timing_type"), name, g.attr("when") or None)
-            return spec, len(rows) // 2, len(rows[0]) // 2
-    raise AssertionError(f"{cell} has no timing arc in {lib}")
 
 
 def _cell_block(text: str, cell: str) -> str:
@@ -134,42 +120,6 @@ def test_one_byte_changed_liberty_is_caught(regenerated, corner):
     assert sum(a != b for a, b in zip(damaged.read_bytes(), src.read_bytes())) == 1
     diff = _regeneration_differs(regenerated[corner], damaged)
     assert diff is not None and diff.startswith(what.split(":")[0] + " "), (what, diff)
-
-
-# ---------------------------------------------------------------- (c, d) trust
-
-def _halve_entry(src: Path, dst: Path, cell: str, spec: ArcSpec, i: int, j: int):
-    """Copy src to dst with entry [i][j] of the spec's table in the cell's first timing group halved."""
-    text = src.read_text()
-    start = text.index(f"  cell ({cell}) {{\n")
-    pos = text.index("      timing () {\n", start)
-    pos = text.index(f"        {spec.table} (", pos)
-    pos = text.index("values ( \\\n", pos) + len("values ( \\\n")
-    lines = text[pos:].split("\n")
-    row = lines[i]
-    head, body = row.split('"', 1)
-    body, tail = body.rsplit('"', 1)
-    vals = body.split(", ")
-    vals[j] = f"{float(vals[j]) / 2:.6g}"
-    lines[i] = f'{head}"{", ".join(vals)}"{tail}'
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(text[:pos] + "\n".join(lines))
-    return float(body.split(", ")[j])
-
-
-def test_halved_delay_is_caught():
-    cell = _cells(LIBS["typ"])[0]
-    spec, i, j = _first_arc(LIBS["typ"], cell)
-    damaged = WORK / "damaged_typ.lib"
-    before = _halve_entry(LIBS["typ"], damaged, cell, spec, i, j)
-    lib_d = parse_file(damaged).group("cell", cell)
-    assert lib_d is not None
-    net = _extracted(cell)[cell]
-    good = check_arc(LIBS["typ"], cell, "typ", spec, i, j, netlist=net, tol=TOL)
-    bad = check_arc(damaged, cell, "typ", spec, i, j, netlist=net, tol=TOL)
-    assert good.ok, good.describe()
-    assert abs(bad.liberty - before * 0.5e-9) < 1e-15      # the damaged entry was read
-    assert not bad.ok, f"halved entry passed the trust check: {bad.describe()}"
 
 
 # ---------------------------------------------------------------- arcs from the function

@@ -1,12 +1,12 @@
 """The sign-off report (see conftest.signoff), asserted per cell and per check: kit DRC 0,
 kit LVS match against the Hdl21 netlist, the schematic works over every input vector, the
 Magic extraction has the schematic's devices and pins and agrees with the library Verilog
-at tt and ss, no cell equals a kit cell, one Liberty arc re-simulated within 10 % (on the
+at tt and ss, no cell equals a kit cell, the Liberty entries agree with the independent re-simulation (on the
 schematic; the extracted error is reported); the abutment array is DRC-clean and the views regenerate byte-equal."""
 import pytest
 
 from sel_weave.cells import RELEASE, describe
-from sel_weave.signoff import ARC_TOLERANCE, LIBS, VIEW_FILES, view_differences
+from sel_weave.signoff import LIBS, VIEW_FILES, view_differences
 from sel_weave.verify.pex import load_summary
 
 
@@ -57,12 +57,12 @@ def test_not_a_kit_cell(signoff, name):
 
 
 @pytest.mark.parametrize("name", RELEASE)
-def test_liberty_arc_resimulated(signoff, name):
-    """One arc re-simulated on the cell's fresh Magic extraction lands within 10 % of the
-    committed typ Liberty (characterized on such extractions)."""
+def test_liberty_agrees_with_the_independent_bench(signoff, name):
+    """The cell's entries in both committed Liberty files (every entry type, sampled table
+    points) agree with the independent re-simulation on its fresh Magic extraction."""
     r = _cell(signoff, name)
-    assert r.arc_error == r.arc_error, r.arc or r.error
-    assert abs(r.arc_error) <= ARC_TOLERANCE, r.arc
+    assert r.liberty_entries > 100, r.error
+    assert not r.liberty_failures, "\n".join(r.liberty_failures[:20])
 
 
 def published_widths():

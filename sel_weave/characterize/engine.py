@@ -29,8 +29,7 @@ from .bench import CAP_SLEW_INDEX, Job, run_job, subckt_ports
 from .data import CellData, InputPin, LibraryData, OutputPin, PinCapacitance, PowerGroup, TimingGroup
 from .errors import CharError
 from .kitlib import Corner, corner_info
-from ..views.libread import floats, parse_file, values
-from .logic import (ArcState, TruthTable, arc_states, function_expr, parse_when, passive_sides,
+from .logic import (ArcState, TruthTable, arc_states, function_expr, passive_sides,
                     three_state_expr, when_expr)
 from .. import nproc
 from ..verify import sim as sim_module
@@ -426,132 +425,6 @@ class _FunctionOf:
         return dict(zip(self.tt.outputs, dict(self.tt.rows)[bits]))
 
 
-@dataclass(frozen=True)
-class ArcSpec:
-    """One Liberty table of one timing group: related pin -> output, timing_type, table
-    (cell_rise | cell_fall | rise_transition | fall_transition), `when` for conditional groups."""
-    related_pin: str
-    output: str
-    timing_type: str
-    table: str
-    when: Optional[str] = None
-
-
-_KIND = {"combinational": "comb", "three_state_enable": "tri", "three_state_disable": "tri"}
-
-
-def _state_for(t: Target, spec: ArcSpec) -> ArcState:
-    if spec.timing_type not in _KIND:
-        raise CharError(f"unsupported timing_type '{spec.timing_type}'")
-    if spec.table not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        raise CharError(f"unsupported table '{spec.table}'")
-    rising = spec.table in ("cell_rise", "rise_transition")
-    cands = [a for a in arc_states(t.tt)
-             if a.output == spec.output and a.related == spec.related_pin and a.kind == _KIND[spec.timing_type]]
-    if spec.timing_type == "three_state_enable":
-        cands = [a for a in cands if a.driven == (1 if rising else 0)]
-    elif spec.timing_type == "three_state_disable":
-        if spec.table not in ("cell_rise", "cell_fall"):
-            raise CharError("three_state_disable arcs have delays only")
-        cands = [a for a in cands if a.driven == (0 if rising else 1)]
-    if spec.when:
-        want = parse_when(spec.when)
-        cands = [a for a in cands if dict(a.side) == want]
-    if len(cands) != 1:
-        raise CharError(f"{t.name}: {spec} matches {len(cands)} arcs; give the `when` of a conditional group")
-    return cands[0]
-
-
-def simulate_arc(name: TargetLike, corner: str, arc_spec: ArcSpec, slew: float, load: float,
-                 netlist: Optional[str] = None) -> float:
-    """Re-simulate one Liberty table entry at (slew s, load F) with the same bench as
-    characterize(); returns seconds (delay, or transition for *_transition tables). For
-    three_state_disable the bench's method applies (smallest table load, see bench.py)."""
-    c = corner_info(corner)
-    t = name if isinstance(name, Target) else make_target(name, netlist=netlist)
-    if isinstance(name, Target) and netlist:
-        t = replace(make_target(name.name, function=_FunctionOf(name.tt), netlist=netlist, subckt=name.subckt,
-                                area=name.area), footprint=name.footprint)
-    a = _state_for(t, arc_spec)
-    with _private_root(corner, t.name) as run_dir:
-        job = _jobs(t, c, run_dir, only_arcs=[a], points=[(slew, load)])[0]
-        r = run_job(job, c)
-    rising = arc_spec.table in ("cell_rise", "rise_transition")
-    k = 0 if arc_spec.table.startswith("cell_") else 1
-    if a.kind == "comb":
-        return r[(slew, load)]["rise" if rising else "fall"][k]
-    if arc_spec.timing_type == "three_state_enable":
-        return r["enable"][(slew, load)][k]
-    return r["disable"][slew]
-
-
-@dataclass(frozen=True)
-class ArcCheck:
-    spec: ArcSpec
-    slew: float
-    load: float
-    liberty: float        # s
-    simulated: float      # s
-    tol: float
-
-    @property
-    def error(self) -> float:
-        """The Liberty entry's error against the re-simulation (the reference): an entry
-        10.5 % above the simulated delay reads +10.5 %, one 10.5 % below reads -10.5 %, so
-        the tolerance is the same on both sides of the truth."""
-        return (self.liberty - self.simulated) / self.simulated
-
-    @property
-    def ok(self) -> bool:
-        return abs(self.error) <= self.tol
-
-    def describe(self) -> str:
-        return (f"{self.spec.related_pin}->{self.spec.output} {self.spec.timing_type} {self.spec.table}"
-                f"{' when ' + self.spec.when if self.spec.when else ''} at slew {self.slew * 1e9:.4g} ns, "
-                f"load {self.load * 1e15:.4g} fF: Liberty {self.liberty * 1e12:.1f} ps, simulated "
-                f"{self.simulated * 1e12:.1f} ps (Liberty {self.error:+.1%} off it, tolerance {self.tol:.0%})")
-
-
-def _liberty_scale(lib, attr, base):
-    from .kitlib import _scale
-    return _scale(lib.attr(attr), base)
-
-
-def check_arc(lib_path, name: TargetLike, corner: str, spec: ArcSpec, i: int, j: int,
-              netlist: Optional[str] = None, tol: float = 0.10) -> ArcCheck:
-    """Liberty trust check: re-simulate entry [i][j] of one table of a Liberty file and compare."""
-    lib = parse_file(lib_path)
-    cname = name.name if isinstance(name, Target) else name
-    cell = lib.group("cell", cname)
-    if cell is None:
-        raise CharError(f"{lib_path}: no cell {cname}")
-    pin = cell.group("pin", spec.output)
-    if pin is None:
-        raise CharError(f"{lib_path}: {cname} has no pin {spec.output}")
-    found = [g for g in pin.groups("timing")
-             if g.attr("related_pin") == spec.related_pin and g.attr("timing_type", "combinational") == spec.timing_type
-             and (g.attr("when") or None) == (spec.when or None)]
-    if len(found) != 1:
-        raise CharError(f"{lib_path}: {cname}/{spec.output}: {len(found)} timing groups match {spec}")
-    tabs = found[0].groups(spec.table)
-    if len(tabs) != 1:
-        raise CharError(f"{lib_path}: timing group has no {spec.table}")
-    tg = tabs[0]
-    tu = _liberty_scale(lib, "time_unit", "s")
-    cap = lib.complex("capacitive_load_unit")
-    from .kitlib import _scale
-    cu = float(cap[0]) * _scale("1" + cap[1], "f")
-    tmpl = lib.group("lu_table_template", tg.args[0]) if tg.args else None
-    idx1 = tg.complex("index_1") or (tmpl and tmpl.complex("index_1"))
-    idx2 = tg.complex("index_2") or (tmpl and tmpl.complex("index_2"))
-    if not idx1 or not idx2:
-        raise CharError(f"{lib_path}: table without indices")
-    slew, load = floats(idx1[0])[i] * tu, floats(idx2[0])[j] * cu
-    value = values(tg)[i][j] * tu
-    sim = simulate_arc(name, corner, spec, slew, load, netlist=netlist)
-    return ArcCheck(spec, slew, load, value, sim, tol)
-
-
 def kit_target(cell: str, function, corner: str = "typ") -> Target:
     """A kit standard cell (e.g. sg13g2_mux2_1) as a Target: the kit's schematic SPICE, the
     area from the kit Liberty, and a logic function supplied by the caller (pins by name)."""
@@ -563,27 +436,3 @@ def kit_target(cell: str, function, corner: str = "typ") -> Target:
     spice = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     t = make_target(cell, function=function, netlist=str(spice), subckt=cell, area=float(g.attr("area")))
     return replace(t, source="kit schematic")
-
-
-def trust_arc(name: TargetLike, lib_path, netlist: Optional[str] = None, corner: str = "typ",
-              tol: float = 0.10) -> Tuple[str, float]:
-    """Liberty trust check with a fixed choice of arc: the first timing group of the cell's first
-    output in the Liberty file, its first delay table, at the middle of the table. Returns
-    (description, relative error of the Liberty entry against the re-simulation)."""
-    lib = parse_file(lib_path)
-    cname = name.name if isinstance(name, Target) else name
-    cell = lib.group("cell", cname)
-    if cell is None:
-        raise CharError(f"{lib_path}: no cell {cname}")
-    for pin in cell.groups("pin"):
-        if pin.attr("direction") != "output" or not pin.groups("timing"):
-            continue
-        g = pin.groups("timing")[0]
-        tname = next(n for n in ("cell_rise", "cell_fall") if g.groups(n))
-        tg = g.groups(tname)[0]
-        rows = values(tg)
-        spec = ArcSpec(g.attr("related_pin"), pin.args[0], g.attr("timing_type", "combinational"), tname,
-                       g.attr("when") or None)
-        chk = check_arc(lib_path, name, corner, spec, len(rows) // 2, len(rows[0]) // 2, netlist=netlist, tol=tol)
-        return chk.describe(), chk.error
-    raise CharError(f"{lib_path}: {cname} has no output with timing")

@@ -69,20 +69,6 @@ def when_expr(side: Sequence[Tuple[str, int]]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in side)
 
 
-def parse_when(text: str) -> Dict[str, int]:
-    """'!A1&S' -> {'A1': 0, 'S': 1}. Only plain conjunctions (what this package writes)."""
-    out = {}
-    for lit in text.replace("(", "").replace(")", "").replace("*", "&").replace(" ", "").split("&"):
-        if not lit:
-            continue
-        neg = lit.startswith("!")
-        name = lit[1:] if neg else lit
-        if not name.isidentifier():
-            raise CharError(f"cannot read when condition '{text}'")
-        out[name] = 0 if neg else 1
-    return out
-
-
 def sides(tt: TruthTable, related: str):
     others = [i for i in tt.inputs if i != related]
     for bits in itertools.product((0, 1), repeat=len(others)):

@@ -13,8 +13,9 @@ run; a fault is demonstrated only if the damaged copy is caught and the original
 The geometric faults are just past their rule: one grid step (0.005 um) under M1.b, under
 M1.a, short of Cnt.c; a device W one grid step off in the CDL; a LEF pin one grid step off
 its shape; a cell one grid step into or away from its neighbour in the abutment array.
-`under_rule` measures such a step back from a GDS. `liberty_margins` sets one Liberty entry
-so that the arc check reports +-10.5 % (must fail) and +-9.5 % (must pass).
+`under_rule` measures such a step back from a GDS. The Liberty faults are checked by the
+independent re-simulation (verify.resim); `damage_liberty` makes the copies of its own tests
+(tests/test_resim.py: a table x2 and x0.5, ..., and each tolerance just past on both sides).
 
     sel-weave damage --fault NAME CELL [--out DIR] [--seed N]
     sel-weave damage --list
@@ -50,8 +51,6 @@ DEFAULT_OUT = REPO / "build" / "damage"
 WAITING_BST = "waiting for the bulk-bootstrapped style (Release 2)"
 CORNER = "tt"             # extracted-simulation corner
 LIB_CORNER = "typ"        # Liberty corner of halve-delay
-ARC_TOLERANCE = 0.10      # the sign-off's Liberty trust bound (signoff.ARC_TOLERANCE)
-MARGIN_ERRORS = (0.105, -0.105, 0.095, -0.095)   # just past and just inside ARC_TOLERANCE
 
 
 def grid_step() -> int:
@@ -468,17 +467,17 @@ def _lef(cell, art, rundir) -> Verdict:
 
 
 def _liberty(cell, art, rundir) -> Verdict:
-    """The Liberty trust check: re-simulate the entry (characterize.check_arc) and compare
-    with the table, on the Magic extraction of the cell's layout (built in the work directory)."""
-    from ..characterize import ArcSpec, check_arc
-    e = art["entry"]
-    spec = ArcSpec(e["related_pin"], e["output"], e["timing_type"], e["table"], e["when"])
-    # check_arc simulates under build/char/<corner>/<cell>/ whatever the caller: one check
-    # of a cell at a time, or the original's and the copy's runs overwrite each other.
-    with _char_root(Path(rundir)), _HEAVY:
-        r = check_arc(art["liberty"], _char_target(cell, art, Path(rundir)), LIB_CORNER, spec,
-                      e["i"], e["j"], tol=ARC_TOLERANCE)
-    return Verdict("Liberty arc re-simulation", not r.ok, r.ok, r.describe())
+    """The Liberty check: the cell's entries against the independent re-simulation
+    (verify.resim, sampled table points) on the Magic extraction of the cell's layout, built
+    in the work directory."""
+    from . import resim
+    from .pex import extract
+    with _HEAVY:
+        net = extract(cell, art["gds"], Path(rundir) / "pex", circuit=_spec(cell).circuit)
+        r = resim.check([art["liberty"]], {cell: resim.cell_from_description(cell, net)},
+                        Path(rundir) / "resim", jobs=2, full=False)[0]
+    detail = "; ".join(r.failures[:3]) if r.failures else f"{len(r.entries)} entries agree"
+    return Verdict("Liberty re-simulation (resim)", not r.ok, r.ok, detail)
 
 
 _CHAR_LOCK = threading.Lock()
@@ -1272,20 +1271,6 @@ def _path_matches(stack, attrs, cell, e):
             and (ta.get("when") or None) == e["when"])
 
 
-def _resimulable(cell, art, e) -> bool:
-    """Whether check_arc can re-simulate the entry: one arc behind its timing group. (The
-    unconditional group that is the worst case over several side states is refused by
-    check_arc -- 'matches 2 arcs' -- so its entries are not drawn.)"""
-    from ..characterize import ArcSpec, CharError
-    from ..characterize.engine import _state_for
-    spec = ArcSpec(e["related_pin"], e["output"], e["timing_type"], e["table"], e["when"])
-    try:
-        _state_for(_char_target(cell, art), spec)
-    except CharError:
-        return False
-    return True
-
-
 def _write_entry(src: Path, dst: Path, cell: str, e: dict, value: str) -> Path:
     """Copy of the Liberty src with entry e set to `value` (text); raises unless exactly
     that entry reads back changed, to float(value)."""
@@ -1300,18 +1285,29 @@ def _write_entry(src: Path, dst: Path, cell: str, e: dict, value: str) -> Path:
     return dst
 
 
-def _resimulable_entries(cell, art) -> List[dict]:
-    entries = [e for e in _delay_entries(art["liberty"], cell)
-               if e["value"] > 0 and _resimulable(cell, art, e)]
+def _sampled_entries(cell, art) -> List[dict]:
+    """The cell's delay entries that the re-simulation samples (verify.resim._points): a
+    halved entry elsewhere in a table is not among its points."""
+    from .resim import _points
+    every = _delay_entries(art["liberty"], cell)
+
+    def table(e):
+        return tuple(e[k] for k in ("output", "related_pin", "timing_type", "when", "table"))
+    shape = {}
+    for e in every:
+        n_i, n_j = shape.get(table(e), (0, 0))
+        shape[table(e)] = (max(n_i, e["i"] + 1), max(n_j, e["j"] + 1))
+    entries = [e for e in every if e["value"] > 0 and
+               (e["i"], e["j"]) in _points(range(shape[table(e)][0]), range(shape[table(e)][1]), False)]
     if not entries:
-        raise DamageError(f"{cell}: the Liberty has no delay entry the arc check can re-simulate")
+        raise DamageError(f"{cell}: the Liberty has no delay entry at a sampled point")
     return entries
 
 
 def _apply_halve_delay(cell, workdir, rng):
     from ..views.liberty import num
     o = _liberty_original(cell, workdir)
-    e = rng.choice(_resimulable_entries(cell, o))
+    e = rng.choice(_sampled_entries(cell, o))
     dst = _write_entry(o["liberty"], Path(workdir) / "damaged" / f"{cell}.lib", cell, e,
                        num(e["value"] / 2))
     when = f" when {e['when']}" if e["when"] else ""
@@ -1319,70 +1315,6 @@ def _apply_halve_delay(cell, workdir, rng):
             f"{e['related_pin']}->{e['output']} {e['timing_type']} {e['table']}{when} "
             f"[{e['i']}][{e['j']}] halved {e['value']} -> {num(e['value'] / 2)} (Liberty from "
             f"{o['liberty_source']})")
-
-
-# ---- just past (and just inside) the Liberty arc tolerance
-@dataclass
-class MarginCase:
-    target: float             # the error this copy is set to give
-    value: str                # the entry as written in the copy (Liberty time unit)
-    liberty: Path
-    check: object             # characterize.ArcCheck of check_arc on the copy
-
-
-@dataclass
-class Margins:
-    cell: str
-    entry: dict
-    original: object          # ArcCheck of the original Liberty (must pass)
-    cases: List[MarginCase]
-    seconds: float = 0.0
-
-    def report(self) -> str:
-        e = self.entry
-        when = f" when {e['when']}" if e["when"] else ""
-        lines = [f"liberty-margin on {self.cell}: {e['related_pin']}->{e['output']} "
-                 f"{e['timing_type']} {e['table']}{when} [{e['i']}][{e['j']}] ({self.seconds:.1f} s)",
-                 f"  original {e['value']}: {'passes' if self.original.ok else 'FAILS'} -- "
-                 f"{self.original.describe()}"]
-        for c in self.cases:
-            lines.append(f"  set to {c.value} for {c.target:+.1%}: "
-                         f"{'passes' if c.check.ok else 'FAILS'} -- {c.check.describe()} "
-                         f"(error {c.check.error:+.3%})")
-        return "\n".join(lines)
-
-
-def liberty_margins(cell: str, out=None, seed: int = 0, errors=MARGIN_ERRORS) -> Margins:
-    """The Liberty arc gate at its edge. One re-simulable delay entry of the cell (drawn like
-    halve-delay's) is checked on the original Liberty (check_arc on the Magic extraction:
-    simulated S); then for each target error x a copy with that entry set to S * (1 + x), the
-    entry x off the simulation (the gate's error, (liberty - simulated) / simulated), goes
-    through check_arc again (a fresh simulation per copy). +-10.5 % must fail, +-9.5 % must
-    pass."""
-    from ..characterize import ArcSpec, check_arc
-    from ..views.liberty import num
-    t0 = time.monotonic()
-    work = Path(out or DEFAULT_OUT) / "liberty-margin" / cell
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    o = _liberty_original(cell, work)
-    e = random.Random(f"{seed}:liberty-margin:{cell}").choice(_resimulable_entries(cell, o))
-    spec = ArcSpec(e["related_pin"], e["output"], e["timing_type"], e["table"], e["when"])
-    with _HEAVY:
-        target = _char_target(cell, o, work)          # one extraction for every run
-
-    def check(lib: Path, where: str):
-        with _char_root(work / where), _HEAVY:
-            return check_arc(lib, target, LIB_CORNER, spec, e["i"], e["j"], tol=ARC_TOLERANCE)
-
-    base = check(o["liberty"], "check_original")
-    per_second = e["value"] / base.liberty           # Liberty time unit per second
-    cases = []
-    for x in errors:
-        value = num(base.simulated * (1 + x) * per_second)
-        lib = _write_entry(o["liberty"], work / "copies" / f"{cell}_{x:+.3f}.lib", cell, e, value)
-        cases.append(MarginCase(x, value, lib, check(lib, f"check_{x:+.3f}")))
-    return Margins(cell, e, base, cases, time.monotonic() - t0)
 
 
 def _gds_orig(cell, workdir):
@@ -1521,7 +1453,7 @@ _FAULTS = [
           "compares them.",
           _all, _apply_lef_pin_off, (_lef,), _lef_original),
     Fault("halve-delay", "a Liberty delay halved",
-          "A table value is data, not geometry: only re-simulating the arc finds it wrong.",
+          "A table value is data, not geometry: only re-simulating the entry finds it wrong.",
           _all, _apply_halve_delay, (_liberty,), _liberty_original),
 ]
 FAULTS: Dict[str, Fault] = {f.name: f for f in _FAULTS}
