@@ -25,9 +25,10 @@ Measured, per sampled point (seconds, farads, joules, watts):
                settled state over the window (the same expression on the currents at the
                window's end). Combinational arcs: output edge and the edge back, each in its
                own window. Passive power (an input toggle that switches no output): half of
-               the second input cycle's energy to each edge -- the rail charge of one edge
-               alone is mostly displacement charge that the other edge returns (+-0.3 fJ on
-               a mux2's data input), not dissipation;
+               the energy VDD delivers over the second input cycle (less leakage) to each
+               edge -- the rail charge of one edge alone is mostly displacement charge that
+               the other edge returns (+-0.3 fJ on a mux2's data input), and charge the input
+               pushes from rail to rail or into a held floating output is its driver's;
   capacitance  charge through the input source over an input edge / VDD, at the table slew
                nearest 100 ps, smallest table load, every side state (mean, min, max);
   Z capacitance a source ramps a floating output through the ammeter: charge / VDD;
@@ -498,6 +499,9 @@ def _figures(cell: Cell, sem: Semantics, r: Request, p: Optional[Plan], m: dict,
             i_static = -need(f"dc{x}_vdd") + need(f"dc{x}_vss") - (0.0 if r.kind == "passive" else sum(
                 abs(need(f"dc{x}_vo_{o.lower()}")) for o in cell.outputs))
         fig = {"energy": 0.5 * v * (q - i_static * (b - a)), "_window": k}
+        if r.kind == "passive":    # what the supply gives: over a cycle, charge the input moves
+            # between the rails or into a held floating output is the input driver's, not VDD's
+            fig["energy"] = v * (-need(f"{e}_qvdd") + need(f"dc{x}_vdd") * (b - a))
         edge = "rise" if rising else "fall"           # the input's edge; the output's for arcs
         if r.kind == "zcap":
             qz = need(f"{e}_qo_{r.pin}")
@@ -962,14 +966,19 @@ class Result:
     def ok(self) -> bool:
         return not self.failures
 
-    def worst(self) -> Dict[str, Tuple[float, float, int]]:
-        """Per entry type: (lowest ratio, highest ratio, entries) of Liberty / re-simulation."""
-        out: Dict[str, list] = {}
+    def worst(self) -> Dict[str, Tuple[float, float, int, int]]:
+        """Per entry type: (lowest ratio, highest ratio, entries, near zero) of Liberty /
+        re-simulation; the ratios over the entries at least ten floors from zero (a ratio of
+        two values at the measurement's resolution says nothing), the others counted apart."""
+        out: Dict[str, tuple] = {}
         for e in self.entries:
-            if e.limit or not e.simulated:
+            if e.limit:
                 continue
-            lo, hi, n = out.get(e.kind, (math.inf, -math.inf, 0))
-            out[e.kind] = (min(lo, e.ratio), max(hi, e.ratio), n + 1)
+            lo, hi, n, z = out.get(e.kind, (math.inf, -math.inf, 0, 0))
+            if abs(e.simulated) < 10 * e.floor:
+                out[e.kind] = (lo, hi, n + 1, z + 1)
+            else:
+                out[e.kind] = (min(lo, e.ratio), max(hi, e.ratio), n + 1, z)
         return out
 
 
@@ -1032,16 +1041,18 @@ def report(results: Sequence[Result], title: str) -> str:
              f"capacitance and leakage {POWER_TOL:.0%} (absolute floors for values near zero: "
              f"{FLOOR['delay'] * 1e12:g} ps, {FLOOR['power'] * 1e15:g} fJ, {FLOOR['cap'] * 1e15:g} fF, "
              f"{FLOOR['leak'] * 1e12:g} pW); max_capacitance: the transition at the largest slew and that load "
-             f"within max_transition (+{DELAY_TOL:.0%}).", ""]
+             f"within max_transition (+{DELAY_TOL:.0%}). Ratios are Liberty / re-simulation over the entries at "
+             "least ten floors from zero; the others (near zero) agree within their floor.", ""]
     for r in results:
-        lines += [f"## {r.lib.name} ({r.corner})", "", "| entry type | entries | lowest ratio | highest ratio |",
-                  "|---|---|---|---|"]
-        for kind, (lo, hi, n) in sorted(r.worst().items()):
-            lines.append(f"| {kind} | {n} | {lo:.3f} | {hi:.3f} |")
+        lines += [f"## {r.lib.name} ({r.corner})", "",
+                  "| entry type | entries | near zero | lowest ratio | highest ratio |", "|---|---|---|---|---|"]
+        for kind, (lo, hi, n, z) in sorted(r.worst().items()):
+            ratios = f"{lo:.3f} | {hi:.3f}" if n > z else "- | -"
+            lines.append(f"| {kind} | {n} | {z} | {ratios} |")
         limits = [e for e in r.entries if e.limit]
         if limits:
             worst = max(limits, key=lambda e: e.simulated / e.liberty)
-            lines.append(f"| max_capacitance (transition / limit) | {len(limits)} | - | "
+            lines.append(f"| max_capacitance (transition at the limit load / max_transition) | {len(limits)} | - | - | "
                          f"{worst.simulated / worst.liberty:.3f} |")
         lines += ["", f"{len(r.entries)} entries, {len(r.findings)} structural findings, "
                       f"{len(r.failures)} failures.", ""]

@@ -26,7 +26,8 @@ ENERGY_DEFINITION = (
     "VDD * (Q_VDD + Q_VSS) / 2 less VDD / 2 * |charge through the output| per edge; the cycle's sum is",
     "split between the two edges in proportion to the transistors' channel dissipation (ids * vds)",
     "in each edge's window less what moving the load dissipates. Passive (input pin) power: half of",
-    "an input cycle's energy to each edge, only in the states in which the pin switches no output.",
+    "the energy VDD delivers over an input cycle (less leakage) to each edge, only in the states in",
+    "which the pin switches no output.",
     "Three-state enable: the enable window's energy as above.",
 )
 

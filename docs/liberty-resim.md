@@ -1,0 +1,77 @@
+# Liberty against an independent re-simulation
+
+Every sampled Liberty entry beside the independent re-simulation (`sel_weave.verify.resim`),
+on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capacitance and leakage 15% (absolute floors for values near zero: 1 ps, 0.05 fJ, 0.02 fF, 0.5 pW); max_capacitance: the transition at the largest slew and that load within max_transition (+5%). Ratios are Liberty / re-simulation over the entries at least ten floors from zero; the others (near zero) agree within their floor.
+
+## sel_weave_typ_1p20V_25C.lib (typ)
+
+| entry type | entries | near zero | lowest ratio | highest ratio |
+|---|---|---|---|---|
+| cell_leakage_power | 24 | 0 | 1.000 | 1.000 |
+| combinational cell_fall | 600 | 0 | 0.999 | 1.001 |
+| combinational cell_rise | 600 | 0 | 0.999 | 1.001 |
+| combinational fall_transition | 600 | 0 | 1.000 | 1.005 |
+| combinational rise_transition | 600 | 0 | 0.999 | 1.004 |
+| input capacitance | 60 | 0 | 0.996 | 1.017 |
+| input fall_capacitance | 60 | 0 | 0.994 | 1.020 |
+| input fall_capacitance_range max | 60 | 0 | 1.000 | 1.017 |
+| input fall_capacitance_range min | 60 | 0 | 0.961 | 1.057 |
+| input rise_capacitance | 60 | 0 | 0.996 | 1.015 |
+| input rise_capacitance_range max | 60 | 0 | 1.000 | 1.017 |
+| input rise_capacitance_range min | 60 | 0 | 0.961 | 1.041 |
+| internal_power arc | 1200 | 0 | 0.996 | 1.017 |
+| internal_power disable | 72 | 10 | 0.949 | 1.078 |
+| internal_power enable | 120 | 0 | 0.995 | 1.015 |
+| internal_power passive | 504 | 252 | 1.000 | 1.004 |
+| leakage_power | 144 | 0 | 1.000 | 1.000 |
+| output capacitance | 12 | 0 | 1.000 | 1.004 |
+| output fall_capacitance | 12 | 0 | 1.000 | 1.006 |
+| output rise_capacitance | 12 | 0 | 1.000 | 1.002 |
+| three_state_disable cell_fall | 60 | 2 | 1.000 | 1.001 |
+| three_state_disable cell_rise | 60 | 0 | 1.000 | 1.001 |
+| three_state_disable fall_transition | 60 | 4 | 1.000 | 1.001 |
+| three_state_disable rise_transition | 60 | 4 | 1.000 | 1.001 |
+| three_state_enable cell_fall | 60 | 0 | 0.999 | 1.000 |
+| three_state_enable cell_rise | 60 | 1 | 0.999 | 1.000 |
+| three_state_enable fall_transition | 60 | 0 | 1.000 | 1.004 |
+| three_state_enable rise_transition | 60 | 0 | 1.000 | 1.003 |
+| max_capacitance (transition at the limit load / max_transition) | 180 | - | - | 1.004 |
+
+5580 entries, 0 structural findings, 0 failures.
+
+## sel_weave_slow_1p08V_125C.lib (slow)
+
+| entry type | entries | near zero | lowest ratio | highest ratio |
+|---|---|---|---|---|
+| cell_leakage_power | 24 | 0 | 1.000 | 1.000 |
+| combinational cell_fall | 600 | 0 | 0.999 | 1.001 |
+| combinational cell_rise | 600 | 0 | 0.999 | 1.002 |
+| combinational fall_transition | 600 | 0 | 1.000 | 1.003 |
+| combinational rise_transition | 600 | 0 | 1.000 | 1.001 |
+| input capacitance | 60 | 0 | 0.995 | 1.016 |
+| input fall_capacitance | 60 | 0 | 0.994 | 1.018 |
+| input fall_capacitance_range max | 60 | 0 | 1.000 | 1.018 |
+| input fall_capacitance_range min | 60 | 0 | 0.960 | 1.051 |
+| input rise_capacitance | 60 | 0 | 0.995 | 1.014 |
+| input rise_capacitance_range max | 60 | 0 | 1.000 | 1.018 |
+| input rise_capacitance_range min | 60 | 0 | 0.960 | 1.038 |
+| internal_power arc | 1200 | 0 | 0.995 | 1.013 |
+| internal_power disable | 72 | 12 | 0.934 | 1.122 |
+| internal_power enable | 120 | 0 | 0.997 | 1.012 |
+| internal_power passive | 504 | 252 | 1.000 | 1.004 |
+| leakage_power | 144 | 0 | 1.000 | 1.000 |
+| output capacitance | 12 | 0 | 1.000 | 1.005 |
+| output fall_capacitance | 12 | 0 | 1.000 | 1.008 |
+| output rise_capacitance | 12 | 0 | 1.000 | 1.003 |
+| three_state_disable cell_fall | 60 | 3 | 1.000 | 1.001 |
+| three_state_disable cell_rise | 60 | 3 | 1.000 | 1.000 |
+| three_state_disable fall_transition | 60 | 9 | 1.000 | 1.001 |
+| three_state_disable rise_transition | 60 | 12 | 1.000 | 1.000 |
+| three_state_enable cell_fall | 60 | 0 | 0.999 | 1.000 |
+| three_state_enable cell_rise | 60 | 1 | 1.000 | 1.000 |
+| three_state_enable fall_transition | 60 | 0 | 1.000 | 1.002 |
+| three_state_enable rise_transition | 60 | 0 | 1.000 | 1.001 |
+| max_capacitance (transition at the limit load / max_transition) | 180 | - | - | 1.003 |
+
+5580 entries, 0 structural findings, 0 failures.
+
