@@ -1074,6 +1074,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         from ..cells import RELEASE
+        from .kit import check_selected
+        check_selected()          # the kit this bench's models and decks are for
         names = a.cells or list(RELEASE)
         for p in a.libs:
             if not p.is_file():

@@ -17,8 +17,8 @@ einv: `Z = TE ? ~A : 1'bz` — style cm, drive 1. 5 sites (2.40 x 3.78 um, 9.072
 
 | pin | capacitance (fF) |
 |---|---|
-| A | 3.01 |
-| TE | 5.03 |
+| A | 3.14 |
+| TE | 5.15 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -31,11 +31,13 @@ einv: `Z = TE ? ~A : 1'bz` — style cm, drive 1. 5 sites (2.40 x 3.78 um, 9.072
 ## Energy per transition (internal, 10 fF load, fJ)
 
 - A->Z rise: 1.98
-- A->Z fall: 2.04
+- A->Z fall: 2.05
 - TE->Z rise: 7.00
 - TE->Z fall: 6.66
-- A (input pin) rise: 0.00
-- A (input pin) fall: 0.00
+- A (input pin) rise when !TE: -0.00
+- A (input pin) fall when !TE: -0.00
+- TE (input pin) fall when !A: -0.55
+- TE (input pin) fall when A: -0.67
 
 Leakage, average over input states: 0.0754 nW
 

@@ -17,8 +17,8 @@ einv: `Z = TE ? ~A : 1'bz` — style cm, drive 2. 8 sites (3.84 x 3.78 um, 14.51
 
 | pin | capacitance (fF) |
 |---|---|
-| A | 5.47 |
-| TE | 6.54 |
+| A | 5.76 |
+| TE | 6.82 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einv: `Z = TE ? ~A : 1'bz` — style cm, drive 2. 8 sites (3.84 x 3.78 um, 14.51
 - A->Z fall: 2.71
 - TE->Z rise: 11.88
 - TE->Z fall: 10.93
-- A (input pin) rise: 0.01
-- A (input pin) fall: 0.01
+- A (input pin) rise when !TE: -0.00
+- A (input pin) fall when !TE: -0.00
+- TE (input pin) fall when !A: -1.86
+- TE (input pin) fall when A: -2.01
 
 Leakage, average over input states: 0.111 nW
 

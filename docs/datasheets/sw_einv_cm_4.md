@@ -17,8 +17,8 @@ einv: `Z = TE ? ~A : 1'bz` — style cm, drive 4. 12 sites (5.76 x 3.78 um, 21.7
 
 | pin | capacitance (fF) |
 |---|---|
-| A | 10.86 |
-| TE | 9.20 |
+| A | 11.49 |
+| TE | 9.77 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einv: `Z = TE ? ~A : 1'bz` — style cm, drive 4. 12 sites (5.76 x 3.78 um, 21.7
 - A->Z fall: 5.23
 - TE->Z rise: 22.20
 - TE->Z fall: 20.28
-- A (input pin) rise: 0.02
-- A (input pin) fall: 0.02
+- A (input pin) rise when !TE: 0.00
+- A (input pin) fall when !TE: 0.00
+- TE (input pin) fall when !A: -5.46
+- TE (input pin) fall when A: -5.84
 
 Leakage, average over input states: 0.182 nW
 

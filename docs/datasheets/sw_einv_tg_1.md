@@ -17,8 +17,8 @@ einv: `Z = TE ? ~A : 1'bz` — style tg, drive 1. 6 sites (2.88 x 3.78 um, 10.88
 
 | pin | capacitance (fF) |
 |---|---|
-| A | 3.82 |
-| TE | 5.11 |
+| A | 3.83 |
+| TE | 5.27 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einv: `Z = TE ? ~A : 1'bz` — style tg, drive 1. 6 sites (2.88 x 3.78 um, 10.88
 - A->Z fall: 4.16
 - TE->Z rise: 5.22
 - TE->Z fall: 4.00
-- A (input pin) rise: 2.16
-- A (input pin) fall: 2.16
+- A (input pin) rise when !TE: 2.16
+- A (input pin) fall when !TE: 2.16
+- TE (input pin) fall when !A: 1.56
+- TE (input pin) fall when A: 0.85
 
 Leakage, average over input states: 0.0854 nW
 

@@ -18,7 +18,7 @@ einv: `Z = TE ? ~A : 1'bz` — style tg, drive 2. 8 sites (3.84 x 3.78 um, 14.51
 | pin | capacitance (fF) |
 |---|---|
 | A | 7.63 |
-| TE | 6.06 |
+| TE | 6.33 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einv: `Z = TE ? ~A : 1'bz` — style tg, drive 2. 8 sites (3.84 x 3.78 um, 14.51
 - A->Z fall: 7.09
 - TE->Z rise: 7.55
 - TE->Z fall: 5.13
-- A (input pin) rise: 4.73
-- A (input pin) fall: 4.73
+- A (input pin) rise when !TE: 4.81
+- A (input pin) fall when !TE: 4.81
+- TE (input pin) fall when !A: 2.11
+- TE (input pin) fall when A: 0.82
 
 Leakage, average over input states: 0.131 nW
 

@@ -18,7 +18,7 @@ einv: `Z = TE ? ~A : 1'bz` — style tg, drive 4. 14 sites (6.72 x 3.78 um, 25.4
 | pin | capacitance (fF) |
 |---|---|
 | A | 14.37 |
-| TE | 8.45 |
+| TE | 9.04 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einv: `Z = TE ? ~A : 1'bz` — style tg, drive 4. 14 sites (6.72 x 3.78 um, 25.4
 - A->Z fall: 15.60
 - TE->Z rise: 15.49
 - TE->Z fall: 10.15
-- A (input pin) rise: 8.83
-- A (input pin) fall: 8.83
+- A (input pin) rise when !TE: 8.90
+- A (input pin) fall when !TE: 8.90
+- TE (input pin) fall when !A: 1.42
+- TE (input pin) fall when A: -2.12
 
 Leakage, average over input states: 0.222 nW
 

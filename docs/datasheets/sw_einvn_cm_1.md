@@ -17,8 +17,8 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style cm, drive 1. 5 sites (2.40 x 3.78 um, 9.
 
 | pin | capacitance (fF) |
 |---|---|
-| A | 3.01 |
-| TE_B | 5.51 |
+| A | 3.14 |
+| TE_B | 5.53 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -30,12 +30,14 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style cm, drive 1. 5 sites (2.40 x 3.78 um, 9.
 
 ## Energy per transition (internal, 10 fF load, fJ)
 
-- A->Z rise: 1.98
+- A->Z rise: 1.99
 - A->Z fall: 2.04
 - TE_B->Z rise: 6.69
 - TE_B->Z fall: 6.86
-- A (input pin) rise: 0.00
-- A (input pin) fall: 0.00
+- A (input pin) rise when TE_B: -0.00
+- A (input pin) fall when TE_B: -0.00
+- TE_B (input pin) rise when !A: -1.30
+- TE_B (input pin) rise when A: -1.03
 
 Leakage, average over input states: 0.0842 nW
 

@@ -17,8 +17,8 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style cm, drive 2. 8 sites (3.84 x 3.78 um, 14
 
 | pin | capacitance (fF) |
 |---|---|
-| A | 5.47 |
-| TE_B | 7.49 |
+| A | 5.76 |
+| TE_B | 7.57 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style cm, drive 2. 8 sites (3.84 x 3.78 um, 14
 - A->Z fall: 2.71
 - TE_B->Z rise: 10.95
 - TE_B->Z fall: 11.11
-- A (input pin) rise: 0.00
-- A (input pin) fall: 0.00
+- A (input pin) rise when TE_B: 0.00
+- A (input pin) fall when TE_B: 0.00
+- TE_B (input pin) rise when !A: -3.21
+- TE_B (input pin) rise when A: -2.36
 
 Leakage, average over input states: 0.128 nW
 

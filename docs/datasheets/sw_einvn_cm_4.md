@@ -17,8 +17,8 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style cm, drive 4. 12 sites (5.76 x 3.78 um, 2
 
 | pin | capacitance (fF) |
 |---|---|
-| A | 10.86 |
-| TE_B | 10.94 |
+| A | 11.49 |
+| TE_B | 11.24 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style cm, drive 4. 12 sites (5.76 x 3.78 um, 2
 - A->Z fall: 5.23
 - TE_B->Z rise: 20.05
 - TE_B->Z fall: 20.40
-- A (input pin) rise: 0.02
-- A (input pin) fall: 0.02
+- A (input pin) rise when TE_B: 0.00
+- A (input pin) fall when TE_B: 0.00
+- TE_B (input pin) rise when !A: -7.93
+- TE_B (input pin) rise when A: -6.23
 
 Leakage, average over input states: 0.217 nW
 

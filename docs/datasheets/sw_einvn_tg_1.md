@@ -17,8 +17,8 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style tg, drive 1. 6 sites (2.88 x 3.78 um, 10
 
 | pin | capacitance (fF) |
 |---|---|
-| A | 3.82 |
-| TE_B | 5.75 |
+| A | 3.83 |
+| TE_B | 5.55 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -32,10 +32,12 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style tg, drive 1. 6 sites (2.88 x 3.78 um, 10
 
 - A->Z rise: 4.08
 - A->Z fall: 4.16
-- TE_B->Z rise: 4.39
+- TE_B->Z rise: 4.40
 - TE_B->Z fall: 4.92
-- A (input pin) rise: 2.16
-- A (input pin) fall: 2.16
+- A (input pin) rise when TE_B: 2.17
+- A (input pin) fall when TE_B: 2.17
+- TE_B (input pin) rise when !A: 0.26
+- TE_B (input pin) rise when A: 1.24
 
 Leakage, average over input states: 0.0893 nW
 

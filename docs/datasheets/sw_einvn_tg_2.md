@@ -18,7 +18,7 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style tg, drive 2. 8 sites (3.84 x 3.78 um, 14
 | pin | capacitance (fF) |
 |---|---|
 | A | 7.63 |
-| TE_B | 7.24 |
+| TE_B | 6.91 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style tg, drive 2. 8 sites (3.84 x 3.78 um, 14
 - A->Z fall: 7.09
 - TE_B->Z rise: 5.74
 - TE_B->Z fall: 6.57
-- A (input pin) rise: 4.73
-- A (input pin) fall: 4.73
+- A (input pin) rise when TE_B: 4.81
+- A (input pin) fall when TE_B: 4.81
+- TE_B (input pin) rise when !A: -0.21
+- TE_B (input pin) rise when A: 1.79
 
 Leakage, average over input states: 0.139 nW
 

@@ -18,7 +18,7 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style tg, drive 4. 14 sites (6.72 x 3.78 um, 2
 | pin | capacitance (fF) |
 |---|---|
 | A | 14.37 |
-| TE_B | 10.81 |
+| TE_B | 10.25 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
@@ -34,8 +34,10 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style tg, drive 4. 14 sites (6.72 x 3.78 um, 2
 - A->Z fall: 15.58
 - TE_B->Z rise: 10.86
 - TE_B->Z fall: 13.46
-- A (input pin) rise: 8.85
-- A (input pin) fall: 8.85
+- A (input pin) rise when TE_B: 8.91
+- A (input pin) fall when TE_B: 8.91
+- TE_B (input pin) rise when !A: -3.69
+- TE_B (input pin) rise when A: 0.83
 
 Leakage, average over input states: 0.237 nW
 

@@ -21,62 +21,56 @@ mux2: `X = S ? A1 : A0` — style cm, drive 1. 9 sites (4.32 x 3.78 um, 16.330 u
 
 | pin | capacitance (fF) |
 |---|---|
-| A0 | 3.05 |
-| A1 | 3.07 |
-| S | 6.49 |
+| A0 | 3.07 |
+| A1 | 3.09 |
+| S | 6.48 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
 | arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->X | !A1&!S | combinational | 121 / 130 (21 / 23) | 157 / 165 (65 / 59) | 193 / 201 (108 / 96) | 259 / 261 (200 / 171) |
-| A0->X | A1&!S | combinational | 121 / 130 (21 / 23) | 157 / 165 (65 / 59) | 193 / 201 (108 / 96) | 259 / 261 (200 / 171) |
-| A0->X |  | combinational | 121 / 130 (21 / 23) | 157 / 165 (65 / 59) | 193 / 201 (108 / 96) | 259 / 261 (200 / 171) |
-| A1->X | !A0&S | combinational | 119 / 131 (20 / 23) | 155 / 166 (64 / 59) | 191 / 202 (108 / 96) | 256 / 262 (200 / 171) |
-| A1->X | A0&S | combinational | 119 / 131 (20 / 23) | 155 / 166 (64 / 59) | 191 / 202 (108 / 96) | 256 / 262 (200 / 171) |
-| A1->X |  | combinational | 119 / 131 (20 / 23) | 155 / 166 (64 / 59) | 191 / 202 (108 / 96) | 256 / 262 (200 / 171) |
+| A0->X | !A1&!S | combinational | 121 / 131 (21 / 23) | 157 / 166 (65 / 59) | 193 / 201 (108 / 96) | 259 / 262 (200 / 171) |
+| A0->X | A1&!S | combinational | 121 / 131 (21 / 23) | 157 / 166 (65 / 59) | 193 / 201 (108 / 96) | 259 / 262 (200 / 171) |
+| A0->X |  | combinational | 121 / 131 (21 / 23) | 157 / 166 (65 / 59) | 193 / 201 (108 / 96) | 259 / 262 (200 / 171) |
+| A1->X | !A0&S | combinational | 119 / 132 (20 / 23) | 155 / 167 (64 / 59) | 191 / 202 (108 / 96) | 256 / 263 (200 / 171) |
+| A1->X | A0&S | combinational | 119 / 132 (20 / 23) | 155 / 167 (64 / 59) | 191 / 202 (108 / 96) | 256 / 263 (200 / 171) |
+| A1->X |  | combinational | 119 / 132 (20 / 23) | 155 / 167 (64 / 59) | 191 / 202 (108 / 96) | 256 / 263 (200 / 171) |
 | S->X | !A0&A1 | combinational | 97 / 106 (20 / 21) | 133 / 140 (64 / 58) | 169 / 175 (108 / 95) | 235 / 235 (200 / 170) |
 | S->X | A0&!A1 | combinational | 147 / 160 (21 / 23) | 183 / 195 (65 / 59) | 219 / 230 (108 / 96) | 285 / 290 (200 / 171) |
 | S->X |  | combinational | 147 / 160 (21 / 23) | 183 / 195 (65 / 59) | 219 / 230 (109 / 96) | 285 / 290 (200 / 171) |
 
 ## Energy per transition (internal, 10 fF load, fJ)
 
-- A0->X rise when !A1&!S: 8.56
-- A0->X fall when !A1&!S: 8.20
-- A0->X rise when A1&!S: 8.56
-- A0->X fall when A1&!S: 8.20
-- A0->X rise: 8.56
-- A0->X fall: 8.20
-- A1->X rise when !A0&S: 8.51
-- A1->X fall when !A0&S: 8.15
-- A1->X rise when A0&S: 8.51
-- A1->X fall when A0&S: 8.15
-- A1->X rise: 8.51
-- A1->X fall: 8.15
-- S->X rise when !A0&A1: 8.99
+- A0->X rise when !A1&!S: 8.58
+- A0->X fall when !A1&!S: 8.27
+- A0->X rise when A1&!S: 8.58
+- A0->X fall when A1&!S: 8.27
+- A0->X rise: 8.58
+- A0->X fall: 8.27
+- A1->X rise when !A0&S: 8.54
+- A1->X fall when !A0&S: 8.22
+- A1->X rise when A0&S: 8.53
+- A1->X fall when A0&S: 8.22
+- A1->X rise: 8.54
+- A1->X fall: 8.22
+- S->X rise when !A0&A1: 9.01
 - S->X fall when !A0&A1: 8.82
-- S->X rise when A0&!A1: 12.72
-- S->X fall when A0&!A1: 12.57
-- S->X rise: 10.85
-- S->X fall: 10.70
-- A0 (input pin) rise when !A1&S: 0.00
-- A0 (input pin) fall when !A1&S: 0.00
-- A0 (input pin) rise when A1&S: 0.01
-- A0 (input pin) fall when A1&S: 0.01
-- A0 (input pin) rise: 0.00
-- A0 (input pin) fall: 0.00
-- A1 (input pin) rise when !A0&!S: 0.00
-- A1 (input pin) fall when !A0&!S: 0.00
-- A1 (input pin) rise when A0&!S: 0.01
-- A1 (input pin) fall when A0&!S: 0.01
-- A1 (input pin) rise: 0.00
-- A1 (input pin) fall: 0.00
+- S->X rise when A0&!A1: 12.76
+- S->X fall when A0&!A1: 12.60
+- S->X rise: 10.89
+- S->X fall: 10.71
+- A0 (input pin) rise when !A1&S: 0.01
+- A0 (input pin) fall when !A1&S: 0.01
+- A0 (input pin) rise when A1&S: 0.02
+- A0 (input pin) fall when A1&S: 0.02
+- A1 (input pin) rise when !A0&!S: 0.01
+- A1 (input pin) fall when !A0&!S: 0.01
+- A1 (input pin) rise when A0&!S: 0.02
+- A1 (input pin) fall when A0&!S: 0.02
 - S (input pin) rise when !A0&!A1: 3.72
 - S (input pin) fall when !A0&!A1: 3.72
 - S (input pin) rise when A0&A1: 3.60
 - S (input pin) fall when A0&A1: 3.60
-- S (input pin) rise: 3.66
-- S (input pin) fall: 3.66
 
 Leakage, average over input states: 0.167 nW
 

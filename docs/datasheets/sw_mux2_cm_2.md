@@ -21,62 +21,56 @@ mux2: `X = S ? A1 : A0` — style cm, drive 2. 10 sites (4.80 x 3.78 um, 18.144 
 
 | pin | capacitance (fF) |
 |---|---|
-| A0 | 3.05 |
-| A1 | 3.07 |
-| S | 6.49 |
+| A0 | 3.07 |
+| A1 | 3.09 |
+| S | 6.48 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
 | arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->X | !A1&!S | combinational | 139 / 153 (26 / 29) | 161 / 177 (47 / 49) | 184 / 201 (69 / 68) | 220 / 237 (112 / 104) |
-| A0->X | A1&!S | combinational | 139 / 153 (26 / 29) | 161 / 177 (47 / 49) | 184 / 201 (69 / 68) | 220 / 237 (112 / 104) |
-| A0->X |  | combinational | 139 / 153 (26 / 29) | 161 / 177 (47 / 49) | 184 / 201 (69 / 68) | 220 / 237 (112 / 104) |
-| A1->X | !A0&S | combinational | 136 / 154 (26 / 30) | 158 / 178 (47 / 49) | 181 / 202 (68 / 68) | 217 / 238 (112 / 104) |
-| A1->X | A0&S | combinational | 136 / 154 (26 / 30) | 158 / 178 (47 / 49) | 181 / 202 (68 / 68) | 217 / 238 (112 / 104) |
-| A1->X |  | combinational | 136 / 154 (26 / 30) | 158 / 178 (47 / 49) | 181 / 202 (68 / 68) | 217 / 238 (112 / 104) |
+| A0->X | !A1&!S | combinational | 139 / 154 (26 / 29) | 161 / 177 (47 / 49) | 184 / 201 (69 / 68) | 220 / 237 (112 / 104) |
+| A0->X | A1&!S | combinational | 139 / 154 (26 / 29) | 161 / 177 (47 / 49) | 184 / 201 (69 / 68) | 220 / 237 (112 / 104) |
+| A0->X |  | combinational | 139 / 154 (26 / 29) | 161 / 177 (47 / 49) | 184 / 201 (69 / 68) | 220 / 237 (112 / 104) |
+| A1->X | !A0&S | combinational | 136 / 155 (26 / 30) | 158 / 178 (47 / 49) | 181 / 202 (68 / 68) | 217 / 238 (112 / 104) |
+| A1->X | A0&S | combinational | 136 / 155 (26 / 30) | 158 / 178 (47 / 49) | 181 / 202 (68 / 68) | 217 / 238 (112 / 104) |
+| A1->X |  | combinational | 136 / 155 (26 / 30) | 158 / 178 (47 / 49) | 181 / 202 (68 / 68) | 217 / 238 (112 / 104) |
 | S->X | !A0&A1 | combinational | 115 / 128 (25 / 28) | 137 / 151 (47 / 48) | 160 / 175 (68 / 67) | 196 / 210 (112 / 103) |
 | S->X | A0&!A1 | combinational | 163 / 182 (26 / 30) | 185 / 206 (47 / 49) | 208 / 229 (69 / 68) | 244 / 265 (112 / 104) |
 | S->X |  | combinational | 163 / 182 (26 / 30) | 185 / 206 (47 / 49) | 208 / 229 (69 / 68) | 244 / 265 (112 / 104) |
 
 ## Energy per transition (internal, 10 fF load, fJ)
 
-- A0->X rise when !A1&!S: 12.35
-- A0->X fall when !A1&!S: 12.07
-- A0->X rise when A1&!S: 12.35
-- A0->X fall when A1&!S: 12.07
-- A0->X rise: 12.35
-- A0->X fall: 12.07
-- A1->X rise when !A0&S: 12.29
-- A1->X fall when !A0&S: 12.01
-- A1->X rise when A0&S: 12.29
-- A1->X fall when A0&S: 12.01
-- A1->X rise: 12.29
-- A1->X fall: 12.01
-- S->X rise when !A0&A1: 12.81
+- A0->X rise when !A1&!S: 12.37
+- A0->X fall when !A1&!S: 12.14
+- A0->X rise when A1&!S: 12.37
+- A0->X fall when A1&!S: 12.14
+- A0->X rise: 12.37
+- A0->X fall: 12.14
+- A1->X rise when !A0&S: 12.31
+- A1->X fall when !A0&S: 12.08
+- A1->X rise when A0&S: 12.31
+- A1->X fall when A0&S: 12.08
+- A1->X rise: 12.31
+- A1->X fall: 12.08
+- S->X rise when !A0&A1: 12.83
 - S->X fall when !A0&A1: 12.69
-- S->X rise when A0&!A1: 16.33
-- S->X fall when A0&!A1: 16.38
-- S->X rise: 14.57
-- S->X fall: 14.53
-- A0 (input pin) rise when !A1&S: 0.00
-- A0 (input pin) fall when !A1&S: 0.00
-- A0 (input pin) rise when A1&S: 0.01
-- A0 (input pin) fall when A1&S: 0.01
-- A0 (input pin) rise: 0.00
-- A0 (input pin) fall: 0.00
-- A1 (input pin) rise when !A0&!S: 0.00
-- A1 (input pin) fall when !A0&!S: 0.00
-- A1 (input pin) rise when A0&!S: 0.01
-- A1 (input pin) fall when A0&!S: 0.01
-- A1 (input pin) rise: 0.00
-- A1 (input pin) fall: 0.00
+- S->X rise when A0&!A1: 16.37
+- S->X fall when A0&!A1: 16.42
+- S->X rise: 14.60
+- S->X fall: 14.55
+- A0 (input pin) rise when !A1&S: 0.01
+- A0 (input pin) fall when !A1&S: 0.01
+- A0 (input pin) rise when A1&S: 0.02
+- A0 (input pin) fall when A1&S: 0.02
+- A1 (input pin) rise when !A0&!S: 0.01
+- A1 (input pin) fall when !A0&!S: 0.01
+- A1 (input pin) rise when A0&!S: 0.02
+- A1 (input pin) fall when A0&!S: 0.02
 - S (input pin) rise when !A0&!A1: 3.73
 - S (input pin) fall when !A0&!A1: 3.73
-- S (input pin) rise when A0&A1: 3.61
-- S (input pin) fall when A0&A1: 3.61
-- S (input pin) rise: 3.67
-- S (input pin) fall: 3.67
+- S (input pin) rise when A0&A1: 3.60
+- S (input pin) fall when A0&A1: 3.60
 
 Leakage, average over input states: 0.216 nW
 

@@ -21,62 +21,56 @@ mux2: `X = S ? A1 : A0` — style cm, drive 4. 13 sites (6.24 x 3.78 um, 23.587 
 
 | pin | capacitance (fF) |
 |---|---|
-| A0 | 3.05 |
-| A1 | 3.07 |
-| S | 6.49 |
+| A0 | 3.07 |
+| A1 | 3.09 |
+| S | 6.48 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
 | arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->X | !A1&!S | combinational | 176 / 204 (40 / 47) | 192 / 221 (51 / 58) | 209 / 239 (62 / 69) | 233 / 264 (83 / 88) |
-| A0->X | A1&!S | combinational | 176 / 204 (40 / 47) | 192 / 221 (51 / 58) | 209 / 239 (62 / 69) | 233 / 264 (83 / 88) |
-| A0->X |  | combinational | 176 / 204 (40 / 47) | 192 / 221 (51 / 58) | 209 / 239 (62 / 69) | 233 / 264 (83 / 88) |
-| A1->X | !A0&S | combinational | 174 / 205 (39 / 47) | 190 / 222 (50 / 58) | 206 / 240 (62 / 69) | 230 / 265 (83 / 89) |
-| A1->X | A0&S | combinational | 174 / 205 (39 / 47) | 190 / 222 (50 / 58) | 206 / 240 (62 / 69) | 230 / 265 (83 / 89) |
-| A1->X |  | combinational | 174 / 205 (39 / 47) | 190 / 222 (50 / 58) | 206 / 240 (62 / 69) | 230 / 265 (83 / 89) |
+| A0->X | !A1&!S | combinational | 176 / 204 (40 / 47) | 192 / 222 (51 / 58) | 209 / 239 (62 / 69) | 233 / 265 (83 / 88) |
+| A0->X | A1&!S | combinational | 176 / 204 (40 / 47) | 192 / 222 (51 / 58) | 209 / 239 (62 / 69) | 233 / 265 (83 / 88) |
+| A0->X |  | combinational | 176 / 204 (40 / 47) | 192 / 222 (51 / 58) | 209 / 239 (62 / 69) | 233 / 265 (83 / 88) |
+| A1->X | !A0&S | combinational | 174 / 205 (39 / 47) | 190 / 223 (50 / 58) | 206 / 240 (62 / 69) | 230 / 266 (83 / 89) |
+| A1->X | A0&S | combinational | 174 / 205 (39 / 47) | 190 / 223 (50 / 58) | 206 / 240 (62 / 69) | 230 / 266 (83 / 89) |
+| A1->X |  | combinational | 174 / 205 (39 / 47) | 190 / 223 (50 / 58) | 206 / 240 (62 / 69) | 230 / 266 (83 / 89) |
 | S->X | !A0&A1 | combinational | 153 / 176 (39 / 47) | 169 / 193 (50 / 58) | 185 / 211 (62 / 69) | 209 / 236 (83 / 88) |
 | S->X | A0&!A1 | combinational | 199 / 231 (40 / 47) | 215 / 249 (51 / 58) | 231 / 266 (62 / 69) | 255 / 292 (83 / 89) |
 | S->X |  | combinational | 199 / 231 (40 / 47) | 215 / 249 (51 / 58) | 231 / 266 (62 / 69) | 255 / 292 (83 / 89) |
 
 ## Energy per transition (internal, 10 fF load, fJ)
 
-- A0->X rise when !A1&!S: 20.62
-- A0->X fall when !A1&!S: 20.76
-- A0->X rise when A1&!S: 20.62
-- A0->X fall when A1&!S: 20.76
-- A0->X rise: 20.62
-- A0->X fall: 20.76
-- A1->X rise when !A0&S: 20.53
-- A1->X fall when !A0&S: 20.68
-- A1->X rise when A0&S: 20.53
-- A1->X fall when A0&S: 20.68
-- A1->X rise: 20.53
-- A1->X fall: 20.68
-- S->X rise when !A0&A1: 21.14
-- S->X fall when !A0&A1: 21.39
-- S->X rise when A0&!A1: 24.34
-- S->X fall when A0&!A1: 24.97
-- S->X rise: 22.74
-- S->X fall: 23.18
-- A0 (input pin) rise when !A1&S: 0.00
-- A0 (input pin) fall when !A1&S: 0.00
-- A0 (input pin) rise when A1&S: 0.01
-- A0 (input pin) fall when A1&S: 0.01
-- A0 (input pin) rise: 0.00
-- A0 (input pin) fall: 0.00
-- A1 (input pin) rise when !A0&!S: 0.00
-- A1 (input pin) fall when !A0&!S: 0.00
-- A1 (input pin) rise when A0&!S: 0.01
-- A1 (input pin) fall when A0&!S: 0.01
-- A1 (input pin) rise: 0.00
-- A1 (input pin) fall: 0.00
+- A0->X rise when !A1&!S: 20.66
+- A0->X fall when !A1&!S: 20.85
+- A0->X rise when A1&!S: 20.66
+- A0->X fall when A1&!S: 20.85
+- A0->X rise: 20.66
+- A0->X fall: 20.85
+- A1->X rise when !A0&S: 20.58
+- A1->X fall when !A0&S: 20.79
+- A1->X rise when A0&S: 20.58
+- A1->X fall when A0&S: 20.79
+- A1->X rise: 20.58
+- A1->X fall: 20.79
+- S->X rise when !A0&A1: 21.18
+- S->X fall when !A0&A1: 21.43
+- S->X rise when A0&!A1: 24.40
+- S->X fall when A0&!A1: 25.02
+- S->X rise: 22.79
+- S->X fall: 23.22
+- A0 (input pin) rise when !A1&S: 0.01
+- A0 (input pin) fall when !A1&S: 0.01
+- A0 (input pin) rise when A1&S: 0.02
+- A0 (input pin) fall when A1&S: 0.02
+- A1 (input pin) rise when !A0&!S: 0.01
+- A1 (input pin) fall when !A0&!S: 0.01
+- A1 (input pin) rise when A0&!S: 0.02
+- A1 (input pin) fall when A0&!S: 0.02
 - S (input pin) rise when !A0&!A1: 3.74
 - S (input pin) fall when !A0&!A1: 3.74
 - S (input pin) rise when A0&A1: 3.61
 - S (input pin) fall when A0&A1: 3.61
-- S (input pin) rise: 3.67
-- S (input pin) fall: 3.67
 
 Leakage, average over input states: 0.314 nW
 

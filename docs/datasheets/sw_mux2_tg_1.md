@@ -63,20 +63,14 @@ mux2: `X = S ? A1 : A0` — style tg, drive 1. 10 sites (4.80 x 3.78 um, 18.144 
 - A0 (input pin) fall when !A1&S: 2.59
 - A0 (input pin) rise when A1&S: 2.59
 - A0 (input pin) fall when A1&S: 2.59
-- A0 (input pin) rise: 2.59
-- A0 (input pin) fall: 2.59
 - A1 (input pin) rise when !A0&!S: 2.41
 - A1 (input pin) fall when !A0&!S: 2.41
 - A1 (input pin) rise when A0&!S: 2.41
 - A1 (input pin) fall when A0&!S: 2.41
-- A1 (input pin) rise: 2.41
-- A1 (input pin) fall: 2.41
 - S (input pin) rise when !A0&!A1: 3.96
 - S (input pin) fall when !A0&!A1: 3.96
 - S (input pin) rise when A0&A1: 3.87
 - S (input pin) fall when A0&A1: 3.87
-- S (input pin) rise: 3.91
-- S (input pin) fall: 3.91
 
 Leakage, average over input states: 0.215 nW
 

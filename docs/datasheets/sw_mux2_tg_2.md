@@ -57,26 +57,20 @@ mux2: `X = S ? A1 : A0` — style tg, drive 2. 12 sites (5.76 x 3.78 um, 21.773 
 - S->X fall when !A0&A1: 13.44
 - S->X rise when A0&!A1: 17.17
 - S->X fall when A0&!A1: 17.42
-- S->X rise: 15.24
+- S->X rise: 15.25
 - S->X fall: 15.43
 - A0 (input pin) rise when !A1&S: 2.59
 - A0 (input pin) fall when !A1&S: 2.59
 - A0 (input pin) rise when A1&S: 2.59
 - A0 (input pin) fall when A1&S: 2.59
-- A0 (input pin) rise: 2.59
-- A0 (input pin) fall: 2.59
 - A1 (input pin) rise when !A0&!S: 2.41
 - A1 (input pin) fall when !A0&!S: 2.41
 - A1 (input pin) rise when A0&!S: 2.41
 - A1 (input pin) fall when A0&!S: 2.41
-- A1 (input pin) rise: 2.41
-- A1 (input pin) fall: 2.41
 - S (input pin) rise when !A0&!A1: 3.97
 - S (input pin) fall when !A0&!A1: 3.97
 - S (input pin) rise when A0&A1: 3.87
 - S (input pin) fall when A0&A1: 3.87
-- S (input pin) rise: 3.92
-- S (input pin) fall: 3.92
 
 Leakage, average over input states: 0.264 nW
 

@@ -41,42 +41,36 @@ mux2: `X = S ? A1 : A0` — style tg, drive 4. 15 sites (7.20 x 3.78 um, 27.216 
 
 ## Energy per transition (internal, 10 fF load, fJ)
 
-- A0->X rise when !A1&!S: 21.79
-- A0->X fall when !A1&!S: 22.34
-- A0->X rise when A1&!S: 21.79
-- A0->X fall when A1&!S: 22.34
-- A0->X rise: 21.79
-- A0->X fall: 22.34
-- A1->X rise when !A0&S: 20.95
-- A1->X fall when !A0&S: 21.52
-- A1->X rise when A0&S: 20.95
-- A1->X fall when A0&S: 21.52
-- A1->X rise: 20.95
-- A1->X fall: 21.52
-- S->X rise when !A0&A1: 21.63
-- S->X fall when !A0&A1: 22.18
-- S->X rise when A0&!A1: 25.13
+- A0->X rise when !A1&!S: 21.81
+- A0->X fall when !A1&!S: 22.36
+- A0->X rise when A1&!S: 21.81
+- A0->X fall when A1&!S: 22.36
+- A0->X rise: 21.81
+- A0->X fall: 22.36
+- A1->X rise when !A0&S: 20.97
+- A1->X fall when !A0&S: 21.53
+- A1->X rise when A0&S: 20.97
+- A1->X fall when A0&S: 21.53
+- A1->X rise: 20.97
+- A1->X fall: 21.53
+- S->X rise when !A0&A1: 21.64
+- S->X fall when !A0&A1: 22.19
+- S->X rise when A0&!A1: 25.14
 - S->X fall when A0&!A1: 25.82
-- S->X rise: 23.38
-- S->X fall: 24.00
+- S->X rise: 23.39
+- S->X fall: 24.01
 - A0 (input pin) rise when !A1&S: 2.59
 - A0 (input pin) fall when !A1&S: 2.59
 - A0 (input pin) rise when A1&S: 2.59
 - A0 (input pin) fall when A1&S: 2.59
-- A0 (input pin) rise: 2.59
-- A0 (input pin) fall: 2.59
 - A1 (input pin) rise when !A0&!S: 2.41
 - A1 (input pin) fall when !A0&!S: 2.41
 - A1 (input pin) rise when A0&!S: 2.41
 - A1 (input pin) fall when A0&!S: 2.41
-- A1 (input pin) rise: 2.41
-- A1 (input pin) fall: 2.41
 - S (input pin) rise when !A0&!A1: 3.98
 - S (input pin) fall when !A0&!A1: 3.98
 - S (input pin) rise when A0&A1: 3.87
 - S (input pin) fall when A0&A1: 3.87
-- S (input pin) rise: 3.93
-- S (input pin) fall: 3.93
 
 Leakage, average over input states: 0.362 nW
 

@@ -21,62 +21,56 @@ mux2i: `Y = ~(S ? A1 : A0)` — style cm, drive 1. 7 sites (3.36 x 3.78 um, 12.7
 
 | pin | capacitance (fF) |
 |---|---|
-| A0 | 2.99 |
-| A1 | 3.07 |
-| S | 6.49 |
+| A0 | 3.01 |
+| A1 | 3.09 |
+| S | 6.48 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
 | arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->Y | !A1&!S | combinational | 73 / 73 (39 / 33) | 141 / 128 (130 / 102) | 209 / 183 (221 / 172) | 344 / 290 (406 / 313) |
-| A0->Y | A1&!S | combinational | 73 / 73 (39 / 33) | 141 / 128 (130 / 102) | 209 / 183 (221 / 172) | 344 / 290 (406 / 313) |
-| A0->Y |  | combinational | 73 / 73 (39 / 33) | 141 / 128 (130 / 102) | 209 / 183 (221 / 172) | 344 / 290 (406 / 313) |
-| A1->Y | !A0&S | combinational | 74 / 72 (39 / 32) | 142 / 126 (131 / 101) | 211 / 181 (222 / 170) | 345 / 288 (408 / 311) |
-| A1->Y | A0&S | combinational | 74 / 72 (39 / 32) | 142 / 126 (131 / 101) | 211 / 181 (222 / 170) | 345 / 288 (408 / 311) |
-| A1->Y |  | combinational | 74 / 72 (39 / 32) | 142 / 126 (131 / 101) | 211 / 181 (222 / 170) | 345 / 288 (408 / 311) |
+| A0->Y | !A1&!S | combinational | 73 / 73 (39 / 33) | 141 / 128 (130 / 102) | 210 / 183 (221 / 172) | 344 / 290 (406 / 313) |
+| A0->Y | A1&!S | combinational | 73 / 73 (39 / 33) | 141 / 128 (130 / 102) | 210 / 183 (221 / 172) | 344 / 290 (406 / 313) |
+| A0->Y |  | combinational | 73 / 73 (39 / 33) | 141 / 128 (130 / 102) | 210 / 183 (221 / 172) | 344 / 290 (406 / 313) |
+| A1->Y | !A0&S | combinational | 74 / 72 (39 / 32) | 143 / 126 (131 / 101) | 211 / 181 (222 / 170) | 345 / 288 (408 / 311) |
+| A1->Y | A0&S | combinational | 74 / 72 (39 / 32) | 143 / 126 (131 / 101) | 211 / 181 (222 / 170) | 345 / 288 (408 / 311) |
+| A1->Y |  | combinational | 74 / 72 (39 / 32) | 143 / 126 (131 / 101) | 211 / 181 (222 / 170) | 345 / 288 (408 / 311) |
 | S->Y | !A0&A1 | combinational | 50 / 50 (33 / 27) | 117 / 106 (126 / 98) | 184 / 161 (219 / 169) | 318 / 269 (406 / 311) |
 | S->Y | A0&!A1 | combinational | 103 / 100 (35 / 31) | 169 / 152 (128 / 101) | 235 / 204 (221 / 171) | 367 / 308 (408 / 313) |
 | S->Y |  | combinational | 103 / 100 (36 / 32) | 169 / 152 (128 / 102) | 235 / 204 (221 / 171) | 367 / 308 (408 / 313) |
 
 ## Energy per transition (internal, 10 fF load, fJ)
 
-- A0->Y rise when !A1&!S: 3.68
-- A0->Y fall when !A1&!S: 4.10
-- A0->Y rise when A1&!S: 3.68
-- A0->Y fall when A1&!S: 4.10
-- A0->Y rise: 3.68
-- A0->Y fall: 4.10
-- A1->Y rise when !A0&S: 3.66
-- A1->Y fall when !A0&S: 4.08
-- A1->Y rise when A0&S: 3.66
-- A1->Y fall when A0&S: 4.08
-- A1->Y rise: 3.66
-- A1->Y fall: 4.08
+- A0->Y rise when !A1&!S: 3.71
+- A0->Y fall when !A1&!S: 4.11
+- A0->Y rise when A1&!S: 3.71
+- A0->Y fall when A1&!S: 4.11
+- A0->Y rise: 3.71
+- A0->Y fall: 4.11
+- A1->Y rise when !A0&S: 3.70
+- A1->Y fall when !A0&S: 4.09
+- A1->Y rise when A0&S: 3.70
+- A1->Y fall when A0&S: 4.09
+- A1->Y rise: 3.70
+- A1->Y fall: 4.09
 - S->Y rise when !A0&A1: 4.36
-- S->Y fall when !A0&A1: 4.64
-- S->Y rise when A0&!A1: 7.86
-- S->Y fall when A0&!A1: 8.03
-- S->Y rise: 6.11
-- S->Y fall: 6.33
-- A0 (input pin) rise when !A1&S: 0.00
-- A0 (input pin) fall when !A1&S: 0.00
-- A0 (input pin) rise when A1&S: 0.01
-- A0 (input pin) fall when A1&S: 0.01
-- A0 (input pin) rise: 0.00
-- A0 (input pin) fall: 0.00
-- A1 (input pin) rise when !A0&!S: 0.00
-- A1 (input pin) fall when !A0&!S: 0.00
-- A1 (input pin) rise when A0&!S: 0.01
-- A1 (input pin) fall when A0&!S: 0.01
-- A1 (input pin) rise: 0.00
-- A1 (input pin) fall: 0.00
+- S->Y fall when !A0&A1: 4.65
+- S->Y rise when A0&!A1: 7.87
+- S->Y fall when A0&!A1: 8.05
+- S->Y rise: 6.12
+- S->Y fall: 6.35
+- A0 (input pin) rise when !A1&S: 0.01
+- A0 (input pin) fall when !A1&S: 0.01
+- A0 (input pin) rise when A1&S: 0.02
+- A0 (input pin) fall when A1&S: 0.02
+- A1 (input pin) rise when !A0&!S: 0.01
+- A1 (input pin) fall when !A0&!S: 0.01
+- A1 (input pin) rise when A0&!S: 0.02
+- A1 (input pin) fall when A0&!S: 0.02
 - S (input pin) rise when !A0&!A1: 3.71
 - S (input pin) fall when !A0&!A1: 3.71
 - S (input pin) rise when A0&A1: 3.59
 - S (input pin) fall when A0&A1: 3.59
-- S (input pin) rise: 3.65
-- S (input pin) fall: 3.65
 
 Leakage, average over input states: 0.117 nW
 

@@ -21,62 +21,56 @@ mux2i: `Y = ~(S ? A1 : A0)` — style cm, drive 2. 11 sites (5.28 x 3.78 um, 19.
 
 | pin | capacitance (fF) |
 |---|---|
-| A0 | 3.04 |
-| A1 | 3.07 |
-| S | 6.49 |
+| A0 | 3.05 |
+| A1 | 3.09 |
+| S | 6.48 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
 | arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->Y | !A1&!S | combinational | 180 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 252 / 240 (104 / 91) |
-| A0->Y | A1&!S | combinational | 180 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 252 / 240 (104 / 91) |
-| A0->Y |  | combinational | 180 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 252 / 240 (104 / 91) |
-| A1->Y | !A0&S | combinational | 182 / 170 (18 / 17) | 201 / 189 (39 / 35) | 220 / 207 (60 / 53) | 254 / 238 (104 / 91) |
-| A1->Y | A0&S | combinational | 182 / 170 (18 / 17) | 201 / 189 (39 / 35) | 220 / 207 (60 / 53) | 254 / 238 (104 / 91) |
-| A1->Y |  | combinational | 182 / 170 (18 / 17) | 201 / 189 (39 / 35) | 220 / 207 (60 / 53) | 254 / 238 (104 / 91) |
+| A0->Y | !A1&!S | combinational | 181 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 253 / 240 (104 / 91) |
+| A0->Y | A1&!S | combinational | 181 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 253 / 240 (104 / 91) |
+| A0->Y |  | combinational | 181 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 253 / 240 (104 / 91) |
+| A1->Y | !A0&S | combinational | 182 / 170 (18 / 17) | 202 / 189 (39 / 35) | 221 / 207 (60 / 53) | 254 / 238 (104 / 91) |
+| A1->Y | A0&S | combinational | 182 / 170 (18 / 17) | 202 / 189 (39 / 35) | 221 / 207 (60 / 53) | 254 / 238 (104 / 91) |
+| A1->Y |  | combinational | 182 / 170 (18 / 17) | 202 / 189 (39 / 35) | 221 / 207 (60 / 53) | 254 / 238 (104 / 91) |
 | S->Y | !A0&A1 | combinational | 156 / 149 (18 / 17) | 175 / 167 (39 / 35) | 194 / 186 (60 / 53) | 228 / 217 (104 / 91) |
 | S->Y | A0&!A1 | combinational | 210 / 199 (18 / 17) | 229 / 217 (39 / 35) | 248 / 235 (60 / 54) | 282 / 266 (104 / 91) |
 | S->Y |  | combinational | 210 / 199 (18 / 17) | 229 / 217 (39 / 35) | 248 / 235 (60 / 54) | 282 / 266 (104 / 91) |
 
 ## Energy per transition (internal, 10 fF load, fJ)
 
-- A0->Y rise when !A1&!S: 16.08
-- A0->Y fall when !A1&!S: 16.68
-- A0->Y rise when A1&!S: 16.08
-- A0->Y fall when A1&!S: 16.68
-- A0->Y rise: 16.08
-- A0->Y fall: 16.68
-- A1->Y rise when !A0&S: 16.05
-- A1->Y fall when !A0&S: 16.66
-- A1->Y rise when A0&S: 16.05
-- A1->Y fall when A0&S: 16.66
-- A1->Y rise: 16.05
-- A1->Y fall: 16.66
+- A0->Y rise when !A1&!S: 16.15
+- A0->Y fall when !A1&!S: 16.70
+- A0->Y rise when A1&!S: 16.15
+- A0->Y fall when A1&!S: 16.70
+- A0->Y rise: 16.15
+- A0->Y fall: 16.70
+- A1->Y rise when !A0&S: 16.13
+- A1->Y fall when !A0&S: 16.69
+- A1->Y rise when A0&S: 16.13
+- A1->Y fall when A0&S: 16.69
+- A1->Y rise: 16.13
+- A1->Y fall: 16.69
 - S->Y rise when !A0&A1: 16.76
-- S->Y fall when !A0&A1: 17.16
-- S->Y rise when A0&!A1: 20.47
-- S->Y fall when A0&!A1: 20.85
-- S->Y rise: 18.61
-- S->Y fall: 19.01
-- A0 (input pin) rise when !A1&S: 0.00
-- A0 (input pin) fall when !A1&S: 0.00
-- A0 (input pin) rise when A1&S: 0.01
-- A0 (input pin) fall when A1&S: 0.01
-- A0 (input pin) rise: 0.00
-- A0 (input pin) fall: 0.00
-- A1 (input pin) rise when !A0&!S: 0.00
-- A1 (input pin) fall when !A0&!S: 0.00
-- A1 (input pin) rise when A0&!S: 0.01
-- A1 (input pin) fall when A0&!S: 0.01
-- A1 (input pin) rise: 0.00
-- A1 (input pin) fall: 0.00
+- S->Y fall when !A0&A1: 17.19
+- S->Y rise when A0&!A1: 20.50
+- S->Y fall when A0&!A1: 20.89
+- S->Y rise: 18.63
+- S->Y fall: 19.04
+- A0 (input pin) rise when !A1&S: 0.01
+- A0 (input pin) fall when !A1&S: 0.01
+- A0 (input pin) rise when A1&S: 0.02
+- A0 (input pin) fall when A1&S: 0.02
+- A1 (input pin) rise when !A0&!S: 0.01
+- A1 (input pin) fall when !A0&!S: 0.01
+- A1 (input pin) rise when A0&!S: 0.02
+- A1 (input pin) fall when A0&!S: 0.02
 - S (input pin) rise when !A0&!A1: 3.72
 - S (input pin) fall when !A0&!A1: 3.72
 - S (input pin) rise when A0&A1: 3.60
 - S (input pin) fall when A0&A1: 3.60
-- S (input pin) rise: 3.66
-- S (input pin) fall: 3.66
 
 Leakage, average over input states: 0.265 nW
 

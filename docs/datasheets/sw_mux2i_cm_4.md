@@ -21,62 +21,56 @@ mux2i: `Y = ~(S ? A1 : A0)` — style cm, drive 4. 13 sites (6.24 x 3.78 um, 23.
 
 | pin | capacitance (fF) |
 |---|---|
-| A0 | 3.04 |
-| A1 | 3.07 |
-| S | 6.49 |
+| A0 | 3.05 |
+| A1 | 3.09 |
+| S | 6.48 |
 
 ## Delay and transition (ps) at input slew 100 ps
 
 | arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->Y | !A1&!S | combinational | 204 / 199 (25 / 25) | 217 / 211 (35 / 35) | 230 / 224 (45 / 44) | 249 / 244 (65 / 62) |
-| A0->Y | A1&!S | combinational | 204 / 199 (25 / 25) | 217 / 211 (35 / 35) | 230 / 224 (45 / 44) | 249 / 244 (65 / 62) |
-| A0->Y |  | combinational | 204 / 199 (25 / 25) | 217 / 211 (35 / 35) | 230 / 224 (45 / 44) | 249 / 244 (65 / 62) |
-| A1->Y | !A0&S | combinational | 206 / 196 (25 / 25) | 218 / 209 (35 / 35) | 231 / 222 (45 / 44) | 251 / 242 (65 / 62) |
-| A1->Y | A0&S | combinational | 206 / 196 (25 / 25) | 218 / 209 (35 / 35) | 231 / 222 (45 / 44) | 251 / 242 (65 / 62) |
-| A1->Y |  | combinational | 206 / 196 (25 / 25) | 218 / 209 (35 / 35) | 231 / 222 (45 / 44) | 251 / 242 (65 / 62) |
-| S->Y | !A0&A1 | combinational | 179 / 175 (24 / 25) | 192 / 188 (35 / 35) | 205 / 201 (45 / 44) | 224 / 220 (65 / 62) |
+| A0->Y | !A1&!S | combinational | 205 / 199 (25 / 25) | 217 / 211 (35 / 35) | 230 / 224 (45 / 44) | 250 / 244 (65 / 62) |
+| A0->Y | A1&!S | combinational | 205 / 199 (25 / 25) | 217 / 211 (35 / 35) | 230 / 224 (45 / 44) | 250 / 244 (65 / 62) |
+| A0->Y |  | combinational | 205 / 199 (25 / 25) | 217 / 211 (35 / 35) | 230 / 224 (45 / 44) | 250 / 244 (65 / 62) |
+| A1->Y | !A0&S | combinational | 206 / 196 (25 / 25) | 219 / 209 (35 / 35) | 232 / 222 (45 / 44) | 251 / 242 (65 / 62) |
+| A1->Y | A0&S | combinational | 206 / 196 (25 / 25) | 219 / 209 (35 / 35) | 232 / 222 (45 / 44) | 251 / 242 (65 / 62) |
+| A1->Y |  | combinational | 206 / 196 (25 / 25) | 219 / 209 (35 / 35) | 232 / 222 (45 / 44) | 251 / 242 (65 / 62) |
+| S->Y | !A0&A1 | combinational | 180 / 175 (24 / 25) | 192 / 188 (35 / 35) | 205 / 201 (45 / 44) | 224 / 220 (65 / 62) |
 | S->Y | A0&!A1 | combinational | 234 / 225 (25 / 25) | 247 / 237 (35 / 35) | 259 / 250 (45 / 44) | 279 / 270 (65 / 62) |
 | S->Y |  | combinational | 234 / 225 (25 / 25) | 247 / 237 (35 / 35) | 259 / 250 (45 / 44) | 279 / 270 (65 / 62) |
 
 ## Energy per transition (internal, 10 fF load, fJ)
 
-- A0->Y rise when !A1&!S: 23.42
-- A0->Y fall when !A1&!S: 24.18
-- A0->Y rise when A1&!S: 23.42
-- A0->Y fall when A1&!S: 24.18
-- A0->Y rise: 23.42
-- A0->Y fall: 24.18
-- A1->Y rise when !A0&S: 23.40
-- A1->Y fall when !A0&S: 24.17
-- A1->Y rise when A0&S: 23.40
-- A1->Y fall when A0&S: 24.17
-- A1->Y rise: 23.40
-- A1->Y fall: 24.17
+- A0->Y rise when !A1&!S: 23.49
+- A0->Y fall when !A1&!S: 24.20
+- A0->Y rise when A1&!S: 23.49
+- A0->Y fall when A1&!S: 24.20
+- A0->Y rise: 23.49
+- A0->Y fall: 24.20
+- A1->Y rise when !A0&S: 23.47
+- A1->Y fall when !A0&S: 24.19
+- A1->Y rise when A0&S: 23.47
+- A1->Y fall when A0&S: 24.19
+- A1->Y rise: 23.47
+- A1->Y fall: 24.19
 - S->Y rise when !A0&A1: 24.11
-- S->Y fall when !A0&A1: 24.67
-- S->Y rise when A0&!A1: 27.82
-- S->Y fall when A0&!A1: 28.34
-- S->Y rise: 25.96
-- S->Y fall: 26.50
-- A0 (input pin) rise when !A1&S: 0.00
-- A0 (input pin) fall when !A1&S: 0.00
-- A0 (input pin) rise when A1&S: 0.01
-- A0 (input pin) fall when A1&S: 0.01
-- A0 (input pin) rise: 0.00
-- A0 (input pin) fall: 0.00
-- A1 (input pin) rise when !A0&!S: 0.00
-- A1 (input pin) fall when !A0&!S: 0.00
-- A1 (input pin) rise when A0&!S: 0.01
-- A1 (input pin) fall when A0&!S: 0.01
-- A1 (input pin) rise: 0.00
-- A1 (input pin) fall: 0.00
+- S->Y fall when !A0&A1: 24.69
+- S->Y rise when A0&!A1: 27.85
+- S->Y fall when A0&!A1: 28.38
+- S->Y rise: 25.98
+- S->Y fall: 26.54
+- A0 (input pin) rise when !A1&S: 0.01
+- A0 (input pin) fall when !A1&S: 0.01
+- A0 (input pin) rise when A1&S: 0.02
+- A0 (input pin) fall when A1&S: 0.02
+- A1 (input pin) rise when !A0&!S: 0.01
+- A1 (input pin) fall when !A0&!S: 0.01
+- A1 (input pin) rise when A0&!S: 0.02
+- A1 (input pin) fall when A0&!S: 0.02
 - S (input pin) rise when !A0&!A1: 3.72
 - S (input pin) fall when !A0&!A1: 3.72
 - S (input pin) rise when A0&A1: 3.60
 - S (input pin) fall when A0&A1: 3.60
-- S (input pin) rise: 3.66
-- S (input pin) fall: 3.66
 
 Leakage, average over input states: 0.364 nW
 

@@ -63,20 +63,14 @@ mux2i: `Y = ~(S ? A1 : A0)` — style tg, drive 2. 11 sites (5.28 x 3.78 um, 19.
 - A0 (input pin) fall when !A1&S: -0.00
 - A0 (input pin) rise when A1&S: -0.00
 - A0 (input pin) fall when A1&S: -0.00
-- A0 (input pin) rise: -0.00
-- A0 (input pin) fall: -0.00
 - A1 (input pin) rise when !A0&!S: -0.00
 - A1 (input pin) fall when !A0&!S: -0.00
 - A1 (input pin) rise when A0&!S: -0.00
 - A1 (input pin) fall when A0&!S: -0.00
-- A1 (input pin) rise: -0.00
-- A1 (input pin) fall: -0.00
 - S (input pin) rise when !A0&!A1: 3.76
 - S (input pin) fall when !A0&!A1: 3.76
 - S (input pin) rise when A0&A1: 3.88
 - S (input pin) fall when A0&A1: 3.88
-- S (input pin) rise: 3.82
-- S (input pin) fall: 3.82
 
 Leakage, average over input states: 0.125 nW
 

@@ -56,27 +56,21 @@ mux2i: `Y = ~(S ? A1 : A0)` — style tg, drive 4. 14 sites (6.72 x 3.78 um, 25.
 - S->Y rise when !A0&A1: 10.58
 - S->Y fall when !A0&A1: 10.78
 - S->Y rise when A0&!A1: 8.86
-- S->Y fall when A0&!A1: 8.99
+- S->Y fall when A0&!A1: 9.00
 - S->Y rise: 9.72
 - S->Y fall: 9.89
 - A0 (input pin) rise when !A1&S: -0.00
 - A0 (input pin) fall when !A1&S: -0.00
 - A0 (input pin) rise when A1&S: -0.00
 - A0 (input pin) fall when A1&S: -0.00
-- A0 (input pin) rise: -0.00
-- A0 (input pin) fall: -0.00
 - A1 (input pin) rise when !A0&!S: -0.00
 - A1 (input pin) fall when !A0&!S: -0.00
 - A1 (input pin) rise when A0&!S: -0.00
 - A1 (input pin) fall when A0&!S: -0.00
-- A1 (input pin) rise: -0.00
-- A1 (input pin) fall: -0.00
 - S (input pin) rise when !A0&!A1: 3.76
 - S (input pin) fall when !A0&!A1: 3.76
 - S (input pin) rise when A0&A1: 3.88
 - S (input pin) fall when A0&A1: 3.88
-- S (input pin) rise: 3.82
-- S (input pin) fall: 3.82
 
 Leakage, average over input states: 0.205 nW
 
