@@ -528,11 +528,7 @@ def run_arc(job: Job, c: Corner) -> Dict:
     pull = "vss" if a.driven == 1 else "vdd"        # three-state benches: where the weak pull goes
     out: Dict = {"enable": {}, "disable": {}, "disable_energy": {}} if tri else {}
     v_driven = None     # three-state: the driven level with the weak pull (a disable bench's start)
-    for kind, slew, load, p, fname in _files(sched):
-        if kind != "d":
-            continue
-        w = read_wave(wd / fname, ncols)
-        where = f"{job.label} disable slew={slew * 1e9:.4g}ns"
+    for slew, load, p, w, where in _waves(wd, sched, "d", ncols, job.label):
         vout, ivdd, ivss = w.cols[1], w.cols[2], w.cols[3]
         back = "rise" if a.z_value == 1 else "fall"
         v_drv = value_at(w.t, vout, p.t0)
@@ -549,11 +545,7 @@ def run_arc(job: Job, c: Corner) -> Dict:
         # The disable edge's own energy: the enable logic switching back, and the driver's
         # short-circuit current while it turns off (the pull's charge is the bench's, not the cell's).
         out["disable_energy"][slew] = rail_mean_energy(c, w, ivdd, ivss, p.t0, p.tstop, vout, load, pull)
-    for kind, slew, load, p, fname in _files(sched):
-        if kind != "e":
-            continue
-        w = read_wave(wd / fname, ncols)
-        where = f"{job.label} slew={slew * 1e9:.4g}ns load={load * 1e15:.4g}fF"
+    for slew, load, p, w, where in _waves(wd, sched, "e", ncols, job.label):
         vout, ivdd, ivss = w.cols[1], w.cols[2], w.cols[3]
         if not tri:
             d1 = "rise" if a.sense == "positive_unate" else "fall"
@@ -583,13 +575,17 @@ def run_arc(job: Job, c: Corner) -> Dict:
     return out
 
 
-def _files(sched):
-    """(kind, slew, load, point, waveform file) of an arc bench's schedule: enable or
-    combinational points write p000.txt, p001.txt ..., disable points d000.txt ..."""
+def _waves(wd: Path, sched, want: str, ncols: int, label: str):
+    """(slew, load, point, waveform, where) of the `want` points of an arc bench's schedule:
+    enable or combinational points ('e') wrote p000.txt, p001.txt ..., disable points ('d')
+    d000.txt ..."""
     n = {"e": 0, "d": 0}
     for kind, slew, load, p in sched:
-        yield kind, slew, load, p, f"{'p' if kind == 'e' else 'd'}{n[kind]:03d}.txt"
+        name = f"{'p' if kind == 'e' else 'd'}{n[kind]:03d}.txt"
         n[kind] += 1
+        if kind == want:
+            where = f"{label} slew={slew * 1e9:.4g}ns" + (f" load={load * 1e15:.4g}fF" if kind == "e" else " disable")
+            yield slew, load, p, read_wave(wd / name, ncols), where
 
 
 def load_dissipation(vdd: float, load: float, v_start: float, v_end: float) -> float:
