@@ -559,7 +559,7 @@ class Entry:
     liberty: float
     simulated: float
     tol: float
-    floor: float       # absolute agreement that counts as agreement for values near zero
+    floor: float       # agreement for values near zero: |difference| within the larger of tol * |simulated| and this
     limit: bool = False   # a limit (max_capacitance): the simulated value must not pass `liberty`
 
     @property
@@ -570,7 +570,7 @@ class Entry:
     def ok(self) -> bool:
         if self.limit:
             return self.simulated <= self.liberty * (1 + self.tol)
-        return abs(self.liberty - self.simulated) <= self.tol * abs(self.simulated) + self.floor
+        return abs(self.liberty - self.simulated) <= max(self.tol * abs(self.simulated), self.floor)
 
     def describe(self) -> str:
         if self.limit:
@@ -1038,7 +1038,7 @@ def report(results: Sequence[Result], title: str) -> str:
     lines = [f"# {title}", "",
              "Every sampled Liberty entry beside the independent re-simulation (`sel_weave.verify.resim`),",
              f"on Magic-extracted netlists. Tolerances: delays and transitions {DELAY_TOL:.0%}, power, "
-             f"capacitance and leakage {POWER_TOL:.0%} (absolute floors for values near zero: "
+             f"capacitance and leakage {POWER_TOL:.0%} (or, near zero, within a floor: "
              f"{FLOOR['delay'] * 1e12:g} ps, {FLOOR['power'] * 1e15:g} fJ, {FLOOR['cap'] * 1e15:g} fF, "
              f"{FLOOR['leak'] * 1e12:g} pW); max_capacitance: the transition at the largest slew and that load "
              f"within max_transition (+{DELAY_TOL:.0%}). Ratios are Liberty / re-simulation over the entries at "
