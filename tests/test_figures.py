@@ -1,0 +1,147 @@
+"""Published figures against the independent bench (issue 12, item 4).
+
+The sampled check (`python -m sel_weave.verify.figures --sample`): every figure of three
+datasheets, three rows of every compare table (both netlist kinds, both corners), the compare
+headline, the README's widths and the sign-off's widths and Liberty-arc errors of the sampled
+cells, each re-simulated by sel_weave.verify.resim at the point it states. In the same run,
+copies of one sampled datasheet under build/ with one figure changed: a delay +10.5 % and
+-10.5 %, an energy x2; each must fail while the original's figure passes. Then the same
+delay set just inside and just outside its tolerance band (5 % + half a printed unit) around the
+simulated value, judged on the same simulations.
+"""
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sel_weave import nproc
+from sel_weave.verify import figures as F
+
+REPO = Path(__file__).resolve().parents[1]
+WORK = REPO / "build" / "figures" / "test"
+SHEET = "sw_einvn_tg_1"
+assert SHEET in F.SAMPLE_DATASHEETS
+ORIGINAL = REPO / "docs" / "datasheets" / f"{SHEET}.md"
+DELAY_ROW, DELAY_LOAD = "| A->Z |  | combinational |", 2     # the 20 fF column: "rise / fall (tr r / tr f)"
+ENERGY_LINE = "- A->Z rise: "
+
+
+def _delay_line(text: str):
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith(DELAY_ROW))
+    return lines, k
+
+
+def with_delay(text: str, new) -> str:
+    """The datasheet with the A->Z cell_rise at 20 fF set to `new` (a function of the old value)."""
+    lines, k = _delay_line(text)
+    cells = lines[k].split("|")
+    col = cells[4 + DELAY_LOAD]
+    m = re.fullmatch(r"\s*(\d+)( / .*)", col)
+    cells[4 + DELAY_LOAD] = f" {new(int(m.group(1)))}{m.group(2)}"
+    lines[k] = "|".join(cells)
+    return "\n".join(lines) + "\n"
+
+
+def with_energy(text: str, factor: float) -> str:
+    lines = text.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith(ENERGY_LINE))
+    v = float(lines[k][len(ENERGY_LINE):])
+    lines[k] = f"{ENERGY_LINE}{v * factor:.2f}"
+    return "\n".join(lines) + "\n"
+
+
+def _copy(name: str, text: str) -> Path:
+    p = WORK / name / f"{SHEET}.md"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(text)
+    return p
+
+
+COPIES = {
+    "plus": lambda t: with_delay(t, lambda v: round(v * 1.105)),
+    "minus": lambda t: with_delay(t, lambda v: round(v * 0.895)),
+    "energy_x2": lambda t: with_energy(t, 2.0),
+}
+
+
+@pytest.fixture(scope="module")
+def run():
+    text = ORIGINAL.read_text()
+    copies = [_copy(name, fn(text)) for name, fn in COPIES.items()]
+    return F.check(F.documents() + copies, sample=True, jobs=nproc(), workdir=WORK / "sim", cache=None)
+
+
+def _of(run, doc_dir: str):
+    return [f for f in run.figures if Path(f.doc).parent.name == doc_dir]
+
+
+def _original(run):
+    return {(f.line, f.what): f for f in run.figures if f.doc == f"docs/datasheets/{SHEET}.md"}
+
+
+def _changed(run, name, quantity):
+    """The one figure of copy `name` whose text differs from the original's."""
+    orig = _original(run)
+    copy = _of(run, name)
+    assert len(copy) == len(orig) > 50
+    diff = [f for f in copy if f.text != orig[(f.line, f.what)].text]
+    assert len(diff) == 1, [f.describe() for f in diff]
+    f = diff[0]
+    assert f.quantity == quantity
+    return f, orig[(f.line, f.what)], copy, orig
+
+
+def test_imports_nothing_of_characterize():
+    code = "import sel_weave.verify.figures, sys; print([m for m in sys.modules if 'characterize' in m])"
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
+    assert out.strip() == "[]"
+
+
+def test_sampled_figures_agree(run):
+    originals = [f for f in run.figures if not f.doc.startswith("build/")]
+    kinds = {Path(f.doc).name for f in originals}
+    assert {"README.md", "compare-release1.md", "signoff-summary.md"} <= kinds
+    assert {f"{n}.md" for n in F.SAMPLE_DATASHEETS} <= kinds
+    checked = [f for f in originals if f.checked]
+    assert len(checked) > 600
+    bad = [f.describe() for f in checked if not f.ok]
+    assert not bad, f"{len(bad)} of {len(checked)} sampled figures disagree with the bench:\n" + "\n".join(bad)
+
+
+@pytest.mark.parametrize("name", ["plus", "minus"])
+def test_delay_off_by_10_5_percent_fails(run, name):
+    f, o, copy, orig = _changed(run, name, "delay")
+    assert "cell_rise" in f.what and "20 fF" in f.what
+    assert o.ok, o.describe()
+    assert f.ok is False, f.describe()
+    assert abs(abs(f.stated / o.stated - 1) - 0.105) < 0.01
+    # the rest of the copy is judged as the original
+    assert [g.ok for g in copy if g is not f] == [orig[(g.line, g.what)].ok for g in copy if g is not f]
+
+
+def test_energy_doubled_fails(run):
+    f, o, copy, orig = _changed(run, "energy_x2", "energy")
+    assert o.ok, o.describe()
+    assert f.ok is False, f.describe()
+    assert [g.ok for g in copy if g is not f] == [orig[(g.line, g.what)].ok for g in copy if g is not f]
+
+
+def test_delay_tolerance_band_edges(run):
+    """The delay printed as the last integer inside 5 % + 0.5 ps of the re-simulation passes,
+    the first outside fails, above and below (judged on the run's simulations)."""
+    text = ORIGINAL.read_text()
+    o = next(f for f in _original(run).values()
+             if f.quantity == "delay" and "A->Z when '-' combinational cell_rise" in f.what and "20 fF" in f.what)
+    s = o.simulated
+    hi_in = math.floor(s * (1 + F.TOL["delay"]) + 0.5 + 1e-9)
+    lo_in = math.ceil(s * (1 - F.TOL["delay"]) - 0.5 - 1e-9)
+    cases = {"hi_in": (hi_in, True), "hi_out": (hi_in + 1, False), "lo_in": (lo_in, True), "lo_out": (lo_in - 1, False)}
+    for name, (value, ok) in cases.items():
+        figs = F.read_document(_copy(name, with_delay(text, lambda v, value=value: value)), sample=True)
+        f = next(g for g in figs if g.line == o.line and g.what == o.what)
+        f.judge(run.results)
+        assert f.stated == value and f.ok is ok, f"{name}: {f.describe()}"
