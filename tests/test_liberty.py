@@ -159,7 +159,7 @@ def test_internal_power_is_non_negative_and_sums_to_the_cycle_energy(monkeypatch
     C_load * VDD^2 (the split between the edges must not create or lose energy)."""
     from concurrent.futures import ThreadPoolExecutor
     from sel_weave.characterize import engine
-    from sel_weave.characterize.bench import _schedule, integral, read_wave, run_job, value_at
+    from sel_weave.characterize.bench import PASSIVE_RESOLUTION, _schedule, integral, read_wave, run_job, value_at
     from sel_weave.characterize.kitlib import corner_info
 
     c = corner_info("typ")
@@ -181,7 +181,9 @@ def test_internal_power_is_non_negative_and_sums_to_the_cycle_energy(monkeypatch
             else:
                 entries += [(f"{job.arc.label} {k} {d}", e[2]) for k, v in res.items() for d, e in v.items()]
         assert len(entries) == 7 * 2 + 9 * 2 + 9 * 2, len(entries)   # passive, TE_B enables, A->Z
-        negative = [(k, v) for k, v in entries if v < 0]
+        # Arc and enable energies are >= 0; a passive entry (nothing switches, ~0 here) within
+        # the bench's stated charge resolution of zero (bench.PASSIVE_RESOLUTION) is noise.
+        negative = [(k, v) for k, v in entries if v < (-PASSIVE_RESOLUTION if k.startswith("pin ") else 0)]
         assert not negative, f"negative internal energy (J): {negative[:5]}"
 
         (k_arc,) = [k for k, j in enumerate(jobs) if j.kind == "arc" and j.arc.kind == "comb"]

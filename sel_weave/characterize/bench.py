@@ -58,8 +58,9 @@ Measurements (all in SI units, from the waveforms that ngspice writes, linear in
               on sw_einv_tg_1 TE->Z fall, and carried the full charge of nodes that the
               disable discharges). The disable edge has its own internal energy (the
               other half of those nodes, the enable logic's short-circuit current): the
-              rail-mean energy of the disable window, pull charge counted as above, per
-              input slew. Liberty has no output transition to hang it on, so it goes on the
+              rail-mean energy of the disable window with the pull off (the output keeps its
+              level, so no charge leaves through it; with the pull the output's own capacitance
+              discharges through the pin, charge the rails never gave), per input slew. Liberty has no output transition to hang it on, so it goes on the
               enable pin's own internal_power, on its disabling edge, with the side state
               as `when` (the enabling edge's energy is the output's three-state arc).
               External pulls run from their own sources, never from the cell's VDD source.
@@ -521,6 +522,13 @@ def run_arc(job: Job, c: Corner) -> Dict:
                          f"alter rt{k_out} {_fmt(R_WEAK)}",
                          f"tran {_fmt(tstep(c.loads[0], p.r1))} {_fmt(p.tstop)}",
                          f"wrdata d{m:03d}.txt {probes}"])
+            # the same edge without the pull, for its energy: the output keeps its level, so no
+            # charge leaves through it (with the pull, the output's own capacitance discharges
+            # through the pin, charge the rails never gave: -8 fJ on a drive-4 einvn)
+            sched.append(("q", slew, c.loads[0], p))
+            cmds.append([f"alter rt{k_out} {_fmt(R_OPEN)}",
+                         f"tran {_fmt(tstep(c.loads[0], p.r1))} {_fmt(p.tstop)}",
+                         f"wrdata q{m:03d}.txt {probes}"])
     cmds = [[x for x in cm if x] for cm in cmds]
     if devs:   # keep everything ngspice keeps by default, and the transistors' ids and vds
         cmds[0].insert(0, "save all " + " ".join(f"{d}[ids] {d}[vds]" for d in devs))
@@ -542,9 +550,10 @@ def run_arc(job: Job, c: Corner) -> Dict:
         if tx is None:
             raise BenchError(f"{where}: output never moved {DISABLE_FRACTION:.0%} of VDD after disable")
         out["disable"][slew] = tx - _in50(c, p.t0, p.r1, back)
+    for slew, load, p, w, where in _waves(wd, sched, "q", ncols, job.label):
         # The disable edge's own energy: the enable logic switching back, and the driver's
-        # short-circuit current while it turns off (the pull's charge is the bench's, not the cell's).
-        out["disable_energy"][slew] = rail_mean_energy(c, w, ivdd, ivss, p.t0, p.tstop, vout, load, pull)
+        # short-circuit current while it turns off.
+        out["disable_energy"][slew] = rail_mean_energy(c, w, w.cols[2], w.cols[3], p.t0, p.tstop, w.cols[1], load)
     for slew, load, p, w, where in _waves(wd, sched, "e", ncols, job.label):
         vout, ivdd, ivss = w.cols[1], w.cols[2], w.cols[3]
         if not tri:
@@ -578,13 +587,13 @@ def run_arc(job: Job, c: Corner) -> Dict:
 def _waves(wd: Path, sched, want: str, ncols: int, label: str):
     """(slew, load, point, waveform, where) of the `want` points of an arc bench's schedule:
     enable or combinational points ('e') wrote p000.txt, p001.txt ..., disable points ('d')
-    d000.txt ..."""
-    n = {"e": 0, "d": 0}
+    d000.txt ..., the disable edges without the pull ('q') q000.txt ..."""
+    n = {"e": 0, "d": 0, "q": 0}
     for kind, slew, load, p in sched:
-        name = f"{'p' if kind == 'e' else 'd'}{n[kind]:03d}.txt"
+        name = f"{'p' if kind == 'e' else kind}{n[kind]:03d}.txt"
         n[kind] += 1
         if kind == want:
-            where = f"{label} slew={slew * 1e9:.4g}ns" + (f" load={load * 1e15:.4g}fF" if kind == "e" else " disable")
+            where = f"{label} slew={slew * 1e9:.4g}ns" + (f" load={load * 1e15:.4g}fF" if kind == "e" else f" {kind} disable")
             yield slew, load, p, read_wave(wd / name, ncols), where
 
 
@@ -603,6 +612,8 @@ CAP_SLEW_INDEX = 1   # input capacitance is measured at this table slew (0.0966 
 
 
 PASSIVE_WARMUP = 1   # input cycles before the measured one on a passive-energy bench
+PASSIVE_RESOLUTION = 2e-18   # J: a passive entry this close to zero is the transient's charge noise
+                             # (reltol 1e-3 of the ~1 fJ of displacement energy an edge moves)
 
 
 def _pwl_cycles(p: Point, v0, v1, n: int) -> str:

@@ -28,7 +28,7 @@ How each figure is defined (from the document's own words, and the Liberty it qu
       (pull, fraction of VDD moved, at the smallest table load, the same at every load; its
       transition repeats the delay, 0 where negative), rise = 0->Z.
   datasheet energy  output arcs: mean over the side states of `when` (none: every side state
-      of the arc) of the edge's energy at the stated slew and 10 fF; enable arcs likewise on
+      of the arc) of the edge's energy at the stated slew and load; enable arcs likewise on
       the enable edges driving that value. Input-pin lines: half an input cycle's energy per
       edge in the states where the pin switches no output, or the disabling edge's energy on
       a three-state enable pin (both at the smallest table load: the Liberty's input-pin tables
@@ -39,7 +39,7 @@ How each figure is defined (from the document's own words, and the Liberty it qu
       C data: the larger data-pin capacitance; data / control delay and transition: the worse
       of rise and fall over data (control) pins and side states (the control arc of a
       tri-state is its three-state enable); energy: mean of rise and fall over the data arcs'
-      side states; ratios: ours / the reference kit cell at 10 fF, both re-simulated, the
+      side states; ratios: ours / the reference kit cell at the stated load, both re-simulated, the
       reference as the document names it. Area: ours from the layout, the kit's from its
       Liberty. Schematic rows: our Hdl21 SPICE, the kit's SPICE; extracted rows: Magic
       extractions (ours and the kit GDS's).
@@ -1033,8 +1033,8 @@ class Row:
 def compare(doc: Doc, sample: bool):
     text = "\n".join(doc.lines)
     m = re.search(r"input slew of\s+(\d+(?:\.\d+)?)\s+ps", text)
-    ml = re.search(r"Loads ([0-9 /]+) fF", text)
-    mr = re.search(r"Ratios \(in brackets\),\s+at (\d+) fF", text)
+    ml = re.search(r"Loads ([0-9 ./]+) fF", text)
+    mr = re.search(r"Ratios \(in brackets\),\s+at (\d+(?:\.\d+)?) fF", text)
     if not (m and ml and mr):
         raise FigureError(f"{doc.name}: the introduction does not state the slew, the loads and the ratio load")
     slew_ps, ratio_load = float(m.group(1)), float(mr.group(1))

@@ -22,9 +22,11 @@ Measured, per sampled point (seconds, farads, joules, watts):
   energy       per edge, over a window that lasts until the output has settled to 0.2 % of
                VDD: half of VDD times (charge from VDD + charge into VSS - |charge out of the
                output pin|, measured by an ammeter in the output), less the leakage of the
-               settled state over the window (the same expression on the currents at the
-               window's end). Combinational arcs: output edge and the edge back, each in its
-               own window. Passive power (an input toggle that switches no output): half of
+               settled state over the window (the same expression on the operating point's
+               currents). Combinational arcs: the cycle's sum (output edge and the edge back),
+               split between the edges as the transistors' channel power (ids * vds) in each
+               window, less what moving the load dissipates, divides it. A disable edge: in a
+               second run with the pull off (the output keeps its level). Passive power (an input toggle that switches no output): half of
                the energy VDD delivers over the second input cycle (less leakage) to each
                edge -- the rail charge of one edge alone is mostly displacement charge that
                the other edge returns (+-0.3 fJ on a mux2's data input), and charge the input
@@ -52,6 +54,7 @@ from ..views import libread as L
 
 REPO = Path(__file__).resolve().parents[2]
 SECTIONS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
+OPEN = 1e12                # ohm: a pull switched off
 SETTLED = 0.002            # of VDD: an energy window ends once the output is this near its level
 RETRIES = 3                # an unsettled point reruns with its settle time x2, up to this many times
 SETTLE_BASE, SETTLE_PER_F = 1e-9, 100e3      # s, s/F (30 ns at 300 fF)
@@ -381,7 +384,10 @@ def _deck(cell: Cell, sem: Semantics, reqs: Sequence[Request], scale: float, kit
             ctl.append(f"alter cl_{watched.lower()} {_e(r.load)}")
         if r.kind in ("enable", "disable"):
             high = cell.value({**side, r.pin: 1 - floating_value(cell, r.pin, watched, r.side)}, watched)
-            ctl += [f"alter rp_{watched.lower()} {_e(sem.pull)}", f"alter vpp {0 if high == 1 else v:g}"]
+            # a disable's energy is read without the pull (the stated definition): its static
+            # currents too; the pull goes back on for the delay
+            rp = sem.pull if r.kind == "enable" else OPEN
+            ctl += [f"alter rp_{watched.lower()} {_e(rp)}", f"alter vpp {0 if high == 1 else v:g}"]
         if r.kind in ("comb", "enable", "disable", "passive"):
             # the static currents with the input at each value: the leakage that each edge's
             # window holds once the edge is over (an operating point: no capacitive current)
@@ -392,6 +398,11 @@ def _deck(cell: Cell, sem: Semantics, reqs: Sequence[Request], scale: float, kit
                 ctl.append("destroy all")
         ctl.append(f"{pwl} = [ {_pwl(p, v)} ]")
         step = min(10e-12, 1e-12 + 20.0 * r.load + 0.005 * p.tr)
+        if r.kind == "disable":     # the edge without the pull: its energy
+            ctl.append(f"tran {_e(step)} {_e(p.stop)}")
+            for key, m in _measures(cell, sem, r, p, watched, energy_only=True):
+                ctl += [f"meas tran m_{key} {m}", f'echo "RES {n} quiet_{key} $&m_{key}"']
+            ctl += ["destroy all", f"alter rp_{watched.lower()} {_e(sem.pull)}"]
         if r.kind == "comb":        # the transistors' channel power, to split the cycle's energy
             ctl.append("save all " + " ".join(f"{d}[ids] {d}[vds]" for d in cell.devices))
         ctl.append(f"tran {_e(step)} {_e(p.stop)}")
@@ -407,7 +418,7 @@ def _deck(cell: Cell, sem: Semantics, reqs: Sequence[Request], scale: float, kit
     return lines + ctl + ["quit", ".endc", ".end"], plans
 
 
-def _measures(cell: Cell, sem: Semantics, r: Request, p: Plan, watched: str):
+def _measures(cell: Cell, sem: Semantics, r: Request, p: Plan, watched: str, energy_only=False):
     v, th = sem.vdd, sem.pct
     out = []
     for k, (a, b) in enumerate(p.windows):
@@ -415,9 +426,10 @@ def _measures(cell: Cell, sem: Semantics, r: Request, p: Plan, watched: str):
         rising = (p.start == 0) == (k % 2 == 0)
         d = "rise" if rising else "fall"
         span = f"from={_e(a)} to={_e(b)}"
-        out += [(f"{e}_qvdd", f"integ i(VDD) {span}"), (f"{e}_qvss", f"integ i(VSS) {span}"),
-                ]
+        out += [(f"{e}_qvdd", f"integ i(VDD) {span}"), (f"{e}_qvss", f"integ i(VSS) {span}")]
         out += [(f"{e}_qo_{o}", f"integ i(VO_{o}) {span}") for o in cell.outputs]
+        if energy_only:
+            continue
         if r.kind in ("cap", "passive"):
             out.append((f"{e}_qin", f"integ i(VI_{r.pin}) {span}"))
         if r.kind == "comb":
@@ -492,7 +504,10 @@ def _figures(cell: Cell, sem: Semantics, r: Request, p: Optional[Plan], m: dict,
         # floating output takes by coupling it gives back on the other edge)
         qo = 0.0 if r.kind == "passive" else sum(abs(need(f"{e}_qo_{o}")) for o in cell.outputs
                                                  if not (r.kind == "zcap" and o == r.pin))
-        q = -need(f"{e}_qvdd") + need(f"{e}_qvss") - qo
+        pre = "quiet_" if r.kind == "disable" else ""    # a disable's energy: the run without the pull
+        if pre:
+            qo = sum(abs(need(f"{pre}{e}_qo_{o}")) for o in cell.outputs)
+        q = -need(f"{pre}{e}_qvdd") + need(f"{pre}{e}_qvss") - qo
         x = int(rising)            # the input's value once this window's edge is over
         i_static = 0.0
         if r.kind in ("comb", "enable", "disable", "passive"):

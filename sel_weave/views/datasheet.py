@@ -16,8 +16,12 @@ from . import libread as L
 
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
     "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-LOADS_PF = (0.0, 0.010, 0.020, 0.040)
-SLEW_NS = 0.1
+# Figures are read at points of the delay template (ours and the kit's: index_1, index_2), never
+# between them: at 0 or 10 fF the table's linear interpolation was up to 15 % off a simulation at
+# that load (drive-1 tri-states; verify.figures).
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648)
+SLEW_NS = 0.0966
+ENERGY_LOAD_PF = 0.0234
 
 # The kit cell a user would otherwise pick (the kit has no mux2i and no active-high einv).
 NEAREST = {("mux2", 1): "sg13g2_mux2_1", ("mux2", 2): "sg13g2_mux2_2", ("mux2", 4): "sg13g2_mux2_2",
@@ -43,7 +47,17 @@ def _fmt(x, unit_scale=1.0, nd=1):
     return f"{x * unit_scale:.{nd}f}"
 
 
-def arcs_table(lib, cell):
+def _at(lib, g, load, exact=True) -> float:
+    """Entry of table group g at (SLEW_NS, load), which must be a point of its grid; with
+    exact=False (the kit's tables, whose load axes differ per cell) the table's bilinear value,
+    as a timing tool reads it."""
+    t = L.table(lib, g)
+    if exact and (SLEW_NS not in t.index_1 or (len(t.index_2) > 1 and load not in t.index_2)):
+        raise DatasheetError(f"slew {SLEW_NS} ns, load {load} pF: not a point of table {g.type} ({g.name})")
+    return t.at(SLEW_NS, load)
+
+
+def arcs_table(lib, cell, exact=True):
     """Rows: arc, condition, delay rise/fall and transition rise/fall at each load (ps)."""
     rows = []
     for pin in cell.groups("pin"):
@@ -55,14 +69,14 @@ def arcs_table(lib, cell):
                 d = []
                 for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     g = t.groups(kind)
-                    d.append(L.table(lib, g[0]).at(SLEW_NS, load) * 1000 if g else None)
+                    d.append(_at(lib, g[0], load, exact) * 1000 if g else None)
                 vals.append(d)
             rows.append((f"{rel}->{pin.name}", when, ttype, vals))
     return rows
 
 
-def _energy(lib, cell, load=0.010):
-    """Internal energy per output transition at 10 fF, fJ (Liberty internal_power in pJ)."""
+def _energy(lib, cell, load=ENERGY_LOAD_PF, exact=True):
+    """Internal energy per transition at a table load, fJ (Liberty internal_power in pJ)."""
     out = []
     for pin in cell.groups("pin"):
         for ip in pin.groups("internal_power"):
@@ -73,7 +87,7 @@ def _energy(lib, cell, load=0.010):
                     arc = f"{rel}->{pin.name}" if rel else f"{pin.name} (input pin)"
                     out.append((f"{arc} {kind.split('_')[0]}" +
                                 (f" when {ip.attr('when')}" if ip.attr("when") is not None else ""),
-                                L.table(lib, g[0]).at(SLEW_NS, load) * 1000))
+                                _at(lib, g[0], load, exact) * 1000))
     return out
 
 
@@ -103,8 +117,9 @@ def page(name: str, lib_path: Path, img_rel: str) -> str:
     for p in cell.groups("pin"):
         if p.attr("capacitance") is not None and p.attr("direction") == "input":
             lines.append(f"| {p.name} | {float(p.attr('capacitance')) * 1000:.2f} |")
-    lines += ["", f"## Delay and transition (ps) at input slew {SLEW_NS * 1000:.0f} ps", "",
-              "| arc | when | type | " + " | ".join(f"{l * 1000:.0f} fF rise/fall (tr r/f)" for l in LOADS_PF) + " |",
+    lines += ["", f"## Delay and transition (ps) at input slew {SLEW_NS * 1000:g} ps", "",
+              "Table points of the Liberty, as written (no interpolation).", "",
+              "| arc | when | type | " + " | ".join(f"{l * 1000:g} fF rise/fall (tr r/f)" for l in LOADS_PF) + " |",
               "|---|---|---|" + "---|" * len(LOADS_PF)]
     for arc, when, ttype, vals in arcs_table(lib, cell):
         cellstr = []
@@ -112,7 +127,7 @@ def page(name: str, lib_path: Path, img_rel: str) -> str:
             cellstr.append(" / ".join("-" if x is None else f"{x:.0f}" for x in d[:2]) + " (" +
                            " / ".join("-" if x is None else f"{x:.0f}" for x in d[2:]) + ")")
         lines.append(f"| {arc} | {when} | {ttype} | " + " | ".join(cellstr) + " |")
-    lines += ["", "## Energy per transition (internal, 10 fF load, fJ)", ""]
+    lines += ["", f"## Energy per transition (internal, {ENERGY_LOAD_PF * 1000:g} fF load, fJ)", ""]
     lines += [f"- {k}: {v:.2f}" for k, v in _energy(lib, cell)]
     lines += ["", f"Leakage, average over input states: {_leak_nw(lib, cell)}"]
     kit_name = NEAREST.get((f.name, spec.drive))
@@ -120,17 +135,19 @@ def page(name: str, lib_path: Path, img_rel: str) -> str:
         kit = L.parse_file(KIT_LIB)
         kc = kit.one("cell", kit_name)
         lines += ["", f"## Nearest kit cell: {kit_name} (kit Liberty, typ)", "",
+                  "Read from the kit's tables by their bilinear interpolation, as a timing tool reads them "
+                  "(the kit's load axes differ per cell).", "",
                   f"Area {float(kc.attr('area')):.3f} um²; input capacitance " +
                   ", ".join(f"{p.name} {float(p.attr('capacitance')) * 1000:.2f} fF"
                             for p in kc.groups("pin") if p.attr("capacitance") is not None
                             and p.attr("direction") == "input") + ".", "",
-                  "| arc | when | type | " + " | ".join(f"{l * 1000:.0f} fF rise/fall" for l in LOADS_PF) + " |",
+                  "| arc | when | type | " + " | ".join(f"{l * 1000:g} fF rise/fall" for l in LOADS_PF) + " |",
                   "|---|---|---|" + "---|" * len(LOADS_PF)]
-        for arc, when, ttype, vals in arcs_table(kit, kc):
+        for arc, when, ttype, vals in arcs_table(kit, kc, exact=False):
             lines.append(f"| {arc} | {when} | {ttype} | " + " | ".join(
                 " / ".join("-" if x is None else f"{x:.0f}" for x in d[:2]) for d in vals) + " |")
-        lines += ["", "Kit energy per transition (internal, 10 fF, fJ): " +
-                  "; ".join(f"{k} {v:.2f}" for k, v in _energy(kit, kc)) + ".",
+        lines += ["", f"Kit energy per transition (internal, {ENERGY_LOAD_PF * 1000:g} fF, fJ): " +
+                  "; ".join(f"{k} {v:.2f}" for k, v in _energy(kit, kc, exact=False)) + ".",
                   "", f"Kit leakage, average over input states: {_leak_nw(kit, kc)}"]
     return "\n".join(lines) + "\n"
 

@@ -43,7 +43,8 @@ THREE_STATE_DEFINITION = (
     "at the smallest table load (the same value at every load); its transition tables repeat the delay",
     "(0 where it is negative), as a floating output has none. Both can be negative at large input",
     "slews: the driver turns on (off) before the input reaches its threshold. The disabling edge's",
-    "energy is the enable pin's internal_power on that edge, per side state.",
+    "energy is the enable pin's internal_power on that edge, per side state, measured with the pull off",
+    "(the output keeps its level: no charge leaves through it).",
 )
 
 
