@@ -126,11 +126,11 @@ def signoff_cell(name: str, root: Path, stages=FULL) -> CellSignoff:
             nv = _timed(rep, "novelty", novelty.check, name, b.gds)
             rep.novel, rep.equal_to = nv.novel, list(nv.equal_to)
         if "liberty" in stages:
+            from .verify import resim
             results = _timed(rep, "liberty", liberty_check, name, rep.netlist, root / "resim")
             rep.liberty_entries = sum(len(r.entries) for r in results)
             rep.liberty_failures = [f for r in results for f in r.failures]
-            rep.liberty_worst = max((abs(e.ratio - 1) for r in results for e in r.entries
-                                     if not e.limit and e.simulated and e.ok), default=float("nan"))
+            rep.liberty_worst = resim.worst_deviation(results)
     except SelWeaveError as e:
         rep.error = f"{type(e).__name__}: {e}"
     except Exception:   # a crash is a failed sign-off, reported with its trace
@@ -270,7 +270,8 @@ def markdown(rep: dict, title="Sign-off") -> str:
              f"routed block {sec.get('block')} s, total {sec.get('total')} s.", "",
              "Liberty: the cell's entries in both committed files (typ, slow; three points per table, every",
              "entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic",
-             "extraction; entries, failures, and the largest |ratio - 1| among the agreeing ones.", "",
+             "extraction; entries, failures, and the largest |ratio - 1| among the agreeing ones clear of the",
+             "bench's floor (ten floors from zero).", "",
              "| cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells.values():

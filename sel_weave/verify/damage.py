@@ -1286,9 +1286,9 @@ def _write_entry(src: Path, dst: Path, cell: str, e: dict, value: str) -> Path:
 
 
 def _sampled_entries(cell, art) -> List[dict]:
-    """The cell's delay entries that the re-simulation samples (verify.resim._points): a
+    """The cell's delay entries that the re-simulation samples (verify.resim.sampled_points): a
     halved entry elsewhere in a table is not among its points."""
-    from .resim import _points
+    from .resim import sampled_points
     every = _delay_entries(art["liberty"], cell)
 
     def table(e):
@@ -1298,7 +1298,7 @@ def _sampled_entries(cell, art) -> List[dict]:
         n_i, n_j = shape.get(table(e), (0, 0))
         shape[table(e)] = (max(n_i, e["i"] + 1), max(n_j, e["j"] + 1))
     entries = [e for e in every if e["value"] > 0 and
-               (e["i"], e["j"]) in _points(range(shape[table(e)][0]), range(shape[table(e)][1]), False)]
+               (e["i"], e["j"]) in sampled_points(range(shape[table(e)][0]), range(shape[table(e)][1]), False)]
     if not entries:
         raise DamageError(f"{cell}: the Liberty has no delay entry at a sampled point")
     return entries

@@ -380,7 +380,7 @@ def netlist(kind: str, name: str) -> Path:
 def bench_cell(kind: str, name: str) -> R.Cell:
     net = netlist(kind, name)
     lg = logic(name)
-    ports, devices = R._ports(str(net), name)
+    ports, devices = R.subckt_ports(str(net), name)
     return replace(lg, netlist=str(Path(net).resolve()), ports=ports, devices=devices)
 
 
@@ -653,14 +653,14 @@ class Points:
         cell = logic(name)
         when = when or None
         if ttype == "combinational":
-            arcs = R._arc_states(cell, out, pin, "combinational", when)
+            arcs = R.arc_states(cell, out, pin, "combinational", when)
             if not arcs:
                 raise FigureError(f"{name}: no combinational arc {pin}->{out} in '{when or '-'}'")
             return Agg("max", tuple(self.sim(R.Request(name, "comb", pin, out, s, slew, load), (edge, what))
                                     for s in arcs))
         if ttype in ("three_state_enable", "three_state_disable"):
             self._three_state()
-            arcs = R._arc_states(cell, out, pin, ttype, when)
+            arcs = R.arc_states(cell, out, pin, ttype, when)
             if ttype == "three_state_enable":
                 driven = 1 if edge == "rise" else 0
                 sides = [s for s, (_, d) in arcs.items() if d == driven]
@@ -681,12 +681,12 @@ class Points:
     def arc_energy(self, name, pin, out, when, edge, slew, load):
         cell = logic(name)
         when = when or None
-        comb = R._arc_states(cell, out, pin, "combinational", when)
+        comb = R.arc_states(cell, out, pin, "combinational", when)
         if comb:
             return Agg("mean", tuple(self.sim(R.Request(name, "comb", pin, out, s, slew, load), (edge, "energy"))
                                      for s in comb))
         self._three_state()
-        en = R._arc_states(cell, out, pin, "three_state_enable", when)
+        en = R.arc_states(cell, out, pin, "three_state_enable", when)
         sides = [s for s, (_, d) in en.items() if d == (1 if edge == "rise" else 0)]
         if not sides:
             raise FigureError(f"{name}: no arc {pin}->{out} in '{when or '-'}' whose output {edge}s")
@@ -1008,7 +1008,7 @@ class Row:
         out = []
         for p in pins:
             cell = logic(self.name)
-            ttype = "combinational" if R._arc_states(cell, self.out, p, "combinational", None) else "three_state_enable"
+            ttype = "combinational" if R.arc_states(cell, self.out, p, "combinational", None) else "three_state_enable"
             for edge in ("rise", "fall"):
                 out.append(self.pts.arc(self.name, p, self.out, ttype, None, edge, what, self.slew, _ff(load)))
         return Agg("max", tuple(out))
@@ -1342,7 +1342,7 @@ def simulate(figures: Sequence[Figure], workdir: Path, jobs: int, cache: Optiona
             results.update({(kind, corner, r): cell for r in reqs})
             continue
         sem = semantics(corner)
-        wd = workdir / kind / corner / batch[0] / R._slug(batch[1:])
+        wd = workdir / kind / corner / batch[0] / R.slug(batch[1:])
         key = _cache_key(cell, sem, reqs) if cache else None
         if key and (cache / f"{key}.json").is_file():
             got = json.loads((cache / f"{key}.json").read_text())
@@ -1383,8 +1383,7 @@ def liberty_checks(figures: Sequence[Figure], workdir: Path, jobs: int) -> Dict[
             libs = [liberty_file_at(commit, c) for c in ("typ", "slow")]
             res = R.check(libs, {cell: bench_cell("extracted", cell)}, workdir / "libcheck" / (commit or "tree") / cell,
                           jobs, False)
-            worst = max((abs(e.ratio - 1) for r in res for e in r.entries if not e.limit and e.simulated and e.ok),
-                        default=math.nan)
+            worst = R.worst_deviation(res)
             out[("libcheck", cell, commit)] = {"entries": sum(len(r.entries) for r in res),
                                                "off": sum(len(r.failures) for r in res), "worst": 100.0 * worst}
         except SelWeaveError as e:

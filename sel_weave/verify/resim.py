@@ -236,7 +236,7 @@ class Cell:
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
-def _ports(netlist: str, subckt: str) -> Tuple[Tuple[str, ...], Tuple[str, ...]]:
+def subckt_ports(netlist: str, subckt: str) -> Tuple[Tuple[str, ...], Tuple[str, ...]]:
     """The subckt's ports, and the ngspice names of its transistors seen from instance XDUT
     (the kit wraps each PSP device in a subckt: @n.xdut.<instance>.n<model>)."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
@@ -267,7 +267,7 @@ def cell_from_description(name: str, netlist) -> Cell:
     netlist = Path(netlist).resolve()
     rows = tuple((bits, tuple(f.logic(dict(zip(f.inputs, bits)))[o] for o in f.outputs))
                  for bits in itertools.product((0, 1), repeat=len(f.inputs)))
-    return Cell(name, tuple(f.inputs), tuple(f.outputs), rows, str(netlist), *_ports(str(netlist), name))
+    return Cell(name, tuple(f.inputs), tuple(f.outputs), rows, str(netlist), *subckt_ports(str(netlist), name))
 
 
 def _e(x: float) -> str:
@@ -582,6 +582,11 @@ class Entry:
         return self.liberty / self.simulated if self.simulated else math.inf
 
     @property
+    def clear_of_floor(self) -> bool:
+        """A value at least ten floors from zero: its ratio says something."""
+        return abs(self.simulated) >= 10 * self.floor
+
+    @property
     def ok(self) -> bool:
         if self.limit:
             return self.simulated <= self.liberty * (1 + self.tol)
@@ -621,7 +626,7 @@ def _states(cell: Cell, pins: Sequence[str], when: Optional[str]) -> List[Side]:
     return out
 
 
-def _arc_states(cell: Cell, output: str, pin: str, ttype: str, when: Optional[str]):
+def arc_states(cell: Cell, output: str, pin: str, ttype: str, when: Optional[str]):
     """Side states (consistent with `when`) in which `pin` has a `ttype` arc to `output`, each
     with the output's direction for each table: {side: {'rise': input edge, 'fall': ...}}."""
     others = [p for p in cell.inputs if p != pin]
@@ -640,7 +645,7 @@ def _arc_states(cell: Cell, output: str, pin: str, ttype: str, when: Optional[st
     return out
 
 
-def _points(i1: Sequence[float], i2: Sequence[float], full: bool) -> List[Tuple[int, int]]:
+def sampled_points(i1: Sequence[float], i2: Sequence[float], full: bool) -> List[Tuple[int, int]]:
     a, b = len(i1) - 1, len(i2) - 1
     pts = [(0, 0), (a // 2, b // 2), (a, b)]
     if full:
@@ -736,7 +741,7 @@ class Checker:
             self._check_default(cell, out, rel, tt, gs)
         for rel in cell.inputs:        # every arc of the function has its group
             for tt in ("combinational", "three_state_enable", "three_state_disable"):
-                if _arc_states(cell, out, rel, tt, None) and (rel, tt) not in families:
+                if arc_states(cell, out, rel, tt, None) and (rel, tt) not in families:
                     f.append(Finding(cell.name, f"{rel}->{out}: no {tt} group"))
         for ig in pg.groups("internal_power"):
             self._plan_output_power(cell, out, ig)
@@ -762,7 +767,7 @@ class Checker:
             if tt == "three_state_disable":
                 continue
             rel = tg.attr("related_pin")
-            for side, sense in _arc_states(cell, out, rel, tt, tg.attr("when")).items():
+            for side, sense in arc_states(cell, out, rel, tt, tg.attr("when")).items():
                 kind = "comb" if tt == "combinational" else "enable"
                 self._want(cell.name, "max_capacitance", f"{rel}->{out} {dict(side)} at {cmax * 1e15:.4g} fF",
                            mt, [Request(cell.name, kind, rel, out, side, top, cmax)], "max_transition", "delay")
@@ -781,7 +786,7 @@ class Checker:
     def _plan_timing(self, cell: Cell, out: str, tg, rel: str, tt: str):
         s, f = self.sem, self.findings
         when = tg.attr("when")
-        arcs = _arc_states(cell, out, rel, tt, when)
+        arcs = arc_states(cell, out, rel, tt, when)
         if not arcs:
             f.append(Finding(cell.name, f"{rel}->{out} {tt} when '{when}': no such arc in the function"))
             return
@@ -795,7 +800,7 @@ class Checker:
             rising = name in ("cell_rise", "rise_transition")
             i1, i2 = self._axes(tab)
             rows = L.values(tab)
-            for i, j in _points(i1, i2, self.full):
+            for i, j in sampled_points(i1, i2, self.full):
                 slew, load = i1[i] * s.time, i2[j] * s.cap
                 where = f"{rel}->{out} when '{when or '-'}' [{i}][{j}]"
                 if tt == "combinational":
@@ -833,8 +838,8 @@ class Checker:
     def _plan_output_power(self, cell: Cell, out: str, ig):
         s = self.sem
         rel, when = ig.attr("related_pin"), ig.attr("when")
-        comb = _arc_states(cell, out, rel, "combinational", when)
-        en = _arc_states(cell, out, rel, "three_state_enable", when)
+        comb = arc_states(cell, out, rel, "combinational", when)
+        en = arc_states(cell, out, rel, "three_state_enable", when)
         if not comb and not en:
             self.findings.append(Finding(cell.name, f"internal_power {rel}->{out} when '{when}': no arc there"))
             return
@@ -842,7 +847,7 @@ class Checker:
             rising = tab.type == "rise_power"
             i1, i2 = self._axes(tab)
             rows = L.values(tab)
-            for i, j in _points(i1, i2, self.full):
+            for i, j in sampled_points(i1, i2, self.full):
                 slew, load = i1[i] * s.time, i2[j] * s.cap
                 if comb:
                     reqs = [Request(cell.name, "comb", rel, out, side, slew, load) for side in comb]
@@ -919,7 +924,7 @@ class Checker:
         for r in self.requests:
             groups.setdefault(r.batch, []).append(r)
         return [(self.cells[key[0]], self.sem, sorted(reqs, key=lambda r: (r.slew, r.load)),
-                 workdir / self.sem.corner / key[0] / _slug(key[1:]))
+                 workdir / self.sem.corner / key[0] / slug(key[1:]))
                 for key, reqs in sorted(groups.items(), key=lambda kv: repr(kv[0]))]
 
     def take(self, batches, results):
@@ -935,7 +940,7 @@ class Checker:
         return Result(self.path, self.sem.corner, entries, list(self.findings))
 
 
-def _slug(key) -> str:
+def slug(key) -> str:
     return re.sub(r"[^A-Za-z0-9_.-]+", "_", "_".join(str(k) for k in key))[:120]
 
 
@@ -990,11 +995,18 @@ class Result:
             if e.limit:
                 continue
             lo, hi, n, z = out.get(e.kind, (math.inf, -math.inf, 0, 0))
-            if abs(e.simulated) < 10 * e.floor:
+            if not e.clear_of_floor:
                 out[e.kind] = (lo, hi, n + 1, z + 1)
             else:
                 out[e.kind] = (min(lo, e.ratio), max(hi, e.ratio), n + 1, z)
         return out
+
+
+def worst_deviation(results: Sequence["Result"]) -> float:
+    """Largest |Liberty / re-simulation - 1| among agreeing entries clear of the floor (what
+    the sign-off reports per cell); nan when there is none."""
+    return max((abs(e.ratio - 1) for r in results for e in r.entries if not e.limit and e.clear_of_floor and e.ok),
+               default=math.nan)
 
 
 def _run_batch(args):
