@@ -1,7 +1,7 @@
 # Liberty against an independent re-simulation
 
 Every sampled Liberty entry beside the independent re-simulation (`sel_weave.verify.resim`),
-on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capacitance and leakage 15% (absolute floors for values near zero: 1 ps, 0.05 fJ, 0.02 fF, 0.5 pW); max_capacitance: the transition at the largest slew and that load within max_transition (+5%). Ratios are Liberty / re-simulation over the entries at least ten floors from zero; the others (near zero) agree within their floor.
+on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capacitance and leakage 15% (or, near zero, within a floor: 1 ps, 0.05 fJ, 0.02 fF, 0.5 pW); max_capacitance: the transition at the largest slew and that load within max_transition (+5%). Ratios are Liberty / re-simulation over the entries at least ten floors from zero; the others (near zero) agree within their floor.
 
 ## sel_weave_typ_1p20V_25C.lib (typ)
 
@@ -20,7 +20,7 @@ on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capac
 | input rise_capacitance_range max | 60 | 0 | 1.000 | 1.017 |
 | input rise_capacitance_range min | 60 | 0 | 0.961 | 1.041 |
 | internal_power arc | 1200 | 0 | 0.996 | 1.017 |
-| internal_power disable | 72 | 10 | 0.949 | 1.078 |
+| internal_power disable | 72 | 3 | 0.938 | 1.042 |
 | internal_power enable | 120 | 0 | 0.995 | 1.015 |
 | internal_power passive | 504 | 252 | 1.000 | 1.004 |
 | leakage_power | 144 | 0 | 1.000 | 1.000 |
@@ -56,7 +56,7 @@ on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capac
 | input rise_capacitance_range max | 60 | 0 | 1.000 | 1.018 |
 | input rise_capacitance_range min | 60 | 0 | 0.960 | 1.038 |
 | internal_power arc | 1200 | 0 | 0.995 | 1.013 |
-| internal_power disable | 72 | 12 | 0.934 | 1.122 |
+| internal_power disable | 72 | 5 | 0.939 | 1.067 |
 | internal_power enable | 120 | 0 | 0.997 | 1.012 |
 | internal_power passive | 504 | 252 | 1.000 | 1.004 |
 | leakage_power | 144 | 0 | 1.000 | 1.000 |

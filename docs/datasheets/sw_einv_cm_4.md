@@ -20,37 +20,41 @@ einv: `Z = TE ? ~A : 1'bz` — style cm, drive 4. 12 sites (5.76 x 3.78 um, 21.7
 | A | 11.49 |
 | TE | 9.77 |
 
-## Delay and transition (ps) at input slew 100 ps
+## Delay and transition (ps) at input slew 96.6 ps
 
-| arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
+Table points of the Liberty, as written (no interpolation).
+
+| arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 43 / 42 (31 / 25) | 65 / 62 (50 / 39) | 87 / 81 (68 / 53) | 123 / 110 (109 / 83) |
-| TE->Z |  | three_state_enable | 113 / 48 (20 / 19) | 131 / 65 (43 / 35) | 149 / 81 (65 / 51) | 183 / 109 (111 / 84) |
-| TE->Z |  | three_state_disable | 208 / 387 (208 / 387) | 208 / 387 (208 / 387) | 208 / 387 (208 / 387) | 208 / 387 (208 / 387) |
+| A->Z |  | combinational | 45 / 44 (33 / 26) | 93 / 86 (73 / 57) | 120 / 107 (106 / 81) | 164 / 142 (166 / 125) |
+| TE->Z |  | three_state_enable | 114 / 50 (22 / 21) | 154 / 85 (73 / 56) | 180 / 106 (109 / 82) | 224 / 141 (170 / 127) |
+| TE->Z |  | three_state_disable | 208 / 386 (208 / 386) | 208 / 386 (208 / 386) | 208 / 386 (208 / 386) | 208 / 386 (208 / 386) |
 
-## Energy per transition (internal, 10 fF load, fJ)
+## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A->Z rise: 5.11
-- A->Z fall: 5.23
+- A->Z rise: 5.48
+- A->Z fall: 5.72
 - TE->Z rise: 22.20
-- TE->Z fall: 20.28
+- TE->Z fall: 20.29
 - A (input pin) rise when !TE: 0.00
 - A (input pin) fall when !TE: 0.00
-- TE (input pin) fall when !A: -5.46
-- TE (input pin) fall when A: -5.84
+- TE (input pin) fall when !A: 0.63
+- TE (input pin) fall when A: 0.45
 
 Leakage, average over input states: 0.182 nW
 
 ## Nearest kit cell: sg13g2_einvn_4 (kit Liberty, typ)
 
+Read from the kit's tables by their bilinear interpolation, as a timing tool reads them (the kit's load axes differ per cell).
+
 Area 23.587 um²; input capacitance A 7.96 fF, TE_B 9.06 fF.
 
-| arc | when | type | 0 fF rise/fall | 10 fF rise/fall | 20 fF rise/fall | 40 fF rise/fall |
+| arc | when | type | 1 fF rise/fall | 23.4 fF rise/fall | 39 fF rise/fall | 64.8 fF rise/fall |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 25 / 18 | 42 / 32 | 59 / 46 | 94 / 73 |
-| TE_B->Z |  | three_state_disable_rise | 84 / - | 84 / - | 84 / - | 84 / - |
-| TE_B->Z |  | three_state_enable_rise | 40 / - | 56 / - | 72 / - | 103 / - |
+| A->Z |  | combinational | 26 / 19 | 65 / 50 | 92 / 71 | 136 / 106 |
+| TE_B->Z |  | three_state_disable_rise | 83 / - | 83 / - | 83 / - | 83 / - |
+| TE_B->Z |  | three_state_enable_rise | 41 / - | 76 / - | 101 / - | 141 / - |
 
-Kit energy per transition (internal, 10 fF, fJ): A->Z rise 5.39; A->Z fall 4.57; TE_B->Z rise 15.50; TE_B->Z fall 0.00; A (input pin) rise 0.00; A (input pin) fall 0.00; TE_B (input pin) rise -4.81; TE_B (input pin) fall 14.07.
+Kit energy per transition (internal, 23.4 fF, fJ): A->Z rise 5.60; A->Z fall 4.88; TE_B->Z rise 15.48; TE_B->Z fall 0.00; A (input pin) rise 0.00; A (input pin) fall 0.00; TE_B (input pin) rise -4.81; TE_B (input pin) fall 14.07.
 
 Kit leakage, average over input states: 0.477 nW

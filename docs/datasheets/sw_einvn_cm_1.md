@@ -20,37 +20,41 @@ einvn: `Z = TE_B ? 1'bz : ~A` — style cm, drive 1. 5 sites (2.40 x 3.78 um, 9.
 | A | 3.14 |
 | TE_B | 5.53 |
 
-## Delay and transition (ps) at input slew 100 ps
+## Delay and transition (ps) at input slew 96.6 ps
 
-| arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
+Table points of the Liberty, as written (no interpolation).
+
+| arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 57 / 55 (36 / 29) | 127 / 112 (123 / 94) | 198 / 169 (210 / 159) | 333 / 277 (394 / 299) |
-| TE_B->Z |  | three_state_enable | 61 / 83 (31 / 18) | 131 / 137 (131 / 93) | 200 / 192 (230 / 168) | 339 / 301 (433 / 319) |
-| TE_B->Z |  | three_state_disable | 126 / 86 (126 / 86) | 126 / 86 (126 / 86) | 126 / 86 (126 / 86) | 126 / 86 (126 / 86) |
+| A->Z |  | combinational | 64 / 60 (44 / 35) | 220 / 187 (239 / 181) | 325 / 270 (385 / 292) | 498 / 407 (625 / 474) |
+| TE_B->Z |  | three_state_enable | 67 / 87 (41 / 26) | 223 / 210 (263 / 194) | 331 / 295 (423 / 312) | 509 / 436 (687 / 507) |
+| TE_B->Z |  | three_state_disable | 125 / 87 (125 / 87) | 125 / 87 (125 / 87) | 125 / 87 (125 / 87) | 125 / 87 (125 / 87) |
 
-## Energy per transition (internal, 10 fF load, fJ)
+## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A->Z rise: 1.99
-- A->Z fall: 2.04
+- A->Z rise: 2.27
+- A->Z fall: 2.38
 - TE_B->Z rise: 6.69
 - TE_B->Z fall: 6.86
 - A (input pin) rise when TE_B: -0.00
 - A (input pin) fall when TE_B: -0.00
-- TE_B (input pin) rise when !A: -1.30
-- TE_B (input pin) rise when A: -1.03
+- TE_B (input pin) rise when !A: 0.89
+- TE_B (input pin) rise when A: 0.91
 
 Leakage, average over input states: 0.0842 nW
 
 ## Nearest kit cell: sg13g2_einvn_2 (kit Liberty, typ)
 
+Read from the kit's tables by their bilinear interpolation, as a timing tool reads them (the kit's load axes differ per cell).
+
 Area 16.330 um²; input capacitance A 4.08 fF, TE_B 4.86 fF.
 
-| arc | when | type | 0 fF rise/fall | 10 fF rise/fall | 20 fF rise/fall | 40 fF rise/fall |
+| arc | when | type | 1 fF rise/fall | 23.4 fF rise/fall | 39 fF rise/fall | 64.8 fF rise/fall |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 27 / 20 | 61 / 47 | 95 / 74 | 163 / 128 |
-| TE_B->Z |  | three_state_disable_rise | 82 / - | 82 / - | 82 / - | 82 / - |
-| TE_B->Z |  | three_state_enable_rise | 41 / - | 72 / - | 103 / - | 165 / - |
+| A->Z |  | combinational | 30 / 22 | 106 / 82 | 159 / 124 | 240 / 187 |
+| TE_B->Z |  | three_state_disable_rise | 81 / - | 81 / - | 81 / - | 81 / - |
+| TE_B->Z |  | three_state_enable_rise | 44 / - | 113 / - | 161 / - | 238 / - |
 
-Kit energy per transition (internal, 10 fF, fJ): A->Z rise 2.75; A->Z fall 2.47; TE_B->Z rise 7.64; TE_B->Z fall 0.00; A (input pin) rise 0.00; A (input pin) fall 0.00; TE_B (input pin) rise -2.11; TE_B (input pin) fall 7.09.
+Kit energy per transition (internal, 23.4 fF, fJ): A->Z rise 2.98; A->Z fall 2.80; TE_B->Z rise 7.61; TE_B->Z fall 0.00; A (input pin) rise 0.00; A (input pin) fall 0.00; TE_B (input pin) rise -2.11; TE_B (input pin) fall 7.09.
 
 Kit leakage, average over input states: 0.24 nW

@@ -25,40 +25,42 @@ mux2: `X = S ? A1 : A0` — style cm, drive 1. 9 sites (4.32 x 3.78 um, 16.330 u
 | A1 | 3.09 |
 | S | 6.48 |
 
-## Delay and transition (ps) at input slew 100 ps
+## Delay and transition (ps) at input slew 96.6 ps
 
-| arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
+Table points of the Liberty, as written (no interpolation).
+
+| arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->X | !A1&!S | combinational | 121 / 131 (21 / 23) | 157 / 166 (65 / 59) | 193 / 201 (108 / 96) | 259 / 262 (200 / 171) |
-| A0->X | A1&!S | combinational | 121 / 131 (21 / 23) | 157 / 166 (65 / 59) | 193 / 201 (108 / 96) | 259 / 262 (200 / 171) |
-| A0->X |  | combinational | 121 / 131 (21 / 23) | 157 / 166 (65 / 59) | 193 / 201 (108 / 96) | 259 / 262 (200 / 171) |
-| A1->X | !A0&S | combinational | 119 / 132 (20 / 23) | 155 / 167 (64 / 59) | 191 / 202 (108 / 96) | 256 / 263 (200 / 171) |
-| A1->X | A0&S | combinational | 119 / 132 (20 / 23) | 155 / 167 (64 / 59) | 191 / 202 (108 / 96) | 256 / 263 (200 / 171) |
-| A1->X |  | combinational | 119 / 132 (20 / 23) | 155 / 167 (64 / 59) | 191 / 202 (108 / 96) | 256 / 263 (200 / 171) |
-| S->X | !A0&A1 | combinational | 97 / 106 (20 / 21) | 133 / 140 (64 / 58) | 169 / 175 (108 / 95) | 235 / 235 (200 / 170) |
-| S->X | A0&!A1 | combinational | 147 / 160 (21 / 23) | 183 / 195 (65 / 59) | 219 / 230 (108 / 96) | 285 / 290 (200 / 171) |
-| S->X |  | combinational | 147 / 160 (21 / 23) | 183 / 195 (65 / 59) | 219 / 230 (109 / 96) | 285 / 290 (200 / 171) |
+| A0->X | !A1&!S | combinational | 124 / 133 (25 / 26) | 204 / 212 (123 / 108) | 255 / 258 (195 / 167) | 338 / 332 (314 / 265) |
+| A0->X | A1&!S | combinational | 124 / 133 (25 / 26) | 204 / 212 (123 / 108) | 255 / 258 (195 / 167) | 338 / 332 (314 / 265) |
+| A0->X |  | combinational | 124 / 133 (25 / 26) | 204 / 212 (123 / 108) | 255 / 258 (195 / 167) | 338 / 332 (314 / 265) |
+| A1->X | !A0&S | combinational | 121 / 134 (25 / 26) | 202 / 213 (123 / 108) | 252 / 259 (195 / 167) | 335 / 333 (314 / 266) |
+| A1->X | A0&S | combinational | 121 / 134 (25 / 26) | 202 / 213 (123 / 108) | 252 / 259 (195 / 167) | 335 / 333 (314 / 266) |
+| A1->X |  | combinational | 121 / 134 (25 / 26) | 202 / 213 (123 / 108) | 252 / 259 (195 / 167) | 335 / 333 (314 / 266) |
+| S->X | !A0&A1 | combinational | 100 / 108 (24 / 25) | 180 / 186 (123 / 108) | 230 / 231 (195 / 166) | 313 / 305 (314 / 265) |
+| S->X | A0&!A1 | combinational | 150 / 162 (25 / 26) | 230 / 241 (123 / 108) | 281 / 286 (195 / 167) | 364 / 361 (314 / 266) |
+| S->X |  | combinational | 150 / 162 (25 / 26) | 230 / 241 (123 / 108) | 281 / 286 (195 / 167) | 364 / 361 (314 / 266) |
 
-## Energy per transition (internal, 10 fF load, fJ)
+## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A0->X rise when !A1&!S: 8.58
-- A0->X fall when !A1&!S: 8.27
-- A0->X rise when A1&!S: 8.58
-- A0->X fall when A1&!S: 8.27
-- A0->X rise: 8.58
-- A0->X fall: 8.27
-- A1->X rise when !A0&S: 8.54
-- A1->X fall when !A0&S: 8.22
-- A1->X rise when A0&S: 8.53
-- A1->X fall when A0&S: 8.22
-- A1->X rise: 8.54
-- A1->X fall: 8.22
-- S->X rise when !A0&A1: 9.01
-- S->X fall when !A0&A1: 8.82
-- S->X rise when A0&!A1: 12.76
-- S->X fall when A0&!A1: 12.60
-- S->X rise: 10.89
-- S->X fall: 10.71
+- A0->X rise when !A1&!S: 8.80
+- A0->X fall when !A1&!S: 8.53
+- A0->X rise when A1&!S: 8.80
+- A0->X fall when A1&!S: 8.53
+- A0->X rise: 8.80
+- A0->X fall: 8.53
+- A1->X rise when !A0&S: 8.76
+- A1->X fall when !A0&S: 8.49
+- A1->X rise when A0&S: 8.76
+- A1->X fall when A0&S: 8.49
+- A1->X rise: 8.76
+- A1->X fall: 8.49
+- S->X rise when !A0&A1: 9.25
+- S->X fall when !A0&A1: 9.08
+- S->X rise when A0&!A1: 12.96
+- S->X fall when A0&!A1: 12.86
+- S->X rise: 11.10
+- S->X fall: 10.97
 - A0 (input pin) rise when !A1&S: 0.01
 - A0 (input pin) fall when !A1&S: 0.01
 - A0 (input pin) rise when A1&S: 0.02
@@ -76,16 +78,18 @@ Leakage, average over input states: 0.167 nW
 
 ## Nearest kit cell: sg13g2_mux2_1 (kit Liberty, typ)
 
+Read from the kit's tables by their bilinear interpolation, as a timing tool reads them (the kit's load axes differ per cell).
+
 Area 18.144 um²; input capacitance A0 2.78 fF, A1 2.88 fF, S 5.05 fF.
 
-| arc | when | type | 0 fF rise/fall | 10 fF rise/fall | 20 fF rise/fall | 40 fF rise/fall |
+| arc | when | type | 1 fF rise/fall | 23.4 fF rise/fall | 39 fF rise/fall | 64.8 fF rise/fall |
 |---|---|---|---|---|---|---|
-| A0->X |  | combinational | 111 / 126 | 142 / 160 | 173 / 194 | 230 / 245 |
-| A1->X |  | combinational | 105 / 126 | 138 / 160 | 171 / 194 | 229 / 246 |
-| S->X | (!A0 * A1) | combinational | 111 / 137 | 143 / 166 | 174 / 196 | 231 / 245 |
-| S->X |  | combinational | 111 / 137 | 143 / 166 | 174 / 196 | 231 / 245 |
-| S->X | (A0 * !A1) | combinational | 147 / 170 | 178 / 199 | 209 / 229 | 266 / 277 |
+| A0->X |  | combinational | 113 / 129 | 183 / 204 | 226 / 242 | 298 / 300 |
+| A1->X |  | combinational | 107 / 129 | 182 / 204 | 226 / 242 | 297 / 301 |
+| S->X | (!A0 * A1) | combinational | 113 / 139 | 183 / 205 | 227 / 241 | 299 / 299 |
+| S->X |  | combinational | 113 / 139 | 183 / 205 | 227 / 241 | 299 / 299 |
+| S->X | (A0 * !A1) | combinational | 149 / 172 | 218 / 238 | 262 / 274 | 334 / 332 |
 
-Kit energy per transition (internal, 10 fF, fJ): A0->X rise 8.61; A0->X fall 8.56; A1->X rise 8.70; A1->X fall 8.48; S->X rise when (A0 * !A1) 9.34; S->X fall when (A0 * !A1) 9.52; S->X rise when (!A0 * A1) 9.13; S->X fall when (!A0 * A1) 8.79; S->X rise 9.13; S->X fall 8.79; S (input pin) rise when (A0 * A1) 3.75; S (input pin) fall when (A0 * A1) 3.77; S (input pin) rise when (!A0 * !A1) 3.56; S (input pin) fall when (!A0 * !A1) 3.95; S (input pin) rise 3.75; S (input pin) fall 3.95.
+Kit energy per transition (internal, 23.4 fF, fJ): A0->X rise 8.81; A0->X fall 8.79; A1->X rise 8.91; A1->X fall 8.72; S->X rise when (A0 * !A1) 9.59; S->X fall when (A0 * !A1) 9.78; S->X rise when (!A0 * A1) 9.35; S->X fall when (!A0 * A1) 9.05; S->X rise 9.35; S->X fall 9.05; S (input pin) rise when (A0 * A1) 3.75; S (input pin) fall when (A0 * A1) 3.77; S (input pin) rise when (!A0 * !A1) 3.56; S (input pin) fall when (!A0 * !A1) 3.95; S (input pin) rise 3.75; S (input pin) fall 3.95.
 
 Kit leakage, average over input states: 0.246 nW

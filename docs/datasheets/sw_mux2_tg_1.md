@@ -25,40 +25,42 @@ mux2: `X = S ? A1 : A0` — style tg, drive 1. 10 sites (4.80 x 3.78 um, 18.144 
 | A1 | 3.83 |
 | S | 6.78 |
 
-## Delay and transition (ps) at input slew 100 ps
+## Delay and transition (ps) at input slew 96.6 ps
 
-| arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
+Table points of the Liberty, as written (no interpolation).
+
+| arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->X | !A1&!S | combinational | 124 / 130 (21 / 23) | 160 / 166 (65 / 60) | 196 / 202 (108 / 97) | 262 / 262 (199 / 171) |
-| A0->X | A1&!S | combinational | 124 / 130 (21 / 23) | 160 / 166 (65 / 60) | 196 / 202 (108 / 97) | 262 / 262 (199 / 171) |
-| A0->X |  | combinational | 124 / 130 (21 / 23) | 160 / 166 (65 / 60) | 196 / 202 (108 / 97) | 262 / 262 (199 / 171) |
-| A1->X | !A0&S | combinational | 115 / 125 (20 / 23) | 151 / 160 (64 / 59) | 186 / 195 (108 / 96) | 252 / 256 (199 / 171) |
-| A1->X | A0&S | combinational | 115 / 125 (20 / 23) | 151 / 160 (64 / 59) | 186 / 195 (108 / 96) | 252 / 256 (199 / 171) |
-| A1->X |  | combinational | 115 / 125 (20 / 23) | 151 / 160 (64 / 59) | 186 / 195 (108 / 96) | 252 / 256 (199 / 171) |
-| S->X | !A0&A1 | combinational | 97 / 106 (19 / 22) | 132 / 141 (63 / 59) | 168 / 176 (108 / 96) | 234 / 237 (199 / 171) |
-| S->X | A0&!A1 | combinational | 130 / 136 (21 / 23) | 166 / 171 (65 / 59) | 203 / 206 (109 / 96) | 268 / 267 (199 / 171) |
-| S->X |  | combinational | 130 / 136 (21 / 23) | 166 / 171 (65 / 59) | 203 / 206 (109 / 96) | 268 / 267 (199 / 171) |
+| A0->X | !A1&!S | combinational | 126 / 133 (25 / 27) | 207 / 212 (123 / 109) | 257 / 258 (195 / 167) | 340 / 332 (314 / 265) |
+| A0->X | A1&!S | combinational | 126 / 133 (25 / 27) | 207 / 212 (123 / 109) | 257 / 258 (195 / 167) | 340 / 332 (314 / 265) |
+| A0->X |  | combinational | 126 / 133 (25 / 27) | 207 / 212 (123 / 109) | 257 / 258 (195 / 167) | 340 / 332 (314 / 265) |
+| A1->X | !A0&S | combinational | 117 / 127 (24 / 26) | 197 / 206 (123 / 108) | 248 / 252 (195 / 167) | 330 / 326 (314 / 265) |
+| A1->X | A0&S | combinational | 117 / 127 (24 / 26) | 197 / 206 (123 / 108) | 248 / 252 (195 / 167) | 330 / 326 (314 / 265) |
+| A1->X |  | combinational | 117 / 127 (24 / 26) | 197 / 206 (123 / 108) | 248 / 252 (195 / 167) | 330 / 326 (314 / 265) |
+| S->X | !A0&A1 | combinational | 99 / 108 (23 / 25) | 179 / 187 (123 / 109) | 229 / 233 (195 / 167) | 312 / 307 (314 / 265) |
+| S->X | A0&!A1 | combinational | 133 / 139 (25 / 26) | 214 / 217 (123 / 108) | 264 / 263 (195 / 167) | 347 / 337 (314 / 265) |
+| S->X |  | combinational | 133 / 139 (25 / 26) | 214 / 217 (123 / 109) | 264 / 263 (195 / 167) | 347 / 337 (314 / 265) |
 
-## Energy per transition (internal, 10 fF load, fJ)
+## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A0->X rise when !A1&!S: 9.76
-- A0->X fall when !A1&!S: 9.74
-- A0->X rise when A1&!S: 9.76
-- A0->X fall when A1&!S: 9.74
-- A0->X rise: 9.76
-- A0->X fall: 9.74
-- A1->X rise when !A0&S: 8.96
-- A1->X fall when !A0&S: 8.95
-- A1->X rise when A0&S: 8.96
-- A1->X fall when A0&S: 8.95
-- A1->X rise: 8.96
-- A1->X fall: 8.95
-- S->X rise when !A0&A1: 9.48
-- S->X fall when !A0&A1: 9.53
-- S->X rise when A0&!A1: 13.60
-- S->X fall when A0&!A1: 13.75
-- S->X rise: 11.54
-- S->X fall: 11.64
+- A0->X rise when !A1&!S: 9.96
+- A0->X fall when !A1&!S: 9.98
+- A0->X rise when A1&!S: 9.96
+- A0->X fall when A1&!S: 9.98
+- A0->X rise: 9.96
+- A0->X fall: 9.98
+- A1->X rise when !A0&S: 9.17
+- A1->X fall when !A0&S: 9.18
+- A1->X rise when A0&S: 9.17
+- A1->X fall when A0&S: 9.18
+- A1->X rise: 9.17
+- A1->X fall: 9.18
+- S->X rise when !A0&A1: 9.71
+- S->X fall when !A0&A1: 9.78
+- S->X rise when A0&!A1: 13.76
+- S->X fall when A0&!A1: 13.96
+- S->X rise: 11.74
+- S->X fall: 11.87
 - A0 (input pin) rise when !A1&S: 2.59
 - A0 (input pin) fall when !A1&S: 2.59
 - A0 (input pin) rise when A1&S: 2.59
@@ -69,23 +71,25 @@ mux2: `X = S ? A1 : A0` — style tg, drive 1. 10 sites (4.80 x 3.78 um, 18.144 
 - A1 (input pin) fall when A0&!S: 2.41
 - S (input pin) rise when !A0&!A1: 3.96
 - S (input pin) fall when !A0&!A1: 3.96
-- S (input pin) rise when A0&A1: 3.87
-- S (input pin) fall when A0&A1: 3.87
+- S (input pin) rise when A0&A1: 3.86
+- S (input pin) fall when A0&A1: 3.86
 
 Leakage, average over input states: 0.215 nW
 
 ## Nearest kit cell: sg13g2_mux2_1 (kit Liberty, typ)
 
+Read from the kit's tables by their bilinear interpolation, as a timing tool reads them (the kit's load axes differ per cell).
+
 Area 18.144 um²; input capacitance A0 2.78 fF, A1 2.88 fF, S 5.05 fF.
 
-| arc | when | type | 0 fF rise/fall | 10 fF rise/fall | 20 fF rise/fall | 40 fF rise/fall |
+| arc | when | type | 1 fF rise/fall | 23.4 fF rise/fall | 39 fF rise/fall | 64.8 fF rise/fall |
 |---|---|---|---|---|---|---|
-| A0->X |  | combinational | 111 / 126 | 142 / 160 | 173 / 194 | 230 / 245 |
-| A1->X |  | combinational | 105 / 126 | 138 / 160 | 171 / 194 | 229 / 246 |
-| S->X | (!A0 * A1) | combinational | 111 / 137 | 143 / 166 | 174 / 196 | 231 / 245 |
-| S->X |  | combinational | 111 / 137 | 143 / 166 | 174 / 196 | 231 / 245 |
-| S->X | (A0 * !A1) | combinational | 147 / 170 | 178 / 199 | 209 / 229 | 266 / 277 |
+| A0->X |  | combinational | 113 / 129 | 183 / 204 | 226 / 242 | 298 / 300 |
+| A1->X |  | combinational | 107 / 129 | 182 / 204 | 226 / 242 | 297 / 301 |
+| S->X | (!A0 * A1) | combinational | 113 / 139 | 183 / 205 | 227 / 241 | 299 / 299 |
+| S->X |  | combinational | 113 / 139 | 183 / 205 | 227 / 241 | 299 / 299 |
+| S->X | (A0 * !A1) | combinational | 149 / 172 | 218 / 238 | 262 / 274 | 334 / 332 |
 
-Kit energy per transition (internal, 10 fF, fJ): A0->X rise 8.61; A0->X fall 8.56; A1->X rise 8.70; A1->X fall 8.48; S->X rise when (A0 * !A1) 9.34; S->X fall when (A0 * !A1) 9.52; S->X rise when (!A0 * A1) 9.13; S->X fall when (!A0 * A1) 8.79; S->X rise 9.13; S->X fall 8.79; S (input pin) rise when (A0 * A1) 3.75; S (input pin) fall when (A0 * A1) 3.77; S (input pin) rise when (!A0 * !A1) 3.56; S (input pin) fall when (!A0 * !A1) 3.95; S (input pin) rise 3.75; S (input pin) fall 3.95.
+Kit energy per transition (internal, 23.4 fF, fJ): A0->X rise 8.81; A0->X fall 8.79; A1->X rise 8.91; A1->X fall 8.72; S->X rise when (A0 * !A1) 9.59; S->X fall when (A0 * !A1) 9.78; S->X rise when (!A0 * A1) 9.35; S->X fall when (!A0 * A1) 9.05; S->X rise 9.35; S->X fall 9.05; S (input pin) rise when (A0 * A1) 3.75; S (input pin) fall when (A0 * A1) 3.77; S (input pin) rise when (!A0 * !A1) 3.56; S (input pin) fall when (!A0 * !A1) 3.95; S (input pin) rise 3.75; S (input pin) fall 3.95.
 
 Kit leakage, average over input states: 0.246 nW

@@ -25,40 +25,42 @@ mux2: `X = S ? A1 : A0` — style tg, drive 2. 12 sites (5.76 x 3.78 um, 21.773 
 | A1 | 3.83 |
 | S | 6.78 |
 
-## Delay and transition (ps) at input slew 100 ps
+## Delay and transition (ps) at input slew 96.6 ps
 
-| arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
+Table points of the Liberty, as written (no interpolation).
+
+| arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->X | !A1&!S | combinational | 137 / 148 (26 / 30) | 160 / 172 (47 / 49) | 183 / 196 (69 / 69) | 219 / 232 (112 / 105) |
-| A0->X | A1&!S | combinational | 137 / 148 (26 / 30) | 160 / 172 (47 / 49) | 183 / 196 (69 / 69) | 219 / 232 (112 / 105) |
-| A0->X |  | combinational | 137 / 148 (26 / 30) | 160 / 172 (47 / 49) | 183 / 196 (69 / 69) | 219 / 232 (112 / 105) |
-| A1->X | !A0&S | combinational | 129 / 143 (25 / 29) | 151 / 167 (46 / 49) | 173 / 191 (68 / 68) | 210 / 226 (112 / 104) |
-| A1->X | A0&S | combinational | 129 / 143 (25 / 29) | 151 / 167 (46 / 49) | 173 / 191 (68 / 68) | 210 / 226 (112 / 104) |
-| A1->X |  | combinational | 129 / 143 (25 / 29) | 151 / 167 (46 / 49) | 173 / 191 (68 / 68) | 210 / 226 (112 / 104) |
-| S->X | !A0&A1 | combinational | 113 / 128 (25 / 29) | 136 / 152 (46 / 49) | 158 / 176 (68 / 68) | 194 / 212 (111 / 105) |
-| S->X | A0&!A1 | combinational | 142 / 152 (26 / 29) | 164 / 176 (47 / 48) | 187 / 199 (69 / 68) | 223 / 235 (112 / 104) |
-| S->X |  | combinational | 142 / 152 (26 / 29) | 164 / 176 (47 / 49) | 187 / 199 (69 / 68) | 223 / 235 (112 / 105) |
+| A0->X | !A1&!S | combinational | 138 / 149 (28 / 32) | 189 / 203 (76 / 75) | 216 / 229 (110 / 103) | 259 / 269 (168 / 150) |
+| A0->X | A1&!S | combinational | 138 / 149 (28 / 32) | 189 / 203 (76 / 75) | 216 / 229 (110 / 103) | 259 / 269 (168 / 150) |
+| A0->X |  | combinational | 138 / 149 (28 / 32) | 189 / 203 (76 / 75) | 216 / 229 (110 / 103) | 259 / 269 (168 / 150) |
+| A1->X | !A0&S | combinational | 130 / 145 (27 / 31) | 180 / 197 (75 / 74) | 207 / 224 (109 / 102) | 249 / 264 (167 / 150) |
+| A1->X | A0&S | combinational | 130 / 145 (27 / 31) | 180 / 197 (75 / 74) | 207 / 224 (109 / 102) | 249 / 264 (167 / 150) |
+| A1->X |  | combinational | 130 / 145 (27 / 31) | 180 / 197 (75 / 74) | 207 / 224 (109 / 102) | 249 / 264 (167 / 150) |
+| S->X | !A0&A1 | combinational | 114 / 129 (27 / 31) | 164 / 183 (75 / 75) | 191 / 209 (109 / 103) | 234 / 249 (167 / 150) |
+| S->X | A0&!A1 | combinational | 143 / 153 (28 / 31) | 193 / 206 (76 / 74) | 221 / 232 (110 / 102) | 263 / 272 (168 / 150) |
+| S->X |  | combinational | 143 / 153 (28 / 31) | 193 / 206 (76 / 75) | 221 / 232 (110 / 103) | 263 / 272 (168 / 150) |
 
-## Energy per transition (internal, 10 fF load, fJ)
+## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A0->X rise when !A1&!S: 13.54
-- A0->X fall when !A1&!S: 13.63
-- A0->X rise when A1&!S: 13.54
-- A0->X fall when A1&!S: 13.63
-- A0->X rise: 13.54
-- A0->X fall: 13.63
-- A1->X rise when !A0&S: 12.73
-- A1->X fall when !A0&S: 12.82
-- A1->X rise when A0&S: 12.73
-- A1->X fall when A0&S: 12.82
-- A1->X rise: 12.73
-- A1->X fall: 12.82
-- S->X rise when !A0&A1: 13.32
-- S->X fall when !A0&A1: 13.44
-- S->X rise when A0&!A1: 17.17
-- S->X fall when A0&!A1: 17.42
-- S->X rise: 15.25
-- S->X fall: 15.43
+- A0->X rise when !A1&!S: 13.81
+- A0->X fall when !A1&!S: 13.91
+- A0->X rise when A1&!S: 13.81
+- A0->X fall when A1&!S: 13.91
+- A0->X rise: 13.81
+- A0->X fall: 13.91
+- A1->X rise when !A0&S: 13.01
+- A1->X fall when !A0&S: 13.11
+- A1->X rise when A0&S: 13.01
+- A1->X fall when A0&S: 13.11
+- A1->X rise: 13.01
+- A1->X fall: 13.11
+- S->X rise when !A0&A1: 13.65
+- S->X fall when !A0&A1: 13.78
+- S->X rise when A0&!A1: 17.41
+- S->X fall when A0&!A1: 17.70
+- S->X rise: 15.53
+- S->X fall: 15.74
 - A0 (input pin) rise when !A1&S: 2.59
 - A0 (input pin) fall when !A1&S: 2.59
 - A0 (input pin) rise when A1&S: 2.59
@@ -67,8 +69,8 @@ mux2: `X = S ? A1 : A0` — style tg, drive 2. 12 sites (5.76 x 3.78 um, 21.773 
 - A1 (input pin) fall when !A0&!S: 2.41
 - A1 (input pin) rise when A0&!S: 2.41
 - A1 (input pin) fall when A0&!S: 2.41
-- S (input pin) rise when !A0&!A1: 3.97
-- S (input pin) fall when !A0&!A1: 3.97
+- S (input pin) rise when !A0&!A1: 3.96
+- S (input pin) fall when !A0&!A1: 3.96
 - S (input pin) rise when A0&A1: 3.87
 - S (input pin) fall when A0&A1: 3.87
 
@@ -76,16 +78,18 @@ Leakage, average over input states: 0.264 nW
 
 ## Nearest kit cell: sg13g2_mux2_2 (kit Liberty, typ)
 
+Read from the kit's tables by their bilinear interpolation, as a timing tool reads them (the kit's load axes differ per cell).
+
 Area 19.958 um²; input capacitance A0 2.77 fF, A1 2.88 fF, S 5.04 fF.
 
-| arc | when | type | 0 fF rise/fall | 10 fF rise/fall | 20 fF rise/fall | 40 fF rise/fall |
+| arc | when | type | 1 fF rise/fall | 23.4 fF rise/fall | 39 fF rise/fall | 64.8 fF rise/fall |
 |---|---|---|---|---|---|---|
-| A0->X |  | combinational | 127 / 150 | 144 / 169 | 161 / 189 | 196 / 227 |
-| A1->X |  | combinational | 120 / 150 | 138 / 169 | 157 / 188 | 194 / 227 |
-| S->X | (!A0 * A1) | combinational | 126 / 160 | 144 / 177 | 161 / 195 | 195 / 229 |
-| S->X |  | combinational | 126 / 160 | 144 / 177 | 161 / 195 | 195 / 229 |
-| S->X | (A0 * !A1) | combinational | 160 / 193 | 177 / 210 | 194 / 227 | 228 / 261 |
+| A0->X |  | combinational | 128 / 151 | 166 / 194 | 193 / 224 | 231 / 262 |
+| A1->X |  | combinational | 121 / 150 | 162 / 194 | 191 / 224 | 231 / 262 |
+| S->X | (!A0 * A1) | combinational | 127 / 161 | 165 / 199 | 192 / 226 | 231 / 261 |
+| S->X |  | combinational | 127 / 161 | 165 / 199 | 192 / 226 | 231 / 261 |
+| S->X | (A0 * !A1) | combinational | 161 / 193 | 199 / 232 | 226 / 259 | 264 / 294 |
 
-Kit energy per transition (internal, 10 fF, fJ): A0->X rise 12.53; A0->X fall 12.36; A1->X rise 12.62; A1->X fall 12.27; S->X rise when (A0 * !A1) 13.12; S->X fall when (A0 * !A1) 13.17; S->X rise when (!A0 * A1) 12.94; S->X fall when (!A0 * A1) 12.45; S->X rise 12.94; S->X fall 12.45; S (input pin) rise when (A0 * A1) 3.75; S (input pin) fall when (A0 * A1) 3.77; S (input pin) rise when (!A0 * !A1) 3.55; S (input pin) fall when (!A0 * !A1) 3.96; S (input pin) rise 3.75; S (input pin) fall 3.96.
+Kit energy per transition (internal, 23.4 fF, fJ): A0->X rise 12.71; A0->X fall 12.52; A1->X rise 12.81; A1->X fall 12.43; S->X rise when (A0 * !A1) 13.37; S->X fall when (A0 * !A1) 13.38; S->X rise when (!A0 * A1) 13.15; S->X fall when (!A0 * A1) 12.66; S->X rise 13.15; S->X fall 12.66; S (input pin) rise when (A0 * A1) 3.75; S (input pin) fall when (A0 * A1) 3.77; S (input pin) rise when (!A0 * !A1) 3.55; S (input pin) fall when (!A0 * !A1) 3.96; S (input pin) rise 3.75; S (input pin) fall 3.96.
 
 Kit leakage, average over input states: 0.309 nW

@@ -25,40 +25,42 @@ mux2i: `Y = ~(S ? A1 : A0)` — style cm, drive 2. 11 sites (5.28 x 3.78 um, 19.
 | A1 | 3.09 |
 | S | 6.48 |
 
-## Delay and transition (ps) at input slew 100 ps
+## Delay and transition (ps) at input slew 96.6 ps
 
-| arc | when | type | 0 fF rise/fall (tr r/f) | 10 fF rise/fall (tr r/f) | 20 fF rise/fall (tr r/f) | 40 fF rise/fall (tr r/f) |
+Table points of the Liberty, as written (no interpolation).
+
+| arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->Y | !A1&!S | combinational | 181 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 253 / 240 (104 / 91) |
-| A0->Y | A1&!S | combinational | 181 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 253 / 240 (104 / 91) |
-| A0->Y |  | combinational | 181 / 173 (18 / 17) | 200 / 191 (39 / 35) | 219 / 209 (60 / 54) | 253 / 240 (104 / 91) |
-| A1->Y | !A0&S | combinational | 182 / 170 (18 / 17) | 202 / 189 (39 / 35) | 221 / 207 (60 / 53) | 254 / 238 (104 / 91) |
-| A1->Y | A0&S | combinational | 182 / 170 (18 / 17) | 202 / 189 (39 / 35) | 221 / 207 (60 / 53) | 254 / 238 (104 / 91) |
-| A1->Y |  | combinational | 182 / 170 (18 / 17) | 202 / 189 (39 / 35) | 221 / 207 (60 / 53) | 254 / 238 (104 / 91) |
-| S->Y | !A0&A1 | combinational | 156 / 149 (18 / 17) | 175 / 167 (39 / 35) | 194 / 186 (60 / 53) | 228 / 217 (104 / 91) |
-| S->Y | A0&!A1 | combinational | 210 / 199 (18 / 17) | 229 / 217 (39 / 35) | 248 / 235 (60 / 54) | 282 / 266 (104 / 91) |
-| S->Y |  | combinational | 210 / 199 (18 / 17) | 229 / 217 (39 / 35) | 248 / 235 (60 / 54) | 282 / 266 (104 / 91) |
+| A0->Y | !A1&!S | combinational | 182 / 173 (20 / 19) | 225 / 214 (67 / 60) | 250 / 238 (102 / 89) | 292 / 275 (161 / 138) |
+| A0->Y | A1&!S | combinational | 182 / 173 (20 / 19) | 225 / 214 (67 / 60) | 250 / 238 (102 / 89) | 292 / 275 (161 / 138) |
+| A0->Y |  | combinational | 182 / 173 (20 / 19) | 225 / 214 (67 / 60) | 250 / 238 (102 / 89) | 292 / 275 (161 / 138) |
+| A1->Y | !A0&S | combinational | 183 / 171 (20 / 19) | 226 / 212 (67 / 60) | 252 / 236 (102 / 89) | 293 / 273 (161 / 138) |
+| A1->Y | A0&S | combinational | 183 / 171 (20 / 19) | 226 / 212 (67 / 60) | 252 / 236 (102 / 89) | 293 / 273 (161 / 138) |
+| A1->Y |  | combinational | 183 / 171 (20 / 19) | 226 / 212 (67 / 60) | 252 / 236 (102 / 89) | 293 / 273 (161 / 138) |
+| S->Y | !A0&A1 | combinational | 157 / 150 (20 / 19) | 199 / 191 (67 / 60) | 225 / 214 (102 / 89) | 267 / 251 (161 / 138) |
+| S->Y | A0&!A1 | combinational | 211 / 199 (20 / 19) | 254 / 241 (67 / 60) | 279 / 264 (102 / 89) | 321 / 301 (161 / 138) |
+| S->Y |  | combinational | 211 / 199 (20 / 19) | 254 / 241 (67 / 60) | 279 / 264 (102 / 89) | 321 / 301 (161 / 138) |
 
-## Energy per transition (internal, 10 fF load, fJ)
+## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A0->Y rise when !A1&!S: 16.15
-- A0->Y fall when !A1&!S: 16.70
-- A0->Y rise when A1&!S: 16.15
-- A0->Y fall when A1&!S: 16.70
-- A0->Y rise: 16.15
-- A0->Y fall: 16.70
-- A1->Y rise when !A0&S: 16.13
-- A1->Y fall when !A0&S: 16.69
-- A1->Y rise when A0&S: 16.13
-- A1->Y fall when A0&S: 16.69
-- A1->Y rise: 16.13
-- A1->Y fall: 16.69
-- S->Y rise when !A0&A1: 16.76
-- S->Y fall when !A0&A1: 17.19
-- S->Y rise when A0&!A1: 20.50
-- S->Y fall when A0&!A1: 20.89
-- S->Y rise: 18.63
-- S->Y fall: 19.04
+- A0->Y rise when !A1&!S: 16.54
+- A0->Y fall when !A1&!S: 17.16
+- A0->Y rise when A1&!S: 16.54
+- A0->Y fall when A1&!S: 17.16
+- A0->Y rise: 16.54
+- A0->Y fall: 17.16
+- A1->Y rise when !A0&S: 16.52
+- A1->Y fall when !A0&S: 17.15
+- A1->Y rise when A0&S: 16.52
+- A1->Y fall when A0&S: 17.15
+- A1->Y rise: 16.52
+- A1->Y fall: 17.15
+- S->Y rise when !A0&A1: 17.14
+- S->Y fall when !A0&A1: 17.64
+- S->Y rise when A0&!A1: 20.88
+- S->Y fall when A0&!A1: 21.35
+- S->Y rise: 19.01
+- S->Y fall: 19.50
 - A0 (input pin) rise when !A1&S: 0.01
 - A0 (input pin) fall when !A1&S: 0.01
 - A0 (input pin) rise when A1&S: 0.02
@@ -76,16 +78,18 @@ Leakage, average over input states: 0.265 nW
 
 ## Nearest kit cell: sg13g2_mux2_2 (kit Liberty, typ)
 
+Read from the kit's tables by their bilinear interpolation, as a timing tool reads them (the kit's load axes differ per cell).
+
 Area 19.958 um²; input capacitance A0 2.77 fF, A1 2.88 fF, S 5.04 fF.
 
-| arc | when | type | 0 fF rise/fall | 10 fF rise/fall | 20 fF rise/fall | 40 fF rise/fall |
+| arc | when | type | 1 fF rise/fall | 23.4 fF rise/fall | 39 fF rise/fall | 64.8 fF rise/fall |
 |---|---|---|---|---|---|---|
-| A0->X |  | combinational | 127 / 150 | 144 / 169 | 161 / 189 | 196 / 227 |
-| A1->X |  | combinational | 120 / 150 | 138 / 169 | 157 / 188 | 194 / 227 |
-| S->X | (!A0 * A1) | combinational | 126 / 160 | 144 / 177 | 161 / 195 | 195 / 229 |
-| S->X |  | combinational | 126 / 160 | 144 / 177 | 161 / 195 | 195 / 229 |
-| S->X | (A0 * !A1) | combinational | 160 / 193 | 177 / 210 | 194 / 227 | 228 / 261 |
+| A0->X |  | combinational | 128 / 151 | 166 / 194 | 193 / 224 | 231 / 262 |
+| A1->X |  | combinational | 121 / 150 | 162 / 194 | 191 / 224 | 231 / 262 |
+| S->X | (!A0 * A1) | combinational | 127 / 161 | 165 / 199 | 192 / 226 | 231 / 261 |
+| S->X |  | combinational | 127 / 161 | 165 / 199 | 192 / 226 | 231 / 261 |
+| S->X | (A0 * !A1) | combinational | 161 / 193 | 199 / 232 | 226 / 259 | 264 / 294 |
 
-Kit energy per transition (internal, 10 fF, fJ): A0->X rise 12.53; A0->X fall 12.36; A1->X rise 12.62; A1->X fall 12.27; S->X rise when (A0 * !A1) 13.12; S->X fall when (A0 * !A1) 13.17; S->X rise when (!A0 * A1) 12.94; S->X fall when (!A0 * A1) 12.45; S->X rise 12.94; S->X fall 12.45; S (input pin) rise when (A0 * A1) 3.75; S (input pin) fall when (A0 * A1) 3.77; S (input pin) rise when (!A0 * !A1) 3.55; S (input pin) fall when (!A0 * !A1) 3.96; S (input pin) rise 3.75; S (input pin) fall 3.96.
+Kit energy per transition (internal, 23.4 fF, fJ): A0->X rise 12.71; A0->X fall 12.52; A1->X rise 12.81; A1->X fall 12.43; S->X rise when (A0 * !A1) 13.37; S->X fall when (A0 * !A1) 13.38; S->X rise when (!A0 * A1) 13.15; S->X fall when (!A0 * A1) 12.66; S->X rise 13.15; S->X fall 12.66; S (input pin) rise when (A0 * A1) 3.75; S (input pin) fall when (A0 * A1) 3.77; S (input pin) rise when (!A0 * !A1) 3.55; S (input pin) fall when (!A0 * !A1) 3.96; S (input pin) rise 3.75; S (input pin) fall 3.96.
 
 Kit leakage, average over input states: 0.309 nW
