@@ -12,7 +12,7 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tools build views verify abut signoff test references template clean liberty-regen resim
+.PHONY: all setup tools build views verify abut signoff test references template clean liberty-regen resim figures
 
 all: setup build views verify abut
 
@@ -58,6 +58,11 @@ liberty-regen: build
 resim: build
 	$(PY) -m sel_weave.verify.resim --full --jobs $(NPROC) --report docs/liberty-resim.md \
 		libs/sel_weave_typ_1p20V_25C.lib libs/sel_weave_slow_1p08V_125C.lib
+
+# Every figure the documents publish, simulated again by that bench at the point it states
+# (sel_weave.verify.figures); the short report is committed. CI checks a sample (tests/test_figures.py).
+figures: build
+	$(PY) -m sel_weave.verify.figures --no-cache --jobs $(NPROC) --report docs/figures-check.md --tsv build/figures/figures-check.tsv
 
 # Kit DRC + kit LVS + functional simulation of every cell, nproc-aware.
 verify: setup

@@ -86,6 +86,12 @@ three-state arcs are defined. What a user should know:
 - **cell_footprint** is one per function (`sw_mux2`, `sw_mux2i`, `sw_einvn`, `sw_einv`): the
   drives and styles of a function swap freely in a resizer.
 
+Every figure the documents publish (README, datasheets, `docs/compare-release1.md`, the sign-off
+summary) is simulated again by that bench at the point it states (`sel_weave.verify.figures`;
+`make figures` writes `docs/figures-check.md`, CI checks a sample): datasheets and the comparison
+therefore quote our tables at their grid points, never between them (interpolating the 7x7 grid
+at 0 or 10 fF was up to 15 % off a simulation there).
+
 Every entry type is re-simulated by `sel_weave.verify.resim`, a second bench that shares no code
 with the characterizer (its own decks and ngspice `meas` statements, the file's own stated units,
 thresholds and definitions, the cell's logic from its description). `make resim` runs it on every
@@ -157,8 +163,9 @@ ngspice (schematic and Magic-extracted, tt and ss). Kit cells for scale: `sg13g2
 - Some internal nodes are joined in Metal2 (bridges); they appear as Metal2/Via1 OBS in the LEF.
 - Router pin access cost one site on sw_mux2_tg_*, sw_einv(n)_tg_* and sw_einv(n)_cm_2/4.
 - The styles `ptl`, `cpl` and `bst` are named but not yet described (Release 2).
-- Passive (input-pin) internal power on a few pass-gate cells is slightly negative
-  (down to -0.6 aJ): the transient's charge-conservation noise where nothing switches.
+- Passive (input-pin) internal power where a toggle moves nothing (A of a disabled tri-state)
+  is zero within the bench's charge resolution, so a few such entries are a fraction of an aJ
+  below zero: the transient's charge-conservation noise.
 - `docs/compare-release1.md` sets all 24 cells beside the four kit cells on both netlist kinds
   (Magic extraction beside Magic extraction of the kit GDS, our Hdl21 SPICE beside the kit's
   SPICE) at typ and slow; `make compare` takes about 9 min on 8 workers.
