@@ -25,7 +25,7 @@ WORK = REPO / "build" / "figures" / "test"
 SHEET = "sw_einvn_tg_1"
 assert SHEET in F.SAMPLE_DATASHEETS
 ORIGINAL = REPO / "docs" / "datasheets" / f"{SHEET}.md"
-DELAY_ROW, DELAY_LOAD = "| A->Z |  | combinational |", 2     # the 20 fF column: "rise / fall (tr r / tr f)"
+DELAY_ROW, DELAY_LOAD = "| A->Z |  | combinational |", 2     # the third load column (39 fF): "rise / fall (tr r / tr f)"
 ENERGY_LINE = "- A->Z rise: "
 
 
@@ -36,7 +36,7 @@ def _delay_line(text: str):
 
 
 def with_delay(text: str, new) -> str:
-    """The datasheet with the A->Z cell_rise at 20 fF set to `new` (a function of the old value)."""
+    """The datasheet with the A->Z cell_rise at 39 fF set to `new` (a function of the old value)."""
     lines, k = _delay_line(text)
     cells = lines[k].split("|")
     col = cells[4 + DELAY_LOAD]
@@ -115,7 +115,7 @@ def test_sampled_figures_agree(run):
 @pytest.mark.parametrize("name", ["plus", "minus"])
 def test_delay_off_by_10_5_percent_fails(run, name):
     f, o, copy, orig = _changed(run, name, "delay")
-    assert "cell_rise" in f.what and "20 fF" in f.what
+    assert "cell_rise" in f.what and "39 fF" in f.what
     assert o.ok, o.describe()
     assert f.ok is False, f.describe()
     assert abs(abs(f.stated / o.stated - 1) - 0.105) < 0.01
@@ -135,7 +135,7 @@ def test_delay_tolerance_band_edges(run):
     the first outside fails, above and below (judged on the run's simulations)."""
     text = ORIGINAL.read_text()
     o = next(f for f in _original(run).values()
-             if f.quantity == "delay" and "A->Z when '-' combinational cell_rise" in f.what and "20 fF" in f.what)
+             if f.quantity == "delay" and "A->Z when '-' combinational cell_rise" in f.what and "39 fF" in f.what)
     s = o.simulated
     hi_in = math.floor(s * (1 + F.TOL["delay"]) + 0.5 + 1e-9)
     lo_in = math.ceil(s * (1 - F.TOL["delay"]) - 0.5 - 1e-9)
