@@ -186,3 +186,31 @@ def test_just_past_sta_period(block, just_past, corner):
         seen[side] = st
     assert seen["fail"].wns < 0 and not seen["fail"].met, seen["fail"].wns
     assert seen["pass"].wns >= 0 and seen["pass"].met, seen["pass"].wns
+
+
+def test_a_crashed_drc_deck_fails_the_run(tmp_path, monkeypatch):
+    """run_drc.py logs a deck that crashed (KLayout's threaded deep mode, signal 11, on the
+    block's sg13g2_maximal deck) and merges the other decks' reports as if all were run: the
+    runner's log from that CI run must fail our DRC, the same log without that line passes."""
+    from sel_weave.verify import drc
+
+    fixtures = Path(__file__).resolve().parent / "fixtures" / "drc"
+    crashed = (fixtures / "run_drc_crashed_deck.txt").read_text()
+    clean = (fixtures / "run_drc_clean.txt").read_text()
+    assert drc.crashed_decks(crashed) == ["sg13g2_maximal"]
+    assert drc.crashed_decks(clean) == []
+
+    def fake_runner(text):
+        def run(args, log):        # what run_drc.py leaves: its log and a merged, empty report
+            run_dir = Path(next(a for a in map(str, args) if a.startswith("--run_dir=")).split("=", 1)[1])
+            log.write_text(text)
+            (run_dir / "sw_block_full.lyrdb").write_text(
+                "<?xml version='1.0' encoding='utf-8'?><report-database><items/></report-database>")
+            return 0
+        return run
+
+    monkeypatch.setattr(drc, "run", fake_runner(clean))
+    assert drc.run_drc(tmp_path / "b.gds", "sw_block", tmp_path / "clean", mode="deep", parts=8).clean
+    monkeypatch.setattr(drc, "run", fake_runner(crashed))
+    with pytest.raises(drc.KitError, match="sg13g2_maximal crashed"):
+        drc.run_drc(tmp_path / "b.gds", "sw_block", tmp_path / "crashed", mode="deep", parts=8)

@@ -1,7 +1,11 @@
 """The kit's KLayout DRC (run_drc.py, full deck, --no_density) on a GDS.
 
 The verdict is the number of items in the report database, counted per rule; the
-runner's exit code is only cross-checked.
+runner's exit code is only cross-checked. Split into parts (--mp), each deck process runs
+KLayout on one thread (--density_thr, which run_drc.py passes as every deck's thread count):
+the parts are the parallelism, and KLayout 0.30.8's threaded deep mode crashed (signal 11)
+on the routed block's sg13g2_maximal deck, or spun without end. A deck that crashes is
+a failed run: run_drc.py only logs it and merges the other decks' reports.
 """
 import shutil
 import xml.etree.ElementTree as ET
@@ -34,15 +38,26 @@ def count_items(lyrdb: Path) -> Counter:
     return Counter(item.findtext("category").strip("'") for item in root.iter("item"))
 
 
+def crashed_decks(log_text: str) -> list:
+    """Decks that run_drc.py reports as having raised (it logs '<deck> generated an exception'
+    and goes on with the others)."""
+    return sorted({line.split("|")[-1].split(" generated an exception")[0].strip()
+                   for line in log_text.splitlines() if "generated an exception" in line})
+
+
 def run_drc(gds: Path, cell: str, run_dir: Path, mode: str = "flat", parts: int = 1) -> DrcResult:
     """Flat mode is fastest on a lone cell; a routed block wants deep mode split in parts."""
     runner = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run_drc.log"
+    split = [f"--mp={parts}", "--density_thr=1"] if parts > 1 else []
     rc = run([kit_python(), runner, f"--path={gds}", f"--topcell={cell}", "--no_density",
-              f"--run_mode={mode}", *([f"--mp={parts}"] if parts > 1 else []),
-              f"--run_dir={run_dir}"], log)
+              f"--run_mode={mode}", *split, f"--run_dir={run_dir}"], log)
+    crashed = crashed_decks(log.read_text(errors="replace"))
+    if crashed:
+        raise KitError(f"{cell}: DRC deck(s) {', '.join(crashed)} crashed, so their rules were "
+                       f"not checked; see {log}")
     reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise KitError(f"{cell}: run_drc.py wrote no report (exit {rc}); see {log}")
