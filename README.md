@@ -169,4 +169,8 @@ ngspice (schematic and Magic-extracted, tt and ss). Kit cells for scale: `sg13g2
 - `docs/compare-release1.md` sets all 24 cells beside the four kit cells on both netlist kinds
   (Magic extraction beside Magic extraction of the kit GDS, our Hdl21 SPICE beside the kit's
   SPICE) at typ and slow; `make compare` takes about 9 min on 8 workers.
+- The kit DRC of the routed block runs its decks as parallel processes on one KLayout thread
+  each: KLayout 0.30.8's threaded deep mode crashed (signal 11) on the `sg13g2_maximal` deck, or
+  spun without end, and `run_drc.py` merged the other decks' reports as if all had run. A deck
+  that crashes now fails the DRC (`verify/drc.py`).
 - References in `docs/references/` are copies made by `make references`.
