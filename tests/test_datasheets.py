@@ -8,7 +8,7 @@ import pytest
 
 from sel_weave.cells import RELEASE
 from sel_weave.views import libread as L
-from sel_weave.views.datasheet import page
+from sel_weave.views.datasheet import LOADS_PF, SLEW_NS, page
 
 REPO = Path(__file__).resolve().parents[1]
 SHEETS = REPO / "docs" / "datasheets"
@@ -26,7 +26,8 @@ def test_datasheet_is_current(name):
 
 
 def test_datasheet_numbers_come_from_the_liberty():
-    """A table entry on the page is the Liberty's own interpolated value (not typed in)."""
+    """A table entry on the page is the Liberty's own entry at a point of its grid (not typed
+    in, not interpolated)."""
     name = "sw_mux2_cm_1"
     text = (SHEETS / f"{name}.md").read_text()
     lib = L.parse_file(TYP)
@@ -35,8 +36,10 @@ def test_datasheet_numbers_come_from_the_liberty():
     assert f"| S | {cap:.2f} |" in text
     row = next(l for l in text.splitlines() if l.startswith("| A0->X |  | combinational |"))
     g = [t for t in L.timings(cell, "X", "A0") if t.attr("when") is None][0]
-    rise_10ff = L.table(lib, g.one("cell_rise")).at(0.1, 0.010) * 1000
-    assert f"{rise_10ff:.0f}" == re.split(r"\s*\|\s*", row)[5].split(" / ")[0]
+    t = L.table(lib, g.one("cell_rise"))
+    assert SLEW_NS in t.index_1 and LOADS_PF[1] in t.index_2
+    rise = L.values(g.one("cell_rise"))[t.index_1.index(SLEW_NS)][t.index_2.index(LOADS_PF[1])] * 1000
+    assert f"{rise:.0f}" == re.split(r"\s*\|\s*", row)[5].split(" / ")[0]
 
 
 def test_compare_report_reads_the_committed_liberty():
@@ -62,5 +65,5 @@ def test_compare_figures_read_the_kit_liberty_faithfully():
     cell = lib.one("cell", "sg13g2_einvn_2")
     assert f.area == float(cell.attr("area"))
     g = L.timings(cell, "Z", "A")[0]
-    want = max(L.table(lib, g.one(k)).at(0.1, 0.020) for k in ("cell_rise", "cell_fall")) * 1000
-    assert abs(f.data_delay[0.020] - want) < 1e-9
+    want = max(L.table(lib, g.one(k)).at(SLEW_NS, LOADS_PF[2]) for k in ("cell_rise", "cell_fall")) * 1000
+    assert abs(f.data_delay[LOADS_PF[2]] - want) < 1e-9
