@@ -1,48 +1,50 @@
-# Sign-off summary (last full run: clean-clone CI at 8caac00, 8 cores, 2026-12-16): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI at c4c8dd9, 8 cores, 2026-12-17): 24/24 cells pass every CI check
 
-CI at 8caac00 on a clean clone with an empty HOME: 8 cores: 592 passed, 0 skipped, 0 failed; pytest 612 s, CI wall time 645 s. 2 cores (`taskset -c 0,1`, nproc 2), the same commit, run after it on a quiet machine: 592 passed, 0 skipped, 0 failed; pytest 1206 s, CI wall time 1238 s (21 min). The sign-off below is the 8-core run's.
+CI at c4c8dd9 on a clean clone with an empty HOME: 8 cores: 624 passed, 0 skipped, 0 failed; pytest 749 s, CI wall time 785 s. 2 cores (`taskset -c 0,1`, nproc 2), the same commit, run before it: 624 passed, 0 skipped, 0 failed; pytest 2029 s, CI wall time 2066 s (34 min). The sign-off below is the 8-core run's.
 
-nproc 8; wall time: cells 167.3 s, library 18.0 s, routed block 158.8 s, total 344.2 s.
+nproc 8; wall time: cells 329.9 s, library 15.7 s, routed block 112.4 s, total 458.0 s.
 
-Liberty arc: one arc re-simulated on the cell's fresh Magic extraction at the table
-middle; error of the committed typ Liberty entry against it (bound 10 %).
+Liberty: the cell's entries in both committed files (typ, slow; three points per table, every
+entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic
+extraction; entries, failures, and the largest |ratio - 1| among the agreeing ones clear of the
+bench's floor (ten floors from zero).
 
-| cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | arc | error | s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 28 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 29 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 32 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | -0.0% | 28 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 30 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | A0->X combinational cell_rise when !A1&!S | +0.0% | 32 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.1% | 27 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 31 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 35 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 27 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | -0.0% | 29 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A0->Y combinational cell_rise when !A1&!S | +0.0% | 31 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.1% | 23 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 24 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 26 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 23 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 24 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 26 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.1% | 23 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 24 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 26 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 22 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | +0.0% | 24 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | A->Z combinational cell_rise | -0.0% | 25 |
+| cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.4% | 62 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 68 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 78 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.5% | 62 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.4% | 66 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 78 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.8% | 61 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 73 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 81 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 480 | 0 | 1.1% | 46 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.7% | 51 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.5% | 62 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 170 | 0 | 1.8% | 33 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.8% | 38 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 170 | 0 | 6.7% | 49 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.3% | 32 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.9% | 37 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 170 | 0 | 4.0% | 48 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 170 | 0 | 1.8% | 29 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.8% | 35 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 170 | 0 | 6.2% | 48 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.6% | 31 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.8% | 34 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.9% | 44 |
 
 Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors; cells not meeting their neighbours exactly: 0.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
 
 Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
-Block stages (s): prepare 0, synth 4, floorplan 6, place 8, cts 5, route 36, finish 12, drc 75, lvs 12, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 159
+Block stages (s): prepare 0, synth 3, floorplan 5, place 7, cts 4, route 27, finish 9, drc 48, lvs 8, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 112
 
-Cell-stage time summed over cells (s): build 1, drc 342, lvs 123, function 13, pex 10, pex_sim_tt 72, pex_sim_ss 72, novelty 0, arc 18
+Cell-stage time summed over cells (s): build 0, drc 286, lvs 104, function 11, pex 9, pex_sim_tt 69, pex_sim_ss 70, novelty 0, liberty 699
 
-## Just-past cases (CI at 8caac00, fault seed 1729): every damaged copy caught, every original passing in the same run
+## Just-past cases (CI at c4c8dd9, fault seed 1729): every damaged copy caught, every original passing in the same run
 
 | gate | case(s) just past the limit | caught by | seen |
 |---|---|---|---|
@@ -52,7 +54,11 @@ Cell-stage time summed over cells (s): build 1, drc 342, lvs 123, function 13, p
 | kit LVS | one device W 5 nm narrow in the CDL; one device deleted; one added in parallel | kit LVS | NoMatch, `W 0.96 (layout) vs 0.955 (schematic)`; `device $3 <-> -`; `W 0.58 vs 1.16` (sw_einv_tg_1, sw_einvn_cm_4) |
 | schematic function | one wrong vector; output held at 0.79 / 0.21 VDD (fail) and 0.81 / 0.19 VDD (pass) | DC functional check | exactly that vector; exactly the driven vectors (sw_mux2_cm_1, sw_einvn_tg_1) |
 | extracted function | the same on the Magic extraction | ngspice vs Verilog model | exactly the steps visiting that vector / those levels |
-| Liberty arc (10 %) | entry 10.5 % above / below the simulated delay (fail), 9.5 % (pass) | re-simulation (check_arc) | +10.500 / -10.500 % fail, +9.500 / -9.500 % pass (sw_mux2i_tg_1, sw_mux2i_tg_4) |
+| Liberty values, independent re-simulation (delays 5 %, power and capacitance 15 %) | a delay table x1.055 / x0.945 (fail) and x1.045 / x0.955 (pass); a power table x1.16 / x0.84 (fail) and x1.14 / x0.86 (pass); a pin capacitance at 1.155 / 0.845 of the simulated value (fail) and 1.145 / 0.855 (pass) | verify.resim (tests/test_resim.py, sw_einvn_cm_1) | exactly those: the committed files pass in the same run |
+| Liberty structure and tables | seven damaged copies: a table x2 and x0.5, rise and fall tables swapped, a default group built with min, `three_state` inverted, `timing_sense` flipped, a disable arc labelled enable | verify.resim | each caught, on its cell only (sw_einvn_cm_1, sw_mux2i_tg_2, sw_mux2_cm_1, sw_einv_tg_4) |
+| halve-delay | one delay entry at a sampled table point halved | verify.resim on the cell's fresh extraction | ratio 0.500 against 5 % (sw_mux2i_cm_2 S->Y [0][0], sw_mux2i_tg_4 A0->Y [6][6]); originals agree |
+| published figures | a datasheet delay +10.5 % and -10.5 %, an energy x2, the delay's tolerance band just inside and just outside | verify.figures (tests/test_figures.py) | each fails, the original figure passes |
+| kit DRC deck crash | the runner log of this session's CI in which `sg13g2_maximal` crashed (signal 11) | verify.drc.crashed_decks | the DRC fails (run_drc.py had merged the other decks as clean); the log without that line passes |
 | byte equality | one byte changed in a copy of the LEF, the Verilog, the Liberty (typ, slow) | view comparison | reported at that byte |
 | abutment | a cell 5 nm into its neighbour; 5 nm away | boundary check (into); boundary check and kit DRC Act.b/M1.b (away) | the kit DRC passes the 5 nm overlap: the boundary check is the gate for it |
 | novelty XOR | kit sg13g2_inv_1 renamed as ours; the same with one Activ shape moved 5 nm | novelty check | equal; novel (XOR 0.0112 um2) |
