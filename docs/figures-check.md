@@ -1,6 +1,6 @@
 # Published figures against the independent bench
 
-Every figure of 27 documents, 6629 figures, re-simulated by `sel_weave.verify.resim` at the point each states (2180 ngspice batches, 216 s on 8 jobs). Agreement: |stated - computed| <= tolerance x |computed| + half a unit of the last printed digit; delays and transitions 5%, energy, capacitance and leakage 15%, layout and kit-Liberty figures the rounding only, the sign-off error 5 points; near zero a difference within the bench's charge resolution (resim.FLOOR: 0.05 fJ, 0.02 fF, 0.5 pW) counts as agreement, the larger of it and the band (24 figures agree only by it). See the module's docstring for how each figure is defined.
+Every figure of 27 documents, 6677 figures, re-simulated by `sel_weave.verify.resim` at the point each states (2180 ngspice batches, 390 s on 8 jobs). Agreement: |stated - computed| <= tolerance x |computed| + half a unit of the last printed digit; delays and transitions 5%, energy, capacitance and leakage 15%, layout and kit-Liberty figures the rounding only, the sign-off error 5 points; near zero a difference within the bench's charge resolution (resim.FLOOR: 0.05 fJ, 0.02 fF, 0.5 pW) counts as agreement, the larger of it and the band (24 figures agree only by it). See the module's docstring for how each figure is defined.
 
 | document | figures | checked | agree | disagree | not checked |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure of 27 documents, 6629 figures, re-simulated by `sel_weave.verify.re
 | docs/datasheets/sw_mux2i_tg_2.md | 243 | 243 | 243 | 0 | 0 |
 | docs/datasheets/sw_mux2i_tg_4.md | 243 | 243 | 243 | 0 | 0 |
 | docs/compare-release1.md | 2544 | 2544 | 2544 | 0 | 0 |
-| docs/signoff-summary.md | 48 | 48 | 48 | 0 | 0 |
+| docs/signoff-summary.md | 96 | 96 | 96 | 0 | 0 |
 
 ## Deviation (stated - computed) / computed, per document kind and quantity
 
@@ -56,8 +56,9 @@ Every figure of 27 documents, 6629 figures, re-simulated by `sel_weave.verify.re
 | datasheets | sites | 24 | -0.0% | +0.0% | 0 |
 | datasheets | transition | 1152 | -1.9% | +3.1% | 0 |
 | datasheets | width | 48 | -0.0% | +0.0% | 0 |
-| signoff-summary.md | error | 24 | - | - | 0 |
+| signoff-summary.md | count | 48 | +0.0% | +0.0% | 0 |
 | signoff-summary.md | sites | 24 | -0.0% | +0.0% | 0 |
+| signoff-summary.md | worst | 24 | -12.8% | +6.7% | 0 |
 
 ## Disagreements (0)
 
