@@ -79,6 +79,7 @@ from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
 from .. import SelWeaveError, nproc
+from ..views import libread as L
 from . import resim as R
 
 REPO = Path(__file__).resolve().parents[2]
@@ -116,114 +117,24 @@ class FigureError(SelWeaveError):
     """A document this module cannot read, or a figure whose point cannot be worked out."""
 
 
-# ---------------------------------------------------------------- a small Liberty reader
+# ---------------------------------------------------------------- Liberty lookups
+# The project's one reader parses; the interpolation below is this module's own, so that a
+# kit quote is not read back through the datasheet's code.
 
-_TOK = re.compile(r'/\*.*?\*/|"((?:[^"\\]|\\.)*)"|([(){}:;,])|\\\s*\n|([^\s(){}:;,"\\]+)|\s+', re.S)
-
-
-class LibGroup:
-    """A Liberty group: type, arguments, simple and complex attributes, subgroups."""
-
-    def __init__(self, type_: str, args: List[str]):
-        self.type, self.args = type_, args
-        self.simple: Dict[str, str] = {}
-        self.cplx: Dict[str, List[str]] = {}
-        self.subs: List["LibGroup"] = []
-
-    def attr(self, name, default=None):
-        return self.simple.get(name, default)
-
-    def complex(self, name):
-        return self.cplx.get(name)
-
-    def groups(self, type_=None):
-        return [g for g in self.subs if type_ is None or g.type == type_]
-
-    def group(self, type_, name):
-        return next((g for g in self.subs if g.type == type_ and g.args and g.args[0] == name), None)
-
-    @property
-    def name(self):
-        return self.args[0] if self.args else ""
+_LIBS: Dict[str, L.Group] = {}
 
 
-def parse_liberty(text: str, where: str = "<text>") -> LibGroup:
-    toks = []
-    for m in _TOK.finditer(text):
-        if m.group(1) is not None:
-            toks.append(("s", m.group(1)))
-        elif m.group(2):
-            toks.append(("p", m.group(2)))
-        elif m.group(3):
-            toks.append(("w", m.group(3)))
-    root = LibGroup("<root>", [])
-    stack, i, n = [root], 0, len(toks)
-    try:
-        while i < n:
-            kind, tok = toks[i]
-            if kind == "p" and tok == "}":
-                stack.pop()
-                i += 1
-                continue
-            if kind == "p" and tok == ";":
-                i += 1
-                continue
-            name, nxt = tok, toks[i + 1][1]
-            if nxt == ":":
-                j = i + 2
-                vals = []
-                while not (toks[j][0] == "p" and toks[j][1] in ";}"):
-                    vals.append(toks[j][1])
-                    j += 1
-                stack[-1].simple.setdefault(name, " ".join(vals))
-                i = j + 1 if toks[j][1] == ";" else j
-            elif nxt == "(":
-                j, args, cur = i + 2, [], []
-                while not (toks[j][0] == "p" and toks[j][1] == ")"):
-                    if toks[j] == ("p", ","):
-                        args.append(" ".join(cur))
-                        cur = []
-                    else:
-                        cur.append(toks[j][1])
-                    j += 1
-                if cur or args:
-                    args.append(" ".join(cur))
-                j += 1
-                if j < n and toks[j] == ("p", "{"):
-                    g = LibGroup(name, args)
-                    stack[-1].subs.append(g)
-                    stack.append(g)
-                    i = j + 1
-                else:
-                    stack[-1].cplx.setdefault(name, args)
-                    i = j
-            else:
-                raise FigureError(f"{where}: cannot read Liberty near '{name} {nxt}'")
-    except IndexError:
-        raise FigureError(f"{where}: Liberty ends inside a statement") from None
-    libs = root.groups("library")
-    if len(libs) != 1:
-        raise FigureError(f"{where}: expected one library group, found {len(libs)}")
-    return libs[0]
-
-
-_LIBS: Dict[str, LibGroup] = {}
-
-
-def read_liberty(path) -> LibGroup:
+def read_liberty(path) -> L.Group:
     key = str(Path(path).resolve())
     if key not in _LIBS:
-        _LIBS[key] = parse_liberty(Path(path).read_text(), str(path))
+        _LIBS[key] = L.parse_file(path)
     return _LIBS[key]
 
 
-def _floats(s) -> List[float]:
-    if isinstance(s, list):
-        s = ",".join(s)
-    return [float(x) for x in re.split(r"[\s,]+", s.strip()) if x]
+_floats = L.floats
 
 
-def _table_axes(lib: LibGroup, tab: LibGroup):
+def _table_axes(lib: L.Group, tab: L.Group):
     tmpl = None
     if tab.args and tab.args[0] != "scalar":
         tmpl = lib.group("lu_table_template", tab.args[0]) or lib.group("power_lut_template", tab.args[0])
@@ -232,7 +143,7 @@ def _table_axes(lib: LibGroup, tab: LibGroup):
     return (_floats(i1) if i1 else []), (_floats(i2) if i2 else [])
 
 
-def lookup(lib: LibGroup, tab: LibGroup, x: float, y: float) -> float:
+def lookup(lib: L.Group, tab: L.Group, x: float, y: float) -> float:
     """A table's value at (index_1 = x, index_2 = y) in the file's units: bilinear inside,
     linear past the edges (from the two nearest points); a scalar table is its one value;
     a table without index_2 is read along index_1 alone."""
@@ -259,21 +170,13 @@ def _interp1(axis: List[float], vals: List[float], x: float) -> float:
     return vals[k - 1] + (vals[k] - vals[k - 1]) * (x - x0) / (x1 - x0)
 
 
-def _unit_scale(text: str, base: str) -> float:
-    m = re.fullmatch(r'"?\s*([0-9.]+)\s*([fpnumk]?)' + base + r'\s*"?', text.strip(), re.I)
-    if not m:
-        raise FigureError(f"cannot read unit '{text}'")
-    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
-                                "k": 1e3}[m.group(2).lower()]
-
-
-def lib_units(lib: LibGroup) -> Dict[str, float]:
+def lib_units(lib: L.Group) -> Dict[str, float]:
     """SI per file unit: time, cap, leakage, energy (cap * V^2)."""
     cap = lib.complex("capacitive_load_unit")
-    c = float(cap[0]) * _unit_scale("1" + cap[1], "f")
-    v = _unit_scale(lib.attr("voltage_unit", "1V"), "V")
-    return {"time": _unit_scale(lib.attr("time_unit"), "s"), "cap": c,
-            "leak": _unit_scale(lib.attr("leakage_power_unit"), "W"), "energy": c * v * v}
+    c = float(cap[0]) * R.unit("1" + cap[1], "f")
+    v = R.unit(lib.attr("voltage_unit", "1V"), "V")
+    return {"time": R.unit(lib.attr("time_unit"), "s"), "cap": c,
+            "leak": R.unit(lib.attr("leakage_power_unit"), "W"), "energy": c * v * v}
 
 
 # ---------------------------------------------------------------- the bench's view of the Liberty header
@@ -418,7 +321,7 @@ def kit_lef_size(name: str) -> Tuple[float, float]:
     return _LEF[name]
 
 
-def kit_cell(corner: str, name: str) -> Tuple[LibGroup, LibGroup]:
+def kit_cell(corner: str, name: str) -> Tuple[L.Group, L.Group]:
     lib = read_liberty(KIT_LIBS[corner])
     c = lib.group("cell", name)
     if c is None:
@@ -893,7 +796,7 @@ def _datasheet_area(doc: Doc, k: int, name: str, m):
             lambda: Const(box()[0] * box()[1]))
 
 
-def _kit_groups(cell: LibGroup, pin: str, out: str, when: str, ttype: str):
+def _kit_groups(cell: L.Group, pin: str, out: str, when: str, ttype: str):
     return [t for p in cell.groups("pin") if p.name == out for t in p.groups("timing")
             if t.attr("related_pin") == pin and (t.attr("when") or "") == when
             and t.attr("timing_type", "combinational") == ttype]
@@ -1206,7 +1109,7 @@ def liberty_file_at(commit: Optional[str], corner: str) -> Path:
     return out
 
 
-def _liberty_at(commit: Optional[str], corner: str) -> LibGroup:
+def _liberty_at(commit: Optional[str], corner: str) -> L.Group:
     return read_liberty(liberty_file_at(commit, corner))
 
 
@@ -1421,7 +1324,7 @@ def check(paths: Sequence[Path] = None, sample: bool = False, jobs: int = None,
     for p in paths:
         try:
             figures += read_document(p, sample)
-        except (FigureError, OSError) as e:      # the document fails whole, with its reason
+        except (SelWeaveError, OSError) as e:    # the document fails whole, with its reason
             name = Doc(p).name if Path(p).is_file() else str(p)
             f = Figure(name, 0, "-", "the document as a whole", "claim", "", math.nan, 0.0, "-", note=str(e))
             figures.append(f)

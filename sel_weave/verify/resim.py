@@ -38,14 +38,13 @@ Measured, per sampled point (seconds, farads, joules, watts):
 """
 import argparse
 import itertools
-import json
 import math
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
@@ -99,7 +98,8 @@ class Semantics:
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
 
-def _unit(text: str, base: str) -> float:
+def unit(text: str, base: str) -> float:
+    """SI value of a Liberty unit such as "1ns" or "1pW" (base: s, F, V, W)."""
     m = re.fullmatch(r'"?\s*([0-9.]+)\s*([fpnumk]?)' + base + r'\s*"?', text.strip(), re.I)
     if not m:
         raise ResimError(f"cannot read unit '{text}' (expected a multiple of {base})")
@@ -126,12 +126,12 @@ def semantics(path) -> Semantics:
     head = text[:text.find("library")]
     pull = re.search(r"held by a ([0-9.]+) kohm pull", head)
     frac = re.search(r"moved ([0-9.]+) % of VDD", head)
-    return Semantics(name, corner, SECTIONS[corner], vdd, temp, _unit(lib.attr("time_unit"), "s"),
-                     float(cap[0]) * _unit("1" + cap[1], "f"), _unit(lib.attr("leakage_power_unit"), "W"),
+    return Semantics(name, corner, SECTIONS[corner], vdd, temp, unit(lib.attr("time_unit"), "s"),
+                     float(cap[0]) * unit("1" + cap[1], "f"), unit(lib.attr("leakage_power_unit"), "W"),
                      pct, float(lib.attr("slew_derate_from_library", "1")),
                      float(pull.group(1)) * 1e3 if pull else math.nan,
                      float(frac.group(1)) / 100 if frac else math.nan,
-                     volt=_unit(lib.attr("voltage_unit"), "V"))
+                     volt=unit(lib.attr("voltage_unit"), "V"))
 
 
 # ---------- Liberty boolean expressions ----------
