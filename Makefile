@@ -12,7 +12,7 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tools build views verify abut signoff test references template clean liberty-regen resim figures
+.PHONY: all setup tools build views verify abut signoff bench-signoff test references template clean liberty-regen resim figures
 
 all: setup build views verify abut
 
@@ -74,6 +74,12 @@ abut: setup
 # The whole sign-off from scratch (build/signoff), then the committed summary.
 signoff: setup
 	$(PY) -m sel_weave.signoff --summary docs/signoff-summary.md
+
+# What the sign-off's kit DRC and LVS cost, the per-cell way against the library way, on 2 and
+# on 8 cores, and per added cell: the "Sign-off cost" section of docs/signoff-summary.md.
+# A benchmark, not a test; run it on a quiet machine.
+bench-signoff: setup
+	$(PY) -m sel_weave.reports.bench_signoff --cores 2,8
 
 # Our cells beside the kit's, both on our bench (extracted and schematic): docs/compare-release1.{md,svg}.
 .PHONY: compare

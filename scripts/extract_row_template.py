@@ -28,11 +28,13 @@ LAYER_NAMES = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", 
                "prBoundary"]
 PURPOSES = ["drawing", "pin", "text", "boundary"]
 
-# Rules the compactor uses, by the manual's name (JSON uses '_' for '.').
+# Rules the compactor uses, by the manual's name (JSON uses '_' for '.'); LU.a and LU.b, the
+# longest reach among the rules on the layers our cells draw, set the gap between layouts in
+# the library's one DRC run (verify.library).
 RULES = ["Act.a", "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
          "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "M1.a", "M1.b", "M1.c",
          "M1.c1", "M1.d", "V1.a", "V1.b", "V1.c", "V1.c1", "Mn.a", "Mn.b", "Mn.c", "Mn.d",
-         "M2.c1", "NW.c", "NW.d", "NW.e", "pSD.c", "pSD.d", "pSD.i", "pSD.j"]
+         "M2.c1", "NW.c", "NW.d", "NW.e", "pSD.c", "pSD.d", "pSD.i", "pSD.j", "LU.a", "LU.b"]
 
 
 def read_layers():

@@ -25,7 +25,7 @@ def parse_args(argv=None):
     for name, help_ in (("build", "build cells and views"), ("verify", "verify cells")):
         s = sub.add_parser(name, help=help_)
         s.add_argument("cells", nargs="*", help="cell names (default: the release)")
-        s.add_argument("-j", "--jobs", type=int, default=None, help="parallel cells (default: nproc/2)")
+        s.add_argument("-j", "--jobs", type=int, default=None, help="parallel cells (default: nproc)")
     sub.add_parser("abut", help="DRC of the abutment array")
     s = sub.add_parser("datasheets", help="one-page datasheets (Markdown + layout PNG)")
     s.add_argument("cells", nargs="*", help="cell names (default: the release)")
@@ -98,7 +98,7 @@ def cmd_abut(args) -> int:
     from .verify.abut import TOP, build_array
     from .verify.drc import run_drc
     gds = build_array({n: build_cell(n).gds for n in RELEASE}, BUILD / "abut" / f"{TOP}.gds")
-    res = run_drc(gds, TOP, BUILD / "drc" / TOP)
+    res = run_drc(gds, TOP, BUILD / "drc" / TOP, parts=1)
     print(res.summary())
     return 0 if res.clean else 1
 

@@ -21,7 +21,6 @@ import re
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -30,7 +29,7 @@ from sel_weave import nproc, tech
 from sel_weave.build import BUILD
 from sel_weave.cells import RELEASE, STYLES, TARGETS
 from sel_weave.verify import damage
-from sel_weave.verify.damage import FAULTS, FaultWaiting, cdl_devices, grid_step, run_fault, under_rule
+from sel_weave.verify.damage import FAULTS, FaultWaiting, cdl_devices, grid_step, run_faults, under_rule
 from sel_weave.views.lef import parse_lef
 
 OUT = Path(__file__).resolve().parents[1] / "build" / "damage_test"
@@ -65,8 +64,10 @@ def _say(text):
 
 
 @pytest.fixture(scope="module")
-def outcomes():
-    """Every runnable fault on its cells, in parallel threads; {fault: [Outcome]}."""
+def suite():
+    """Every runnable fault on its cells: the damaged copies and their originals, with every
+    release cell's original, through ONE library kit DRC and LVS run, the other checks in
+    parallel threads (damage.run_faults)."""
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
     plan = {f: pick(f) for f in RUNNABLE}
@@ -74,20 +75,21 @@ def outcomes():
     _say("\n".join(head))
     t0 = time.monotonic()
     jobs = [(f, c) for f, cells in plan.items() for c in cells]
+    run = run_faults(jobs, OUT, SEED, workers=WORKERS, also=tuple(RELEASE))
+    return plan, jobs, run, time.monotonic() - t0
 
-    def one(fc):
-        fault, cell = fc
-        try:
-            return run_fault(fault, cell, OUT, SEED)
-        except FaultWaiting as e:
-            return e
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        done = list(pool.map(one, jobs))
+@pytest.fixture(scope="module")
+def outcomes(suite):
+    """{fault: [Outcome]}; the plan and the verdicts written to build/damage_test/last_run.txt."""
+    plan, jobs, run, seconds = suite
+    head = [f"fault suite seed {SEED}"] + [f"  {f}: {', '.join(cells)}" for f, cells in plan.items()]
     res = {f: [] for f in plan}
-    for (f, _), o in zip(jobs, done):
+    for (f, _), o in zip(jobs, run.outcomes):
         res[f].append(o)
-    lines = head + [f"total {time.monotonic() - t0:.0f} s"]
+    kit = run.kit.run
+    lines = head + [f"total {seconds:.0f} s; kit DRC {kit.seconds.get('drc')} s and kit LVS "
+                    f"{kit.seconds.get('lvs')} s, one run each over {len(kit.library.entries)} layouts"]
     for f, outs in res.items():
         for o in outs:
             lines.append(str(o) if isinstance(o, Exception) else o.report())
@@ -192,6 +194,53 @@ def test_m1_width(outcomes):
 
 def test_cont_enclosure(outcomes):
     _assert_one_step_under(outcomes, "cont-enclosure", "Cnt.c")
+
+
+# ------------------------------------------------------------------ the library run
+
+DRC_RULE = {"m1-space": "M1.b", "m1-width": "M1.a", "cont-enclosure": "Cnt.c"}
+LABEL_SWAPS = ("swap-data", "swap-inputs")
+
+
+def test_library_run_reports_each_damage_on_its_own_layout(suite):
+    """The fault run's ONE kit DRC and ONE kit LVS hold every release cell's original beside
+    every damaged copy (verify.library): every marker lies in one layout and the library top
+    has no finding of its own; every original is DRC-clean and matches; a copy one grid step
+    past a DRC rule is reported with exactly that rule, on itself, and still matches in LVS;
+    a copy with two pin labels swapped is DRC-clean and fails LVS naming those pins; every
+    other copy made for the LVS fails it; the shifted abutment array fails the DRC, the
+    others are clean."""
+    from sel_weave.verify.damage import library_name
+    plan, _, run, _ = suite
+    kit = run.kit.run
+    assert kit.drc.unattributed == [] and kit.lvs.top_ok, (kit.drc.unattributed, kit.lvs.top_detail)
+    for cell in RELEASE:
+        assert kit.drc.cells[cell].errors == 0, kit.drc.cells[cell].summary()
+        assert kit.lvs.cells[cell].match, kit.lvs.cells[cell].detail
+    seen = set()
+    for fault, cells in plan.items():
+        for cell in cells:
+            name = library_name(cell, fault)
+            if fault in DRC_RULE:
+                assert kit.drc.cells[name].by_rule == {DRC_RULE[fault]: kit.drc.cells[name].errors}, \
+                    kit.drc.cells[name].summary()
+                assert kit.lvs.cells[name].match, kit.lvs.cells[name].detail
+            elif fault in LABEL_SWAPS:
+                assert kit.drc.cells[name].errors == 0, kit.drc.cells[name].summary()
+                lv = kit.lvs.cells[name]
+                pins = re.findall(r"pin (\w+) \(layout\) <-> (\w+) \(schematic\)", lv.detail)
+                assert not lv.match and pins and all(a != b for a, b in pins), lv.detail
+            elif fault.startswith("lvs-") or fault in ("cut-enable", "drop-contact", "cut-node"):
+                lvs = [lv for n, lv in kit.lvs.cells.items() if n.startswith(name)]
+                assert len(lvs) == 1 and not lvs[0].match, (name, [lv.detail for lv in lvs])
+            elif fault.startswith("abut-"):
+                arr = kit.drc.cells[library_name(cell, fault, array=True)]
+                assert arr.clean == (fault == "abut-into"), arr.summary()
+                assert kit.drc.cells[library_name(cell, array=True)].clean
+            else:
+                continue
+            seen.add(fault)
+    assert seen >= set(DRC_RULE) | set(LABEL_SWAPS), seen
 
 
 # ------------------------------------------------------------------ kit LVS, one device

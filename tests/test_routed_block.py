@@ -13,7 +13,6 @@ from pathlib import Path
 
 import pytest
 
-from sel_weave import nproc
 from sel_weave.cells import RELEASE, describe
 from sel_weave.flow import checks, faults, sta_at_period
 from sel_weave.flow import spec as specmod
@@ -143,7 +142,7 @@ def test_just_past_kit_drc(block, just_past):
     flags exactly that rule once; the original (the sign-off's run) has no error."""
     copy = just_past / "drc" / f"{block.top}.gds"
     rule, bar = faults.narrow_metal1(Path(block.paths["gds"]), block.top, copy)
-    drc = checks.run_block_drc(copy, block.top, just_past / "drc" / "run", nproc() or 2)
+    drc = checks.run_block_drc(copy, block.top, just_past / "drc" / "run")
     assert drc.by_rule == {rule: 1}, (bar, drc.by_rule)
     assert block.drc_total == 0 and block.drc_errors == {}, block.drc_errors
 
@@ -214,3 +213,31 @@ def test_a_crashed_drc_deck_fails_the_run(tmp_path, monkeypatch):
     monkeypatch.setattr(drc, "run", fake_runner(crashed))
     with pytest.raises(drc.KitError, match="sg13g2_maximal crashed"):
         drc.run_drc(tmp_path / "b.gds", "sw_block", tmp_path / "crashed", mode="deep", parts=8)
+
+
+def test_an_unsplit_run_stopped_by_a_deck_fails(tmp_path, monkeypatch):
+    """Unsplit (--mp=1, the library's and the block's runs), a deck that raises stops
+    run_drc.py before it merges the reports: what is left is the tables deck's own report,
+    with its markers, and exit 1. Counting that report would pass over the maximal deck's
+    rules unseen; the run fails instead. With the merged report written, the same markers
+    are the verdict."""
+    from sel_weave.verify import drc
+
+    item = ("<item><category>'M1.a'</category><cell>sw_block</cell><values><value>"
+            "edge-pair: (0,0;1,0)|(0,0.155;1,0.155)</value></values></item>")
+
+    def fake_runner(names):
+        def run(args, log):
+            run_dir = Path(next(a for a in map(str, args) if a.startswith("--run_dir=")).split("=", 1)[1])
+            log.write_text("")
+            for name in names:
+                (run_dir / name).write_text(f"<?xml version='1.0' encoding='utf-8'?>"
+                                            f"<report-database><items>{item}</items></report-database>")
+            return 1
+        return run
+
+    monkeypatch.setattr(drc, "run", fake_runner(["sw_block_sw_block_main.lyrdb"]))
+    with pytest.raises(drc.KitError, match="no merged report"):
+        drc.run_drc(tmp_path / "b.gds", "sw_block", tmp_path / "stopped", parts=1)
+    monkeypatch.setattr(drc, "run", fake_runner(["sw_block_sw_block_full.lyrdb"]))
+    assert drc.run_drc(tmp_path / "b.gds", "sw_block", tmp_path / "merged", parts=1).by_rule == {"M1.a": 1}

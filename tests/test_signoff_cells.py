@@ -65,6 +65,34 @@ def test_liberty_agrees_with_the_independent_bench(signoff, name):
     assert not r.liberty_failures, "\n".join(r.liberty_failures[:20])
 
 
+PER_CELL_SEED = 1729      # fixed: CI compares the same two cells every run
+
+
+def per_cell_sample():
+    """The two cells whose library verdicts are checked against per-cell runs."""
+    import random
+    return sorted(random.Random(f"{PER_CELL_SEED}:per-cell").sample(list(RELEASE), 2))
+
+
+def test_library_verdicts_equal_the_per_cell_runs(signoff):
+    """The sign-off's kit DRC and LVS verdicts come from ONE run over the whole library
+    (verify.library). On two cells drawn by the fixed seed they equal the per-cell runs, made
+    as the sign-off made them before: the cell alone as top, the kit DRC split as run_drc.py
+    splits it by default, the kit LVS flat: DRC count per rule, LVS verdict and detail."""
+    from pathlib import Path
+    from sel_weave.verify.drc import run_drc
+    from sel_weave.verify.lvs import run_lvs
+    root = Path(signoff.paths["json"]).parent
+    assert signoff.kit["drc_layouts"] == len(RELEASE) + 1 and signoff.kit["lvs_layouts"] == len(RELEASE)
+    for name in per_cell_sample():
+        gds, cdl = root / "gds" / f"{name}.gds", root / "netlist" / f"{name}.cdl"
+        d = run_drc(gds, name, root / "per_cell" / "drc" / name)
+        lv = run_lvs(gds, cdl, name, root / "per_cell" / "lvs" / name)
+        r = _cell(signoff, name)
+        assert (d.errors, d.by_rule) == (r.drc, r.drc_rules), (name, d.summary(), r.drc_rules)
+        assert (lv.match, lv.detail) == (r.lvs, r.lvs_detail), (name, lv.detail, r.lvs_detail)
+
+
 def published_widths():
     """{cell: sites} from the README's cell table (the figures a user reads)."""
     import re

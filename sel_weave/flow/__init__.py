@@ -186,7 +186,7 @@ def _run(rep: BlockReport, flow_dir: Path, jobs: int, release: List[str], say) -
     rep.die_um = list(spec.die_um)
 
     # (b) kit DRC
-    drc = timed("drc", checks.run_block_drc, res / "6_final.gds", design.top, flow_dir / "drc", jobs)
+    drc = timed("drc", checks.run_block_drc, res / "6_final.gds", design.top, flow_dir / "drc")
     rep.drc_errors, rep.drc_total = drc.by_rule, drc.errors
     rep.paths["drc"] = str(drc.reports[0])
 

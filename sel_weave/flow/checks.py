@@ -38,13 +38,15 @@ class BlockDrc:
     exit_code: int
 
 
-def run_block_drc(gds: Path, top: str, run_dir: Path, mp: int) -> BlockDrc:
-    """The kit's full deck on the block: the shared runner in deep mode, split in `mp`
-    parts (same verdict rules: item count of the reports, exit code must agree)."""
+def run_block_drc(gds: Path, top: str, run_dir: Path) -> BlockDrc:
+    """The kit's full deck on the block: the shared runner, flat and unsplit (--mp=1, one
+    KLayout thread). Measured on this block on 2 cores: deep mode split in 2 parts took
+    135 CPU-s (75 s), flat unsplit 27 CPU-s (28 s), with the same report; the split repeats
+    the deck's layer derivations in each of its 38 processes."""
     from ..verify.drc import run_drc
     from ..verify.kit import KitError
     try:
-        r = run_drc(gds, top, run_dir, mode="deep", parts=max(1, mp))
+        r = run_drc(gds, top, run_dir, mode="flat", parts=1)
     except KitError as e:
         raise FlowError(str(e)) from e
     return BlockDrc(r.errors, r.by_rule, [r.report], r.log, 0 if r.clean else 1)

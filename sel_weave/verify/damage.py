@@ -5,10 +5,12 @@ Every fault in FAULTS
     shared build/gds of the other stages),
   * `apply(cell, workdir, seed)` writes a damaged copy of one artefact (GDS, LEF, pickled
     sticks, Liberty) next to it and returns the artefact paths,
-  * `check(cell, artefacts, workdir)` runs the real check(s) on those artefacts and returns
-    (caught, detail): caught only if EVERY check the fault names flags it.
-`run_fault` runs the checks on the damaged copy AND on the undamaged original in the same
-run; a fault is demonstrated only if the damaged copy is caught and the original is clean.
+  * `check(cell, artefacts, workdir, kit)` runs the real check(s) on those artefacts and
+    returns (caught, detail): caught only if EVERY check the fault names flags it.
+`run_faults` runs the checks on every damaged copy AND on its undamaged original in the same
+run; a fault is demonstrated only if the damaged copy is caught and the original is clean. The
+kit DRC and kit LVS of all of them (and of any other originals asked for) are ONE library run
+(verify.library), whose verdicts the kit checks read: each copy is reported on itself.
 
 The geometric faults are just past their rule: one grid step (0.005 um) under M1.b, under
 M1.a, short of Cnt.c; a device W one grid step off in the CDL; a LEF pin one grid step off
@@ -137,7 +139,7 @@ class Outcome:
 # ============================================================== builds and geometry
 
 _BUILD_LOCK = threading.Lock()   # Hdl21 and the compactor are not known to be thread-safe
-# Simulations and kit runs at once: ngspice and the kit DRC use threads of their own.
+# Simulations at once: Magic, ngspice and the re-simulation's own jobs.
 def _heavy_slots() -> int:
     """Half the cores, fewer when the machine is already busy (how many run at once, never
     a verdict)."""
@@ -194,7 +196,7 @@ def _fingerprint(art: dict) -> str:
     return h.hexdigest()
 
 
-def original_verdict(chk: Callable, cell: str, art: dict, rundir: Path) -> "Verdict":
+def original_verdict(chk: Callable, cell: str, art: dict, rundir: Path, kit=None) -> "Verdict":
     """chk on an undamaged original, once per (check, cell, artefact bytes) in this process:
     several faults of one cell share their original (e.g. one kit DRC for m1-space, m1-width
     and cont-enclosure)."""
@@ -206,7 +208,7 @@ def original_verdict(chk: Callable, cell: str, art: dict, rundir: Path) -> "Verd
             v = _VERDICTS[key]
             return dataclasses.replace(v, detail=v.detail + " [same check on the same bytes "
                                        "earlier in this run]")
-        v = chk(cell, art, rundir)
+        v = chk(cell, art, rundir, kit)
         _VERDICTS[key] = v
         return v
 
@@ -339,64 +341,30 @@ def _cut_metal1(src: Path, dst: Path, cell: str, cut: kdb.Box) -> Path:
 
 # ============================================================== checks
 
-def _lvs(cell, art, rundir) -> Verdict:
-    from .kit import KitError
-    from .lvs import run_lvs
-    try:
-        r = run_lvs(art["gds"], art["cdl"], cell, Path(rundir) / "lvs")
-    except KitError as e:
-        # run_lvs refuses when the kit's verdict (strict port mode) and the database's
-        # cross-reference disagree. A label swap does exactly that: the cross-reference
-        # pairs pins by topology (A0<->A1, both 'Match'), the kit flags the misnamed port.
-        flagged = _kit_port_failure(Path(rundir) / "lvs", cell)
-        if flagged is None:
-            raise
-        return Verdict("kit LVS", True, False,
-                       f"kit LVS FAIL in strict port mode, pins paired by topology under other "
-                       f"names: {flagged} (run_lvs raised: {e})")
+# The kit checks (kit DRC, kit LVS, the abutment array's kit DRC) read their verdicts from the
+# ONE library run of all layouts of a fault run (run_faults, verify.library); every other check
+# runs on its own. Every check takes (cell, artefacts, rundir, kit).
+
+def _lvs(cell, art, rundir, kit) -> Verdict:
+    r = kit.lvs(art["gds"], art["cdl"])
     return Verdict("kit LVS", not r.match, r.match, r.detail)
 
 
-def _kit_port_failure(rundir: Path, cell: str) -> Optional[str]:
-    """If the kit log says FAIL and the top circuit pairs pins of different names: those."""
-    log = rundir / "run_lvs.log"
-    dbs = sorted(rundir.glob("*.lvsdb"))
-    if not log.is_file() or not dbs or "Comparison mode: FAIL" not in log.read_text(errors="replace"):
-        return None
-    db = kdb.LayoutVsSchematic()
-    db.read(str(dbs[0]))
-    xref = db.xref()
-    bad = []
-    for cp in xref.each_circuit_pair():
-        if not cp.first() or cp.first().name != cell:
-            continue
-        for pair in xref.each_pin_pair(cp):
-            a, b = pair.first(), pair.second()
-            if a and b and a.expanded_name().upper() != b.expanded_name().upper():
-                bad.append(f"layout {a.expanded_name()} <-> schematic {b.expanded_name()}")
-    return "; ".join(bad) or None
-
-
-def _drc(cell, art, rundir) -> Verdict:
+def _drc(cell, art, rundir, kit) -> Verdict:
     """Kit DRC of the cell: flags the damage only if EXACTLY the fault's rule (art['rule'])
     is violated; an original carries no rule and must be clean."""
-    from .drc import run_drc
-    with _HEAVY:
-        r = run_drc(art["gds"], cell, Path(rundir) / "drc")
+    r = kit.drc(art["gds"])
     rule = art.get("rule")
     return Verdict("kit DRC", rule is not None and set(r.by_rule) == {rule}, r.clean, r.summary())
 
 
-def _abut_drc(cell, art, rundir) -> Verdict:
-    """The abutment gate's kit DRC on the array (what signoff.library_checks runs)."""
-    from .abut import TOP
-    from .drc import run_drc
-    with _HEAVY:
-        r = run_drc(art["array"], TOP, Path(rundir) / "drc")
+def _abut_drc(cell, art, rundir, kit) -> Verdict:
+    """The abutment gate's kit DRC on the array (as the sign-off checks it)."""
+    r = kit.drc(art["array"])
     return Verdict("abutment kit DRC", not r.clean, r.clean, r.summary())
 
 
-def _abut_bounds(cell, art, rundir) -> Verdict:
+def _abut_bounds(cell, art, rundir, kit) -> Verdict:
     """The abutment gate's geometric check: neighbouring prBoundary boxes meet exactly."""
     from .abut import boundary_problems
     problems = boundary_problems(art["array"])
@@ -404,16 +372,68 @@ def _abut_bounds(cell, art, rundir) -> Verdict:
                    "; ".join(problems) if problems else "every neighbour meets exactly")
 
 
-def _drc_info(cell, art, rundir) -> Verdict:
-    from .drc import run_drc
-    if art.get("gds") is None:
-        return Verdict("kit DRC", False, False, "no layout to check", required=False)
-    with _HEAVY:
-        r = run_drc(art["gds"], cell, Path(rundir) / "drc")
-    return Verdict("kit DRC", not r.clean, r.clean, r.summary(), required=False)
+def _digest(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def _extracted_sim(cell, art, rundir) -> Verdict:
+class KitVerdicts:
+    """The library run of a fault run, looked up by the bytes of the files a check reads."""
+
+    def __init__(self, run, drc_names: Dict[str, str], lvs_names: Dict[tuple, str]):
+        self.run = run                       # verify.library.LibraryRun
+        self.drc_names = drc_names           # layout digest -> its name in the library
+        self.lvs_names = lvs_names           # (layout digest, netlist digest) -> name
+
+    def drc(self, gds: Path):
+        name = self.drc_names.get(_digest(gds))
+        if name is None:
+            raise DamageError(f"{gds} was not in the fault run's library")
+        return self.run.drc.cells[name]
+
+    def lvs(self, gds: Path, cdl: Path):
+        name = self.lvs_names.get((_digest(gds), _digest(cdl)))
+        if name is None:
+            raise DamageError(f"{gds} with {cdl} was not in the fault run's library")
+        return self.run.lvs.cells[name]
+
+
+def library_name(cell: str, fault: Optional[str] = None, array: bool = False) -> str:
+    """A layout's name in a fault run's library: the cell's own for its original,
+    '<cell>__<fault>' for a damaged copy; the abutment arrays 'sw_abut_array__<cell>[__<fault>]'."""
+    from .abut import TOP
+    name = f"{TOP}__{cell}" if array else cell
+    return name + (f"__{fault.replace('-', '_')}" if fault else "")
+
+
+def kit_library(sides, out: Path) -> KitVerdicts:
+    """Every layout (and its netlist) of `sides` -- (cell, fault or None for the original,
+    artefacts) -- through one kit DRC and one kit LVS run (verify.library): each layout once
+    in the DRC, each layout and netlist pair once in the LVS."""
+    from . import library
+    entries, drc_names, lvs_names = [], {}, {}
+    for cell, fault, art in sides:
+        gds, cdl, arr = art.get("gds"), art.get("cdl"), art.get("array")
+        if gds is not None:
+            g = _digest(gds)
+            lkey = (g, _digest(cdl)) if cdl is not None else None
+            if g not in drc_names or (lkey and lkey not in lvs_names):
+                name = library_name(cell, fault)
+                if g in drc_names:              # the same layout against another netlist
+                    name += "__netlist"
+                entries.append(library.Entry(name, gds, cell, cdl, drc=g not in drc_names))
+                drc_names.setdefault(g, name)
+                if lkey:
+                    lvs_names[lkey] = name
+        if arr is not None and _digest(arr) not in drc_names:
+            from .abut import TOP
+            name = library_name(cell, fault, array=True)
+            entries.append(library.Entry(name, arr, TOP))
+            drc_names[_digest(arr)] = name
+    run = library.check(entries, Path(out), lvs=bool(lvs_names))
+    return KitVerdicts(run, drc_names, lvs_names)
+
+
+def _extracted_sim(cell, art, rundir, kit=None) -> Verdict:
     """Magic extraction of the GDS, then ngspice vs the Verilog model (one corner)."""
     from ..cells import describe
     from .extracted_sim import compare
@@ -429,7 +449,7 @@ def _extracted_sim(cell, art, rundir) -> Verdict:
     return Verdict("extracted sim", not cmp.ok, cmp.ok, cmp.describe(limit=3).replace("\n", " | "))
 
 
-def _sticks(cell, art, rundir) -> Verdict:
+def _sticks(cell, art, rundir, kit=None) -> Verdict:
     """The sticks' own check: validate(), then the devices they imply against the circuit."""
     from ..cells import describe
     from ..sticks import StickError
@@ -448,7 +468,7 @@ def _sticks(cell, art, rundir) -> Verdict:
     return Verdict("stick validation", False, True, "valid; implies the circuit's devices")
 
 
-def _compactor(cell, art, rundir) -> Verdict:
+def _compactor(cell, art, rundir, kit=None) -> Verdict:
     """Informative: what the compactor makes of the sticks when validation is bypassed."""
     note = art.get("compaction")
     if note:
@@ -457,7 +477,7 @@ def _compactor(cell, art, rundir) -> Verdict:
                    "GatPoly and Metal2 nets, not which nets share an Activ)", required=False)
 
 
-def _lef(cell, art, rundir) -> Verdict:
+def _lef(cell, art, rundir, kit=None) -> Verdict:
     from ..views.lef import check_lef_against_layout
     problems = check_lef_against_layout(art["lef"], cell, art["gds"])
     pin = art.get("pin")
@@ -466,7 +486,7 @@ def _lef(cell, art, rundir) -> Verdict:
                    "; ".join(problems[:4]) if problems else "LEF matches the layout")
 
 
-def _liberty(cell, art, rundir) -> Verdict:
+def _liberty(cell, art, rundir, kit=None) -> Verdict:
     """The Liberty check: the cell's entries against the independent re-simulation
     (verify.resim, sampled table points) on the Magic extraction of the cell's layout, built
     in the work directory."""
@@ -617,12 +637,15 @@ def _original_sticks(cell, workdir):
     return {**o, "sticks": path}
 
 
-def _lvs_if_layout(cell, art, rundir) -> Verdict:
+def _lvs_if_layout(cell, art, rundir, kit) -> Verdict:
     if art.get("gds") is None:
         return Verdict("kit LVS", False, False, "no layout (the compactor refused)", required=False)
-    v = _lvs(cell, art, rundir)
+    v = _lvs(cell, art, rundir, kit)
     v.required = False
     return v
+
+
+KIT_CHECKS = (_lvs, _drc, _abut_drc, _lvs_if_layout)    # read from the library run
 
 
 # ---- 3. cut-enable
@@ -644,7 +667,8 @@ def _apply_cut_enable(cell, workdir, rng):
     y = g.frame.track(w.track)
     x = g.xat["D2"]
     half = t.rule("M1.a") // 2 + 5
-    cut = kdb.Box(x - 80, y - half, x + 80, y + half)
+    gap = t.rule("M1.b") // 2          # the two ends left M1.b apart: legal geometry
+    cut = kdb.Box(x - gap, y - half, x + gap, y + half)
     o = original(cell, workdir)
     dst = _cut_metal1(o["gds"], Path(workdir) / "damaged" / f"{cell}.gds", cell, cut)
     # The pin must stay on the GE side, and GE must be apart from every stack gate pad.
@@ -1344,20 +1368,22 @@ class Fault:
     def original(self, cell: str, workdir):
         return self._original(cell, Path(workdir))
 
-    def verdicts(self, cell, artefacts, workdir, original: bool = False) -> List[Verdict]:
-        """Every check on the artefacts; an original's verdict is shared with the other
-        faults that check the same bytes in this run (original_verdict)."""
+    def verdicts(self, cell, artefacts, workdir, kit: "KitVerdicts",
+                 original: bool = False) -> List[Verdict]:
+        """Every check on the artefacts (the kit's from the library run `kit`); an
+        original's verdict is shared with the other faults that check the same bytes in this
+        run (original_verdict)."""
         out = []
         for chk in self.checks:
             rundir = Path(workdir) / chk.__name__.strip("_")
-            v = original_verdict(chk, cell, artefacts, rundir) if original else \
-                chk(cell, artefacts, rundir)
+            v = original_verdict(chk, cell, artefacts, rundir, kit) \
+                if original and chk not in KIT_CHECKS else chk(cell, artefacts, rundir, kit)
             out.append(dataclasses.replace(v, required=False) if chk in self.informative else v)
         return out
 
-    def check(self, cell, artefacts, workdir) -> Tuple[bool, str]:
+    def check(self, cell, artefacts, workdir, kit: "KitVerdicts") -> Tuple[bool, str]:
         """(caught, detail): caught if every required check flags the artefacts."""
-        vs = self.verdicts(cell, artefacts, workdir)
+        vs = self.verdicts(cell, artefacts, workdir, kit)
         req = [v for v in vs if v.required]
         return bool(req) and all(v.flagged for v in req), "\n".join(v.line() for v in vs)
 
@@ -1391,8 +1417,10 @@ _FAULTS = [
           lambda c: _all(c) and bool(_breaks(c)), _apply_delete_break,
           (_sticks, _compactor, _lvs_if_layout), _original_sticks),
     Fault("cut-enable", "the tri-state enable wire cut between the enable pin and the stack gates",
-          "Geometry stays legal (no DRC rule is broken by a missing wire); LVS sees the stack "
-          "gates on a net of their own, apart from the enable pin.",
+          "A missing wire is no rule of the DRC's: the ends are left M1.b apart, and what the "
+          "DRC may still see is a leftover stub under the minimum area (M1.d, on sw_einv_cm_1), "
+          "not the break. LVS sees the stack gates on a net of their own, apart from the "
+          "enable pin.",
           _is(("einvn", "einv")), _apply_cut_enable, (_lvs,)),
     Fault("bootstrap-strap", "the bootstrap node's strap removed (bst style)",
           "Waits for the bulk-bootstrapped style.",
@@ -1461,39 +1489,90 @@ FAULTS: Dict[str, Fault] = {f.name: f for f in _FAULTS}
 
 # ============================================================== running
 
-def run_fault(name: str, cell: str, out=None, seed: int = 0) -> Outcome:
-    """Apply fault `name` to a copy of `cell` under out/<fault>/<cell>, then run its checks
-    on the damaged copy and on the undamaged original, concurrently. Raises DamageError for
-    an unknown fault or a cell it does not apply to, FaultWaiting for a waiting fault; any
-    other SelWeaveError (a tool failing) is kept in Outcome.error, which is then not ok."""
-    if name not in FAULTS:
-        raise DamageError(f"unknown fault '{name}' (known: {', '.join(FAULTS)})")
-    f = FAULTS[name]
-    if not f.waiting and not f.eligible(cell):
-        raise DamageError(f"fault {name} does not apply to {cell}")
-    work = Path(out or DEFAULT_OUT) / name / cell
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    res = Outcome(name, cell, seed)
-    t0 = time.monotonic()
-    try:
-        art, res.what = f.apply(cell, work, seed)
+@dataclass
+class FaultRun:
+    outcomes: List[object]           # per job: its Outcome, or the FaultWaiting it raised
+    kit: Optional[KitVerdicts]       # the one library run of every layout of the run
+
+
+def run_faults(jobs, out=None, seed: int = 0, workers: Optional[int] = None,
+               also: Tuple[str, ...] = ()) -> FaultRun:
+    """Each (fault, cell) of `jobs` applied to a copy of the cell under out/<fault>/<cell>;
+    then the kit DRC and LVS of every damaged copy and every original (and of the originals
+    of the cells `also`) in ONE library run; then every fault's other checks, on the damaged
+    copy and on the undamaged original, in parallel. Raises DamageError for an unknown fault
+    or a cell it does not apply to; any other SelWeaveError (a tool failing) is kept in the
+    job's Outcome.error, which is then not ok."""
+    out = Path(out or DEFAULT_OUT)
+    for name, cell in jobs:
+        if name not in FAULTS:
+            raise DamageError(f"unknown fault '{name}' (known: {', '.join(FAULTS)})")
+        if not FAULTS[name].waiting and not FAULTS[name].eligible(cell):
+            raise DamageError(f"fault {name} does not apply to {cell}")
+
+    def prepare(job):
+        name, cell = job
+        f = FAULTS[name]
+        work = out / name / cell
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        res = Outcome(name, cell, seed)
+        try:
+            art, res.what = f.apply(cell, work, seed)
+        except FaultWaiting as e:
+            return e, None, None
+        except SelWeaveError as e:
+            res.error = f"{type(e).__name__}: {e}"
+            return res, None, None
         res.artefacts = {k: v for k, v in art.items() if isinstance(v, Path)}
         orig = f.original(cell, work)
         for key in ("entry", "pin"):          # what the check looks at: the same place
             if key in art:
                 orig[key] = art[key]
         res.original_artefacts = {k: v for k, v in orig.items() if isinstance(v, Path)}
-        with ThreadPoolExecutor(2) as pool:
-            fd = pool.submit(f.verdicts, cell, art, work / "check_damaged")
-            fo = pool.submit(f.verdicts, cell, orig, work / "check_original", True)
-            res.damaged, res.original = fd.result(), fo.result()
-    except FaultWaiting:
-        raise
-    except SelWeaveError as e:
-        res.error = f"{type(e).__name__}: {e}"
-    res.seconds = time.monotonic() - t0
-    return res
+        return res, art, orig
+
+    prepared = [prepare(j) for j in jobs]     # builds share a lock: no gain in threads
+    sides = [(c, None, original(c, out / "originals" / c)) for c in also]
+    kit_users = [(res, art, orig) for res, art, orig in prepared
+                 if art is not None and set(FAULTS[res.fault].checks) & set(KIT_CHECKS)]
+    for res, art, orig in kit_users:
+        sides += [(res.cell, res.fault, art), (res.cell, None, orig)]
+    kit = None
+    if sides:
+        try:
+            kit = kit_library(sides, out / "library")
+        except SelWeaveError as e:
+            for res, _, _ in kit_users:
+                res.error = f"kit DRC/LVS of the fault run's library: {type(e).__name__}: {e}"
+
+    def judge(item):
+        res, art, orig = item
+        if art is None or res.error:
+            return res
+        f, work, t0 = FAULTS[res.fault], out / res.fault / res.cell, time.monotonic()
+        try:
+            with ThreadPoolExecutor(2) as pool:
+                fd = pool.submit(f.verdicts, res.cell, art, work / "check_damaged", kit)
+                fo = pool.submit(f.verdicts, res.cell, orig, work / "check_original", kit, True)
+                res.damaged, res.original = fd.result(), fo.result()
+        except SelWeaveError as e:
+            res.error = f"{type(e).__name__}: {e}"
+        res.seconds = time.monotonic() - t0
+        return res
+
+    with ThreadPoolExecutor(workers or max(2, nproc() or 2)) as pool:
+        outcomes = list(pool.map(judge, prepared))
+    return FaultRun(outcomes, kit)
+
+
+def run_fault(name: str, cell: str, out=None, seed: int = 0) -> Outcome:
+    """One fault on one cell (run_faults of one job). Raises FaultWaiting for a waiting
+    fault."""
+    (o,) = run_faults([(name, cell)], out, seed).outcomes
+    if isinstance(o, FaultWaiting):
+        raise o
+    return o
 
 
 def parse_args(argv):

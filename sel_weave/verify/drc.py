@@ -1,17 +1,22 @@
 """The kit's KLayout DRC (run_drc.py, full deck, --no_density) on a GDS.
 
 The verdict is the number of items in the report database, counted per rule; the
-runner's exit code is only cross-checked. Split into parts (--mp), each deck process runs
-KLayout on one thread (--density_thr, which run_drc.py passes as every deck's thread count):
-the parts are the parallelism, and KLayout 0.30.8's threaded deep mode crashed (signal 11)
-on the routed block's sg13g2_maximal deck, or spun without end. A deck that crashes is
-a failed run: run_drc.py only logs it and merges the other decks' reports.
+runner's exit code is only cross-checked. Split (run_drc.py's default: each of its 38 table
+decks a KLayout process of its own, as many at once as the machine has cores) a run costs about
+90 CPU-s whatever the layout, each process deriving the kit's layers again; unsplit (--mp=1:
+the tables in one process, then the maximal deck) 9 CPU-s on a cell or on the whole library.
+The library (verify.library) and the routed block run unsplit. Every process runs KLayout on
+one thread (--density_thr, which run_drc.py passes as every deck's thread count): KLayout
+0.30.8's threaded deep mode crashed (signal 11) on the routed block's sg13g2_maximal deck, or
+spun without end. A deck that crashes is a failed run: split, run_drc.py only logs it and
+merges the other decks' reports; unsplit, it stops before the merged report.
 """
 import shutil
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Optional
 
 from .kit import KitError, kit_python, kit_root, run
 
@@ -33,9 +38,17 @@ class DrcResult:
         return f"{self.cell}: DRC {self.errors} error(s)" + (f" ({rules})" if rules else "")
 
 
-def count_items(lyrdb: Path) -> Counter:
+def markers(lyrdb: Path):
+    """(rule, value text) of every item of a KLayout report database; the value is where,
+    e.g. 'edge-pair: (x,y;x,y)|(x,y;x,y)' in um."""
     root = ET.parse(lyrdb).getroot()
-    return Counter(item.findtext("category").strip("'") for item in root.iter("item"))
+    for item in root.iter("item"):
+        yield (item.findtext("category").strip("'"),
+               " ".join(v.text or "" for v in item.iter("value")))
+
+
+def count_items(lyrdb: Path) -> Counter:
+    return Counter(rule for rule, _ in markers(lyrdb))
 
 
 def crashed_decks(log_text: str) -> list:
@@ -45,22 +58,28 @@ def crashed_decks(log_text: str) -> list:
                    for line in log_text.splitlines() if "generated an exception" in line})
 
 
-def run_drc(gds: Path, cell: str, run_dir: Path, mode: str = "flat", parts: int = 1) -> DrcResult:
-    """Flat mode is fastest on a lone cell; a routed block wants deep mode split in parts."""
+def run_drc(gds: Path, cell: str, run_dir: Path, mode: str = "flat",
+            parts: Optional[int] = None) -> DrcResult:
+    """The kit's full deck on `cell` of `gds`. parts None: as run_drc.py splits it by
+    default (its 38 table decks, one KLayout process each, as many at once as the machine
+    has cores); parts N: `--mp=N` (1: the tables in one process, then the maximal deck),
+    each process on one KLayout thread."""
     runner = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run_drc.log"
-    split = [f"--mp={parts}", "--density_thr=1"] if parts > 1 else []
+    split = [] if parts is None else [f"--mp={parts}", "--density_thr=1"]
     rc = run([kit_python(), runner, f"--path={gds}", f"--topcell={cell}", "--no_density",
               f"--run_mode={mode}", *split, f"--run_dir={run_dir}"], log)
     crashed = crashed_decks(log.read_text(errors="replace"))
     if crashed:
         raise KitError(f"{cell}: DRC deck(s) {', '.join(crashed)} crashed, so their rules were "
                        f"not checked; see {log}")
-    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    # The merged report is written only once every deck has finished: unsplit (--mp=1), a
+    # deck that raises stops the runner before it, leaving the other deck's report alone.
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
     if not reports:
-        raise KitError(f"{cell}: run_drc.py wrote no report (exit {rc}); see {log}")
+        raise KitError(f"{cell}: run_drc.py wrote no merged report (exit {rc}); see {log}")
     by_rule = Counter()
     for rep in reports:
         by_rule += count_items(rep)

@@ -36,38 +36,67 @@ def _parameter_difference(layout: kdb.Device, schematic: kdb.Device) -> str:
     return "; ".join(diffs) or "parameters differ"
 
 
-def verdict_from_lvsdb(lvsdb: Path):
-    """(match, detail) from the cross-reference of a KLayout LVS database."""
+def _findings(xref, cp) -> list:
+    """What does not match in one circuit pair of a cross-reference (empty: it matches)."""
+    bad = []
+    if cp.status() != kdb.NetlistCrossReference.Match:
+        bad.append(f"circuit {cp.first().name if cp.first() else cp.second().name}: {cp.status()}")
+    # A pin matched by position but named differently is a mislabelled layout.
+    for pair in xref.each_pin_pair(cp):
+        a, b = pair.first(), pair.second()
+        if a and b and a.name() and b.name() and a.name().upper() != b.name().upper():
+            bad.append(f"pin {a.name()} (layout) <-> {b.name()} (schematic)")
+    # Devices first: their pairing says what differs, the nets only where.
+    for kind, it in (("device", xref.each_device_pair(cp)), ("net", xref.each_net_pair(cp)),
+                     ("pin", xref.each_pin_pair(cp))):
+        for pair in it:
+            a = pair.first().expanded_name() if pair.first() else "-"
+            b = pair.second().expanded_name() if pair.second() else "-"
+            if kind == "device" and pair.first() and pair.second() \
+                    and pair.status() == kdb.NetlistCrossReference.MatchWithWarning:
+                # Paired by their nets, but the parameters differ (a W off by a grid
+                # step, or two parallel devices combined into one of twice the W).
+                bad.append(f"device {a} <-> {b}: {_parameter_difference(pair.first(), pair.second())}")
+            elif pair.status() not in (kdb.NetlistCrossReference.Match,
+                                       kdb.NetlistCrossReference.MatchWithWarning):
+                bad.append(f"{kind} {a} <-> {b}")
+    return bad
+
+
+def _detail(bad: list) -> str:
+    return ("all circuits, nets, devices and pins matched" if not bad
+            else "; ".join(bad[:8]) + (" ..." if len(bad) > 8 else ""))
+
+
+def _read(lvsdb: Path) -> kdb.LayoutVsSchematic:
+    """The database (its cross-reference lives only as long as it does)."""
     db = kdb.LayoutVsSchematic()
     db.read(str(lvsdb))
+    return db
+
+
+def verdict_from_lvsdb(lvsdb: Path):
+    """(match, detail) from the cross-reference of a KLayout LVS database, every circuit."""
+    db = _read(lvsdb)
     xref = db.xref()
     if xref is None:
         return False, "no cross-reference in the database"
-    bad = []
+    bad = [f for cp in xref.each_circuit_pair() for f in _findings(xref, cp)]
+    return (not bad), _detail(bad)
+
+
+def circuit_verdicts(lvsdb: Path) -> dict:
+    """{CIRCUIT NAME (upper case): (match, detail, findings)}: each circuit pair of the
+    cross-reference on its own (a library of cells compared in one run)."""
+    db = _read(lvsdb)
+    xref = db.xref()
+    if xref is None:
+        raise KitError(f"{lvsdb}: no cross-reference in the database")
+    out = {}
     for cp in xref.each_circuit_pair():
-        if cp.status() != kdb.NetlistCrossReference.Match:
-            bad.append(f"circuit {cp.first().name if cp.first() else cp.second().name}: {cp.status()}")
-        # A pin matched by position but named differently is a mislabelled layout.
-        for pair in xref.each_pin_pair(cp):
-            a, b = pair.first(), pair.second()
-            if a and b and a.name() and b.name() and a.name().upper() != b.name().upper():
-                bad.append(f"pin {a.name()} (layout) <-> {b.name()} (schematic)")
-        # Devices first: their pairing says what differs, the nets only where.
-        for kind, it in (("device", xref.each_device_pair(cp)), ("net", xref.each_net_pair(cp)),
-                         ("pin", xref.each_pin_pair(cp))):
-            for pair in it:
-                a = pair.first().expanded_name() if pair.first() else "-"
-                b = pair.second().expanded_name() if pair.second() else "-"
-                if kind == "device" and pair.first() and pair.second() \
-                        and pair.status() == kdb.NetlistCrossReference.MatchWithWarning:
-                    # Paired by their nets, but the parameters differ (a W off by a grid
-                    # step, or two parallel devices combined into one of twice the W).
-                    bad.append(f"device {a} <-> {b}: {_parameter_difference(pair.first(), pair.second())}")
-                elif pair.status() not in (kdb.NetlistCrossReference.Match,
-                                           kdb.NetlistCrossReference.MatchWithWarning):
-                    bad.append(f"{kind} {a} <-> {b}")
-    return (not bad), ("all circuits, nets, devices and pins matched" if not bad
-                       else "; ".join(bad[:8]) + (" ..." if len(bad) > 8 else ""))
+        bad = _findings(xref, cp)
+        out[(cp.first() or cp.second()).name.upper()] = (not bad, _detail(bad), bad)
+    return out
 
 
 def run_lvs(gds: Path, netlist: Path, cell: str, run_dir: Path, mode="flat") -> LvsResult:
