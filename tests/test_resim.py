@@ -34,10 +34,16 @@ DAMAGED = {"scale-x2": "sw_einvn_cm_1", "scale-x0.5": "sw_einvn_cm_1", "swap-ris
 
 
 @pytest.fixture(scope="module")
-def bench():
+def bench(signoff):
+    """The sample's cells as the sign-off extracted and re-simulated them (its Liberty stage
+    runs this bench on every cell): the committed files' check here reads the sign-off's
+    simulations, and a damaged copy simulates only what it changes."""
     jobs = nproc() or 2
-    cells = resim.extracted_cells(SAMPLE, WORK, jobs)
-    cache = {}
+    cells, cache = {}, {}
+    for name in SAMPLE:
+        cell, sims = signoff.resim_runs[name]
+        cells[name] = cell
+        cache.update(sims)
     results = resim.check(LIBS, cells, WORK / "sim", jobs, full=False, cache=cache)
     return cells, cache, results, jobs
 
