@@ -64,10 +64,11 @@ def _say(text):
 
 
 @pytest.fixture(scope="module")
-def suite():
+def suite(signoff):
     """Every runnable fault on its cells: the damaged copies and their originals, with every
     release cell's original, through ONE library kit DRC and LVS run, the other checks in
-    parallel threads (damage.run_faults)."""
+    parallel threads (damage.run_faults). The Liberty re-simulations of the sign-off, on
+    extracted netlists of the same bytes, are not made again."""
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
     plan = {f: pick(f) for f in RUNNABLE}
@@ -75,7 +76,7 @@ def suite():
     _say("\n".join(head))
     t0 = time.monotonic()
     jobs = [(f, c) for f, cells in plan.items() for c in cells]
-    run = run_faults(jobs, OUT, SEED, workers=WORKERS, also=tuple(RELEASE))
+    run = run_faults(jobs, OUT, SEED, workers=WORKERS, also=tuple(RELEASE), reuse=signoff.resim_runs)
     return plan, jobs, run, time.monotonic() - t0
 
 

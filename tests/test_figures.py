@@ -69,10 +69,13 @@ COPIES = {
 
 
 @pytest.fixture(scope="module")
-def run():
+def run(signoff):
+    """The sampled check, and the damaged copies, in one run. The simulations the sign-off's
+    Liberty stage made of the same extracted netlists (same bytes) are not made again."""
     text = ORIGINAL.read_text()
     copies = [_copy(name, fn(text)) for name, fn in COPIES.items()]
-    return F.check(F.documents() + copies, sample=True, jobs=nproc(), workdir=WORK / "sim", cache=None)
+    return F.check(F.documents() + copies, sample=True, jobs=nproc(), workdir=WORK / "sim", cache=None,
+                   reuse=signoff.resim_runs)
 
 
 def _of(run, doc_dir: str):
@@ -145,3 +148,24 @@ def test_delay_tolerance_band_edges(run):
         f = next(g for g in figs if g.line == o.line and g.what == o.what)
         f.judge(run.results)
         assert f.stated == value and f.ok is ok, f"{name}: {f.describe()}"
+
+
+def test_reuses_simulations_only_of_the_same_netlist(tmp_path):
+    """The sign-off's simulations stand in for the figures' own only where the figures' bench
+    cell is the same netlist, byte for byte; a netlist one byte off gets nothing."""
+    from dataclasses import replace
+    from sel_weave.fileio import change_one_byte
+    from sel_weave.verify import resim as R
+    net = tmp_path / "a.spice"
+    net.write_text(".subckt sw_einv_cm_1 A TE Z VDD VSS\nXM1 Z A VSS VSS sg13_lv_nmos w=0.58u l=0.13u\n.ends\n")
+    other = tmp_path / "b.spice"
+    change_one_byte(net, other)
+    same = tmp_path / "c.spice"
+    same.write_bytes(net.read_bytes())
+    cell = replace(F.logic("sw_einv_cm_1"), netlist=str(net))
+    sims = {("typ", R.Request("sw_einv_cm_1", "leak", "", "", ())): {"leak": 1.0}}
+    reuse = {"sw_einv_cm_1": (cell, sims)}
+    assert F._reusable(reuse, replace(cell, netlist=str(same))) == sims
+    assert F._reusable(reuse, replace(cell, netlist=str(other))) == {}
+    assert F._reusable(reuse, replace(cell, name="sw_einv_cm_2", netlist=str(same))) == {}
+    assert F._reusable(None, cell) == {}

@@ -5,7 +5,7 @@ Every fault in FAULTS
     shared build/gds of the other stages),
   * `apply(cell, workdir, seed)` writes a damaged copy of one artefact (GDS, LEF, pickled
     sticks, Liberty) next to it and returns the artefact paths,
-  * `check(cell, artefacts, workdir, kit)` runs the real check(s) on those artefacts and
+  * `check(cell, artefacts, workdir, shared)` runs the real check(s) on those artefacts and
     returns (caught, detail): caught only if EVERY check the fault names flags it.
 `run_faults` runs the checks on every damaged copy AND on its undamaged original in the same
 run; a fault is demonstrated only if the damaged copy is caught and the original is clean. The
@@ -196,7 +196,7 @@ def _fingerprint(art: dict) -> str:
     return h.hexdigest()
 
 
-def original_verdict(chk: Callable, cell: str, art: dict, rundir: Path, kit=None) -> "Verdict":
+def original_verdict(chk: Callable, cell: str, art: dict, rundir: Path, shared=None) -> "Verdict":
     """chk on an undamaged original, once per (check, cell, artefact bytes) in this process:
     several faults of one cell share their original (e.g. one kit DRC for m1-space, m1-width
     and cont-enclosure)."""
@@ -208,7 +208,7 @@ def original_verdict(chk: Callable, cell: str, art: dict, rundir: Path, kit=None
             v = _VERDICTS[key]
             return dataclasses.replace(v, detail=v.detail + " [same check on the same bytes "
                                        "earlier in this run]")
-        v = chk(cell, art, rundir, kit)
+        v = chk(cell, art, rundir, shared)
         _VERDICTS[key] = v
         return v
 
@@ -343,28 +343,29 @@ def _cut_metal1(src: Path, dst: Path, cell: str, cut: kdb.Box) -> Path:
 
 # The kit checks (kit DRC, kit LVS, the abutment array's kit DRC) read their verdicts from the
 # ONE library run of all layouts of a fault run (run_faults, verify.library); every other check
-# runs on its own. Every check takes (cell, artefacts, rundir, kit).
+# runs on its own. Every check takes (cell, artefacts, rundir, shared): what the checks of one
+# fault run share (Shared: that library run, and the Liberty re-simulations of each netlist).
 
-def _lvs(cell, art, rundir, kit) -> Verdict:
-    r = kit.lvs(art["gds"], art["cdl"])
+def _lvs(cell, art, rundir, shared) -> Verdict:
+    r = shared.kit.lvs(art["gds"], art["cdl"])
     return Verdict("kit LVS", not r.match, r.match, r.detail)
 
 
-def _drc(cell, art, rundir, kit) -> Verdict:
+def _drc(cell, art, rundir, shared) -> Verdict:
     """Kit DRC of the cell: flags the damage only if EXACTLY the fault's rule (art['rule'])
     is violated; an original carries no rule and must be clean."""
-    r = kit.drc(art["gds"])
+    r = shared.kit.drc(art["gds"])
     rule = art.get("rule")
     return Verdict("kit DRC", rule is not None and set(r.by_rule) == {rule}, r.clean, r.summary())
 
 
-def _abut_drc(cell, art, rundir, kit) -> Verdict:
+def _abut_drc(cell, art, rundir, shared) -> Verdict:
     """The abutment gate's kit DRC on the array (as the sign-off checks it)."""
-    r = kit.drc(art["array"])
+    r = shared.kit.drc(art["array"])
     return Verdict("abutment kit DRC", not r.clean, r.clean, r.summary())
 
 
-def _abut_bounds(cell, art, rundir, kit) -> Verdict:
+def _abut_bounds(cell, art, rundir, shared) -> Verdict:
     """The abutment gate's geometric check: neighbouring prBoundary boxes meet exactly."""
     from .abut import boundary_problems
     problems = boundary_problems(art["array"])
@@ -395,6 +396,28 @@ class KitVerdicts:
         if name is None:
             raise DamageError(f"{gds} with {cdl} was not in the fault run's library")
         return self.run.lvs.cells[name]
+
+
+@dataclass
+class Shared:
+    """What the checks of one fault run share: the library's kit verdicts, and the Liberty
+    re-simulations made so far, per (cell, extracted netlist digest) -- a damaged Liberty copy
+    and its original are compared with the same simulations of the same netlist, and `reuse`
+    (the sign-off's, of netlists of the same bytes) seeds them."""
+    kit: Optional["KitVerdicts"] = None
+    sims: Dict[tuple, dict] = field(default_factory=dict)
+    locks: Dict[tuple, threading.Lock] = field(default_factory=dict)
+    guard: threading.Lock = field(default_factory=threading.Lock)
+
+    def simulations(self, cell: str, netlist: Path):
+        """(lock, cache) of the netlist's re-simulations: hold the lock while using the cache."""
+        key = (cell, _digest(netlist))
+        with self.guard:
+            return self.locks.setdefault(key, threading.Lock()), self.sims.setdefault(key, {})
+
+    def seed(self, reuse: Optional[dict]) -> None:
+        for name, (bench_cell, sims) in (reuse or {}).items():
+            self.sims[(name, _digest(Path(bench_cell.netlist)))] = dict(sims)
 
 
 def library_name(cell: str, fault: Optional[str] = None, array: bool = False) -> str:
@@ -433,7 +456,7 @@ def kit_library(sides, out: Path) -> KitVerdicts:
     return KitVerdicts(run, drc_names, lvs_names)
 
 
-def _extracted_sim(cell, art, rundir, kit=None) -> Verdict:
+def _extracted_sim(cell, art, rundir, shared=None) -> Verdict:
     """Magic extraction of the GDS, then ngspice vs the Verilog model (one corner)."""
     from ..cells import describe
     from .extracted_sim import compare
@@ -449,7 +472,7 @@ def _extracted_sim(cell, art, rundir, kit=None) -> Verdict:
     return Verdict("extracted sim", not cmp.ok, cmp.ok, cmp.describe(limit=3).replace("\n", " | "))
 
 
-def _sticks(cell, art, rundir, kit=None) -> Verdict:
+def _sticks(cell, art, rundir, shared=None) -> Verdict:
     """The sticks' own check: validate(), then the devices they imply against the circuit."""
     from ..cells import describe
     from ..sticks import StickError
@@ -468,7 +491,7 @@ def _sticks(cell, art, rundir, kit=None) -> Verdict:
     return Verdict("stick validation", False, True, "valid; implies the circuit's devices")
 
 
-def _compactor(cell, art, rundir, kit=None) -> Verdict:
+def _compactor(cell, art, rundir, shared=None) -> Verdict:
     """Informative: what the compactor makes of the sticks when validation is bypassed."""
     note = art.get("compaction")
     if note:
@@ -477,7 +500,7 @@ def _compactor(cell, art, rundir, kit=None) -> Verdict:
                    "GatPoly and Metal2 nets, not which nets share an Activ)", required=False)
 
 
-def _lef(cell, art, rundir, kit=None) -> Verdict:
+def _lef(cell, art, rundir, shared=None) -> Verdict:
     from ..views.lef import check_lef_against_layout
     problems = check_lef_against_layout(art["lef"], cell, art["gds"])
     pin = art.get("pin")
@@ -486,16 +509,18 @@ def _lef(cell, art, rundir, kit=None) -> Verdict:
                    "; ".join(problems[:4]) if problems else "LEF matches the layout")
 
 
-def _liberty(cell, art, rundir, kit=None) -> Verdict:
+def _liberty(cell, art, rundir, shared=None) -> Verdict:
     """The Liberty check: the cell's entries against the independent re-simulation
     (verify.resim, sampled table points) on the Magic extraction of the cell's layout, built
-    in the work directory."""
+    in the work directory; the simulations of that netlist are the run's (Shared), made once."""
     from . import resim
     from .pex import extract
     with _HEAVY:
         net = extract(cell, art["gds"], Path(rundir) / "pex", circuit=_spec(cell).circuit)
-        r = resim.check([art["liberty"]], {cell: resim.cell_from_description(cell, net)},
-                        Path(rundir) / "resim", jobs=2, full=False)[0]
+        lock, sims = (shared or Shared()).simulations(cell, Path(net))
+        with lock:
+            r = resim.check([art["liberty"]], {cell: resim.cell_from_description(cell, net)},
+                            Path(rundir) / "resim", jobs=2, full=False, cache=sims)[0]
     detail = "; ".join(r.failures[:3]) if r.failures else f"{len(r.entries)} entries agree"
     return Verdict("Liberty re-simulation (resim)", not r.ok, r.ok, detail)
 
@@ -637,10 +662,10 @@ def _original_sticks(cell, workdir):
     return {**o, "sticks": path}
 
 
-def _lvs_if_layout(cell, art, rundir, kit) -> Verdict:
+def _lvs_if_layout(cell, art, rundir, shared) -> Verdict:
     if art.get("gds") is None:
         return Verdict("kit LVS", False, False, "no layout (the compactor refused)", required=False)
-    v = _lvs(cell, art, rundir, kit)
+    v = _lvs(cell, art, rundir, shared)
     v.required = False
     return v
 
@@ -1368,22 +1393,22 @@ class Fault:
     def original(self, cell: str, workdir):
         return self._original(cell, Path(workdir))
 
-    def verdicts(self, cell, artefacts, workdir, kit: "KitVerdicts",
+    def verdicts(self, cell, artefacts, workdir, shared: "Shared",
                  original: bool = False) -> List[Verdict]:
-        """Every check on the artefacts (the kit's from the library run `kit`); an
+        """Every check on the artefacts (the kit's from the library run of `shared`); an
         original's verdict is shared with the other faults that check the same bytes in this
         run (original_verdict)."""
         out = []
         for chk in self.checks:
             rundir = Path(workdir) / chk.__name__.strip("_")
-            v = original_verdict(chk, cell, artefacts, rundir, kit) \
-                if original and chk not in KIT_CHECKS else chk(cell, artefacts, rundir, kit)
+            v = original_verdict(chk, cell, artefacts, rundir, shared) \
+                if original and chk not in KIT_CHECKS else chk(cell, artefacts, rundir, shared)
             out.append(dataclasses.replace(v, required=False) if chk in self.informative else v)
         return out
 
-    def check(self, cell, artefacts, workdir, kit: "KitVerdicts") -> Tuple[bool, str]:
+    def check(self, cell, artefacts, workdir, shared: "Shared") -> Tuple[bool, str]:
         """(caught, detail): caught if every required check flags the artefacts."""
-        vs = self.verdicts(cell, artefacts, workdir, kit)
+        vs = self.verdicts(cell, artefacts, workdir, shared)
         req = [v for v in vs if v.required]
         return bool(req) and all(v.flagged for v in req), "\n".join(v.line() for v in vs)
 
@@ -1493,16 +1518,18 @@ FAULTS: Dict[str, Fault] = {f.name: f for f in _FAULTS}
 class FaultRun:
     outcomes: List[object]           # per job: its Outcome, or the FaultWaiting it raised
     kit: Optional[KitVerdicts]       # the one library run of every layout of the run
+    shared: Optional["Shared"] = None
 
 
 def run_faults(jobs, out=None, seed: int = 0, workers: Optional[int] = None,
-               also: Tuple[str, ...] = ()) -> FaultRun:
+               also: Tuple[str, ...] = (), reuse: Optional[dict] = None) -> FaultRun:
     """Each (fault, cell) of `jobs` applied to a copy of the cell under out/<fault>/<cell>;
     then the kit DRC and LVS of every damaged copy and every original (and of the originals
     of the cells `also`) in ONE library run; then every fault's other checks, on the damaged
     copy and on the undamaged original, in parallel. Raises DamageError for an unknown fault
     or a cell it does not apply to; any other SelWeaveError (a tool failing) is kept in the
-    job's Outcome.error, which is then not ok."""
+    job's Outcome.error, which is then not ok. `reuse` ({cell: (resim bench cell, its
+    simulations)}, the sign-off's) seeds the Liberty re-simulations of netlists of the same bytes."""
     out = Path(out or DEFAULT_OUT)
     for name, cell in jobs:
         if name not in FAULTS:
@@ -1538,10 +1565,12 @@ def run_faults(jobs, out=None, seed: int = 0, workers: Optional[int] = None,
                  if art is not None and set(FAULTS[res.fault].checks) & set(KIT_CHECKS)]
     for res, art, orig in kit_users:
         sides += [(res.cell, res.fault, art), (res.cell, None, orig)]
+    shared = Shared()
+    shared.seed(reuse)
     kit = None
     if sides:
         try:
-            kit = kit_library(sides, out / "library")
+            kit = shared.kit = kit_library(sides, out / "library")
         except SelWeaveError as e:
             for res, _, _ in kit_users:
                 res.error = f"kit DRC/LVS of the fault run's library: {type(e).__name__}: {e}"
@@ -1553,8 +1582,8 @@ def run_faults(jobs, out=None, seed: int = 0, workers: Optional[int] = None,
         f, work, t0 = FAULTS[res.fault], out / res.fault / res.cell, time.monotonic()
         try:
             with ThreadPoolExecutor(2) as pool:
-                fd = pool.submit(f.verdicts, res.cell, art, work / "check_damaged", kit)
-                fo = pool.submit(f.verdicts, res.cell, orig, work / "check_original", kit, True)
+                fd = pool.submit(f.verdicts, res.cell, art, work / "check_damaged", shared)
+                fo = pool.submit(f.verdicts, res.cell, orig, work / "check_original", shared, True)
                 res.damaged, res.original = fd.result(), fo.result()
         except SelWeaveError as e:
             res.error = f"{type(e).__name__}: {e}"
@@ -1563,7 +1592,7 @@ def run_faults(jobs, out=None, seed: int = 0, workers: Optional[int] = None,
 
     with ThreadPoolExecutor(workers or max(2, nproc() or 2)) as pool:
         outcomes = list(pool.map(judge, prepared))
-    return FaultRun(outcomes, kit)
+    return FaultRun(outcomes, kit, shared)
 
 
 def run_fault(name: str, cell: str, out=None, seed: int = 0) -> Outcome:

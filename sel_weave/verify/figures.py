@@ -1217,11 +1217,21 @@ def _run_batch(args):
     return out
 
 
+def _reusable(reuse, cell) -> dict:
+    """The simulations `reuse` holds for this bench cell -- {(corner, Request): figures}, from a
+    run of this same bench (the sign-off's) -- if they were made on a netlist of the same bytes."""
+    if not reuse or cell.name not in reuse:
+        return {}
+    other, sims = reuse[cell.name]
+    return dict(sims) if Path(other.netlist).read_bytes() == Path(cell.netlist).read_bytes() else {}
+
+
 def simulate(figures: Sequence[Figure], workdir: Path, jobs: int, cache: Optional[Path] = None,
-             progress=None) -> Dict[tuple, object]:
+             progress=None, reuse: Optional[dict] = None) -> Dict[tuple, object]:
     """Every simulation the figures need, batched as resim wants (one kind, pin, output and side
     per ngspice process), `jobs` processes at a time. Results keyed (kind, corner, Request);
-    a failed batch gives its error text."""
+    a failed batch gives its error text. `reuse` ({cell: (bench cell, {(corner, Request):
+    figures})}) gives simulations already made on an extracted netlist of the same bytes."""
     wanted = {(s.kind, s.corner, s.req) for f in figures if f.node is not None for s in sims(f.node)}
     groups: Dict[tuple, list] = {}
     for kind, corner, r in wanted:
@@ -1244,6 +1254,12 @@ def simulate(figures: Sequence[Figure], workdir: Path, jobs: int, cache: Optiona
         if isinstance(cell, str):
             results.update({(kind, corner, r): cell for r in reqs})
             continue
+        if kind == "extracted":
+            known = _reusable(reuse, cell)
+            results.update({(kind, corner, r): known[(corner, r)] for r in reqs if (corner, r) in known})
+            reqs = [r for r in reqs if (corner, r) not in known]
+            if not reqs:
+                continue
         sem = semantics(corner)
         wd = workdir / kind / corner / batch[0] / R.slug(batch[1:])
         key = _cache_key(cell, sem, reqs) if cache else None
@@ -1276,16 +1292,20 @@ def simulate(figures: Sequence[Figure], workdir: Path, jobs: int, cache: Optiona
     return results
 
 
-def liberty_checks(figures: Sequence[Figure], workdir: Path, jobs: int) -> Dict[tuple, object]:
+def liberty_checks(figures: Sequence[Figure], workdir: Path, jobs: int,
+                   reuse: Optional[dict] = None) -> Dict[tuple, object]:
     """resim.check of each cell the sign-off's Liberty columns name, on both Liberty files at the
-    stated commit and the cell's fresh extraction: {('libcheck', cell, commit): stats or error}."""
+    stated commit and the cell's fresh extraction: {('libcheck', cell, commit): stats or error}.
+    `reuse` as for simulate: the simulations of the same netlist are not made again (only the
+    table values differ between commits, not the points simulated)."""
     out: Dict[tuple, object] = {}
     wanted = sorted({(f.node.cell, f.node.commit) for f in figures if isinstance(f.node, LibCheck)}, key=repr)
     for cell, commit in wanted:
         try:
             libs = [liberty_file_at(commit, c) for c in ("typ", "slow")]
-            res = R.check(libs, {cell: bench_cell("extracted", cell)}, workdir / "libcheck" / (commit or "tree") / cell,
-                          jobs, False)
+            bc = bench_cell("extracted", cell)
+            res = R.check(libs, {cell: bc}, workdir / "libcheck" / (commit or "tree") / cell,
+                          jobs, False, cache=_reusable(reuse, bc))
             worst = R.worst_deviation(res)
             out[("libcheck", cell, commit)] = {"entries": sum(len(r.entries) for r in res),
                                                "off": sum(len(r.failures) for r in res), "worst": 100.0 * worst}
@@ -1314,8 +1334,10 @@ class Run:
 
 
 def check(paths: Sequence[Path] = None, sample: bool = False, jobs: int = None,
-          workdir: Path = None, cache: Optional[Path] = None, progress=None) -> Run:
-    """Read the documents' figures, simulate what they need, judge each."""
+          workdir: Path = None, cache: Optional[Path] = None, progress=None,
+          reuse: Optional[dict] = None) -> Run:
+    """Read the documents' figures, simulate what they need, judge each; `reuse` as for
+    simulate."""
     t0 = time.monotonic()
     paths = [Path(p) for p in (paths or documents())]
     jobs = jobs or nproc()
@@ -1328,8 +1350,8 @@ def check(paths: Sequence[Path] = None, sample: bool = False, jobs: int = None,
             name = Doc(p).name if Path(p).is_file() else str(p)
             f = Figure(name, 0, "-", "the document as a whole", "claim", "", math.nan, 0.0, "-", note=str(e))
             figures.append(f)
-    results = simulate(figures, workdir, jobs, cache, progress)
-    results.update(liberty_checks(figures, workdir, jobs))
+    results = simulate(figures, workdir, jobs, cache, progress, reuse)
+    results.update(liberty_checks(figures, workdir, jobs, reuse))
     for f in figures:
         f.judge(results)
     nb = len({(k, c, r.batch) for k, c, r in results if isinstance(r, R.Request)})
