@@ -38,8 +38,8 @@ KIT = ("drc", "lvs")      # one library run for every cell, not a stage per cell
 
 
 def default_jobs() -> int:
-    # One cell per core: its stages are single processes (ngspice, Magic, iverilog) but for
-    # the re-simulation's two jobs; the kit runs are the library's, beside them.
+    # One cell per core: its stages are single processes (ngspice, Magic, iverilog, the
+    # re-simulation's batches one after another); the kit runs are the library's, beside them.
     return max(1, nproc() or 2)
 
 
@@ -180,7 +180,8 @@ def liberty_check(cell, workdir: Path, cache: Optional[dict] = None):
     re-simulation on its bench cell (resim.Cell of its Magic extraction), at the sampled table
     points; `cache` keeps the simulations."""
     from .verify import resim
-    return resim.check(LIBERTY, {cell.name: cell}, Path(workdir) / cell.name, jobs=2, full=False,
+    # One ngspice at a time: the sign-off already runs one cell per core.
+    return resim.check(LIBERTY, {cell.name: cell}, Path(workdir) / cell.name, jobs=1, full=False,
                        cache=cache)
 
 

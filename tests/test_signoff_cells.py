@@ -77,8 +77,8 @@ def per_cell_sample():
 def test_library_verdicts_equal_the_per_cell_runs(signoff):
     """The sign-off's kit DRC and LVS verdicts come from ONE run over the whole library
     (verify.library). On two cells drawn by the fixed seed they equal the per-cell runs, made
-    as the sign-off made them before: the cell alone as top, the kit DRC split as run_drc.py
-    splits it by default, the kit LVS flat: DRC count per rule, LVS verdict and detail."""
+    as the sign-off made them before: the cell alone as top, the kit DRC as run_drc.py runs by
+    default, the kit LVS flat: DRC count per rule, LVS verdict and detail."""
     from pathlib import Path
     from sel_weave.verify.drc import run_drc
     from sel_weave.verify.lvs import run_lvs

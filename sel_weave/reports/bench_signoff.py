@@ -2,8 +2,8 @@
 and on 8 cores in one run (`make bench-signoff`; a benchmark, not a timed test).
 
 * per-cell way (the sign-off until the library run): each cell alone through the kit DRC
-  (run_drc.py split as it splits by default) and the kit LVS, half as many cells at once as
-  there are cores, then the abutment array through the kit DRC;
+  (run_drc.py as it runs by default) and the kit LVS, half as many cells at once as there
+  are cores, then the abutment array through the kit DRC;
 * library way (verify.library): every cell and the abutment array in one GDS, ONE kit DRC
   and ONE kit LVS run;
 * the library way again with every cell twice (copies under other names): what each added
@@ -12,7 +12,8 @@ and on 8 cores in one run (`make bench-signoff`; a benchmark, not a timed test).
   simulation at tt and ss, novelty, Liberty re-simulation) on a sample of cells: what each
   added cell costs there.
 Each core count is taken with the process's CPU affinity (as taskset does); wall seconds
-are the medians of `--runs` runs, CPU seconds those of the kit's processes. The figures
+of the library way are medians of `--runs` runs after one not counted, the per-cell way runs
+once; CPU seconds are those of the kit's processes. The figures
 replace the "Sign-off cost" section of docs/signoff-summary.md.
 """
 import argparse
@@ -75,11 +76,11 @@ def library_way(builds: dict, root: Path, copies: int = 1):
 
 
 def per_cell_stages(names, root: Path, cores: int) -> dict:
-    """Seconds of each cell's own stages (the sign-off's signoff_cell), cells run as the
-    sign-off runs them."""
+    """Seconds of each cell's own stages (the sign-off's signoff_cell), one cell per core as
+    the sign-off runs them."""
     from .. import signoff
     reps = [signoff.build_for_signoff(n, root)[0] for n in names]
-    with ThreadPoolExecutor(max(1, cores // 2)) as pool:
+    with ThreadPoolExecutor(max(1, cores)) as pool:
         done = list(pool.map(lambda r: signoff.signoff_cell(r, root), reps))
     failed = [r.name for r in done if not r.ok and r.error]
     if failed:
@@ -87,9 +88,9 @@ def per_cell_stages(names, root: Path, cores: int) -> dict:
     return {r.name: sum(v for k, v in r.seconds.items() if k != "build") for r in done}
 
 
-def bench(cores_list, runs: int, out: Path) -> dict:
+def bench(cores_list, runs: int, out: Path, cells=RELEASE) -> dict:
     shutil.rmtree(out, ignore_errors=True)
-    builds = {n: build_cell(n, out / "cells") for n in RELEASE}
+    builds = {n: build_cell(n, out / "cells") for n in cells}
     figs = {}
     all_cpus = sorted(os.sched_getaffinity(0))
     try:
@@ -97,12 +98,13 @@ def bench(cores_list, runs: int, out: Path) -> dict:
             if cores > len(all_cpus):
                 raise SystemExit(f"bench-signoff: {cores} cores asked, {len(all_cpus)} available")
             os.sched_setaffinity(0, all_cpus[:cores])
-            for way, fn in (("per-cell", lambda d: per_cell_way(builds, d, cores)),
-                            ("library", lambda d: library_way(builds, d)),
-                            ("library, every cell twice", lambda d: library_way(builds, d, copies=2))):
+            library_way(builds, out / f"{cores}" / "warm-up")      # file caches, not counted
+            for way, fn, n in (("per-cell", lambda d: per_cell_way(builds, d, cores), 1),
+                               ("library", lambda d: library_way(builds, d), runs),
+                               ("library, every cell twice", lambda d: library_way(builds, d, copies=2), runs)):
                 samples = []
-                for k in range(runs):
-                    d = out / f"{cores}" / way.split(",")[0] / f"{len(samples)}{way.count('twice')}"
+                for k in range(n):
+                    d = out / f"{cores}" / way.replace(", every cell twice", "-twice") / str(k)
                     samples.append(_measure(lambda: fn(d)))
                 figs[(way, cores)] = (statistics.median(w for w, _ in samples),
                                       statistics.median(c for _, c in samples))
@@ -116,12 +118,13 @@ def bench(cores_list, runs: int, out: Path) -> dict:
     return figs
 
 
-def markdown(figs, cores_list, ncells: int) -> str:
+def markdown(figs, cores_list, ncells: int, runs: int) -> str:
     lines = [SECTION, "",
              f"Kit DRC and kit LVS of the {ncells} release cells and the abutment array, the per-cell "
-             f"way (each cell alone: run_drc.py split as by default, then run_lvs.py; half as many "
+             f"way (each cell alone: run_drc.py as it runs by default, then run_lvs.py; half as many "
              f"cells at once as cores) against the library way (verify.library: one GDS, one kit DRC "
-             f"run flat and unsplit, one kit LVS run); CPU affinity set to the core count; medians; "
+             f"run flat and unsplit, one kit LVS run); CPU affinity set to the core count; the library "
+             f"way the median of {runs} runs after one not counted, the per-cell way one run; "
              f"CPU-s of the kit's processes.", "",
              "| way | cores | layouts | wall s | CPU-s |", "|---|---|---|---|---|"]
     for cores in cores_list:
@@ -139,9 +142,8 @@ def markdown(figs, cores_list, ncells: int) -> str:
         lib1, lib2 = figs[("library", cores)][0], figs[("library, every cell twice", cores)][0]
         slope = (lib2 - lib1) / ncells
         stage = statistics.median(figs[("stages", cores)].values())
-        # cells run cores/2 at once: per-cell wall seconds on the whole machine
-        par = max(1, cores // 2)
-        lines.append(f"| {cores} | {slope:.2f} | {stage:.1f} ({stage / par:.1f} with {par} at once) | "
+        # one cell per core: what a cell adds to the wall time is its stages over the cores
+        lines.append(f"| {cores} | {slope:.2f} | {stage:.1f} ({stage / cores:.1f} on {cores} cores) | "
                      f"{figs[('per-cell', cores)][0] / (ncells + 1):.1f} |")
     return "\n".join(lines) + "\n"
 
@@ -158,12 +160,16 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m sel_weave.reports.bench_signoff", description=__doc__,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--cores", default="2,8", help="core counts, comma-separated (default 2,8)")
-    p.add_argument("--runs", type=int, default=1, help="runs of each way per core count (median)")
+    p.add_argument("--runs", type=int, default=3,
+                   help="runs of the library way per core count, median (the per-cell way runs once)")
     p.add_argument("--summary", type=Path, default=REPO / "docs" / "signoff-summary.md")
+    p.add_argument("--cells", type=int, default=len(RELEASE),
+                   help="the first N release cells (default: all; fewer only to try the bench)")
     a = p.parse_args(argv)
     cores_list = [int(c) for c in a.cores.split(",")]
-    figs = bench(cores_list, a.runs, REPO / "build" / "bench-signoff")
-    text = markdown(figs, cores_list, len(RELEASE))
+    cells = RELEASE[:a.cells]
+    figs = bench(cores_list, a.runs, REPO / "build" / "bench-signoff", cells)
+    text = markdown(figs, cores_list, len(cells), a.runs)
     print(text)
     write_section(a.summary, text)
     return 0

@@ -1,15 +1,16 @@
 """The kit's KLayout DRC (run_drc.py, full deck, --no_density) on a GDS.
 
 The verdict is the number of items in the report database, counted per rule; the
-runner's exit code is only cross-checked. Split (run_drc.py's default: each of its 38 table
-decks a KLayout process of its own, as many at once as the machine has cores) a run costs about
-90 CPU-s whatever the layout, each process deriving the kit's layers again; unsplit (--mp=1:
-the tables in one process, then the maximal deck) 9 CPU-s on a cell or on the whole library.
-The library (verify.library) and the routed block run unsplit. Every process runs KLayout on
-one thread (--density_thr, which run_drc.py passes as every deck's thread count): KLayout
-0.30.8's threaded deep mode crashed (signal 11) on the routed block's sg13g2_maximal deck, or
-spun without end. A deck that crashes is a failed run: split, run_drc.py only logs it and
-merges the other decks' reports; unsplit, it stops before the merged report.
+runner's exit code is only cross-checked. By default run_drc.py runs unsplit (--mp 1: the
+tables in one KLayout process, then the maximal deck): about 9 CPU-s, nearly all of it the
+deck's start-up (deriving the kit's layers), on one lone cell or on the whole library alike,
+which is why the library is checked in one run (verify.library). Split (--mp N: each of its 38
+table decks a process of its own, N at once) a run repeats that start-up 38 times: 90 CPU-s
+on one cell. Every process here runs KLayout on one thread (--density_thr, which run_drc.py
+passes as every deck's thread count): KLayout 0.30.8's threaded deep mode crashed (signal 11)
+on the routed block's sg13g2_maximal deck, or spun without end. A deck that crashes is a
+failed run: split, run_drc.py only logs it and merges the other decks' reports; unsplit, it
+stops before the merged report.
 """
 import shutil
 import xml.etree.ElementTree as ET
@@ -60,9 +61,8 @@ def crashed_decks(log_text: str) -> list:
 
 def run_drc(gds: Path, cell: str, run_dir: Path, mode: str = "flat",
             parts: Optional[int] = None) -> DrcResult:
-    """The kit's full deck on `cell` of `gds`. parts None: as run_drc.py splits it by
-    default (its 38 table decks, one KLayout process each, as many at once as the machine
-    has cores); parts N: `--mp=N` (1: the tables in one process, then the maximal deck),
+    """The kit's full deck on `cell` of `gds`. parts None: as run_drc.py runs by default
+    (unsplit, KLayout's thread count the machine's cores); parts N: `--mp=N` (1: unsplit),
     each process on one KLayout thread."""
     runner = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     shutil.rmtree(run_dir, ignore_errors=True)

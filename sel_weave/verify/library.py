@@ -2,15 +2,16 @@
 with the layout, not with the number of deck start-ups.
 
 The kit's DRC costs about as much for one lone cell as for the whole library (measured here:
-90 CPU-s either way with the deck split in its 38 table decks, 9 CPU-s either way unsplit):
-the start-up, each deck deriving the kit's layers again, is nearly all of it. So every
-layout to be checked (the release cells, the abutment rows, damaged copies) is copied into
-one GDS, each as its own cell under a name of its own, placed apart on a grid:
+about 9 CPU-s either way, unsplit): the deck's start-up, deriving the kit's layers, is nearly
+all of it; the kit LVS likewise (about 4 s a run). So every layout to be checked (the release
+cells, the abutment rows, damaged copies) is copied into one GDS, each as its own cell under a
+name of its own, placed apart on a grid:
 
 * DRC: top `sw_library_drc`, the kit's full deck (`run_drc.py --no_density`) flat and
-  unsplit (`--mp=1`: one KLayout process for the tables and one for the maximal deck; the
-  split costs ten times the CPU and is slower on 8 cores too). Each marker is given to the
-  layout whose bounding box holds it; a marker in no box, or in two, fails the run.
+  unsplit (`--mp=1`: one KLayout process for the tables and one for the maximal deck; split
+  in its 38 table decks it costs ten times the CPU, 90 CPU-s, and is slower on 8 cores
+  too). Each marker is given to the layout whose bounding box holds it; a marker in no box,
+  or in two, fails the run.
 * LVS: top `sw_library_lvs`, one instance of each layout that has a netlist, and in the top
   a copy of each of the cell's own labels named `<name>_<pin>` (without a connection to the
   parent a subcell's nets are not pins, and its circuit could not be compared). The

@@ -43,9 +43,10 @@ of cells on the independent bench (below).
 ## Sign-off that scales: one kit DRC run and one kit LVS run for the library
 
 The kit DRC costs about as much for one lone cell as for the whole library: measured here,
-`run_drc.py --no_density` takes 90 CPU-s on one cell or on all 24 with its deck split in the 38
-table decks it runs by default (each KLayout process derives the kit's layers again), 9 CPU-s
-either way unsplit (`--mp=1`). So `verify/library.py` copies every layout to be checked (the
+`run_drc.py --no_density` as it runs by default (unsplit) takes about 9 CPU-s on one cell or on
+all 24 and the abutment array, nearly all of it the deck's start-up (deriving the kit's layers);
+split in its 38 table decks (`--mp`) it repeats that start-up and takes 90 CPU-s even on one
+cell. The kit LVS likewise costs about 4 s a run. So `verify/library.py` copies every layout to be checked (the
 release cells, the abutment array, in the fault suite every damaged copy and its original) into
 one GDS, each as its own cell under a name of its own, 24 um apart (the longest reach of a
 rule on the layers our cells draw, LU.a/LU.b 20 um, plus a row height, on the site grid: no cell's tie or shape
