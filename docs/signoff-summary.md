@@ -66,3 +66,23 @@ Cell-stage time summed over cells (s): build 0, drc 286, lvs 104, function 11, p
 | routed block, DRC | one Metal1 bar 0.155 um wide in a copy of the final GDS | block kit DRC | exactly `{M1.a: 1}` |
 | routed block, LVS | A0/A1 nets swapped on one of our instances in the LVS netlist | kit LVS (deep) | NoMatch naming both nets |
 | routed block, slack | period cut by WNS + 0.01 ns / WNS - 0.01 ns | STA gate WNS >= 0 | typ: 1.7488 ns -0.0100 ns fails, 1.7688 ns +0.0100 passes; slow: 2.227 ns -0.0100 fails, 2.247 ns +0.0100 passes |
+
+## Sign-off cost (make bench-signoff)
+
+Kit DRC and kit LVS of the 24 release cells and the abutment array, the per-cell way (each cell alone: run_drc.py as it runs by default, then run_lvs.py; half as many cells at once as cores) against the library way (verify.library: one GDS, one kit DRC run flat and unsplit, one kit LVS run); CPU affinity set to the core count; the library way the median of 3 runs after one not counted, the per-cell way one run; CPU-s of the kit's processes.
+
+| way | cores | layouts | wall s | CPU-s |
+|---|---|---|---|---|
+| per-cell | 2 | 25 | 375.5 | 375.0 |
+| library | 2 | 25 | 17.3 | 21.2 |
+| library, every cell twice | 2 | 49 | 17.5 | 22.0 |
+| per-cell | 8 | 25 | 103.5 | 353.5 |
+| library | 8 | 25 | 18.9 | 23.3 |
+| library, every cell twice | 8 | 49 | 22.9 | 30.1 |
+
+Each added cell (the library way: the run with every cell twice less the run with each once, per added cell), and the stages that stay per cell (schematic function, extraction, extracted simulation tt/ss, novelty, Liberty re-simulation; seconds per cell, median over sw_mux2_cm_1, sw_mux2i_tg_1, sw_einvn_cm_1, sw_einv_tg_1):
+
+| cores | kit DRC + LVS s per added cell | per-cell stages s per cell | per-cell way s per cell |
+|---|---|---|---|
+| 2 | 0.01 | 30.8 (15.4 on 2 cores) | 15.0 |
+| 8 | 0.17 | 38.0 (4.8 on 8 cores) | 4.1 |
