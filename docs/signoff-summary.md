@@ -1,8 +1,10 @@
-# Sign-off summary (last full run: clean-clone CI at c4c8dd9, 8 cores, 2026-12-17): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI at 6d77407, 8 cores, 2026-12-17): 24/24 cells pass every CI check
 
-CI at c4c8dd9 on a clean clone with an empty HOME: 8 cores: 624 passed, 0 skipped, 0 failed; pytest 749 s, CI wall time 785 s. 2 cores (`taskset -c 0,1`, nproc 2), the same commit, run before it: 624 passed, 0 skipped, 0 failed; pytest 2029 s, CI wall time 2066 s (34 min). The sign-off below is the 8-core run's.
+CI at 6d77407 on a clean clone with an empty HOME: 8 cores: 634 passed, 0 skipped, 0 failed; pytest 534 s, CI wall time 562 s. 2 cores (`taskset -c 0,1`, nproc 2): CI2CORE. Before the library run (9a24bd7, measured this session on the same machine): 726 s on 8 cores, 1703 s on 2 cores. The sign-off below is the 8-core run's.
 
-nproc 8; wall time: cells 329.9 s, library 15.7 s, routed block 112.4 s, total 458.0 s.
+Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
+
+nproc 8; wall time: cells 171.6 s, library 0.6 s, routed block 104.8 s, total 277.0 s.
 
 Liberty: the cell's entries in both committed files (typ, slow; three points per table, every
 entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic
@@ -11,61 +13,68 @@ bench's floor (ten floors from zero).
 
 | cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.4% | 62 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 68 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 78 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.5% | 62 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.4% | 66 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 78 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.8% | 61 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 73 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 81 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 480 | 0 | 1.1% | 46 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.7% | 51 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.5% | 62 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 170 | 0 | 1.8% | 33 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.8% | 38 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 170 | 0 | 6.7% | 49 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.3% | 32 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.9% | 37 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 170 | 0 | 4.0% | 48 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 170 | 0 | 1.8% | 29 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.8% | 35 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 170 | 0 | 6.2% | 48 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.6% | 31 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.8% | 34 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.9% | 44 |
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.4% | 67 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 62 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 79 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.5% | 63 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.4% | 62 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 81 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.8% | 59 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 76 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 82 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 480 | 0 | 1.1% | 41 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.7% | 47 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.5% | 61 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 170 | 0 | 1.8% | 24 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.8% | 32 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 170 | 0 | 6.7% | 44 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.3% | 20 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.9% | 27 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 170 | 0 | 4.0% | 43 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 170 | 0 | 1.8% | 19 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.8% | 27 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 170 | 0 | 6.2% | 44 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.6% | 23 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.8% | 29 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.9% | 45 |
+
+Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 18.7 s, LVS 6.5 s; markers outside every layout: 0; library top in the LVS: ok.
 
 Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors; cells not meeting their neighbours exactly: 0.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
 
 Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
-Block stages (s): prepare 0, synth 3, floorplan 5, place 7, cts 4, route 27, finish 9, drc 48, lvs 8, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 112
+Block stages (s): prepare 0, synth 4, floorplan 8, place 9, cts 5, route 26, finish 12, drc 28, lvs 11, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 105
 
-Cell-stage time summed over cells (s): build 0, drc 286, lvs 104, function 11, pex 9, pex_sim_tt 69, pex_sim_ss 70, novelty 0, liberty 699
+Cell-stage time summed over cells (s): build 0, function 12, pex 7, pex_sim_tt 53, pex_sim_ss 51, novelty 0, liberty 1036
 
-## Just-past cases (CI at c4c8dd9, fault seed 1729): every damaged copy caught, every original passing in the same run
+## Just-past cases (CI at 6d77407, fault seed 1729): every damaged copy caught, every original passing in the same run
+
+The fault suite puts every damaged copy beside every original (all 24 release cells) in ONE library kit DRC and ONE kit LVS run (51 layouts: 12.1 s and 5.2 s at 8 cores).
 
 | gate | case(s) just past the limit | caught by | seen |
 |---|---|---|---|
-| kit DRC, spacing | Metal1 of two nets 0.175 um apart (M1.b 0.180) | kit DRC | exactly M1.b (sw_einvn_tg_2, sw_mux2_cm_2) |
-| kit DRC, width | Metal1 wire 0.155 um (M1.a 0.160) | kit DRC | exactly M1.a |
-| kit DRC, enclosure | Activ end 0.065 um past its contact (Cnt.c 0.070) | kit DRC | exactly Cnt.c |
-| kit LVS | one device W 5 nm narrow in the CDL; one device deleted; one added in parallel | kit LVS | NoMatch, `W 0.96 (layout) vs 0.955 (schematic)`; `device $3 <-> -`; `W 0.58 vs 1.16` (sw_einv_tg_1, sw_einvn_cm_4) |
+| kit DRC, spacing | Metal1 of two nets 0.175 um apart (M1.b 0.180) | kit DRC (library run) | exactly M1.b, on that copy only; it still matches in LVS (sw_einvn_tg_2, sw_mux2_cm_2) |
+| kit DRC, width | Metal1 wire 0.155 um (M1.a 0.160) | kit DRC (library run) | exactly M1.a, on that copy only |
+| kit DRC, enclosure | Activ end 0.065 um past its contact (Cnt.c 0.070) | kit DRC (library run) | exactly Cnt.c, on that copy only |
+| kit LVS | one device W 5 nm narrow in the CDL; one device deleted; one added in parallel | kit LVS (library run) | NoMatch on that copy's circuit, `W 0.96 (layout) vs 0.955 (schematic)`; `device $3 <-> -`; `W 0.58 (layout) vs 1.16 (schematic)` (sw_einv_tg_1, sw_einvn_cm_4) |
+| library run, attribution | the 51 layouts of the fault suite's library: the 24 originals, the damaged copies, three abutment arrays | library kit DRC and LVS | each damage reported on its own copy and on no other layout: a copy past a DRC rule with exactly that rule and an LVS match; a copy with two pin labels swapped DRC-clean and an LVS mismatch naming the swapped pins (sw_mux2i_tg_1/2, sw_einvn_tg_2, sw_mux2_cm_1); every original clean and matching; 0 markers outside a layout; no finding of the library top that is not a layout's |
+| library against per-cell runs | the two cells drawn by the fixed seed (sw_einvn_cm_1, sw_mux2_tg_1), each alone through the kit DRC and LVS as the sign-off ran them before | verdict equality | DRC count per rule, LVS verdict and detail equal to the library run's |
+| library attribution | a marker in the gap between two layouts; one across a layout's edge | verify.library.attribute | both "in no layout": the run fails (tests/test_library.py) |
 | schematic function | one wrong vector; output held at 0.79 / 0.21 VDD (fail) and 0.81 / 0.19 VDD (pass) | DC functional check | exactly that vector; exactly the driven vectors (sw_mux2_cm_1, sw_einvn_tg_1) |
 | extracted function | the same on the Magic extraction | ngspice vs Verilog model | exactly the steps visiting that vector / those levels |
 | Liberty values, independent re-simulation (delays 5 %, power and capacitance 15 %) | a delay table x1.055 / x0.945 (fail) and x1.045 / x0.955 (pass); a power table x1.16 / x0.84 (fail) and x1.14 / x0.86 (pass); a pin capacitance at 1.155 / 0.845 of the simulated value (fail) and 1.145 / 0.855 (pass) | verify.resim (tests/test_resim.py, sw_einvn_cm_1) | exactly those: the committed files pass in the same run |
 | Liberty structure and tables | seven damaged copies: a table x2 and x0.5, rise and fall tables swapped, a default group built with min, `three_state` inverted, `timing_sense` flipped, a disable arc labelled enable | verify.resim | each caught, on its cell only (sw_einvn_cm_1, sw_mux2i_tg_2, sw_mux2_cm_1, sw_einv_tg_4) |
-| halve-delay | one delay entry at a sampled table point halved | verify.resim on the cell's fresh extraction | ratio 0.500 against 5 % (sw_mux2i_cm_2 S->Y [0][0], sw_mux2i_tg_4 A0->Y [6][6]); originals agree |
+| halve-delay | one delay entry at a sampled table point halved | verify.resim on the cell's fresh extraction | ratio 0.500 against 5 % (sw_mux2i_cm_2, sw_mux2i_tg_4); originals agree |
 | published figures | a datasheet delay +10.5 % and -10.5 %, an energy x2, the delay's tolerance band just inside and just outside | verify.figures (tests/test_figures.py) | each fails, the original figure passes |
-| kit DRC deck crash | the runner log of this session's CI in which `sg13g2_maximal` crashed (signal 11) | verify.drc.crashed_decks | the DRC fails (run_drc.py had merged the other decks as clean); the log without that line passes |
+| kit DRC deck crash | split: the runner log of a CI run in which `sg13g2_maximal` crashed (signal 11); unsplit: a deck that stops run_drc.py before its merged report | verify.drc | the DRC fails in both (split, run_drc.py had merged the other decks as clean; unsplit, the tables' report alone would have been counted); the clean log and a merged report pass |
 | byte equality | one byte changed in a copy of the LEF, the Verilog, the Liberty (typ, slow) | view comparison | reported at that byte |
-| abutment | a cell 5 nm into its neighbour; 5 nm away | boundary check (into); boundary check and kit DRC Act.b/M1.b (away) | the kit DRC passes the 5 nm overlap: the boundary check is the gate for it |
+| abutment | a cell 5 nm into its neighbour; 5 nm away | boundary check (into); boundary check and kit DRC Act.b/M1.b (away, library run) | the kit DRC passes the 5 nm overlap: the boundary check is the gate for it |
 | novelty XOR | kit sg13g2_inv_1 renamed as ours; the same with one Activ shape moved 5 nm | novelty check | equal; novel (XOR 0.0112 um2) |
 | LEF vs layout | a pin RECT moved 5 nm | LEF check | pin not inside its layout Metal1 |
-| routed block, DRC | one Metal1 bar 0.155 um wide in a copy of the final GDS | block kit DRC | exactly `{M1.a: 1}` |
+| routed block, DRC | one Metal1 bar 0.155 um wide in a copy of the final GDS | block kit DRC (flat, unsplit) | exactly `{M1.a: 1}` |
 | routed block, LVS | A0/A1 nets swapped on one of our instances in the LVS netlist | kit LVS (deep) | NoMatch naming both nets |
-| routed block, slack | period cut by WNS + 0.01 ns / WNS - 0.01 ns | STA gate WNS >= 0 | typ: 1.7488 ns -0.0100 ns fails, 1.7688 ns +0.0100 passes; slow: 2.227 ns -0.0100 fails, 2.247 ns +0.0100 passes |
+| routed block, slack | period cut by WNS + 0.01 ns / WNS - 0.01 ns | STA gate WNS >= 0 | each corner: the cut by WNS + 0.01 ns fails, WNS - 0.01 ns passes; WNS moves by the cut, hold unchanged |
 
 ## Sign-off cost (make bench-signoff)
 
