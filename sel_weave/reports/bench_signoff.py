@@ -25,7 +25,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import nproc
 from ..build import REPO, build_cell
 from ..cells import RELEASE
 

@@ -36,7 +36,6 @@ from .. import SelWeaveError
 from .. import tech as techmod
 from ..fileio import write_atomic, write_layout
 from .drc import DrcResult, markers, run_drc
-from .kit import KitError
 from .lvs import LvsResult, circuit_verdicts, run_lvs
 
 DRC_TOP = "sw_library_drc"

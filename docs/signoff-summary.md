@@ -1,6 +1,6 @@
 # Sign-off summary (last full run: clean-clone CI at 6d77407, 8 cores, 2026-12-17): 24/24 cells pass every CI check
 
-CI at 6d77407 on a clean clone with an empty HOME: 8 cores: 634 passed, 0 skipped, 0 failed; pytest 534 s, CI wall time 562 s. 2 cores (`taskset -c 0,1`, nproc 2): CI2CORE. Before the library run (9a24bd7, measured this session on the same machine): 726 s on 8 cores, 1703 s on 2 cores. The sign-off below is the 8-core run's.
+CI at 6d77407 on a clean clone with an empty HOME: 8 cores: 634 passed, 0 skipped, 0 failed; pytest 534 s, CI wall time 562 s. 2 cores (`taskset -c 0,1`, nproc 2), at 77a8312 (this summary's commit, docs only after 6d77407): 634 passed, 0 skipped, 0 failed; pytest 1071 s, CI wall time 1101 s (18.4 min; the sign-off 736 s of it: cells 572 s, routed block 163 s); an earlier 2-core run at 7179f3f took 1066 s. The 15-minute target on 2 cores is not met: a row of `docs/unmet.md`. Before the library run (9a24bd7, measured this session on the same machine): 726 s on 8 cores, 1703 s on 2 cores. The sign-off below is the 8-core run's.
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
@@ -95,3 +95,10 @@ Each added cell (the library way: the run with every cell twice less the run wit
 |---|---|---|---|
 | 2 | 0.01 | 30.8 (15.4 on 2 cores) | 15.0 |
 | 8 | 0.17 | 38.0 (4.8 on 8 cores) | 4.1 |
+
+What 80 cells would cost on 2 cores, from the 2-core CI above: the kit DRC and LVS add 0.01 s a cell
+in the library run (the per-cell way added 15 s); the stages that stay per cell add 23.8 s a cell
+(the sign-off's cells stage, 572 s for 24, of which its Liberty re-simulation 983 cell-s, two cells
+at once), the per-cell tests about 2 s: 1101 s + 56 x 26 s = 2557 s, 42.6 min, past the 40-minute
+target (a row of `docs/unmet.md`); the routed block, which holds every cell, grows too and is not
+counted. The bench's own per-cell median (four drive-1 cells) is 15.4 s a cell on 2 cores.
