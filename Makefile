@@ -90,7 +90,9 @@ test: setup
 	$(PY) -m pytest -q -rA tests
 
 # Copies of the reference documents (never retyped): committed, checked by a test.
+# The old copies are removed first, so a document renamed or withdrawn upstream leaves no stale copy.
 references:
+	rm -rf docs/references
 	mkdir -p docs/references
 	cp $(SHARED)/references/*.txt $(SHARED)/references/INDEX.md docs/references/
 
