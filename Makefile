@@ -12,7 +12,7 @@ NPROC   := $(shell nproc 2>/dev/null || echo 2)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup tools build views verify abut signoff bench-signoff test references template clean liberty-regen resim figures
+.PHONY: all setup tools build views verify abut signoff bench-signoff bench-char test references template clean liberty-regen resim figures
 
 all: setup build views verify abut
 
@@ -43,14 +43,17 @@ views: build
 	$(PY) -m sel_weave views
 	$(PY) -m sel_weave datasheets
 
-# Both Liberty files regenerated from scratch into build/ and compared byte for byte with
-# libs/ (not in CI: about 29 min on 2 cores; see docs/unmet.md).
+# Both Liberty files regenerated whole from scratch into build/liberty-regen and compared byte
+# for byte with libs/, naming the first differing entry of each cell (CI runs the same check,
+# tests/test_liberty.py).
 liberty-regen: build
-	mkdir -p build/liberty-regen
-	$(PY) -m sel_weave.characterize --extracted --jobs $(NPROC) --corner typ --out build/liberty-regen/sel_weave_typ_1p20V_25C.lib
-	$(PY) -m sel_weave.characterize --extracted --jobs $(NPROC) --corner slow --out build/liberty-regen/sel_weave_slow_1p08V_125C.lib
-	cmp build/liberty-regen/sel_weave_typ_1p20V_25C.lib libs/sel_weave_typ_1p20V_25C.lib
-	cmp build/liberty-regen/sel_weave_slow_1p08V_125C.lib libs/sel_weave_slow_1p08V_125C.lib
+	$(PY) -m sel_weave.verify.regen --jobs $(NPROC) --out build/liberty-regen
+
+# What characterization costs per cell and corner, and 80 cells x 6 corners projected:
+# docs/characterization-time.md. BEFORE=<checkout> measures another tree the same way
+# (e.g. git worktree add ../before <rev>). A benchmark, not a test; run it on a quiet machine.
+bench-char: setup
+	$(PY) -m sel_weave.reports.bench_char --cores 2,8 $(if $(BEFORE),--before $(BEFORE))
 
 # Both Liberty files against the independent re-simulation (sel_weave.verify.resim, which shares
 # no code with the characterizer): every cell, every entry type, five points per table; the

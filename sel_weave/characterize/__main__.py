@@ -6,7 +6,6 @@ cthresh 0) of the freshly built layout, as the kit's own Liberty includes parasi
 import argparse
 import sys
 import time
-from dataclasses import replace
 
 from .. import SelWeaveError
 
@@ -15,7 +14,7 @@ def main(argv=None) -> int:
     from ..cells import RELEASE
     from ..views.liberty import write_liberty
     from . import CORNERS, characterize, default_jobs
-    from .extracted import SOURCE, extracted_netlists
+    from .extracted import characterize_extracted
     ap = argparse.ArgumentParser(prog="python -m sel_weave.characterize",
                                  description="Characterize cells on ngspice and write a Liberty file.")
     ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
@@ -41,14 +40,12 @@ def main(argv=None) -> int:
     t0 = time.monotonic()
     try:
         from ..build import BUILD
-        if a.extracted:   # one folder per corner: two corners may run at once
-            netlists = {**extracted_netlists([c for c in cells if c not in netlists],
-                                             BUILD / "pex" / f"char_{a.corner}"), **netlists}
         cache = BUILD / "char-cache" / a.corner if a.resume else None
-        data = characterize(cells, a.corner, netlists=netlists, jobs=a.jobs, cache_dir=cache)
-        if a.extracted:   # one name for the netlist kind in the Liberty header, not 24 files
-            data = replace(data, cells=tuple(
-                replace(c, source=SOURCE) if c.name in netlists else c for c in data.cells))
+        if a.extracted:   # one folder per corner: two corners may run at once
+            data = characterize_extracted(cells, a.corner, BUILD / "pex" / f"char_{a.corner}", jobs=a.jobs,
+                                          netlists=netlists, cache_dir=cache)
+        else:
+            data = characterize(cells, a.corner, netlists=netlists, jobs=a.jobs, cache_dir=cache)
         out = write_liberty(data, a.corner, a.out)
     except SelWeaveError as e:
         print(f"error: {type(e).__name__}: {e}", file=sys.stderr)

@@ -15,6 +15,7 @@ import itertools
 import os
 import pickle
 import re
+import resource
 import shutil
 import tempfile
 import time
@@ -125,15 +126,21 @@ def _cache_key(job: Job) -> str:
     return h.hexdigest()
 
 
+def _child_cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def _work(job: Job, cache_dir: Optional[str] = None):
-    """Run one job; its bench directory (decks, logs, waveforms: megabytes) is removed once
-    the waveforms are measured, and kept for inspection when the job fails. With cache_dir
-    (opt-in, `--resume`: a long run interrupted part-way picks up where it stopped), a job
-    whose key is there is read back instead of simulated."""
-    t0 = time.monotonic()
+    """Run one job: (result, wall seconds, ngspice CPU seconds). Its bench directory (decks,
+    logs, waveforms: megabytes) is removed once the waveforms are measured, and kept for
+    inspection when the job fails. With cache_dir (opt-in, `--resume`: a long run interrupted
+    part-way picks up where it stopped), a job whose key is there is read back instead of
+    simulated (0 s)."""
+    t0, c0 = time.monotonic(), _child_cpu()
     path = Path(cache_dir) / f"{_cache_key(job)}.pickle" if cache_dir else None
     if path is not None and path.is_file():
-        return pickle.loads(path.read_bytes()), 0.0
+        return pickle.loads(path.read_bytes()), 0.0, 0.0
     r = run_job(job, corner_info(job.corner))
     shutil.rmtree(job.workdir, ignore_errors=True)
     if path is not None:
@@ -141,7 +148,7 @@ def _work(job: Job, cache_dir: Optional[str] = None):
         tmp = path.with_suffix(f".{os.getpid()}.tmp")
         tmp.write_bytes(pickle.dumps(r))
         tmp.replace(path)
-    return r, time.monotonic() - t0
+    return r, time.monotonic() - t0, _child_cpu() - c0
 
 
 @contextlib.contextmanager
@@ -160,13 +167,16 @@ def default_jobs() -> int:
 
 
 def _run_all(jobs: List[Job], n_workers: int, progress=True, cache_dir=None,
-             seconds: Optional[List[float]] = None) -> List:
-    """Results in job order; `seconds` (if given) receives each job's simulation time."""
+             seconds: Optional[List[float]] = None, cpu: Optional[List[float]] = None) -> List:
+    """Results in job order; `seconds` and `cpu` (if given) receive each job's wall time and
+    its ngspice CPU time (with one worker the jobs run in this process, and `cpu` then counts
+    any other child process that ends meanwhile, e.g. another thread's)."""
     results = [None] * len(jobs)
     seconds = seconds if seconds is not None else [0.0] * len(jobs)
+    cpu = cpu if cpu is not None else [0.0] * len(jobs)
     if n_workers <= 1:
         for k, j in enumerate(jobs):
-            results[k], dt = _work(j, cache_dir)
+            results[k], dt, cpu[k] = _work(j, cache_dir)
             seconds[k] = dt
             if progress:
                 print(f"[{k + 1}/{len(jobs)}] {j.label} ({dt:.1f} s)", flush=True)
@@ -177,7 +187,7 @@ def _run_all(jobs: List[Job], n_workers: int, progress=True, cache_dir=None,
         for f in as_completed(futs):
             k = futs[f]
             try:
-                results[k], dt = f.result()
+                results[k], dt, cpu[k] = f.result()
                 seconds[k] = dt
             except CharError:
                 for other in futs:
@@ -360,11 +370,13 @@ TargetLike = Union[str, Target]
 
 def characterize(names: Iterable[TargetLike], corner: str, netlists: Optional[Mapping[str, str]] = None,
                  jobs: Optional[int] = None, progress: bool = True,
-                 cache_dir: Optional[Path] = None) -> LibraryData:
+                 cache_dir: Optional[Path] = None, timing: Optional[dict] = None) -> LibraryData:
     """Characterize cells at one corner. `names`: sel_weave cell names or Targets (make_target).
     `netlists`: cell name -> SPICE netlist to use instead of the schematic (its .subckt header
     gives the port order). `jobs`: ngspice workers (default: half the cores). `cache_dir`:
-    keep each job's result there and reuse it (resumable runs; never used by the checks)."""
+    keep each job's result there and reuse it (resumable runs; never used by the checks).
+    `timing` (a dict, if given) receives 'wall' (s, the whole run), 'cpu' (cell -> ngspice CPU-s
+    summed over its jobs) and 'jobs' (cell -> number of ngspice runs)."""
     c = corner_info(corner)
     netlists = dict(netlists or {})
     targets = []
@@ -393,13 +405,16 @@ def characterize(names: Iterable[TargetLike], corner: str, netlists: Optional[Ma
         if progress:
             print(f"characterize {corner}: {len(targets)} cells, {len(all_jobs)} jobs, {n_workers} workers",
                   flush=True)
-        seconds = [0.0] * len(all_jobs)
+        seconds, cpu = [0.0] * len(all_jobs), [0.0] * len(all_jobs)
         t_run = time.monotonic()
-        results = _run_all(all_jobs, n_workers, progress, str(cache_dir) if cache_dir else None, seconds)
-        if progress:    # the issue's characterization time: per cell (job seconds summed) and wall
-            per_cell = {t.name: sum(d for d, o in zip(seconds, owner) if o == t.name) for t in targets}
-            print(f"characterize {corner}: wall {time.monotonic() - t_run:.0f} s with {n_workers} workers; "
-                  "simulation seconds per cell (cached jobs count 0): "
+        results = _run_all(all_jobs, n_workers, progress, str(cache_dir) if cache_dir else None, seconds, cpu)
+        wall = time.monotonic() - t_run
+        per_cell = {t.name: sum(d for d, o in zip(cpu, owner) if o == t.name) for t in targets}
+        if timing is not None:
+            timing.update(wall=wall, cpu=per_cell, jobs={t.name: owner.count(t.name) for t in targets})
+        if progress:    # characterization time: per cell (ngspice CPU summed over its jobs) and wall
+            print(f"characterize {corner}: wall {wall:.0f} s with {n_workers} workers; "
+                  "ngspice CPU-s per cell (cached jobs count 0): "
                   + ", ".join(f"{n} {v:.0f}" for n, v in per_cell.items()), flush=True)
     cells = []
     for t in targets:

@@ -1,0 +1,92 @@
+"""Damage for the Liberty gates' just-past cases: a test edits a COPY of a committed Liberty
+text (never the product's files) and the gate must name what changed.
+
+    tables = tables_of(text, "sw_mux2_tg_2")       # every table of the cell, with its place
+    text2 = edit_rows(text, t, lambda rows: ...)    # new rows for one table
+"""
+import re
+from dataclasses import dataclass
+from typing import Callable, Dict, List, Tuple
+
+_OPEN = re.compile(r"^\s*(\w+) \((.*)\) \{$")
+_ATTR = re.compile(r"^\s*(\w+) : (.*);$")
+_ROW = re.compile(r'^(\s*)"([^"]*)"(,?) \\$')
+
+
+@dataclass(frozen=True)
+class Table:
+    kind: str                     # cell_rise, rise_power, ...
+    path: Tuple[str, ...]         # enclosing groups: ('pin(X)', 'timing()', ...)
+    context: Tuple[Tuple[str, str], ...]   # attributes of the enclosing timing/power group
+    rows: Tuple[int, int]         # line numbers of the first and last value row
+
+    def attr(self, name: str):
+        return dict(self.context).get(name)
+
+
+def _cell_span(lines: List[str], cell: str) -> Tuple[int, int]:
+    start = lines.index(f"  cell ({cell}) {{")
+    depth = 0
+    for i in range(start, len(lines)):
+        depth += lines[i].count("{") - lines[i].count("}")
+        if depth == 0:
+            return start, i
+    raise ValueError(f"cell {cell} never closes")
+
+
+def tables_of(text: str, cell: str) -> List[Table]:
+    lines = text.split("\n")
+    start, end = _cell_span(lines, cell)
+    stack: List[Tuple[str, Dict[str, str]]] = []
+    out, i = [], start + 1
+    while i < end:
+        line = lines[i]
+        m = _OPEN.match(line)
+        if m:
+            stack.append((f"{m.group(1)}({m.group(2)})", {}))
+        elif line.strip() == "}":
+            stack.pop()
+        elif line.strip() == "values ( \\":
+            first = i + 1
+            j = first
+            while _ROW.match(lines[j]):
+                j += 1
+            parent = next((a for name, a in reversed(stack[:-1]) if not name.startswith("pin(")), {})
+            out.append(Table(stack[-1][0].split("(")[0], tuple(n for n, _ in stack[:-1]),
+                             tuple(sorted(parent.items())), (first, j - 1)))
+            i = j
+            continue
+        else:
+            a = _ATTR.match(line)
+            if a and stack:
+                stack[-1][1][a.group(1)] = a.group(2).strip('"')
+        i += 1
+    return out
+
+
+def rows_of(text: str, t: Table) -> List[List[float]]:
+    lines = text.split("\n")
+    return [[float(x) for x in _ROW.match(lines[i]).group(2).split(",")] for i in range(t.rows[0], t.rows[1] + 1)]
+
+
+def edit_rows(text: str, t: Table, fn: Callable[[List[List[float]]], List[List[float]]]) -> str:
+    """The text with table t's rows replaced by fn(rows), written as the writer does (%g)."""
+    lines = text.split("\n")
+    new = fn(rows_of(text, t))
+    for k, i in enumerate(range(t.rows[0], t.rows[1] + 1)):
+        indent, _, comma = _ROW.match(lines[i]).groups()
+        lines[i] = f'{indent}"{", ".join(f"{v:g}" for v in new[k])}"{comma} \\'
+    return "\n".join(lines)
+
+
+def edit_attr(text: str, cell: str, pin: str, name: str, fn: Callable[[str], str]) -> str:
+    """The text with attribute `name` of pin `pin` of `cell` replaced by fn(old value)."""
+    lines = text.split("\n")
+    start, end = _cell_span(lines, cell)
+    head = lines.index(f"    pin ({pin}) {{", start)
+    for i in range(head + 1, end):
+        a = _ATTR.match(lines[i])
+        if a and a.group(1) == name and lines[i].startswith("      " + name):
+            lines[i] = f"      {name} : {fn(a.group(2))};"
+            return "\n".join(lines)
+    raise ValueError(f"{cell} pin {pin} has no {name}")

@@ -30,15 +30,42 @@ when calling the tools yourself (the Makefile does): any other `PDK` is refused 
 Parallel work is sized by `nproc` (CPU affinity). CI's wall time on a clean clone, on 8 cores and
 on 2 (`taskset -c 0,1`), is in `docs/signoff-summary.md` with the commit it was measured on.
 
-Characterization of all 24 cells takes about 4 min per corner on 8 workers here (typ 230 s,
-slow 236 s, on the Magic extractions; per cell in `docs/characterization-time.md`). It took
-76 min (typ) and 103 min (slow) until ngspice was held to one thread per run: ngspice sets its
-own OpenMP thread count (2 unless `set num_threads` is given, ignoring `OMP_NUM_THREADS`), and
-two spinning threads per run with one run per core made each run 20-50x slower. The typ
-Liberty came out byte-identical either way. `make views` runs it with `--resume`: each job's result is kept in `build/char-cache` (keyed by the job, the netlist's
-lines, the bench source and the ngspice runner), so an interrupted run restarts where it stopped. CI never runs the
-full characterization; it regenerates one cell at both corners and re-simulates a fixed sample
-of cells on the independent bench (below).
+Characterization of all 24 cells takes about 8.5 min per corner on 8 workers here (typ 509 s
+wall, 3832 ngspice CPU-s; a lone ngspice run takes about half the CPU seconds that eight at
+once on this machine's 8 cores take), on the Magic extractions; per cell in
+`docs/characterization-time.md` (`make bench-char`). It took 76 min (typ) and 103 min (slow)
+until ngspice was held to one thread per run: ngspice sets its own OpenMP thread count (2
+unless `set num_threads` is given, ignoring `OMP_NUM_THREADS`), and two spinning threads per
+run with one run per core made each run 20-50x slower. The typ Liberty came out
+byte-identical either way. `make views` runs it with `--resume`: each job's result is kept
+in `build/char-cache` (keyed by the job, the netlist's lines, the bench source and the ngspice
+runner), so an interrupted run restarts where it stopped.
+
+**CI regenerates both Liberty files whole on every run** (`tests/test_liberty.py`, the same
+check as `make liberty-regen`, `sel_weave/verify/regen.py`): every release cell built,
+extracted and characterized at both corners, and the text must equal `libs/` byte for byte.
+Where it does not, the report names the first differing item of each cell by its place (pin,
+timing or power group with its related pin, `when` and timing type, table, row and column)
+with both values. Damaged copies of the committed files that the gate must name: one
+`cell_rise` entry x1.08 at an index the independent re-simulation's CI sample does not read,
+a three-state delay table x2, a slow-corner `internal_power` table x1.5, a `max_capacitance`
+doubled, the tables of two `when` groups exchanged, one byte changed. The independent bench
+(below) still re-simulates a sample of every cell's entries: it checks what the
+characterizer computes, the regeneration checks that the files are what it computes.
+
+*Past one machine.* The characterization's jobs (one ngspice process per arc, input pin,
+floating output and leakage set) are independent and keyed by content (the job, the
+netlist's lines, the bench source, the ngspice runner: `engine._cache_key`), so they map onto
+any batch system as they are: a SLURM job array over the job list, or an existing cluster
+engine, each task writing its result under its key, and one assembly step that renders the
+Liberty from the keyed results. The project does not ship a scheduler of its own.
+*When the whole regeneration no longer fits CI's budget* (it costs about 30 min of the 2-core
+CI today and grows with cells x corners; `docs/characterization-time.md` projects 80 cells x
+6 corners), CI will regenerate in full every cell whose key changed (a netlist, the bench or
+the runner) and every cell at the corners the change touches, plus a fixed-seed sample of
+the rest, while the full regeneration of every file runs as such a job array on each
+landing; until that array exists, the full regeneration stays in CI and the CI budget row of
+`docs/unmet.md` says what it costs.
 
 ## Sign-off that scales: one kit DRC run and one kit LVS run for the library
 
@@ -69,8 +96,10 @@ Other targets: `make signoff` (the sign-off alone, then `docs/signoff-summary.md
 `make bench-signoff` (the sign-off cost benchmark above),
 `make compare` (our cells beside the kit's, both on our bench: `docs/compare-release1.md`),
 `make references`, `make template` (re-measure the row template from the kit), `make liberty-regen`
-(both Liberty files regenerated from scratch into build/ and compared byte for byte with libs/;
-not in CI, a row of `docs/unmet.md`), `make tools` (the tool and kit check alone).
+(both Liberty files regenerated from scratch into build/ and compared byte for byte with libs/,
+as CI does), `make bench-char` (characterization cost per cell and corner, before and after
+a change with `BEFORE=<checkout>`, and 80 cells x 6 corners projected:
+`docs/characterization-time.md`), `make tools` (the tool and kit check alone).
 
 Needs on the machine (used where they lie, never copied): `$PDK_ROOT/ihp-sg13g2` (0.3.0),
 `$PYTHON_EXE` with the kit's `run_drc.py`/`run_lvs.py` requirements, ngspice 45, Magic,

@@ -1,38 +1,67 @@
-# Characterization time (extracted netlists, our ngspice bench)
+# Characterization time
 
-Machine: 8 cores. Per corner: jobs and workers, wall time, and the sum of
-ngspice seconds over its jobs (what one core would take). Per cell: ngspice seconds summed over
-its jobs (7 x 7 slew x load grid per arc, plus pin and leakage jobs).
+What characterizing the library costs, where that time goes, and what was tried to cut it.
+The table under "Measured" is written by `make bench-char` (`sel_weave/reports/bench_char.py`).
 
-| corner | jobs | workers | wall (s) | ngspice, summed (s) |
-|---|---|---|---|---|
-| typ | 204 | 7 | 246 | 1664 |
-| slow | 204 | 7 | 252 | 1696 |
-| all | 408 | | 498 | 3359 |
+## Where the time goes
 
-| cell | typ (s) | slow (s) |
-|---|---|---|
-| sw_einv_cm_1 | 17 | 19 |
-| sw_einv_cm_2 | 27 | 30 |
-| sw_einv_cm_4 | 47 | 50 |
-| sw_einv_tg_1 | 18 | 19 |
-| sw_einv_tg_2 | 28 | 28 |
-| sw_einv_tg_4 | 44 | 47 |
-| sw_einvn_cm_1 | 16 | 20 |
-| sw_einvn_cm_2 | 25 | 30 |
-| sw_einvn_cm_4 | 44 | 50 |
-| sw_einvn_tg_1 | 17 | 19 |
-| sw_einvn_tg_2 | 26 | 29 |
-| sw_einvn_tg_4 | 44 | 49 |
-| sw_mux2_cm_1 | 105 | 101 |
-| sw_mux2_cm_2 | 120 | 111 |
-| sw_mux2_cm_4 | 151 | 142 |
-| sw_mux2_tg_1 | 104 | 87 |
-| sw_mux2_tg_2 | 116 | 105 |
-| sw_mux2_tg_4 | 147 | 140 |
-| sw_mux2i_cm_1 | 79 | 80 |
-| sw_mux2i_cm_2 | 115 | 133 |
-| sw_mux2i_cm_4 | 140 | 161 |
-| sw_mux2i_tg_1 | 62 | 62 |
-| sw_mux2i_tg_2 | 73 | 75 |
-| sw_mux2i_tg_4 | 98 | 110 |
+A combinational arc is one ngspice process with 49 transients (7 input slews x 7 loads). Each
+transient makes a full cycle: the input switches, the cell gets a window to settle, the input
+switches back, another window. A window is the input ramp + 1.5 ns + 60 ns/pF x load (sized
+so that a drive-1 output at the slow corner is within 1 % of VDD at its end), and ngspice's
+largest step is the print step, 2 ps + 40 ps/pF x load + 0.3 % of the ramp, at most 10 ps.
+Measured on sw_mux2_cm_1 typ A0->X (alone on the machine): 109,734 time points in 20.6 s,
+0.19 ms each, and the points of a window keep coming at the print step after the output has
+settled. Arcs are most of a cell's cost, its input pins (capacitance, passive energy) the rest.
+
+## Stopping transients when the cell has settled: measured, not adopted
+
+The characterizer's values must not move by more than 0.1 % for a change that only saves
+time. Every variant below was run on the same extracted netlists as the committed Liberty,
+job by job, against the committed characterizer; the value changes are exact (the
+simulations are deterministic), the CPU ratios are ngspice CPU seconds measured with up to
+eight such runs at once on the 8-core machine (about 15 % between repeats).
+
+| variant | jobs | CPU, before / after | largest change: delay, transition, energy |
+|---|---|---|---|
+| control: the whole schedule 10 ps later | sw_mux2_cm_1 typ S->X | - | 0.000 %, 0.000 %, 0.001 % |
+| last window ends when settled (output within 0.1 % of VDD of its DC level, every source current within 1 nA of its DC value), energy after the stop at the settled state's static power (`experiments/settled-stop-last-window.patch`) | sw_mux2_cm_1 typ S->X; sw_mux2_cm_4 slow A0->X; sw_mux2i_tg_1 typ, all jobs; sw_einvn_cm_2 slow, all jobs | 0.95x; 1.02x; 1.09x; 1.05x | 0, 0, 0.082 % (sw_mux2_cm_4 slow fall energy) |
+| the same with 10 nA | the same | 1.11x; 1.38x; 1.23x; 1.26x | 0, 0, 0.16 % on arc energies, 5.2 % on the disable energy of sw_einvn_cm_2 slow |
+| the first window too ends when settled (10 nA): ngspice `stop`, the input's PWL altered, `resume` | sw_mux2_cm_1 typ S->X | 1.52x | 0.008 %, 0.28 %, 0.15 % |
+| first window 1.5 ns + 30 ns/pF x load (half), last window ends when settled (1 nA), energies extended to the nominal windows at static power | sw_mux2_cm_1 typ S->X; sw_mux2_cm_4 slow A0->X; sw_mux2_cm_1 slow A0->X | 1.54x; 1.38x; 1.34x | 0.06 %, 0.015 %, 0.21-0.40 % |
+| the same with 15 ns/pF | sw_mux2_cm_4 slow; sw_mux2_cm_1 slow | 1.62x; 1.58x | 1.1 %, 0.03 %, 13 % (the drive-1 output had not settled) |
+| each edge its own transient, from the DC state before it | sw_mux2_cm_1 typ S->X; sw_mux2_cm_4 slow A0->X | 1.21x; 1.34x | 2.2 %, 5.7 %, 2.1 % |
+| largest step not capped at 10 ps (2 ps + 40 ps/pF + 0.3 % of the ramp) | sw_mux2_cm_1 typ S->X; sw_mux2_cm_4 slow A0->X | 1.33x; 1.30x | 0.016 %, 0.50 %, 0.67 % |
+| the same with 80 ps/pF | the same | 1.71x; 1.59x | 0.12 %, 0.65 %, 1.0 % |
+
+What the numbers say:
+
+- **The energies are defined over the nominal windows.** An edge's internal energy is the
+  rail-mean energy of its window, which holds the cell's static power for the whole window
+  (1-2 nW at the slow corner, up to 0.08 fJ over the 40 ns of a 300 fF point: under 1 % of
+  the entry) and the slow relaxation of internal nodes that hold charge (a few nA into VSS
+  for tens of ns after sw_mux2_cm_1's output has settled). Ending a window earlier and adding
+  the static power for the rest leaves out that part of the relaxation: 0.08 % at a 1 nA
+  criterion, 0.16 % at 10 nA, 5 % on a disable energy of a few fJ. A criterion tight enough
+  for 0.1 % (1 nA) ends almost no window before its nominal end, since the relaxation stays
+  above 1 nA for tens of ns: about 1.05x.
+- **The first window sets the second edge's start.** Where the cell's internal nodes are at
+  the end of the first window moves the second edge's delay and transition (0.06 % at half
+  the window, 2-6 % when the second edge starts from the DC state instead), and ngspice's
+  `resume` after a `stop` does not continue the time grid as an uninterrupted run would
+  (0.28 % on a transition 1.3 ns after the change), so only the last window can end early.
+- **The time points are the precision.** A coarser step moves transitions by 0.2-0.65 %: the
+  10 ps cap is what keeps them within 0.1 % of the committed values.
+- ngspice's `stop when` is not a safe place to stand either: a `stop` whose `time >`
+  condition is set while an earlier transient of the same deck is paused past that time is
+  refused as "in the past" when the condition comes first, and once (sw_mux2_tg_4 typ S->X,
+  1.263 ns, 180 fF, 1 of 49 points) a transient paused at its first time point with no
+  condition met.
+
+So no change found here saves 2x without moving a Liberty value by more than 0.1 %, and the
+characterizer stays as it was: the committed files are byte-identical to a regeneration,
+which CI now runs whole (tests/test_liberty.py). Cutting the time further needs a definition
+of the internal energy that does not depend on the window length (the static power left out,
+the relaxation integrated to a stated settling), which moves the energies by up to the
+amounts above once; that is a change of what the Liberty says, to be decided as such.
+`docs/unmet.md` holds the row.

@@ -9,7 +9,7 @@ release is tagged or claimed while this table holds a row (`tests/test_unmet.py`
 
 | what | target | measured now | why not met | needed by |
 |---|---|---|---|---|
-| Whole Liberty files regenerated in CI | both files (typ, slow) byte-identical to a fresh characterization on every CI run | CI regenerates one cell (sw_einv_tg_4) at both corners from a fresh build and extraction and compares its text; the whole files were byte-identical when regenerated from scratch at a195c9c (`make liberty-regen`, 671 s on 7 workers, 4475 ngspice-s) | a full regeneration costs about 2240 ngspice-s per corner, 37 min on 2 cores for both: with CI at 17.8 min on 2 cores after issue 13 that is 55 min, at the edge of the 60-min limit today and past it as cells are added (issue 13 took the kit's DRC and LVS start-ups out of CI, not the characterization) | a characterization cheap enough for CI (no issue asks for it yet) |
+| Characterization cost per cell and corner | at least 2x less ngspice CPU per cell and corner than the characterizer of 68a5e70, with no Liberty value moving by more than 0.1 % | 1.0x: the characterizer is unchanged. Of the changes measured (`docs/characterization-time.md`, job by job against the committed values), those that keep every value within 0.1 % save at most about 1.05x (the last window of each transient ending at a 1 nA settle criterion); those that save 1.3-1.7x move energies by 0.16-1 % (a disable energy by 5 %) or transitions by 0.28-0.65 % | internal energies are defined over fixed windows that hold static power and the slow relaxation of charge-holding internal nodes, so a shorter window moves them; the first window's length sets the second edge's start state; the 10 ps step is what holds transitions within 0.1 %; ngspice's `resume` does not continue the time grid as an uninterrupted run | a definition of the internal energy that does not depend on the window length (a change of the Liberty's values, decided as such), then the last-window stop (`docs/experiments/settled-stop-last-window.patch`) at a looser criterion |
 | bootstrap-strap fault | the bootstrap node's strap removed on 2 bst cells, caught by kit LVS, original clean | not run: the registry entry waits (`FaultWaiting`) | no bulk-bootstrapped (bst) cell is built yet | Release 2, issue 17 |
 | PDP at or below the nearest kit cell | every cell <= its kit cell's PDP at 10 and 40 fF (extracted, tt) | sw_mux2_cm_1 1.01x of mux2_1 at 40 fF; sw_mux2_cm_4 and sw_mux2i_cm_2/4 1.14-1.51x of mux2_2; tg tri-states 1.5-2.7x of einvn_2 (issue 14's bench) | one device width per row, from the frame | issue 14 |
 | Input pin capacitance at or below the kit cell's | S <= 5.05 fF (mux2_1), A0/A1 of mux2i <= 2.8 fF | S 6.49 fF; A0/A1 of sw_mux2i_tg_1 5.4-5.8 fF (issue 14) | one device width per row | issue 14 |
