@@ -25,11 +25,11 @@ def test_report_rows_ratios_and_projection():
     assert "| **all 2** | 40 | 20 | 60 | 28 | 2.00x | 2.14x |" in text
     assert "| before | slow | 30.0 | 31.0 |" in text and "| after | typ | 10.0 | 11.0 |" in text
     assert "| after | slow | 8 | 6 | 36 | 0.75 |" in text
-    # before: mean CPU per cell and corner (10+30+20+40)/4 = 25 -> 80 x 6 x 25 = 12000 CPU-s;
-    # efficiency on 2 cores mean(40/50, 60/70) = 0.8286 -> 12000 / (2 x 0.8286) / 60 = 121 min
-    assert "| before | 2 | 12000 | 121 |" in text
-    # after on 8 cores: mean (5+15+8+20)/4 = 12 -> 5760 CPU-s; efficiency mean(24/40, 36/48) = 0.675
-    assert "| after | 8 | 5760 | 18 |" in text
+    # the library runs scaled by 80/2 cells x 6/2 corners = 120: before on 2 cores, CPU
+    # (40 + 60) x 120 = 12000, wall (25 + 35) x 120 / 60 = 120 min; after on 8 cores, CPU
+    # (24 + 36) x 120 = 7200, wall (5 + 6) x 120 / 60 = 22 min
+    assert "| before | 2 | 12000 | 120 |" in text
+    assert "| after | 8 | 7200 | 22 |" in text
 
 
 def test_report_is_not_symmetric_in_its_sides():

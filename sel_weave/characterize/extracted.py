@@ -1,7 +1,6 @@
 """The netlists the committed Liberty is characterized on: each cell's Magic extraction
 (ext2spice cthresh 0) of its freshly built layout, as the kit's own Liberty includes
 parasitics."""
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Dict, Iterable, Optional

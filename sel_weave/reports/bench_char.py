@@ -14,9 +14,9 @@ a benchmark, not a timed test; run it on a quiet machine).
 * `--before TREE` runs the same on another checkout of this repository (the characterizer
   before a change, e.g. `git worktree add ../before <rev>`), so both sides are measured on
   the same machine, the same way, in the same run.
-The projection for 80 cells x 6 corners takes the mean CPU per cell and corner over the
-measured cells and corners, and the parallel efficiency of the library runs (CPU / (wall x
-cores)) at each core count. The report replaces the section SECTION of
+The projection for 80 cells x 6 corners scales the library runs at each core count by cells
+and corners (CPU seconds grow with the load on the machine's cores, so the per-cell figures
+of a lone process are not the ones to divide by the cores). The report replaces the section SECTION of
 docs/characterization-time.md (the rest of that file is kept).
 """
 import argparse
@@ -116,15 +116,16 @@ def render(sides: Dict[str, Dict], corners, cells, cores_list, parallel: int, no
             for c in corners:
                 wall, cpu = sides[s]["library"][n][c]
                 lines.append(f"| {s} | {c} | {n} | {wall:.0f} | {cpu:.0f} | {cpu / (wall * n):.2f} |")
-    lines += ["", f"Projection for {PROJECT_CELLS} cells x {PROJECT_CORNERS} corners (mean CPU per cell and corner "
-              "above, every corner costing what the measured ones cost on average, at the measured efficiency):", "",
+    scale = PROJECT_CELLS / len(cells) * PROJECT_CORNERS / len(corners)
+    lines += ["", f"Projection for {PROJECT_CELLS} cells x {PROJECT_CORNERS} corners: the library runs above scaled by "
+              f"cells and corners (x{scale:.1f}; every corner costing what the measured ones cost on average, "
+              "jobs per cell as in the measured list):", "",
               "| side | cores | CPU-s | wall (min) |", "|---|---|---|---|"]
     for s in names:
-        mean = sum(tot[s].values()) / (len(cells) * len(corners))
-        cpu = mean * PROJECT_CELLS * PROJECT_CORNERS
         for n in cores_list:
-            eff = statistics.mean(cpu_ / (wall * n) for wall, cpu_ in sides[s]["library"][n].values())
-            lines.append(f"| {s} | {n} | {cpu:.0f} | {cpu / (n * eff) / 60:.0f} |")
+            runs = sides[s]["library"][n].values()
+            lines.append(f"| {s} | {n} | {sum(cpu for _, cpu in runs) * scale:.0f} | "
+                         f"{sum(wall for wall, _ in runs) * scale / 60:.0f} |")
     return "\n".join(lines) + "\n"
 
 
