@@ -143,7 +143,7 @@ def main(argv=None) -> int:
     corners = a.corners.split(",")
     cores_list = [int(x) for x in a.cores.split(",")]
     cells = a.cells or list(RELEASE)
-    trees = {"after": REPO}
+    trees = {"now": REPO}
     if a.before:
         before = Path(a.before).resolve()
         if not (before / "sel_weave" / "characterize").is_dir():

@@ -65,3 +65,55 @@ of the internal energy that does not depend on the window length (the static pow
 the relaxation integrated to a stated settling), which moves the energies by up to the
 amounts above once; that is a change of what the Liberty says, to be decided as such.
 `docs/unmet.md` holds the row.
+
+## Measured (make bench-char)
+
+Measured at 0ee30b1 (the characterizer of 68a5e70, unchanged), 2026-12-17, on the 8-core machine with nothing else running.
+
+Machine: 8 cores. Per cell and corner: one process (`python -m sel_weave.characterize --extracted --jobs 1 CELL`: build, Magic extraction and every ngspice run of the cell), 4 at a time; CPU seconds of the process and its children, wall seconds of the process. Library: every cell at one corner with `--jobs N` on N cores.
+
+| cell | typ CPU-s now | slow CPU-s now |
+|---|---|---|
+| sw_mux2_cm_1 | 152.5 | 154.4 |
+| sw_mux2_cm_2 | 174.8 | 179.5 |
+| sw_mux2_cm_4 | 221.9 | 223.3 |
+| sw_mux2_tg_1 | 151.4 | 157.5 |
+| sw_mux2_tg_2 | 167.6 | 179.6 |
+| sw_mux2_tg_4 | 213.8 | 222.4 |
+| sw_mux2i_cm_1 | 128.4 | 133.9 |
+| sw_mux2i_cm_2 | 197.5 | 201.8 |
+| sw_mux2i_cm_4 | 246.4 | 242.9 |
+| sw_mux2i_tg_1 | 105.4 | 107.7 |
+| sw_mux2i_tg_2 | 123.7 | 122.1 |
+| sw_mux2i_tg_4 | 169.6 | 163.0 |
+| sw_einvn_cm_1 | 34.9 | 30.9 |
+| sw_einvn_cm_2 | 45.1 | 46.1 |
+| sw_einvn_cm_4 | 78.5 | 75.3 |
+| sw_einvn_tg_1 | 31.4 | 30.6 |
+| sw_einvn_tg_2 | 46.6 | 45.6 |
+| sw_einvn_tg_4 | 78.5 | 75.0 |
+| sw_einv_cm_1 | 30.7 | 31.2 |
+| sw_einv_cm_2 | 47.0 | 45.6 |
+| sw_einv_cm_4 | 78.7 | 75.2 |
+| sw_einv_tg_1 | 36.1 | 30.6 |
+| sw_einv_tg_2 | 46.6 | 46.0 |
+| sw_einv_tg_4 | 77.5 | 73.7 |
+| **all 24** | 2685 | 2694 |
+
+| side | corner | CPU-s per cell and corner (mean) | wall per cell, one process (mean s) |
+|---|---|---|---|
+| now | typ | 111.9 | 111.5 |
+| now | slow | 112.2 | 111.7 |
+
+Library, every cell at one corner:
+
+| side | corner | cores | wall (s) | CPU-s | efficiency (CPU / wall x cores) |
+|---|---|---|---|---|---|
+| now | typ | 8 | 373 | 2835 | 0.95 |
+| now | slow | 8 | 355 | 2650 | 0.93 |
+
+Projection for 80 cells x 6 corners: the library runs above scaled by cells and corners (x10.0; every corner costing what the measured ones cost on average, jobs per cell as in the measured list):
+
+| side | cores | CPU-s | wall (min) |
+|---|---|---|---|
+| now | 8 | 54849 | 121 |

@@ -65,6 +65,7 @@ The fault suite puts every damaged copy beside every original (all 24 release ce
 | extracted function | the same on the Magic extraction | ngspice vs Verilog model | exactly the steps visiting that vector / those levels |
 | Liberty values, independent re-simulation (delays 5 %, power and capacitance 15 %) | a delay table x1.055 / x0.945 (fail) and x1.045 / x0.955 (pass); a power table x1.16 / x0.84 (fail) and x1.14 / x0.86 (pass); a pin capacitance at 1.155 / 0.845 of the simulated value (fail) and 1.145 / 0.855 (pass) | verify.resim (tests/test_resim.py, sw_einvn_cm_1) | exactly those: the committed files pass in the same run |
 | Liberty structure and tables | seven damaged copies: a table x2 and x0.5, rise and fall tables swapped, a default group built with min, `three_state` inverted, `timing_sense` flipped, a disable arc labelled enable | verify.resim | each caught, on its cell only (sw_einvn_cm_1, sw_mux2i_tg_2, sw_mux2_cm_1, sw_einv_tg_4) |
+| Liberty regeneration, whole files byte for byte | one `cell_rise` entry x1.08 at (first slew, last load) of sw_mux2_tg_2 A0->X [!A1&!S], a point the independent CI sample does not read; sw_einvn_cm_1's `three_state_enable` `cell_rise` table x2; the slow S->Y `rise_power` table [A0&!A1] of sw_mux2i_cm_2 x1.5; sw_mux2_tg_2 X `max_capacitance` doubled; the S->X `cell_rise` tables of sw_mux2_cm_2's two `when` groups exchanged; one byte of each file | verify.regen (tests/test_liberty.py) | each named by cell, group and entry, e.g. `cell sw_mux2_tg_2 / pin(X) / timing() [related_pin A0, when !A1&!S, timing_type combinational] / cell_rise(TIMING_DELAY_7x7ds1) / values[0][6]: committed 0.651208, regenerated 0.60297`; both regenerated files equal libs/ (CI at 0ee30b1) |
 | halve-delay | one delay entry at a sampled table point halved | verify.resim on the cell's fresh extraction | ratio 0.500 against 5 % (sw_mux2i_cm_2, sw_mux2i_tg_4); originals agree |
 | published figures | a datasheet delay +10.5 % and -10.5 %, an energy x2, the delay's tolerance band just inside and just outside | verify.figures (tests/test_figures.py) | each fails, the original figure passes |
 | kit DRC deck crash | split: the runner log of a CI run in which `sg13g2_maximal` crashed (signal 11); unsplit: a deck that stops run_drc.py before its merged report | verify.drc | the DRC fails in both (split, run_drc.py had merged the other decks as clean; unsplit, the tables' report alone would have been counted); the clean log and a merged report pass |
