@@ -31,10 +31,11 @@ when calling the tools yourself (the Makefile does): any other `PDK` is refused 
 Parallel work is sized by `nproc` (CPU affinity). CI's wall time on a clean clone, on 8 cores and
 on 2 (`taskset -c 0,1`), is in `docs/signoff-summary.md` with the commit it was measured on.
 
-Characterization of all 24 cells takes about 8.5 min per corner on 8 workers here (typ 509 s
-wall, 3832 ngspice CPU-s; a lone ngspice run takes about half the CPU seconds that eight at
-once on this machine's 8 cores take), on the Magic extractions; per cell in
-`docs/characterization-time.md` (`make bench-char`). It took 76 min (typ) and 103 min (slow)
+Characterization of all 24 cells takes about 6 min per corner on 8 workers here (typ 373 s,
+slow 355 s wall; 2835 and 2650 CPU-s), on the Magic extractions; per cell, and 80 cells x 6
+corners projected, in `docs/characterization-time.md` (`make bench-char`). CPU seconds grow
+with the runs at once on this machine's 8 cores: one sw_mux2_cm_1 arc took 20.6 s alone and
+32-35 s beside seven others. It took 76 min (typ) and 103 min (slow)
 until ngspice was held to one thread per run: ngspice sets its own OpenMP thread count (2
 unless `set num_threads` is given, ignoring `OMP_NUM_THREADS`), and two spinning threads per
 run with one run per core made each run 20-50x slower. The typ Liberty came out
@@ -60,13 +61,14 @@ netlist's lines, the bench source, the ngspice runner: `engine._cache_key`), so 
 any batch system as they are: a SLURM job array over the job list, or an existing cluster
 engine, each task writing its result under its key, and one assembly step that renders the
 Liberty from the keyed results. The project does not ship a scheduler of its own.
-*When the whole regeneration no longer fits CI's budget* (it costs about 30 min of the 2-core
-CI today and grows with cells x corners; `docs/characterization-time.md` projects 80 cells x
-6 corners), CI will regenerate in full every cell whose key changed (a netlist, the bench or
-the runner) and every cell at the corners the change touches, plus a fixed-seed sample of
-the rest, while the full regeneration of every file runs as such a job array on each
-landing; until that array exists, the full regeneration stays in CI and the CI budget row of
-`docs/unmet.md` says what it costs.
+*CI's budget.* The whole regeneration is 59 of the 85 min of the 2-core CI today (12 of 23
+min on 8 cores): on 2 cores CI is past the project's 60-minute limit, a row of
+`docs/unmet.md`, and the regeneration grows with cells x corners (`docs/characterization-time.md`
+projects 80 cells x 6 corners). To fit the limit again, and as cells and corners grow, CI
+will regenerate in full every cell whose key changed (a netlist, the bench or the runner) at
+every corner, plus a fixed-seed sample of the rest, while the full regeneration of every file
+runs as such a job array on each landing. Until that array exists, the full regeneration
+stays in CI and the limit stays a row.
 
 ## Sign-off that scales: one kit DRC run and one kit LVS run for the library
 

@@ -66,6 +66,17 @@ the relaxation integrated to a stated settling), which moves the energies by up 
 amounts above once; that is a change of what the Liberty says, to be decided as such.
 `docs/unmet.md` holds the row.
 
+## On 2 cores (the 2-core CI's regeneration)
+
+`make bench-char` measured the library on 8 cores only (below). The 2-core figures are CI's
+own whole regeneration at c738ff3 (`taskset -c 0,1`, 2 workers, tests/test_liberty.py, written
+to build/test_liberty/timing-<corner>.txt): typ 1687 s wall, 3300 ngspice CPU-s; slow 1861 s,
+3640 CPU-s. Scaled by cells and corners as below (x10), 80 cells x 6 corners would take about
+35,500 s (591 min) on 2 cores and 69,400 ngspice CPU-s. An ngspice run's CPU seconds depend on what
+shares the machine with it: one sw_mux2_cm_1 typ arc took 20.6 CPU-s alone and 32-35 beside
+seven others; the typ library took 2685 CPU-s as one-cell processes four at a time, 2835 with
+8 workers on 8 cores, 3300 with 2 workers pinned to 2 cores.
+
 ## Measured (make bench-char)
 
 Measured at 0ee30b1 (the characterizer of 68a5e70, unchanged), 2026-12-17, on the 8-core machine with nothing else running.
