@@ -167,17 +167,15 @@ def default_jobs() -> int:
 
 
 def _run_all(jobs: List[Job], n_workers: int, progress=True, cache_dir=None,
-             seconds: Optional[List[float]] = None, cpu: Optional[List[float]] = None) -> List:
-    """Results in job order; `seconds` and `cpu` (if given) receive each job's wall time and
-    its ngspice CPU time (with one worker the jobs run in this process, and `cpu` then counts
-    any other child process that ends meanwhile, e.g. another thread's)."""
+             cpu: Optional[List[float]] = None) -> List:
+    """Results in job order; `cpu` (if given) receives each job's ngspice CPU time (with one
+    worker the jobs run in this process, and it then counts any other child process that ends
+    meanwhile, e.g. another thread's)."""
     results = [None] * len(jobs)
-    seconds = seconds if seconds is not None else [0.0] * len(jobs)
     cpu = cpu if cpu is not None else [0.0] * len(jobs)
     if n_workers <= 1:
         for k, j in enumerate(jobs):
             results[k], dt, cpu[k] = _work(j, cache_dir)
-            seconds[k] = dt
             if progress:
                 print(f"[{k + 1}/{len(jobs)}] {j.label} ({dt:.1f} s)", flush=True)
         return results
@@ -188,7 +186,6 @@ def _run_all(jobs: List[Job], n_workers: int, progress=True, cache_dir=None,
             k = futs[f]
             try:
                 results[k], dt, cpu[k] = f.result()
-                seconds[k] = dt
             except CharError:
                 for other in futs:
                     other.cancel()
@@ -405,9 +402,9 @@ def characterize(names: Iterable[TargetLike], corner: str, netlists: Optional[Ma
         if progress:
             print(f"characterize {corner}: {len(targets)} cells, {len(all_jobs)} jobs, {n_workers} workers",
                   flush=True)
-        seconds, cpu = [0.0] * len(all_jobs), [0.0] * len(all_jobs)
+        cpu = [0.0] * len(all_jobs)
         t_run = time.monotonic()
-        results = _run_all(all_jobs, n_workers, progress, str(cache_dir) if cache_dir else None, seconds, cpu)
+        results = _run_all(all_jobs, n_workers, progress, str(cache_dir) if cache_dir else None, cpu)
         wall = time.monotonic() - t_run
         per_cell = {t.name: sum(d for d, o in zip(cpu, owner) if o == t.name) for t in targets}
         if timing is not None:
