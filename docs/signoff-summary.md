@@ -1,6 +1,6 @@
 # Sign-off summary (last full run: clean-clone CI at 6d77407, 8 cores, 2026-12-17): 24/24 cells pass every CI check
 
-CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py): 8 cores at 0ee30b1: 645 passed, 0 skipped, 0 failed; pytest 1351 s, CI wall time 1387 s (23.1 min; the regeneration 360 s typ + 374 s slow). 2 cores (`taskset -c 0,1`, nproc 2) at c738ff3 (docs and the benchmark's report only after 0ee30b1): 645 passed, 0 skipped, 0 failed; pytest 5085 s, CI wall time 5115 s (85.3 min; the regeneration 1687 s typ + 1861 s slow). Past the 60-minute CI limit and the 15-minute target on 2 cores: rows of `docs/unmet.md`. Before the regeneration (68a5e70): 533 s on 8 cores, 1049 s on 2 cores. The sign-off below is the 8-core run's at 6d77407 (no cell, check or Liberty value has changed since).
+CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py): 8 cores at 0ee30b1: 645 passed, 0 skipped, 0 failed; pytest 1351 s, CI wall time 1387 s (23.1 min; the regeneration 360 s typ + 374 s slow); again at 14c6964 (the last code change): 645 passed, CI wall time 1761 s (29.4 min; the regeneration 506 s + 484 s). 2 cores (`taskset -c 0,1`, nproc 2) at c738ff3 (docs and the benchmark's report only after 0ee30b1): 645 passed, 0 skipped, 0 failed; pytest 5085 s, CI wall time 5115 s (85.3 min; the regeneration 1687 s typ + 1861 s slow). Past the 60-minute CI limit and the 15-minute target on 2 cores: rows of `docs/unmet.md`. Before the regeneration (68a5e70): 533 s on 8 cores, 1049 s on 2 cores. The sign-off below is the 8-core run's at 6d77407 (no cell, check or Liberty value has changed since).
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
