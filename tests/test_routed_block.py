@@ -169,6 +169,35 @@ def test_just_past_kit_lvs(block, just_past):
     assert block.lvs_match, block.lvs_detail
 
 
+def test_exchanged_subckt_ports_fail_the_block_lvs(block, just_past):
+    """Two inputs of one of our cells exchanged on its `.subckt` line in a copy of the cells'
+    CDL (every device line untouched), then the block's LVS netlist written again from the
+    routed database: write_cdl orders instance pins by the cell's description, not by that
+    line, so the kit LVS (deep) fails naming the instance's nets; the same netlist written
+    from the undamaged CDL is the sign-off's, which matched."""
+    import re
+    from sel_weave.flow.orfs import write_block_cdl
+    inst, pin_a, pin_b = _two_inputs_of_ours(block)
+    cell = inst[2:]
+    cells_cdl = Path(block.paths["cells_cdl"])
+    text = cells_cdl.read_text()
+
+    def head(m):
+        ports = m.group(2).split()
+        return m.group(1) + " ".join({pin_a: pin_b, pin_b: pin_a}.get(p, p) for p in ports)
+    bad, n = re.subn(rf"^(\.SUBCKT {cell} )(.*)$", head, text, count=1, flags=re.M)
+    assert n == 1 and bad != text
+    copy = just_past / "ports" / "cells.cdl"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(bad)
+    net = write_block_cdl(Path(block.paths["odb"]), copy, block.top, just_past / "ports" / f"{block.top}.cdl")
+    body = net.read_text().split("* ---- routed block", 1)[1]
+    assert re.search(rf"^X{inst}\b", body, re.M | re.I), f"{inst} not in the block netlist"
+    lv = run_lvs(Path(block.paths["gds"]), net, block.top, just_past / "ports" / "run", mode="deep")
+    assert not lv.match, (inst, pin_a, pin_b, lv.detail)
+    assert block.lvs_match, block.lvs_detail
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_just_past_sta_period(block, just_past, corner):
     """STA alone on the routed netlist and its paired SPEF, with the spec's SDC at a period

@@ -166,6 +166,7 @@ def _run(rep: BlockReport, flow_dir: Path, jobs: int, release: List[str], say) -
     res = design.results
     rep.paths.update(gds=str(res / "6_final.gds"), netlist=str(res / "6_final.v"),
                      config=str(design.config), sdc=str(design.sdc), verilog=str(design.verilog),
+                     cells_cdl=str(design.cdl), odb=str(res / "6_final.odb"),
                      spec=str(spec.path), work=str(design.work), results=str(res),
                      logs=str(design.logs))
 

@@ -223,18 +223,56 @@ def openroad(script: Path, log: Path, env_extra: Dict[str, str]) -> None:
         raise FlowError(f"openroad {script.name} failed (exit {proc.returncode}); see {log}")
 
 
+_SUBCKT_HEAD = re.compile(r"^(\.SUBCKT[ \t]+)(\S+)((?:[ \t]+[^\n]*)?(?:\n\+[^\n]*)*)", re.M | re.I)
+
+
+def pin_order_masters(cells_cdl: Path, out: Path) -> Path:
+    """The .SUBCKT lines by which write_cdl orders each instance's pins: the kit's cells as
+    the kit's CDL gives them, each of ours (a name sw_<function>_<style>_<drive>) in its
+    description's order (the Verilog port list, then VDD VSS), never its CDL header's -- so
+    a header with two ports exchanged connects the wrong nets in the block's LVS netlist,
+    and the LVS fails."""
+    from ..cells import describe, parse_name
+    from ..cells.model import DescriptionError
+    text = Path(cells_cdl).read_text()
+
+    def head(m):
+        name = m.group(2)
+        try:
+            parse_name(name)
+        except DescriptionError:
+            return m.group(0)
+        header = m.group(3).replace("\n+", " ").split()
+        pins = describe(name).circuit.pins
+        if sorted(p.upper() for p in header) != sorted(p.upper() for p in pins):
+            raise FlowError(f"{cells_cdl}: .SUBCKT {name} ports {' '.join(header)} are not its "
+                            f"description's ({' '.join(pins)})")
+        return m.group(1) + name + " " + " ".join(pins)
+    masters = _SUBCKT_HEAD.sub(head, text)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(masters)
+    return out
+
+
 def write_cdl(design: Design, out: Path) -> Path:
-    """The routed block as CDL (OpenROAD write_cdl from 6_final.odb, pin order from the
-    merged cell CDL), followed by the cell definitions: one self-contained LVS netlist."""
+    """The routed block's LVS netlist (write_block_cdl of its final database)."""
+    return write_block_cdl(design.results / "6_final.odb", design.cdl, design.top, out)
+
+
+def write_block_cdl(odb: Path, cells_cdl: Path, top: str, out: Path) -> Path:
+    """The routed block as CDL (OpenROAD write_cdl from `odb`, instance pin order from
+    pin_order_masters: our cells' descriptions, the kit's CDL), followed by the cell
+    definitions of `cells_cdl`: one self-contained LVS netlist."""
+    out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     body = out.with_suffix(".top.cdl")
+    masters = pin_order_masters(cells_cdl, out.with_suffix(".masters.cdl"))
     openroad(FLOW_SRC / "write_cdl.tcl", out.parent / "write_cdl.log",
-             {"SW_ODB": str(design.results / "6_final.odb"), "SW_CDL_MASTERS": str(design.cdl),
-              "SW_CDL_OUT": str(body)})
+             {"SW_ODB": str(odb), "SW_CDL_MASTERS": str(masters), "SW_CDL_OUT": str(body)})
     text = body.read_text()
-    if not re.search(rf"^\.SUBCKT\s+{design.top}\b", text, re.M | re.I):
-        raise FlowError(f"{body}: write_cdl wrote no .SUBCKT {design.top}")
-    out.write_text(design.cdl.read_text() + "\n* ---- routed block\n" + text)
+    if not re.search(rf"^\.SUBCKT\s+{top}\b", text, re.M | re.I):
+        raise FlowError(f"{body}: write_cdl wrote no .SUBCKT {top}")
+    out.write_text(Path(cells_cdl).read_text() + "\n* ---- routed block\n" + text)
     return out
 
 

@@ -15,7 +15,10 @@ name of its own, placed apart on a grid:
 * LVS: top `sw_library_lvs`, one instance of each layout that has a netlist, and in the top
   a copy of each of the cell's own labels named `<name>_<pin>` (without a connection to the
   parent a subcell's nets are not pins, and its circuit could not be compared). The
-  schematic instantiates each cell's Hdl21 CDL under the same names. The kit LVS (deep)
+  schematic instantiates each cell's Hdl21 CDL under the same names, its ports given in the
+  order of the cell's DESCRIPTION (the Verilog port list, then VDD VSS), never in the CDL
+  header's own: a `.subckt` line with two ports exchanged connects the wrong top nets and
+  fails (matched by name alone, as in a one-cell run, it would pass). The kit LVS (deep)
   compares circuit by circuit: one verdict per layout from the cross-reference.
 
 Layouts sit `spacing()` apart: farther than the longest reach of any rule on the layers our
@@ -129,6 +132,16 @@ def _subckt_renamed(cdl: Path, cell: str, name: str) -> Tuple[str, List[str]]:
     return text, heads[0][1].split()
 
 
+def description_pins(cell: str) -> Tuple[str, ...]:
+    """The cell's ports in its description's order (the Verilog module's, then VDD VSS): the
+    order in which the LVS reference instantiates its CDL, never the CDL header's own."""
+    from ..cells import describe
+    try:
+        return describe(cell).circuit.pins
+    except SelWeaveError as e:
+        raise LibraryError(f"{cell}: no description to take its pin order from ({e})") from None
+
+
 def build_library(entries: Sequence[Entry], out_dir: Path) -> Library:
     """One GDS (two tops, DRC and LVS, the same placement) and the LVS netlist, written
     whole into out_dir. Raises LibraryError on a repeated name or a missing cell."""
@@ -173,7 +186,11 @@ def build_library(entries: Sequence[Entry], out_dir: Path) -> Library:
                     txt.string = _top_net(e.name, txt.string)
                     lvs_top.shapes(li).insert(txt)
                 it.next()
-        text, pins = _subckt_renamed(e.cdl, e.cell, e.name)
+        text, header = _subckt_renamed(e.cdl, e.cell, e.name)
+        pins = description_pins(e.cell)
+        if len(header) != len(pins):
+            raise LibraryError(f"{e.cdl}: .SUBCKT {e.cell} has {len(header)} ports, its description "
+                               f"{len(pins)} ({' '.join(pins)})")
         net_lines.append(text.strip() + "\n")
         calls.append(f"X{e.name} " + " ".join(_top_net(e.name, p) for p in pins) + f" {e.name}")
     out_dir = Path(out_dir)
