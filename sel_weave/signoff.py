@@ -181,7 +181,7 @@ def liberty_check(cell, workdir: Path, cache: Optional[dict] = None):
     points; `cache` keeps the simulations."""
     from .verify import resim
     # One ngspice at a time: the sign-off already runs one cell per core.
-    return resim.check(LIBERTY, {cell.name: cell}, Path(workdir) / cell.name, jobs=1, full=False,
+    return resim.check(LIBERTY, {cell.name: cell}, Path(workdir) / cell.name, jobs=1,
                        cache=cache)
 
 
@@ -337,7 +337,7 @@ def markdown(rep: dict, title="Sign-off") -> str:
     lines = [f"# {title}: {ok}/{len(cells)} cells pass every CI check", "",
              f"nproc {rep['nproc']}; wall time: cells {sec.get('cells')} s, library {sec.get('library')} s, "
              f"routed block {sec.get('block')} s, total {sec.get('total')} s.", "",
-             "Liberty: the cell's entries in both committed files (typ, slow; three points per table, every",
+             "Liberty: the cell's entries in both committed files (typ, slow; the four corners and the middle of each table, every",
              "entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic",
              "extraction; entries, failures, and the largest |ratio - 1| among the agreeing ones clear of the",
              "bench's floor (ten floors from zero).", "",

@@ -90,3 +90,48 @@ def edit_attr(text: str, cell: str, pin: str, name: str, fn: Callable[[str], str
             lines[i] = f"      {name} : {fn(a.group(2))};"
             return "\n".join(lines)
     raise ValueError(f"{cell} pin {pin} has no {name}")
+
+
+def swap_index_lines(text: str, t: Table) -> str:
+    """The text with table t's index_1 and index_2 lines exchanged (its values untouched)."""
+    lines = text.split("\n")
+    k1, k2 = t.rows[0] - 3, t.rows[0] - 2
+    a, b = lines[k1], lines[k2]
+    if not (a.strip().startswith("index_1 (") and b.strip().startswith("index_2 (")):
+        raise ValueError(f"table at line {t.rows[0]} has no index_1/index_2 lines before its values")
+    lines[k1], lines[k2] = a.replace("index_1", "index_2", 1), b.replace("index_2", "index_1", 1)
+    lines[k1], lines[k2] = lines[k2], lines[k1]
+    return "\n".join(lines)
+
+
+def swap_range(text: str, cell: str, pin: str, attr: str) -> str:
+    """The text with the (min, max) of `attr` (e.g. rise_capacitance_range) of one pin exchanged."""
+    lines = text.split("\n")
+    start, end = _cell_span(lines, cell)
+    head = lines.index(f"    pin ({pin}) {{", start)
+    for i in range(head + 1, end):
+        m = re.match(rf"^(      {attr} \()([^,]+), ([^)]+)(\);)$", lines[i])
+        if m:
+            lines[i] = f"{m.group(1)}{m.group(3)}, {m.group(2)}{m.group(4)}"
+            return "\n".join(lines)
+        if lines[i] == "    }":
+            break
+    raise ValueError(f"{cell} pin {pin} has no {attr}")
+
+
+def pins_with(text: str, cell: str, attr: str) -> List[str]:
+    """The pins of `cell` that carry attribute `attr`, in file order."""
+    lines = text.split("\n")
+    start, end = _cell_span(lines, cell)
+    out, pin = [], None
+    for i in range(start, end):
+        m = re.match(r"^    pin \((\w+)\) \{$", lines[i])
+        if m:
+            pin = m.group(1)
+        elif pin and re.match(rf"^      {attr} [:(]", lines[i]):
+            out.append(pin)
+    return out
+
+
+def cells_of(text: str) -> List[str]:
+    return re.findall(r"^  cell \((\w+)\) \{$", text, re.M)

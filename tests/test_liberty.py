@@ -121,20 +121,22 @@ def _table(text, cell, kind, **attrs):
 
 
 def test_entry_the_sample_skips_x108_is_caught(regenerated):
-    """One cell_rise entry x1.08 at (first slew, last load) of sw_mux2_tg_2 -- a point the
-    independent re-simulation's CI sample does not read -- on a cell CI used not to regenerate."""
+    """One cell_rise entry x1.08 at (second slew, second-to-last load) of sw_mux2_tg_2 -- a
+    point the independent re-simulation's sample does not read -- is caught by the whole
+    regeneration."""
     from sel_weave.verify.resim import sampled_points
     text = LIBS["typ"].read_text()
     t = _table(text, "sw_mux2_tg_2", "cell_rise", related_pin="A0", when="!A1&!S")
     rows = rows_of(text, t)
-    assert (0, len(rows[0]) - 1) not in sampled_points(range(len(rows)), range(len(rows[0])), full=False)
+    i, j = 1, len(rows[0]) - 2
+    assert (i, j) not in sampled_points(range(len(rows)), range(len(rows[0])))
 
     def bump(rows):
-        rows[0][-1] *= 1.08
+        rows[i][j] *= 1.08
         return rows
     diffs = _damaged(regenerated, "typ", lambda x: edit_rows(x, t, bump))
     assert len(diffs) == 1 and diffs[0].startswith("cell sw_mux2_tg_2 / pin(X) / timing() [related_pin A0, when !A1&!S")
-    assert f"cell_rise(TIMING_DELAY_7x7ds1) / values[0][{len(rows[0]) - 1}]" in diffs[0], diffs
+    assert f"cell_rise(TIMING_DELAY_7x7ds1) / values[{i}][{j}]" in diffs[0], diffs
 
 
 def test_three_state_delay_x2_is_caught(regenerated):

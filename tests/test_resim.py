@@ -1,12 +1,18 @@
 """The committed Liberty files against the independent re-simulation (sel_weave.verify.resim):
 a fixed sample of cells covering every function, both corners, every entry type; and damaged
-copies that it must catch, beside their original in the same run."""
+copies that it must catch, beside their original in the same run: values just past each
+tolerance, a table transposed, its index axes exchanged, a table of another `when` that keeps
+the diagonal, a damage in one corner's file only, the Z pin's capacitance alone, max_capacitance
+on both sides of its limit, and every capacitance range with its min and max exchanged."""
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from liberty_edits import (cells_of, edit_attr, edit_rows, pins_with, rows_of, swap_index_lines,
+                           swap_range, tables_of)
 from sel_weave import nproc
 from sel_weave.verify import resim
 from sel_weave.verify.damage import LIBERTY_DAMAGES, damage_liberty
@@ -24,6 +30,10 @@ ENTRY_TYPES = {
     "three_state_disable cell_rise", "three_state_disable cell_fall",
     "input capacitance", "input rise_capacitance", "input fall_capacitance",
     "output capacitance", "output rise_capacitance", "output fall_capacitance",
+    "input rise_capacitance_range min", "input rise_capacitance_range max",
+    "input fall_capacitance_range min", "input fall_capacitance_range max",
+    "output rise_capacitance_range min", "output rise_capacitance_range max",
+    "output fall_capacitance_range min", "output fall_capacitance_range max",
     "internal_power arc", "internal_power enable", "internal_power passive", "internal_power disable",
     "leakage_power", "cell_leakage_power", "max_capacitance"}
 # Which damaged cell shows each damage (the first group the damage edits must be one whose
@@ -44,7 +54,7 @@ def bench(signoff):
         cell, sims = signoff.resim_runs[name]
         cells[name] = cell
         cache.update(sims)
-    results = resim.check(LIBS, cells, WORK / "sim", jobs, full=False, cache=cache)
+    results = resim.check(LIBS, cells, WORK / "sim", jobs, cache=cache)
     return cells, cache, results, jobs
 
 
@@ -71,7 +81,7 @@ def test_damaged_copy_is_caught(bench, kind):
     assert all(r.ok for r in results)          # the originals, same run
     dst = WORK / "damaged" / kind / LIBS[0].name
     what = damage_liberty(LIBS[0], dst, DAMAGED[kind], kind)
-    r = resim.check([dst], cells, WORK / "sim", jobs, full=False, cache=cache)[0]
+    r = resim.check([dst], cells, WORK / "sim", jobs, cache=cache)[0]
     assert not r.ok, f"{what}: not caught"
     assert all(DAMAGED[kind] in f for f in r.failures), r.failures[:5]
 
@@ -102,7 +112,7 @@ def test_tolerance_just_past(bench, entry, multiple, caught):
         factor = multiple
     dst = WORK / "margin" / f"{entry}-{multiple}" / LIBS[0].name
     damage_liberty(LIBS[0], dst, MARGIN_CELL, "scale", factor=factor, entry=entry)
-    r = resim.check([dst], cells, WORK / "sim", jobs, full=False, cache=cache)[0]
+    r = resim.check([dst], cells, WORK / "sim", jobs, cache=cache)[0]
     assert r.ok is not caught, "\n".join(r.failures[:5]) or "passed"
 
 
@@ -113,3 +123,197 @@ def test_wrong_library_name_is_one_line(tmp_path):
                         "--workdir", str(tmp_path / "w")], capture_output=True, text=True, cwd=REPO)
     assert p.returncode == 2
     assert p.stderr.count("\n") == 1 and "does not give a corner" in p.stderr, p.stderr
+
+
+# ---------------------------------------------------------------- read across, one corner, one pin
+
+def _table(text, cell, kind, **attrs):
+    for t in tables_of(text, cell):
+        if t.kind == kind and all(t.attr(k) == v for k, v in attrs.items()):
+            return t
+    raise AssertionError(f"{cell} has no {kind} table with {attrs}")
+
+
+def _check_copy(bench, name, k, text):
+    """The re-simulation of a damaged copy of LIBS[k] (text) beside the other corner's committed
+    file, in one call: (result of the copy, result of the other file)."""
+    cells, cache, _, jobs = bench
+    dst = WORK / "damaged" / name / LIBS[k].name
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    assert text != LIBS[k].read_text(), f"{name}: the damage changed nothing"
+    dst.write_text(text)
+    res = resim.check([dst, LIBS[1 - k]], cells, WORK / "sim", jobs, cache=cache)
+    return res[0], res[1]
+
+
+def _off(r):
+    return [e for e in r.entries if not e.ok]
+
+
+def test_sample_reads_off_the_diagonal():
+    pts = resim.sampled_points(range(7), range(7))
+    assert {(0, 6), (6, 0), (3, 3)} <= set(pts), pts
+
+
+def test_transposed_table_is_caught(bench):
+    """sw_mux2_cm_1 A0->X cell_rise [!A1&!S] transposed (the diagonal is unchanged): caught at
+    (first slew, last load) and (last slew, first load), the points off the diagonal."""
+    text = LIBS[0].read_text()
+    t = _table(text, "sw_mux2_cm_1", "cell_rise", related_pin="A0", when="!A1&!S")
+    rows = rows_of(text, t)
+    tr = [list(r) for r in zip(*rows)]
+    assert [tr[i][i] for i in range(7)] == [rows[i][i] for i in range(7)]
+    r, other = _check_copy(bench, "transposed", 0, edit_rows(text, t, lambda _: tr))
+    assert other.ok, other.failures[:5]
+    off = {e.where for e in _off(r) if e.kind == "combinational cell_rise"}
+    assert off == {"A0->X when '!A1&!S' [0][6]", "A0->X when '!A1&!S' [6][0]"}, r.failures[:8]
+    assert all("sw_mux2_cm_1" in f for f in r.failures), r.failures[:8]
+
+
+def test_index_axes_exchanged_is_caught(bench):
+    """sw_mux2_cm_1 A0->X cell_fall [!A1&!S] with its index_1 (slews) and index_2 (loads)
+    lines exchanged, the values untouched: the bench reads the table at the points the file
+    now names and finds other delays."""
+    text = LIBS[0].read_text()
+    t = _table(text, "sw_mux2_cm_1", "cell_fall", related_pin="A0", when="!A1&!S")
+    r, other = _check_copy(bench, "axes-exchanged", 0, swap_index_lines(text, t))
+    assert other.ok, other.failures[:5]
+    off = {e.where for e in _off(r)}
+    assert {e.kind for e in _off(r)} == {"combinational cell_fall"}, r.failures[:8]
+    assert off and all(w.startswith("A0->X when '!A1&!S' [") for w in off), off
+
+
+def test_table_of_another_when_keeping_the_diagonal_is_caught(bench):
+    """sw_mux2_cm_1 S->X rise_transition [!A0&A1] replaced by the table of [A0&!A1] everywhere
+    but on its diagonal, which it keeps: the diagonal agrees, the points off it do not."""
+    text = LIBS[0].read_text()
+    a = _table(text, "sw_mux2_cm_1", "rise_transition", related_pin="S", when="!A0&A1")
+    b = _table(text, "sw_mux2_cm_1", "rise_transition", related_pin="S", when="A0&!A1")
+    ra, rb = rows_of(text, a), rows_of(text, b)
+    mixed = [[ra[i][j] if i == j else rb[i][j] for j in range(7)] for i in range(7)]
+    r, other = _check_copy(bench, "other-when", 0, edit_rows(text, a, lambda _: mixed))
+    assert other.ok, other.failures[:5]
+    off = {e.where for e in _off(r) if e.kind == "combinational rise_transition"}
+    assert "S->X when '!A0&A1' [6][0]" in off, r.failures[:8]
+    assert not any(w.endswith(("[0][0]", "[3][3]", "[6][6]")) for w in off), off
+
+
+@pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
+def test_damage_in_one_corner_only_is_caught_there(bench, k):
+    """sw_einvn_cm_1 A->Z cell_rise x1.06 in ONE corner's file: that file fails on that table
+    alone, the other corner's committed file passes in the same call."""
+    text = LIBS[k].read_text()
+    t = _table(text, "sw_einvn_cm_1", "cell_rise", related_pin="A")
+    r, other = _check_copy(bench, f"one-corner-{k}", k, edit_rows(text, t, lambda rows: [[1.06 * v for v in row]
+                                                                                         for row in rows]))
+    assert other.ok, other.failures[:5]
+    assert _off(r) and {(e.cell, e.kind) for e in _off(r)} == {("sw_einvn_cm_1", "combinational cell_rise")}, \
+        r.failures[:8]
+    assert not r.findings, r.findings
+
+
+def _entry(results, k, cell, kind, where=None):
+    (e,) = [e for e in results[k].entries if e.cell == cell and e.kind == kind and (where is None or e.where == where)]
+    return e
+
+
+@pytest.mark.parametrize("multiple, caught", [(1.155, True), (0.845, True), (1.145, False), (0.855, False)])
+def test_z_pin_capacitance_alone(bench, multiple, caught):
+    """sw_einvn_cm_1 Z `capacitance` alone set to a multiple of its re-simulated value (its rise
+    and fall capacitances and every other pin right): past 15 % on either side it fails, on
+    that entry alone; inside it passes."""
+    _, _, results, _ = bench
+    e = _entry(results, 0, "sw_einvn_cm_1", "output capacitance")
+    sem = resim.semantics(LIBS[0])
+    text = edit_attr(LIBS[0].read_text(), "sw_einvn_cm_1", "Z", "capacitance",
+                     lambda _: f"{multiple * e.simulated / sem.cap:.6g}")
+    r, other = _check_copy(bench, f"zcap-{multiple}", 0, text)
+    assert other.ok
+    if caught:
+        assert [(x.cell, x.kind, x.where) for x in _off(r)] == [("sw_einvn_cm_1", "output capacitance", "Z")], \
+            r.failures[:5]
+    else:
+        assert r.ok, r.failures[:5]
+
+
+# (cell, pin, what bounds its max_capacitance in the typ file)
+MAXCAP = [("sw_einvn_cm_1", "Z", "limit"), ("sw_mux2_cm_1", "X", "table")]
+
+
+@pytest.mark.parametrize("cell, pin, bound", MAXCAP, ids=[f"{c}-{b}" for c, _, b in MAXCAP])
+@pytest.mark.parametrize("multiple", [0.95, 1.05, 0.98, 1.02])
+def test_max_capacitance_both_sides(bench, cell, pin, bound, multiple):
+    """max_capacitance set to a multiple of the load the re-simulation finds (where the
+    largest transition at the largest slew reaches max_transition, or the table's last load):
+    x0.95 and x1.05 fail, x0.98 passes, x1.02 passes where the transition bounds it and fails
+    where the table does (past its last load)."""
+    _, _, results, _ = bench
+    e = _entry(results, 0, cell, "max_capacitance")
+    sem = resim.semantics(LIBS[0])
+    last = 0.3e-12
+    assert (abs(e.simulated - last) < 1e-18) == (bound == "table"), e.describe()
+    assert e.ok and abs(e.ratio - 1) < 0.01, e.describe()
+    text = edit_attr(LIBS[0].read_text(), cell, pin, "max_capacitance",
+                     lambda _: f"{multiple * e.simulated / sem.cap:.6g}")
+    r, other = _check_copy(bench, f"maxcap-{cell}-{multiple}", 0, text)
+    assert other.ok
+    past = bound == "table" and multiple > 1
+    if abs(multiple - 1) > resim.LIMIT_TOL or past:
+        assert _off(r) or r.findings, f"{cell} max_capacitance x{multiple}: not caught"
+        assert {(x.cell, x.kind) for x in _off(r)} <= {(cell, "max_capacitance")}, r.failures[:5]
+        assert any(x.kind == "max_capacitance" for x in _off(r)) or past, r.failures[:5]
+        if past:
+            assert [f.what for f in r.findings] == [f"{pin}: max_capacitance {multiple * 300:.4g} fF is past the "
+                                                    "table's last load 300 fF"], r.findings
+    else:
+        assert r.ok, r.failures[:5]
+
+
+def _range_findings(job):
+    """The structural findings (no simulation) on a copy of a Liberty file with one pin's
+    range exchanged."""
+    src, cell, pin, attr, bench_cell, out = job
+    text = swap_range(Path(src).read_text(), cell, pin, attr)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return [f.describe() for f in resim.Checker(out, {cell: bench_cell}).plan().findings]
+
+
+@pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
+def test_every_capacitance_range_exchanged_is_caught(signoff, k):
+    """Every rise/fall capacitance range of every input pin of every cell, each exchanged
+    (max, min) in a copy of its own: the re-simulation's reading of the file names exactly
+    that pin and range, whatever the spread (the committed file has none)."""
+    text = LIBS[k].read_text()
+    cells = {n: c for n, (c, _) in signoff.resim_runs.items()}
+    assert resim.Checker(LIBS[k], cells).plan().findings == []
+    jobs = [(str(LIBS[k]), cell, pin, attr, cells[cell], str(WORK / "ranges" / f"{k}-{cell}-{pin}-{attr}.lib"))
+            for cell in cells_of(text) for attr in ("rise_capacitance_range", "fall_capacitance_range")
+            for pin in pins_with(text, cell, attr)]
+    assert len(jobs) == 144
+    with ProcessPoolExecutor(max(1, nproc() or 2)) as pool:
+        found = list(pool.map(_range_findings, jobs))
+    missed = []
+    for (_, cell, pin, attr, _, _), fs in zip(jobs, found):
+        if len(fs) != 1 or not fs[0].startswith(f"{cell}: {pin}: {attr} ("):
+            missed.append((cell, pin, attr, fs))
+    assert not missed, missed[:5]
+
+
+def test_load_limit_takes_the_largest_transition_in_either_order():
+    """The load where the LARGEST transition (of every arc, side and edge) reaches the limit,
+    whatever order the requests come in; a min in its place gives another load."""
+    def req(arc, load):
+        return resim.Request("c", "comb", arc, "X", (), 1e-9, load)
+    a = {1.0: (1.0, 0.9), 2.0: (2.0, 1.5), 3.0: (4.0, 3.9)}    # arc A: (rise, fall) transitions
+    b = {1.0: (0.5, 0.4), 2.0: (2.5, 1.0), 3.0: (3.5, 3.6)}    # arc B: larger at load 2 only
+    items = [(req(n, c), {"rise": {"transition": t[0]}, "fall": {"transition": t[1]}})
+             for n, arc in (("A", a), ("B", b)) for c, t in arc.items()]
+    want = 2.0 + (3.0 - 2.5) / (4.0 - 2.5)
+    for order in (items, items[::-1]):
+        reqs, figs = [r for r, _ in order], [f for _, f in order]
+        assert resim._load_limit(reqs, figs, 3.0) == pytest.approx(want)
+    reqs, figs = [r for r, _ in items], [f for _, f in items]
+    assert resim._load_limit(reqs, figs, 10.0) == 3.0          # never reached: the last load
+    assert resim._load_limit(reqs, figs, 0.5) == 1.0           # past already at the first load

@@ -520,7 +520,7 @@ def _liberty(cell, art, rundir, shared=None) -> Verdict:
         lock, sims = (shared or Shared()).simulations(cell, Path(net))
         with lock:
             r = resim.check([art["liberty"]], {cell: resim.cell_from_description(cell, net)},
-                            Path(rundir) / "resim", jobs=2, full=False, cache=sims)[0]
+                            Path(rundir) / "resim", jobs=2, cache=sims)[0]
     detail = "; ".join(r.failures[:3]) if r.failures else f"{len(r.entries)} entries agree"
     return Verdict("Liberty re-simulation (resim)", not r.ok, r.ok, detail)
 
@@ -1347,7 +1347,7 @@ def _sampled_entries(cell, art) -> List[dict]:
         n_i, n_j = shape.get(table(e), (0, 0))
         shape[table(e)] = (max(n_i, e["i"] + 1), max(n_j, e["j"] + 1))
     entries = [e for e in every if e["value"] > 0 and
-               (e["i"], e["j"]) in sampled_points(range(shape[table(e)][0]), range(shape[table(e)][1]), False)]
+               (e["i"], e["j"]) in sampled_points(range(shape[table(e)][0]), range(shape[table(e)][1]))]
     if not entries:
         raise DamageError(f"{cell}: the Liberty has no delay entry at a sampled point")
     return entries

@@ -59,6 +59,7 @@ RETRIES = 3                # an unsettled point reruns with its settle time x2, 
 SETTLE_BASE, SETTLE_PER_F = 1e-9, 100e3      # s, s/F (30 ns at 300 fF)
 CAP_SLEW = 100e-12         # capacitances at the table slew nearest this
 DELAY_TOL, POWER_TOL = 0.05, 0.15
+LIMIT_TOL = 0.025          # max_capacitance against the load where the transitions reach max_transition
 ITERATIONS = ".options itl1=100 itl2=50 itl4=10"   # ngspice's defaults, stated: runs end by count
 
 
@@ -575,7 +576,6 @@ class Entry:
     simulated: float
     tol: float
     floor: float       # agreement for values near zero: |difference| within the larger of tol * |simulated| and this
-    limit: bool = False   # a limit (max_capacitance): the simulated value must not pass `liberty`
 
     @property
     def ratio(self) -> float:
@@ -588,14 +588,9 @@ class Entry:
 
     @property
     def ok(self) -> bool:
-        if self.limit:
-            return self.simulated <= self.liberty * (1 + self.tol)
         return abs(self.liberty - self.simulated) <= max(self.tol * abs(self.simulated), self.floor)
 
     def describe(self) -> str:
-        if self.limit:
-            return (f"{self.cell} {self.kind} {self.where}: re-simulated {self.simulated:.4g} against the "
-                    f"limit {self.liberty:.4g} (+{self.tol:.0%})")
         return (f"{self.cell} {self.kind} {self.where}: Liberty {self.liberty:.4g}, re-simulated "
                 f"{self.simulated:.4g} (ratio {self.ratio:.3f}, tolerance {self.tol:.0%})")
 
@@ -613,8 +608,8 @@ class Finding:
 # Absolute floors, the resolution of each measurement near zero: 1 ps (the time step at the
 # fastest edges); 0.05 fJ, ngspice's charge accuracy (reltol 1e-3) on the ~40 fC a window moves
 # through the rails and a three-state pull at the largest input slew; 0.02 fF; 0.5 pW.
-FLOOR = {"delay": 1e-12, "power": 0.05e-15, "cap": 0.02e-15, "leak": 0.5e-12}
-TOL = {"delay": DELAY_TOL, "power": POWER_TOL, "cap": POWER_TOL, "leak": POWER_TOL}
+FLOOR = {"delay": 1e-12, "power": 0.05e-15, "cap": 0.02e-15, "leak": 0.5e-12, "limit": 0.02e-15}
+TOL = {"delay": DELAY_TOL, "power": POWER_TOL, "cap": POWER_TOL, "leak": POWER_TOL, "limit": LIMIT_TOL}
 
 
 def _states(cell: Cell, pins: Sequence[str], when: Optional[str]) -> List[Side]:
@@ -645,23 +640,23 @@ def arc_states(cell: Cell, output: str, pin: str, ttype: str, when: Optional[str
     return out
 
 
-def sampled_points(i1: Sequence[float], i2: Sequence[float], full: bool) -> List[Tuple[int, int]]:
+def sampled_points(i1: Sequence[float], i2: Sequence[float]) -> List[Tuple[int, int]]:
+    """The table points re-simulated: the four corners and the middle. Two of them lie off
+    the diagonal, (first slew, last load) and (last slew, first load), where a transposed
+    table, its index axes exchanged or a table of another `when` that shares the diagonal
+    all differ from the cell."""
     a, b = len(i1) - 1, len(i2) - 1
-    pts = [(0, 0), (a // 2, b // 2), (a, b)]
-    if full:
-        pts += [(0, b), (a, 0)]
-    return sorted(set(pts))
+    return sorted({(0, 0), (0, b), (a // 2, b // 2), (a, 0), (a, b)})
 
 
 class Checker:
     """Plans the simulations a Liberty file's sampled entries need, then compares."""
 
-    def __init__(self, lib_path, cells: Dict[str, Cell], full: bool = False):
+    def __init__(self, lib_path, cells: Dict[str, Cell]):
         self.path = Path(lib_path)
         self.sem = semantics(self.path)
         self.lib = L.parse_file(self.path)
         self.cells = cells
-        self.full = full
         self.requests: Dict[Request, Optional[dict]] = {}
         self.findings: List[Finding] = []
         self._plans: List[tuple] = []       # (cell, kind, where, liberty value, [requests], how, class)
@@ -752,31 +747,62 @@ class Checker:
             else:
                 floating = [st for st in _states(cell, cell.inputs, None) if cell.value(st, out) == "z"]
                 slew = self._cap_slew()
-                reqs = {d: [Request(cell.name, "zcap", out, "", st, slew, 0.0) for st in floating] for d in ("rise", "fall")}
-                for attr, d in (("rise_capacitance", "rise"), ("fall_capacitance", "fall")):
-                    self._want(cell.name, f"output {attr}", out, float(pg.attr(attr)) * s.cap, reqs[d],
-                               ("mean_cap", d), "cap")
-                self._want(cell.name, "output capacitance", out, float(pg.attr("capacitance")) * s.cap,
-                           reqs["rise"], ("mean_cap", "both"), "cap")
-        # max_capacitance: every transition at the largest slew and that load is within max_transition
+                self._plan_capacitance(cell, pg, out, "output",
+                                       [Request(cell.name, "zcap", out, "", st, slew, 0.0) for st in floating])
+        self._plan_max_capacitance(cell, pg, out)
+
+    def _plan_capacitance(self, cell: Cell, pg, pin: str, io: str, reqs: List[Request]):
+        """A pin's capacitance, rise and fall capacitance (means over `reqs`, the input's side
+        states or the states that float the output) and their ranges (min, max over them). A
+        range must hold its mean between its min and max: exchanged, it fails whatever the
+        spread."""
+        s, f = self.sem, self.findings
+        for attr, how in (("capacitance", ("mean_cap", "both")), ("rise_capacitance", ("mean_cap", "rise")),
+                          ("fall_capacitance", ("mean_cap", "fall"))):
+            self._want(cell.name, f"{io} {attr}", pin, float(pg.attr(attr)) * s.cap, reqs, how, "cap")
+        for attr, d in (("rise_capacitance_range", "rise"), ("fall_capacitance_range", "fall")):
+            if pg.complex(attr) is None:
+                f.append(Finding(cell.name, f"{pin}: no {attr}"))
+                continue
+            lo, hi = (float(x) * s.cap for x in pg.complex(attr))
+            mean = float(pg.attr(f"{d}_capacitance")) * s.cap
+            if not lo <= mean <= hi:      # min and max exchanged, or a range that misses its mean
+                f.append(Finding(cell.name, f"{pin}: {attr} ({lo / s.cap:g}, {hi / s.cap:g}) is not (min, max) "
+                                            f"around its {d}_capacitance {mean / s.cap:g}"))
+            self._want(cell.name, f"{io} {attr} min", pin, lo, reqs, ("min_cap", d), "cap")
+            self._want(cell.name, f"{io} {attr} max", pin, hi, reqs, ("max_cap", d), "cap")
+
+    def _plan_max_capacitance(self, cell: Cell, pg, out: str):
+        """max_capacitance: the largest load at which every transition of the pin at the
+        largest table slew stays within max_transition, and never past the table's last load.
+        The transitions are simulated at the table's first and last loads, at the file's
+        value and at the table load below it; the limit is where they cross max_transition
+        (linear between the two loads around the crossing), or the last load if they never do."""
+        s = self.sem
         mt = float(self.lib.attr("default_max_transition")) * s.time
         cmax = float(pg.attr("max_capacitance")) * s.cap
-        top = self._axes_any(pg)
+        tab = next((t for tg in pg.groups("timing") for t in tg.groups()), None)
+        if tab is None:
+            self.findings.append(Finding(cell.name, f"{out}: max_capacitance without a timing table"))
+            return
+        i1, i2 = self._axes(tab)
+        top, first, last = i1[-1] * s.time, i2[0] * s.cap, i2[-1] * s.cap
+        if cmax > last * (1 + 1e-9):
+            self.findings.append(Finding(cell.name, f"{out}: max_capacitance {cmax * 1e15:.4g} fF is past the "
+                                                    f"table's last load {last * 1e15:.4g} fF"))
+        at = min(max(cmax, first), last)
+        below = max((c * s.cap for c in i2 if c * s.cap < at * (1 - 1e-9)), default=first)
+        loads = sorted({first, below, at, last})
+        reqs = []
         for tg in pg.groups("timing"):
             tt = tg.attr("timing_type", "combinational")
-            if tt == "three_state_disable":
+            if tt == "three_state_disable":        # a floating output has no transition
                 continue
-            rel = tg.attr("related_pin")
-            for side, sense in arc_states(cell, out, rel, tt, tg.attr("when")).items():
-                kind = "comb" if tt == "combinational" else "enable"
-                self._want(cell.name, "max_capacitance", f"{rel}->{out} {dict(side)} at {cmax * 1e15:.4g} fF",
-                           mt, [Request(cell.name, kind, rel, out, side, top, cmax)], "max_transition", "delay")
-
-    def _axes_any(self, pg) -> float:
-        for tg in pg.groups("timing"):
-            for tab in tg.groups():
-                return self._axes(tab)[0][-1] * self.sem.time
-        return 0.0
+            kind = "comb" if tt == "combinational" else "enable"
+            for side in arc_states(cell, out, tg.attr("related_pin"), tt, tg.attr("when")):
+                reqs += [Request(cell.name, kind, tg.attr("related_pin"), out, side, top, c) for c in loads]
+        self._want(cell.name, "max_capacitance", f"{out} (transitions at {top * 1e9:.4g} ns within "
+                   f"{mt * 1e9:.4g} ns)", cmax, reqs, ("cap_limit", mt), "limit")
 
     def _cap_slew(self) -> float:
         t = self.lib.groups("lu_table_template")[0]
@@ -800,7 +826,7 @@ class Checker:
             rising = name in ("cell_rise", "rise_transition")
             i1, i2 = self._axes(tab)
             rows = L.values(tab)
-            for i, j in sampled_points(i1, i2, self.full):
+            for i, j in sampled_points(i1, i2):
                 slew, load = i1[i] * s.time, i2[j] * s.cap
                 where = f"{rel}->{out} when '{when or '-'}' [{i}][{j}]"
                 if tt == "combinational":
@@ -847,7 +873,7 @@ class Checker:
             rising = tab.type == "rise_power"
             i1, i2 = self._axes(tab)
             rows = L.values(tab)
-            for i, j in sampled_points(i1, i2, self.full):
+            for i, j in sampled_points(i1, i2):
                 slew, load = i1[i] * s.time, i2[j] * s.cap
                 if comb:
                     reqs = [Request(cell.name, "comb", rel, out, side, slew, load) for side in comb]
@@ -869,13 +895,7 @@ class Checker:
         slew = self._cap_slew()
         load = self._smallest_load()
         reqs = [Request(cell.name, "cap", pin, "", side, slew, load) for side in sides]
-        for attr, how in (("capacitance", ("mean_cap", "both")), ("rise_capacitance", ("mean_cap", "rise")),
-                          ("fall_capacitance", ("mean_cap", "fall"))):
-            self._want(cell.name, f"input {attr}", pin, float(pg.attr(attr)) * s.cap, reqs, how, "cap")
-        for attr, d in (("rise_capacitance_range", "rise"), ("fall_capacitance_range", "fall")):
-            lo, hi = (float(x) * s.cap for x in pg.complex(attr))
-            self._want(cell.name, f"input {attr} min", pin, lo, reqs, ("min_cap", d), "cap")
-            self._want(cell.name, f"input {attr} max", pin, hi, reqs, ("max_cap", d), "cap")
+        self._plan_capacitance(cell, pg, pin, "input", reqs)
         def switches(side):
             st = dict(side)
             return [o for o in cell.outputs
@@ -936,7 +956,7 @@ class Checker:
         entries = []
         for name, kind, where, value, reqs, how, cls in self._plans:
             sim = _reduce(self.requests, reqs, how)
-            entries.append(Entry(name, kind, where, value, sim, TOL[cls], FLOOR[cls], limit=how == "max_transition"))
+            entries.append(Entry(name, kind, where, value, sim, TOL[cls], FLOOR[cls]))
         return Result(self.path, self.sem.corner, entries, list(self.findings))
 
 
@@ -950,8 +970,8 @@ def _reduce(results: Dict[Request, dict], reqs: List[Request], how) -> float:
         return figs[0]["leakage"]
     if how == "mean_leak":
         return sum(x["leakage"] for x in figs) / len(figs)
-    if how == "max_transition":
-        return max(max(x[d]["transition"] for d in x) for x in figs)
+    if how[0] == "cap_limit":
+        return _load_limit(reqs, figs, how[1])
     op = how[0]
     if op in ("mean_cap", "min_cap", "max_cap"):
         d = how[1]
@@ -969,6 +989,22 @@ def _reduce(results: Dict[Request, dict], reqs: List[Request], how) -> float:
     if op == "disable_energy":
         return sum(next(iter(x.values()))["energy"] for x in figs) / len(figs)
     raise ResimError(f"unknown reduction {how}")
+
+
+def _load_limit(reqs: List[Request], figs: List[dict], limit: float) -> float:
+    """The load at which the largest transition (every arc, side and edge, at each request's
+    load) reaches `limit`: linear between the two simulated loads around the first crossing;
+    the largest load if none crosses, the smallest if it is already past there."""
+    worst: Dict[float, float] = {}
+    for r, x in zip(reqs, figs):
+        worst[r.load] = max(worst.get(r.load, -math.inf), max(x[d]["transition"] for d in x))
+    loads = sorted(worst)
+    if worst[loads[0]] > limit:
+        return loads[0]
+    for a, b in zip(loads, loads[1:]):
+        if worst[b] > limit:
+            return a + (b - a) * (limit - worst[a]) / (worst[b] - worst[a])
+    return loads[-1]
 
 
 @dataclass
@@ -992,8 +1028,6 @@ class Result:
         two values at the measurement's resolution says nothing), the others counted apart."""
         out: Dict[str, tuple] = {}
         for e in self.entries:
-            if e.limit:
-                continue
             lo, hi, n, z = out.get(e.kind, (math.inf, -math.inf, 0, 0))
             if not e.clear_of_floor:
                 out[e.kind] = (lo, hi, n + 1, z + 1)
@@ -1005,7 +1039,7 @@ class Result:
 def worst_deviation(results: Sequence["Result"]) -> float:
     """Largest |Liberty / re-simulation - 1| among agreeing entries clear of the floor (what
     the sign-off reports per cell); nan when there is none."""
-    return max((abs(e.ratio - 1) for r in results for e in r.entries if not e.limit and e.clear_of_floor and e.ok),
+    return max((abs(e.ratio - 1) for r in results for e in r.entries if e.clear_of_floor and e.ok),
                default=math.nan)
 
 
@@ -1036,13 +1070,13 @@ def extracted_cells(names: Sequence[str], workdir: Path, jobs: int) -> Dict[str,
         return dict(ex.map(one, names))
 
 
-def check(libs: Sequence[Path], cells: Dict[str, Cell], workdir: Path, jobs: int, full: bool,
+def check(libs: Sequence[Path], cells: Dict[str, Cell], workdir: Path, jobs: int,
           cache: Optional[Dict[tuple, dict]] = None) -> List[Result]:
     """Re-simulate the sampled entries of each Liberty file for `cells`; one Result per file.
     `cache` ((corner, request) -> figures) keeps results across calls: a damaged copy of a file
     is compared with the same simulations as its original, simulating only what it adds."""
     cache = {} if cache is None else cache
-    checkers = [Checker(p, cells, full).plan() for p in libs]
+    checkers = [Checker(p, cells).plan() for p in libs]
     for c in checkers:
         for r in c.requests:
             c.requests[r] = cache.get((c.sem.corner, r))
@@ -1067,8 +1101,9 @@ def report(results: Sequence[Result], title: str) -> str:
              f"on Magic-extracted netlists. Tolerances: delays and transitions {DELAY_TOL:.0%}, power, "
              f"capacitance and leakage {POWER_TOL:.0%} (or, near zero, within a floor: "
              f"{FLOOR['delay'] * 1e12:g} ps, {FLOOR['power'] * 1e15:g} fJ, {FLOOR['cap'] * 1e15:g} fF, "
-             f"{FLOOR['leak'] * 1e12:g} pW); max_capacitance: the transition at the largest slew and that load "
-             f"within max_transition (+{DELAY_TOL:.0%}). Ratios are Liberty / re-simulation over the entries at "
+             f"{FLOOR['leak'] * 1e12:g} pW); max_capacitance {LIMIT_TOL:.1%} of the load at which the largest "
+             "transition at the largest table slew reaches max_transition (the table's last load if it never "
+             "does; a value past that load fails). Ratios are Liberty / re-simulation over the entries at "
              "least ten floors from zero; the others (near zero) agree within their floor.", ""]
     for r in results:
         lines += [f"## {r.lib.name} ({r.corner})", "",
@@ -1076,11 +1111,6 @@ def report(results: Sequence[Result], title: str) -> str:
         for kind, (lo, hi, n, z) in sorted(r.worst().items()):
             ratios = f"{lo:.3f} | {hi:.3f}" if n > z else "- | -"
             lines.append(f"| {kind} | {n} | {z} | {ratios} |")
-        limits = [e for e in r.entries if e.limit]
-        if limits:
-            worst = max(limits, key=lambda e: e.simulated / e.liberty)
-            lines.append(f"| max_capacitance (transition at the limit load / max_transition) | {len(limits)} | - | - | "
-                         f"{worst.simulated / worst.liberty:.3f} |")
         lines += ["", f"{len(r.entries)} entries, {len(r.findings)} structural findings, "
                       f"{len(r.failures)} failures.", ""]
         lines += [f"- FAIL {x}" for x in r.failures[:200]]
@@ -1094,7 +1124,6 @@ def main(argv=None) -> int:
                                  description="Re-simulate a Liberty file's entries on an independent bench.")
     ap.add_argument("libs", nargs="+", type=Path, help="Liberty files (sel_weave_<corner>_...lib)")
     ap.add_argument("--cells", nargs="*", default=None, help="cells (default: every release cell)")
-    ap.add_argument("--full", action="store_true", help="five points per table instead of three")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--workdir", type=Path, default=REPO / "build" / "resim")
     ap.add_argument("--report", type=Path, help="write the markdown report here")
@@ -1109,7 +1138,7 @@ def main(argv=None) -> int:
                 raise ResimError(f"{p}: no such Liberty file")
             semantics(p)          # a file the bench cannot read stops here, before any work
         cells = extracted_cells(names, a.workdir, a.jobs)
-        results = check(a.libs, cells, a.workdir, a.jobs, a.full)
+        results = check(a.libs, cells, a.workdir, a.jobs)
     except SelWeaveError as e:
         print(f"resim: {e}", file=sys.stderr)
         return 2
