@@ -85,8 +85,16 @@ can satisfy or break another's rule), and runs:
   bounding box holds it, and a marker in no box or in two fails the run;
 - the kit LVS once (deep): a top with one instance of each cell and, on each of the cell's own
   labels, a label `<cell>_<pin>` (a subcell's nets are pins only if they reach the parent),
-  against a netlist that instantiates each cell's Hdl21 CDL; the cross-reference gives one
-  verdict per circuit (a finding of the top is given to the cell whose net it names).
+  against a netlist that instantiates each cell's Hdl21 CDL with its ports in the order of the
+  cell's description (the Verilog port list, then VDD VSS), never the CDL header's: a `.subckt`
+  line with two ports exchanged fails, where a one-cell LVS, matching pins by name, passes it
+  (the routed block's LVS netlist orders our cells' pins the same way); the cross-reference
+  gives one verdict per circuit (a finding of the top is given to the cell whose net it names).
+  CI damages copies of the CDL under the signed-off layouts (`tests/test_lvs_damage.py`): ports
+  exchanged on the `.subckt` line (signal pins; VDD and VSS), one device's L one grid step
+  longer and shorter, one W one step wider: each DRC-clean, every other gate passed on the
+  same layout, the LVS alone failing and naming the pins or the device and its parameter; the
+  same W and L written in nm pass.
 The per-cell verdicts in the sign-off report are these. CI compares them with per-cell runs on
 two cells drawn by a fixed seed (`tests/test_signoff_cells.py`), and the fault suite puts all 24
 originals beside every damaged copy in one library run, where each damage is reported on its own
@@ -153,11 +161,20 @@ at 0 or 10 fF was up to 15 % off a simulation there).
 
 Every entry type is re-simulated by `sel_weave.verify.resim`, a second bench that shares no code
 with the characterizer (its own decks and ngspice `meas` statements, the file's own stated units,
-thresholds and definitions, the cell's logic from its description). `make resim` runs it on every
-cell, both corners, five points per table and writes `docs/liberty-resim.md`; CI runs a fixed
-sample (tests/test_resim.py) and seven damaged copies (a table x2 and x0.5, rise and fall swapped,
-a default group built with min, `three_state` inverted, `timing_sense` flipped, a disable arc
-labelled as enable) that it must catch.
+thresholds and definitions, the cell's logic from its description). It reads five points of every
+table: the four corners and the middle, so two lie off the diagonal and a table transposed, its
+index axes exchanged or a table of another `when` fails. CI runs it on every cell and both files
+(the sign-off's Liberty stage); `make resim` does the same and writes `docs/liberty-resim.md`.
+`max_capacitance` is checked on both sides: within 2.5 % of the load at which the largest
+transition at the largest table slew reaches `max_transition` (the table's last load if it never
+does, and never past that load); each capacitance range must hold its mean between its min and
+max. Damaged copies it must catch (tests/test_resim.py): a table x2 and x0.5, rise and fall
+swapped, a default group built with min, `three_state` inverted, `timing_sense` flipped, a
+disable arc labelled as enable, a table transposed, its axes exchanged, a table of another `when`
+keeping the diagonal, a damage in one corner's file only (each corner), the Z pin capacitance
+alone just past 15 % each side, `max_capacitance` x0.95 and x1.05 (x0.98 and, where the
+transition bounds it, x1.02 pass), every one of the 144 capacitance ranges of each file with its
+min and max exchanged.
 
 ## Pipeline
 
