@@ -1,7 +1,7 @@
 # Liberty against an independent re-simulation
 
 Every sampled Liberty entry beside the independent re-simulation (`sel_weave.verify.resim`),
-on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capacitance and leakage 15% (or, near zero, within a floor: 1 ps, 0.05 fJ, 0.02 fF, 0.5 pW); max_capacitance: the transition at the largest slew and that load within max_transition (+5%). Ratios are Liberty / re-simulation over the entries at least ten floors from zero; the others (near zero) agree within their floor.
+on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capacitance and leakage 15% (or, near zero, within a floor: 1 ps, 0.05 fJ, 0.02 fF, 0.5 pW); max_capacitance 2.5% of the load at which the largest transition at the largest table slew reaches max_transition (the table's last load if it never does; a value past that load fails). Ratios are Liberty / re-simulation over the entries at least ten floors from zero; the others (near zero) agree within their floor.
 
 ## sel_weave_typ_1p20V_25C.lib (typ)
 
@@ -24,9 +24,14 @@ on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capac
 | internal_power enable | 120 | 0 | 0.995 | 1.015 |
 | internal_power passive | 504 | 252 | 1.000 | 1.004 |
 | leakage_power | 144 | 0 | 1.000 | 1.000 |
+| max_capacitance | 24 | 0 | 0.994 | 1.004 |
 | output capacitance | 12 | 0 | 1.000 | 1.004 |
 | output fall_capacitance | 12 | 0 | 1.000 | 1.006 |
+| output fall_capacitance_range max | 12 | 0 | 1.000 | 1.006 |
+| output fall_capacitance_range min | 12 | 0 | 1.000 | 1.005 |
 | output rise_capacitance | 12 | 0 | 1.000 | 1.002 |
+| output rise_capacitance_range max | 12 | 0 | 1.000 | 1.000 |
+| output rise_capacitance_range min | 12 | 0 | 1.000 | 1.005 |
 | three_state_disable cell_fall | 60 | 2 | 1.000 | 1.001 |
 | three_state_disable cell_rise | 60 | 0 | 1.000 | 1.001 |
 | three_state_disable fall_transition | 60 | 4 | 1.000 | 1.001 |
@@ -35,9 +40,8 @@ on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capac
 | three_state_enable cell_rise | 60 | 1 | 0.999 | 1.000 |
 | three_state_enable fall_transition | 60 | 0 | 1.000 | 1.004 |
 | three_state_enable rise_transition | 60 | 0 | 1.000 | 1.003 |
-| max_capacitance (transition at the limit load / max_transition) | 180 | - | - | 1.004 |
 
-5580 entries, 0 structural findings, 0 failures.
+5472 entries, 0 structural findings, 0 failures.
 
 ## sel_weave_slow_1p08V_125C.lib (slow)
 
@@ -60,9 +64,14 @@ on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capac
 | internal_power enable | 120 | 0 | 0.997 | 1.012 |
 | internal_power passive | 504 | 252 | 1.000 | 1.004 |
 | leakage_power | 144 | 0 | 1.000 | 1.000 |
+| max_capacitance | 24 | 0 | 0.995 | 1.003 |
 | output capacitance | 12 | 0 | 1.000 | 1.005 |
 | output fall_capacitance | 12 | 0 | 1.000 | 1.008 |
+| output fall_capacitance_range max | 12 | 0 | 1.000 | 1.009 |
+| output fall_capacitance_range min | 12 | 0 | 1.000 | 1.007 |
 | output rise_capacitance | 12 | 0 | 1.000 | 1.003 |
+| output rise_capacitance_range max | 12 | 0 | 1.000 | 1.000 |
+| output rise_capacitance_range min | 12 | 0 | 1.000 | 1.007 |
 | three_state_disable cell_fall | 60 | 3 | 1.000 | 1.001 |
 | three_state_disable cell_rise | 60 | 3 | 1.000 | 1.000 |
 | three_state_disable fall_transition | 60 | 9 | 1.000 | 1.001 |
@@ -71,7 +80,6 @@ on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capac
 | three_state_enable cell_rise | 60 | 1 | 1.000 | 1.000 |
 | three_state_enable fall_transition | 60 | 0 | 1.000 | 1.002 |
 | three_state_enable rise_transition | 60 | 0 | 1.000 | 1.001 |
-| max_capacitance (transition at the limit load / max_transition) | 180 | - | - | 1.003 |
 
-5580 entries, 0 structural findings, 0 failures.
+5472 entries, 0 structural findings, 0 failures.
 
