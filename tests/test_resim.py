@@ -241,12 +241,13 @@ MAXCAP = [("sw_einvn_cm_1", "Z", "limit"), ("sw_mux2_cm_1", "X", "table")]
 
 
 @pytest.mark.parametrize("cell, pin, bound", MAXCAP, ids=[f"{c}-{b}" for c, _, b in MAXCAP])
-@pytest.mark.parametrize("multiple", [0.95, 1.05, 0.98, 1.02])
+@pytest.mark.parametrize("multiple", [0.95, 0.97, 0.98, 1.02, 1.03, 1.05])
 def test_max_capacitance_both_sides(bench, cell, pin, bound, multiple):
     """max_capacitance set to a multiple of the load the re-simulation finds (where the
     largest transition at the largest slew reaches max_transition, or the table's last load):
-    x0.95 and x1.05 fail, x0.98 passes, x1.02 passes where the transition bounds it and fails
-    where the table does (past its last load)."""
+    x0.95 and x1.05 fail, and x0.97 and x1.03 just past the 2.5 % tolerance; x0.98 passes, and
+    x1.02 where the transition bounds it (where the table does, x1.02 is past its last load and
+    fails)."""
     _, _, results, _ = bench
     e = _entry(results, 0, cell, "max_capacitance")
     sem = resim.semantics(LIBS[0])

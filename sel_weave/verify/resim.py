@@ -592,7 +592,7 @@ class Entry:
 
     def describe(self) -> str:
         return (f"{self.cell} {self.kind} {self.where}: Liberty {self.liberty:.4g}, re-simulated "
-                f"{self.simulated:.4g} (ratio {self.ratio:.3f}, tolerance {self.tol:.0%})")
+                f"{self.simulated:.4g} (ratio {self.ratio:.3f}, tolerance {self.tol * 100:g} %)")
 
 
 @dataclass(frozen=True)
