@@ -1305,7 +1305,7 @@ def liberty_checks(figures: Sequence[Figure], workdir: Path, jobs: int,
             libs = [liberty_file_at(commit, c) for c in ("typ", "slow")]
             bc = bench_cell("extracted", cell)
             res = R.check(libs, {cell: bc}, workdir / "libcheck" / (commit or "tree") / cell,
-                          jobs, False, cache=_reusable(reuse, bc))
+                          jobs, cache=_reusable(reuse, bc))
             worst = R.worst_deviation(res)
             out[("libcheck", cell, commit)] = {"entries": sum(len(r.entries) for r in res),
                                                "off": sum(len(r.failures) for r in res), "worst": 100.0 * worst}

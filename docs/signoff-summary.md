@@ -1,52 +1,52 @@
-# Sign-off summary (last full run: clean-clone CI at 6d77407, 8 cores, 2026-12-17): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI at 22d4c7d, 8 cores, 2026-12-17): 24/24 cells pass every CI check
 
 CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py): 8 cores at 0ee30b1: 645 passed, 0 skipped, 0 failed; pytest 1351 s, CI wall time 1387 s (23.1 min; the regeneration 360 s typ + 374 s slow); again at 14c6964 (the last code change): 645 passed, CI wall time 1761 s (29.4 min; the regeneration 506 s + 484 s). 2 cores (`taskset -c 0,1`, nproc 2) at c738ff3 (docs and the benchmark's report only after 0ee30b1): 645 passed, 0 skipped, 0 failed; pytest 5085 s, CI wall time 5115 s (85.3 min; the regeneration 1687 s typ + 1861 s slow). Past the 60-minute CI limit and the 15-minute target on 2 cores: rows of `docs/unmet.md`. Before the regeneration (68a5e70): 533 s on 8 cores, 1049 s on 2 cores. The sign-off below is the 8-core run's at 6d77407 (no cell, check or Liberty value has changed since).
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
-nproc 8; wall time: cells 171.6 s, library 0.6 s, routed block 104.8 s, total 277.0 s.
+nproc 8; wall time: cells 388.4 s, library 1.1 s, routed block 144.9 s, total 534.3 s.
 
-Liberty: the cell's entries in both committed files (typ, slow; three points per table, every
+Liberty: the cell's entries in both committed files (typ, slow; the four corners and the middle of each table, every
 entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic
 extraction; entries, failures, and the largest |ratio - 1| among the agreeing ones clear of the
 bench's floor (ten floors from zero).
 
 | cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.4% | 67 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 62 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 79 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.5% | 63 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.4% | 62 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 81 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.8% | 59 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 76 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.3% | 82 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 480 | 0 | 1.1% | 41 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.7% | 47 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 480 | 0 | 0.5% | 61 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 170 | 0 | 1.8% | 24 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.8% | 32 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 170 | 0 | 6.7% | 44 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.3% | 20 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.9% | 27 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 170 | 0 | 4.0% | 43 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 170 | 0 | 1.8% | 19 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.8% | 27 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 170 | 0 | 6.2% | 44 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.6% | 23 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 170 | 0 | 0.8% | 29 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 170 | 0 | 3.9% | 45 |
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.0% | 135 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 146 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 198 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 150 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 149 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 208 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.7% | 151 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.5% | 188 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 233 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.3% | 94 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 131 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 166 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 43 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 65 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.7% | 109 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.1% | 39 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 0.9% | 74 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.0% | 102 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 46 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 69 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.2% | 94 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.5% | 39 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.0% | 58 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.9% | 80 |
 
-Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 18.7 s, LVS 6.5 s; markers outside every layout: 0; library top in the LVS: ok.
+Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 33.7 s, LVS 12.0 s; markers outside every layout: 0; library top in the LVS: ok.
 
 Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors; cells not meeting their neighbours exactly: 0.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
 
 Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
-Block stages (s): prepare 0, synth 4, floorplan 8, place 9, cts 5, route 26, finish 12, drc 28, lvs 11, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 105
+Block stages (s): prepare 1, synth 5, floorplan 8, place 10, cts 7, route 47, finish 13, drc 41, lvs 13, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 145
 
-Cell-stage time summed over cells (s): build 0, function 12, pex 7, pex_sim_tt 53, pex_sim_ss 51, novelty 0, liberty 1036
+Cell-stage time summed over cells (s): build 0, function 19, pex 12, pex_sim_tt 89, pex_sim_ss 88, novelty 0, liberty 2559
 
 ## Just-past cases (CI at 6d77407, fault seed 1729): every damaged copy caught, every original passing in the same run
 
