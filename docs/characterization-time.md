@@ -76,6 +76,11 @@ to build/test_liberty/timing-<corner>.txt): typ 1687 s wall, 3300 ngspice CPU-s;
 shares the machine with it: one sw_mux2_cm_1 typ arc took 20.6 CPU-s alone and 32-35 beside
 seven others; the typ library took 2685 CPU-s as one-cell processes four at a time, 2835 with
 8 workers on 8 cores, 3300 with 2 workers pinned to 2 cores.
+The same characterizer in the 2-core CI at a1a2664 (the other 6 cores running a test module and
+a short re-simulation): typ 1053 s wall, 2067 ngspice CPU-s; slow 1072 s, 2104 CPU-s -- 0.6x
+the wall and CPU of c738ff3, with no change to the characterizer: the spread between two runs
+of the same work on this machine. Scaled the same way: about 21,250 s (354 min) on 2 cores for
+80 cells x 6 corners.
 
 ## Measured (make bench-char)
 

@@ -1,6 +1,6 @@
 # Sign-off summary (last full run: clean-clone CI at 22d4c7d, 8 cores, 2026-12-17): 24/24 cells pass every CI check
 
-CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py): 8 cores at 0ee30b1: 645 passed, 0 skipped, 0 failed; pytest 1351 s, CI wall time 1387 s (23.1 min; the regeneration 360 s typ + 374 s slow); again at 14c6964 (the last code change): 645 passed, CI wall time 1761 s (29.4 min; the regeneration 506 s + 484 s). 2 cores (`taskset -c 0,1`, nproc 2) at c738ff3 (docs and the benchmark's report only after 0ee30b1): 645 passed, 0 skipped, 0 failed; pytest 5085 s, CI wall time 5115 s (85.3 min; the regeneration 1687 s typ + 1861 s slow). Past the 60-minute CI limit and the 15-minute target on 2 cores: rows of `docs/unmet.md`. Before the regeneration (68a5e70): 533 s on 8 cores, 1049 s on 2 cores. The sign-off below is the 8-core run's at 6d77407 (no cell, check or Liberty value has changed since).
+CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at five points a table: 2 cores (`taskset -c 0,1`, nproc 2) at a1a2664: 682 passed, 0 skipped, 0 failed; pytest 3918 s, CI wall time 3997 s (66.6 min; the regeneration 1053 s typ + 1072 s slow). 8 cores at 22d4c7d: 677 passed and 5 errors (test_figures: the figure check still passed the re-simulation's removed sample flag; fixed at a1a2664, test_figures and test_library then passed alone), CI wall time 1993 s (33.2 min). Past the 60-minute CI limit and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at 22d4c7d.
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
@@ -48,7 +48,7 @@ Block stages (s): prepare 1, synth 5, floorplan 8, place 10, cts 7, route 47, fi
 
 Cell-stage time summed over cells (s): build 0, function 19, pex 12, pex_sim_tt 89, pex_sim_ss 88, novelty 0, liberty 2559
 
-## Just-past cases (CI at 6d77407, fault seed 1729): every damaged copy caught, every original passing in the same run
+## Just-past cases (CI at a1a2664, fault seed 1729): every damaged copy caught, every original passing in the same run
 
 The fault suite puts every damaged copy beside every original (all 24 release cells) in ONE library kit DRC and ONE kit LVS run (51 layouts: 12.1 s and 5.2 s at 8 cores).
 
@@ -58,6 +58,8 @@ The fault suite puts every damaged copy beside every original (all 24 release ce
 | kit DRC, width | Metal1 wire 0.155 um (M1.a 0.160) | kit DRC (library run) | exactly M1.a, on that copy only |
 | kit DRC, enclosure | Activ end 0.065 um past its contact (Cnt.c 0.070) | kit DRC (library run) | exactly Cnt.c, on that copy only |
 | kit LVS | one device W 5 nm narrow in the CDL; one device deleted; one added in parallel | kit LVS (library run) | NoMatch on that copy's circuit, `W 0.96 (layout) vs 0.955 (schematic)`; `device $3 <-> -`; `W 0.58 (layout) vs 1.16 (schematic)` (sw_einv_tg_1, sw_einvn_cm_4) |
+| kit LVS alone, the CDL's port order | two ports exchanged on the `.subckt` line of a copy of the CDL, every device line untouched: A0/A1 (sw_mux2_cm_1, sw_mux2_tg_2), A/TE_B (sw_einvn_tg_1), VDD/VSS (sw_einvn_cm_2), under the signed-off layout | kit LVS (library run; the reference instantiates each cell in its description's port order) | the copy's kit DRC 0 and the sign-off's other gates passed on the same layout; `library top: pin sw_mux2_cm_1__ports_a0_a1_A0 (layout) <-> SW_MUX2_CM_1__PORTS_A0_A1_A1 (schematic)` and its pair; `library top: net sw_einvn_cm_2__ports_vdd_vss_VDD <-> SW_EINVN_CM_2__PORTS_VDD_VSS_VDD` (tests/test_lvs_damage.py) |
+| kit LVS alone, L and W one grid step | one device's L 5 nm longer (MNS0 of sw_mux2i_cm_1, 0.13 -> 0.135 um) and shorter (MNA0 of sw_einv_tg_2, 0.13 -> 0.125 um), a W 5 nm wider (MNO of sw_mux2_tg_1, 0.58 -> 0.585 um); just inside: the same W and the same L written in nm | kit LVS (library run, KLayout's relative tolerance 1e-6) | `device $2 <-> NS0: L 0.13 (layout) vs 0.135 (schematic)`, `device $5 <-> NA0: L 0.13 (layout) vs 0.125 (schematic)`, `device $1 <-> NO: W 0.58 (layout) vs 0.585 (schematic)`; the copies in nm match; the copies' kit DRC 0 |
 | library run, attribution | the 51 layouts of the fault suite's library: the 24 originals, the damaged copies, three abutment arrays | library kit DRC and LVS | each damage reported on its own copy and on no other layout: a copy past a DRC rule with exactly that rule and an LVS match; a copy with two pin labels swapped DRC-clean and an LVS mismatch naming the swapped pins (sw_mux2i_tg_1/2, sw_einvn_tg_2, sw_mux2_cm_1); every original clean and matching; 0 markers outside a layout; no finding of the library top that is not a layout's |
 | library against per-cell runs | the two cells drawn by the fixed seed (sw_einvn_cm_1, sw_mux2_tg_1), each alone through the kit DRC and LVS as the sign-off ran them before | verdict equality | DRC count per rule, LVS verdict and detail equal to the library run's |
 | library attribution | a marker in the gap between two layouts; one across a layout's edge | verify.library.attribute | both "in no layout": the run fails (tests/test_library.py) |
@@ -65,6 +67,9 @@ The fault suite puts every damaged copy beside every original (all 24 release ce
 | extracted function | the same on the Magic extraction | ngspice vs Verilog model | exactly the steps visiting that vector / those levels |
 | Liberty values, independent re-simulation (delays 5 %, power and capacitance 15 %) | a delay table x1.055 / x0.945 (fail) and x1.045 / x0.955 (pass); a power table x1.16 / x0.84 (fail) and x1.14 / x0.86 (pass); a pin capacitance at 1.155 / 0.845 of the simulated value (fail) and 1.145 / 0.855 (pass) | verify.resim (tests/test_resim.py, sw_einvn_cm_1) | exactly those: the committed files pass in the same run |
 | Liberty structure and tables | seven damaged copies: a table x2 and x0.5, rise and fall tables swapped, a default group built with min, `three_state` inverted, `timing_sense` flipped, a disable arc labelled enable | verify.resim | each caught, on its cell only (sw_einvn_cm_1, sw_mux2i_tg_2, sw_mux2_cm_1, sw_einv_tg_4) |
+| Liberty read across, one corner, one pin | sw_mux2_cm_1 A0->X `cell_rise` [!A1&!S] transposed (diagonal unchanged); its `cell_fall` with index_1 and index_2 exchanged; S->X `rise_transition` [!A0&A1] carrying [A0&!A1]'s table off its diagonal; sw_einvn_cm_1 A->Z `cell_rise` x1.06 in the typ file only and in the slow file only; the Z `capacitance` alone at 1.155 / 0.845 (fail) and 1.145 / 0.855 (pass) of its re-simulated value | verify.resim, five points a table (the four corners and the middle) | the transposed table at [0][6] and [6][0] exactly; the other-when table at [6][0]; the damaged corner fails on that table alone while the other file passes in the same call; `output capacitance Z` alone (tests/test_resim.py) |
+| Liberty `max_capacitance`, both sides | sw_einvn_cm_1 Z (bounded by the transition) and sw_mux2_cm_1 X (bounded by the table's last load) at 0.95, 0.97, 0.98, 1.02, 1.03, 1.05 of the re-simulated limit (tolerance 2.5 %) | verify.resim | 0.95, 0.97, 1.03, 1.05 fail on that entry; 0.98 passes; 1.02 passes on Z and fails on X (`X: max_capacitance 306 fF is past the table's last load 300 fF`) |
+| Liberty capacitance ranges | each of the 144 rise/fall capacitance ranges of each file (every input and Z pin of every cell) with min and max exchanged, one copy each | verify.resim's reading of the file | exactly that pin and range named, e.g. `sw_mux2_cm_1: S: rise_capacitance_range (0.00775652, 0.00512873) is not (min, max) around its rise_capacitance 0.00644776`; the committed files none |
 | Liberty regeneration, whole files byte for byte | one `cell_rise` entry x1.08 at (first slew, last load) of sw_mux2_tg_2 A0->X [!A1&!S], a point the independent CI sample does not read; sw_einvn_cm_1's `three_state_enable` `cell_rise` table x2; the slow S->Y `rise_power` table [A0&!A1] of sw_mux2i_cm_2 x1.5; sw_mux2_tg_2 X `max_capacitance` doubled; the S->X `cell_rise` tables of sw_mux2_cm_2's two `when` groups exchanged; one byte of each file | verify.regen (tests/test_liberty.py) | each named by cell, group and entry, e.g. `cell sw_mux2_tg_2 / pin(X) / timing() [related_pin A0, when !A1&!S, timing_type combinational] / cell_rise(TIMING_DELAY_7x7ds1) / values[0][6]: committed 0.651208, regenerated 0.60297`; both regenerated files equal libs/ (CI at 0ee30b1) |
 | halve-delay | one delay entry at a sampled table point halved | verify.resim on the cell's fresh extraction | ratio 0.500 against 5 % (sw_mux2i_cm_2, sw_mux2i_tg_4); originals agree |
 | published figures | a datasheet delay +10.5 % and -10.5 %, an energy x2, the delay's tolerance band just inside and just outside | verify.figures (tests/test_figures.py) | each fails, the original figure passes |
@@ -75,6 +80,7 @@ The fault suite puts every damaged copy beside every original (all 24 release ce
 | LEF vs layout | a pin RECT moved 5 nm | LEF check | pin not inside its layout Metal1 |
 | routed block, DRC | one Metal1 bar 0.155 um wide in a copy of the final GDS | block kit DRC (flat, unsplit) | exactly `{M1.a: 1}` |
 | routed block, LVS | A0/A1 nets swapped on one of our instances in the LVS netlist | kit LVS (deep) | NoMatch naming both nets |
+| routed block, LVS, port order | A0/A1 exchanged on the `.subckt` line of sw_mux2_cm_1 in a copy of the cells' CDL, the block's LVS netlist written again from the routed database (write_cdl orders our cells' pins by their descriptions) | kit LVS (deep) | NoMatch (tests/test_routed_block.py) |
 | routed block, slack | period cut by WNS + 0.01 ns / WNS - 0.01 ns | STA gate WNS >= 0 | each corner: the cut by WNS + 0.01 ns fails, WNS - 0.01 ns passes; WNS moves by the cut, hold unchanged |
 
 ## Sign-off cost (make bench-signoff)
