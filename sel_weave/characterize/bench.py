@@ -383,7 +383,7 @@ def value_at(t, v, when) -> float:
     return v[-1]
 
 
-def integral(t, v, a, b, positive_only=False) -> float:
+def integral(t, v, a, b) -> float:
     """Trapezoid integral of v over [a, b], linear interpolation at the window ends."""
     s = 0.0
     n = len(t)
@@ -398,8 +398,6 @@ def integral(t, v, a, b, positive_only=False) -> float:
         if t1 > b:
             v1 = v0 + (v1 - v0) * (b - t0) / (t1 - t0) if t1 != t0 else v1
             t1 = b
-        if positive_only:
-            v0, v1 = max(v0, 0.0), max(v1, 0.0)
         s += 0.5 * (v0 + v1) * (t1 - t0)
     return s
 

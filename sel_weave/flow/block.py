@@ -245,11 +245,16 @@ def make_block(cells=None, top=TOP, shared_bus=False) -> Block:
     if not groups:
         b.add("sg13g2_buf_1", "u_bo0", A=q[1], X="bo[0]")
     combinational()
-    worst = max(((n, k) for n, k in b.loads.items() if n in b.wires), key=lambda kv: kv[1])
-    if worst[1] > block_spec.max_fanout:
-        raise FlowError(f"block net {worst[0]} has {worst[1]} loads (the spec's max fanout is "
-                        f"{block_spec.max_fanout})")
+    check_fanout(b, block_spec.max_fanout)
     return b
+
+
+def check_fanout(b: Block, max_fanout: int) -> None:
+    """Raise FlowError if the block's most-loaded wire has more than max_fanout input pins."""
+    worst = max(((n, k) for n, k in b.loads.items() if n in b.wires), key=lambda kv: kv[1])
+    if worst[1] > max_fanout:
+        raise FlowError(f"block net {worst[0]} has {worst[1]} loads (the spec's max fanout is "
+                        f"{max_fanout})")
 
 
 def _decl(name, width):

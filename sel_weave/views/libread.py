@@ -189,7 +189,7 @@ class Table:
     values: List[List[float]]
 
     def at(self, slew: float, load: float) -> float:
-        """Bilinear interpolation (clamped extrapolation at the edges)."""
+        """Bilinear interpolation; beyond an axis, the end segment extended in a straight line."""
         def bracket(axis, x):
             if len(axis) == 1:
                 return 0, 0, 0.0
