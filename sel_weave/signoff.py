@@ -372,7 +372,8 @@ def markdown(rep: dict, title="Sign-off") -> str:
         lines += ["", f"Routed block ({b['top']}, ORFS ihp-sg13g2): {b['instances']} instances, "
                       f"{len(b['cells_in_block'])}/{len(b['release'])} release cells, die "
                       f"{b['die_um'][2] - b['die_um'][0]:g} x {b['die_um'][3] - b['die_um'][1]:g} um; "
-                      f"router DRC {b['router_drc_errors']}, kit DRC {b['drc_total']}, kit LVS (deep) "
+                      f"router DRC {b['router_drc_errors']}, antenna nets {b['antenna_violating_nets']}, "
+                      f"kit DRC {b['drc_total']}, kit LVS (deep) "
                       f"{'match' if b['lvs_match'] else 'MISMATCH'}; STA (corner/RC corner: WNS, WHS) "
                       + "; ".join(f"{c}/{b.get('sta_rc', {}).get(c, '?')}: {b['sta_wns'].get(c)}, "
                                   f"{b['sta_whs'].get(c)} ns" for c in b.get("corners") or b["sta_wns"]) + ".",

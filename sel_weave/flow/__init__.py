@@ -1,7 +1,9 @@
 """A routed block of our cells among kit cells: ORFS (ihp-sg13g2) from structural Verilog
-to a finished GDS, then the kit's DRC, the kit's LVS (deep), OpenRCX per RC corner and
-OpenSTA per Liberty corner, each corner reading the SPEF of the RC corner it pairs with.
-Every constraint, floor-plan value and corner pairing comes from flow/spec.yaml (.spec).
+to a finished GDS, then the detailed router's own DRC report and OpenROAD's antenna check
+(each gated at 0), the kit's DRC, the kit's LVS (deep), OpenRCX per RC corner and OpenSTA
+per Liberty corner, each corner reading the SPEF of the RC corner it pairs with. Every
+constraint, floor-plan value and corner pairing comes from flow/spec.yaml (.spec).
+BlockReport.failures() names every failing term of the verdict.
 
     from sel_weave.flow import run_block
     rep = run_block(Path("build"), jobs=8)      # -> BlockReport, also build/flow/block_report.json
@@ -20,7 +22,7 @@ from . import spec as specmod
 from .errors import FlowError
 from .. import nproc
 
-__all__ = ["BlockReport", "FlowError", "run_block", "sta_at_period"]
+__all__ = ["BlockReport", "FlowError", "record_netlist", "record_sta", "run_block", "sta_again"]
 
 
 @dataclass
@@ -37,8 +39,8 @@ class BlockReport:
     stdcell_area_um2: float = 0.0
     utilization: float = 0.0
     buses: Dict[str, List[str]] = field(default_factory=dict)
-    router_drc_errors: Optional[int] = None
-    antenna_violating_nets: Optional[int] = None
+    router_drc_errors: Optional[int] = None                           # left by the detailed router
+    antenna_violating_nets: Optional[int] = None                      # check_antennas on 6_final.odb
     drc_errors: Dict[str, int] = field(default_factory=dict)         # kit DRC, by rule
     drc_total: Optional[int] = None
     lvs_match: bool = False
@@ -60,23 +62,44 @@ class BlockReport:
     paths: Dict[str, str] = field(default_factory=dict)
     error: str = ""                                                  # a stage that failed
 
+    def corner_failures(self, corner: str) -> List[str]:
+        """The failing terms of one corner's timing gate: unlinked, untimed or unannotated
+        cells of ours, setup, hold, each design-rule limit of the SDC (checks.constraint_failures),
+        and 'SPEF' when its STA did not read the SPEF of its paired RC corner."""
+        from .checks import constraint_failures
+        bad = [t for t, v in (("unlinked", self.sta_unlinked.get(corner, [])),
+                              ("untimed", self.sta_untimed.get(corner, [])),
+                              ("unannotated", self.sta_unannotated_ours.get(corner, []))) if v]
+        bad += constraint_failures(self.sta_wns.get(corner), self.sta_whs.get(corner),
+                                   self.sta_limit_slack.get(corner, {}))
+        rc = self.sta_rc.get(corner)
+        if rc is None or self.sta_spef.get(corner) is None or self.sta_spef.get(corner) != self.rc_spef.get(rc):
+            bad.append("SPEF")
+        return bad
+
     def sta_met(self, corner: str) -> bool:
         """The timing gate of one corner: setup and hold slack >= 0, every design-rule limit
         of the SDC kept, the SPEF of its paired RC corner read."""
-        from .checks import constraints_met
-        rc = self.sta_rc.get(corner)
-        return (constraints_met(self.sta_wns.get(corner), self.sta_whs.get(corner),
-                                self.sta_limit_slack.get(corner, {}))
-                and rc is not None and self.sta_spef.get(corner) is not None
-                and self.sta_spef.get(corner) == self.rc_spef.get(rc))
+        return not [t for t in self.corner_failures(corner) if t not in ("unlinked", "untimed", "unannotated")]
+
+    def failures(self) -> List[str]:
+        """Every failing term of the block's verdict, by name: a stage that failed, release
+        cells missing, kit DRC errors, kit LVS mismatch, router DRC violations, antenna
+        violations (each gated at 0; an unknown count fails), no corner timed, and per corner
+        '<corner> <term>' (corner_failures)."""
+        bad = [f"error: {self.error}"] if self.error else []
+        bad += ["missing cells"] if self.missing_cells else []
+        bad += [] if self.drc_total == 0 else ["kit DRC"]
+        bad += [] if self.lvs_match else ["kit LVS"]
+        bad += [] if self.router_drc_errors == 0 else ["router DRC"]
+        bad += [] if self.antenna_violating_nets == 0 else ["antenna"]
+        bad += [] if self.corners else ["no corner"]
+        bad += [f"{c} {t}" for c in self.corners for t in self.corner_failures(c)]
+        return bad
 
     @property
     def ok(self) -> bool:
-        return (not self.error and not self.missing_cells and self.drc_total == 0 and self.lvs_match
-                and bool(self.corners)
-                and all(not self.sta_unlinked.get(c) and not self.sta_untimed.get(c)
-                        and not self.sta_unannotated_ours.get(c) and self.sta_met(c)
-                        for c in self.corners))
+        return not self.failures()
 
     def _die(self) -> str:
         if len(self.die_um) != 4:
@@ -104,11 +127,11 @@ class BlockReport:
                          f"{len(self.sta_untimed.get(c, []))}, unannotated ours "
                          f"{len(self.sta_unannotated_ours.get(c, []))}")
         lines.append("  seconds: " + ", ".join(f"{k} {v:.0f}" for k, v in self.seconds.items()))
-        lines.append(f"  {'PASS' if self.ok else 'FAIL'}")
+        lines.append(f"  {'PASS' if self.ok else 'FAIL: ' + ', '.join(self.failures())}")
         return "\n".join(lines)
 
     def to_json(self) -> str:
-        return json.dumps({**asdict(self), "ok": self.ok}, indent=2, sort_keys=False)
+        return json.dumps({**asdict(self), "ok": self.ok, "failures": self.failures()}, indent=2, sort_keys=False)
 
 
 def _metrics(path: Path) -> dict:
@@ -171,20 +194,26 @@ def _run(rep: BlockReport, flow_dir: Path, jobs: int, release: List[str], say) -
                      logs=str(design.logs))
 
     # (a) our cells in the routed netlist
-    masters = checks.netlist_masters(res / "6_final.v")
-    rep.masters = dict(sorted(masters.items()))
-    rep.instances = sum(masters.values())
-    rep.cells_in_block = {n: masters[n] for n in release if masters.get(n)}
-    rep.missing_cells = [n for n in release if not masters.get(n)]
+    record_netlist(rep, res / "6_final.v")
     fin = _metrics(design.logs / "6_report.json")
     route = _metrics(design.logs / "5_2_route.json")
     rep.fill_cells = int(fin.get("finish__design__instance__count__class:fill_cell", 0))
     rep.core_area_um2 = float(fin.get("finish__design__core__area", 0.0))
     rep.stdcell_area_um2 = float(fin.get("finish__design__instance__area__stdcell", 0.0))
     rep.utilization = float(fin.get("finish__design__instance__utilization__stdcell", 0.0))
-    rep.router_drc_errors = route.get("detailedroute__route__drc_errors")
-    rep.antenna_violating_nets = route.get("detailedroute__antenna__violating__nets")
     rep.die_um = list(spec.die_um)
+
+    # (a') what the detailed router left (its own report, which must agree with its metric)
+    # and the antenna check on the finished database
+    drt = checks.router_drc(design.reports / "5_route_drc.rpt")
+    said = route.get("detailedroute__route__drc_errors")
+    if said != len(drt.violations):
+        raise FlowError(f"the detailed router's metric says {said} violations, its report "
+                        f"{drt.report} holds {len(drt.violations)}")
+    rep.router_drc_errors = len(drt.violations)
+    ant = timed("antenna", checks.run_antenna_check, res / "6_final.odb", flow_dir / "antenna")
+    rep.antenna_violating_nets = ant.nets
+    rep.paths.update(router_drc=str(drt.report), antenna=str(ant.report))
 
     # (b) kit DRC
     drc = timed("drc", checks.run_block_drc, res / "6_final.gds", design.top, flow_dir / "drc")
@@ -210,13 +239,25 @@ def _run(rep: BlockReport, flow_dir: Path, jobs: int, release: List[str], say) -
         rep.sta_rc[corner.name] = corner.rc
         st = timed(f"sta_{corner.name}", checks.run_sta, corner, res / "6_final.v", design.sdc,
                    Path(rep.rc_spef[corner.rc]), design.top, design.block.ours, flow_dir / "sta")
-        _record_sta(rep, st)
+        record_sta(rep, st)
         rep.paths[f"sta_{corner.name}"] = str(st.log)
 
     rep.seconds["total"] = round(time.monotonic() - t_all, 1)
 
 
-def _record_sta(rep: BlockReport, st) -> None:
+def record_netlist(rep: BlockReport, verilog: Path) -> None:
+    """The masters of a routed netlist into the report: every master's count, and the
+    release cells (rep.release) it holds and misses."""
+    from .checks import netlist_masters
+    masters = netlist_masters(verilog)
+    rep.masters = dict(sorted(masters.items()))
+    rep.instances = sum(masters.values())
+    rep.cells_in_block = {n: masters[n] for n in rep.release if masters.get(n)}
+    rep.missing_cells = [n for n in rep.release if not masters.get(n)]
+
+
+def record_sta(rep: BlockReport, st) -> None:
+    """One corner's STA result (checks.StaResult) into the report."""
     c = st.corner
     rep.sta_spef[c] = st.spef
     rep.sta_wns[c], rep.sta_whs[c] = st.wns, st.whs
@@ -226,16 +267,19 @@ def _record_sta(rep: BlockReport, st) -> None:
     rep.sta_ours[c] = st.ours
 
 
-def sta_at_period(rep: BlockReport, corner: str, period_ns: float, run_dir: Path):
-    """OpenSTA alone on a finished block (its routed netlist, the SPEF its corner read) with
-    the spec's SDC written for another clock period into run_dir; -> checks.StaResult."""
+def sta_again(rep: BlockReport, corner: str, run_dir: Path, sdc: Optional[str] = None,
+              netlist: Optional[Path] = None, spef: Optional[Path] = None):
+    """OpenSTA alone on a finished block at one corner: its routed netlist, the SPEF its
+    corner read and the spec's SDC, or in their place the netlist, SPEF and SDC text given
+    (copies a test has changed); -> checks.StaResult, from the same script and parser as the
+    sign-off's."""
     from . import checks
     spec = specmod.load()
     if corner not in spec.corners or not rep.sta_spef.get(corner):
         raise FlowError(f"corner {corner} was not timed in the block report {rep.paths.get('report')}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    sdc = run_dir / f"{rep.top}.sdc"
-    sdc.write_text(specmod.write_sdc(spec, rep.top, period_ns))
-    return checks.run_sta(spec.corners[corner], Path(rep.paths["netlist"]), sdc,
-                          Path(rep.sta_spef[corner]), rep.top, list(rep.sta_ours[corner]), run_dir)
+    sdc_file = run_dir / f"{rep.top}.sdc"
+    sdc_file.write_text(specmod.write_sdc(spec, rep.top) if sdc is None else sdc)
+    return checks.run_sta(spec.corners[corner], Path(netlist or rep.paths["netlist"]), sdc_file,
+                          Path(spef or rep.sta_spef[corner]), rep.top, list(rep.sta_ours[corner]), run_dir)

@@ -9,7 +9,7 @@ from pathlib import Path
 from typing import Dict, List, Optional
 
 from .errors import FlowError
-from .orfs import FLOW_SRC, kit_stdcell
+from .orfs import FLOW_SRC, kit_stdcell, openroad
 from .spec import Corner
 
 _NOT_INST = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0",
@@ -52,14 +52,85 @@ def run_block_drc(gds: Path, top: str, run_dir: Path) -> BlockDrc:
     return BlockDrc(r.errors, r.by_rule, [r.report], r.log, 0 if r.clean else 1)
 
 
+# ----------------------------------------------------------------------------- router DRC, antennas
+_VIOLATION = re.compile(r"^violation type: (.+)\n\s*srcs:(.*)\n\s*bbox = \(([^)]*)\) - \(([^)]*)\) on Layer (\S+)\s*$",
+                        re.M)
+
+
+@dataclass
+class RouterDrc:
+    violations: List[dict]      # type, srcs, bbox (um: x0 y0 x1 y1), layer
+    report: Path
+
+
+def router_drc(report: Path) -> RouterDrc:
+    """The violations the detailed router left, from its own report (detailed_route
+    -output_drc: ORFS's 5_route_drc.rpt, empty when there are none). A report that is
+    missing, or holds a violation not in the router's three-line form, raises FlowError."""
+    report = Path(report)
+    if not report.is_file():
+        raise FlowError(f"router DRC report {report} not found")
+    text = report.read_text(errors="replace")
+    found = [{"type": m.group(1).strip(), "srcs": m.group(2).split(),
+              "bbox": [float(v) for v in (m.group(3) + "," + m.group(4)).split(",")], "layer": m.group(5)}
+             for m in _VIOLATION.finditer(text)]
+    if len(found) != text.count("violation type:"):
+        raise FlowError(f"router DRC report {report}: {text.count('violation type:')} violations, "
+                        f"{len(found)} of them readable")
+    return RouterDrc(found, report)
+
+
+@dataclass
+class AntennaCheck:
+    nets: int                   # nets with a violation
+    pins: int                   # gate pins with a violation
+    violating: List[str]        # the nets the report names
+    report: Path
+    log: Path
+
+
+def run_antenna_check(odb: Path, run_dir: Path) -> AntennaCheck:
+    """OpenROAD's check_antennas on a routed database, against the antenna rules of the
+    kit's tech LEF that the database carries (flow/antenna.tcl)."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    report, log = run_dir / "antenna.rpt", run_dir / "antenna.log"
+    report.unlink(missing_ok=True)
+    openroad(FLOW_SRC / "antenna.tcl", log, {"SW_ODB": str(odb), "SW_REPORT": str(report)})
+    text = log.read_text(errors="replace")
+    nets = re.search(r"ANT-0002\] Found (\d+) net violations", text)
+    pins = re.search(r"ANT-0001\] Found (\d+) pin violations", text)
+    if nets is None or pins is None or f"SW_ANTENNA_DONE {odb}" not in text:
+        raise FlowError(f"check_antennas gave no violation counts; see {log}")
+    named = re.findall(r"^Net: (\S+)", report.read_text(errors="replace"), re.M) if report.is_file() else []
+    if len(named) != int(nets.group(1)):
+        raise FlowError(f"check_antennas counts {nets.group(1)} violating nets, its report names "
+                        f"{len(named)}; see {log}")
+    return AntennaCheck(int(nets.group(1)), int(pins.group(1)), named, report, log)
+
+
 # ----------------------------------------------------------------------------- STA
 LIMITS = ("max_slew", "max_capacitance", "max_fanout")
 
 
+def _kept(slack: Optional[float]) -> bool:
+    return slack is not None and slack >= 0          # None or NaN: not kept
+
+
+def constraint_failures(wns: Optional[float], whs: Optional[float], limit_slack: Dict[str, list]) -> List[str]:
+    """The terms of the slack gate that fail: 'setup' (WNS < 0), 'hold' (WHS < 0), and each
+    design-rule limit of the SDC (max_slew, max_capacitance, max_fanout) whose worst slack is
+    negative or that was not reported; a limit kind the gate does not know fails too."""
+    bad = [] if _kept(wns) else ["setup"]
+    bad += [] if _kept(whs) else ["hold"]
+    bad += [k for k in LIMITS if k not in limit_slack or not _kept(limit_slack[k][0])]
+    bad += [f"unknown limit {k}" for k in limit_slack if k not in LIMITS]
+    return bad
+
+
 def constraints_met(wns: Optional[float], whs: Optional[float], limit_slack: Dict[str, list]) -> bool:
     """The slack gate: setup and hold slack >= 0 and every design-rule limit of the SDC kept."""
-    return (wns is not None and wns >= 0 and whs is not None and whs >= 0
-            and set(limit_slack) == set(LIMITS) and all(sl >= 0 for sl, _ in limit_slack.values()))
+    return not constraint_failures(wns, whs, limit_slack)
 
 
 @dataclass
