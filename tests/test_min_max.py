@@ -1,6 +1,8 @@
 """Min against max, over the whole product: every place that takes a least or greatest value
 feeding a verdict, a report or a view is a site with unit tests on unequal inputs in both
-orders (tests/test_min_max_char.py, _verify.py, _flow.py); each site's min and max exchanged
+orders (tests/test_min_max_char.py, _verify.py, _flow.py; the layout's extents in
+_layout.py, by unit tests and by every cell built and judged: LEF equal to the committed one,
+kit DRC and LVS clean); each site's min and max exchanged
 in a COPY of the tree must make its tests fail; every `min`/`max` in the package's code is
 either a site or exempt here with its reason; and the characterizer with its default timing
 group turned from the worst case into the best (tests/patches/default-group-min.patch) is
@@ -15,12 +17,14 @@ import pytest
 import minmax
 import test_min_max_char
 import test_min_max_flow
+import test_min_max_layout
 import test_min_max_verify
 from sel_weave import nproc
 
 REPO = minmax.REPO
 WORK = REPO / "build" / "test_min_max"
-SITES = test_min_max_char.SITES + test_min_max_verify.SITES + test_min_max_flow.SITES
+SITES = (test_min_max_char.SITES + test_min_max_verify.SITES + test_min_max_flow.SITES
+         + test_min_max_layout.SITES)
 PATCH = Path(__file__).resolve().parent / "patches" / "default-group-min.patch"
 
 _WORKERS = "worker count of a pool (how many at once, not a value of the product)"
@@ -52,12 +56,9 @@ EXEMPT = [
     ("sel_weave/verify/damage.py", None,
      "fault code: which shape or entry a damaged copy changes; each damage's own test shows it "
      "lands and is caught"),
-    ("sel_weave/compact/compactor.py", None,
-     "layout geometry (extents and clearances of shapes): judged whole by the kit DRC and the "
-     "kit LVS of every cell in the sign-off, not by a unit test per extent (docs/unmet.md)"),
-    ("sel_weave/compact/frame.py", None,
-     "layout geometry (the row frame's diffusion edges): judged whole by the kit DRC and the kit "
-     "LVS of every cell in the sign-off, not by a unit test per extent (docs/unmet.md)"),
+    ("sel_weave/compact/compactor.py", 'w = min(strap_w[("n", x)], strap_w[("p", x)])',
+     "the two straps joined are equal by construction (one net in one column: a strap's width "
+     "depends on the net and the column's bridge flag only), so no input makes them differ"),
 ]
 
 

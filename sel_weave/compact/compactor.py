@@ -240,11 +240,6 @@ class Compactor:
                 need = max(need, sa.box.right + s - sb.box.left)
         return need
 
-    def _extent(self, col):
-        left = min([s.box.left for s in col.shapes] + [a[1] for a in col.activ] + [0])
-        right = max([s.box.right for s in col.shapes] + [a[2] for a in col.activ] + [0])
-        return left, right
-
     def _edge_clearance(self, col, side):
         need = 0
         for s in col.shapes:

@@ -81,7 +81,14 @@ The fault suite puts every damaged copy beside every original (all 24 release ce
 | routed block, DRC | one Metal1 bar 0.155 um wide in a copy of the final GDS | block kit DRC (flat, unsplit) | exactly `{M1.a: 1}` |
 | routed block, LVS | A0/A1 nets swapped on one of our instances in the LVS netlist | kit LVS (deep) | NoMatch naming both nets |
 | routed block, LVS, port order | A0/A1 exchanged on the `.subckt` line of sw_mux2_cm_1 in a copy of the cells' CDL, the block's LVS netlist written again from the routed database (write_cdl orders our cells' pins by their descriptions) | kit LVS (deep) | NoMatch (tests/test_routed_block.py) |
-| routed block, slack | period cut by WNS + 0.01 ns / WNS - 0.01 ns | STA gate WNS >= 0 | each corner: the cut by WNS + 0.01 ns fails, WNS - 0.01 ns passes; WNS moves by the cut, hold unchanged |
+| routed block, setup | the clock period cut by WNS + 0.01 ns / WNS - 0.01 ns, each corner | STA gate WNS >= 0 | typ (WNS 3.2412 ns) and slow (2.763 ns): WNS -0.01 fails, 0.01 passes; the verdict names `<corner> setup` alone; WHS unchanged |
+| routed block, hold | a hold uncertainty of WHS + 0.01 ns / WHS - 0.01 ns, each corner | STA gate WHS >= 0 | typ (WHS 0.326 ns) and slow (0.5289 ns): WHS -0.01 fails, 0.01 passes; `<corner> hold` alone; WNS unchanged |
+| routed block, design-rule limits | each of max_slew, max_capacitance, max_fanout set one step under / over the largest value on any pin (found by a probe: the limit far under every pin), each corner; steps 0.001 ns, 0.1 fF, one load | STA limit slack >= 0 | typ: slew 0.372153 ns, capacitance 0.0730967 pF, fanout 8 (the spec's 1.0 ns, 0.2 pF, 8); slow: 0.459643 ns, 0.0719879 pF, 8; under: slack -0.001 ns / -0.0001 pF / -1, fails on that limit alone; over (fanout: at it): passes |
+| routed block, one corner | each corner in turn just past (setup, then hold) while the other keeps the sign-off's run | the block's verdict | fails naming that corner alone; the other stays met |
+| routed block, router DRC | the sign-off's (empty) router report plus one violation of the router's own (a run of this block stopped after its third iteration: 5 violations, as its metric says; `tests/fixtures/route`) | router DRC = 0 | 1 violation: fails on `router DRC` alone |
+| routed block, antennas | the rule of the worst antenna ratio (Metal3 cumulative area 52.07 on `din[6]`, limit 200) set to 52.06 / 52.08 in a copy of the finished database | check_antennas, 0 violating nets | 52.06: 1 net (`din[6]`), fails on `antenna` alone; 52.08: 0 |
+| routed block, every verdict term | the 25 terms (a stage that failed, a release cell missing, kit DRC, kit LVS, router DRC, antennas, no corner; at each corner unlinked, untimed, unannotated, setup, hold, the three limits, the paired SPEF), each taken from a run on a damaged copy: a kit input buffer without its cell, an input of ours on an undriven net, the parasitics of a net of ours cut from the SPEF, the other RC corner's SPEF, the netlist without one of our instances, ... | `BlockReport.failures` | each names its term and no other; the sign-off's report none |
+| min against max | each of the 79 places that take a least or greatest value (23 of them the compactor's and the row frame's, judged by every cell built: LEF equal to the committed one, kit DRC and LVS, or by unit tests), min and max exchanged in a copy of the tree; the characterizer's default timing group turned from max to min (`tests/patches/default-group-min.patch`) | their unit tests on unequal inputs in both orders | every copy fails its tests (pytest exit 1); the unswapped copy passes |
 
 ## Sign-off cost (make bench-signoff)
 
