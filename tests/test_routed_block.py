@@ -302,37 +302,30 @@ def sta_cases(block, just_past):
     return out
 
 
+# setup: the period cut, which moves WNS and leaves WHS; hold: the hold uncertainty, the reverse
+SLACKS = {"setup": ("sta_wns", "wns", "the clock period cut by"),
+          "hold": ("sta_whs", "whs", "a hold uncertainty of")}
+
+
+@pytest.mark.parametrize("check", list(SLACKS))
 @pytest.mark.parametrize("corner", CORNERS)
-def test_just_past_setup(block, sta_cases, just_past, corner):
-    """The clock period cut by WNS + 0.01 ns fails the corner's gate on setup alone; cut by
-    WNS - 0.01 ns it passes; WNS moves by the cut and WHS not at all."""
-    wns = block.sta_wns[corner]
-    for side, cut in (("fail", wns + NEAR), ("pass", wns - NEAR)):
-        st = sta_cases[(corner, "setup", side)]
+def test_just_past_slack(block, sta_cases, just_past, corner, check):
+    """Setup: the clock period cut by WNS + 0.01 ns; hold: a hold uncertainty of WHS + 0.01 ns.
+    Either fails the corner's gate on that check alone; by the slack - 0.01 ns it passes; the
+    slack moves by exactly that much and the other check's slack not at all."""
+    field, attr, how = SLACKS[check]
+    other_field, other_attr, _ = SLACKS["hold" if check == "setup" else "setup"]
+    slack = getattr(block, field)[corner]
+    for side, x in (("fail", slack + NEAR), ("pass", slack - NEAR)):
+        st = sta_cases[(corner, check, side)]
         assert st.spef == block.sta_spef[corner]
-        assert st.wns == pytest.approx(wns - cut, abs=SHIFT_TOL), (side, st.wns, wns, cut)
-        assert st.whs == pytest.approx(block.sta_whs[corner], abs=SHIFT_TOL), (side, st.whs)
-    _note(just_past, f"{corner} setup: WNS {wns} ns; period cut by WNS+0.01 -> WNS "
-                     f"{sta_cases[(corner, 'setup', 'fail')].wns} (fails), WNS-0.01 -> "
-                     f"{sta_cases[(corner, 'setup', 'pass')].wns} (passes)")
-    assert _with_sta(block, sta_cases[(corner, "setup", "fail")]).failures() == [f"{corner} setup"]
-    assert _with_sta(block, sta_cases[(corner, "setup", "pass")]).failures() == []
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_just_past_hold(block, sta_cases, just_past, corner):
-    """A hold uncertainty of WHS + 0.01 ns fails the corner's gate on hold alone; WHS - 0.01 ns
-    passes; WHS moves by the uncertainty and WNS not at all."""
-    whs = block.sta_whs[corner]
-    for side, x in (("fail", whs + NEAR), ("pass", whs - NEAR)):
-        st = sta_cases[(corner, "hold", side)]
-        assert st.whs == pytest.approx(whs - x, abs=SHIFT_TOL), (side, st.whs, whs, x)
-        assert st.wns == pytest.approx(block.sta_wns[corner], abs=SHIFT_TOL), (side, st.wns)
-    _note(just_past, f"{corner} hold: WHS {whs} ns; hold uncertainty WHS+0.01 -> WHS "
-                     f"{sta_cases[(corner, 'hold', 'fail')].whs} (fails), WHS-0.01 -> "
-                     f"{sta_cases[(corner, 'hold', 'pass')].whs} (passes)")
-    assert _with_sta(block, sta_cases[(corner, "hold", "fail")]).failures() == [f"{corner} hold"]
-    assert _with_sta(block, sta_cases[(corner, "hold", "pass")]).failures() == []
+        assert getattr(st, attr) == pytest.approx(slack - x, abs=SHIFT_TOL), (side, st, slack, x)
+        assert getattr(st, other_attr) == pytest.approx(getattr(block, other_field)[corner], abs=SHIFT_TOL)
+    fail, ok = sta_cases[(corner, check, "fail")], sta_cases[(corner, check, "pass")]
+    _note(just_past, f"{corner} {check}: {attr.upper()} {slack} ns; {how} {attr.upper()}+0.01 -> "
+                     f"{getattr(fail, attr)} (fails), {attr.upper()}-0.01 -> {getattr(ok, attr)} (passes)")
+    assert _with_sta(block, fail).failures() == [f"{corner} {check}"]
+    assert _with_sta(block, ok).failures() == []
 
 
 @pytest.mark.parametrize("kind", list(NEAR_LIMIT))
