@@ -13,8 +13,6 @@ applies the swap to a copy of the tree and runs them).
 Not a site: bench.tstep's min(TSTEP_MAX, ...) (the simulator's print step, not a figure; its
 exemption is in tests/test_min_max.py).
 """
-import contextlib
-import signal
 from pathlib import Path
 
 import pytest
@@ -94,21 +92,6 @@ SITES = [
     minmax.Site(FILEIO, "if n == min(len(a), len(b)) and",
                 _t("test_first_difference_of_a_prefix_is_at_the_shorter_length")),
 ]
-
-
-@contextlib.contextmanager
-def deadline(seconds=2.0):
-    """Fail (not hang) if the block runs longer than `seconds`: a greedy cover that picks a
-    prime covering nothing never finishes."""
-    def expire(signum, frame):
-        raise TimeoutError(f"did not finish within {seconds} s")
-    old = signal.signal(signal.SIGALRM, expire)
-    signal.setitimer(signal.ITIMER_REAL, seconds)
-    try:
-        yield
-    finally:
-        signal.setitimer(signal.ITIMER_REAL, 0)
-        signal.signal(signal.SIGALRM, old)
 
 
 def _corner(slews_ns, loads_pf):
@@ -308,9 +291,8 @@ def test_liberty_cover_takes_the_prime_covering_most(on, want):
     """The Liberty function/three_state minimiser completes its cover with the prime covering
     the most minterms left (a 3-term expression; a lesser prime first would give 4), whether
     that prime comes before or after the lesser candidates. Taking the least instead picks a
-    prime that covers nothing left and never ends: the deadline makes that a failure."""
-    with deadline():
-        got = minimise(4, on)
+    prime that covers nothing left, which the minimiser refuses (CharError) rather than loop."""
+    got = minimise(4, on)
     assert got == want
     names = ("A", "B", "C", "D")
     assert len(_sop(names, got).split("|")) == 3
@@ -326,11 +308,10 @@ def test_liberty_cover_takes_the_prime_covering_most(on, want):
 def test_verilog_cover_takes_the_cube_covering_most(minterms, want):
     """The Verilog view's state-dependent paths: the greedy cover takes, at each step, the cube
     covering the most minterms left (the larger cube first, then second, among candidates).
-    Taking the least instead picks a cube that covers nothing left and never ends: the
-    deadline makes that a failure."""
+    Taking the least instead picks a cube that covers nothing left, which the cover refuses
+    (VerilogError) rather than loop."""
     for ms in (minterms, minterms[::-1]):
-        with deadline():
-            assert V._cubes(ms, 3) == want
+        assert V._cubes(ms, 3) == want
 
 
 # ---------- Verilog view: delays ----------

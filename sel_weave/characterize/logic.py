@@ -148,8 +148,11 @@ def minimise(n: int, on: Sequence[int], dc: Sequence[int] = ()) -> List[Tuple[in
     while left:
         best = max(primes, key=lambda p: (len([m for m in left if _covers(p, m)]),
                                           bin(p[0]).count("1"), -primes.index(p)))
+        done = {m for m in left if _covers(best, m)}
+        if not done:     # every minterm has a prime, so the best covers one: never loop forever
+            raise CharError(f"prime cover stalled with minterms {sorted(left)} left")
         cover.append(best)
-        left -= {m for m in left if _covers(best, m)}
+        left -= done
     return sorted(cover, key=lambda p: primes.index(p))
 
 

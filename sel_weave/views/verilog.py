@@ -82,8 +82,11 @@ def _cubes(minterms, nvars) -> List[Tuple]:
     order = sorted(primes, key=lambda c: (sum(x is not None for x in c), str(c)))
     while todo:
         best = max(order, key=lambda c: sum(covers(c, m) for m in todo))
+        left = {m for m in todo if not covers(best, m)}
+        if left == todo:     # every minterm has a prime, so the best covers one: never loop forever
+            raise VerilogError(f"cube cover stalled with {sorted(todo, key=str)} left")
         cover.append(best)
-        todo = {m for m in todo if not covers(best, m)}
+        todo = left
     return cover
 
 
