@@ -1,10 +1,10 @@
-# Sign-off summary (last full run: clean-clone CI at 22d4c7d, 8 cores, 2026-12-17): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI at fac8998, 8 cores, 2026-12-17): 24/24 cells pass every CI check
 
 CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at five points a table: 2 cores (`taskset -c 0,1`, nproc 2) at a1a2664: 682 passed, 0 skipped, 0 failed; pytest 3918 s, CI wall time 3997 s (66.6 min; the regeneration 1053 s typ + 1072 s slow). 8 cores at 22d4c7d: 677 passed and 5 errors (test_figures: the figure check still passed the re-simulation's removed sample flag; fixed at a1a2664, test_figures and test_library then passed alone), CI wall time 1993 s (33.2 min). 8 cores at f3b5dd7 (docs only after a1a2664): 682 passed, 0 skipped, 0 failed; pytest 1401 s, CI wall time 1428 s (23.8 min; the regeneration 330 s typ + 333 s slow). Past the 60-minute CI limit and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at 22d4c7d.
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
-nproc 8; wall time: cells 388.4 s, library 1.1 s, routed block 144.9 s, total 534.3 s.
+nproc 8; wall time: cells 353.4 s, library 1.1 s, routed block 137.8 s, total 492.3 s.
 
 Liberty: the cell's entries in both committed files (typ, slow; the four corners and the middle of each table, every
 entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic
@@ -13,42 +13,42 @@ bench's floor (ten floors from zero).
 
 | cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.0% | 135 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 146 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 198 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 150 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 149 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 208 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.7% | 151 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.5% | 188 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 233 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.3% | 94 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 131 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 166 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 43 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 65 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.7% | 109 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.1% | 39 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 0.9% | 74 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.0% | 102 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 46 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 69 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.2% | 94 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.5% | 39 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.0% | 58 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.9% | 80 |
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.0% | 123 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 136 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 179 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 118 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 140 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 174 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.7% | 124 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.5% | 160 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 184 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.3% | 87 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 103 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 132 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 42 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 54 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.7% | 91 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.1% | 40 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 0.9% | 62 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.0% | 83 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 40 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 55 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.2% | 84 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.5% | 43 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.0% | 52 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.9% | 85 |
 
-Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 33.7 s, LVS 12.0 s; markers outside every layout: 0; library top in the LVS: ok.
+Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 30.0 s, LVS 8.0 s; markers outside every layout: 0; library top in the LVS: ok.
 
 Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors; cells not meeting their neighbours exactly: 0.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
 
-Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
-Block stages (s): prepare 1, synth 5, floorplan 8, place 10, cts 7, route 47, finish 13, drc 41, lvs 13, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 145
+Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, antenna nets 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
+Block stages (s): prepare 0, synth 6, floorplan 9, place 11, cts 6, route 32, finish 14, antenna 0, drc 45, lvs 14, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 138
 
-Cell-stage time summed over cells (s): build 0, function 19, pex 12, pex_sim_tt 89, pex_sim_ss 88, novelty 0, liberty 2559
+Cell-stage time summed over cells (s): build 0, function 16, pex 12, pex_sim_tt 81, pex_sim_ss 79, novelty 0, liberty 2200
 
-## Just-past cases (CI at a1a2664, fault seed 1729): every damaged copy caught, every original passing in the same run
+## Just-past cases (CI at a1a2664, fault seed 1729; the routed block's rows from setup down and min against max at fac8998): every damaged copy caught, every original passing in the same run
 
 The fault suite puts every damaged copy beside every original (all 24 release cells) in ONE library kit DRC and ONE kit LVS run (51 layouts: 12.1 s and 5.2 s at 8 cores).
 
