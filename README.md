@@ -69,8 +69,8 @@ netlist's lines, the bench source, the ngspice runner: `engine._cache_key`), so 
 any batch system as they are: a SLURM job array over the job list, or an existing cluster
 engine, each task writing its result under its key, and one assembly step that renders the
 Liberty from the keyed results. The project does not ship a scheduler of its own.
-*CI's budget.* The whole regeneration is 35 of the 67 min of the 2-core CI today (a1a2664;
-59 of 85 min in a run on a busier machine): on 2 cores CI is past the project's 60-minute limit, a row of
+*CI's budget.* The whole regeneration is 32 of the 61 min of the 2-core CI today (a517335;
+35 of 67 min at a1a2664, 59 of 85 min in a run on a busier machine): on 2 cores CI is past the project's 60-minute limit, a row of
 `docs/unmet.md`, and the regeneration grows with cells x corners (`docs/characterization-time.md`
 projects 80 cells x 6 corners). To fit the limit again, and as cells and corners grow, CI
 will regenerate in full every cell whose key changed (a netlist, the bench or the runner) at

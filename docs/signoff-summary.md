@@ -1,6 +1,6 @@
 # Sign-off summary (last full run: clean-clone CI at fac8998, 8 cores, 2026-12-17): 24/24 cells pass every CI check
 
-CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at five points a table: 2 cores (`taskset -c 0,1`, nproc 2) at a1a2664: 682 passed, 0 skipped, 0 failed; pytest 3918 s, CI wall time 3997 s (66.6 min; the regeneration 1053 s typ + 1072 s slow). 8 cores at 22d4c7d: 677 passed and 5 errors (test_figures: the figure check still passed the re-simulation's removed sample flag; fixed at a1a2664, test_figures and test_library then passed alone), CI wall time 1993 s (33.2 min). 8 cores at f3b5dd7 (docs only after a1a2664): 682 passed, 0 skipped, 0 failed; pytest 1401 s, CI wall time 1428 s (23.8 min; the regeneration 330 s typ + 333 s slow). Past the 60-minute CI limit and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at 22d4c7d.
+CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at five points a table: 2 cores (`taskset -c 0,1`, nproc 2) at a517335: 816 passed, 0 skipped, 0 failed; pytest 3599 s, CI wall time 3638 s (60.6 min; the regeneration 959 s typ + 984 s slow). 8 cores at fac8998 (the tests' changes after it are a merge of the setup and hold cases into one test and the covers' guard): 816 passed, 0 skipped, 0 failed; pytest 1636 s, CI wall time 1679 s (28.0 min; the regeneration 316 s typ + 346 s slow). Earlier: 2 cores 3997 s at a1a2664 (682 passed), 8 cores 1428 s at f3b5dd7 (682 passed). Past the 60-minute CI limit (by 38 s) and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at fac8998.
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
