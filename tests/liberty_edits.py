@@ -19,6 +19,7 @@ class Table:
     path: Tuple[str, ...]         # enclosing groups: ('pin(X)', 'timing()', ...)
     context: Tuple[Tuple[str, str], ...]   # attributes of the enclosing timing/power group
     rows: Tuple[int, int]         # line numbers of the first and last value row
+    group: int = -1               # line number of the enclosing group's opening (timing, internal_power)
 
     def attr(self, name: str):
         return dict(self.context).get(name)
@@ -37,13 +38,13 @@ def _cell_span(lines: List[str], cell: str) -> Tuple[int, int]:
 def tables_of(text: str, cell: str) -> List[Table]:
     lines = text.split("\n")
     start, end = _cell_span(lines, cell)
-    stack: List[Tuple[str, Dict[str, str]]] = []
+    stack: List[Tuple[str, Dict[str, str], int]] = []
     out, i = [], start + 1
     while i < end:
         line = lines[i]
         m = _OPEN.match(line)
         if m:
-            stack.append((f"{m.group(1)}({m.group(2)})", {}))
+            stack.append((f"{m.group(1)}({m.group(2)})", {}, i))
         elif line.strip() == "}":
             stack.pop()
         elif line.strip() == "values ( \\":
@@ -51,9 +52,9 @@ def tables_of(text: str, cell: str) -> List[Table]:
             j = first
             while _ROW.match(lines[j]):
                 j += 1
-            parent = next((a for name, a in reversed(stack[:-1]) if not name.startswith("pin(")), {})
-            out.append(Table(stack[-1][0].split("(")[0], tuple(n for n, _ in stack[:-1]),
-                             tuple(sorted(parent.items())), (first, j - 1)))
+            parent = next((a for name, a, _ in reversed(stack[:-1]) if not name.startswith("pin(")), {})
+            out.append(Table(stack[-1][0].split("(")[0], tuple(n for n, _, _ in stack[:-1]),
+                             tuple(sorted(parent.items())), (first, j - 1), stack[-2][2]))
             i = j
             continue
         else:
@@ -135,3 +136,54 @@ def pins_with(text: str, cell: str, attr: str) -> List[str]:
 
 def cells_of(text: str) -> List[str]:
     return re.findall(r"^  cell \((\w+)\) \{$", text, re.M)
+
+
+def swap_attrs(text: str, cell: str, pin: str, a: str, b: str) -> str:
+    """The text with the values of attributes `a` and `b` of one pin exchanged (simple
+    attributes such as rise_capacitance, or complex ones such as rise_capacitance_range)."""
+    lines = text.split("\n")
+    start, end = _cell_span(lines, cell)
+    head = lines.index(f"    pin ({pin}) {{", start)
+    at = {}
+    for i in range(head + 1, end):
+        if lines[i] == "    }":
+            break
+        m = re.match(r"^      (\w+) (: .*;|\(.*\);)$", lines[i])
+        if m and m.group(1) in (a, b):
+            at[m.group(1)] = (i, m.group(2))
+    if set(at) != {a, b}:
+        raise ValueError(f"{cell} pin {pin} lacks {({a, b} - set(at))}")
+    (ia, va), (ib, vb) = at[a], at[b]
+    lines[ia], lines[ib] = f"      {a} {vb}", f"      {b} {va}"
+    return "\n".join(lines)
+
+
+def swap_tables(text: str, pairs: List[Tuple[Table, Table]]) -> str:
+    """The text with the value rows of each pair of tables (t, u) of the same shape exchanged,
+    line for line as written."""
+    lines = text.split("\n")
+    for t, u in pairs:
+        a, b = range(t.rows[0], t.rows[1] + 1), range(u.rows[0], u.rows[1] + 1)
+        if len(a) != len(b):
+            raise ValueError(f"tables at lines {t.rows[0]} and {u.rows[0]} differ in shape")
+        for i, j in zip(a, b):
+            lines[i], lines[j] = lines[j], lines[i]
+    return "\n".join(lines)
+
+
+# The two tables of one group that differ only in their edge.
+EDGE_TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+               "power": ("rise_power", "fall_power")}
+
+
+def edge_table_pairs(text: str, cell: str, family: str) -> List[Tuple[Table, Table]]:
+    """(rise table, fall table) of every group of `cell` that holds both tables of `family`."""
+    r, f = EDGE_TABLES[family]
+    tabs = tables_of(text, cell)
+    out = []
+    for t in tabs:
+        if t.kind == r:
+            u = [x for x in tabs if x.kind == f and x.group == t.group]
+            if u:
+                out.append((t, u[0]))
+    return out

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from liberty_edits import (cells_of, edit_attr, edit_rows, pins_with, rows_of, swap_index_lines,
-                           swap_range, tables_of)
+from liberty_edits import (cells_of, edge_table_pairs, edit_attr, edit_rows, pins_with, rows_of, swap_attrs,
+                           swap_index_lines, swap_range, swap_tables, tables_of)
 from sel_weave import nproc
 from sel_weave.verify import resim
 from sel_weave.verify.damage import LIBERTY_DAMAGES, damage_liberty
@@ -89,6 +89,9 @@ def test_damaged_copy_is_caught(bench, kind):
 # (entry, multiple of the re-simulated value, caught): just past each tolerance on both sides,
 # and just inside it. Tables are scaled whole: the multiple applies to the Liberty values, which
 # agree with the bench to 0.5 % there (asserted), so 1.055 lands past 5 % and 1.045 inside.
+# What is judged is the entries' term of the verdict: a rise table scaled alone may also put
+# rise and fall in the wrong order (power x1.14: A->Z rise_power 2.29 fJ above fall 2.12 fJ at
+# the first point, re-simulated 2.01 below 2.12), the edge pairs' own term, tested apart.
 MARGINS = [("delay", 1.055, True), ("delay", 0.945, True), ("delay", 1.045, False), ("delay", 0.955, False),
            ("power", 1.16, True), ("power", 0.84, True), ("power", 1.14, False), ("power", 0.86, False),
            ("capacitance", 1.155, True), ("capacitance", 0.845, True),
@@ -113,7 +116,8 @@ def test_tolerance_just_past(bench, entry, multiple, caught):
     dst = WORK / "margin" / f"{entry}-{multiple}" / LIBS[0].name
     damage_liberty(LIBS[0], dst, MARGIN_CELL, "scale", factor=factor, entry=entry)
     r = resim.check([dst], cells, WORK / "sim", jobs, cache=cache)[0]
-    assert r.ok is not caught, "\n".join(r.failures[:5]) or "passed"
+    assert not r.findings, r.findings
+    assert bool(_off(r)) is caught, "\n".join(e.describe() for e in _off(r)[:5]) or "no entry off"
 
 
 def test_wrong_library_name_is_one_line(tmp_path):
@@ -318,3 +322,150 @@ def test_load_limit_takes_the_largest_transition_in_either_order():
     reqs, figs = [r for r, _ in items], [f for _, f in items]
     assert resim._load_limit(reqs, figs, 10.0) == 3.0          # never reached: the last load
     assert resim._load_limit(reqs, figs, 0.5) == 1.0           # past already at the first load
+
+
+# ---------------------------------------------------------------- rise against fall
+
+def test_edge_pair_order_just_past_each_side():
+    """An EdgePair fails where the re-simulated edges differ by more than the floor (decided)
+    and the Liberty orders them the other way or writes them equal; each edge larger in turn
+    (both orders), the simulated difference one hundredth of the floor past and short of it,
+    the Liberty difference just past zero on either side."""
+    floor = resim.FLOOR["cap"]
+
+    def pair(lib_rise, lib_fall, sim_rise, sim_fall):
+        e = [resim.Entry("c", f"input {d}_capacitance", "A", lib, sim, resim.POWER_TOL, floor)
+             for d, lib, sim in (("rise", lib_rise, sim_rise), ("fall", lib_fall, sim_fall))]
+        return resim.EdgePair(*e)
+    c, past, short, tiny = 3e-15, 1.01 * floor, 0.99 * floor, 1e-21
+    for sign in (1, -1):                       # rise above fall, then fall above rise
+        # decided (just past the floor): the Liberty's order must be the simulation's
+        assert pair(c + sign * tiny, c, c + sign * past, c).ok
+        assert not pair(c - sign * tiny, c, c + sign * past, c).ok
+        assert not pair(c, c, c + sign * past, c).ok                 # written equal
+        # undecided (just short of the floor): any order passes
+        assert pair(c - sign * tiny, c, c + sign * short, c).ok
+        assert pair(c, c, c + sign * short, c).ok
+        assert pair(c - sign * past, c, c + sign * short, c).decided is False
+
+
+def test_result_fails_on_each_term_alone():
+    """A Result fails on a structural finding alone, on one entry alone, and on one edge
+    pair alone; each failure is named."""
+    good = resim.Entry("c", "input rise_capacitance", "A", 3.2e-15, 3.2e-15, 0.15, 0.02e-15)
+    fall = resim.Entry("c", "input fall_capacitance", "A", 3.0e-15, 3.0e-15, 0.15, 0.02e-15)
+    off = resim.Entry("c", "input capacitance", "A", 4.0e-15, 3.1e-15, 0.15, 0.02e-15)
+    swapped = resim.EdgePair(resim.Entry("c", "input rise_capacitance", "A", 3.0e-15, 3.2e-15, 0.15, 0.02e-15),
+                             resim.Entry("c", "input fall_capacitance", "A", 3.2e-15, 3.0e-15, 0.15, 0.02e-15))
+    base = dict(lib=Path("x.lib"), corner="typ")
+    assert resim.Result(entries=[good, fall], findings=[], edges=[resim.EdgePair(good, fall)], **base).ok
+    alone = {"finding": resim.Result(entries=[good, fall], findings=[resim.Finding("c", "X: no group")],
+                                     edges=[resim.EdgePair(good, fall)], **base),
+             "entry": resim.Result(entries=[good, fall, off], findings=[], edges=[resim.EdgePair(good, fall)], **base),
+             "edge": resim.Result(entries=[good, fall], findings=[], edges=[swapped], **base)}
+    for term, r in alone.items():
+        assert not r.ok and len(r.failures) == 1, (term, r.failures)
+    assert "rise and fall in the wrong order" in alone["edge"].failures[0]
+    assert alone["edge"].failures[0].startswith("c input rise_capacitance A against input fall_capacitance A")
+
+
+CASES = REPO.parent / "shared" / "cases"
+
+
+def _all_cells(signoff):
+    cells, cache = {}, {}
+    for name, (cell, sims) in signoff.resim_runs.items():
+        cells[name] = cell
+        cache.update(sims)
+    return cells, cache
+
+
+def _failing_edges(r):
+    return {(p.rise.cell, p.rise.kind, p.rise.where) for p in r.edges if not p.ok}
+
+
+def test_case_cap_edge(signoff):
+    """../shared/cases/c-r1-cap-edge: the committed typ file with sw_einv_cm_2 Z's rise and
+    fall capacitance (and their ranges) exchanged, as its before.txt and after.txt give them:
+    the copy fails on that pin's rise/fall pairs alone, and the committed files pass in the
+    same run."""
+    case = CASES / "c-r1-cap-edge"
+    before, after = (case / "before.txt").read_text(), (case / "after.txt").read_text()
+    text = LIBS[0].read_text()
+    assert text.count(before) == 1, "the case's lines are not in the committed typ Liberty"
+    dst = WORK / "case-cap-edge" / LIBS[0].name
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(text.replace(before, after))
+    cells, cache = _all_cells(signoff)
+    name = "sw_einv_cm_2"
+    r, *originals = resim.check([dst, *LIBS], {name: cells[name]}, WORK / "sim", 1, cache=cache)
+    assert all(o.ok for o in originals), [o.failures[:3] for o in originals]
+    assert not r.ok
+    assert _failing_edges(r) == {(name, "output rise_capacitance", "Z"),
+                                 (name, "output rise_capacitance_range max", "Z")}, r.failures
+    assert len(r.failures) == 2 and all(f.startswith(f"{name} output rise_capacitance") and " Z against " in f
+                                        for f in r.failures), r.failures
+
+
+def _exchanged(text, family):
+    """The text with every pair of one family exchanged in every cell: rise and fall
+    capacitance with their ranges on every pin ('capacitance'), or the two tables of every
+    group that holds both ('delay', 'transition', 'power')."""
+    pairs = []
+    for cell in cells_of(text):
+        if family == "capacitance":
+            for pin in pins_with(text, cell, "rise_capacitance"):
+                text = swap_attrs(text, cell, pin, "rise_capacitance", "fall_capacitance")
+                text = swap_attrs(text, cell, pin, "rise_capacitance_range", "fall_capacitance_range")
+        else:
+            pairs += edge_table_pairs(text, cell, family)
+    return swap_tables(text, pairs)
+
+
+# Which pairs each family's exchange reaches (by the rise entry's type).
+FAMILY_KINDS = {"capacitance": ("input rise_capacitance", "output rise_capacitance"),
+                "delay": ("combinational cell_rise", "three_state_enable cell_rise", "three_state_disable cell_rise"),
+                "transition": ("combinational rise_transition", "three_state_enable rise_transition",
+                               "three_state_disable rise_transition"),
+                "power": ("internal_power arc", "internal_power enable")}
+
+
+@pytest.mark.parametrize("family", sorted(FAMILY_KINDS))
+@pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
+def test_every_edge_pair_exchanged_is_caught(signoff, k, family):
+    """Every pair of one family exchanged in every cell of one file: the re-simulation names
+    every pair whose re-simulated edges differ by more than the bench's floor (read from
+    the entries, not from EdgePair), and no pair of another family; the committed file has
+    no pair in the wrong order."""
+    cells, cache = _all_cells(signoff)
+    committed = resim.check([LIBS[k]], cells, WORK / "sim", 1, cache=cache)[0]
+    assert committed.ok, committed.failures[:5]
+    text = LIBS[k].read_text()
+    dst = WORK / "edges" / family / LIBS[k].name
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(_exchanged(text, family))
+    r = resim.check([dst], cells, WORK / "sim", 1, cache=cache)[0]
+    want = {(p.rise.cell, p.rise.kind, p.rise.where) for p in committed.edges
+            if p.rise.kind.startswith(FAMILY_KINDS[family])
+            and abs(p.rise.simulated - p.fall.simulated) > resim.FLOOR[{"delay": "delay", "transition": "delay",
+                                                                        "power": "power"}.get(family, "cap")]}
+    assert len(want) > 20, want
+    assert _failing_edges(r) == want, sorted(_failing_edges(r) ^ want)[:5]
+    if family == "capacitance":      # every value within its own 15 %: the order alone catches it
+        assert all(e.ok for e in r.entries) and not r.findings, r.failures[:5]
+
+
+def test_one_power_group_exchanged_alone(signoff):
+    """rise_power and fall_power of ONE internal_power group exchanged (sw_mux2_cm_1 A0->X
+    when !A1&!S, 8.80 against 8.53 fJ at 96.6 ps and 23.4 fF): that group's decided points
+    fail and nothing else; the other corner's committed file passes in the same call."""
+    text = LIBS[0].read_text()
+    (t, u), = [(t, u) for t, u in edge_table_pairs(text, "sw_mux2_cm_1", "power")
+               if t.attr("related_pin") == "A0" and t.attr("when") == "!A1&!S"]
+    cells, cache = _all_cells(signoff)
+    r, other = _check_copy((cells, cache, None, 1), "one-power-group", 0, swap_tables(text, [(t, u)]))
+    assert other.ok, other.failures[:5]
+    bad = _failing_edges(r)
+    assert bad and all(c == "sw_mux2_cm_1" and w.startswith("A0->X when '!A1&!S' rise_power")
+                       for c, _, w in bad), r.failures[:5]
+    assert not _off(r) and not r.findings, r.failures[:5]

@@ -35,6 +35,16 @@ Measured, per sampled point (seconds, farads, joules, watts):
                nearest 100 ps, smallest table load, every side state (mean, min, max);
   Z capacitance a source ramps a floating output through the ammeter: charge / VDD;
   leakage      VDD * DC current of VDD in the `when` state.
+
+Rise against fall: two entries of one place that differ only in their edge (cell_rise and
+cell_fall of one timing group at one table point, rise_ and fall_transition, rise_ and
+fall_power of one internal_power group, rise_ and fall_capacitance of one pin and the min and
+the max of their ranges) are also judged as a pair (EdgePair). Where the re-simulated edges
+differ by more than the bench's resolution for that quantity (FLOOR), the Liberty must order
+them the same way. Each entry's own tolerance cannot do this: two edges that differ by less
+than it (a pin's rise and fall capacitance by 1-5 %, against 15 %) pass it exchanged. Passive
+and disable energies have no pair: a passive toggle's cycle energy is split evenly between its
+edges (above), and a disable group holds the disabling edge alone.
 """
 import argparse
 import itertools
@@ -44,7 +54,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
@@ -596,6 +606,51 @@ class Entry:
 
 
 @dataclass(frozen=True)
+class EdgePair:
+    """Two entries of one place that differ only in their edge: the Liberty's rise - fall
+    against the re-simulated rise - fall. Where the re-simulated edges differ by more than the
+    entries' floor (the bench's resolution near zero), the order is decided, and the Liberty
+    must give it the same sign: two edges exchanged, or written equal, fail."""
+    rise: Entry
+    fall: Entry
+
+    @property
+    def kind(self) -> str:
+        """The pair's entry type: 'input rise_capacitance / fall_capacitance', 'internal_power arc'."""
+        r, f = self.rise.kind.split(), self.fall.kind.split()
+        if len(r) != len(f):
+            return f"{self.rise.kind} / {self.fall.kind}"
+        return " ".join(a if a == b else f"{a} / {b}" for a, b in zip(r, f))
+
+    @property
+    def liberty(self) -> float:
+        return self.rise.liberty - self.fall.liberty
+
+    @property
+    def simulated(self) -> float:
+        return self.rise.simulated - self.fall.simulated
+
+    @property
+    def decided(self) -> bool:
+        return abs(self.simulated) > self.rise.floor
+
+    @property
+    def ok(self) -> bool:
+        return not self.decided or self.liberty * self.simulated > 0
+
+    def describe(self) -> str:
+        r, f = self.rise, self.fall
+
+        def order(d):
+            return "above" if d > 0 else "below" if d < 0 else "equal to"
+        return (f"{r.cell} {r.kind} {r.where} against {f.kind} {f.where}: the Liberty's rise "
+                f"{r.liberty:.4g} is {order(self.liberty)} its fall {f.liberty:.4g}, re-simulated "
+                f"{r.simulated:.4g} {order(self.simulated)} {f.simulated:.4g} (the edges differ by "
+                f"{abs(self.simulated):.3g}, past the bench's resolution {r.floor:.3g}): rise and fall "
+                "in the wrong order")
+
+
+@dataclass(frozen=True)
 class Finding:
     """A structural disagreement between the file and the cell's function (or itself)."""
     cell: str
@@ -668,11 +723,13 @@ class Checker:
         i2 = tab.complex("index_2") or (tmpl and tmpl.complex("index_2"))
         return L.floats(i1[0]), (L.floats(i2[0]) if i2 else [])
 
-    def _want(self, name, kind, where, value, reqs, how, cls):
-        """An entry to compare: Liberty `value` (SI) against `how` reduces the results of `reqs`."""
+    def _want(self, name, kind, where, value, reqs, how, cls, edge=None):
+        """An entry to compare: Liberty `value` (SI) against `how` reduces the results of `reqs`.
+        `edge` ('rise' or 'fall', place): the entry is that edge of the place, judged beside
+        the other edge of the same place too (EdgePair)."""
         for r in reqs:
             self.requests.setdefault(r, None)
-        self._plans.append((name, kind, where, value, list(reqs), how, cls))
+        self._plans.append((name, kind, where, value, list(reqs), how, cls, edge))
 
     # -- planning
     def plan(self):
@@ -755,11 +812,12 @@ class Checker:
         """A pin's capacitance, rise and fall capacitance (means over `reqs`, the input's side
         states or the states that float the output) and their ranges (min, max over them). A
         range must hold its mean between its min and max: exchanged, it fails whatever the
-        spread."""
+        spread. Rise and fall capacitance, and the min (max) of their ranges, are edge pairs."""
         s, f = self.sem, self.findings
         for attr, how in (("capacitance", ("mean_cap", "both")), ("rise_capacitance", ("mean_cap", "rise")),
                           ("fall_capacitance", ("mean_cap", "fall"))):
-            self._want(cell.name, f"{io} {attr}", pin, float(pg.attr(attr)) * s.cap, reqs, how, "cap")
+            edge = (how[1], f"{io} capacitance {pin}") if how[1] != "both" else None
+            self._want(cell.name, f"{io} {attr}", pin, float(pg.attr(attr)) * s.cap, reqs, how, "cap", edge)
         for attr, d in (("rise_capacitance_range", "rise"), ("fall_capacitance_range", "fall")):
             if pg.complex(attr) is None:
                 f.append(Finding(cell.name, f"{pin}: no {attr}"))
@@ -769,8 +827,10 @@ class Checker:
             if not lo <= mean <= hi:      # min and max exchanged, or a range that misses its mean
                 f.append(Finding(cell.name, f"{pin}: {attr} ({lo / s.cap:g}, {hi / s.cap:g}) is not (min, max) "
                                             f"around its {d}_capacitance {mean / s.cap:g}"))
-            self._want(cell.name, f"{io} {attr} min", pin, lo, reqs, ("min_cap", d), "cap")
-            self._want(cell.name, f"{io} {attr} max", pin, hi, reqs, ("max_cap", d), "cap")
+            self._want(cell.name, f"{io} {attr} min", pin, lo, reqs, ("min_cap", d), "cap",
+                       (d, f"{io} capacitance_range min {pin}"))
+            self._want(cell.name, f"{io} {attr} max", pin, hi, reqs, ("max_cap", d), "cap",
+                       (d, f"{io} capacitance_range max {pin}"))
 
     def _plan_max_capacitance(self, cell: Cell, pg, out: str):
         """max_capacitance: the largest load at which every transition of the pin at the
@@ -846,7 +906,9 @@ class Checker:
                     else:   # the definition: smallest table load, same value at every load
                         reqs = [Request(cell.name, "disable", rel, out, side, slew, i2[0] * s.cap) for side in sides]
                         how = (("rise" if rising else "fall"), "delay" if name.startswith("cell_") else "clamped")
-                self._want(cell.name, f"{tt} {name}", where, rows[i][j] * s.time, reqs, ("max",) + how, "delay")
+                edge = ("rise" if rising else "fall", f"{tt} {how[1]} {where}")
+                self._want(cell.name, f"{tt} {name}", where, rows[i][j] * s.time, reqs, ("max",) + how, "delay",
+                           edge)
 
     def _check_default(self, cell: Cell, out, rel, tt, groups):
         cond = [g for g in groups if g.attr("when")]
@@ -881,9 +943,10 @@ class Checker:
                     reqs = [Request(cell.name, "enable", rel, out, side, slew, load) for side, (_, d) in en.items()
                             if d == (1 if rising else 0)]
                 how = ("mean", "rise" if rising else "fall", "energy")
+                place = f"{rel}->{out} when '{when or '-'}' [{i}][{j}]"
                 self._want(cell.name, f"internal_power {'arc' if comb else 'enable'}",
                            f"{rel}->{out} when '{when or '-'}' {tab.type} [{i}][{j}]", rows[i][j] * s.energy,
-                           reqs, how, "power")
+                           reqs, how, "power", (how[1], f"internal_power {place}"))
 
     def _plan_input(self, cell: Cell, pg, pin: str):
         s, f = self.sem, self.findings
@@ -953,11 +1016,14 @@ class Checker:
                 self.requests[r] = fg
 
     def compare(self) -> "Result":
-        entries = []
-        for name, kind, where, value, reqs, how, cls in self._plans:
+        entries, places = [], {}
+        for name, kind, where, value, reqs, how, cls, edge in self._plans:
             sim = _reduce(self.requests, reqs, how)
             entries.append(Entry(name, kind, where, value, sim, TOL[cls], FLOOR[cls]))
-        return Result(self.path, self.sem.corner, entries, list(self.findings))
+            if edge:
+                places.setdefault((name, edge[1]), {})[edge[0]] = entries[-1]
+        edges = [EdgePair(p["rise"], p["fall"]) for p in places.values() if len(p) == 2]
+        return Result(self.path, self.sem.corner, entries, list(self.findings), edges)
 
 
 def slug(key) -> str:
@@ -1013,14 +1079,24 @@ class Result:
     corner: str
     entries: List[Entry]
     findings: List[Finding]
+    edges: List[EdgePair] = field(default_factory=list)
 
     @property
     def failures(self) -> List[str]:
-        return [f.describe() for f in self.findings] + [e.describe() for e in self.entries if not e.ok]
+        return ([f.describe() for f in self.findings] + [e.describe() for e in self.entries if not e.ok]
+                + [p.describe() for p in self.edges if not p.ok])
 
     @property
     def ok(self) -> bool:
         return not self.failures
+
+    def edge_counts(self) -> Dict[str, Tuple[int, int, int]]:
+        """Per pair type: (pairs, decided, in the wrong order)."""
+        out: Dict[str, Tuple[int, int, int]] = {}
+        for p in self.edges:
+            n, d, bad = out.get(p.kind, (0, 0, 0))
+            out[p.kind] = (n + 1, d + p.decided, bad + (not p.ok))
+        return out
 
     def worst(self) -> Dict[str, Tuple[float, float, int, int]]:
         """Per entry type: (lowest ratio, highest ratio, entries, near zero) of Liberty /
@@ -1104,15 +1180,23 @@ def report(results: Sequence[Result], title: str) -> str:
              f"{FLOOR['leak'] * 1e12:g} pW); max_capacitance {LIMIT_TOL:.1%} of the load at which the largest "
              "transition at the largest table slew reaches max_transition (the table's last load if it never "
              "does; a value past that load fails). Ratios are Liberty / re-simulation over the entries at "
-             "least ten floors from zero; the others (near zero) agree within their floor.", ""]
+             "least ten floors from zero; the others (near zero) agree within their floor.",
+             "Rise against fall: each pair of entries of one place that differ only in their edge (delays, "
+             "transitions, internal power of one arc, capacitances and their ranges' min and max) where the "
+             "re-simulated edges differ by more than the floor (\"decided\") must be in the same order in the "
+             "Liberty. Passive and disable energies have no such pair (a passive toggle's cycle energy is split "
+             "evenly between its edges by definition; a disable group holds the disabling edge alone).", ""]
     for r in results:
         lines += [f"## {r.lib.name} ({r.corner})", "",
                   "| entry type | entries | near zero | lowest ratio | highest ratio |", "|---|---|---|---|---|"]
         for kind, (lo, hi, n, z) in sorted(r.worst().items()):
             ratios = f"{lo:.3f} | {hi:.3f}" if n > z else "- | -"
             lines.append(f"| {kind} | {n} | {z} | {ratios} |")
-        lines += ["", f"{len(r.entries)} entries, {len(r.findings)} structural findings, "
-                      f"{len(r.failures)} failures.", ""]
+        lines += ["", "| rise against fall | pairs | decided | in the wrong order |", "|---|---|---|---|"]
+        for kind, (n, d, bad) in sorted(r.edge_counts().items()):
+            lines.append(f"| {kind} | {n} | {d} | {bad} |")
+        lines += ["", f"{len(r.entries)} entries, {len(r.edges)} rise/fall pairs, {len(r.findings)} structural "
+                      f"findings, {len(r.failures)} failures.", ""]
         lines += [f"- FAIL {x}" for x in r.failures[:200]]
         if r.failures:
             lines.append("")
