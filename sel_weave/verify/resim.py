@@ -1169,10 +1169,21 @@ def check(libs: Sequence[Path], cells: Dict[str, Cell], workdir: Path, jobs: int
 
 # ---------- report and command line ----------
 
-def report(results: Sequence[Result], title: str) -> str:
+def tree_commit() -> str:
+    """The commit the run was made at, as `git describe --always --dirty` gives it (a tree
+    with changes not committed says so); 'no git' where there is none."""
+    try:
+        p = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=REPO,
+                           capture_output=True, text=True)
+    except OSError:
+        return "no git"
+    return p.stdout.strip() if p.returncode == 0 and p.stdout.strip() else "no git"
+
+
+def report(results: Sequence[Result], title: str, commit: Optional[str] = None) -> str:
     """Markdown: per corner and entry type, how many entries, the lowest and highest ratio
-    Liberty / re-simulation, and every failure."""
-    lines = [f"# {title}", "",
+    Liberty / re-simulation, the rise/fall pairs, and every failure; `commit`, the run's."""
+    lines = [f"# {title}", ""] + ([f"Run at commit {commit}.", ""] if commit else []) + [
              "Every sampled Liberty entry beside the independent re-simulation (`sel_weave.verify.resim`),",
              f"on Magic-extracted netlists. Tolerances: delays and transitions {DELAY_TOL:.0%}, power, "
              f"capacitance and leakage {POWER_TOL:.0%} (or, near zero, within a floor: "
@@ -1226,7 +1237,7 @@ def main(argv=None) -> int:
     except SelWeaveError as e:
         print(f"resim: {e}", file=sys.stderr)
         return 2
-    text = report(results, "Liberty against an independent re-simulation")
+    text = report(results, "Liberty against an independent re-simulation", tree_commit())
     if a.report:
         tmp = a.report.with_suffix(".tmp")
         tmp.write_text(text)
