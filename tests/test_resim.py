@@ -372,19 +372,23 @@ def test_result_fails_on_each_term_alone():
 CASES = REPO.parent / "shared" / "cases"
 
 
-def _all_cells(signoff):
+@pytest.fixture(scope="module")
+def library(signoff):
+    """Every cell as the sign-off extracted and re-simulated it, and the committed files
+    checked on all of them: (cells, simulations, [typ result, slow result]). Damaged copies
+    simulate nothing new (their tables keep their axes)."""
     cells, cache = {}, {}
     for name, (cell, sims) in signoff.resim_runs.items():
         cells[name] = cell
         cache.update(sims)
-    return cells, cache
+    return cells, cache, resim.check(LIBS, cells, WORK / "sim", 1, cache=cache)
 
 
 def _failing_edges(r):
     return {(p.rise.cell, p.rise.kind, p.rise.where) for p in r.edges if not p.ok}
 
 
-def test_case_cap_edge(signoff):
+def test_case_cap_edge(library):
     """../shared/cases/c-r1-cap-edge: the committed typ file with sw_einv_cm_2 Z's rise and
     fall capacitance (and their ranges) exchanged, as its before.txt and after.txt give them:
     the copy fails on that pin's rise/fall pairs alone, and the committed files pass in the
@@ -396,7 +400,7 @@ def test_case_cap_edge(signoff):
     dst = WORK / "case-cap-edge" / LIBS[0].name
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.write_text(text.replace(before, after))
-    cells, cache = _all_cells(signoff)
+    cells, cache, _ = library
     name = "sw_einv_cm_2"
     r, *originals = resim.check([dst, *LIBS], {name: cells[name]}, WORK / "sim", 1, cache=cache)
     assert all(o.ok for o in originals), [o.failures[:3] for o in originals]
@@ -432,13 +436,13 @@ FAMILY_KINDS = {"capacitance": ("input rise_capacitance", "output rise_capacitan
 
 @pytest.mark.parametrize("family", sorted(FAMILY_KINDS))
 @pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
-def test_every_edge_pair_exchanged_is_caught(signoff, k, family):
+def test_every_edge_pair_exchanged_is_caught(library, k, family):
     """Every pair of one family exchanged in every cell of one file: the re-simulation names
     every pair whose re-simulated edges differ by more than the bench's floor (read from
     the entries, not from EdgePair), and no pair of another family; the committed file has
     no pair in the wrong order."""
-    cells, cache = _all_cells(signoff)
-    committed = resim.check([LIBS[k]], cells, WORK / "sim", 1, cache=cache)[0]
+    cells, cache, results = library
+    committed = results[k]
     assert committed.ok, committed.failures[:5]
     text = LIBS[k].read_text()
     dst = WORK / "edges" / family / LIBS[k].name
@@ -455,14 +459,14 @@ def test_every_edge_pair_exchanged_is_caught(signoff, k, family):
         assert all(e.ok for e in r.entries) and not r.findings, r.failures[:5]
 
 
-def test_one_power_group_exchanged_alone(signoff):
+def test_one_power_group_exchanged_alone(library):
     """rise_power and fall_power of ONE internal_power group exchanged (sw_mux2_cm_1 A0->X
     when !A1&!S, 8.80 against 8.53 fJ at 96.6 ps and 23.4 fF): that group's decided points
     fail and nothing else; the other corner's committed file passes in the same call."""
     text = LIBS[0].read_text()
     (t, u), = [(t, u) for t, u in edge_table_pairs(text, "sw_mux2_cm_1", "power")
                if t.attr("related_pin") == "A0" and t.attr("when") == "!A1&!S"]
-    cells, cache = _all_cells(signoff)
+    cells, cache, _ = library
     r, other = _check_copy((cells, cache, None, 1), "one-power-group", 0, swap_tables(text, [(t, u)]))
     assert other.ok, other.failures[:5]
     bad = _failing_edges(r)

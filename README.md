@@ -184,6 +184,30 @@ alone just past 15 % each side, `max_capacitance` x0.95 and x1.05 (x0.98 and, wh
 transition bounds it, x1.02 pass), every one of the 144 capacitance ranges of each file with its
 min and max exchanged.
 
+*Rise against fall.* Each entry's own tolerance (5 % for delays, 15 % for energies and
+capacitances) cannot see two edges exchanged when they differ by less than it: a pin's rise and
+fall capacitance differ by 1-5 %, most internal-power pairs by less than 15 %. So every pair of
+entries of one place that differ only in their edge is judged as a pair too: `cell_rise` and
+`cell_fall` of one timing group at one sampled point, `rise_transition` and `fall_transition`,
+`rise_power` and `fall_power` of one output arc (combinational or three-state enable),
+`rise_capacitance` and `fall_capacitance` of one pin, and the min and the max of their ranges.
+Where the re-simulated edges differ by more than the bench's floor for that quantity (its
+resolution near zero: 1 ps, 0.05 fJ, 0.02 fF), the Liberty must put them in the same order; in
+the wrong order or written equal, the pair fails and is named with both values. In the committed
+files (both corners) this decides 34 of the 72 pins' rise/fall capacitances, 2219 of the 2316
+pairs of each typ file's sampled points, and the order agrees on every one
+(`docs/liberty-resim.md`). A pair the floor does not decide (edges within 1 ps, 0.05 fJ or
+0.02 fF of each other) is not judged: exchanged, it moves no figure by more than the bench can
+measure. Passive and disable energies form no pair: a passive toggle's cycle energy is split
+evenly between its two edges by definition (in both benches), and a disable group holds its
+disabling edge alone. Damaged copies it must catch (tests/test_resim.py): `sw_einv_cm_2` Z's
+rise and fall capacitance exchanged (`../shared/cases/c-r1-cap-edge`, beside the committed
+files in the same run); in each file, every pin's rise and fall capacitance and ranges
+exchanged, every group's `cell_rise` and `cell_fall`, its transitions, and every output arc's
+`rise_power` and `fall_power` (each family in a copy of its own: exactly the decided pairs are
+named, no other); one power group alone (sw_mux2_cm_1 A0->X when `!A1&!S`). Like every entry,
+a pair is judged at the five sampled points of its tables only.
+
 ## Pipeline
 
 ```
