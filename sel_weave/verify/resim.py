@@ -1223,6 +1223,7 @@ def main(argv=None) -> int:
     ap.add_argument("--workdir", type=Path, default=REPO / "build" / "resim")
     ap.add_argument("--report", type=Path, help="write the markdown report here")
     a = ap.parse_args(argv)
+    commit = tree_commit()        # the tree the run starts from
     try:
         from ..cells import RELEASE
         from .kit import check_selected
@@ -1237,7 +1238,7 @@ def main(argv=None) -> int:
     except SelWeaveError as e:
         print(f"resim: {e}", file=sys.stderr)
         return 2
-    text = report(results, "Liberty against an independent re-simulation", tree_commit())
+    text = report(results, "Liberty against an independent re-simulation", commit)
     if a.report:
         tmp = a.report.with_suffix(".tmp")
         tmp.write_text(text)

@@ -1,7 +1,10 @@
 # Liberty against an independent re-simulation
 
+Run at commit 0f9a103.
+
 Every sampled Liberty entry beside the independent re-simulation (`sel_weave.verify.resim`),
 on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capacitance and leakage 15% (or, near zero, within a floor: 1 ps, 0.05 fJ, 0.02 fF, 0.5 pW); max_capacitance 2.5% of the load at which the largest transition at the largest table slew reaches max_transition (the table's last load if it never does; a value past that load fails). Ratios are Liberty / re-simulation over the entries at least ten floors from zero; the others (near zero) agree within their floor.
+Rise against fall: each pair of entries of one place that differ only in their edge (delays, transitions, internal power of one arc, capacitances and their ranges' min and max) where the re-simulated edges differ by more than the floor ("decided") must be in the same order in the Liberty. Passive and disable energies have no such pair (a passive toggle's cycle energy is split evenly between its edges by definition; a disable group holds the disabling edge alone).
 
 ## sel_weave_typ_1p20V_25C.lib (typ)
 
@@ -41,7 +44,24 @@ on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capac
 | three_state_enable fall_transition | 60 | 0 | 1.000 | 1.004 |
 | three_state_enable rise_transition | 60 | 0 | 1.000 | 1.003 |
 
-5472 entries, 0 structural findings, 0 failures.
+| rise against fall | pairs | decided | in the wrong order |
+|---|---|---|---|
+| combinational cell_rise / cell_fall | 600 | 584 | 0 |
+| combinational rise_transition / fall_transition | 600 | 542 | 0 |
+| input rise_capacitance / fall_capacitance | 60 | 28 | 0 |
+| input rise_capacitance_range / fall_capacitance_range max | 60 | 17 | 0 |
+| input rise_capacitance_range / fall_capacitance_range min | 60 | 29 | 0 |
+| internal_power arc | 600 | 517 | 0 |
+| internal_power enable | 60 | 59 | 0 |
+| output rise_capacitance / fall_capacitance | 12 | 6 | 0 |
+| output rise_capacitance_range / fall_capacitance_range max | 12 | 6 | 0 |
+| output rise_capacitance_range / fall_capacitance_range min | 12 | 0 | 0 |
+| three_state_disable cell_rise / cell_fall | 60 | 60 | 0 |
+| three_state_disable rise_transition / fall_transition | 60 | 60 | 0 |
+| three_state_enable cell_rise / cell_fall | 60 | 60 | 0 |
+| three_state_enable rise_transition / fall_transition | 60 | 59 | 0 |
+
+5472 entries, 2316 rise/fall pairs, 0 structural findings, 0 failures.
 
 ## sel_weave_slow_1p08V_125C.lib (slow)
 
@@ -81,5 +101,22 @@ on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capac
 | three_state_enable fall_transition | 60 | 0 | 1.000 | 1.002 |
 | three_state_enable rise_transition | 60 | 0 | 1.000 | 1.001 |
 
-5472 entries, 0 structural findings, 0 failures.
+| rise against fall | pairs | decided | in the wrong order |
+|---|---|---|---|
+| combinational cell_rise / cell_fall | 600 | 583 | 0 |
+| combinational rise_transition / fall_transition | 600 | 542 | 0 |
+| input rise_capacitance / fall_capacitance | 60 | 28 | 0 |
+| input rise_capacitance_range / fall_capacitance_range max | 60 | 17 | 0 |
+| input rise_capacitance_range / fall_capacitance_range min | 60 | 29 | 0 |
+| internal_power arc | 600 | 489 | 0 |
+| internal_power enable | 60 | 60 | 0 |
+| output rise_capacitance / fall_capacitance | 12 | 6 | 0 |
+| output rise_capacitance_range / fall_capacitance_range max | 12 | 6 | 0 |
+| output rise_capacitance_range / fall_capacitance_range min | 12 | 0 | 0 |
+| three_state_disable cell_rise / cell_fall | 60 | 60 | 0 |
+| three_state_disable rise_transition / fall_transition | 60 | 60 | 0 |
+| three_state_enable cell_rise / cell_fall | 60 | 60 | 0 |
+| three_state_enable rise_transition / fall_transition | 60 | 60 | 0 |
+
+5472 entries, 2316 rise/fall pairs, 0 structural findings, 0 failures.
 
