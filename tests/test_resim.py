@@ -118,6 +118,15 @@ def test_tolerance_just_past(bench, entry, multiple, caught):
     r = resim.check([dst], cells, WORK / "sim", jobs, cache=cache)[0]
     assert not r.findings, r.findings
     assert bool(_off(r)) is caught, "\n".join(e.describe() for e in _off(r)[:5]) or "no entry off"
+    # the rise entries scaled alone: the pair term fails exactly where the scaled rise now
+    # stands on the other side of its fall from the re-simulated order (power x1.14 and x1.16:
+    # four points)
+    scaled = {(e.cell, e.kind, e.where) for e in orig if entry == "delay" or "rise_power" in e.where}
+    crossed = {(p.rise.cell, p.rise.kind, p.rise.where) for p in results[0].edges
+               if (p.rise.cell, p.rise.kind, p.rise.where) in scaled
+               and p.decided and (factor * p.rise.liberty - p.fall.liberty) * p.simulated <= 0}
+    assert _failing_edges(r) == crossed, r.failures[:5]
+    assert len(crossed) == (4 if entry == "power" and multiple > 1 else 0), crossed
 
 
 def test_wrong_library_name_is_one_line(tmp_path):

@@ -65,11 +65,12 @@ The fault suite puts every damaged copy beside every original (all 24 release ce
 | library attribution | a marker in the gap between two layouts; one across a layout's edge | verify.library.attribute | both "in no layout": the run fails (tests/test_library.py) |
 | schematic function | one wrong vector; output held at 0.79 / 0.21 VDD (fail) and 0.81 / 0.19 VDD (pass) | DC functional check | exactly that vector; exactly the driven vectors (sw_mux2_cm_1, sw_einvn_tg_1) |
 | extracted function | the same on the Magic extraction | ngspice vs Verilog model | exactly the steps visiting that vector / those levels |
-| Liberty values, independent re-simulation (delays 5 %, power and capacitance 15 %) | a delay table x1.055 / x0.945 (fail) and x1.045 / x0.955 (pass); a power table x1.16 / x0.84 (fail) and x1.14 / x0.86 (pass); a pin capacitance at 1.155 / 0.845 of the simulated value (fail) and 1.145 / 0.855 (pass) | verify.resim (tests/test_resim.py, sw_einvn_cm_1) | exactly those: the committed files pass in the same run |
+| Liberty values, independent re-simulation (delays 5 %, power and capacitance 15 %) | a delay table x1.055 / x0.945 (fail) and x1.045 / x0.955 (pass); a power table x1.16 / x0.84 (fail) and x1.14 / x0.86 (pass); a pin capacitance at 1.155 / 0.845 of the simulated value (fail) and 1.145 / 0.855 (pass) | verify.resim (tests/test_resim.py, sw_einvn_cm_1) | exactly those entries: the committed files pass in the same run (the rise power table x1.14 and x1.16 also puts A->Z `rise_power` above `fall_power` at four of the five sampled points, e.g. [0][0] 2.29 against 2.12 fJ where the bench gives 2.01 against 2.12: the rise-against-fall term, next rows, fails exactly those points, the entries' term passes x1.14; no delay multiple crosses an order) |
 | Liberty structure and tables | seven damaged copies: a table x2 and x0.5, rise and fall tables swapped, a default group built with min, `three_state` inverted, `timing_sense` flipped, a disable arc labelled enable | verify.resim | each caught, on its cell only (sw_einvn_cm_1, sw_mux2i_tg_2, sw_mux2_cm_1, sw_einv_tg_4) |
 | Liberty read across, one corner, one pin | sw_mux2_cm_1 A0->X `cell_rise` [!A1&!S] transposed (diagonal unchanged); its `cell_fall` with index_1 and index_2 exchanged; S->X `rise_transition` [!A0&A1] carrying [A0&!A1]'s table off its diagonal; sw_einvn_cm_1 A->Z `cell_rise` x1.06 in the typ file only and in the slow file only; the Z `capacitance` alone at 1.155 / 0.845 (fail) and 1.145 / 0.855 (pass) of its re-simulated value | verify.resim, five points a table (the four corners and the middle) | the transposed table at [0][6] and [6][0] exactly; the other-when table at [6][0]; the damaged corner fails on that table alone while the other file passes in the same call; `output capacitance Z` alone (tests/test_resim.py) |
 | Liberty `max_capacitance`, both sides | sw_einvn_cm_1 Z (bounded by the transition) and sw_mux2_cm_1 X (bounded by the table's last load) at 0.95, 0.97, 0.98, 1.02, 1.03, 1.05 of the re-simulated limit (tolerance 2.5 %) | verify.resim | 0.95, 0.97, 1.03, 1.05 fail on that entry; 0.98 passes; 1.02 passes on Z and fails on X (`X: max_capacitance 306 fF is past the table's last load 300 fF`) |
 | Liberty capacitance ranges | each of the 144 rise/fall capacitance ranges of each file (every input and Z pin of every cell) with min and max exchanged, one copy each | verify.resim's reading of the file | exactly that pin and range named, e.g. `sw_mux2_cm_1: S: rise_capacitance_range (0.00775652, 0.00512873) is not (min, max) around its rise_capacitance 0.00644776`; the committed files none |
+| Liberty rise against fall (the edges in the re-simulated order wherever they differ by more than the bench's floor: 1 ps, 0.05 fJ, 0.02 fF) | `../shared/cases/c-r1-cap-edge`: sw_einv_cm_2 Z's `rise_capacitance` and `fall_capacitance` (5.113 / 4.878 fF) and their ranges exchanged in a copy of the typ file, each value within 5 % of the bench; in each file, every pin's rise and fall capacitance with their ranges, every group's `cell_rise` and `cell_fall`, its two transitions, every output arc's `rise_power` and `fall_power` exchanged (one copy a family); sw_mux2_cm_1 A0->X [!A1&!S] `rise_power` and `fall_power` alone; unit cases: the simulated difference 1.01 and 0.99 floors, the Liberty's 1e-21 past zero on either side, written equal, each edge larger in turn | verify.resim (tests/test_resim.py, CI at a0f6d87) | the case: exactly `output rise_capacitance Z` and its range max, `the Liberty's rise 4.878e-15 is below its fall 5.113e-15, re-simulated 5.101e-15 above 4.85e-15 ... rise and fall in the wrong order`, the committed typ and slow files passing in the same run; each family: exactly the decided pairs (of 2316 a file: 2027 typ, 2000 slow; the capacitances of 34 of 72 pins), no entry or finding for the capacitances (all within 15 %); the one group: its 5 sampled points, nothing else; the committed files 0 in the wrong order |
 | Liberty regeneration, whole files byte for byte | one `cell_rise` entry x1.08 at (first slew, last load) of sw_mux2_tg_2 A0->X [!A1&!S], a point the independent CI sample does not read; sw_einvn_cm_1's `three_state_enable` `cell_rise` table x2; the slow S->Y `rise_power` table [A0&!A1] of sw_mux2i_cm_2 x1.5; sw_mux2_tg_2 X `max_capacitance` doubled; the S->X `cell_rise` tables of sw_mux2_cm_2's two `when` groups exchanged; one byte of each file | verify.regen (tests/test_liberty.py) | each named by cell, group and entry, e.g. `cell sw_mux2_tg_2 / pin(X) / timing() [related_pin A0, when !A1&!S, timing_type combinational] / cell_rise(TIMING_DELAY_7x7ds1) / values[0][6]: committed 0.651208, regenerated 0.60297`; both regenerated files equal libs/ (CI at 0ee30b1) |
 | halve-delay | one delay entry at a sampled table point halved | verify.resim on the cell's fresh extraction | ratio 0.500 against 5 % (sw_mux2i_cm_2, sw_mux2i_tg_4); originals agree |
 | published figures | a datasheet delay +10.5 % and -10.5 %, an energy x2, the delay's tolerance band just inside and just outside | verify.figures (tests/test_figures.py) | each fails, the original figure passes |
