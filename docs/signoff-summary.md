@@ -1,10 +1,10 @@
-# Sign-off summary (last full run: clean-clone CI at fac8998, 8 cores, 2026-12-17): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI at 55e98f1, 8 cores, 2026-12-18): 24/24 cells pass every CI check
 
-CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at five points a table: 2 cores (`taskset -c 0,1`, nproc 2) at a517335: 816 passed, 0 skipped, 0 failed; pytest 3599 s, CI wall time 3638 s (60.6 min; the regeneration 959 s typ + 984 s slow). 8 cores at fac8998 (the tests' changes after it are a merge of the setup and hold cases into one test and the covers' guard): 816 passed, 0 skipped, 0 failed; pytest 1636 s, CI wall time 1679 s (28.0 min; the regeneration 316 s typ + 346 s slow). Earlier: 2 cores 3997 s at a1a2664 (682 passed), 8 cores 1428 s at f3b5dd7 (682 passed). Past the 60-minute CI limit (by 38 s) and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at fac8998.
+CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at five points a table (with its rise-against-fall pairs): 2 cores (`taskset -c 0,1`, nproc 2) at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 3236 s, CI wall time 3269 s (54.5 min; the regeneration 926 s typ + 934 s slow; the sign-off 894.8 s). 8 cores at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 1292 s, CI wall time 1325 s (22.1 min; the regeneration 282 s typ + 254 s slow). Both on one machine on 2026-12-18; its predecessor a0f6d87 took 2558 s on 8 cores on the machine of the session before (its sign-off 711.7 s against 342.3 s here), so these figures move with the machine by up to about 2x. Earlier: 2 cores 3638 s at a517335 (816 passed), 3997 s at a1a2664 (682 passed); 8 cores 1679 s at fac8998 (816 passed). Past the 30-minute goal with the regeneration and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at 55e98f1.
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
-nproc 8; wall time: cells 353.4 s, library 1.1 s, routed block 137.8 s, total 492.3 s.
+nproc 8; wall time: cells 225.4 s, library 0.9 s, routed block 116.0 s, total 342.3 s.
 
 Liberty: the cell's entries in both committed files (typ, slow; the four corners and the middle of each table, every
 entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic
@@ -13,40 +13,40 @@ bench's floor (ten floors from zero).
 
 | cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.0% | 123 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 136 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 179 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 118 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 140 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 174 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.7% | 124 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.5% | 160 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 184 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.3% | 87 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 103 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 132 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 42 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 54 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.7% | 91 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.1% | 40 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 0.9% | 62 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.0% | 83 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 40 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 55 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.2% | 84 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.5% | 43 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.0% | 52 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.9% | 85 |
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.0% | 83 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 92 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 110 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 80 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 92 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 114 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.7% | 80 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.5% | 98 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 115 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.3% | 54 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 63 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 81 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 24 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 33 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.7% | 55 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.1% | 25 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 0.9% | 36 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.0% | 53 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 24 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 33 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.2% | 52 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.5% | 24 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.0% | 33 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.9% | 56 |
 
-Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 30.0 s, LVS 8.0 s; markers outside every layout: 0; library top in the LVS: ok.
+Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 19.9 s, LVS 6.6 s; markers outside every layout: 0; library top in the LVS: ok.
 
 Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors; cells not meeting their neighbours exactly: 0.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
 
 Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, antenna nets 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
-Block stages (s): prepare 0, synth 6, floorplan 9, place 11, cts 6, route 32, finish 14, antenna 0, drc 45, lvs 14, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 138
+Block stages (s): prepare 0, synth 5, floorplan 8, place 10, cts 5, route 26, finish 13, antenna 0, drc 36, lvs 11, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 116
 
-Cell-stage time summed over cells (s): build 0, function 16, pex 12, pex_sim_tt 81, pex_sim_ss 79, novelty 0, liberty 2200
+Cell-stage time summed over cells (s): build 0, function 11, pex 8, pex_sim_tt 50, pex_sim_ss 50, novelty 0, liberty 1390
 
 ## Just-past cases (CI at a1a2664, fault seed 1729; the routed block's rows from setup down and min against max at fac8998): every damaged copy caught, every original passing in the same run
 
