@@ -3,7 +3,9 @@ a fixed sample of cells covering every function, both corners, every entry type;
 copies that it must catch, beside their original in the same run: values just past each
 tolerance, a table transposed, its index axes exchanged, a table of another `when` that keeps
 the diagonal, a damage in one corner's file only, the Z pin's capacitance alone, max_capacitance
-on both sides of its limit, and every capacitance range with its min and max exchanged."""
+on both sides of its limit, every capacitance range with its min and max exchanged, rise and
+fall exchanged, and every input pin's max_transition (and the library's default) just past its
+tables' last slew on each side, removed or garbled."""
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -11,8 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from liberty_edits import (cells_of, edge_table_pairs, edit_attr, edit_rows, pins_with, rows_of, swap_attrs,
-                           swap_index_lines, swap_range, swap_tables, tables_of)
+from liberty_edits import (cells_of, edge_table_pairs, edit_attr, edit_index_1, edit_rows, pins_with, rows_of,
+                           swap_attrs, swap_index_lines, swap_range, swap_tables, tables_of)
 from sel_weave import nproc
 from sel_weave.verify import resim
 from sel_weave.verify.damage import LIBERTY_DAMAGES, damage_liberty
@@ -359,8 +361,8 @@ def test_edge_pair_order_just_past_each_side():
 
 
 def test_result_fails_on_each_term_alone():
-    """A Result fails on a structural finding alone, on one entry alone, and on one edge
-    pair alone; each failure is named."""
+    """A Result fails on a structural finding alone, on one entry alone, on one edge pair
+    alone and on one max_transition limit alone; each failure is named."""
     good = resim.Entry("c", "input rise_capacitance", "A", 3.2e-15, 3.2e-15, 0.15, 0.02e-15)
     fall = resim.Entry("c", "input fall_capacitance", "A", 3.0e-15, 3.0e-15, 0.15, 0.02e-15)
     off = resim.Entry("c", "input capacitance", "A", 4.0e-15, 3.1e-15, 0.15, 0.02e-15)
@@ -368,14 +370,22 @@ def test_result_fails_on_each_term_alone():
                              resim.Entry("c", "input fall_capacitance", "A", 3.2e-15, 3.0e-15, 0.15, 0.02e-15))
     base = dict(lib=Path("x.lib"), corner="typ")
     assert resim.Result(entries=[good, fall], findings=[], edges=[resim.EdgePair(good, fall)], **base).ok
+    assert resim.Result(entries=[good, fall], findings=[], edges=[], limits=[resim.SlewLimit("c", "A", 2.5e-9,
+                                                                                               2.5e-9, 3)], **base).ok
+    limit = resim.SlewLimit("c", "A", 2.5e-9, 2.5e-9, 3)
+    past = resim.SlewLimit("c", "A", 5e-9, 2.5e-9, 3)
     alone = {"finding": resim.Result(entries=[good, fall], findings=[resim.Finding("c", "X: no group")],
                                      edges=[resim.EdgePair(good, fall)], **base),
              "entry": resim.Result(entries=[good, fall, off], findings=[], edges=[resim.EdgePair(good, fall)], **base),
-             "edge": resim.Result(entries=[good, fall], findings=[], edges=[swapped], **base)}
+             "edge": resim.Result(entries=[good, fall], findings=[], edges=[swapped], **base),
+             "limit": resim.Result(entries=[good, fall], findings=[], edges=[resim.EdgePair(good, fall)],
+                                   limits=[limit, past], **base)}
     for term, r in alone.items():
         assert not r.ok and len(r.failures) == 1, (term, r.failures)
     assert "rise and fall in the wrong order" in alone["edge"].failures[0]
     assert alone["edge"].failures[0].startswith("c input rise_capacitance A against input fall_capacitance A")
+    assert alone["limit"].failures == ["c A: max_transition 5 ns is past the largest input slew its 3 tables hold, "
+                                       "2.5 ns (ratio 2.00000, tolerance 1e-05)"]
 
 
 CASES = REPO.parent / "shared" / "cases"
@@ -482,3 +492,172 @@ def test_one_power_group_exchanged_alone(library):
     assert bad and all(c == "sw_mux2_cm_1" and w.startswith("A0->X when '!A1&!S' rise_power")
                        for c, _, w in bad), r.failures[:5]
     assert not _off(r) and not r.findings, r.failures[:5]
+
+
+# ---------------------------------------------------------------- max_transition
+
+def _set_default(text, fn):
+    """The text with the library's default_max_transition replaced by fn(old value), or the
+    line removed where fn gives None."""
+    lines = text.split("\n")
+    (i,) = [i for i, x in enumerate(lines) if x.startswith("  default_max_transition : ")]
+    v = fn(lines[i].split(":")[1].strip(" ;"))
+    if v is None:
+        del lines[i]
+    else:
+        lines[i] = f"  default_max_transition : {v};"
+    return "\n".join(lines)
+
+
+def _without_pin_attr(text, cell, pin, name):
+    """The text with attribute `name` of one pin removed."""
+    marker = "@@removed@@"
+    return "\n".join(x for x in edit_attr(text, cell, pin, name, lambda _: marker).split("\n")
+                     if x != f"      {name} : {marker};")
+
+
+def _limits(job):
+    """The re-simulation's reading (no simulation) of a copy: its failing max_transition limits,
+    its structural findings and how many limits it judged."""
+    text, out, cells = job
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    c = resim.Checker(out, cells).plan()
+    return [x.describe() for x in c.limits if not x.ok], [f.describe() for f in c.findings], len(c.limits)
+
+
+def _scaled(factor):
+    return lambda v: f"{float(v) * factor:.6g}"
+
+
+PAST, SHORT = 1 + 2 * resim.SLEW_LIMIT_TOL, 1 - 2 * resim.SLEW_LIMIT_TOL      # just past each side
+INSIDE = (1 + 0.4 * resim.SLEW_LIMIT_TOL, 1 - 0.4 * resim.SLEW_LIMIT_TOL)
+
+
+def test_case_maxtran(library):
+    """../shared/cases/c-r1-maxtran: the committed typ file with sw_mux2_cm_1 A0's max_transition
+    2.5074 written 5.0148: the copy fails on that limit alone, named with its value and the
+    tables' last slew, and the committed files pass in the same run (every limit judged)."""
+    case = CASES / "c-r1-maxtran"
+    assert "max_transition : 5.0148;" in (case / "README.md").read_text()
+    cells, cache, committed = library
+    name, pin = "sw_mux2_cm_1", "A0"
+    text = LIBS[0].read_text()
+    assert [x.liberty for x in committed[0].limits if (x.cell, x.pin) == (name, pin)] == [pytest.approx(2.5074e-9)]
+    dst = WORK / "case-maxtran" / LIBS[0].name
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(edit_attr(text, name, pin, "max_transition", lambda v: "5.0148" if v == "2.5074" else v))
+    r, *originals = resim.check([dst, *LIBS], {name: cells[name]}, WORK / "sim", 1, cache=cache)
+    assert all(o.ok for o in originals), [o.failures[:3] for o in originals]
+    assert r.failures == [f"{name} A0: max_transition 5.0148 ns is past the largest input slew its 22 tables "
+                          "hold, 2.5074 ns (ratio 2.00000, tolerance 1e-05)"], r.failures
+    for k, res in enumerate(committed):      # every input pin and the default, in both files
+        assert len(res.limits) == 61 and all(x.ok for x in res.limits), (k, [x.describe() for x in res.limits
+                                                                                if not x.ok])
+
+
+@pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
+def test_every_input_max_transition_just_past_each_side(library, k):
+    """Every input pin of every cell of one file, its max_transition alone just past the
+    tolerance above and below its tables' last slew, each in a copy of its own: exactly that
+    pin's limit fails (past, or short of), and every other pin of the cell and the library's
+    default pass; inside the tolerance it passes."""
+    cells, _, _ = library
+    text = LIBS[k].read_text()
+    pins = [(cell, pin) for cell in cells_of(text) for pin in pins_with(text, cell, "max_transition")]
+    assert len(pins) == 60
+    jobs, want = [], []
+    for n, (cell, pin) in enumerate(pins):
+        for side, factor in (("past", PAST), ("short of", SHORT)):
+            jobs.append((edit_attr(text, cell, pin, "max_transition", _scaled(factor)),
+                         str(WORK / "maxtran" / f"{k}-{cell}-{pin}-{side[0]}" / LIBS[k].name), {cell: cells[cell]}))
+            want.append((cell, pin, side))
+    cell, pin = pins[k]                     # a pin just inside the tolerance, each side: passes
+    for factor in INSIDE:
+        jobs.append((edit_attr(text, cell, pin, "max_transition", _scaled(factor)),
+                     str(WORK / "maxtran" / f"{k}-{cell}-{pin}-in{factor}" / LIBS[k].name), {cell: cells[cell]}))
+        want.append((cell, pin, None))
+    with ProcessPoolExecutor(max(1, nproc() or 2)) as pool:
+        got = list(pool.map(_limits, jobs))
+    missed = []
+    for (cell, pin, side), (bad, findings, judged) in zip(want, got):
+        ok = (not findings and judged == 1 + len(pins_with(text, cell, "max_transition"))
+              and (bad == [] if side is None else
+                   len(bad) == 1 and bad[0].startswith(f"{cell} {pin}: max_transition ") and f" is {side} " in bad[0]))
+        if not ok:
+            missed.append((cell, pin, side, bad, findings, judged))
+    assert not missed, missed[:5]
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_pin_limit_is_the_least_last_slew_of_its_tables(library, where):
+    """The limit a pin is judged against is the LEAST last slew of the tables its slew indexes:
+    one of sw_mux2_cm_1 A0's 22 tables given a last slew of 1.9 ns, the first of them in the
+    file (a timing table of X) or the last (its own passive power), and the committed 2.5074
+    fails as past 1.9 in either order; the same table of A1 (not indexed by A0's slew)
+    changes nothing for A0. The largest of the last slews in its place would pass."""
+    cells, _, _ = library
+    name = "sw_mux2_cm_1"
+    text = LIBS[0].read_text()
+
+    def mine(pin):
+        return [t for t in tables_of(text, name) if t.attr("related_pin") == pin or f"pin({pin})" in t.path]
+    tabs = mine("A0")
+    assert len(tabs) == 22
+    t = tabs[0] if where == "first" else tabs[-1]
+    lower = edit_index_1(text, t, lambda xs: xs[:-1] + [1.9])
+    other = mine("A1")[0 if where == "first" else -1]
+    jobs = [(lower, str(WORK / "maxtran-least" / where / LIBS[0].name), {name: cells[name]}),
+            (edit_index_1(text, other, lambda xs: xs[:-1] + [1.9]),
+             str(WORK / "maxtran-least" / f"{where}-A1" / LIBS[0].name), {name: cells[name]})]
+    (bad, findings, _), (bad_a1, _, _) = [_limits(j) for j in jobs]
+    assert not findings, findings
+    assert bad == [f"{name} A0: max_transition 2.5074 ns is past the largest input slew its 22 tables hold, "
+                   "1.9 ns (ratio 1.31968, tolerance 1e-05)"], bad
+    assert bad_a1 == [f"{name} A1: max_transition 2.5074 ns is past the largest input slew its 22 tables hold, "
+                      "1.9 ns (ratio 1.31968, tolerance 1e-05)"], bad_a1
+
+
+@pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
+def test_default_max_transition_both_sides(k):
+    """The library's default_max_transition just past the tolerance each side, x2 and x0.5:
+    it alone fails; inside the tolerance it passes; removed, or not a number, it is a finding
+    (never a pass)."""
+    text = LIBS[k].read_text()
+    cases = [(PAST, "past"), (SHORT, "short of"), (2.0, "past"), (0.5, "short of"),
+             (INSIDE[0], None), (INSIDE[1], None)]
+    jobs = [(_set_default(text, _scaled(f)), str(WORK / "maxtran-default" / f"{k}-{f}" / LIBS[k].name), {})
+            for f, _ in cases]
+    jobs += [(_set_default(text, lambda _: None), str(WORK / "maxtran-default" / f"{k}-gone" / LIBS[k].name), {}),
+             (_set_default(text, lambda _: "2.5O74"), str(WORK / "maxtran-default" / f"{k}-garbled" / LIBS[k].name),
+              {})]
+    got = [_limits(j) for j in jobs]
+    for (f, side), (bad, findings, judged) in zip(cases, got):
+        assert not findings and judged == 1, (f, findings)
+        if side is None:
+            assert bad == [], (f, bad)
+        else:
+            assert len(bad) == 1 and bad[0].startswith("library default_max_transition ") \
+                and f" is {side} the largest input slew the 3 slew templates hold, 2.5074 ns" in bad[0], (f, bad)
+    assert got[-2] == ([], ["library: the default limit: no default_max_transition"], 0), got[-2]
+    assert got[-1] == ([], ["library: the default limit: default_max_transition '2.5O74' is not a number"], 0), \
+        got[-1]
+
+
+@pytest.mark.parametrize("damage", ["removed", "garbled", "zero"])
+def test_pin_max_transition_removed_or_garbled_is_a_finding(library, damage):
+    """A pin's max_transition removed, not a number, or 0: a finding naming the pin, never a
+    pass; the other pins of the cell are still judged and pass."""
+    cells, _, _ = library
+    name, pin = "sw_einvn_cm_1", "TE_B"
+    text = LIBS[1].read_text()
+    assert pin in pins_with(text, name, "max_transition")
+    copy = {"removed": lambda: _without_pin_attr(text, name, pin, "max_transition"),
+            "garbled": lambda: edit_attr(text, name, pin, "max_transition", lambda _: "2.5074ns"),
+            "zero": lambda: edit_attr(text, name, pin, "max_transition", lambda _: "0")}[damage]()
+    bad, findings, judged = _limits((copy, str(WORK / "maxtran-gone" / damage / LIBS[1].name), {name: cells[name]}))
+    want = {"removed": "no max_transition", "garbled": "max_transition '2.5074ns' is not a number",
+            "zero": "max_transition 0 is not a positive slew"}[damage]
+    assert (bad, findings) == ([], [f"{name}: {pin}: {want}"]), (bad, findings)
+    assert judged == 1 + len(pins_with(text, name, "max_transition")) - 1

@@ -45,6 +45,11 @@ them the same way. Each entry's own tolerance cannot do this: two edges that dif
 than it (a pin's rise and fall capacitance by 1-5 %, against 15 %) pass it exchanged. Passive
 and disable energies have no pair: a passive toggle's cycle energy is split evenly between its
 edges (above), and a disable group holds the disabling edge alone.
+
+max_transition: an input pin's limit is the largest input slew its tables hold, the least last
+index_1 of every table its slew indexes (SlewLimit); the library's default_max_transition the
+least last slew of its slew templates. The last row of every table is among the sampled points,
+so every figure at the limit is re-simulated; past it a timer would read extrapolations only.
 """
 import argparse
 import itertools
@@ -70,6 +75,8 @@ SETTLE_BASE, SETTLE_PER_F = 1e-9, 100e3      # s, s/F (30 ns at 300 fF)
 CAP_SLEW = 100e-12         # capacitances at the table slew nearest this
 DELAY_TOL, POWER_TOL = 0.05, 0.15
 LIMIT_TOL = 0.025          # max_capacitance against the load where the transitions reach max_transition
+SLEW_LIMIT_TOL = 1e-5      # max_transition against its tables' last slew: the file's six significant digits
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")   # a template axis that is an input slew
 ITERATIONS = ".options itl1=100 itl2=50 itl4=10"   # ngspice's defaults, stated: runs end by count
 
 
@@ -651,6 +658,38 @@ class EdgePair:
 
 
 @dataclass(frozen=True)
+class SlewLimit:
+    """An input pin's max_transition (or the library's default_max_transition) against the
+    largest input slew its tables hold: the least last index_1 value of every table indexed by
+    that pin's slew (its timing and internal_power groups as related pin, its own
+    internal_power), or of every template whose first axis is an input slew. The library
+    states its limit as that slew, the last row the characterization simulated and the bench
+    re-simulates (a table's last row is among its sampled points). Past it, a timer takes
+    every figure of the cell at the pin's slew from an extrapolation no simulation made;
+    short of it, the limit is not the one the tables and every driver's max_capacitance (the
+    load at which its transition reaches max_transition) were made for. Equal within the
+    file's written precision (SLEW_LIMIT_TOL), both sides."""
+    cell: str
+    pin: str           # an input pin, or 'default_max_transition' of the library
+    liberty: float     # s
+    last: float        # s: the least last slew of the tables
+    tables: int        # how many tables (or templates) were read
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.liberty - self.last) <= SLEW_LIMIT_TOL * self.last
+
+    def describe(self) -> str:
+        side = "past" if self.liberty > self.last else "short of"
+        what = "default_max_transition" if self.pin == "default_max_transition" else f"{self.pin}: max_transition"
+        held = (f"its {self.tables} table{'s' if self.tables != 1 else ''}" if self.pin != "default_max_transition"
+                else f"the {self.tables} slew template{'s' if self.tables != 1 else ''}")
+        return (f"{self.cell} {what} {self.liberty * 1e9:.6g} ns is {side} the largest input slew {held} "
+                f"hold, {self.last * 1e9:.6g} ns (ratio {self.liberty / self.last:.5f}, tolerance "
+                f"{SLEW_LIMIT_TOL:g})")
+
+
+@dataclass(frozen=True)
 class Finding:
     """A structural disagreement between the file and the cell's function (or itself)."""
     cell: str
@@ -714,6 +753,7 @@ class Checker:
         self.cells = cells
         self.requests: Dict[Request, Optional[dict]] = {}
         self.findings: List[Finding] = []
+        self.limits: List[SlewLimit] = []
         self._plans: List[tuple] = []       # (cell, kind, where, liberty value, [requests], how, class)
 
     # -- helpers over the file
@@ -733,6 +773,7 @@ class Checker:
 
     # -- planning
     def plan(self):
+        self._plan_default_max_transition()
         for cg in self.lib.groups("cell"):
             name = cg.args[0]
             if name not in self.cells:
@@ -751,6 +792,7 @@ class Checker:
                 self._plan_output(cell, pg, pin)
             else:
                 self._plan_input(cell, pg, pin)
+                self._plan_max_transition(cell, cg, pg, pin)
         states = _states(cell, cell.inputs, None)
         leaks = []
         for lg in cg.groups("leakage_power"):
@@ -863,6 +905,54 @@ class Checker:
                 reqs += [Request(cell.name, kind, tg.attr("related_pin"), out, side, top, c) for c in loads]
         self._want(cell.name, "max_capacitance", f"{out} (transitions at {top * 1e9:.4g} ns within "
                    f"{mt * 1e9:.4g} ns)", cmax, reqs, ("cap_limit", mt), "limit")
+
+    def _slew_value(self, g, name: str, who: str, what: str) -> Optional[float]:
+        """A slew attribute in seconds, or a finding (missing, not a number, not positive)."""
+        text = g.attr(name)
+        try:
+            v = float(text) * self.sem.time
+        except (TypeError, ValueError):
+            self.findings.append(Finding(who, f"{what}: " + ("no " + name if text is None else
+                                                              f"{name} '{text}' is not a number")))
+            return None
+        if not v > 0 or math.isinf(v):
+            self.findings.append(Finding(who, f"{what}: {name} {text} is not a positive slew"))
+            return None
+        return v
+
+    def _plan_max_transition(self, cell: Cell, cg, pg, pin: str):
+        """The pin's max_transition against the least last slew of every table its slew
+        indexes (SlewLimit)."""
+        tabs = [t for g in pg.groups("internal_power") for t in g.groups()]
+        for og in cg.groups("pin"):
+            if og.attr("direction") != "output":
+                continue
+            for g in og.groups("timing") + og.groups("internal_power"):
+                if pin in (g.attr("related_pin") or "").split():
+                    tabs += g.groups()
+        if not tabs:
+            self.findings.append(Finding(cell.name, f"{pin}: no table is indexed by its slew, so no "
+                                                    "max_transition can be judged"))
+            return
+        v = self._slew_value(pg, "max_transition", cell.name, pin)
+        if v is not None:
+            last = min(self._axes(t)[0][-1] for t in tabs) * self.sem.time
+            self.limits.append(SlewLimit(cell.name, pin, v, last, len(tabs)))
+
+    def _plan_default_max_transition(self):
+        """The library's default_max_transition (a pin without its own limit takes it; the
+        max_capacitance check reads it) against the least last slew of the templates whose
+        first axis is an input slew."""
+        tmpls = [t for k in ("lu_table_template", "power_lut_template") for t in self.lib.groups(k)
+                 if t.attr("variable_1") in SLEW_VARIABLES and t.complex("index_1")]
+        if not tmpls:
+            self.findings.append(Finding("library", "no template indexed by the input slew, so no "
+                                                    "default_max_transition can be judged"))
+            return
+        v = self._slew_value(self.lib, "default_max_transition", "library", "the default limit")
+        if v is not None:
+            last = min(L.floats(t.complex("index_1")[0])[-1] for t in tmpls) * self.sem.time
+            self.limits.append(SlewLimit("library", "default_max_transition", v, last, len(tmpls)))
 
     def _cap_slew(self) -> float:
         t = self.lib.groups("lu_table_template")[0]
@@ -1023,7 +1113,7 @@ class Checker:
             if edge:
                 places.setdefault((name, edge[1]), {})[edge[0]] = entries[-1]
         edges = [EdgePair(p["rise"], p["fall"]) for p in places.values() if len(p) == 2]
-        return Result(self.path, self.sem.corner, entries, list(self.findings), edges)
+        return Result(self.path, self.sem.corner, entries, list(self.findings), edges, list(self.limits))
 
 
 def slug(key) -> str:
@@ -1080,11 +1170,12 @@ class Result:
     entries: List[Entry]
     findings: List[Finding]
     edges: List[EdgePair] = field(default_factory=list)
+    limits: List[SlewLimit] = field(default_factory=list)
 
     @property
     def failures(self) -> List[str]:
         return ([f.describe() for f in self.findings] + [e.describe() for e in self.entries if not e.ok]
-                + [p.describe() for p in self.edges if not p.ok])
+                + [p.describe() for p in self.edges if not p.ok] + [x.describe() for x in self.limits if not x.ok])
 
     @property
     def ok(self) -> bool:
@@ -1196,7 +1287,10 @@ def report(results: Sequence[Result], title: str, commit: Optional[str] = None) 
              "transitions, internal power of one arc, capacitances and their ranges' min and max) where the "
              "re-simulated edges differ by more than the floor (\"decided\") must be in the same order in the "
              "Liberty. Passive and disable energies have no such pair (a passive toggle's cycle energy is split "
-             "evenly between its edges by definition; a disable group holds the disabling edge alone).", ""]
+             "evenly between its edges by definition; a disable group holds the disabling edge alone).",
+             "max_transition: each input pin's, and the library's default_max_transition, must be the largest "
+             "input slew its tables hold (the least last index_1 of every table its slew indexes; for the "
+             f"default, of the slew templates), within {SLEW_LIMIT_TOL:g} of it on either side.", ""]
     for r in results:
         lines += [f"## {r.lib.name} ({r.corner})", "",
                   "| entry type | entries | near zero | lowest ratio | highest ratio |", "|---|---|---|---|---|"]
@@ -1206,6 +1300,11 @@ def report(results: Sequence[Result], title: str, commit: Optional[str] = None) 
         lines += ["", "| rise against fall | pairs | decided | in the wrong order |", "|---|---|---|---|"]
         for kind, (n, d, bad) in sorted(r.edge_counts().items()):
             lines.append(f"| {kind} | {n} | {d} | {bad} |")
+        off = [x for x in r.limits if not x.ok]
+        lasts = sorted({f"{x.last * 1e9:.6g}" for x in r.limits})
+        lines += ["", f"max_transition: {len(r.limits)} limits judged ({sum(x.pin != 'default_max_transition' for x in r.limits)} "
+                      f"input pins and the library default) against their tables' last slew "
+                      f"({', '.join(lasts) or '-'} ns), {len(off)} off."]
         lines += ["", f"{len(r.entries)} entries, {len(r.edges)} rise/fall pairs, {len(r.findings)} structural "
                       f"findings, {len(r.failures)} failures.", ""]
         lines += [f"- FAIL {x}" for x in r.failures[:200]]
