@@ -369,11 +369,10 @@ def test_result_fails_on_each_term_alone():
     swapped = resim.EdgePair(resim.Entry("c", "input rise_capacitance", "A", 3.0e-15, 3.2e-15, 0.15, 0.02e-15),
                              resim.Entry("c", "input fall_capacitance", "A", 3.2e-15, 3.0e-15, 0.15, 0.02e-15))
     base = dict(lib=Path("x.lib"), corner="typ")
+    limit = resim.TableLimit("c", "A", "max_transition", 2.5e-9, 2.5e-9, 3)
+    past = resim.TableLimit("c", "A", "max_transition", 5e-9, 2.5e-9, 3)
     assert resim.Result(entries=[good, fall], findings=[], edges=[resim.EdgePair(good, fall)], **base).ok
-    assert resim.Result(entries=[good, fall], findings=[], edges=[], limits=[resim.SlewLimit("c", "A", 2.5e-9,
-                                                                                               2.5e-9, 3)], **base).ok
-    limit = resim.SlewLimit("c", "A", 2.5e-9, 2.5e-9, 3)
-    past = resim.SlewLimit("c", "A", 5e-9, 2.5e-9, 3)
+    assert resim.Result(entries=[good, fall], findings=[], edges=[], limits=[limit], **base).ok
     alone = {"finding": resim.Result(entries=[good, fall], findings=[resim.Finding("c", "X: no group")],
                                      edges=[resim.EdgePair(good, fall)], **base),
              "entry": resim.Result(entries=[good, fall, off], findings=[], edges=[resim.EdgePair(good, fall)], **base),
@@ -494,18 +493,18 @@ def test_one_power_group_exchanged_alone(library):
     assert not _off(r) and not r.findings, r.failures[:5]
 
 
-# ---------------------------------------------------------------- max_transition
+# ---------------------------------------------------------------- limits at the tables' edge
 
-def _set_default(text, fn):
-    """The text with the library's default_max_transition replaced by fn(old value), or the
-    line removed where fn gives None."""
+def _set_default(text, name, fn):
+    """The text with the library's attribute `name` replaced by fn(old value), or the line
+    removed where fn gives None."""
     lines = text.split("\n")
-    (i,) = [i for i, x in enumerate(lines) if x.startswith("  default_max_transition : ")]
+    (i,) = [i for i, x in enumerate(lines) if x.startswith(f"  {name} : ")]
     v = fn(lines[i].split(":")[1].strip(" ;"))
     if v is None:
         del lines[i]
     else:
-        lines[i] = f"  default_max_transition : {v};"
+        lines[i] = f"  {name} : {v};"
     return "\n".join(lines)
 
 
@@ -517,8 +516,8 @@ def _without_pin_attr(text, cell, pin, name):
 
 
 def _limits(job):
-    """The re-simulation's reading (no simulation) of a copy: its failing max_transition limits,
-    its structural findings and how many limits it judged."""
+    """The re-simulation's reading (no simulation) of a copy: its failing limits at the tables'
+    edge, its structural findings and how many limits it judged."""
     text, out, cells = job
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -531,8 +530,18 @@ def _scaled(factor):
     return lambda v: f"{float(v) * factor:.6g}"
 
 
-PAST, SHORT = 1 + 2 * resim.SLEW_LIMIT_TOL, 1 - 2 * resim.SLEW_LIMIT_TOL      # just past each side
-INSIDE = (1 + 0.4 * resim.SLEW_LIMIT_TOL, 1 - 0.4 * resim.SLEW_LIMIT_TOL)
+TOL = resim.TABLE_LIMIT_TOL
+ABOVE, BELOW = 1 + 2 * TOL, 1 - 2 * TOL          # just past the tolerance on each side
+INSIDE = (1 + 0.4 * TOL, 1 - 0.4 * TOL)          # written with six digits: within it
+# Pin limits: attribute, and which side of the tables' edge a value above it lies on.
+PIN_LIMITS = {"max_transition": "past", "min_capacitance": "short of"}
+OTHER = {"past": "short of", "short of": "past"}
+
+
+def _judged(text, cell):
+    """How many limits a copy planned on `cell` alone judges: the two library defaults and
+    each pin's."""
+    return 2 + sum(len(pins_with(text, cell, a)) for a in PIN_LIMITS)
 
 
 def test_case_maxtran(library):
@@ -552,112 +561,145 @@ def test_case_maxtran(library):
     assert all(o.ok for o in originals), [o.failures[:3] for o in originals]
     assert r.failures == [f"{name} A0: max_transition 5.0148 ns is past the largest input slew its 22 tables "
                           "hold, 2.5074 ns (ratio 2.00000, tolerance 1e-05)"], r.failures
-    for k, res in enumerate(committed):      # every input pin and the default, in both files
-        assert len(res.limits) == 61 and all(x.ok for x in res.limits), (k, [x.describe() for x in res.limits
-                                                                                if not x.ok])
+    for k, res in enumerate(committed):      # every pin's limit and the two defaults, in both files
+        kinds = [x.attr for x in res.limits]
+        assert (kinds.count("max_transition"), kinds.count("min_capacitance"), len(kinds)) == (60, 24, 86), kinds
+        assert all(x.ok for x in res.limits), (k, [x.describe() for x in res.limits if not x.ok])
 
 
 @pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
-def test_every_input_max_transition_just_past_each_side(library, k):
-    """Every input pin of every cell of one file, its max_transition alone just past the
-    tolerance above and below its tables' last slew, each in a copy of its own: exactly that
-    pin's limit fails (past, or short of), and every other pin of the cell and the library's
-    default pass; inside the tolerance it passes."""
+def test_every_pin_limit_just_past_each_side(library, k):
+    """Every input pin's max_transition and every output's min_capacitance of every cell of one
+    file, alone just past the tolerance above and below its tables' edge, each in a copy of its
+    own: exactly that limit fails (past the edge, or short of it), and every other limit of the
+    cell and the library's defaults pass; inside the tolerance it passes."""
     cells, _, _ = library
     text = LIBS[k].read_text()
-    pins = [(cell, pin) for cell in cells_of(text) for pin in pins_with(text, cell, "max_transition")]
-    assert len(pins) == 60
+    items = [(cell, pin, attr) for cell in cells_of(text) for attr in PIN_LIMITS
+             for pin in pins_with(text, cell, attr)]
+    assert len(items) == 84
     jobs, want = [], []
-    for n, (cell, pin) in enumerate(pins):
-        for side, factor in (("past", PAST), ("short of", SHORT)):
-            jobs.append((edit_attr(text, cell, pin, "max_transition", _scaled(factor)),
-                         str(WORK / "maxtran" / f"{k}-{cell}-{pin}-{side[0]}" / LIBS[k].name), {cell: cells[cell]}))
-            want.append((cell, pin, side))
-    cell, pin = pins[k]                     # a pin just inside the tolerance, each side: passes
-    for factor in INSIDE:
-        jobs.append((edit_attr(text, cell, pin, "max_transition", _scaled(factor)),
-                     str(WORK / "maxtran" / f"{k}-{cell}-{pin}-in{factor}" / LIBS[k].name), {cell: cells[cell]}))
-        want.append((cell, pin, None))
+    for cell, pin, attr in items:
+        for tag, factor, side in (("a", ABOVE, PIN_LIMITS[attr]), ("b", BELOW, OTHER[PIN_LIMITS[attr]])):
+            jobs.append((edit_attr(text, cell, pin, attr, _scaled(factor)),
+                         str(WORK / "limits" / f"{k}-{cell}-{pin}-{tag}" / LIBS[k].name), {cell: cells[cell]}))
+            want.append((cell, pin, attr, side))
+    for attr in PIN_LIMITS:                 # one of each kind just inside, each side: passes
+        cell, pin, _ = [x for x in items if x[2] == attr][-k]
+        for factor in INSIDE:
+            jobs.append((edit_attr(text, cell, pin, attr, _scaled(factor)),
+                         str(WORK / "limits" / f"{k}-{cell}-{pin}-in{factor}" / LIBS[k].name), {cell: cells[cell]}))
+            want.append((cell, pin, attr, None))
+    assert {a for _, _, a, s in want if s is None} == set(PIN_LIMITS)
     with ProcessPoolExecutor(max(1, nproc() or 2)) as pool:
         got = list(pool.map(_limits, jobs))
     missed = []
-    for (cell, pin, side), (bad, findings, judged) in zip(want, got):
-        ok = (not findings and judged == 1 + len(pins_with(text, cell, "max_transition"))
+    for (cell, pin, attr, side), (bad, findings, judged) in zip(want, got):
+        ok = (not findings and judged == _judged(text, cell)
               and (bad == [] if side is None else
-                   len(bad) == 1 and bad[0].startswith(f"{cell} {pin}: max_transition ") and f" is {side} " in bad[0]))
+                   len(bad) == 1 and bad[0].startswith(f"{cell} {pin}: {attr} ") and f" is {side} " in bad[0]))
         if not ok:
-            missed.append((cell, pin, side, bad, findings, judged))
+            missed.append((cell, pin, attr, side, bad, findings, judged))
     assert not missed, missed[:5]
 
 
 @pytest.mark.parametrize("where", ["first", "last"])
-def test_pin_limit_is_the_least_last_slew_of_its_tables(library, where):
-    """The limit a pin is judged against is the LEAST last slew of the tables its slew indexes:
-    one of sw_mux2_cm_1 A0's 22 tables given a last slew of 1.9 ns, the first of them in the
-    file (a timing table of X) or the last (its own passive power), and the committed 2.5074
-    fails as past 1.9 in either order; the same table of A1 (not indexed by A0's slew)
-    changes nothing for A0. The largest of the last slews in its place would pass."""
+@pytest.mark.parametrize("attr", sorted(PIN_LIMITS))
+def test_pin_limit_is_the_edge_all_its_tables_hold(library, attr, where):
+    """The edge a pin's limit is judged against is the one ALL the tables its slew (load)
+    indexes hold: one of sw_mux2_cm_1 A0's 22 tables given a last slew of 1.9 ns (one of X's
+    54 tables a first load of 2 fF), the first of them in the file or the last, and the
+    committed limit fails as past that edge in either order; the same table of A1 changes
+    nothing for A0 (and fails A1). The edge taken the other way (max of the last slews, min
+    of the first loads) would pass them."""
     cells, _, _ = library
     name = "sw_mux2_cm_1"
     text = LIBS[0].read_text()
 
     def mine(pin):
         return [t for t in tables_of(text, name) if t.attr("related_pin") == pin or f"pin({pin})" in t.path]
-    tabs = mine("A0")
-    assert len(tabs) == 22
-    t = tabs[0] if where == "first" else tabs[-1]
-    lower = edit_index_1(text, t, lambda xs: xs[:-1] + [1.9])
-    other = mine("A1")[0 if where == "first" else -1]
-    jobs = [(lower, str(WORK / "maxtran-least" / where / LIBS[0].name), {name: cells[name]}),
-            (edit_index_1(text, other, lambda xs: xs[:-1] + [1.9]),
-             str(WORK / "maxtran-least" / f"{where}-A1" / LIBS[0].name), {name: cells[name]})]
-    (bad, findings, _), (bad_a1, _, _) = [_limits(j) for j in jobs]
-    assert not findings, findings
-    assert bad == [f"{name} A0: max_transition 2.5074 ns is past the largest input slew its 22 tables hold, "
-                   "1.9 ns (ratio 1.31968, tolerance 1e-05)"], bad
-    assert bad_a1 == [f"{name} A1: max_transition 2.5074 ns is past the largest input slew its 22 tables hold, "
-                      "1.9 ns (ratio 1.31968, tolerance 1e-05)"], bad_a1
+    jobs = []
+    if attr == "max_transition":
+        tabs, others = mine("A0"), mine("A1")
+        edit, want = (lambda xs: xs[:-1] + [1.9]), "past the largest input slew its 22 tables hold, 1.9 ns"
+        pins, n = ("A0", "A1"), 22
+    else:
+        tabs = [t for t in tables_of(text, name) if "pin(X)" in t.path]
+        others, n = [], 54
+        edit, want = (lambda xs: [0.002] + xs[1:]), "past the smallest load its 54 tables hold, 2 fF"
+        pins = ("X",)
+    assert len(tabs) == n
+    pick = 0 if where == "first" else -1
+    jobs.append((edit_index_1(text, tabs[pick], edit) if attr == "max_transition" else
+                 _edit_index_2(text, tabs[pick], edit), str(WORK / "limits-edge" / f"{attr}-{where}" / LIBS[0].name),
+                 {name: cells[name]}))
+    if others:
+        jobs.append((edit_index_1(text, others[pick], edit), str(WORK / "limits-edge" / f"{attr}-{where}-A1" /
+                                                                  LIBS[0].name), {name: cells[name]}))
+    value = "2.5074 ns" if attr == "max_transition" else "1 fF"
+    for (bad, findings, _), pin in zip([_limits(j) for j in jobs], pins):
+        assert not findings, findings
+        assert len(bad) == 1 and bad[0].startswith(f"{name} {pin}: {attr} {value} is {want} (ratio "), bad
 
 
+def _edit_index_2(text, t, fn):
+    """The text with table t's own index_2 (the loads) replaced by fn(old values)."""
+    lines = text.split("\n")
+    for k in range(t.rows[0] - 1, t.group, -1):
+        if lines[k].strip().startswith("index_2 ("):
+            head, vals = lines[k].split("(", 1)
+            xs = [float(x) for x in vals.strip('");').split(",")]
+            lines[k] = f'{head}("{", ".join(f"{v:g}" for v in fn(xs))}");'
+            return "\n".join(lines)
+    raise ValueError(f"table at line {t.rows[0]} has no index_2 of its own")
+
+
+DEFAULTS = {"default_max_transition": "the largest input slew the 3 slew templates hold, 2.5074 ns",
+            "default_max_capacitance": "the largest load the 2 load templates hold, 300 fF"}
+
+
+@pytest.mark.parametrize("attr", sorted(DEFAULTS))
 @pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
-def test_default_max_transition_both_sides(k):
-    """The library's default_max_transition just past the tolerance each side, x2 and x0.5:
-    it alone fails; inside the tolerance it passes; removed, or not a number, it is a finding
-    (never a pass)."""
+def test_default_limit_both_sides(k, attr):
+    """The library's default_max_transition and default_max_capacitance, each alone just past
+    the tolerance each side, x2 and x0.5: it alone fails (the other default passes); inside
+    the tolerance it passes; removed, or not a number, it is a finding (never a pass)."""
     text = LIBS[k].read_text()
-    cases = [(PAST, "past"), (SHORT, "short of"), (2.0, "past"), (0.5, "short of"),
-             (INSIDE[0], None), (INSIDE[1], None)]
-    jobs = [(_set_default(text, _scaled(f)), str(WORK / "maxtran-default" / f"{k}-{f}" / LIBS[k].name), {})
-            for f, _ in cases]
-    jobs += [(_set_default(text, lambda _: None), str(WORK / "maxtran-default" / f"{k}-gone" / LIBS[k].name), {}),
-             (_set_default(text, lambda _: "2.5O74"), str(WORK / "maxtran-default" / f"{k}-garbled" / LIBS[k].name),
-              {})]
+    cases = [(ABOVE, "past"), (BELOW, "short of"), (2.0, "past"), (0.5, "short of"), (INSIDE[0], None),
+             (INSIDE[1], None)]
+    jobs = [(_set_default(text, attr, _scaled(f)), str(WORK / "limits-default" / f"{k}-{attr}-{f}" / LIBS[k].name),
+             {}) for f, _ in cases]
+    jobs += [(_set_default(text, attr, lambda _: None), str(WORK / "limits-default" / f"{k}-{attr}-gone" /
+                                                            LIBS[k].name), {}),
+             (_set_default(text, attr, lambda _: "2.5O74"), str(WORK / "limits-default" / f"{k}-{attr}-garbled" /
+                                                                LIBS[k].name), {})]
     got = [_limits(j) for j in jobs]
     for (f, side), (bad, findings, judged) in zip(cases, got):
-        assert not findings and judged == 1, (f, findings)
+        assert not findings and judged == 2, (f, findings)
         if side is None:
             assert bad == [], (f, bad)
         else:
-            assert len(bad) == 1 and bad[0].startswith("library default_max_transition ") \
-                and f" is {side} the largest input slew the 3 slew templates hold, 2.5074 ns" in bad[0], (f, bad)
-    assert got[-2] == ([], ["library: the default limit: no default_max_transition"], 0), got[-2]
-    assert got[-1] == ([], ["library: the default limit: default_max_transition '2.5O74' is not a number"], 0), \
-        got[-1]
+            assert len(bad) == 1 and bad[0].startswith(f"library {attr} ") \
+                and f" is {side} {DEFAULTS[attr]} (ratio " in bad[0], (f, bad)
+    assert got[-2] == ([], [f"library: the default limit: no {attr}"], 1), got[-2]
+    assert got[-1] == ([], [f"library: the default limit: {attr} '2.5O74' is not a number"], 1), got[-1]
 
 
 @pytest.mark.parametrize("damage", ["removed", "garbled", "zero"])
-def test_pin_max_transition_removed_or_garbled_is_a_finding(library, damage):
-    """A pin's max_transition removed, not a number, or 0: a finding naming the pin, never a
-    pass; the other pins of the cell are still judged and pass."""
+@pytest.mark.parametrize("attr, pin", [("max_transition", "TE_B"), ("min_capacitance", "Z")])
+def test_pin_limit_removed_or_garbled_is_a_finding(library, attr, pin, damage):
+    """A pin's max_transition or min_capacitance removed, not a number, or 0: a finding naming
+    the pin, never a pass; the other limits of the cell are still judged and pass."""
     cells, _, _ = library
-    name, pin = "sw_einvn_cm_1", "TE_B"
+    name = "sw_einvn_cm_1"
     text = LIBS[1].read_text()
-    assert pin in pins_with(text, name, "max_transition")
-    copy = {"removed": lambda: _without_pin_attr(text, name, pin, "max_transition"),
-            "garbled": lambda: edit_attr(text, name, pin, "max_transition", lambda _: "2.5074ns"),
-            "zero": lambda: edit_attr(text, name, pin, "max_transition", lambda _: "0")}[damage]()
-    bad, findings, judged = _limits((copy, str(WORK / "maxtran-gone" / damage / LIBS[1].name), {name: cells[name]}))
-    want = {"removed": "no max_transition", "garbled": "max_transition '2.5074ns' is not a number",
-            "zero": "max_transition 0 is not a positive slew"}[damage]
+    assert pin in pins_with(text, name, attr)
+    copy = {"removed": lambda: _without_pin_attr(text, name, pin, attr),
+            "garbled": lambda: edit_attr(text, name, pin, attr, lambda _: "2.5074ns"),
+            "zero": lambda: edit_attr(text, name, pin, attr, lambda _: "0")}[damage]()
+    bad, findings, judged = _limits((copy, str(WORK / "limits-gone" / f"{attr}-{damage}" / LIBS[1].name),
+                                     {name: cells[name]}))
+    want = {"removed": f"no {attr}", "garbled": f"{attr} '2.5074ns' is not a number",
+            "zero": f"{attr} 0 is not positive"}[damage]
     assert (bad, findings) == ([], [f"{name}: {pin}: {want}"]), (bad, findings)
-    assert judged == 1 + len(pins_with(text, name, "max_transition")) - 1
+    assert judged == _judged(text, name) - 1

@@ -46,10 +46,12 @@ than it (a pin's rise and fall capacitance by 1-5 %, against 15 %) pass it excha
 and disable energies have no pair: a passive toggle's cycle energy is split evenly between its
 edges (above), and a disable group holds the disabling edge alone.
 
-max_transition: an input pin's limit is the largest input slew its tables hold, the least last
-index_1 of every table its slew indexes (SlewLimit); the library's default_max_transition the
-least last slew of its slew templates. The last row of every table is among the sampled points,
-so every figure at the limit is re-simulated; past it a timer would read extrapolations only.
+Limits at the tables' edge (TableLimit): an input pin's max_transition is the largest input
+slew its tables hold, the least last index_1 of every table its slew indexes; an output's
+min_capacitance the smallest load its tables hold, the greatest first index_2; the library's
+default_max_transition and default_max_capacitance the least last slew and load of its
+templates. The last row and the first column of every table are among the sampled points, so
+every figure at a limit is re-simulated; past it a timer would read extrapolations only.
 """
 import argparse
 import itertools
@@ -75,8 +77,9 @@ SETTLE_BASE, SETTLE_PER_F = 1e-9, 100e3      # s, s/F (30 ns at 300 fF)
 CAP_SLEW = 100e-12         # capacitances at the table slew nearest this
 DELAY_TOL, POWER_TOL = 0.05, 0.15
 LIMIT_TOL = 0.025          # max_capacitance against the load where the transitions reach max_transition
-SLEW_LIMIT_TOL = 1e-5      # max_transition against its tables' last slew: the file's six significant digits
+TABLE_LIMIT_TOL = 1e-5     # max_transition, min_capacitance against their tables' edge: the file's six digits
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")   # a template axis that is an input slew
+LOAD_VARIABLES = ("total_output_net_capacitance",)                   # ... that is an output load
 ITERATIONS = ".options itl1=100 itl2=50 itl4=10"   # ngspice's defaults, stated: runs end by count
 
 
@@ -658,35 +661,46 @@ class EdgePair:
 
 
 @dataclass(frozen=True)
-class SlewLimit:
-    """An input pin's max_transition (or the library's default_max_transition) against the
-    largest input slew its tables hold: the least last index_1 value of every table indexed by
-    that pin's slew (its timing and internal_power groups as related pin, its own
-    internal_power), or of every template whose first axis is an input slew. The library
-    states its limit as that slew, the last row the characterization simulated and the bench
-    re-simulates (a table's last row is among its sampled points). Past it, a timer takes
-    every figure of the cell at the pin's slew from an extrapolation no simulation made;
-    short of it, the limit is not the one the tables and every driver's max_capacitance (the
-    load at which its transition reaches max_transition) were made for. Equal within the
-    file's written precision (SLEW_LIMIT_TOL), both sides."""
-    cell: str
-    pin: str           # an input pin, or 'default_max_transition' of the library
-    liberty: float     # s
-    last: float        # s: the least last slew of the tables
+class TableLimit:
+    """A limit the file states at the edge of its tables, against that edge: an input pin's
+    max_transition against the largest input slew its tables hold (the least last index_1 of
+    every table its slew indexes: its own internal_power and every timing and power group it is
+    the related pin of), an output's min_capacitance against the smallest load its tables hold
+    (the greatest first index_2 of its timing and power tables), and the library's
+    default_max_transition and default_max_capacitance against the slew and load templates in
+    the same way. The library states these limits as the tables' edge: the last row (first
+    column) the characterization simulated and the bench re-simulates (among the sampled
+    points of every table). Past the edge, a timer reads every figure of the cell there from
+    an extrapolation no simulation made; short of it, the limit is not the one the tables
+    were made for (and max_transition is what every driver's max_capacitance is judged
+    against). Equal within the file's written precision (TABLE_LIMIT_TOL), both sides."""
+    cell: str          # or 'library'
+    pin: str           # '' for a library default
+    attr: str          # max_transition, min_capacitance, default_max_transition, default_max_capacitance
+    liberty: float     # SI
+    edge: float        # SI: the tables' edge
     tables: int        # how many tables (or templates) were read
 
     @property
+    def upper(self) -> bool:
+        return self.attr != "min_capacitance"
+
+    @property
     def ok(self) -> bool:
-        return abs(self.liberty - self.last) <= SLEW_LIMIT_TOL * self.last
+        return abs(self.liberty - self.edge) <= TABLE_LIMIT_TOL * self.edge
 
     def describe(self) -> str:
-        side = "past" if self.liberty > self.last else "short of"
-        what = "default_max_transition" if self.pin == "default_max_transition" else f"{self.pin}: max_transition"
-        held = (f"its {self.tables} table{'s' if self.tables != 1 else ''}" if self.pin != "default_max_transition"
-                else f"the {self.tables} slew template{'s' if self.tables != 1 else ''}")
-        return (f"{self.cell} {what} {self.liberty * 1e9:.6g} ns is {side} the largest input slew {held} "
-                f"hold, {self.last * 1e9:.6g} ns (ratio {self.liberty / self.last:.5f}, tolerance "
-                f"{SLEW_LIMIT_TOL:g})")
+        past = self.liberty > self.edge if self.upper else self.liberty < self.edge
+        slew = self.attr.endswith("transition")
+        scale, unit = (1e9, "ns") if slew else (1e15, "fF")
+        what = (("the largest input slew" if slew else "the largest load") if self.upper else "the smallest load")
+        n = self.tables
+        held = (f"its {n} table{'s' if n != 1 else ''}" if self.pin else
+                f"the {n} {'slew' if slew else 'load'} template{'s' if n != 1 else ''}")
+        who = f"{self.cell} {self.pin}:" if self.pin else self.cell
+        return (f"{who} {self.attr} {self.liberty * scale:.6g} {unit} is {'past' if past else 'short of'} {what} "
+                f"{held} hold, {self.edge * scale:.6g} {unit} (ratio {self.liberty / self.edge:.5f}, tolerance "
+                f"{TABLE_LIMIT_TOL:g})")
 
 
 @dataclass(frozen=True)
@@ -753,7 +767,7 @@ class Checker:
         self.cells = cells
         self.requests: Dict[Request, Optional[dict]] = {}
         self.findings: List[Finding] = []
-        self.limits: List[SlewLimit] = []
+        self.limits: List[TableLimit] = []
         self._plans: List[tuple] = []       # (cell, kind, where, liberty value, [requests], how, class)
 
     # -- helpers over the file
@@ -773,7 +787,7 @@ class Checker:
 
     # -- planning
     def plan(self):
-        self._plan_default_max_transition()
+        self._plan_defaults()
         for cg in self.lib.groups("cell"):
             name = cg.args[0]
             if name not in self.cells:
@@ -849,6 +863,7 @@ class Checker:
                 self._plan_capacitance(cell, pg, out, "output",
                                        [Request(cell.name, "zcap", out, "", st, slew, 0.0) for st in floating])
         self._plan_max_capacitance(cell, pg, out)
+        self._plan_min_capacitance(cell, pg, out)
 
     def _plan_capacitance(self, cell: Cell, pg, pin: str, io: str, reqs: List[Request]):
         """A pin's capacitance, rise and fall capacitance (means over `reqs`, the input's side
@@ -906,23 +921,23 @@ class Checker:
         self._want(cell.name, "max_capacitance", f"{out} (transitions at {top * 1e9:.4g} ns within "
                    f"{mt * 1e9:.4g} ns)", cmax, reqs, ("cap_limit", mt), "limit")
 
-    def _slew_value(self, g, name: str, who: str, what: str) -> Optional[float]:
-        """A slew attribute in seconds, or a finding (missing, not a number, not positive)."""
+    def _limit_value(self, g, name: str, who: str, what: str, unit: float) -> Optional[float]:
+        """A limit attribute in SI units, or a finding (missing, not a number, not positive)."""
         text = g.attr(name)
         try:
-            v = float(text) * self.sem.time
+            v = float(text) * unit
         except (TypeError, ValueError):
             self.findings.append(Finding(who, f"{what}: " + ("no " + name if text is None else
                                                               f"{name} '{text}' is not a number")))
             return None
         if not v > 0 or math.isinf(v):
-            self.findings.append(Finding(who, f"{what}: {name} {text} is not a positive slew"))
+            self.findings.append(Finding(who, f"{what}: {name} {text} is not positive"))
             return None
         return v
 
     def _plan_max_transition(self, cell: Cell, cg, pg, pin: str):
         """The pin's max_transition against the least last slew of every table its slew
-        indexes (SlewLimit)."""
+        indexes (TableLimit)."""
         tabs = [t for g in pg.groups("internal_power") for t in g.groups()]
         for og in cg.groups("pin"):
             if og.attr("direction") != "output":
@@ -934,25 +949,42 @@ class Checker:
             self.findings.append(Finding(cell.name, f"{pin}: no table is indexed by its slew, so no "
                                                     "max_transition can be judged"))
             return
-        v = self._slew_value(pg, "max_transition", cell.name, pin)
+        v = self._limit_value(pg, "max_transition", cell.name, pin, self.sem.time)
         if v is not None:
-            last = min(self._axes(t)[0][-1] for t in tabs) * self.sem.time
-            self.limits.append(SlewLimit(cell.name, pin, v, last, len(tabs)))
+            edge = min(self._axes(t)[0][-1] for t in tabs) * self.sem.time
+            self.limits.append(TableLimit(cell.name, pin, "max_transition", v, edge, len(tabs)))
 
-    def _plan_default_max_transition(self):
-        """The library's default_max_transition (a pin without its own limit takes it; the
-        max_capacitance check reads it) against the least last slew of the templates whose
-        first axis is an input slew."""
-        tmpls = [t for k in ("lu_table_template", "power_lut_template") for t in self.lib.groups(k)
-                 if t.attr("variable_1") in SLEW_VARIABLES and t.complex("index_1")]
-        if not tmpls:
-            self.findings.append(Finding("library", "no template indexed by the input slew, so no "
-                                                    "default_max_transition can be judged"))
+    def _plan_min_capacitance(self, cell: Cell, pg, out: str):
+        """The output's min_capacitance against the greatest first load of every table its
+        load indexes (TableLimit)."""
+        tabs = [t for g in pg.groups("timing") + pg.groups("internal_power") for t in g.groups()
+                if self._axes(t)[1]]
+        if not tabs:
+            self.findings.append(Finding(cell.name, f"{out}: no table is indexed by its load, so no "
+                                                    "min_capacitance can be judged"))
             return
-        v = self._slew_value(self.lib, "default_max_transition", "library", "the default limit")
+        v = self._limit_value(pg, "min_capacitance", cell.name, out, self.sem.cap)
         if v is not None:
-            last = min(L.floats(t.complex("index_1")[0])[-1] for t in tmpls) * self.sem.time
-            self.limits.append(SlewLimit("library", "default_max_transition", v, last, len(tmpls)))
+            edge = max(self._axes(t)[1][0] for t in tabs) * self.sem.cap
+            self.limits.append(TableLimit(cell.name, out, "min_capacitance", v, edge, len(tabs)))
+
+    def _plan_defaults(self):
+        """The library's default_max_transition (a pin without its own limit takes it; the
+        max_capacitance check reads it) and default_max_capacitance against the least last
+        slew (load) of the templates whose first (second) axis is an input slew (output load)."""
+        for attr, axis, variables, unit, kind in (
+                ("default_max_transition", 1, SLEW_VARIABLES, self.sem.time, "slew"),
+                ("default_max_capacitance", 2, LOAD_VARIABLES, self.sem.cap, "load")):
+            tmpls = [t for k in ("lu_table_template", "power_lut_template") for t in self.lib.groups(k)
+                     if t.attr(f"variable_{axis}") in variables and t.complex(f"index_{axis}")]
+            if not tmpls:
+                self.findings.append(Finding("library", f"no template indexed by the {kind}, so no {attr} "
+                                                        "can be judged"))
+                continue
+            v = self._limit_value(self.lib, attr, "library", "the default limit", unit)
+            if v is not None:
+                edge = min(L.floats(t.complex(f"index_{axis}")[0])[-1] for t in tmpls) * unit
+                self.limits.append(TableLimit("library", "", attr, v, edge, len(tmpls)))
 
     def _cap_slew(self) -> float:
         t = self.lib.groups("lu_table_template")[0]
@@ -1170,7 +1202,7 @@ class Result:
     entries: List[Entry]
     findings: List[Finding]
     edges: List[EdgePair] = field(default_factory=list)
-    limits: List[SlewLimit] = field(default_factory=list)
+    limits: List[TableLimit] = field(default_factory=list)
 
     @property
     def failures(self) -> List[str]:
@@ -1288,9 +1320,11 @@ def report(results: Sequence[Result], title: str, commit: Optional[str] = None) 
              "re-simulated edges differ by more than the floor (\"decided\") must be in the same order in the "
              "Liberty. Passive and disable energies have no such pair (a passive toggle's cycle energy is split "
              "evenly between its edges by definition; a disable group holds the disabling edge alone).",
-             "max_transition: each input pin's, and the library's default_max_transition, must be the largest "
-             "input slew its tables hold (the least last index_1 of every table its slew indexes; for the "
-             f"default, of the slew templates), within {SLEW_LIMIT_TOL:g} of it on either side.", ""]
+             "Limits at the tables' edge: each input pin's max_transition must be the largest input slew its "
+             "tables hold (the least last index_1 of every table its slew indexes), each output's "
+             "min_capacitance the smallest load its tables hold (the greatest first index_2), the library's "
+             "default_max_transition and default_max_capacitance the least last slew and load of its templates; "
+             f"within {TABLE_LIMIT_TOL:g} of it on either side.", ""]
     for r in results:
         lines += [f"## {r.lib.name} ({r.corner})", "",
                   "| entry type | entries | near zero | lowest ratio | highest ratio |", "|---|---|---|---|---|"]
@@ -1300,11 +1334,12 @@ def report(results: Sequence[Result], title: str, commit: Optional[str] = None) 
         lines += ["", "| rise against fall | pairs | decided | in the wrong order |", "|---|---|---|---|"]
         for kind, (n, d, bad) in sorted(r.edge_counts().items()):
             lines.append(f"| {kind} | {n} | {d} | {bad} |")
-        off = [x for x in r.limits if not x.ok]
-        lasts = sorted({f"{x.last * 1e9:.6g}" for x in r.limits})
-        lines += ["", f"max_transition: {len(r.limits)} limits judged ({sum(x.pin != 'default_max_transition' for x in r.limits)} "
-                      f"input pins and the library default) against their tables' last slew "
-                      f"({', '.join(lasts) or '-'} ns), {len(off)} off."]
+        lines += ["", "| limit at the tables' edge | judged | tables' edge | off |", "|---|---|---|---|"]
+        for attr in ("max_transition", "min_capacitance", "default_max_transition", "default_max_capacitance"):
+            xs = [x for x in r.limits if x.attr == attr]
+            scale, unit = (1e9, "ns") if attr.endswith("transition") else (1e15, "fF")
+            edges = ", ".join(sorted({f"{x.edge * scale:.6g} {unit}" for x in xs})) or "-"
+            lines.append(f"| {attr} | {len(xs)} | {edges} | {sum(not x.ok for x in xs)} |")
         lines += ["", f"{len(r.entries)} entries, {len(r.edges)} rise/fall pairs, {len(r.findings)} structural "
                       f"findings, {len(r.failures)} failures.", ""]
         lines += [f"- FAIL {x}" for x in r.failures[:200]]

@@ -159,8 +159,10 @@ three-state arcs are defined. What a user should know:
   Drive-1 tri-states stop at 0.22-0.25 pF at typ and 0.13-0.15 pF at slow, sw_mux2i_cm_1 at
   0.26 and 0.16 pF; the other outputs 0.3 pF (0.299 on one at slow).
 - **max_transition** is per input pin and equals the largest input slew the pin's tables hold
-  (2.5074 ns, the last `index_1` value, in both files; `default_max_transition` the same):
-  beyond it every figure of the cell would be an extrapolation that no simulation made.
+  (2.5074 ns, the last `index_1` value, in both files; `default_max_transition` the same), and
+  **min_capacitance** per output the smallest load they hold (1 fF, the first `index_2` value;
+  `default_max_capacitance` is the last, 0.3 pF): beyond these edges every figure of the cell
+  would be an extrapolation that no simulation made.
 - **cell_footprint** is one per function (`sw_mux2`, `sw_mux2i`, `sw_einvn`, `sw_einv`): the
   drives and styles of a function swap freely in a resizer.
 
@@ -176,27 +178,31 @@ thresholds and definitions, the cell's logic from its description). It reads fiv
 table: the four corners and the middle, so two lie off the diagonal and a table transposed, its
 index axes exchanged or a table of another `when` fails. CI runs it on every cell and both files
 (the sign-off's Liberty stage); `make resim` does the same and writes `docs/liberty-resim.md`.
+What it does not judge: `area` (checked against the cell widths by tests/test_signoff_cells.py),
+`cell_footprint` beyond its presence, and `sdf_cond`, which no check reads back.
 `max_capacitance` is checked on both sides: within 2.5 % of the load at which the largest
 transition at the largest table slew reaches `max_transition` (the table's last load if it never
 does, and never past that load); each capacitance range must hold its mean between its min and
-max. Each input pin's `max_transition` must equal the largest input slew its tables hold: the
-least last `index_1` value of every table its slew indexes (its own `internal_power` and every
-timing and power group it is the related pin of), within the file's six significant digits
-(1e-5) on either side; the library's `default_max_transition` must equal the least last slew of its slew
-templates. That slew is the last row of every table, among the re-simulated points; a limit past
-it lets a timer read figures only extrapolated, one short of it is not the limit the tables and
-every driver's `max_capacitance` were made for. Missing, not a number, or not positive, it is a
-failure. Damaged copies it must catch (tests/test_resim.py): a table x2 and x0.5, rise and fall
+max. The limits at the tables' edge must equal that edge, within the file's six significant
+digits (1e-5) on either side: each input pin's `max_transition` the largest input slew its tables
+hold (the least last `index_1` value of every table its slew indexes: its own `internal_power`
+and every timing and power group it is the related pin of), each output's `min_capacitance` the
+smallest load its tables hold (the greatest first `index_2` value of its timing and power
+tables), the library's `default_max_transition` and `default_max_capacitance` the least last
+slew and load of its templates. That edge is the last row (first column) of every table, among
+the re-simulated points; a limit past it lets a timer read figures only extrapolated, one short
+of it is not the limit the tables (and every driver's `max_capacitance`) were made for. Missing,
+not a number, or not positive, a limit is a failure. Damaged copies it must catch (tests/test_resim.py): a table x2 and x0.5, rise and fall
 swapped, a default group built with min, `three_state` inverted, `timing_sense` flipped, a
 disable arc labelled as enable, a table transposed, its axes exchanged, a table of another `when`
 keeping the diagonal, a damage in one corner's file only (each corner), the Z pin capacitance
 alone just past 15 % each side, `max_capacitance` x0.95 and x1.05 (x0.98 and, where the
 transition bounds it, x1.02 pass), every one of the 144 capacitance ranges of each file with its
-min and max exchanged, every one of the 60 input pins' `max_transition` of each file alone just
-past 1e-5 above and below (x1.00002, x0.99998; x1.000004 passes), a table of a pin with a smaller
-last slew (first or last of its tables), `default_max_transition` x2, x0.5 and just past each
-side, a `max_transition` removed, garbled or 0, and `../shared/cases/c-r1-maxtran` (sw_mux2_cm_1
-A0 at 5.0148 ns).
+min and max exchanged, every one of the 60 input pins' `max_transition` and the 24 outputs'
+`min_capacitance` of each file alone just past 1e-5 above and below (x1.00002, x0.99998;
+x1.000004 and x0.999996 pass), one table of a pin with a smaller last slew or a larger first load
+(the first or the last of its tables), each default x2, x0.5 and just past each side, a limit
+removed, garbled or 0, and `../shared/cases/c-r1-maxtran` (sw_mux2_cm_1 A0 at 5.0148 ns).
 
 *Rise against fall.* Each entry's own tolerance (5 % for delays, 15 % for energies and
 capacitances) cannot see two edges exchanged when they differ by less than it: a pin's rise and
