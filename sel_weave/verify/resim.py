@@ -80,6 +80,7 @@ LIMIT_TOL = 0.025          # max_capacitance against the load where the transiti
 TABLE_LIMIT_TOL = 1e-5     # max_transition, min_capacitance against their tables' edge: the file's six digits
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")   # a template axis that is an input slew
 LOAD_VARIABLES = ("total_output_net_capacitance",)                   # ... that is an output load
+LOWER_LIMITS = ("min_capacitance",)        # a limit at the tables' first value; the others at their last
 ITERATIONS = ".options itl1=100 itl2=50 itl4=10"   # ngspice's defaults, stated: runs end by count
 
 
@@ -683,7 +684,7 @@ class TableLimit:
 
     @property
     def upper(self) -> bool:
-        return self.attr != "min_capacitance"
+        return self.attr not in LOWER_LIMITS
 
     @property
     def ok(self) -> bool:
@@ -935,56 +936,47 @@ class Checker:
             return None
         return v
 
+    def _judge_limit(self, who: str, pin: str, g, attr: str, edges: List[float], unit: float, axis: str):
+        """`attr` of group g (a pin's; the library's where pin is '') against the edge all the
+        tables (templates) whose edges are `edges` hold: the least of them for an upper
+        limit, the greatest for a lower one (TableLimit)."""
+        if not edges:
+            self.findings.append(Finding(who, f"{pin or 'the default limit'}: no table is indexed by the "
+                                              f"{axis}, so no {attr} can be judged"))
+            return
+        v = self._limit_value(g, attr, who, pin or "the default limit", unit)
+        if v is not None:
+            edge = (max if attr in LOWER_LIMITS else min)(edges) * unit
+            self.limits.append(TableLimit(who, pin, attr, v, edge, len(edges)))
+
     def _plan_max_transition(self, cell: Cell, cg, pg, pin: str):
-        """The pin's max_transition against the least last slew of every table its slew
-        indexes (TableLimit)."""
+        """The pin's max_transition against the last slew of every table its slew indexes:
+        its own internal_power, and every group of an output it is the related pin of."""
         tabs = [t for g in pg.groups("internal_power") for t in g.groups()]
         for og in cg.groups("pin"):
-            if og.attr("direction") != "output":
-                continue
-            for g in og.groups("timing") + og.groups("internal_power"):
-                if pin in (g.attr("related_pin") or "").split():
-                    tabs += g.groups()
-        if not tabs:
-            self.findings.append(Finding(cell.name, f"{pin}: no table is indexed by its slew, so no "
-                                                    "max_transition can be judged"))
-            return
-        v = self._limit_value(pg, "max_transition", cell.name, pin, self.sem.time)
-        if v is not None:
-            edge = min(self._axes(t)[0][-1] for t in tabs) * self.sem.time
-            self.limits.append(TableLimit(cell.name, pin, "max_transition", v, edge, len(tabs)))
+            if og.attr("direction") == "output":
+                tabs += [t for g in og.groups("timing") + og.groups("internal_power")
+                         if pin in (g.attr("related_pin") or "").split() for t in g.groups()]
+        self._judge_limit(cell.name, pin, pg, "max_transition", [self._axes(t)[0][-1] for t in tabs],
+                          self.sem.time, "pin's slew")
 
     def _plan_min_capacitance(self, cell: Cell, pg, out: str):
-        """The output's min_capacitance against the greatest first load of every table its
-        load indexes (TableLimit)."""
-        tabs = [t for g in pg.groups("timing") + pg.groups("internal_power") for t in g.groups()
-                if self._axes(t)[1]]
-        if not tabs:
-            self.findings.append(Finding(cell.name, f"{out}: no table is indexed by its load, so no "
-                                                    "min_capacitance can be judged"))
-            return
-        v = self._limit_value(pg, "min_capacitance", cell.name, out, self.sem.cap)
-        if v is not None:
-            edge = max(self._axes(t)[1][0] for t in tabs) * self.sem.cap
-            self.limits.append(TableLimit(cell.name, out, "min_capacitance", v, edge, len(tabs)))
+        """The output's min_capacitance against the first load of every table its load indexes."""
+        loads = [self._axes(t)[1] for g in pg.groups("timing") + pg.groups("internal_power") for t in g.groups()]
+        self._judge_limit(cell.name, out, pg, "min_capacitance", [x[0] for x in loads if x], self.sem.cap,
+                          "pin's load")
 
     def _plan_defaults(self):
         """The library's default_max_transition (a pin without its own limit takes it; the
-        max_capacitance check reads it) and default_max_capacitance against the least last
-        slew (load) of the templates whose first (second) axis is an input slew (output load)."""
+        max_capacitance check reads it) and default_max_capacitance against the last slew
+        (load) of the templates whose first (second) axis is an input slew (output load)."""
         for attr, axis, variables, unit, kind in (
-                ("default_max_transition", 1, SLEW_VARIABLES, self.sem.time, "slew"),
-                ("default_max_capacitance", 2, LOAD_VARIABLES, self.sem.cap, "load")):
-            tmpls = [t for k in ("lu_table_template", "power_lut_template") for t in self.lib.groups(k)
+                ("default_max_transition", 1, SLEW_VARIABLES, self.sem.time, "input slew"),
+                ("default_max_capacitance", 2, LOAD_VARIABLES, self.sem.cap, "output load")):
+            edges = [L.floats(t.complex(f"index_{axis}")[0])[-1]
+                     for k in ("lu_table_template", "power_lut_template") for t in self.lib.groups(k)
                      if t.attr(f"variable_{axis}") in variables and t.complex(f"index_{axis}")]
-            if not tmpls:
-                self.findings.append(Finding("library", f"no template indexed by the {kind}, so no {attr} "
-                                                        "can be judged"))
-                continue
-            v = self._limit_value(self.lib, attr, "library", "the default limit", unit)
-            if v is not None:
-                edge = min(L.floats(t.complex(f"index_{axis}")[0])[-1] for t in tmpls) * unit
-                self.limits.append(TableLimit("library", "", attr, v, edge, len(tmpls)))
+            self._judge_limit("library", "", self.lib, attr, edges, unit, kind)
 
     def _cap_slew(self) -> float:
         t = self.lib.groups("lu_table_template")[0]
