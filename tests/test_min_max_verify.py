@@ -57,6 +57,9 @@ SITES = [
                 _t("test_result_worst_gives_lowest_and_highest_ratio")),
     minmax.Site(RESIM, "return max((abs(e.ratio - 1) for r in results",
                 _t("test_worst_deviation_is_the_largest")),
+    minmax.Site(RESIM, "edge = (max if attr in LOWER_LIMITS else min)(edges) * unit",
+                _t("test_pin_limits_take_the_edge_all_their_tables_hold",
+                   "test_default_limits_take_the_edge_all_templates_hold")),
     minmax.Site(FIGURES, 'return max(0.0, got[p[1]]["delay"])',
                 _t("test_figure_clamped_delay_is_never_negative")),
     minmax.Site(FIGURES, "return max(vals) if node.op",
@@ -176,8 +179,9 @@ HEAD = """library (t_typ_1p20V_25C) {
   output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
   slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
-  default_max_transition : 1.0;
+  default_max_transition : 1.0; default_max_capacitance : 0.008;
   lu_table_template (T) {
+    variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
     index_1 ("%s");
     index_2 ("0.001, 0.002, 0.004, 0.008");
   }
@@ -202,6 +206,7 @@ def _max_cap_loads(tmp_path, cmax_pf):
       timing () {{ related_pin : "A"; timing_type : combinational;
         {_table("rise_transition", [[1, 2, 3, 4], [1, 2, 3, 4]])} }} }} }}"""
     c = _checker(tmp_path, pin)
+    c._plan_defaults()                  # default_max_transition, which the check reads
     pg = c.lib.group("cell").group("pin")
     c._plan_max_capacitance(BUF, pg, "X")
     reqs = c._plans[-1][4]
@@ -422,3 +427,55 @@ def test_figures_report_gives_lowest_and_highest_deviation(monkeypatch):
         text = F.report(F.Run(fs, 0, 0.0, 1, False))
         row = [l for l in text.splitlines() if l.startswith("| datasheets | delay |")]
         assert row == ["| datasheets | delay | 3 | -3.0% | +2.0% | 0 |"]
+
+
+# ---------------------------------------------------------------- resim: limits at the tables' edge
+
+def _grid(kind, slews, loads):
+    rows = ", ".join(f'"{", ".join("1.0" for _ in loads)}"' for _ in slews)
+    return (f'{kind} (T) {{ index_1 ("{", ".join(map(str, slews))}"); index_2 ("{", ".join(map(str, loads))}"); '
+            f"values ({rows}); }}")
+
+
+@pytest.mark.parametrize("order", ["narrow first", "narrow last"])
+def test_pin_limits_take_the_edge_all_their_tables_hold(tmp_path, order):
+    """A's max_transition is judged against the LEAST last slew of its tables (0.5 of 1.0 and
+    0.5 ns), X's min_capacitance against the GREATEST first load (2 of 1 and 2 fF): the table
+    that holds less comes first, then last; exchanged, the limits (1.0 ns, 1 fF) would pass."""
+    wide = _grid("cell_rise", (0.01, 0.1, 1.0), (0.001, 0.002, 0.004, 0.008))
+    narrow = _grid("cell_fall", (0.01, 0.1, 0.5), (0.002, 0.003, 0.004, 0.008))
+    tabs = (narrow, wide) if order == "narrow first" else (wide, narrow)
+    body = f"""cell (buf) {{
+      pin (X) {{ direction : output; min_capacitance : 0.001;
+        timing () {{ related_pin : "A"; timing_type : combinational; {tabs[0]} {tabs[1]} }} }}
+      pin (A) {{ direction : input; max_transition : 1.0; }} }}"""
+    c = _checker(tmp_path, body)
+    cg = c.lib.group("cell")
+    c._plan_max_transition(BUF, cg, cg.group("pin", "A"), "A")
+    c._plan_min_capacitance(BUF, cg.group("pin", "X"), "X")
+    got = {x.attr: (x.edge, x.ok) for x in c.limits}
+    assert got == {"max_transition": (pytest.approx(0.5e-9), False),
+                   "min_capacitance": (pytest.approx(2e-15), False)}, got
+    assert c.findings == []
+
+
+@pytest.mark.parametrize("order", ["narrow first", "narrow last"])
+def test_default_limits_take_the_edge_all_templates_hold(tmp_path, order):
+    """default_max_transition (1.0) and default_max_capacitance (8 fF) against the LEAST last
+    slew (0.8 of 1.0 and 0.8 ns) and load (6 of 8 and 6 fF) of the templates, the narrower
+    template first, then last; exchanged, both would pass."""
+    narrow = """  power_lut_template (P) {
+    variable_1 : input_transition_time; variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1, 0.8"); index_2 ("0.001, 0.002, 0.006");
+  }
+"""
+    text = HEAD % ("0.01, 0.1, 1.0", "")
+    at = text.index("  lu_table_template (T)") if order == "narrow first" else text.rindex("}")
+    f = tmp_path / "t_typ_1p20V_25C.lib"
+    f.write_text(text[:at] + narrow + text[at:])
+    c = resim.Checker(f, {})
+    c._plan_defaults()
+    got = {x.attr: (x.edge, x.tables, x.ok) for x in c.limits}
+    assert got == {"default_max_transition": (pytest.approx(0.8e-9), 2, False),
+                   "default_max_capacitance": (pytest.approx(6e-15), 2, False)}, got
+    assert c.findings == []

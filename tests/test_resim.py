@@ -685,11 +685,26 @@ def test_default_limit_both_sides(k, attr):
     assert got[-1] == ([], [f"library: the default limit: {attr} '2.5O74' is not a number"], 1), got[-1]
 
 
+def test_default_max_transition_unreadable_with_a_cell_is_findings_not_a_crash(library):
+    """default_max_transition removed while a cell is planned: the max_capacitance check that
+    reads it says it cannot judge (one finding an output) beside the default's own finding;
+    nothing raises."""
+    cells, _, _ = library
+    name = "sw_mux2i_cm_2"
+    text = _set_default(LIBS[0].read_text(), "default_max_transition", lambda _: None)
+    bad, findings, _ = _limits((text, str(WORK / "limits-default" / "gone-with-cell" / LIBS[0].name),
+                                {name: cells[name]}))
+    assert bad == [] and findings == ["library: the default limit: no default_max_transition",
+                                      f"{name}: Y: max_capacitance not judged: the library's default_max_transition "
+                                      "could not be read"], findings
+
+
 @pytest.mark.parametrize("damage", ["removed", "garbled", "zero"])
-@pytest.mark.parametrize("attr, pin", [("max_transition", "TE_B"), ("min_capacitance", "Z")])
+@pytest.mark.parametrize("attr, pin", [("max_transition", "TE_B"), ("min_capacitance", "Z"), ("max_capacitance", "Z")])
 def test_pin_limit_removed_or_garbled_is_a_finding(library, attr, pin, damage):
-    """A pin's max_transition or min_capacitance removed, not a number, or 0: a finding naming
-    the pin, never a pass; the other limits of the cell are still judged and pass."""
+    """A pin's max_transition, min_capacitance or max_capacitance removed, not a number, or 0:
+    a finding naming the pin, never a pass or a crash; the other limits of the cell are still
+    judged and pass."""
     cells, _, _ = library
     name = "sw_einvn_cm_1"
     text = LIBS[1].read_text()
@@ -702,4 +717,4 @@ def test_pin_limit_removed_or_garbled_is_a_finding(library, attr, pin, damage):
     want = {"removed": f"no {attr}", "garbled": f"{attr} '2.5074ns' is not a number",
             "zero": f"{attr} 0 is not positive"}[damage]
     assert (bad, findings) == ([], [f"{name}: {pin}: {want}"]), (bad, findings)
-    assert judged == _judged(text, name) - 1
+    assert judged == _judged(text, name) - (attr in PIN_LIMITS)

@@ -769,6 +769,7 @@ class Checker:
         self.requests: Dict[Request, Optional[dict]] = {}
         self.findings: List[Finding] = []
         self.limits: List[TableLimit] = []
+        self.defaults: Dict[str, Optional[float]] = {}     # the library's default limits as read (SI)
         self._plans: List[tuple] = []       # (cell, kind, where, liberty value, [requests], how, class)
 
     # -- helpers over the file
@@ -897,8 +898,14 @@ class Checker:
         value and at the table load below it; the limit is where they cross max_transition
         (linear between the two loads around the crossing), or the last load if they never do."""
         s = self.sem
-        mt = float(self.lib.attr("default_max_transition")) * s.time
-        cmax = float(pg.attr("max_capacitance")) * s.cap
+        mt = self.defaults.get("default_max_transition")
+        if mt is None:
+            self.findings.append(Finding(cell.name, f"{out}: max_capacitance not judged: the library's "
+                                                    "default_max_transition could not be read"))
+            return
+        cmax = self._limit_value(pg, "max_capacitance", cell.name, out, s.cap)
+        if cmax is None:
+            return
         tab = next((t for tg in pg.groups("timing") for t in tg.groups()), None)
         if tab is None:
             self.findings.append(Finding(cell.name, f"{out}: max_capacitance without a timing table"))
@@ -943,11 +950,12 @@ class Checker:
         if not edges:
             self.findings.append(Finding(who, f"{pin or 'the default limit'}: no table is indexed by the "
                                               f"{axis}, so no {attr} can be judged"))
-            return
+            return None
         v = self._limit_value(g, attr, who, pin or "the default limit", unit)
         if v is not None:
             edge = (max if attr in LOWER_LIMITS else min)(edges) * unit
             self.limits.append(TableLimit(who, pin, attr, v, edge, len(edges)))
+        return v
 
     def _plan_max_transition(self, cell: Cell, cg, pg, pin: str):
         """The pin's max_transition against the last slew of every table its slew indexes:
@@ -976,7 +984,7 @@ class Checker:
             edges = [L.floats(t.complex(f"index_{axis}")[0])[-1]
                      for k in ("lu_table_template", "power_lut_template") for t in self.lib.groups(k)
                      if t.attr(f"variable_{axis}") in variables and t.complex(f"index_{axis}")]
-            self._judge_limit("library", "", self.lib, attr, edges, unit, kind)
+            self.defaults[attr] = self._judge_limit("library", "", self.lib, attr, edges, unit, kind)
 
     def _cap_slew(self) -> float:
         t = self.lib.groups("lu_table_template")[0]
