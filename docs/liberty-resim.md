@@ -1,10 +1,11 @@
 # Liberty against an independent re-simulation
 
-Run at commit 0f9a103.
+Run at commit 0fcdd38.
 
 Every sampled Liberty entry beside the independent re-simulation (`sel_weave.verify.resim`),
 on Magic-extracted netlists. Tolerances: delays and transitions 5%, power, capacitance and leakage 15% (or, near zero, within a floor: 1 ps, 0.05 fJ, 0.02 fF, 0.5 pW); max_capacitance 2.5% of the load at which the largest transition at the largest table slew reaches max_transition (the table's last load if it never does; a value past that load fails). Ratios are Liberty / re-simulation over the entries at least ten floors from zero; the others (near zero) agree within their floor.
 Rise against fall: each pair of entries of one place that differ only in their edge (delays, transitions, internal power of one arc, capacitances and their ranges' min and max) where the re-simulated edges differ by more than the floor ("decided") must be in the same order in the Liberty. Passive and disable energies have no such pair (a passive toggle's cycle energy is split evenly between its edges by definition; a disable group holds the disabling edge alone).
+Limits at the tables' edge: each input pin's max_transition must be the largest input slew its tables hold (the least last index_1 of every table its slew indexes), each output's min_capacitance the smallest load its tables hold (the greatest first index_2), the library's default_max_transition and default_max_capacitance the least last slew and load of its templates; within 1e-05 of it on either side.
 
 ## sel_weave_typ_1p20V_25C.lib (typ)
 
@@ -60,6 +61,13 @@ Rise against fall: each pair of entries of one place that differ only in their e
 | three_state_disable rise_transition / fall_transition | 60 | 60 | 0 |
 | three_state_enable cell_rise / cell_fall | 60 | 60 | 0 |
 | three_state_enable rise_transition / fall_transition | 60 | 59 | 0 |
+
+| limit at the tables' edge | judged | tables' edge | off |
+|---|---|---|---|
+| max_transition | 60 | 2.5074 ns | 0 |
+| min_capacitance | 24 | 1 fF | 0 |
+| default_max_transition | 1 | 2.5074 ns | 0 |
+| default_max_capacitance | 1 | 300 fF | 0 |
 
 5472 entries, 2316 rise/fall pairs, 0 structural findings, 0 failures.
 
@@ -117,6 +125,13 @@ Rise against fall: each pair of entries of one place that differ only in their e
 | three_state_disable rise_transition / fall_transition | 60 | 60 | 0 |
 | three_state_enable cell_rise / cell_fall | 60 | 60 | 0 |
 | three_state_enable rise_transition / fall_transition | 60 | 60 | 0 |
+
+| limit at the tables' edge | judged | tables' edge | off |
+|---|---|---|---|
+| max_transition | 60 | 2.5074 ns | 0 |
+| min_capacitance | 24 | 1 fF | 0 |
+| default_max_transition | 1 | 2.5074 ns | 0 |
+| default_max_capacitance | 1 | 300 fF | 0 |
 
 5472 entries, 2316 rise/fall pairs, 0 structural findings, 0 failures.
 
