@@ -105,19 +105,19 @@ def swap_index_lines(text: str, t: Table) -> str:
     return "\n".join(lines)
 
 
-def edit_index_1(text: str, t: Table, fn: Callable[[List[float]], List[float]]) -> str:
-    """The text with table t's own index_1 (the input slews) replaced by fn(old values), its
-    values untouched."""
+def edit_index(text: str, t: Table, n: int, fn: Callable[[List[float]], List[float]]) -> str:
+    """The text with table t's own index_n (1: the input slews, 2: the loads) replaced by
+    fn(old values), its values untouched."""
     lines = text.split("\n")
     for k in range(t.rows[0] - 1, t.group, -1):
-        if _OPEN.match(lines[k]):          # the table's own opening: no index_1 of its own
+        if _OPEN.match(lines[k]):          # the table's own opening: no index_n of its own
             break
-        m = re.match(r'^(\s*)index_1 \("([^"]*)"\);$', lines[k])
+        m = re.match(rf'^(\s*)index_{n} \("([^"]*)"\);$', lines[k])
         if m:
             new = fn([float(x) for x in m.group(2).split(",")])
-            lines[k] = f'{m.group(1)}index_1 ("{", ".join(f"{v:g}" for v in new)}");'
+            lines[k] = f'{m.group(1)}index_{n} ("{", ".join(f"{v:g}" for v in new)}");'
             return "\n".join(lines)
-    raise ValueError(f"table at line {t.rows[0]} has no index_1 of its own")
+    raise ValueError(f"table at line {t.rows[0]} has no index_{n} of its own")
 
 
 def swap_range(text: str, cell: str, pin: str, attr: str) -> str:

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from liberty_edits import (cells_of, edge_table_pairs, edit_attr, edit_index_1, edit_rows, pins_with, rows_of,
+from liberty_edits import (cells_of, edge_table_pairs, edit_attr, edit_index, edit_rows, pins_with, rows_of,
                            swap_attrs, swap_index_lines, swap_range, swap_tables, tables_of)
 from sel_weave import nproc
 from sel_weave.verify import resim
@@ -630,28 +630,16 @@ def test_pin_limit_is_the_edge_all_its_tables_hold(library, attr, where):
         pins = ("X",)
     assert len(tabs) == n
     pick = 0 if where == "first" else -1
-    jobs.append((edit_index_1(text, tabs[pick], edit) if attr == "max_transition" else
-                 _edit_index_2(text, tabs[pick], edit), str(WORK / "limits-edge" / f"{attr}-{where}" / LIBS[0].name),
-                 {name: cells[name]}))
+    axis = 1 if attr == "max_transition" else 2
+    jobs.append((edit_index(text, tabs[pick], axis, edit), str(WORK / "limits-edge" / f"{attr}-{where}" /
+                                                               LIBS[0].name), {name: cells[name]}))
     if others:
-        jobs.append((edit_index_1(text, others[pick], edit), str(WORK / "limits-edge" / f"{attr}-{where}-A1" /
-                                                                  LIBS[0].name), {name: cells[name]}))
+        jobs.append((edit_index(text, others[pick], axis, edit), str(WORK / "limits-edge" / f"{attr}-{where}-A1" /
+                                                                     LIBS[0].name), {name: cells[name]}))
     value = "2.5074 ns" if attr == "max_transition" else "1 fF"
     for (bad, findings, _), pin in zip([_limits(j) for j in jobs], pins):
         assert not findings, findings
         assert len(bad) == 1 and bad[0].startswith(f"{name} {pin}: {attr} {value} is {want} (ratio "), bad
-
-
-def _edit_index_2(text, t, fn):
-    """The text with table t's own index_2 (the loads) replaced by fn(old values)."""
-    lines = text.split("\n")
-    for k in range(t.rows[0] - 1, t.group, -1):
-        if lines[k].strip().startswith("index_2 ("):
-            head, vals = lines[k].split("(", 1)
-            xs = [float(x) for x in vals.strip('");').split(",")]
-            lines[k] = f'{head}("{", ".join(f"{v:g}" for v in fn(xs))}");'
-            return "\n".join(lines)
-    raise ValueError(f"table at line {t.rows[0]} has no index_2 of its own")
 
 
 DEFAULTS = {"default_max_transition": "the largest input slew the 3 slew templates hold, 2.5074 ns",
