@@ -26,10 +26,10 @@ OpenROAD block with its gates: router DRC, antennas, kit DRC, kit LVS, and setup
 SDC's design-rule limits at each corner), both Liberty files regenerated whole and
 compared byte for byte (`tests/test_liberty.py`), plus a case just past every gate that must
 fail (fault injection on copies in `build/`). Every place that takes a least or greatest value feeding a
-verdict, a report or a view (79 of them: the characterizer's default timing group, capacitance
+verdict, a report or a view (80 of them: the characterizer's default timing group, capacitance
 ranges and `max_capacitance`, the Verilog specify and `ifnone` delays, the re-simulation's and
 the figures' worst cases, the comparison's worst and best, the block's fanout and STA's worst
-slack, the compactor's extents, ...) has unit tests on unequal inputs in both orders (`tests/test_min_max_*.py`), and
+slack, the compactor's extents, the tables' edge that `max_transition` and `min_capacitance` are judged against, ...) has unit tests on unequal inputs in both orders (`tests/test_min_max_*.py`), and
 `tests/test_min_max.py` exchanges each one's min and max in a copy of the tree and requires
 its tests to fail; every `min`/`max` of the package is such a place or exempt there with its
 reason (worker counts, simulator steps, text padding, fault code). CI (`.ci/run`) runs exactly `make test`, fails if pytest skipped anything, and prints
