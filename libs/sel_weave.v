@@ -51,12 +51,12 @@ module sw_mux2_cm_4 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    if (!S) (A0 +=> X) = (0.193, 0.222);
-    ifnone (A0 +=> X) = (0.193, 0.222);
+    if (!S) (A0 +=> X) = (0.192, 0.222);
+    ifnone (A0 +=> X) = (0.192, 0.222);
     if (S) (A1 +=> X) = (0.190, 0.223);
     ifnone (A1 +=> X) = (0.190, 0.223);
     if (A0 & !A1) (S -=> X) = (0.215, 0.249);
-    if (!A0 & A1) (S +=> X) = (0.169, 0.194);
+    if (!A0 & A1) (S +=> X) = (0.169, 0.193);
     ifnone (S => X) = (0.215, 0.249);
   endspecify
 endmodule
@@ -113,8 +113,8 @@ module sw_mux2_tg_4 (X, A0, A1, S);
   specify
     if (!S) (A0 +=> X) = (0.185, 0.206);
     ifnone (A0 +=> X) = (0.185, 0.206);
-    if (S) (A1 +=> X) = (0.176, 0.202);
-    ifnone (A1 +=> X) = (0.176, 0.202);
+    if (S) (A1 +=> X) = (0.177, 0.202);
+    ifnone (A1 +=> X) = (0.177, 0.202);
     if (A0 & !A1) (S -=> X) = (0.186, 0.207);
     if (!A0 & A1) (S +=> X) = (0.164, 0.192);
     ifnone (S => X) = (0.186, 0.207);
@@ -191,8 +191,8 @@ module sw_mux2i_tg_1 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    if (!S) (A0 -=> Y) = (0.110, 0.108);
-    ifnone (A0 -=> Y) = (0.110, 0.108);
+    if (!S) (A0 -=> Y) = (0.110, 0.109);
+    ifnone (A0 -=> Y) = (0.110, 0.109);
     if (S) (A1 -=> Y) = (0.106, 0.109);
     ifnone (A1 -=> Y) = (0.106, 0.109);
     if (!A0 & A1) (S -=> Y) = (0.149, 0.146);
@@ -269,7 +269,7 @@ module sw_einvn_cm_2 (Z, A, TE_B);
   specify
     if (!TE_B) (A -=> Z) = (0.083, 0.076);
     ifnone (A -=> Z) = (0.083, 0.076);
-    (TE_B => Z) = (0.090, 0.118, 0.186, 0.090, 0.149, 0.118);
+    (TE_B => Z) = (0.090, 0.118, 0.187, 0.090, 0.150, 0.118);
   endspecify
 endmodule
 `endcelldefine
@@ -379,8 +379,8 @@ module sw_einv_cm_4 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    if (TE) (A -=> Z) = (0.065, 0.061);
-    ifnone (A -=> Z) = (0.065, 0.061);
+    if (TE) (A -=> Z) = (0.065, 0.062);
+    ifnone (A -=> Z) = (0.065, 0.062);
     (TE => Z) = (0.131, 0.065, 0.208, 0.131, 0.387, 0.065);
   endspecify
 endmodule
@@ -395,9 +395,9 @@ module sw_einv_tg_1 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    if (TE) (A -=> Z) = (0.121, 0.113);
-    ifnone (A -=> Z) = (0.121, 0.113);
-    (TE => Z) = (0.121, 0.094, 0.030, 0.121, 0.125, 0.094);
+    if (TE) (A -=> Z) = (0.122, 0.113);
+    ifnone (A -=> Z) = (0.122, 0.113);
+    (TE => Z) = (0.121, 0.094, 0.031, 0.121, 0.125, 0.094);
   endspecify
 endmodule
 `endcelldefine
@@ -411,8 +411,8 @@ module sw_einv_tg_2 (Z, A, TE);
   assign Z = TE ? ~A : 1'bz;
 
   specify
-    if (TE) (A -=> Z) = (0.090, 0.086);
-    ifnone (A -=> Z) = (0.090, 0.086);
+    if (TE) (A -=> Z) = (0.091, 0.086);
+    ifnone (A -=> Z) = (0.091, 0.086);
     (TE => Z) = (0.099, 0.068, 0.044, 0.099, 0.175, 0.068);
   endspecify
 endmodule

@@ -78,9 +78,13 @@ def cmd_views(args) -> int:
     from .views.delays import liberty_delays
     out = Path(args.out)
     lef = write_library_lef(RELEASE, out / "sel_weave.lef")
-    delays = liberty_delays(out / "sel_weave_typ_1p20V_25C.lib", RELEASE)
+    delays = liberty_delays(out, RELEASE)
     v = write_library_verilog(RELEASE, out / "sel_weave.v", delays=delays)
-    print(f"wrote {lef} and {v} ({'delays from our typ Liberty' if delays else 'zero delays: no Liberty yet'})")
+    from .views.point import load
+    pt = load()
+    print(f"wrote {lef} and {v} ("
+          + (f"delays from {out / pt.liberty} at input slew {pt.slew_ns:g} ns, load "
+             f"{pt.load_pf * 1000:g} fF" if delays else "zero delays: no Liberty yet") + ")")
     return 0
 
 

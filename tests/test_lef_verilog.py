@@ -187,7 +187,7 @@ def test_openroad_reads_lef_cleanly(builds):
 def test_verilog_committed_equals_regenerated():
     assert VLOG.is_file(), "libs/sel_weave.v is not committed"
     from sel_weave.views.delays import liberty_delays
-    delays = liberty_delays(REPO / "libs" / "sel_weave_typ_1p20V_25C.lib", RELEASE)
+    delays = liberty_delays(REPO / "libs", RELEASE)
     fresh = write_library_verilog(RELEASE, OUT / "sel_weave.v", delays=delays)
     assert fresh.read_bytes() == VLOG.read_bytes()
     text = VLOG.read_text()

@@ -74,7 +74,7 @@ SITES = [
     minmax.Site(LOGIC, "best = max(primes, key=lambda p:",
                 _t("test_liberty_cover_takes_the_prime_covering_most")),
     # Verilog view
-    minmax.Site(DELAYS, "round(max(L.table(lib, t.one(kind))",
+    minmax.Site(DELAYS, "at = lambda ts, kind: max(L.table(lib, t.one(kind))",
                 _t("test_specify_delay_is_the_slowest_liberty_state")),
     minmax.Site(VERILOG, "tuple(max(c[k] for c in cond)",
                 _t("test_ifnone_delay_is_the_largest_conditional_delay")),

@@ -1,14 +1,15 @@
-"""Specify delays for the Verilog view, read from our typ Liberty at one operating point
-(input slew 0.1 ns, load 10 fF, bilinear in the NLDM tables)."""
+"""Specify delays for the Verilog view, read from our Liberty at the one operating point of
+sel_weave/views/specify.yaml (views.point: which Liberty, the input slew and the load; bilinear
+in the NLDM tables). Values are kept whole; the Verilog prints them to its 1 ps precision
+(rounded once). sel_weave.verify.specify reads the tables apart from this module and compares."""
 import itertools
 import re
 from pathlib import Path
 
 from ..cells import describe
 from . import libread as L
+from . import point as P
 from .verilog import timing_arcs
-
-SLEW_NS, LOAD_PF = 0.1, 0.010
 
 
 def _truth(expr, names):
@@ -44,8 +45,9 @@ def _groups(cell, frm, to, ttype, cond, names):
 def cell_delays(lib, name):
     spec = describe(name)
     cell = lib.one("cell", name)
+    p = P.load()
     # A path that covers several Liberty states takes the slowest of them.
-    at = lambda ts, kind: round(max(L.table(lib, t.one(kind)).at(SLEW_NS, LOAD_PF) for t in ts), 4)
+    at = lambda ts, kind: max(L.table(lib, t.one(kind)).at(p.slew_ns, p.load_pf) for t in ts)
     out = {}
     for a in timing_arcs(spec):
         if a.ifnone:
@@ -67,9 +69,11 @@ def cell_delays(lib, name):
     return out
 
 
-def liberty_delays(lib_path, names):
-    """{cell: {arc key: delays}} or None when the Liberty file does not exist yet."""
-    if not Path(lib_path).exists():
+def liberty_delays(views_dir, names):
+    """{cell: {arc key: delays}} from the spec's Liberty in views_dir (libs/), or None when
+    that file does not exist yet."""
+    lib_path = Path(views_dir) / P.load().liberty
+    if not lib_path.exists():
         return None
     lib = L.parse_file(lib_path)
     return {n: cell_delays(lib, n) for n in names}
