@@ -1,5 +1,6 @@
 """Min against max in the verification: every place where the re-simulation
-(sel_weave.verify.resim) and the figure check (sel_weave.verify.figures) take a least or
+(sel_weave.verify.resim), the figure check (sel_weave.verify.figures) and the specify check
+(sel_weave.verify.specify) take a least or
 greatest value that feeds a verdict, a report or a view, tested on unequal inputs in both
 orders (the larger value first, then second), so that min and max changing places fails.
 
@@ -18,10 +19,12 @@ import minmax
 from sel_weave.views import libread as L
 from sel_weave.verify import figures as F
 from sel_weave.verify import resim
+from sel_weave.verify import specify
 
 HERE = "tests/test_min_max_verify.py"
 RESIM = "sel_weave/verify/resim.py"
 FIGURES = "sel_weave/verify/figures.py"
+SPECIFY = "sel_weave/verify/specify.py"
 
 
 def _t(*names):
@@ -72,6 +75,8 @@ SITES = [
                 _t("test_figures_report_gives_lowest_and_highest_deviation")),
     minmax.Site(FIGURES, 'hi = f"{max(devs):+.1%}"',
                 _t("test_figures_report_gives_lowest_and_highest_deviation")),
+    minmax.Site(SPECIFY, "worst = v if worst is None else max(worst, v)",
+                _t("test_specify_reference_is_the_slowest_state")),
 ]
 
 
@@ -479,3 +484,65 @@ def test_default_limits_take_the_edge_all_templates_hold(tmp_path, order):
     assert got == {"default_max_transition": (pytest.approx(0.8e-9), 2, False),
                    "default_max_capacitance": (pytest.approx(6e-15), 2, False)}, got
     assert c.findings == []
+
+
+# ---------- the specify check: a path's reference is its slowest state ----------
+
+def _specify_liberty(order):
+    """A tiny Liberty of one mux cell `c`: A0 -> X in two `when` states (scalar tables), one
+    slower in rise (0.30 against 0.20), the other in fall (0.40 against 0.10); S -> X the same
+    with a third state (A0&A1) where neither is slowest; `order` reverses the groups."""
+    groups = {"A0": [("!A1&!S", "0.30", "0.10"), ("A1&!S", "0.20", "0.40")],
+              "S": [("A0&!A1", "0.15", "0.25"), ("!A0&A1", "0.35", "0.05"), ("A0&A1", "0.01", "0.01")]}
+    body = []
+    for pin, gs in groups.items():
+        for w, rise, fall in (gs if order == "forward" else gs[::-1]):
+            body.append(f"""
+      timing () {{
+        related_pin : "{pin}"; timing_sense : non_unate; timing_type : combinational;
+        when : "{w}";
+        cell_rise (scalar) {{ values ("{rise}"); }}
+        cell_fall (scalar) {{ values ("{fall}"); }}
+      }}""")
+    return L.parse_text(f"""library (t) {{
+  time_unit : "1ns"; capacitive_load_unit (1, pf);
+  cell (c) {{
+    pin (A0) {{ direction : input; }}
+    pin (A1) {{ direction : input; }}
+    pin (S) {{ direction : input; }}
+    pin (X) {{
+      direction : output;{''.join(body)}
+    }}
+  }}
+}}
+""")
+
+
+SPECIFY_V = """`timescale 1ns/1ps
+module c (X, A0, A1, S);
+  output X;
+  input A0, A1, S;
+  specify
+    if (!S) (A0 => X) = (0.3, 0.4);
+    if (A0 ^ A1) (S => X) = (0.35, 0.25);
+    (S => X) = (0.35, 0.25);
+  endspecify
+endmodule
+"""
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_specify_reference_is_the_slowest_state(order):
+    """A path whose condition covers several Liberty states takes, field by field, the slowest:
+    A0 -> X if !S reads !A1&!S (rise 0.30) and A1&!S (fall 0.40); S -> X if A0^A1 reads
+    (0.35, 0.25); S -> X without a condition covers all three timed states of A0, A1 (the fourth
+    has no group): still (0.35, 0.25). Both orders of the groups; min in place of max gives
+    (0.20, 0.10), (0.15, 0.05) and (0.01, 0.01)."""
+    res = specify.Result(Path("c.v"), Path("c.lib"), specify.P.load())
+    specify.judge(SPECIFY_V, _specify_liberty(order), res)
+    assert res.findings == []
+    got = {p.statement.split(" = ")[0]: p.reference for p in res.paths}
+    assert got == {"if (!S) (A0 => X)": pytest.approx((0.30, 0.40)),
+                   "if (A0 ^ A1) (S => X)": pytest.approx((0.35, 0.25)),
+                   "(S => X)": pytest.approx((0.35, 0.25))}, got
+    assert res.ok, res.failures()

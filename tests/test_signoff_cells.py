@@ -3,6 +3,8 @@ kit LVS match against the Hdl21 netlist, the schematic works over every input ve
 Magic extraction has the schematic's devices and pins and agrees with the library Verilog
 at tt and ss, no cell equals a kit cell, the Liberty entries agree with the independent re-simulation (on the
 schematic; the extracted error is reported); the abutment array is DRC-clean and the views regenerate byte-equal."""
+from pathlib import Path
+
 import pytest
 
 from sel_weave.cells import RELEASE, describe
@@ -135,6 +137,17 @@ def test_views_regenerate_byte_equal(signoff):
     lib = signoff.library
     assert lib["lef_equal"] and lib["verilog_equal"], lib["view_differences"]
     assert lib["lef_problems"] == {}
+
+
+def test_specify_delays_judged(signoff):
+    """The sign-off judges the committed Verilog's specify delays against the Liberty at the
+    spec's point (sel_weave.verify.specify; its cases in tests/test_specify.py): every path,
+    none off."""
+    lib = signoff.library
+    assert lib["specify_paths"] == 120 and lib["specify_failures"] == [], lib["specify_failures"][:5]
+    text = Path(signoff.paths["md"]).read_text()
+    assert "Verilog specify delays against the Liberty at the point of sel_weave/views/specify.yaml " \
+           "(sel_weave.verify.specify): 120 paths judged, 0 failures." in text
 
 
 @pytest.mark.parametrize("kind", sorted(VIEW_FILES))
