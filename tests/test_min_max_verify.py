@@ -525,6 +525,7 @@ module c (X, A0, A1, S);
   specify
     if (!S) (A0 => X) = (0.3, 0.4);
     if (A0 ^ A1) (S => X) = (0.35, 0.25);
+    if (A0 & A1) (S => X) = (0.01, 0.01);
     (S => X) = (0.35, 0.25);
   endspecify
 endmodule
@@ -544,5 +545,6 @@ def test_specify_reference_is_the_slowest_state(order):
     got = {p.statement.split(" = ")[0]: p.reference for p in res.paths}
     assert got == {"if (!S) (A0 => X)": pytest.approx((0.30, 0.40)),
                    "if (A0 ^ A1) (S => X)": pytest.approx((0.35, 0.25)),
+                   "if (A0 & A1) (S => X)": pytest.approx((0.01, 0.01)),
                    "(S => X)": pytest.approx((0.35, 0.25))}, got
     assert res.ok, res.failures()

@@ -258,14 +258,17 @@ PLANTED = [
      '"0z": at(dis, "cell_rise")', '"0z": at(en, "cell_rise")', 11),
     ("ifnone the least conditional delay", "sel_weave/views/verilog.py",
      "tuple(max(c[k] for c in cond)", "tuple(min(c[k] for c in cond)", 12),
+    ("every condition inverted", "sel_weave/views/verilog.py",
+     'terms = [n if v else f"!{n}"', 'terms = [f"!{n}" if v else n', 72),
 ]
 
 
 @pytest.mark.parametrize("name, path, old, new, least", PLANTED, ids=[p[0] for p in PLANTED])
 def test_generator_bug_caught(name, path, old, new, least, lib):
     """A deliberate test bug in the view generator, in a copy of the tree: the Verilog the copy
-    writes from the committed Liberty fails the check on at least `least` paths; the copy
-    without the bug writes the committed file."""
+    writes from the committed Liberty fails the check on at least `least` paths (a path off,
+    or a condition naming states the Liberty does not time there); the copy without the bug
+    writes the committed file."""
     root = minmax.copy_tree(WORK / re.sub(r"\W+", "-", name))
     f = root / path
     src = f.read_text()
@@ -280,8 +283,8 @@ def test_generator_bug_caught(name, path, old, new, least, lib):
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr[-2000:]
     res = judge(out.read_text(), lib, {})
-    assert res.findings == [] and len(res.paths) == 120
-    assert len(failing(res)) >= least, (name, len(failing(res)))
+    assert not res.ok and len(failing(res)) + len(res.findings) >= least, \
+        (name, len(failing(res)), res.findings[:3])
 
 
 # ---------------------------------------------------------------- inputs removed or garbled
@@ -311,6 +314,13 @@ VERILOG_DAMAGE = [
      lambda t: set_statement(t, "sw_mux2_cm_1", "if (!S) (A0", "if (!Q) (A0"), "names 'Q'"),
     ("a condition garbled", lambda t: set_statement(t, "sw_mux2_cm_1", "if (!S) (A0", "if (!S &) (A0"),
      "ends early"),
+    ("a condition inverted", lambda t: set_statement(t, "sw_mux2_cm_1", "if (!S) (A0", "if (S) (A0"),
+     "sw_mux2_cm_1: 'if (S) (A0 +=> X) = (0.157, 0.166);': its condition holds where no `when` group of "
+     "the arc does: A1=0&S=1, A1=1&S=1"),
+    ("a condition inverted (its states unnamed)", lambda t: set_statement(t, "sw_mux2_cm_1", "if (!S) (A0", "if (S) (A0"),
+     "sw_mux2_cm_1: the Liberty's `when` states of A0 -> X A1=0&S=0, A1=1&S=0 have no conditional path"),
+    ("a conditional path removed", lambda t: set_statement(t, "sw_mux2_cm_1", _first(t, "sw_mux2_cm_1", "if (A0 & !A1)"), ""),
+     "sw_mux2_cm_1: the Liberty's `when` states of S -> X A0=1&A1=0 have no conditional path"),
     ("a path duplicated", lambda t: set_statement(t, "sw_einvn_cm_1", "    (TE_B => Z)",
                                                   "    (TE_B => Z) = (0.1, 0.1, 0.1, 0.1, 0.1, 0.1);\n    (TE_B => Z)"),
      "states a path already stated"),
@@ -450,9 +460,12 @@ def test_point_spec_damaged_is_one_line_error(tmp_path, what, text, message):
 
 
 def test_spec_is_the_committed_point():
-    """The spec file reads whole (the committed point), and both the generator and the check
-    take it from there."""
+    """The spec file reads whole (the committed point); its Liberty is the typical corner's of
+    the block's spec (the one ORFS synthesizes with); both the generator and the check take the
+    point from there."""
+    from sel_weave.flow import spec as flow_spec
     p = P.load()
     assert (p.liberty, p.interpolation) == (LIB.name, "bilinear") and p.slew_ns > 0 and p.load_pf > 0
+    assert p.liberty == Path(flow_spec.load().corners["typ"].our_liberty).name
     src = (REPO / "sel_weave/views/delays.py").read_text()
     assert "P.load()" in src and "0.1" not in src.replace("0.1 ns", "")

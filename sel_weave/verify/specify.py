@@ -27,7 +27,9 @@ table's own grid. This check reads both files as text:
   file's must be) of its reference (a simulator rounds every delay to that precision), and its polarity the Liberty's: `+=>` where
   every group it reads is positive_unate, `-=>` where every one is negative_unate, `=>`
   otherwise. Every arc of the Liberty (output, related pin, combinational or three-state) has at
-  least one path, and no path is stated twice.
+  least one path, and no path is stated twice. Where the Liberty times an arc state by state
+  (`when` groups), a path's condition holds only in states a `when` group times, and every
+  such state is named by some path's condition.
 
     res = check(Path("libs/sel_weave.v"))      # the Liberty of the spec, beside it
     res.ok, res.failures(), res.paths[0].written, res.paths[0].reference
@@ -136,6 +138,10 @@ def condition(text: str, pins: Sequence[str]) -> Callable[[Dict[str, int]], bool
 
 def states(pins: Sequence[str]) -> List[Dict[str, int]]:
     return [dict(zip(pins, v)) for v in itertools.product((0, 1), repeat=len(pins))]
+
+
+def _states_text(ss) -> str:
+    return ", ".join("&".join(f"{k}={v}" for k, v in s.items()) for s in ss)
 
 
 # ------------------------------------------------------------------ the Liberty, read here
@@ -437,8 +443,8 @@ def judge_cell(lib, cell, mod: Module, point: P.Point, tol_ns: float, res: Resul
                             f"Liberty's {ins} and {outs}")
         return
     arcs = _arcs(cell, scale_t, scale_c, lib)
-    stated = set()
-    seen = set()
+    stated, seen = set(), set()
+    conditioned, when_states = {}, {}      # arc -> states named by its paths' conditions / its `when`s
     for st in mod.statements:
         key = (st.frm, st.to, st.cond, st.ifnone)
         if key in seen:
@@ -463,6 +469,16 @@ def judge_cell(lib, cell, mod: Module, point: P.Point, tol_ns: float, res: Resul
             covered = [s for s in states(side) if holds(s)]
             if not covered:
                 raise Unreadable("its condition holds in no state")
+            timed = [s for s in states(side) if any(w is not None and w(s) for _, w, _ in whens)]
+            if st.cond is not None and timed:
+                # Where the Liberty times the arc state by state, a condition names those states.
+                untimed = [s for s in covered if s not in timed]
+                if untimed:
+                    raise Unreadable(f"its condition holds where no `when` group of the arc does: "
+                                     f"{_states_text(untimed)}")
+                conditioned.setdefault((st.frm, st.to, kind), []).extend(covered)
+            if timed:
+                when_states[(st.frm, st.to, kind)] = timed
             fields = DATA_FIELDS if kind == "data" else ENABLE_FIELDS
             reference, senses = [], set()
             for f in fields:
@@ -494,6 +510,11 @@ def judge_cell(lib, cell, mod: Module, point: P.Point, tol_ns: float, res: Resul
                                st.polarity, expected, tol_ns))
     for (frm, to, kind) in sorted(set(arcs) - stated):
         res.findings.append(f"{cell.name}: the Liberty's {kind} arc {frm} -> {to} has no specify path")
+    for arc, timed in sorted(when_states.items()):
+        missed = [s for s in timed if s not in conditioned.get(arc, [])]
+        if missed:
+            res.findings.append(f"{cell.name}: the Liberty's `when` states of {arc[0]} -> {arc[1]} "
+                                f"{_states_text(missed)} have no conditional path")
 
 
 def check(verilog: Path, liberty: Optional[Path] = None, point: Optional[P.Point] = None) -> Result:

@@ -248,7 +248,9 @@ arc's `when` groups that hold there, or else by its group without `when`; a two-
 `three_state_disable` `cell_rise` for 0z, `cell_fall` for 1z. Each delay must lie within half the
 precision (0.5 ps) of its reference, each polarity (`+=>`, `-=>`, `=>`) must be the
 `timing_sense` of every group the path reads, every Liberty arc must have a path and every module a
-cell with the same pins. Byte-equal regeneration alone could not catch a generator that reads the
+cell with the same pins; where the Liberty times an arc state by state (`when` groups), each
+condition must hold only in states a `when` group times, and each such state must be named by a
+condition. Byte-equal regeneration alone could not catch a generator that reads the
 tables wrong: it writes the same wrong file again. What must fail: `../shared/cases/c-r1-specify`
 (the point's two values exchanged: all 120 paths off); every one of the 288 delays alone at its
 reference +-(0.5 ps + 0.001 ps) (0.001 ps inside passes); every path with each other polarity;
@@ -256,11 +258,11 @@ rise and fall exchanged wherever their references differ by more than 1.5 ps; on
 table raised at the four grid points around the point (its two paths fail; raised elsewhere,
 none); the point moved, or outside a table's grid; the generator, in a copy of the tree, with
 the point's values exchanged, the load read in fF, rise and fall or enable and disable tables
-exchanged, or `ifnone` taking the least delay; and every input removed or garbled (the
-`timescale, a statement, a delay, a condition, a module, a port, a path, the Liberty's units,
-a template's variables, a table's values, rows or index, a `when`, the spec file). Not judged:
-the conditions themselves (which states a path names; each is judged for the delays the Liberty
-gives in it) and any point other than the spec's.
+exchanged, `ifnone` taking the least delay, or every condition inverted; and every input removed
+or garbled (the `timescale, a statement, a delay, a condition, a module, a port, a path, the
+Liberty's units, a template's variables, a table's values, rows or index, a `when`, the spec
+file). Not judged: the condition of a path whose arc has no `when` group (the tri-state cells'
+`A -> Z`, timed by one group in every state), and any point other than the spec's.
 
 ## Pipeline
 
