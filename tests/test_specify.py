@@ -304,6 +304,8 @@ VERILOG_DAMAGE = [
     ("a statement garbled", lambda t: set_statement(t, "sw_mux2_cm_1", _first(t, "sw_mux2_cm_1", "if (!S)"),
                                                     "if (!S) (A0 +=> X = (0.157, 0.166);"),
      "sw_mux2_cm_1: cannot read the specify statement 'if (!S) (A0 +=> X = (0.157, 0.166);'"),
+    ("the last statement's ';' removed", lambda t: set_statement(t, "sw_einvn_cm_1", "0.137);\n  endspecify", "0.137)\n  endspecify"),
+     "sw_einvn_cm_1: specify text without its ';': '(TE_B => Z) = (0.131, 0.137, 0.126, 0.131, 0.086, 0.137)'"),
     ("a delay not a number", lambda t: set_statement(t, "sw_mux2_cm_1", _first(t, "sw_mux2_cm_1", "if (!S)"),
                                                      "if (!S) (A0 +=> X) = (0.157, x);"),
      "sw_mux2_cm_1: delays of 'if (!S) (A0 +=> X) = (0.157, x);' are not all numbers"),

@@ -343,7 +343,10 @@ def read_verilog(text: str) -> Tuple[Tuple[float, float], Dict[str, Module]]:
         if len(blocks) != 1:
             mod.findings.append(f"{name}: {len(blocks)} specify blocks, expected one")
         for block in blocks:
-            for raw in block.split(";"):
+            *done, tail = block.split(";")
+            if tail.strip():
+                mod.findings.append(f"{name}: specify text without its ';': '{' '.join(tail.split())}'")
+            for raw in done:
                 st = " ".join(raw.split())
                 if not st:
                     continue
