@@ -76,11 +76,11 @@ def cmd_views(args) -> int:
     from .views.lef import write_library_lef
     from .views.verilog import write_library_verilog
     from .views.delays import liberty_delays
+    from .views.point import load
     out = Path(args.out)
     lef = write_library_lef(RELEASE, out / "sel_weave.lef")
     delays = liberty_delays(out, RELEASE)
     v = write_library_verilog(RELEASE, out / "sel_weave.v", delays=delays)
-    from .views.point import load
     pt = load()
     print(f"wrote {lef} and {v} ("
           + (f"delays from {out / pt.liberty} at input slew {pt.slew_ns:g} ns, load "
