@@ -202,3 +202,21 @@ def edge_table_pairs(text: str, cell: str, family: str) -> List[Tuple[Table, Tab
             if u:
                 out.append((t, u[0]))
     return out
+
+
+def edit_cell(text: str, cell: str, old: str, new: str, count: int = 1) -> str:
+    """The text with `old` replaced by `new` inside the group of `cell` only, exactly `count`
+    times (ValueError when the cell holds another number of them)."""
+    lines = text.split("\n")
+    start, end = _cell_span(lines, cell)
+    body = "\n".join(lines[start:end + 1])
+    if body.count(old) != count:
+        raise ValueError(f"{cell} holds {body.count(old)} of {old!r}, not {count}")
+    return "\n".join(lines[:start] + body.replace(old, new).split("\n") + lines[end + 1:])
+
+
+def drop_cell(text: str, cell: str) -> str:
+    """The text without the group of `cell`."""
+    lines = text.split("\n")
+    start, end = _cell_span(lines, cell)
+    return "\n".join(lines[:start] + lines[end + 1:])
