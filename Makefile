@@ -36,10 +36,12 @@ build: setup
 # Library views, committed under libs/: LEF, Verilog, Liberty (typ and slow).
 # Liberty first (on Magic-extracted netlists, as the kit characterizes): the Verilog
 # specify delays are read from it. About 4 min per corner on 8 cores; --resume keeps each
-# job's result in build/char-cache, so an interrupted run picks up where it stopped.
+# job's result in build/char-cache, so an interrupted run picks up where it stopped. The
+# footprints are judged against the pins and functions before any view is read from them.
 views: build
 	$(PY) -m sel_weave.characterize --extracted --resume --jobs $(NPROC) --corner typ --out libs/sel_weave_typ_1p20V_25C.lib
 	$(PY) -m sel_weave.characterize --extracted --resume --jobs $(NPROC) --corner slow --out libs/sel_weave_slow_1p08V_125C.lib
+	$(PY) -m sel_weave.verify.footprint
 	$(PY) -m sel_weave views
 	$(PY) -m sel_weave datasheets
 

@@ -150,6 +150,31 @@ def test_specify_delays_judged(signoff):
            "(sel_weave.verify.specify): 120 paths judged, 0 failures." in text
 
 
+def test_footprints_judged(signoff):
+    """The sign-off judges the committed Liberty files' footprints against the cells' pins and
+    functions, the kit's Liberty beside ours in each corner (sel_weave.verify.footprint; its
+    cases in tests/test_footprint.py): 24 cells under 4 footprints, nothing found."""
+    lib = signoff.library
+    assert lib["footprint_cells"] == 24 and lib["footprint_failures"] == [], lib["footprint_failures"][:5]
+    text = Path(signoff.paths["md"]).read_text()
+    assert "Cell footprints against the cells' pins and functions, every corner with the kit's " \
+           "Liberty beside ours (sel_weave.verify.footprint): 24 cells under 4 footprints " \
+           "(sw_einv, sw_einvn, sw_mux2, sw_mux2i), 0 failures." in text
+
+
+@pytest.mark.parametrize("key, value", [("specify_failures", ["one path off"]), ("specify_paths", 0),
+                                        ("footprint_failures", ["one cell"]), ("footprint_cells", 0)])
+def test_library_term_fails_the_signoff(signoff, key, value):
+    """Each term of the library checks' verdict alone, on a copy of the sign-off's result: a
+    failure, or nothing judged, fails the sign-off; the copy unchanged passes as the run did."""
+    import copy
+    s = copy.copy(signoff)
+    s.library = dict(signoff.library)
+    assert s.ok == signoff.ok
+    s.library[key] = value
+    assert not s.ok
+
+
 @pytest.mark.parametrize("kind", sorted(VIEW_FILES))
 def test_one_byte_changed_view_is_caught(signoff, kind):
     """Just past the byte-equality gate: the committed views copied into build/ with ONE byte

@@ -166,7 +166,24 @@ three-state arcs are defined. What a user should know:
   `default_max_capacitance` is the last, 0.3 pF): beyond these edges every figure of the cell
   would be an extrapolation that no simulation made.
 - **cell_footprint** is one per function (`sw_mux2`, `sw_mux2i`, `sw_einvn`, `sw_einv`): the
-  drives and styles of a function swap freely in a resizer.
+  drives and styles of a function swap freely in a resizer that matches footprints (OpenROAD's
+  `-match_cell_footprint`, ORFS's `MATCH_CELL_FOOTPRINT`), and nothing else does: two cells
+  share a footprint only where they have the same pins and the same function.
+  `sel_weave.verify.footprint` (`python -m sel_weave.verify.footprint`; the sign-off runs it)
+  reads this from the files alone, apart from the characterizer that writes them: each
+  output's `function` and `three_state` as a truth table over the inputs (so two ways of
+  writing one function agree), the pins' names and directions and any `pg_pin`s; in each
+  corner our file with the kit's Liberty of that corner beside it, as a block loads them (a
+  footprint of ours that a kit cell also carries must hold the same pins and function there
+  too: our mux2 cells under the kit's `mux2` would pass, under its `einvn` would not);
+  one footprint per function; each cell of ours with a footprint, the same footprint, pins
+  and function in every corner's file, and in every one. The case
+  `../shared/cases/c-r1-footprint` (sw_mux2i_cm_1 under `"sw_mux2"`) and each term alone just
+  past its edge (a function or a `three_state` off in one input state, a pin renamed or of
+  another direction, a `pg_pin` of another type or missing, a cell under a footprint of its
+  own, a footprint or a function differing between the corners, a cell missing from one, a
+  kit footprint) are tests/test_footprint.py's; so is the characterizer, in a copy, cutting
+  the function's name to four letters.
 
 Every figure the documents publish (README, datasheets, `docs/compare-release1.md`, the sign-off
 summary) is simulated again by that bench at the point it states (`sel_weave.verify.figures`;
@@ -181,7 +198,8 @@ table: the four corners and the middle, so two lie off the diagonal and a table 
 index axes exchanged or a table of another `when` fails. CI runs it on every cell and both files
 (the sign-off's Liberty stage); `make resim` does the same and writes `docs/liberty-resim.md`.
 What it does not judge: `area` (checked against the cell widths by tests/test_signoff_cells.py),
-`cell_footprint` beyond its presence, and `sdf_cond`, which no check reads back.
+`cell_footprint` beyond its presence (judged against the pins and functions by
+`sel_weave.verify.footprint`, above), and `sdf_cond`, which no check reads back.
 `max_capacitance` is checked on both sides: within 2.5 % of the load at which the largest
 transition at the largest table slew reaches `max_transition` (the table's last load if it never
 does, and never past that load); each capacitance range must hold its mean between its min and

@@ -73,6 +73,7 @@ The fault suite puts every damaged copy beside every original (all 24 release ce
 | Liberty limits at the tables' edge (equal to the edge within 1e-5, either side) | `../shared/cases/c-r1-maxtran`: sw_mux2_cm_1 A0 `max_transition` 2.5074 written 5.0148 in a copy of the typ file; in each file, every input pin's `max_transition` (60) and every output's `min_capacitance` (24) alone at x1.00002 and x0.99998 of its tables' edge, one of each kind at x1.000004 and x0.999996; one table of sw_mux2_cm_1 A0 (of X) given a last slew of 1.9 ns (a first load of 2 fF), the first or the last of its tables, and the same table of A1; `default_max_transition` and `default_max_capacitance` x2, x0.5, just past and just inside each side, removed, garbled; a pin's `max_transition`, `min_capacitance` or `max_capacitance` removed, garbled or 0; unit cases: unequal tables and templates in both orders | verify.resim (tests/test_resim.py, tests/test_min_max_verify.py; CI at ddb0c58) | the case: exactly `sw_mux2_cm_1 A0: max_transition 5.0148 ns is past the largest input slew its 22 tables hold, 2.5074 ns`, the committed typ and slow files passing in the same run (86 limits a file, 0 off); each pin limit just past: exactly that limit (past, or short of, the edge), every other limit of its cell and both defaults passing; just inside: passes; the narrower table: that pin fails against 1.9 ns (2 fF) wherever the table stands, A0 untouched by A1's; each default: it alone, x2 and x0.5 included; removed or garbled: a finding naming the pin or the library, never a pass or a crash |
 | Liberty rise against fall (the edges in the re-simulated order wherever they differ by more than the bench's floor: 1 ps, 0.05 fJ, 0.02 fF) | `../shared/cases/c-r1-cap-edge`: sw_einv_cm_2 Z's `rise_capacitance` and `fall_capacitance` (5.113 / 4.878 fF) and their ranges exchanged in a copy of the typ file, each value within 5 % of the bench; in each file, every pin's rise and fall capacitance with their ranges, every group's `cell_rise` and `cell_fall`, its two transitions, every output arc's `rise_power` and `fall_power` exchanged (one copy a family); sw_mux2_cm_1 A0->X [!A1&!S] `rise_power` and `fall_power` alone; unit cases: the simulated difference 1.01 and 0.99 floors, the Liberty's 1e-21 past zero on either side, written equal, each edge larger in turn | verify.resim (tests/test_resim.py, CI at a0f6d87) | the case: exactly `output rise_capacitance Z` and its range max, `the Liberty's rise 4.878e-15 is below its fall 5.113e-15, re-simulated 5.101e-15 above 4.85e-15 ... rise and fall in the wrong order`, the committed typ and slow files passing in the same run; each family: exactly the decided pairs (of 2316 a file: 2027 typ, 2000 slow; the capacitances of 34 of 72 pins), no entry or finding for the capacitances (all within 15 %); the one group: its 5 sampled points, nothing else; the committed files 0 in the wrong order |
 | Verilog specify delays against the Liberty at the spec's point (each within half the 1 ps precision, 0.5 ps; polarity the `timing_sense`; every arc a path; conditions the `when` states) | `../shared/cases/c-r1-specify`: the Verilog written with the point's slew and load exchanged; every one of the 288 delays alone at its reference +-(0.5 + 0.001) ps and +-(0.5 - 0.001) ps; every path with each other polarity; rise and fall (enable and disable) exchanged; one `when` table of sw_mux2_cm_1 A0->X raised 50 ps at the four grid points around the point, and everywhere else; the point moved to 0.2 ns, below the first slew, past the last load; in a copy of the tree the generator with the point exchanged, the load read in fF, rise from `cell_fall`, 0z from the enable group, `ifnone` the least, every condition inverted; the Verilog's `timescale, statements, delays, conditions, paths, modules and ports, the Liberty's units, template variables, values, rows, index and `when`s, and the spec file, each removed or garbled | verify.specify (tests/test_specify.py; CI at ca91aaf) | the case: all 120 paths, every delay more than 1 ps off (sw_mux2_cm_1 `if (!S) (A0 +=> X)` 0.420 / 0.403 against 0.1572 / 0.1659 ns), the committed file passing in the same run; each delay just past: exactly that path and field, every other path passing; just inside: passes; each polarity: that path alone; the raised table: `if (!S)` and `ifnone` of A0->X on rise alone, raised elsewhere nothing; each planted generator bug: caught (11 to 120 paths); each input removed or garbled: a finding naming it, never a pass or a crash |
+| Cell footprints (cells under one footprint: the same pins and the same function, `function` and `three_state` read as truth tables; one footprint per function; the same in every corner; with the kit's Liberty of each corner beside ours) | `../shared/cases/c-r1-footprint`: sw_mux2i_cm_1 under `"sw_mux2"` in a copy of the typ file; every sw_einvn cell under `"sw_einv"`; one mux2 cell's function off in one input state (three functions, two cells) and written otherwise in four ways; one three_state off in one state (sw_einv_cm_2, sw_einvn_tg_1) and written otherwise; a pin renamed; a pin of another direction; `pg_pin`s added, one of another `pg_type`, one missing; one cell under a footprint of its own; a cell with no or an empty footprint; the case in one corner's file only (each); every mux2 footprint, or every mux2i function, changed in one corner only (each); a cell missing from one corner (each); our mux2 cells under the kit's `mux2` (passes) and `einvn`, our mux2i under `mux2`; in a copy of the tree the characterizer cutting the function name to four letters; a function or three_state unreadable, naming no pin or removed, a direction removed, our file or the kit's missing, cut short, or without cells | verify.footprint (tests/test_footprint.py) | the case: sw_mux2i_cm_1 named, with the six sw_mux2 cells it would swap with and the other five mux2i under another footprint; the committed files pass in the same run (exit 1 and 0); each term just past: exactly the cells of the function it touched, the changed one at that input state; written otherwise: passes; the planted bug: all 24 cells in both corners; each input removed or garbled: a finding naming it, never a pass |
 | Liberty regeneration, whole files byte for byte | one `cell_rise` entry x1.08 at (first slew, last load) of sw_mux2_tg_2 A0->X [!A1&!S], a point the independent CI sample does not read; sw_einvn_cm_1's `three_state_enable` `cell_rise` table x2; the slow S->Y `rise_power` table [A0&!A1] of sw_mux2i_cm_2 x1.5; sw_mux2_tg_2 X `max_capacitance` doubled; the S->X `cell_rise` tables of sw_mux2_cm_2's two `when` groups exchanged; one byte of each file | verify.regen (tests/test_liberty.py) | each named by cell, group and entry, e.g. `cell sw_mux2_tg_2 / pin(X) / timing() [related_pin A0, when !A1&!S, timing_type combinational] / cell_rise(TIMING_DELAY_7x7ds1) / values[0][6]: committed 0.651208, regenerated 0.60297`; both regenerated files equal libs/ (CI at 0ee30b1) |
 | halve-delay | one delay entry at a sampled table point halved | verify.resim on the cell's fresh extraction | ratio 0.500 against 5 % (sw_mux2i_cm_2, sw_mux2i_tg_4); originals agree |
 | published figures | a datasheet delay +10.5 % and -10.5 %, an energy x2, the delay's tolerance band just inside and just outside | verify.figures (tests/test_figures.py) | each fails, the original figure passes |
