@@ -110,7 +110,7 @@ def face(cg) -> Face:
     return pins, pgs, tuple(sorted(outs))
 
 
-def _show(cg, fc: Face, pin: str) -> str:
+def _show(cg, pin: str) -> str:
     g = cg.group("pin", pin)
     tri = g.attr("three_state")
     return f"{pin} = {g.attr('function')}" + (f", Z where {tri}" if tri is not None else "")
@@ -129,7 +129,7 @@ def difference(a_cg, a: Face, b_cg, b: Face) -> str:
         for s, x, y in zip(states(inputs), va, vb):
             if x != y:
                 st = " ".join(f"{k}={v}" for k, v in s.items())
-                return (f"{_show(a_cg, a, pin)} against {_show(b_cg, b, pin)}: in state {st} "
+                return (f"{_show(a_cg, pin)} against {_show(b_cg, pin)}: in state {st} "
                         f"{pin} is {x}, not {y}")
     return "faces differ"          # not reached: equal pins and outputs make equal faces
 
