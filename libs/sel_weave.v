@@ -35,9 +35,9 @@ module sw_mux2_cm_2 (X, A0, A1, S);
     ifnone (A0 +=> X) = (0.161, 0.177);
     if (S) (A1 +=> X) = (0.158, 0.178);
     ifnone (A1 +=> X) = (0.158, 0.178);
-    if (A0 & !A1) (S -=> X) = (0.185, 0.206);
+    if (A0 & !A1) (S -=> X) = (0.186, 0.206);
     if (!A0 & A1) (S +=> X) = (0.137, 0.151);
-    ifnone (S => X) = (0.185, 0.206);
+    ifnone (S => X) = (0.186, 0.206);
   endspecify
 endmodule
 `endcelldefine
@@ -51,12 +51,12 @@ module sw_mux2_cm_4 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    if (!S) (A0 +=> X) = (0.192, 0.222);
-    ifnone (A0 +=> X) = (0.192, 0.222);
+    if (!S) (A0 +=> X) = (0.193, 0.222);
+    ifnone (A0 +=> X) = (0.193, 0.222);
     if (S) (A1 +=> X) = (0.190, 0.223);
     ifnone (A1 +=> X) = (0.190, 0.223);
     if (A0 & !A1) (S -=> X) = (0.215, 0.249);
-    if (!A0 & A1) (S +=> X) = (0.169, 0.193);
+    if (!A0 & A1) (S +=> X) = (0.169, 0.194);
     ifnone (S => X) = (0.215, 0.249);
   endspecify
 endmodule
@@ -171,13 +171,13 @@ module sw_mux2i_cm_4 (Y, A0, A1, S);
   assign Y = ~(S ? A1 : A0);
 
   specify
-    if (!S) (A0 -=> Y) = (0.217, 0.211);
-    ifnone (A0 -=> Y) = (0.217, 0.211);
+    if (!S) (A0 -=> Y) = (0.217, 0.212);
+    ifnone (A0 -=> Y) = (0.217, 0.212);
     if (S) (A1 -=> Y) = (0.219, 0.209);
     ifnone (A1 -=> Y) = (0.219, 0.209);
     if (!A0 & A1) (S -=> Y) = (0.192, 0.188);
-    if (A0 & !A1) (S +=> Y) = (0.247, 0.237);
-    ifnone (S => Y) = (0.247, 0.237);
+    if (A0 & !A1) (S +=> Y) = (0.247, 0.238);
+    ifnone (S => Y) = (0.247, 0.238);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,8 @@ within SETTLED (1 %) of VDD of its final level, otherwise the job reruns with lo
 an edge's energy is then all inside its own window (with 5 %, the slow corner's drive-1
 outputs at 300 fF put up to 0.4x of an edge's energy into the other edge).
 
-Measurements (all in SI units, from the waveforms that ngspice writes, linear interpolation):
+Measurements (all in SI units, from the waveforms that ngspice writes: threshold crossings on a
+monotone cubic through the time points, other values between points linear, integrals by trapezoid):
   delay       input crossing its 50 % point -> output crossing its 50 % point (thresholds read
               from the kit Liberty), first output crossing in the expected direction after the
               input edge starts;
@@ -128,15 +129,39 @@ FAR = 1.0                  # s: the last PWL point, beyond any simulation end
 AFTER_END = 1e-9           # s: an unused second edge starts this long after the simulation end
 TSTEP_MIN, TSTEP_MAX = 2e-12, 10e-12
 TSTEP_PER_F, TSTEP_PER_RAMP = 40.0, 0.003    # + 40 ps per pF of load, + 0.3 % of the input ramp
-# ngspice's print step is also its largest internal step; the time-step control refines it
-# on edges. 2 ps at the smallest load and fastest input (fast output edges), growing with
-# the load and the input ramp (slower output edges) up to 10 ps. Against a 0.5 ps reference
-# delays stay within 0.3 % and transitions within 1 %; a flat 10 ps step was 9 % off on a
-# 20 ps transition, a flat 2 ps step costs twice the time.
+# The print step: ngspice's first step and, where no largest step is given, its largest. 2 ps
+# at the smallest load and fastest input (fast output edges), growing with the load and the
+# input ramp (slower output edges) up to 10 ps.
+#
+# Time points of an arc's (and an enable's) transients: ngspice's truncation-error control
+# takes them where the waveforms need them, up to ARC_TMAX on the flat parts. Its charge
+# tolerance is reltol * max(|q|, chgtol) / step; ngspice's default chgtol (1e-14 C) is larger
+# than most node charges of these cells, so with it the control never cuts a step and only a
+# largest step as small as the print step held the edges (which left 70-83 % of the time
+# points after the output had settled). ARC_CHGTOL and ARC_TRTOL make the control work; ARC_TMAX
+# bounds the flat parts. Measured against a reference run of the same bench with print step and
+# largest step both 4x finer (docs/characterization-time.md): 3.2x fewer ngspice CPU-s on the
+# arcs, delays within 0.15 %, transitions within 0.5 % (the print-step-only points were 3.6 % off
+# on a 1 fF edge at the slowest input), energies within 0.8 %. Crossings are read on a monotone
+# cubic through the accepted points (crossing()), as linear interpolation between points this
+# far apart puts transitions 1-2 % off. The disable transients keep ngspice's defaults and the
+# print step as largest step: a disable delay near zero (-8.5 ps) moves 2-3 % with the larger steps.
+ARC_CHGTOL, ARC_TRTOL, ARC_TMAX = 1e-18, 0.25, 50e-12
+DEFAULT_CHGTOL, DEFAULT_TRTOL = 1e-14, 7      # ngspice's own defaults, restated for the disable runs
 
 
 def tstep(load: float, ramp: float = 0.0) -> float:
     return min(TSTEP_MAX, TSTEP_MIN + TSTEP_PER_F * load + TSTEP_PER_RAMP * ramp)
+
+
+def arc_tran(step: float, stop: float) -> List[str]:
+    """An arc's or enable's transient: time points by truncation-error control, up to ARC_TMAX."""
+    return [f"option chgtol={ARC_CHGTOL:g} trtol={ARC_TRTOL:g}", f"tran {_fmt(step)} {_fmt(stop)} 0 {_fmt(ARC_TMAX)}"]
+
+
+def print_step_tran(step: float, stop: float) -> List[str]:
+    """A transient held to its print step (ngspice's default tolerances)."""
+    return [f"option chgtol={DEFAULT_CHGTOL:g} trtol={DEFAULT_TRTOL:g}", f"tran {_fmt(step)} {_fmt(stop)}"]
 
 
 class BenchError(CharError):
@@ -362,14 +387,57 @@ def read_wave(path: Path, ncols: int) -> Wave:
     return Wave(t, cols)
 
 
+def _hermite_slope(t, v, k) -> float:
+    """dv/dt at point k of a monotone piecewise cubic through (t, v) (Fritsch-Butland: the
+    weighted harmonic mean of the two neighbouring secants, 0 at a local extremum; one-sided at
+    the ends). Monotone data give a monotone curve: no overshoot between points."""
+    n = len(t)
+    if k == 0 or k == n - 1:
+        j = 1 if k == 0 else n - 1
+        h = t[j] - t[j - 1]
+        return (v[j] - v[j - 1]) / h if h > 0 else 0.0
+    h0, h1 = t[k] - t[k - 1], t[k + 1] - t[k]
+    if h0 <= 0 or h1 <= 0:
+        return 0.0
+    d0, d1 = (v[k] - v[k - 1]) / h0, (v[k + 1] - v[k]) / h1
+    if d0 * d1 <= 0:
+        return 0.0
+    return 3 * (h0 + h1) / ((2 * h1 + h0) / d0 + (h1 + 2 * h0) / d1)
+
+
+CROSSING_BISECTIONS = 50    # halvings of the interval: 2^-50 of a time step
+
+
+def _cubic_crossing(t, v, k, level) -> float:
+    """Where the monotone cubic through the points crosses `level` between t[k-1] and t[k]
+    (v[k-1] and v[k] on either side of it), by bisection."""
+    h = t[k] - t[k - 1]
+    v0, v1 = v[k - 1] - level, v[k] - level
+    m0, m1 = _hermite_slope(t, v, k - 1) * h, _hermite_slope(t, v, k) * h
+
+    def f(x):
+        return ((2 * x ** 3 - 3 * x ** 2 + 1) * v0 + (x ** 3 - 2 * x ** 2 + x) * m0
+                + (3 * x ** 2 - 2 * x ** 3) * v1 + (x ** 3 - x ** 2) * m1)
+    lo, hi, below = 0.0, 1.0, v0 < 0
+    for _ in range(CROSSING_BISECTIONS):
+        mid = 0.5 * (lo + hi)
+        if (f(mid) < 0) == below:
+            lo = mid
+        else:
+            hi = mid
+    return t[k - 1] + h * 0.5 * (lo + hi)
+
+
 def crossing(t, v, level, direction, after) -> Optional[float]:
-    """First time after `after` where v crosses level going `direction` ('rise'/'fall')."""
+    """First time after `after` where v crosses level going `direction` ('rise'/'fall'), on a
+    monotone cubic through the points (the arcs' time points are up to ARC_TMAX apart on slow
+    edges, where a straight line between two points misplaces the crossing)."""
     for k in range(1, len(t)):
         if t[k] <= after:
             continue
         a, b = v[k - 1] - level, v[k] - level
         if direction == "rise" and a < 0 <= b or direction == "fall" and a > 0 >= b:
-            x = t[k] if b == a else t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a)
+            x = t[k] if b == a else _cubic_crossing(t, v, k, level)
             return max(x, after)
     return None
 
@@ -507,7 +575,7 @@ def run_arc(job: Job, c: Corner) -> Dict:
         cmds.append([f"alter @vi{k_in}[pwl] = [ {_pwl(p, vdd * start, vdd * (1 - start))} ]",
                      f"alter cl{k_out} {_fmt(load)}",
                      f"alter rt{k_out} {_fmt(R_WEAK)}" if tri else "",
-                     f"tran {_fmt(tstep(load, p.r1))} {_fmt(p.tstop)}"] + diss +
+                     *arc_tran(tstep(load, p.r1), p.tstop)] + diss +
                     [f"wrdata p{n:03d}.txt {probes}"])
     if tri:   # disable points: start driven, one edge back to the floating value, smallest load
         slews = sorted({s for s, _ in job.points})
@@ -518,14 +586,14 @@ def run_arc(job: Job, c: Corner) -> Dict:
             cmds.append([f"alter @vi{k_in}[pwl] = [ {_pwl(p, vdd * (1 - a.z_value), vdd * a.z_value)} ]",
                          f"alter cl{k_out} {_fmt(c.loads[0])}",
                          f"alter rt{k_out} {_fmt(R_WEAK)}",
-                         f"tran {_fmt(tstep(c.loads[0], p.r1))} {_fmt(p.tstop)}",
+                         *print_step_tran(tstep(c.loads[0], p.r1), p.tstop),
                          f"wrdata d{m:03d}.txt {probes}"])
             # the same edge without the pull, for its energy: the output keeps its level, so no
             # charge leaves through it (with the pull, the output's own capacitance discharges
             # through the pin, charge the rails never gave: -8 fJ on a drive-4 einvn)
             sched.append(("q", slew, c.loads[0], p))
             cmds.append([f"alter rt{k_out} {_fmt(R_OPEN)}",
-                         f"tran {_fmt(tstep(c.loads[0], p.r1))} {_fmt(p.tstop)}",
+                         *print_step_tran(tstep(c.loads[0], p.r1), p.tstop),
                          f"wrdata q{m:03d}.txt {probes}"])
     cmds = [[x for x in cm if x] for cm in cmds]
     if devs:   # keep everything ngspice keeps by default, and the transistors' ids and vds

@@ -12,7 +12,7 @@ from typing import List, Optional
 
 from ..characterize.data import CellData, InputPin, LibraryData, OutputPin, PinCapacitance, PowerGroup, TimingGroup
 from ..characterize.errors import CharError
-from ..characterize.bench import DISABLE_FRACTION, R_WEAK
+from ..characterize.bench import ARC_CHGTOL, ARC_TMAX, ARC_TRTOL, DISABLE_FRACTION, R_WEAK
 from ..characterize.kitlib import Corner, Template, corner_info
 
 NUM_FMT = "{:.6g}"
@@ -33,6 +33,11 @@ ENERGY_DEFINITION = (
 
 # How the three-state tables are defined (the header comment states it; the independent bench
 # sel_weave.verify.resim reads it back from there).
+TIME_POINTS = (
+    "Time points of the arc and three-state enable transients by ngspice's truncation-error control",
+    f"(chgtol {ARC_CHGTOL:g} C, trtol {ARC_TRTOL:g}, largest step {ARC_TMAX * 1e12:g} ps); threshold crossings on a monotone",
+    "cubic through them. Disable, input-pin and output-pin transients held to their print step.",
+)
 THREE_STATE_DEFINITION = (
     f"Three-state arcs: the floating output is held by a {R_WEAK / 1e3:g} kohm pull to the rail opposite",
     "the value it is driven to (to VSS where it floats either way; so also while input capacitance and",
@@ -211,7 +216,7 @@ def render(data: LibraryData, corner: Optional[str] = None) -> str:
     w(f" {c.lib_name}: sel_weave cells, corner {corner} ({c.section}, {num(c.vdd)} V, {num(c.temp)} C).")
     w(f" Characterized on ngspice by sel_weave.characterize from: {', '.join(sources) or '-'}.")
     w(f" Units, thresholds, templates and indices from the kit's {c.kit_lib.name}.")
-    for line in ENERGY_DEFINITION + THREE_STATE_DEFINITION:
+    for line in TIME_POINTS + ENERGY_DEFINITION + THREE_STATE_DEFINITION:
         w(" " + line)
     w("*/")
     w.open(f"library ({c.lib_name})")

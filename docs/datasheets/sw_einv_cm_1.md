@@ -26,8 +26,8 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 64 / 60 (44 / 35) | 220 / 187 (240 / 181) | 325 / 270 (385 / 291) | 497 / 408 (625 / 474) |
-| TE->Z |  | three_state_enable | 96 / 61 (35 / 32) | 251 / 185 (263 / 194) | 358 / 270 (423 / 312) | 537 / 411 (687 / 507) |
+| A->Z |  | combinational | 64 / 60 (44 / 35) | 220 / 187 (240 / 181) | 325 / 270 (385 / 292) | 498 / 408 (625 / 474) |
+| TE->Z |  | three_state_enable | 96 / 61 (35 / 32) | 251 / 185 (264 / 194) | 358 / 270 (423 / 312) | 537 / 411 (687 / 507) |
 | TE->Z |  | three_state_disable | 59 / 149 (59 / 149) | 59 / 149 (59 / 149) | 59 / 149 (59 / 149) | 59 / 149 (59 / 149) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)

@@ -26,8 +26,8 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 48 / 46 (35 / 28) | 133 / 118 (124 / 94) | 186 / 160 (197 / 148) | 273 / 229 (317 / 240) |
-| TE->Z |  | three_state_enable | 99 / 52 (23 / 23) | 176 / 117 (130 / 97) | 229 / 159 (206 / 153) | 316 / 229 (331 / 248) |
+| A->Z |  | combinational | 48 / 46 (35 / 28) | 133 / 118 (124 / 94) | 186 / 160 (197 / 149) | 273 / 229 (317 / 240) |
+| TE->Z |  | three_state_enable | 99 / 52 (23 / 22) | 176 / 117 (130 / 97) | 229 / 159 (206 / 153) | 317 / 229 (332 / 248) |
 | TE->Z |  | three_state_disable | 112 / 230 (112 / 230) | 112 / 230 (112 / 230) | 112 / 230 (112 / 230) | 112 / 230 (112 / 230) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)

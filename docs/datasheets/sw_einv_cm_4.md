@@ -27,12 +27,12 @@ Table points of the Liberty, as written (no interpolation).
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
 | A->Z |  | combinational | 45 / 44 (33 / 26) | 93 / 86 (73 / 57) | 120 / 107 (106 / 81) | 164 / 142 (166 / 125) |
-| TE->Z |  | three_state_enable | 114 / 50 (22 / 21) | 154 / 85 (73 / 56) | 180 / 106 (109 / 82) | 224 / 141 (170 / 127) |
+| TE->Z |  | three_state_enable | 114 / 49 (22 / 21) | 154 / 85 (73 / 56) | 180 / 106 (109 / 82) | 224 / 141 (170 / 127) |
 | TE->Z |  | three_state_disable | 208 / 386 (208 / 386) | 208 / 386 (208 / 386) | 208 / 386 (208 / 386) | 208 / 386 (208 / 386) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A->Z rise: 5.48
+- A->Z rise: 5.49
 - A->Z fall: 5.72
 - TE->Z rise: 22.20
 - TE->Z fall: 20.29

@@ -26,14 +26,14 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 74 / 72 (52 / 40) | 189 / 170 (230 / 175) | 269 / 236 (366 / 279) | 401 / 347 (591 / 451) |
+| A->Z |  | combinational | 74 / 72 (52 / 40) | 189 / 169 (231 / 175) | 269 / 236 (366 / 279) | 401 / 347 (591 / 451) |
 | TE->Z |  | three_state_enable | 76 / 49 (51 / 33) | 184 / 157 (253 / 186) | 265 / 226 (403 / 298) | 400 / 340 (651 / 483) |
 | TE->Z |  | three_state_disable | 31 / 124 (31 / 124) | 31 / 124 (31 / 124) | 31 / 124 (31 / 124) | 31 / 124 (31 / 124) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
 - A->Z rise: 4.19
-- A->Z fall: 4.26
+- A->Z fall: 4.25
 - TE->Z rise: 5.24
 - TE->Z fall: 4.01
 - A (input pin) rise when !TE: 2.16

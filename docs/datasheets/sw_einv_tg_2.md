@@ -33,7 +33,7 @@ Table points of the Liberty, as written (no interpolation).
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
 - A->Z rise: 7.11
-- A->Z fall: 7.25
+- A->Z fall: 7.24
 - TE->Z rise: 7.60
 - TE->Z fall: 5.15
 - A (input pin) rise when !TE: 4.80

@@ -33,7 +33,7 @@ Table points of the Liberty, as written (no interpolation).
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
 - A->Z rise: 15.44
-- A->Z fall: 15.79
+- A->Z fall: 15.78
 - TE->Z rise: 15.61
 - TE->Z fall: 10.24
 - A (input pin) rise when !TE: 8.88

@@ -26,14 +26,14 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 64 / 60 (44 / 35) | 220 / 187 (239 / 181) | 325 / 270 (385 / 292) | 498 / 407 (625 / 474) |
-| TE_B->Z |  | three_state_enable | 67 / 87 (41 / 26) | 223 / 210 (263 / 194) | 331 / 295 (423 / 312) | 509 / 436 (687 / 507) |
+| A->Z |  | combinational | 64 / 60 (44 / 35) | 220 / 187 (240 / 181) | 325 / 270 (385 / 292) | 498 / 408 (625 / 474) |
+| TE_B->Z |  | three_state_enable | 67 / 87 (41 / 26) | 223 / 210 (264 / 194) | 331 / 295 (423 / 312) | 509 / 436 (687 / 508) |
 | TE_B->Z |  | three_state_disable | 125 / 87 (125 / 87) | 125 / 87 (125 / 87) | 125 / 87 (125 / 87) | 125 / 87 (125 / 87) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A->Z rise: 2.27
-- A->Z fall: 2.38
+- A->Z rise: 2.28
+- A->Z fall: 2.37
 - TE_B->Z rise: 6.69
 - TE_B->Z fall: 6.86
 - A (input pin) rise when TE_B: -0.00

@@ -26,13 +26,13 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 48 / 46 (35 / 28) | 133 / 117 (124 / 94) | 186 / 160 (196 / 148) | 273 / 229 (316 / 240) |
-| TE_B->Z |  | three_state_enable | 57 / 92 (28 / 18) | 137 / 154 (130 / 97) | 190 / 196 (206 / 154) | 277 / 265 (331 / 248) |
+| A->Z |  | combinational | 48 / 46 (35 / 28) | 133 / 117 (124 / 94) | 186 / 159 (197 / 149) | 273 / 229 (317 / 240) |
+| TE_B->Z |  | three_state_enable | 57 / 92 (28 / 17) | 137 / 154 (130 / 97) | 190 / 196 (206 / 154) | 277 / 265 (332 / 248) |
 | TE_B->Z |  | three_state_disable | 186 / 150 (186 / 150) | 186 / 150 (186 / 150) | 186 / 150 (186 / 150) | 186 / 150 (186 / 150) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A->Z rise: 2.96
+- A->Z rise: 2.97
 - A->Z fall: 3.12
 - TE_B->Z rise: 10.95
 - TE_B->Z fall: 11.11

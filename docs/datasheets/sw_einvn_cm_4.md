@@ -26,7 +26,7 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A->Z |  | combinational | 45 / 44 (33 / 26) | 94 / 85 (74 / 56) | 120 / 107 (107 / 81) | 164 / 141 (166 / 125) |
+| A->Z |  | combinational | 45 / 44 (33 / 26) | 94 / 85 (74 / 56) | 120 / 107 (107 / 81) | 164 / 142 (166 / 125) |
 | TE_B->Z |  | three_state_enable | 54 / 106 (26 / 18) | 96 / 140 (73 / 56) | 122 / 161 (109 / 83) | 166 / 196 (170 / 128) |
 | TE_B->Z |  | three_state_disable | 308 / 276 (308 / 276) | 308 / 276 (308 / 276) | 308 / 276 (308 / 276) | 308 / 276 (308 / 276) |
 

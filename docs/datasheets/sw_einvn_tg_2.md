@@ -33,7 +33,7 @@ Table points of the Liberty, as written (no interpolation).
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
 - A->Z rise: 7.10
-- A->Z fall: 7.25
+- A->Z fall: 7.24
 - TE_B->Z rise: 5.76
 - TE_B->Z fall: 6.61
 - A (input pin) rise when TE_B: 4.80

@@ -31,15 +31,15 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->X | !A1&!S | combinational | 177 / 205 (41 / 48) | 213 / 244 (66 / 73) | 231 / 263 (82 / 87) | 256 / 289 (109 / 111) |
-| A0->X | A1&!S | combinational | 177 / 205 (41 / 48) | 213 / 244 (66 / 73) | 231 / 263 (82 / 87) | 256 / 289 (109 / 111) |
-| A0->X |  | combinational | 177 / 205 (41 / 48) | 213 / 244 (66 / 73) | 231 / 263 (82 / 87) | 256 / 289 (109 / 111) |
-| A1->X | !A0&S | combinational | 174 / 206 (40 / 48) | 210 / 245 (65 / 73) | 227 / 264 (82 / 88) | 253 / 290 (109 / 111) |
-| A1->X | A0&S | combinational | 174 / 206 (40 / 48) | 210 / 245 (65 / 73) | 227 / 264 (82 / 88) | 253 / 290 (109 / 111) |
-| A1->X |  | combinational | 174 / 206 (40 / 48) | 210 / 245 (65 / 73) | 227 / 264 (82 / 88) | 253 / 290 (109 / 111) |
-| S->X | !A0&A1 | combinational | 153 / 177 (40 / 48) | 189 / 215 (65 / 73) | 207 / 234 (82 / 87) | 232 / 260 (109 / 111) |
-| S->X | A0&!A1 | combinational | 199 / 232 (41 / 48) | 235 / 271 (66 / 73) | 253 / 290 (82 / 88) | 278 / 316 (109 / 111) |
-| S->X |  | combinational | 199 / 232 (41 / 48) | 235 / 271 (66 / 73) | 253 / 290 (82 / 88) | 278 / 316 (109 / 111) |
+| A0->X | !A1&!S | combinational | 177 / 205 (41 / 48) | 213 / 244 (66 / 73) | 231 / 263 (82 / 88) | 256 / 289 (109 / 111) |
+| A0->X | A1&!S | combinational | 177 / 205 (41 / 48) | 213 / 244 (66 / 73) | 231 / 263 (82 / 88) | 256 / 289 (109 / 111) |
+| A0->X |  | combinational | 177 / 205 (41 / 48) | 213 / 244 (66 / 73) | 231 / 263 (82 / 88) | 256 / 289 (109 / 111) |
+| A1->X | !A0&S | combinational | 174 / 206 (40 / 48) | 210 / 245 (66 / 73) | 228 / 264 (82 / 88) | 253 / 290 (109 / 111) |
+| A1->X | A0&S | combinational | 174 / 206 (40 / 48) | 210 / 245 (65 / 73) | 228 / 264 (82 / 88) | 253 / 290 (109 / 111) |
+| A1->X |  | combinational | 174 / 206 (40 / 48) | 210 / 245 (66 / 73) | 228 / 264 (82 / 88) | 253 / 290 (109 / 111) |
+| S->X | !A0&A1 | combinational | 153 / 177 (40 / 48) | 189 / 215 (66 / 73) | 207 / 234 (82 / 87) | 232 / 260 (109 / 111) |
+| S->X | A0&!A1 | combinational | 199 / 232 (41 / 48) | 236 / 271 (66 / 73) | 253 / 290 (82 / 88) | 279 / 316 (109 / 111) |
+| S->X |  | combinational | 199 / 232 (41 / 48) | 236 / 271 (66 / 73) | 253 / 290 (82 / 88) | 279 / 316 (109 / 111) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
@@ -50,17 +50,17 @@ Table points of the Liberty, as written (no interpolation).
 - A0->X rise: 20.68
 - A0->X fall: 20.67
 - A1->X rise when !A0&S: 20.62
-- A1->X fall when !A0&S: 20.60
-- A1->X rise when A0&S: 20.62
-- A1->X fall when A0&S: 20.60
-- A1->X rise: 20.62
-- A1->X fall: 20.60
-- S->X rise when !A0&A1: 21.25
-- S->X fall when !A0&A1: 21.28
-- S->X rise when A0&!A1: 24.42
+- A1->X fall when !A0&S: 20.61
+- A1->X rise when A0&S: 20.61
+- A1->X fall when A0&S: 20.61
+- A1->X rise: 20.61
+- A1->X fall: 20.61
+- S->X rise when !A0&A1: 21.26
+- S->X fall when !A0&A1: 21.27
+- S->X rise when A0&!A1: 24.43
 - S->X fall when A0&!A1: 24.81
 - S->X rise: 22.84
-- S->X fall: 23.05
+- S->X fall: 23.04
 - A0 (input pin) rise when !A1&S: 0.01
 - A0 (input pin) fall when !A1&S: 0.01
 - A0 (input pin) rise when A1&S: 0.02

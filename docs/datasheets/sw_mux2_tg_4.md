@@ -31,35 +31,35 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->X | !A1&!S | combinational | 169 / 189 (40 / 48) | 206 / 228 (66 / 73) | 223 / 247 (82 / 88) | 249 / 274 (109 / 112) |
+| A0->X | !A1&!S | combinational | 169 / 189 (40 / 48) | 206 / 228 (66 / 73) | 224 / 247 (82 / 88) | 249 / 274 (109 / 112) |
 | A0->X | A1&!S | combinational | 169 / 189 (40 / 48) | 206 / 228 (66 / 73) | 224 / 247 (82 / 88) | 249 / 274 (109 / 112) |
 | A0->X |  | combinational | 169 / 189 (40 / 48) | 206 / 228 (66 / 73) | 224 / 247 (82 / 88) | 249 / 274 (109 / 112) |
-| A1->X | !A0&S | combinational | 161 / 185 (39 / 47) | 197 / 224 (65 / 73) | 214 / 243 (81 / 87) | 239 / 269 (108 / 111) |
-| A1->X | A0&S | combinational | 161 / 185 (39 / 47) | 197 / 224 (65 / 73) | 214 / 243 (81 / 87) | 239 / 269 (108 / 111) |
-| A1->X |  | combinational | 161 / 185 (39 / 47) | 197 / 224 (65 / 73) | 214 / 243 (81 / 87) | 239 / 269 (108 / 111) |
-| S->X | !A0&A1 | combinational | 149 / 175 (39 / 48) | 185 / 215 (65 / 73) | 202 / 233 (81 / 88) | 227 / 260 (108 / 112) |
-| S->X | A0&!A1 | combinational | 170 / 191 (40 / 47) | 206 / 229 (66 / 73) | 224 / 248 (82 / 87) | 250 / 274 (109 / 111) |
+| A1->X | !A0&S | combinational | 161 / 185 (39 / 47) | 197 / 224 (65 / 73) | 214 / 243 (81 / 88) | 239 / 269 (109 / 111) |
+| A1->X | A0&S | combinational | 161 / 185 (39 / 47) | 197 / 224 (65 / 73) | 214 / 243 (81 / 88) | 239 / 269 (108 / 111) |
+| A1->X |  | combinational | 161 / 185 (39 / 47) | 197 / 224 (65 / 73) | 214 / 243 (81 / 88) | 239 / 269 (109 / 111) |
+| S->X | !A0&A1 | combinational | 149 / 175 (39 / 48) | 185 / 215 (65 / 73) | 202 / 234 (81 / 88) | 227 / 260 (108 / 112) |
+| S->X | A0&!A1 | combinational | 170 / 191 (40 / 47) | 206 / 229 (66 / 73) | 224 / 248 (82 / 88) | 250 / 274 (109 / 111) |
 | S->X |  | combinational | 170 / 191 (40 / 48) | 206 / 229 (66 / 73) | 224 / 248 (82 / 88) | 250 / 274 (109 / 112) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A0->X rise when !A1&!S: 21.86
-- A0->X fall when !A1&!S: 22.18
+- A0->X rise when !A1&!S: 21.87
+- A0->X fall when !A1&!S: 22.17
 - A0->X rise when A1&!S: 21.86
 - A0->X fall when A1&!S: 22.18
 - A0->X rise: 21.86
 - A0->X fall: 22.18
 - A1->X rise when !A0&S: 21.05
 - A1->X fall when !A0&S: 21.36
-- A1->X rise when A0&S: 21.05
-- A1->X fall when A0&S: 21.36
+- A1->X rise when A0&S: 21.04
+- A1->X fall when A0&S: 21.37
 - A1->X rise: 21.05
 - A1->X fall: 21.36
 - S->X rise when !A0&A1: 21.76
 - S->X fall when !A0&A1: 22.06
 - S->X rise when A0&!A1: 25.17
-- S->X fall when A0&!A1: 25.65
-- S->X rise: 23.46
+- S->X fall when A0&!A1: 25.64
+- S->X rise: 23.47
 - S->X fall: 23.85
 - A0 (input pin) rise when !A1&S: 2.59
 - A0 (input pin) fall when !A1&S: 2.59

@@ -50,14 +50,14 @@ Table points of the Liberty, as written (no interpolation).
 - A0->Y rise: 16.54
 - A0->Y fall: 17.16
 - A1->Y rise when !A0&S: 16.52
-- A1->Y fall when !A0&S: 17.15
+- A1->Y fall when !A0&S: 17.14
 - A1->Y rise when A0&S: 16.52
-- A1->Y fall when A0&S: 17.15
+- A1->Y fall when A0&S: 17.14
 - A1->Y rise: 16.52
-- A1->Y fall: 17.15
+- A1->Y fall: 17.14
 - S->Y rise when !A0&A1: 17.14
 - S->Y fall when !A0&A1: 17.64
-- S->Y rise when A0&!A1: 20.88
+- S->Y rise when A0&!A1: 20.89
 - S->Y fall when A0&!A1: 21.35
 - S->Y rise: 19.01
 - S->Y fall: 19.50

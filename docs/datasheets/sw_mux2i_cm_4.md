@@ -31,35 +31,35 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->Y | !A1&!S | combinational | 205 / 199 (26 / 26) | 233 / 227 (48 / 48) | 248 / 242 (64 / 61) | 270 / 263 (92 / 85) |
-| A0->Y | A1&!S | combinational | 205 / 199 (26 / 26) | 233 / 227 (48 / 48) | 248 / 242 (64 / 61) | 270 / 263 (92 / 85) |
-| A0->Y |  | combinational | 205 / 199 (26 / 26) | 233 / 227 (48 / 48) | 248 / 242 (64 / 61) | 270 / 263 (92 / 85) |
-| A1->Y | !A0&S | combinational | 206 / 197 (26 / 26) | 235 / 225 (48 / 48) | 250 / 240 (64 / 61) | 272 / 261 (92 / 85) |
+| A0->Y | !A1&!S | combinational | 205 / 199 (26 / 26) | 233 / 228 (48 / 48) | 248 / 242 (64 / 62) | 270 / 263 (92 / 85) |
+| A0->Y | A1&!S | combinational | 205 / 199 (26 / 26) | 233 / 228 (48 / 48) | 248 / 242 (64 / 62) | 270 / 263 (92 / 85) |
+| A0->Y |  | combinational | 205 / 199 (26 / 26) | 233 / 228 (48 / 48) | 248 / 242 (64 / 62) | 270 / 263 (92 / 85) |
+| A1->Y | !A0&S | combinational | 206 / 197 (26 / 26) | 235 / 225 (48 / 48) | 250 / 240 (64 / 62) | 272 / 261 (92 / 85) |
 | A1->Y | A0&S | combinational | 206 / 197 (26 / 26) | 235 / 225 (48 / 48) | 250 / 240 (64 / 61) | 272 / 261 (92 / 85) |
-| A1->Y |  | combinational | 206 / 197 (26 / 26) | 235 / 225 (48 / 48) | 250 / 240 (64 / 61) | 272 / 261 (92 / 85) |
+| A1->Y |  | combinational | 206 / 197 (26 / 26) | 235 / 225 (48 / 48) | 250 / 240 (64 / 62) | 272 / 261 (92 / 85) |
 | S->Y | !A0&A1 | combinational | 180 / 175 (25 / 26) | 208 / 204 (48 / 48) | 223 / 218 (64 / 61) | 245 / 239 (92 / 85) |
 | S->Y | A0&!A1 | combinational | 234 / 225 (26 / 26) | 263 / 254 (48 / 48) | 277 / 268 (64 / 62) | 299 / 289 (92 / 85) |
 | S->Y |  | combinational | 234 / 225 (26 / 26) | 263 / 254 (48 / 48) | 277 / 268 (64 / 62) | 299 / 289 (92 / 85) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A0->Y rise when !A1&!S: 23.86
+- A0->Y rise when !A1&!S: 23.87
 - A0->Y fall when !A1&!S: 24.64
-- A0->Y rise when A1&!S: 23.86
+- A0->Y rise when A1&!S: 23.87
 - A0->Y fall when A1&!S: 24.64
-- A0->Y rise: 23.86
+- A0->Y rise: 23.87
 - A0->Y fall: 24.64
-- A1->Y rise when !A0&S: 23.85
-- A1->Y fall when !A0&S: 24.64
-- A1->Y rise when A0&S: 23.85
-- A1->Y fall when A0&S: 24.64
-- A1->Y rise: 23.85
-- A1->Y fall: 24.64
-- S->Y rise when !A0&A1: 24.47
+- A1->Y rise when !A0&S: 23.86
+- A1->Y fall when !A0&S: 24.63
+- A1->Y rise when A0&S: 23.86
+- A1->Y fall when A0&S: 24.63
+- A1->Y rise: 23.86
+- A1->Y fall: 24.63
+- S->Y rise when !A0&A1: 24.48
 - S->Y fall when !A0&A1: 25.14
-- S->Y rise when A0&!A1: 28.21
+- S->Y rise when A0&!A1: 28.22
 - S->Y fall when A0&!A1: 28.82
-- S->Y rise: 26.34
+- S->Y rise: 26.35
 - S->Y fall: 26.98
 - A0 (input pin) rise when !A1&S: 0.01
 - A0 (input pin) fall when !A1&S: 0.01

@@ -57,7 +57,7 @@ Table points of the Liberty, as written (no interpolation).
 - A1->Y fall: 3.18
 - S->Y rise when !A0&A1: 8.04
 - S->Y fall when !A0&A1: 8.20
-- S->Y rise when A0&!A1: 6.37
+- S->Y rise when A0&!A1: 6.38
 - S->Y fall when A0&!A1: 6.47
 - S->Y rise: 7.21
 - S->Y fall: 7.34

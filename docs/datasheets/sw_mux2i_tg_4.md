@@ -31,33 +31,33 @@ Table points of the Liberty, as written (no interpolation).
 
 | arc | when | type | 1 fF rise/fall (tr r/f) | 23.4 fF rise/fall (tr r/f) | 39 fF rise/fall (tr r/f) | 64.8 fF rise/fall (tr r/f) |
 |---|---|---|---|---|---|---|
-| A0->Y | !A1&!S | combinational | 99 / 101 (28 / 29) | 126 / 129 (50 / 51) | 141 / 144 (66 / 64) | 163 / 165 (94 / 87) |
-| A0->Y | A1&!S | combinational | 99 / 101 (28 / 29) | 126 / 129 (50 / 51) | 141 / 144 (66 / 64) | 163 / 165 (94 / 87) |
-| A0->Y |  | combinational | 99 / 101 (28 / 29) | 126 / 129 (50 / 51) | 141 / 144 (66 / 64) | 163 / 165 (94 / 87) |
+| A0->Y | !A1&!S | combinational | 99 / 101 (28 / 29) | 126 / 129 (50 / 51) | 141 / 144 (66 / 64) | 163 / 165 (94 / 88) |
+| A0->Y | A1&!S | combinational | 99 / 101 (28 / 29) | 126 / 129 (50 / 51) | 141 / 144 (66 / 64) | 163 / 165 (94 / 88) |
+| A0->Y |  | combinational | 99 / 101 (28 / 29) | 126 / 129 (50 / 51) | 141 / 144 (66 / 64) | 163 / 165 (94 / 88) |
 | A1->Y | !A0&S | combinational | 95 / 102 (27 / 29) | 122 / 131 (50 / 51) | 136 / 145 (66 / 65) | 158 / 167 (94 / 88) |
-| A1->Y | A0&S | combinational | 95 / 102 (27 / 29) | 122 / 131 (50 / 51) | 136 / 145 (66 / 65) | 158 / 167 (94 / 88) |
-| A1->Y |  | combinational | 95 / 102 (27 / 29) | 122 / 131 (50 / 51) | 136 / 145 (66 / 65) | 158 / 167 (94 / 88) |
-| S->Y | !A0&A1 | combinational | 139 / 142 (27 / 28) | 167 / 171 (50 / 50) | 181 / 186 (66 / 64) | 203 / 207 (94 / 87) |
-| S->Y | A0&!A1 | combinational | 115 / 124 (26 / 28) | 142 / 152 (49 / 50) | 157 / 167 (65 / 64) | 179 / 188 (93 / 87) |
-| S->Y |  | combinational | 139 / 142 (27 / 28) | 167 / 171 (50 / 50) | 181 / 186 (66 / 64) | 203 / 207 (94 / 87) |
+| A1->Y | A0&S | combinational | 95 / 102 (27 / 29) | 122 / 131 (50 / 51) | 136 / 146 (66 / 65) | 158 / 167 (94 / 88) |
+| A1->Y |  | combinational | 95 / 102 (27 / 29) | 122 / 131 (50 / 51) | 136 / 146 (66 / 65) | 158 / 167 (94 / 88) |
+| S->Y | !A0&A1 | combinational | 139 / 142 (26 / 28) | 167 / 171 (50 / 50) | 181 / 186 (66 / 64) | 203 / 207 (94 / 87) |
+| S->Y | A0&!A1 | combinational | 115 / 124 (25 / 28) | 142 / 152 (49 / 50) | 157 / 167 (65 / 64) | 179 / 188 (93 / 87) |
+| S->Y |  | combinational | 139 / 142 (26 / 28) | 167 / 171 (50 / 50) | 181 / 186 (66 / 64) | 203 / 207 (94 / 87) |
 
 ## Energy per transition (internal, 23.4 fF load, fJ)
 
-- A0->Y rise when !A1&!S: 6.11
-- A0->Y fall when !A1&!S: 5.99
-- A0->Y rise when A1&!S: 6.11
+- A0->Y rise when !A1&!S: 6.12
+- A0->Y fall when !A1&!S: 6.00
+- A0->Y rise when A1&!S: 6.12
 - A0->Y fall when A1&!S: 5.99
-- A0->Y rise: 6.11
-- A0->Y fall: 5.99
-- A1->Y rise when !A0&S: 6.06
+- A0->Y rise: 6.12
+- A0->Y fall: 6.00
+- A1->Y rise when !A0&S: 6.07
 - A1->Y fall when !A0&S: 6.07
-- A1->Y rise when A0&S: 6.06
+- A1->Y rise when A0&S: 6.07
 - A1->Y fall when A0&S: 6.07
-- A1->Y rise: 6.06
+- A1->Y rise: 6.07
 - A1->Y fall: 6.07
 - S->Y rise when !A0&A1: 10.97
 - S->Y fall when !A0&A1: 11.20
-- S->Y rise when A0&!A1: 9.28
+- S->Y rise when A0&!A1: 9.29
 - S->Y fall when A0&!A1: 9.43
 - S->Y rise: 10.13
 - S->Y fall: 10.32
