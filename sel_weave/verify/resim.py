@@ -61,7 +61,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
@@ -73,7 +73,10 @@ SECTIONS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
 OPEN = 1e12                # ohm: a pull switched off
 SETTLED = 0.002            # of VDD: an energy window ends once the output is this near its level
 RETRIES = 3                # an unsettled point reruns with its settle time x2, up to this many times
-SETTLE_BASE, SETTLE_PER_F = 1e-9, 100e3      # s, s/F (30 ns at 300 fF)
+SETTLE_BASE, SETTLE_PER_F = 1e-9, 60e3       # s, s/F at drive 1 (19 ns at 300 fF), / the cell's drive
+# (a drive-n output's time constant is 1/n of a drive-1's: at 50e3 / drive every output of the 24
+# cells settled in its window at both corners; one that does not reruns with the window x2, RETRIES)
+STEP_MIN, STEP_PER_F, STEP_PER_RAMP = 2e-12, 20.0, 0.005    # largest time step: s, s/F, of the ramp
 CAP_SLEW = 100e-12         # capacitances at the table slew nearest this
 DELAY_TOL, POWER_TOL = 0.05, 0.15
 LIMIT_TOL = 0.025          # max_capacitance against the load where the transitions reach max_transition
@@ -248,6 +251,7 @@ class Cell:
     netlist: str
     ports: Tuple[str, ...]    # the .subckt header's order
     devices: Tuple[str, ...] = ()   # ngspice names of the transistors, for their dissipation
+    drive: int = 1            # the description's drive: an output edge's settle time is / this
 
     def value(self, state, output):
         st = dict(state)
@@ -285,11 +289,13 @@ def subckt_ports(netlist: str, subckt: str) -> Tuple[Tuple[str, ...], Tuple[str,
 
 def cell_from_description(name: str, netlist) -> Cell:
     from ..cells import describe
-    f = describe(name).function
+    spec = describe(name)
+    f = spec.function
     netlist = Path(netlist).resolve()
     rows = tuple((bits, tuple(f.logic(dict(zip(f.inputs, bits)))[o] for o in f.outputs))
                  for bits in itertools.product((0, 1), repeat=len(f.inputs)))
-    return Cell(name, tuple(f.inputs), tuple(f.outputs), rows, str(netlist), *subckt_ports(str(netlist), name))
+    return Cell(name, tuple(f.inputs), tuple(f.outputs), rows, str(netlist), *subckt_ports(str(netlist), name),
+                drive=spec.drive)
 
 
 def _e(x: float) -> str:
@@ -334,7 +340,7 @@ class Plan:
 
 
 def _plan(cell: Cell, sem: Semantics, r: Request, scale: float) -> Plan:
-    settle = (SETTLE_BASE + SETTLE_PER_F * r.load) * scale
+    settle = (SETTLE_BASE + SETTLE_PER_F * r.load / cell.drive) * scale
     start = 0
     if r.kind == "enable":
         start = floating_value(cell, r.pin, r.output, r.side)
@@ -351,6 +357,16 @@ def _plan(cell: Cell, sem: Semantics, r: Request, scale: float) -> Plan:
     if r.kind == "passive":      # the second input cycle: internal nodes have left their DC values
         wins = wins[2:]
     return Plan(start, tr, tw, t0 + edges * tw + 20e-12, wins, settle, t0)   # `find at` the end fails
+
+
+def _pulled(sem: Semantics, r: Request, p: Plan, scale: float) -> Plan:
+    """A disable edge's run with the pull on (its delay: the output moving the disable
+    fraction): one pull time constant after the ramp and SETTLE_BASE, where the energy run
+    (`p`, pull off) lasts five. The output leaves its driven level at once; 10 % of VDD takes
+    0.11 of the time constant once the driver is off."""
+    move = (SETTLE_BASE + sem.pull * (r.load + 20e-15)) * scale
+    return replace(p, tw=p.tr + move, stop=p.t0 + p.tr + move + 20e-12, windows=[(p.t0, p.t0 + p.tr + move)],
+                   settle=move)
 
 
 def _pwl(p: Plan, v: float) -> str:
@@ -419,18 +435,20 @@ def _deck(cell: Cell, sem: Semantics, reqs: Sequence[Request], scale: float, kit
                         for name in ["vdd", "vss"] + [f"vo_{o.lower()}" for o in cell.outputs]]
                 ctl.append("destroy all")
         ctl.append(f"{pwl} = [ {_pwl(p, v)} ]")
-        step = min(10e-12, 1e-12 + 20.0 * r.load + 0.005 * p.tr)
+        step = min(10e-12, STEP_MIN + STEP_PER_F * r.load + STEP_PER_RAMP * p.tr)
+        run = p
         if r.kind == "disable":     # the edge without the pull: its energy
             ctl.append(f"tran {_e(step)} {_e(p.stop)}")
             for key, m in _measures(cell, sem, r, p, watched, energy_only=True):
                 ctl += [f"meas tran m_{key} {m}", f'echo "RES {n} quiet_{key} $&m_{key}"']
             ctl += ["destroy all", f"alter rp_{watched.lower()} {_e(sem.pull)}"]
+            run = _pulled(sem, r, p, scale)
         if r.kind == "comb":        # the transistors' channel power, to split the cycle's energy
             ctl.append("save all " + " ".join(f"{d}[ids] {d}[vds]" for d in cell.devices))
-        ctl.append(f"tran {_e(step)} {_e(p.stop)}")
+        ctl.append(f"tran {_e(step)} {_e(run.stop)}")
         if r.kind == "comb":
             ctl.append("let pd = " + " + ".join(f"{d}[ids] * {d}[vds]" for d in cell.devices))
-        meas = _measures(cell, sem, r, p, watched)
+        meas = _measures(cell, sem, r, run, watched)
         if r.kind == "disable":
             high = cell.value({**side, r.pin: p.start}, watched) == 1
             ctl.append(f"let moved = {'' if high else '-'}(v(o_{watched})[0] - v(o_{watched}))")
@@ -546,9 +564,12 @@ def _figures(cell: Cell, sem: Semantics, r: Request, p: Optional[Plan], m: dict,
         elif r.kind == "cap":
             qin = need(f"{e}_qin")
             fig = {"cap": (-qin if rising else qin) / v}
+        elif r.kind == "disable" and f"{e}_tmove" not in m:      # a delay only: moved far enough?
+            raise NotSettled(f"{cell.name} {r}: output did not move {sem.disable_fraction:.0%} of VDD in its window")
         elif r.kind in ("comb", "enable", "disable"):
             vend, vpre = need(f"{e}_vend"), need(f"{e}_vpre")
-            if abs(vend - vpre) > SETTLED * v or r.kind == "comb" and min(abs(vend), abs(v - vend)) > SETTLED * v:
+            if r.kind != "disable" and (abs(vend - vpre) > SETTLED * v
+                                        or r.kind == "comb" and min(abs(vend), abs(v - vend)) > SETTLED * v):
                 raise NotSettled(f"{cell.name} {r}: output at {vend:.4f} V and moving at the window's end")
             state = {**dict(r.side), r.pin: int(rising)}
             if r.kind == "disable":          # Liberty: 0->Z is cell_rise, 1->Z cell_fall
