@@ -77,6 +77,9 @@ SETTLE_BASE, SETTLE_PER_F = 1e-9, 60e3       # s, s/F at drive 1 (19 ns at 300 f
 # (a drive-n output's time constant is 1/n of a drive-1's: at 50e3 / drive every output of the 24
 # cells settled in its window at both corners; one that does not reruns with the window x2, RETRIES)
 STEP_MIN, STEP_PER_F, STEP_PER_RAMP = 2e-12, 20.0, 0.005    # largest time step: s, s/F, of the ramp
+# The ramp term only where no output crossing is read (cap, passive, zcap): an output edge can be
+# fast behind a slow input (sw_mux2i_cm_2 S->Y at the slowest input and 1 fF: 21 ps), and 10 ps
+# points read by straight lines put that transition 7.7 % long against a run with 4x finer steps.
 CAP_SLEW = 100e-12         # capacitances at the table slew nearest this
 DELAY_TOL, POWER_TOL = 0.05, 0.15
 LIMIT_TOL = 0.025          # max_capacitance against the load where the transitions reach max_transition
@@ -435,7 +438,8 @@ def _deck(cell: Cell, sem: Semantics, reqs: Sequence[Request], scale: float, kit
                         for name in ["vdd", "vss"] + [f"vo_{o.lower()}" for o in cell.outputs]]
                 ctl.append("destroy all")
         ctl.append(f"{pwl} = [ {_pwl(p, v)} ]")
-        step = min(10e-12, STEP_MIN + STEP_PER_F * r.load + STEP_PER_RAMP * p.tr)
+        ramp = p.tr if r.kind in ("cap", "passive", "zcap") else 0.0
+        step = min(10e-12, STEP_MIN + STEP_PER_F * r.load + STEP_PER_RAMP * ramp)
         run = p
         if r.kind == "disable":     # the edge without the pull: its energy
             ctl.append(f"tran {_e(step)} {_e(p.stop)}")
