@@ -41,11 +41,19 @@ when calling the tools yourself (the Makefile does): any other `PDK` is refused 
 Parallel work is sized by `nproc` (CPU affinity). CI's wall time on a clean clone, on 8 cores and
 on 2 (`taskset -c 0,1`), is in `docs/signoff-summary.md` with the commit it was measured on.
 
-Characterization of all 24 cells takes about 6 min per corner on 8 workers here (typ 373 s,
-slow 355 s wall; 2835 and 2650 CPU-s), on the Magic extractions; per cell, and 80 cells x 6
-corners projected, in `docs/characterization-time.md` (`make bench-char`). CPU seconds grow
-with the runs at once on this machine's 8 cores: one sw_mux2_cm_1 arc took 20.6 s alone and
-32-35 s beside seven others. It took 76 min (typ) and 103 min (slow)
+Characterization of all 24 cells takes 131 s (typ) and 147 s (slow) on 6 workers here, 758 and
+857 ngspice CPU-s (at 32a6528; the characterizer before it took 2835 and 2650 CPU-s on 8
+workers), on the Magic extractions. Each arc's and enable's transients take their time points
+by ngspice's truncation-error control (chgtol 1e-18 C, trtol 0.25, largest step 50 ps) and read
+their crossings on a monotone cubic through them; ngspice's default chgtol (1e-14 C) is larger
+than these cells' node charges, so before 32a6528 only a largest step as small as the print step
+held the edges, and 70-83 % of the time points came after the output had settled. Against a
+reference run with print step and largest step 4x finer, and against the bench before it, on
+one cell of each function and style at both corners: `docs/characterization-time.md`
+(`docs/experiments/time-points-against-reference.py`). Per cell, and 80 cells x 6 corners
+projected, for the characterizer before 32a6528: the same document (`make bench-char`). CPU
+seconds grow with the runs at once on this machine's 8 cores: one sw_mux2_cm_1 arc took 20.6 s
+alone and 32-35 s beside seven others (before 32a6528). It took 76 min (typ) and 103 min (slow)
 until ngspice was held to one thread per run: ngspice sets its own OpenMP thread count (2
 unless `set num_threads` is given, ignoring `OMP_NUM_THREADS`), and two spinning threads per
 run with one run per core made each run 20-50x slower. The typ Liberty came out

@@ -1,10 +1,10 @@
-# Sign-off summary (last full run: clean-clone CI at 55e98f1, 8 cores, 2026-12-18): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI at c2d0cf0, 8 cores, 2026-12-18): 24/24 cells pass every CI check
 
 CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at five points a table (with its rise-against-fall pairs and, from 37f465d on, the limits at the tables' edge): 8 cores at ce1c455 (the cell footprints judged against the cells' pins and functions, tests/test_footprint.py): 956 passed, 0 skipped, 0 failed; pytest 1598 s, CI wall time 1636 s (27.3 min; its sign-off 460.5 s, 24/24 cells as below, and its line `Cell footprints against the cells' pins and functions, every corner with the kit's Liberty beside ours (sel_weave.verify.footprint): 24 cells under 4 footprints (sw_einv, sw_einvn, sw_mux2, sw_mux2i), 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at ce1c455: 956 passed, 0 skipped, 0 failed; pytest 3716 s, CI wall time 3757 s (62.6 min, past the 60-minute limit: a row of `docs/unmet.md`; its sign-off 994.4 s). 8 cores at ca91aaf (the Verilog's specify delays judged against the Liberty at the spec's point, tests/test_specify.py): 912 passed, 0 skipped, 0 failed; pytest 1318 s, CI wall time 1352 s (22.5 min; its sign-off 381.8 s, every cell as below, and its line `Verilog specify delays against the Liberty at the point of sel_weave/views/specify.yaml (sel_weave.verify.specify): 120 paths judged, 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at 2cec73a (the same code and tests): 912 passed, 0 skipped, 0 failed; pytest 3327 s, CI wall time 3350 s (55.8 min; the sign-off 855.8 s, cells 736.2 s). 8 cores at 0a193ec (the last code commit: a specify statement without its `;` a finding, and its test): 913 passed, 0 skipped, 0 failed; pytest 1456 s, CI wall time 1483 s (its sign-off 354.1 s, 24/24 cells, the specify line as above). 8 cores at ddb0c58 (the limits and their tests): 853 passed, 0 skipped, 0 failed; pytest 1240 s, CI wall time 1265 s (21.1 min; the sign-off 366.2 s, its table as below but for the seconds). 2 cores (`taskset -c 0,1`, nproc 2) at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 3236 s, CI wall time 3269 s (54.5 min; the regeneration 926 s typ + 934 s slow; the sign-off 894.8 s). 8 cores at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 1292 s, CI wall time 1325 s (22.1 min; the regeneration 282 s typ + 254 s slow). Both on one machine on 2026-12-18; its predecessor a0f6d87 took 2558 s on 8 cores on the machine of the session before (its sign-off 711.7 s against 342.3 s here), so these figures move with the machine by up to about 2x. Earlier: 2 cores 3638 s at a517335 (816 passed), 3997 s at a1a2664 (682 passed); 8 cores 1679 s at fac8998 (816 passed). Past the 30-minute goal with the regeneration and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at 55e98f1.
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
-nproc 8; wall time: cells 225.4 s, library 0.9 s, routed block 116.0 s, total 342.3 s.
+nproc 8; wall time: cells 197.7 s, library 1.9 s, routed block 116.7 s, total 316.3 s.
 
 Liberty: the cell's entries in both committed files (typ, slow; the four corners and the middle of each table, every
 entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic
@@ -13,40 +13,42 @@ bench's floor (ten floors from zero).
 
 | cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.0% | 83 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 92 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 110 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 80 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 92 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 114 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.7% | 80 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.5% | 98 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.4% | 115 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.3% | 54 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 63 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 81 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 24 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 33 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.7% | 55 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.1% | 25 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 0.9% | 36 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.0% | 53 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.8% | 24 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.8% | 33 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 6.2% | 52 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.5% | 24 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.0% | 33 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 3.9% | 56 |
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 82 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 77 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 87 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.9% | 82 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.6% | 76 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.5% | 77 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 674 | 0 | 2.1% | 80 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.6% | 81 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.6% | 93 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.4% | 61 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 674 | 0 | 1.0% | 58 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 674 | 0 | 0.7% | 62 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 2.1% | 26 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.1% | 32 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 7.1% | 48 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.5% | 26 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.2% | 34 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 5.0% | 52 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 238 | 0 | 2.1% | 30 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.1% | 37 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 238 | 0 | 7.1% | 60 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 238 | 0 | 2.1% | 28 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 238 | 0 | 1.0% | 36 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 238 | 0 | 4.8% | 55 |
 
-Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 19.9 s, LVS 6.6 s; markers outside every layout: 0; library top in the LVS: ok.
+Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 21.0 s, LVS 5.9 s; markers outside every layout: 0; library top in the LVS: ok.
 
 Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors; cells not meeting their neighbours exactly: 0.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
+Verilog specify delays against the Liberty at the point of sel_weave/views/specify.yaml (sel_weave.verify.specify): 120 paths judged, 0 failures.
+Cell footprints against the cells' pins and functions, every corner with the kit's Liberty beside ours (sel_weave.verify.footprint): 24 cells under 4 footprints (sw_einv, sw_einvn, sw_mux2, sw_mux2i), 0 failures.
 
 Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, antenna nets 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
-Block stages (s): prepare 0, synth 5, floorplan 8, place 10, cts 5, route 26, finish 13, antenna 0, drc 36, lvs 11, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 116
+Block stages (s): prepare 1, synth 5, floorplan 8, place 10, cts 6, route 28, finish 13, antenna 0, drc 31, lvs 12, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 117
 
-Cell-stage time summed over cells (s): build 0, function 11, pex 8, pex_sim_tt 50, pex_sim_ss 50, novelty 0, liberty 1390
+Cell-stage time summed over cells (s): build 0, function 12, pex 8, pex_sim_tt 56, pex_sim_ss 59, novelty 0, liberty 1243
 
 ## Just-past cases (CI at a1a2664, fault seed 1729; the routed block's rows from setup down and min against max at fac8998): every damaged copy caught, every original passing in the same run
 

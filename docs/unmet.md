@@ -9,7 +9,7 @@ release is tagged or claimed while this table holds a row (`tests/test_unmet.py`
 
 | what | target | measured now | why not met | needed by |
 |---|---|---|---|---|
-| Characterization cost per cell and corner | at least 2x less ngspice CPU per cell and corner than the characterizer of 68a5e70, with no Liberty value moving by more than 0.1 % | 1.0x: the characterizer is unchanged. Of the changes measured (`docs/characterization-time.md`, job by job against the committed values), those that keep every value within 0.1 % save at most about 1.05x (the last window of each transient ending at a 1 nA settle criterion); those that save 1.3-1.7x move energies by 0.16-1 % (a disable energy by 5 %) or transitions by 0.28-0.65 % | internal energies are defined over fixed windows that hold static power and the slow relaxation of charge-holding internal nodes, so a shorter window moves them; the first window's length sets the second edge's start state; the 10 ps step is what holds transitions within 0.1 %; ngspice's `resume` does not continue the time grid as an uninterrupted run | a definition of the internal energy that does not depend on the window length (a change of the Liberty's values, decided as such), then the last-window stop (`docs/experiments/settled-stop-last-window.patch`) at a looser criterion |
+| Characterization cost per cell and corner | at least 2x less ngspice CPU per cell and corner than the characterizer of 68a5e70, with no Liberty value moving by more than 0.1 % | the CPU is met, the 0.1 % is not: from 32a6528 the arcs' time points come from ngspice's truncation-error control, 758 and 857 ngspice CPU-s for 24 cells at typ and slow (from 2835 and 2650: 3.7x and 3.1x); values moved by up to 7.1 % (a typ transition at 1 fF and the slowest input, toward a reference run with 4x finer steps, from 7.7 % off it to 0.04 %), delays by up to 0.24 %, energies 1.1 % (`docs/characterization-time.md`). Of the changes that keep the time points as they were, those that keep every value within 0.1 % save at most about 1.05x (the last window of each transient ending at a 1 nA settle criterion) | the 0.1 % judges a change against the values before it, not against a finer simulation: the committed values before 32a6528 were themselves up to 7.7 % off the reference where a few 10 ps print steps spanned an edge | a criterion against a reference run (every entry within a stated fraction of a run with 4x finer steps), decided as the project's own; until then the row stays |
 | bootstrap-strap fault | the bootstrap node's strap removed on 2 bst cells, caught by kit LVS, original clean | not run: the registry entry waits (`FaultWaiting`) | no bulk-bootstrapped (bst) cell is built yet | Release 2, issue 17 |
 | PDP at or below the nearest kit cell | every cell <= its kit cell's PDP at 10 and 40 fF (extracted, tt) | sw_mux2_cm_1 1.01x of mux2_1 at 40 fF; sw_mux2_cm_4 and sw_mux2i_cm_2/4 1.14-1.51x of mux2_2; tg tri-states 1.5-2.7x of einvn_2 (issue 14's bench) | one device width per row, from the frame | issue 14 |
 | Input pin capacitance at or below the kit cell's | S <= 5.05 fF (mux2_1), A0/A1 of mux2i <= 2.8 fF | S 6.49 fF; A0/A1 of sw_mux2i_tg_1 5.4-5.8 fF (issue 14) | one device width per row | issue 14 |
