@@ -79,14 +79,20 @@ netlist's lines, the bench source, the ngspice runner: `engine._cache_key`), so 
 any batch system as they are: a SLURM job array over the job list, or an existing cluster
 engine, each task writing its result under its key, and one assembly step that renders the
 Liberty from the keyed results. The project does not ship a scheduler of its own.
-*CI's budget.* The whole regeneration is 32 of the 61 min of the 2-core CI today (a517335;
-35 of 67 min at a1a2664, 59 of 85 min in a run on a busier machine): on 2 cores CI is past the project's 60-minute limit, a row of
-`docs/unmet.md`, and the regeneration grows with cells x corners (`docs/characterization-time.md`
-projects 80 cells x 6 corners). To fit the limit again, and as cells and corners grow, CI
-will regenerate in full every cell whose key changed (a netlist, the bench or the runner) at
-every corner, plus a fixed-seed sample of the rest, while the full regeneration of every file
-runs as such a job array on each landing. Until that array exists, the full regeneration
-stays in CI and the limit stays a row.
+*CI's budget.* From 32a6528 the characterizer takes about a third of the ngspice CPU it took
+(above), and from c2d0cf0 the independent re-simulation sizes its windows by the cell's drive:
+the 2-core CI (`taskset -c 0,1`, clean clone, empty HOME) at 43c6b7a took 2143 s (35.7 min;
+pytest 2110 s, 956 passed; the whole regeneration 376 s typ + 369 s slow, the sign-off 815 s), against
+3757 s at ce1c455 and 3284 s at 8315cae (the regeneration 1833 s of the latter). It is within the
+project's 60-minute limit at today's 24 cells and 2 corners, not with room to grow: the whole
+regeneration and the re-simulation of every cell still grow with cells x corners, and
+each added cell costs about 59 s of 2-core CI at two corners (the regeneration 31 s, the
+sign-off's per-cell stages 28 s), so `docs/unmet.md` projects the 2-core CI past 60 minutes at
+about 49 cells at two corners (80 cells: about 5,400 s) and sooner with more corners. Past
+that, CI will regenerate in full every cell whose key changed (a netlist, the bench or the
+runner) at every corner, plus a fixed-seed sample of the rest, while the full regeneration of
+every file runs as such a job array on each landing. Until that array exists, the full
+regeneration stays in CI.
 
 ## Sign-off that scales: one kit DRC run and one kit LVS run for the library
 

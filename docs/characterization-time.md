@@ -3,6 +3,70 @@
 What characterizing the library costs, where that time goes, and what was tried to cut it.
 The table under "Measured" is written by `make bench-char` (`sel_weave/reports/bench_char.py`).
 
+## Time points by truncation-error control (32a6528)
+
+From 32a6528 an arc's and a three-state enable's transients take their time points by ngspice's
+truncation-error control (`option chgtol=1e-18 trtol=0.25`, `tran <print step> <stop> 0 50p`)
+and read their threshold crossings on a monotone (Fritsch-Butland) cubic through the accepted
+points (`sel_weave/characterize/bench.py`: `arc_tran`, `crossing`). ngspice's default chgtol
+(1e-14 C) is larger than most node charges of these cells, so with it the step control never cut
+a step, and only a largest step as small as the print step held the edges: 70-83 % of the time
+points came after the output had settled (below). The disable transients, the input-pin and
+output-pin benches keep ngspice's defaults and the print step as largest step.
+
+Both Liberty files were regenerated with it (all 24 cells, `python -m sel_weave.characterize
+--extracted --jobs 6`, this machine, 6 workers on 6 otherwise idle cores, 2026-12-18): typ 131 s
+wall, 758 ngspice CPU-s; slow 147 s, 857 CPU-s. The characterizer before it: typ 2835, slow
+2650 ngspice CPU-s (8 workers, "Measured" below): 3.7x and 3.1x fewer. Per cell at typ (ngspice
+CPU-s of all its jobs): sw_mux2_cm_1 43, sw_mux2i_cm_4 77, sw_einvn_cm_1 9.
+
+Largest move of a committed entry, per entry type, from the files before 32a6528 (relative; time
+entries near zero against 0.1 ps, energies against 0.001 pJ; capacitances, leakage and the
+input pins' passive energies do not move, their benches are unchanged):
+
+| entry type | typ | slow | where (typ) |
+|---|---|---|---|
+| combinational cell_rise / cell_fall | 0.20 / 0.24 % | 0.16 / 0.14 % | |
+| combinational rise_transition / fall_transition | 7.13 / 6.26 % | 3.38 / 2.19 % | sw_mux2i_cm_2 S->Y [A0&!A1], slowest input, 1 fF: 22.48 -> 20.88 ps (rise) |
+| internal_power rise / fall | 1.08 / 0.91 % | 0.54 / 0.47 % | sw_mux2i_tg_1 A1 [!A0&S] |
+| three_state_enable cell_rise / cell_fall | 1.46 / 0.64 % | 0.92 / 0.12 % | |
+| three_state_enable rise / fall_transition | 1.35 / 1.78 % | 0.63 / 0.78 % | |
+| three_state_disable delays | 0.58 % | 3.65 % (1.11 -> 1.15 ps) | crossing now on the cubic |
+| max_capacitance | 0.004 % | 0.005 % | |
+
+The largest transition move is toward the truth: at that sw_mux2i_cm_2 typ S->Y rise the reference
+run below gives 20.94 ps; the committed value is now 20.88 ps, before 32a6528 it was 22.48 ps
+(+7.4 %): three or four 10 ps print steps spanned a 21 ps edge, read by straight lines.
+
+Against the reference, on one cell of each function and style at both corners
+(`docs/experiments/time-points-against-reference.py`, which runs every arc job of the listed
+cells three ways with the characterizer's own bench):
+
+Run at 43c6b7a (the characterizer of 32a6528), 2026-12-18, 6 workers on cores 2-7 while the
+2-core CI ran on cores 0-1: 8 cells x 2 corners, 72 arc jobs each way, 995 s wall on 6 workers.
+
+| way | ngspice CPU-s | quantity | largest deviation from the reference | where |
+|---|---|---|---|---|
+| committed | 428 | delay | 1.00 % | sw_einvn_cm_1 slow TE_B->Z[!A] ('disable', 6.408000000000001e-10): -5.2515e-12 against -5.1996e-12 |
+| committed | 428 | transition | 0.47 % | sw_mux2i_tg_4 slow A0->Y[A1&!S] ('rise', (6.408000000000001e-10, 3.9e-14)): 1.6753e-10 against 1.6674e-10 |
+| committed | 428 | energy | 0.78 % | sw_mux2i_tg_4 typ A0->Y[!A1&!S] ('rise', (6.408000000000001e-10, 1.08e-13)): 8.7952e-15 against 8.727e-15 |
+| print step | 1140 | delay | 1.60 % | sw_einvn_tg_2 typ TE_B->Z[!A] ('enable', (1.2629999999999999e-09, 1e-15)): -5.9089e-13 against -5.8161e-13 |
+| print step | 1140 | transition | 7.39 % | sw_mux2i_cm_2 typ S->Y[A0&!A1] ('rise', (2.5074000000000003e-09, 1e-15)): 2.2483e-11 against 2.0937e-11 |
+| print step | 1140 | energy | 0.38 % | sw_einv_cm_4 typ A->Z[TE] ('fall', (1.86e-11, 3e-13)): 7.8276e-15 against 7.798e-15 |
+| reference | 4130 | | | |
+
+Deviation is |value - reference| / max(|reference|, floor), floors 0.2 ps, 1 fs of transition,
+0.05 fJ. The committed bench's largest delay deviation is a disable delay near zero (print step,
+now read on the cubic), 0.05 ps. The print-step bench's 7.4 % is the sw_mux2i_cm_2 point above.
+The committed bench is at least as close to the reference as the print-step bench in delays
+and transitions; its energies are up to 0.78 % off it (the print-step bench 0.38 %), the price of
+its coarser time points on the flat parts. Arc jobs only: the other jobs' benches are unchanged.
+A first run of the same comparison on three cells (sw_mux2_cm_1, sw_einvn_cm_1, sw_mux2i_tg_4, both
+corners, arc jobs, 6 workers: the figures in `bench.py`'s comment) chose trtol 0.25 and a 50 ps
+largest step over trtol 0.5 / 1 and 100 ps: delays within 0.15 %, transitions 0.48 %, energies
+0.78 %, 133 against 427 ngspice CPU-s (3.2x); trtol 1 with 100 ps was 4.5x cheaper but 2.1 % off on
+transitions and 2.5 % on energies.
+
 ## Where the time goes
 
 A combinational arc is one ngspice process with 49 transients (7 input slews x 7 loads). Each
@@ -58,8 +122,9 @@ What the numbers say:
   1.263 ns, 180 fF, 1 of 49 points) a transient paused at its first time point with no
   condition met.
 
-So no change found here saves 2x without moving a Liberty value by more than 0.1 %, and the
-characterizer stays as it was: the committed files are byte-identical to a regeneration,
+Until 32a6528 (the section above, which changes where the time points fall rather than the
+windows): no change found here saves 2x without moving a Liberty value by more than 0.1 %, and the
+characterizer stayed as it was: the committed files are byte-identical to a regeneration,
 which CI now runs whole (tests/test_liberty.py). Cutting the time further needs a definition
 of the internal energy that does not depend on the window length (the static power left out,
 the relaxation integrated to a stated settling), which moves the energies by up to the

@@ -14,6 +14,6 @@ release is tagged or claimed while this table holds a row (`tests/test_unmet.py`
 | PDP at or below the nearest kit cell | every cell <= its kit cell's PDP at 10 and 40 fF (extracted, tt) | sw_mux2_cm_1 1.01x of mux2_1 at 40 fF; sw_mux2_cm_4 and sw_mux2i_cm_2/4 1.14-1.51x of mux2_2; tg tri-states 1.5-2.7x of einvn_2 (issue 14's bench) | one device width per row, from the frame | issue 14 |
 | Input pin capacitance at or below the kit cell's | S <= 5.05 fF (mux2_1), A0/A1 of mux2i <= 2.8 fF | S 6.49 fF; A0/A1 of sw_mux2i_tg_1 5.4-5.8 fF (issue 14) | one device width per row | issue 14 |
 | Liberty corners | the kit's six (typ 1.20/1.50 V, slow 1.08/1.35 V, fast 1.32/1.65 V) | two: typ_1p20V_25C, slow_1p08V_125C | not characterized yet; so the block has no hold sign-off at a fast corner | issue 15 |
-| CI wall time on 2 cores within the CI limit | at most 60 min (3600 s) on a clean clone, `taskset -c 0,1` (the project's CI limit), and at most 30 min with both Liberty files regenerated whole (the characterization-cost goal) | 3757 s (62.6 min: 157 s past the 60, 1957 s past the 30) at ce1c455, 956 passed (pytest 3716 s; its sign-off 994.4 s), clean clone, empty HOME, on the machine where 8 cores took 1636 s at the same commit; 3269 s (54.5 min: within the 60 minutes on this machine, 1469 s past the 30) at 55e98f1, 828 passed (pytest 3236 s; the regeneration 926 s typ + 934 s slow), on a machine where 8 cores took 1325 s at the same commit; 3638 s (60.6 min, 38 s past the 60) at a517335, 816 passed, on a slower machine; 3997 s (66.6 min) at a1a2664, 682 passed; 5115 s (85.3 min) at c738ff3 with the same characterizer on a busier machine; on 8 cores 2558 s at a0f6d87 on the session before's machine, 1679 s at fac8998 | the whole regeneration of both files is 1860 s of the 2-core run at 55e98f1 (typ 926 s, slow 934 s; 3641 ngspice CPU-s on 2 workers; 1943 s at a517335), the characterization could not be made cheaper without moving a value by more than 0.1 % (the cost row above), and the sign-off's re-simulation of every cell at five points a table (about 1040 s of the 2-core wall at a1a2664) | a characterization that may stop when settled (the cost row above), CI on more cores, or the regeneration as a job array outside CI with CI regenerating changed cells and a sample (README) |
-| CI wall time on 2 cores | under 15 min (900 s) on a clean clone, `taskset -c 0,1`, at today's 24 cells (the project's 2-core CI target) | 3757 s (62.6 min) at ce1c455 (clean clone, empty HOME, 956 passed; its sign-off 994.4 s); 3269 s (54.5 min) at 55e98f1 (clean clone, empty HOME, 828 passed): the whole Liberty regeneration 1860 s of it (typ 926 s, slow 934 s), the sign-off 895 s, the rest 514 s; 3638 s at a517335 (816 passed; the regeneration 1943 s); 3997 s at a1a2664 (682 passed); 5115 s at c738ff3; before the regeneration was in CI, 1049 s at 68a5e70 (634 passed) | the rest is mostly the sign-off's Liberty stage, the independent re-simulation of every cell's entries in both files at five points a table (the four corners and the middle, so that a table read across fails; about 1040 s of the 2-core wall, 2072 ngspice CPU-s), and the whole regeneration of both files (row above) | a cheaper independent bench and a characterization that may stop when settled (rows above), or CI on more cores |
-| CI wall time on 2 cores at 80 cells | under 40 min (the 2-core CI target at 80 cells: a per-cell cost that keeps them there) | projected 9,416 s (157 min) from the 2-core CI at 55e98f1: the regeneration 1860 s x 80/24 = 6200 s, the rest 1409 s + 56 x 32.3 s a cell (the sign-off's per-cell stages in the same run: 774.3 s of wall for 24 cells); the routed block's growth not counted (10,888 s projected from a517335 on a slower machine) | the whole regeneration grows with cells x corners (78 s of 2-core wall a cell for both corners at 55e98f1, 81 s at a517335), the sign-off's per-cell stages about 32 s a cell at 55e98f1 (its Liberty re-simulation most of it) | the regeneration as a job array outside CI with CI regenerating changed cells and a sample (README), and the rows above |
+| CI wall time on 2 cores within the CI limit | at most 60 min (3600 s) on a clean clone, `taskset -c 0,1` (the project's CI limit), and at most 30 min with both Liberty files regenerated whole (the characterization-cost goal) | the 60 min is met, the 30 min is not: 2143 s (35.7 min, 343 s past the 30) at 43c6b7a, 956 passed (pytest 2110 s; the whole regeneration 376 s typ + 369 s slow, 1466 ngspice CPU-s; the sign-off 815 s), clean clone, empty HOME, the other six cores running a simulation; before 32a6528: 3757 s at ce1c455, 3284 s at 8315cae (its regeneration 1833 s) | the sign-off's per-cell stages (661.9 s of wall, mostly the independent re-simulation of every cell at five points a table) and the fixed rest (about 740 s: the fault suite, the routed block, the test modules) | a cheaper independent bench, CI on more cores, or the regeneration as a job array outside CI with CI regenerating changed cells and a sample (README) |
+| CI wall time on 2 cores | under 15 min (900 s) on a clean clone, `taskset -c 0,1`, at today's 24 cells (the project's 2-core CI target) | 2143 s (35.7 min) at 43c6b7a (clean clone, empty HOME, 956 passed): the whole regeneration 745 s, the sign-off 815 s (its per-cell stages 661.9 s, the routed block 151.4 s), the rest 583 s; 3757 s at ce1c455 and 3284 s at 8315cae before 32a6528; before the regeneration was in CI, 1049 s at 68a5e70 (634 passed) | the whole regeneration of both files and the re-simulation of every cell's entries in both files at five points a table (the four corners and the middle, so that a table read across fails) are each larger than the target's share | a cheaper independent bench, or CI on more cores |
+| CI wall time on 2 cores at 80 cells | under 40 min (the 2-core CI target at 80 cells: a per-cell cost that keeps them there) | projected 5,430 s (90 min) at 80 cells and two corners from the 2-core CI at 43c6b7a: the regeneration 745 s x 80/24 = 2483 s, the sign-off's per-cell stages 661.9 s x 80/24 = 2206 s, the rest 736 s; the 60 minutes are passed at about 49 cells; more corners multiply the first two terms; the routed block's growth not counted | the whole regeneration and the sign-off's per-cell stages grow with cells x corners, about 59 s of 2-core wall a cell at two corners | the regeneration as a job array outside CI with CI regenerating changed cells and a sample (README), and the rows above |
