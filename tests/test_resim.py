@@ -493,6 +493,40 @@ def test_one_power_group_exchanged_alone(library):
     assert not _off(r) and not r.findings, r.failures[:5]
 
 
+# The header's three-state definition, each item removed or garbled: (what, old, new)
+DEFINITION = [("the pull garbled", "held by a 100 kohm pull", "held by a strong pull"),
+              ("the disable fraction removed", "has moved 10 % of VDD", "has moved"),
+              ("the energy window removed", "until\n 10 ns after its input ramp ends", "until its end"),
+              ("the energy window garbled", "10 ns after its input ramp ends", "ten ns after its input ramp ends")]
+
+
+def test_three_state_definition_is_read_from_the_header():
+    """The committed files state the pull, the disable fraction and the window a disabling
+    edge's energy counts (10 ns after its ramp), and the bench reads them there."""
+    for lib in LIBS:
+        sem = resim.semantics(lib)
+        assert (sem.pull, sem.disable_fraction, sem.disable_window) == (100e3, 0.10, pytest.approx(10e-9)), sem
+
+
+@pytest.mark.parametrize("what, old, new", DEFINITION, ids=[d[0] for d in DEFINITION])
+def test_three_state_definition_unstated_is_one_line(tmp_path, what, old, new):
+    """A header without one item of the three-state definition: the bench plans no three-state
+    run on it, one line naming what the header must state (a combinational run still plans)."""
+    text = LIBS[0].read_text()
+    head = text[:text.find("library (")]
+    assert head.count(old) == 1, (what, old)
+    dst = tmp_path / LIBS[0].name
+    dst.write_text(head.replace(old, new) + text[len(head):])
+    sem = resim.semantics(dst)
+    cell = resim.Cell("sw_einvn_x", ("A", "TE_B"), ("Z",), (((0, 0), (1,)), ((0, 1), ("z",)), ((1, 0), (0,)),
+                                                             ((1, 1), ("z",))), "x.spice", ("A", "TE_B", "Z"))
+    for kind, pin in (("disable", "TE_B"), ("enable", "TE_B")):
+        with pytest.raises(resim.ResimError) as e:
+            resim._plan(cell, sem, resim.Request(cell.name, kind, pin, "Z", (("A", 0),), 1e-10, 1e-15), 1.0)
+        assert str(e.value).count("\n") == 0 and "does not state the three-state definition" in str(e.value)
+    assert resim._plan(cell, sem, resim.Request(cell.name, "comb", "A", "Z", (("TE_B", 0),), 1e-10, 1e-15), 1.0)
+
+
 # ---------------------------------------------------------------- limits at the tables' edge
 
 def _set_default(text, name, fn):

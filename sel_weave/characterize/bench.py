@@ -115,6 +115,11 @@ from .logic import ArcState
 R_WEAK = 100e3            # holds a floating output; ~20x the on-resistance of a drive-1 stack
 R_OPEN = 1e12             # a pull switched off
 DISABLE_FRACTION = 0.10
+DISABLE_ENERGY_AFTER = 10e-9   # s: a disabling edge's energy is counted from the edge's start until this
+                           # long after its input ramp ends (the Liberty header states it; verify.resim
+                           # reads it there). The nodes the edge pushes past the rails relax for
+                           # microseconds after it, by sub-threshold conduction: that tail (about 0.3 fJ
+                           # on sw_einv_cm_4 TE at typ) is not counted (docs/unmet.md)
 SETTLE_FIXED = 1.5e-9      # s after an input ramp before the next edge (internal nodes of the
                            # drive-4 mux2 at the slow corner need ~1 ns: with 0.4 ns its S->X
                            # rise after a fast edge was 6 % short, found by verify.resim) ...
@@ -321,6 +326,12 @@ def _schedule(c: Corner, slew, load, first: str, two_edges=True, scale=1.0) -> P
 def _disable_schedule(c: Corner, slew, load, direction: str) -> Point:
     r = c.ramp(slew, direction)
     tstop = T_START + r + 1e-9 + 0.35 * R_WEAK * (load + 20e-15) + 2e-9
+    return Point(T_START, r, tstop + AFTER_END, r, tstop)
+
+
+def _disable_energy_schedule(c: Corner, slew, direction: str) -> Point:
+    r = c.ramp(slew, direction)
+    tstop = T_START + r + DISABLE_ENERGY_AFTER
     return Point(T_START, r, tstop + AFTER_END, r, tstop)
 
 
@@ -591,9 +602,12 @@ def run_arc(job: Job, c: Corner) -> Dict:
             # the same edge without the pull, for its energy: the output keeps its level, so no
             # charge leaves through it (with the pull, the output's own capacitance discharges
             # through the pin, charge the rails never gave: -8 fJ on a drive-4 einvn)
-            sched.append(("q", slew, c.loads[0], p))
-            cmds.append([f"alter rt{k_out} {_fmt(R_OPEN)}",
-                         *print_step_tran(tstep(c.loads[0], p.r1), p.tstop),
+            # (its window: DISABLE_ENERGY_AFTER past the ramp, the same edge in the PWL)
+            q = _disable_energy_schedule(c, slew, back)
+            sched.append(("q", slew, c.loads[0], q))
+            cmds.append([f"alter @vi{k_in}[pwl] = [ {_pwl(q, vdd * (1 - a.z_value), vdd * a.z_value)} ]",
+                         f"alter rt{k_out} {_fmt(R_OPEN)}",
+                         *print_step_tran(tstep(c.loads[0], q.r1), q.tstop),
                          f"wrdata q{m:03d}.txt {probes}"])
     cmds = [[x for x in cm if x] for cm in cmds]
     if devs:   # keep everything ngspice keeps by default, and the transistors' ids and vds

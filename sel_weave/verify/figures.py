@@ -209,7 +209,7 @@ def smallest_load(corner: str) -> float:
 
 def three_state_defined(corner: str) -> bool:
     s = semantics(corner)
-    return not (math.isnan(s.pull) or math.isnan(s.disable_fraction))
+    return not (math.isnan(s.pull) or math.isnan(s.disable_fraction) or math.isnan(s.disable_window))
 
 
 # ---------------------------------------------------------------- cells: logic and netlists
@@ -546,7 +546,7 @@ class Points:
         header states (and disable delays end at the fraction of VDD it states)."""
         if not three_state_defined(self.corner):
             raise FigureError(f"{our_liberty(self.corner).name} states no three-state definition (pull, "
-                              "fraction of VDD): a three-state figure has no point")
+                              "fraction of VDD, disable energy window): a three-state figure has no point")
 
     def sim(self, req, pick):
         return Sim(self.kind, self.corner, req, pick)

@@ -11,7 +11,8 @@ from the Liberty file itself:
                 library name (typ/slow/fast -> mos_tt/mos_ss/mos_ff);
   thresholds    input/output_threshold_pct_*, slew_lower/upper_threshold_pct_*; a table slew
                 times slew_derate_from_library is the time between the slew thresholds;
-  three-state   the definition the header comment states (pull resistance, disable fraction).
+  three-state   the definition the header comment states (pull resistance, disable fraction,
+                the window of a disabling edge's energy).
 The cell's logic comes from its description (sel_weave.cells), so `function`, `three_state`,
 `timing_sense` and every `when` are checked against it, not against the file.
 
@@ -26,7 +27,8 @@ Measured, per sampled point (seconds, farads, joules, watts):
                currents). Combinational arcs: the cycle's sum (output edge and the edge back),
                split between the edges as the transistors' channel power (ids * vds) in each
                window, less what moving the load dissipates, divides it. A disable edge: in a
-               second run with the pull off (the output keeps its level). Passive power (an input toggle that switches no output): half of
+               second run with the pull off (the output keeps its level), from the edge's
+               start until the stated time after its input ramp ends. Passive power (an input toggle that switches no output): half of
                the energy VDD delivers over the second input cycle (less leakage) to each
                edge -- the rail charge of one edge alone is mostly displacement charge that
                the other edge returns (+-0.3 fJ on a mux2's data input), and charge the input
@@ -110,6 +112,7 @@ class Semantics:
     derate: float
     pull: float                # ohm, three-state hold
     disable_fraction: float
+    disable_window: float = math.nan   # s after a disabling edge's ramp that its energy counts
 
     @property
     def energy(self) -> float:
@@ -154,11 +157,13 @@ def semantics(path) -> Semantics:
     head = text[:text.find("library")]
     pull = re.search(r"held by a ([0-9.]+) kohm pull", head)
     frac = re.search(r"moved ([0-9.]+) % of VDD", head)
+    window = re.search(r"until\s+([0-9.]+) ns after its input ramp ends", head)
     return Semantics(name, corner, SECTIONS[corner], vdd, temp, unit(lib.attr("time_unit"), "s"),
                      float(cap[0]) * unit("1" + cap[1], "f"), unit(lib.attr("leakage_power_unit"), "W"),
                      pct, float(lib.attr("slew_derate_from_library", "1")),
                      float(pull.group(1)) * 1e3 if pull else math.nan,
                      float(frac.group(1)) / 100 if frac else math.nan,
+                     float(window.group(1)) * 1e-9 if window else math.nan,
                      volt=unit(lib.attr("voltage_unit"), "V"))
 
 
@@ -349,7 +354,11 @@ def _plan(cell: Cell, sem: Semantics, r: Request, scale: float) -> Plan:
         start = floating_value(cell, r.pin, r.output, r.side)
     elif r.kind == "disable":
         start = 1 - floating_value(cell, r.pin, r.output, r.side)
-        settle = (SETTLE_BASE + 5 * sem.pull * (r.load + 20e-15)) * scale
+        settle = sem.disable_window       # the energy run: the stated window, whatever the retry
+    if r.kind in ("enable", "disable") and any(math.isnan(x) for x in (sem.pull, sem.disable_fraction,
+                                                                        sem.disable_window)):
+        raise ResimError(f"{sem.name}: the header does not state the three-state definition (the pull's kohm, the "
+                         "fraction of VDD a disable moves, the ns after its ramp that its energy counts)")
     tr = sem.ramp(r.slew, start == 0)
     if abs(sem.ramp(r.slew, start != 0) - tr) > 1e-18:
         raise ResimError(f"{sem.name}: rise and fall slew thresholds differ; this bench ramps both edges alike")
@@ -364,9 +373,9 @@ def _plan(cell: Cell, sem: Semantics, r: Request, scale: float) -> Plan:
 
 def _pulled(sem: Semantics, r: Request, p: Plan, scale: float) -> Plan:
     """A disable edge's run with the pull on (its delay: the output moving the disable
-    fraction): one pull time constant after the ramp and SETTLE_BASE, where the energy run
-    (`p`, pull off) lasts five. The output leaves its driven level at once; 10 % of VDD takes
-    0.11 of the time constant once the driver is off."""
+    fraction): one pull time constant after the ramp and SETTLE_BASE; the energy run (`p`,
+    pull off) lasts the stated window. The output leaves its driven level at once; 10 % of VDD
+    takes 0.11 of the time constant once the driver is off."""
     move = (SETTLE_BASE + sem.pull * (r.load + 20e-15)) * scale
     return replace(p, tw=p.tr + move, stop=p.t0 + p.tr + move + 20e-12, windows=[(p.t0, p.t0 + p.tr + move)],
                    settle=move)

@@ -12,7 +12,7 @@ from typing import List, Optional
 
 from ..characterize.data import CellData, InputPin, LibraryData, OutputPin, PinCapacitance, PowerGroup, TimingGroup
 from ..characterize.errors import CharError
-from ..characterize.bench import ARC_CHGTOL, ARC_TMAX, ARC_TRTOL, DISABLE_FRACTION, R_WEAK
+from ..characterize.bench import ARC_CHGTOL, ARC_TMAX, ARC_TRTOL, DISABLE_ENERGY_AFTER, DISABLE_FRACTION, R_WEAK
 from ..characterize.kitlib import Corner, Template, corner_info
 
 NUM_FMT = "{:.6g}"
@@ -49,7 +49,9 @@ THREE_STATE_DEFINITION = (
     "(0 where it is negative), as a floating output has none. Both can be negative at large input",
     "slews: the driver turns on (off) before the input reaches its threshold. The disabling edge's",
     "energy is the enable pin's internal_power on that edge, per side state, measured with the pull off",
-    "(the output keeps its level: no charge leaves through it).",
+    "(the output keeps its level: no charge leaves through it), from the edge's start until",
+    f"{DISABLE_ENERGY_AFTER * 1e9:g} ns after its input ramp ends; nodes the edge pushes past the rails relax for microseconds",
+    "after that (sub-threshold conduction), energy not counted here.",
 )
 
 

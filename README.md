@@ -164,7 +164,14 @@ three-state arcs are defined. What a user should know:
 - **Disable energy.** A three-state output has no transition on its disable edge, so that edge's
   energy is on the enable pin's own `internal_power`, on the disabling edge (TE_B rise, TE fall),
   with the data input's value as `when`. The enabling edge's energy is the output's
-  three-state power group.
+  three-state power group. It is counted, with the pull off, from the edge's start until 10 ns
+  after its input ramp ends (the header states the window, and the independent bench reads it
+  there). **It leaves out a tail:** the edge pushes internal nodes past the rails, and they relax
+  by sub-threshold conduction for microseconds. On sw_einv_cm_4 (TE fall, A high, typ) the window
+  holds 78 %, 59 % and 96 % of the edge's energy at 0.0186, 0.174 and 2.5 ns of slew (1.05 of
+  1.35 fJ, 0.40 of 0.67, 6.21 of 6.46: a 10 us run less a run without the edge,
+  `docs/experiments/disable-energy-tail.py`); sw_einvn_cm_4's entries are below zero (down to
+  -0.95 fJ at typ, -0.58 at slow), which no run here has explained. A row of `docs/unmet.md`.
 - **Floating output capacitance.** The three-state outputs carry `capacitance`,
   `rise_capacitance` and `fall_capacitance`: the load a disabled driver puts on its bus.
 - **Passive power** (an input toggle that switches no output) is written only for the states in

@@ -39,7 +39,7 @@ Table points of the Liberty, as written (no interpolation).
 - A (input pin) rise when !TE: -0.00
 - A (input pin) fall when !TE: -0.00
 - TE (input pin) fall when !A: 1.45
-- TE (input pin) fall when A: 1.42
+- TE (input pin) fall when A: 1.44
 
 Leakage, average over input states: 0.0754 nW
 

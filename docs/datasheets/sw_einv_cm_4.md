@@ -38,8 +38,8 @@ Table points of the Liberty, as written (no interpolation).
 - TE->Z fall: 20.29
 - A (input pin) rise when !TE: 0.00
 - A (input pin) fall when !TE: 0.00
-- TE (input pin) fall when !A: 0.63
-- TE (input pin) fall when A: 0.45
+- TE (input pin) fall when !A: 0.65
+- TE (input pin) fall when A: 0.51
 
 Leakage, average over input states: 0.182 nW
 

@@ -38,7 +38,7 @@ Table points of the Liberty, as written (no interpolation).
 - TE->Z fall: 4.01
 - A (input pin) rise when !TE: 2.16
 - A (input pin) fall when !TE: 2.16
-- TE (input pin) fall when !A: 2.55
+- TE (input pin) fall when !A: 2.54
 - TE (input pin) fall when A: 2.27
 
 Leakage, average over input states: 0.0854 nW

@@ -38,7 +38,7 @@ Table points of the Liberty, as written (no interpolation).
 - TE->Z fall: 5.15
 - A (input pin) rise when !TE: 4.80
 - A (input pin) fall when !TE: 4.80
-- TE (input pin) fall when !A: 3.10
+- TE (input pin) fall when !A: 3.09
 - TE (input pin) fall when A: 2.70
 
 Leakage, average over input states: 0.131 nW

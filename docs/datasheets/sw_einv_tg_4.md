@@ -38,7 +38,7 @@ Table points of the Liberty, as written (no interpolation).
 - TE->Z fall: 10.24
 - A (input pin) rise when !TE: 8.88
 - A (input pin) fall when !TE: 8.88
-- TE (input pin) fall when !A: 4.63
+- TE (input pin) fall when !A: 4.59
 - TE (input pin) fall when A: 3.39
 
 Leakage, average over input states: 0.222 nW

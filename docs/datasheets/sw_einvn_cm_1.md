@@ -38,7 +38,7 @@ Table points of the Liberty, as written (no interpolation).
 - TE_B->Z fall: 6.86
 - A (input pin) rise when TE_B: -0.00
 - A (input pin) fall when TE_B: -0.00
-- TE_B (input pin) rise when !A: 0.89
+- TE_B (input pin) rise when !A: 0.90
 - TE_B (input pin) rise when A: 0.91
 
 Leakage, average over input states: 0.0842 nW

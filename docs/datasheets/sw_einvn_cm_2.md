@@ -38,8 +38,8 @@ Table points of the Liberty, as written (no interpolation).
 - TE_B->Z fall: 11.11
 - A (input pin) rise when TE_B: 0.00
 - A (input pin) fall when TE_B: 0.00
-- TE_B (input pin) rise when !A: 0.31
-- TE_B (input pin) rise when A: 0.36
+- TE_B (input pin) rise when !A: 0.34
+- TE_B (input pin) rise when A: 0.38
 
 Leakage, average over input states: 0.128 nW
 

@@ -38,8 +38,8 @@ Table points of the Liberty, as written (no interpolation).
 - TE_B->Z fall: 20.40
 - A (input pin) rise when TE_B: 0.00
 - A (input pin) fall when TE_B: 0.00
-- TE_B (input pin) rise when !A: -0.84
-- TE_B (input pin) rise when A: -0.73
+- TE_B (input pin) rise when !A: -0.80
+- TE_B (input pin) rise when A: -0.70
 
 Leakage, average over input states: 0.217 nW
 

@@ -39,7 +39,7 @@ Table points of the Liberty, as written (no interpolation).
 - A (input pin) rise when TE_B: 2.16
 - A (input pin) fall when TE_B: 2.16
 - TE_B (input pin) rise when !A: 1.68
-- TE_B (input pin) rise when A: 2.36
+- TE_B (input pin) rise when A: 2.37
 
 Leakage, average over input states: 0.0893 nW
 

@@ -38,8 +38,8 @@ Table points of the Liberty, as written (no interpolation).
 - TE_B->Z fall: 13.58
 - A (input pin) rise when TE_B: 8.89
 - A (input pin) fall when TE_B: 8.89
-- TE_B (input pin) rise when !A: 1.63
-- TE_B (input pin) rise when A: 4.80
+- TE_B (input pin) rise when !A: 1.64
+- TE_B (input pin) rise when A: 4.79
 
 Leakage, average over input states: 0.237 nW
 
