@@ -351,8 +351,9 @@ def markdown(rep: dict, title="Sign-off") -> str:
     lines = [f"# {title}: {ok}/{len(cells)} cells pass every CI check", "",
              f"nproc {rep['nproc']}; wall time: cells {sec.get('cells')} s, library {sec.get('library')} s, "
              f"routed block {sec.get('block')} s, total {sec.get('total')} s.", "",
-             "Liberty: the cell's entries in both committed files (typ, slow; the four corners and the middle of each table, every",
-             "entry type) against the independent re-simulation (`sel_weave.verify.resim`) on its fresh Magic",
+             "Liberty: the cell's entries in both committed files (typ, slow; every slew and every load of each table: the first",
+             "load's column, the diagonal and the first slew at the last load; every entry type) against the independent",
+             "re-simulation (`sel_weave.verify.resim`) on its fresh Magic",
              "extraction; entries, failures, and the largest |ratio - 1| among the agreeing ones clear of the",
              "bench's floor (ten floors from zero).", "",
              "| cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |",

@@ -1,9 +1,12 @@
 """Committed Liberty files (libs/): OpenSTA reads them and they are reproducible (both files
 regenerated whole, byte for byte, with damaged copies that the gate must name); the characterizer's energies keep their invariants. Their
 values against an independent simulation: tests/test_resim.py and the sign-off."""
+import os
+import pickle
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,6 +16,9 @@ from sel_weave.fileio import change_one_byte
 from sel_weave.verify import regen
 from sel_weave.characterize.logic import TruthTable, arc_states, function_expr, three_state_expr
 from sel_weave.views.libread import parse_file
+from sel_weave.views.liberty import render
+
+import minmax
 
 from liberty_edits import edit_attr, edit_rows, rows_of, tables_of
 
@@ -68,12 +74,16 @@ def test_opensta_check_catches_a_broken_file():
 @pytest.fixture(scope="module")
 def regenerated():
     """{corner: the whole Liberty text characterized now} -- every release cell, fresh build and
-    Magic extraction, no cache, as `make views` writes it -- once for the module."""
+    Magic extraction, no cache, as `make views` writes it -- once for the module. The
+    characterization itself is kept in build/test_liberty/data-<corner>.pkl, for a writer
+    in a copy of the tree to render (test_writer_bug_caught)."""
     out = {}
     WORK.mkdir(parents=True, exist_ok=True)
     for corner in LIBS:
         timing: dict = {}
-        out[corner] = regen.regenerate(corner, WORK, jobs=nproc(), timing=timing)
+        data = regen.characterize(corner, WORK, jobs=nproc(), timing=timing)
+        (WORK / f"data-{corner}.pkl").write_bytes(pickle.dumps(data))
+        out[corner] = render(data, corner)
         # what it cost, for the CI wall-time figures (build/test_liberty/timing-<corner>.txt)
         (WORK / f"timing-{corner}.txt").write_text(
             f"wall {timing['wall']:.0f} s, ngspice CPU {sum(timing['cpu'].values()):.0f} s, {nproc()} workers\n")
@@ -137,6 +147,69 @@ def test_entry_the_sample_skips_x108_is_caught(regenerated):
     diffs = _damaged(regenerated, "typ", lambda x: edit_rows(x, t, bump))
     assert len(diffs) == 1 and diffs[0].startswith("cell sw_mux2_tg_2 / pin(X) / timing() [related_pin A0, when !A1&!S")
     assert f"cell_rise(TIMING_DELAY_7x7ds1) / values[{i}][{j}]" in diffs[0], diffs
+
+
+RENDER = """
+import pickle, sys
+from pathlib import Path
+from sel_weave.views.liberty import render
+for src, dst in zip(sys.argv[1::2], sys.argv[2::2]):
+    Path(dst).write_text(render(pickle.loads(Path(src).read_bytes())))
+"""
+
+# Deliberate test bugs: each is applied by this test to a COPY of the tree (never to the
+# product); the Liberty files that copy writes from this run's characterization pass the
+# regeneration (it writes them the same way) and must fail the independent re-simulation.
+# (name, file, text, replacement, the rows of every two-dimensional table it moves)
+WRITER_BUGS = [
+    ("the rows of the 5th and 6th slew exchanged (the case c-r2-rows, every table)", "sel_weave/views/liberty.py",
+     "    rows = values\n",
+     "    rows = values\n"
+     "    # DELIBERATE TEST BUG, applied by tests/test_liberty.py to a copy of the tree: the rows of\n"
+     "    # the 5th and 6th input slew of every two-dimensional table written in each other's place.\n"
+     "    if two_d and len(rows) > 5:\n"
+     "        rows = [*rows[:4], rows[5], rows[4], *rows[6:]]\n", {4, 5}),
+]
+
+
+@pytest.mark.parametrize("name, path, old, new, moved", WRITER_BUGS, ids=[b[0] for b in WRITER_BUGS])
+def test_writer_bug_caught(regenerated, signoff, name, path, old, new, moved):
+    """A deliberate test bug in the Liberty writer, in a copy of the tree: both files that copy
+    writes from this run's characterization fail the independent re-simulation (on every
+    cell's sign-off extraction and simulations), at the moved rows only, and every delay
+    table of every cell among the failures; the copy without the bug writes what the
+    regeneration wrote."""
+    from sel_weave.verify import resim
+    root = minmax.copy_tree(WORK / re.sub(r"\W+", "-", name)[:60])
+    f = root / path
+    src = f.read_text()
+    assert src.count(old) == 1, (path, old)
+    out = root / "out"
+    out.mkdir()
+    args = [x for c in LIBS for x in (str(WORK / f"data-{c}.pkl"), str(out / LIBS[c].name))]
+    env = {"PYTHONPATH": str(root), "PATH": "/usr/bin:/bin", "PYTHONDONTWRITEBYTECODE": "1",
+           "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2"}
+    clean = subprocess.run([sys.executable, "-c", RENDER, *args], cwd=root, env=env, capture_output=True, text=True)
+    assert clean.returncode == 0, clean.stderr[-2000:]
+    assert all((out / LIBS[c].name).read_text() == regenerated[c] for c in LIBS)
+    f.write_text(src.replace(old, new))
+    bad = subprocess.run([sys.executable, "-c", RENDER, *args], cwd=root, env=env, capture_output=True, text=True)
+    assert bad.returncode == 0, bad.stderr[-2000:]
+    cells, cache = {}, {}
+    for cell, sims in signoff.resim_runs.values():
+        cells[cell.name] = cell
+        cache.update(sims)
+    files = [out / LIBS[c].name for c in LIBS]
+    for r in resim.check(files, cells, WORK / "resim", nproc() or 2, cache=cache):
+        off = [e for e in r.entries if not e.ok]
+        assert not r.findings and off, (r.lib.name, r.findings[:3])
+        rows = {int(m.group(1)) for e in off for m in [re.search(r"\[(\d+)\]\[\d+\]$", e.where)] if m}
+        assert rows == moved and all(re.search(r"\[\d+\]\[\d+\]$", e.where) for e in off), \
+            (r.lib.name, sorted(rows), [e.describe() for e in off][:3])
+        delays = {(e.cell, e.kind, e.where.split(" [")[0]) for e in r.entries
+                  if e.kind.endswith(("cell_rise", "cell_fall")) and not e.kind.startswith("three_state_disable")}
+        named = {(e.cell, e.kind, e.where.split(" [")[0]) for e in off}
+        assert len(delays) == 264 and delays <= named, (r.lib.name, sorted(delays - named)[:5])
 
 
 def test_three_state_delay_x2_is_caught(regenerated):

@@ -31,7 +31,12 @@ def _t(*names):
     return tuple(f"{HERE}::{n}" for n in names)
 
 
+SAMPLE_TEST = ("tests/test_resim.py::test_sample_reads_every_index_of_each_axis",)
 SITES = [
+    # which table points the bench reads: every column (the last load's index, at least 0 for a
+    # one-row table) and the diagonal across the longer axis (3x5 and 5x3: both orders)
+    minmax.Site(RESIM, "a, b = len(i1) - 1, max(len(i2) - 1, 0)", SAMPLE_TEST),
+    minmax.Site(RESIM, "n = max(a, b)", SAMPLE_TEST),
     minmax.Site(RESIM, 'r.kind == "comb" and min(abs(vend), abs(v - vend)) > SETTLED * v',
                 _t("test_settled_output_is_judged_by_its_nearest_rail")),
     minmax.Site(RESIM, 'shares[edge] = max(0.0, need(f"{e}_diss")',

@@ -6,6 +6,7 @@ the diagonal, a damage in one corner's file only, the Z pin's capacitance alone,
 on both sides of its limit, every capacitance range with its min and max exchanged, rise and
 fall exchanged, and every input pin's max_transition (and the library's default) just past its
 tables' last slew on each side, removed or garbled."""
+import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -90,7 +91,7 @@ def test_damaged_copy_is_caught(bench, kind):
 
 # (entry, multiple of the re-simulated value, caught): just past each tolerance on both sides,
 # and just inside it. Tables are scaled whole: the multiple applies to the Liberty values, which
-# agree with the bench to 0.5 % there (asserted), so 1.055 lands past 5 % and 1.045 inside.
+# agree with the bench closely enough there (asserted), so 1.055 lands past 5 % and 1.045 inside.
 # What is judged is the entries' term of the verdict: a rise table scaled alone may also put
 # rise and fall in the wrong order (power x1.14: A->Z rise_power 2.29 fJ above fall 2.12 fJ at
 # the first point, re-simulated 2.01 below 2.12), the edge pairs' own term, tested apart.
@@ -99,6 +100,12 @@ MARGINS = [("delay", 1.055, True), ("delay", 0.945, True), ("delay", 1.045, Fals
            ("capacitance", 1.155, True), ("capacitance", 0.845, True),
            ("capacitance", 1.145, False), ("capacitance", 0.855, False)]
 MARGIN_CELL = "sw_einvn_cm_1"
+# how many sampled points of the scaled table then hold rise and fall in the wrong order:
+# A->Z cell_rise and cell_fall differ by 3-4 % at (0.3294 ns, 1 fF) and (0.174 ns, 1 fF)
+CROSSED = {("delay", 1.055): 1, ("delay", 0.945): 1, ("delay", 1.045): 1, ("delay", 0.955): 1,
+           ("power", 1.16): 8, ("power", 0.84): 0, ("power", 1.14): 8, ("power", 0.86): 0,
+           ("capacitance", 1.155): 0, ("capacitance", 0.845): 0, ("capacitance", 1.145): 0,
+           ("capacitance", 0.855): 0}
 MARGIN_ENTRIES = {"delay": ("combinational cell_rise", "A->Z"), "power": ("internal_power arc", "A->Z"),
                   "capacitance": ("input capacitance", "A")}
 
@@ -112,8 +119,10 @@ def test_tolerance_just_past(bench, entry, multiple, caught):
     if entry == "capacitance":        # one number: set it to the multiple of the re-simulated value
         factor = multiple * orig[0].simulated / orig[0].liberty
     else:
-        assert all(abs(e.ratio - 1) < 0.005 for e in orig if "rise" in e.where or entry == "delay"), \
-            [e.describe() for e in orig]
+        # x1.055 past 5 % and x1.045 inside need every ratio within 0.45 % of 1; x1.16 past
+        # 15 % and x1.14 inside, within 0.85 % (the power table's [1][1] agrees to 0.53 %)
+        assert all(abs(e.ratio - 1) < {"delay": 0.0045, "power": 0.0085}[entry]
+                   for e in orig if "rise" in e.where or entry == "delay"), [e.describe() for e in orig]
         factor = multiple
     dst = WORK / "margin" / f"{entry}-{multiple}" / LIBS[0].name
     damage_liberty(LIBS[0], dst, MARGIN_CELL, "scale", factor=factor, entry=entry)
@@ -122,13 +131,13 @@ def test_tolerance_just_past(bench, entry, multiple, caught):
     assert bool(_off(r)) is caught, "\n".join(e.describe() for e in _off(r)[:5]) or "no entry off"
     # the rise entries scaled alone: the pair term fails exactly where the scaled rise now
     # stands on the other side of its fall from the re-simulated order (power x1.14 and x1.16:
-    # four points)
+    # eight of the 14 points; delay: one, where rise and fall differ by less than the multiple)
     scaled = {(e.cell, e.kind, e.where) for e in orig if entry == "delay" or "rise_power" in e.where}
     crossed = {(p.rise.cell, p.rise.kind, p.rise.where) for p in results[0].edges
                if (p.rise.cell, p.rise.kind, p.rise.where) in scaled
                and p.decided and (factor * p.rise.liberty - p.fall.liberty) * p.simulated <= 0}
     assert _failing_edges(r) == crossed, r.failures[:5]
-    assert len(crossed) == (4 if entry == "power" and multiple > 1 else 0), crossed
+    assert len(crossed) == CROSSED[entry, multiple], crossed
 
 
 def test_wrong_library_name_is_one_line(tmp_path):
@@ -165,14 +174,25 @@ def _off(r):
     return [e for e in r.entries if not e.ok]
 
 
-def test_sample_reads_off_the_diagonal():
-    pts = resim.sampled_points(range(7), range(7))
-    assert {(0, 6), (6, 0), (3, 3)} <= set(pts), pts
+@pytest.mark.parametrize("n1, n2", [(7, 7), (3, 5), (5, 3), (7, 1), (2, 2), (1, 1), (7, 0)])
+def test_sample_reads_every_index_of_each_axis(n1, n2):
+    """Every slew (row) and every load (column) of a table has a sampled point, the whole first
+    column among them, and the four corners and the middle: a row or a column written under
+    another index cannot lie outside the sample, and two points lie off the diagonal. A table
+    of one row (n2 0: an input's passive power) is read at every slew."""
+    pts = resim.sampled_points(range(n1), range(n2))
+    a, b = n1 - 1, max(n2 - 1, 0)
+    assert len(pts) == len(set(pts)) and pts == sorted(pts)
+    assert {i for i, _ in pts} == set(range(n1)) and {j for _, j in pts} == set(range(b + 1)), pts
+    assert {(i, 0) for i in range(n1)} | {(0, b), (a, 0), (a, b), (a // 2, b // 2)} <= set(pts), pts
+    if (n1, n2) == (7, 7):
+        assert {(k, k) for k in range(7)} <= set(pts) and len(pts) == 14, pts
+        assert {(0, 6), (6, 0)} <= set(pts)
 
 
 def test_transposed_table_is_caught(bench):
     """sw_mux2_cm_1 A0->X cell_rise [!A1&!S] transposed (the diagonal is unchanged): caught at
-    (first slew, last load) and (last slew, first load), the points off the diagonal."""
+    every sampled point off the diagonal, (first slew, last load) and the first load's column."""
     text = LIBS[0].read_text()
     t = _table(text, "sw_mux2_cm_1", "cell_rise", related_pin="A0", when="!A1&!S")
     rows = rows_of(text, t)
@@ -181,7 +201,8 @@ def test_transposed_table_is_caught(bench):
     r, other = _check_copy(bench, "transposed", 0, edit_rows(text, t, lambda _: tr))
     assert other.ok, other.failures[:5]
     off = {e.where for e in _off(r) if e.kind == "combinational cell_rise"}
-    assert off == {"A0->X when '!A1&!S' [0][6]", "A0->X when '!A1&!S' [6][0]"}, r.failures[:8]
+    assert off == {"A0->X when '!A1&!S' [0][6]"} | {f"A0->X when '!A1&!S' [{i}][0]" for i in range(1, 7)}, \
+        r.failures[:8]
     assert all("sw_mux2_cm_1" in f for f in r.failures), r.failures[:8]
 
 
@@ -406,22 +427,30 @@ def _failing_edges(r):
     return {(p.rise.cell, p.rise.kind, p.rise.where) for p in r.edges if not p.ok}
 
 
+def _check_case(library, case, name):
+    """A shared case: its before.txt replaced by its after.txt in a copy of the committed typ
+    file, re-simulated on cell `name` beside both committed files in one run, which must pass;
+    the copy's result."""
+    d = CASES / case
+    before, after = (d / "before.txt").read_text(), (d / "after.txt").read_text()
+    text = LIBS[0].read_text()
+    assert text.count(before) == 1, f"{case}: its lines are not in the committed typ Liberty"
+    dst = WORK / case / LIBS[0].name
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(text.replace(before, after))
+    cells, cache, _ = library
+    r, *originals = resim.check([dst, *LIBS], {name: cells[name]}, WORK / "sim", 1, cache=cache)
+    assert all(o.ok for o in originals), [o.failures[:3] for o in originals]
+    return r
+
+
 def test_case_cap_edge(library):
     """../shared/cases/c-r1-cap-edge: the committed typ file with sw_einv_cm_2 Z's rise and
     fall capacitance (and their ranges) exchanged, as its before.txt and after.txt give them:
     the copy fails on that pin's rise/fall pairs alone, and the committed files pass in the
     same run."""
-    case = CASES / "c-r1-cap-edge"
-    before, after = (case / "before.txt").read_text(), (case / "after.txt").read_text()
-    text = LIBS[0].read_text()
-    assert text.count(before) == 1, "the case's lines are not in the committed typ Liberty"
-    dst = WORK / "case-cap-edge" / LIBS[0].name
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    dst.write_text(text.replace(before, after))
-    cells, cache, _ = library
     name = "sw_einv_cm_2"
-    r, *originals = resim.check([dst, *LIBS], {name: cells[name]}, WORK / "sim", 1, cache=cache)
-    assert all(o.ok for o in originals), [o.failures[:3] for o in originals]
+    r = _check_case(library, "c-r1-cap-edge", name)
     assert not r.ok
     assert _failing_edges(r) == {(name, "output rise_capacitance", "Z"),
                                  (name, "output rise_capacitance_range max", "Z")}, r.failures
@@ -525,6 +554,170 @@ def test_three_state_definition_unstated_is_one_line(tmp_path, what, old, new):
             resim._plan(cell, sem, resim.Request(cell.name, kind, pin, "Z", (("A", 0),), 1e-10, 1e-15), 1.0)
         assert str(e.value).count("\n") == 0 and "does not state the three-state definition" in str(e.value)
     assert resim._plan(cell, sem, resim.Request(cell.name, "comb", "A", "Z", (("TE_B", 0),), 1e-10, 1e-15), 1.0)
+
+
+# ---------------------------------------------------------------- every row and column read
+
+def _table_key(cell, t):
+    """The re-simulation's name of table t of `cell` (liberty_edits.Table): (cell, entry type,
+    place), as _entry_key reads it off an entry."""
+    pin, when = t.path[0][len("pin("):-1], t.attr("when") or "-"
+    if t.path[1].startswith("timing"):
+        return cell, f"{t.attr('timing_type') or 'combinational'} {t.kind}", f"{t.attr('related_pin')}->{pin} when '{when}'"
+    if t.attr("related_pin"):
+        return cell, "internal_power", f"{t.attr('related_pin')}->{pin} when '{when}' {t.kind}"
+    return cell, "internal_power", f"{pin} when '{when}' {t.kind}"
+
+
+def _entry_key(e):
+    kind = "internal_power" if e.kind.startswith("internal_power") else e.kind
+    return e.cell, kind, re.sub(r" (\[\d+\])+$", "", e.where)
+
+
+def _caught_tables(r, changed):
+    """The tables a result names: those of its failing entries, and of each failing rise/fall
+    pair the tables among `changed` (a pair with neither is named as itself)."""
+    out = {_entry_key(e) for e in _off(r)}
+    for p in r.edges:
+        if not p.ok:
+            sides = {_entry_key(p.rise), _entry_key(p.fall)}
+            out |= (sides & changed) or {("pair",) + _entry_key(p.rise)}
+    return out
+
+
+def test_case_rows(library):
+    """../shared/cases/c-r2-rows: the committed typ file with the rows of the 5th and 6th slew
+    (0.6408 and 1.263 ns) of sw_einvn_tg_1 Z's A->Z cell_rise exchanged, as its before.txt and
+    after.txt give them: the copy fails on that table alone, at the sampled points of those two
+    rows, and the committed files pass in the same run."""
+    name = "sw_einvn_tg_1"
+    r = _check_case(library, "c-r2-rows", name)
+    assert not r.findings, r.findings
+    table = (name, "combinational cell_rise", "A->Z when '-'")
+    assert _caught_tables(r, {table}) == {table}, r.failures
+    assert {e.where for e in _off(r)} == {"A->Z when '-' [4][0]", "A->Z when '-' [4][4]",
+                                          "A->Z when '-' [5][0]", "A->Z when '-' [5][5]"}, r.failures
+    assert all(re.match(rf"{name} combinational cell_rise A->Z when '-' \[[45]\]\[", f) for f in r.failures), \
+        r.failures
+
+
+def _misplaced(rows, axis, how, p):
+    """Rows (a 1-row table: its values, one per slew) with index p of `axis` ('slew' or
+    'load') and index p + 1 exchanged, or index p written with p + 1's values ('neighbour')."""
+    if len(rows) == 1:
+        if axis == "load":
+            return rows
+        m = [[v] for v in rows[0]]
+    else:
+        m = [list(r) for r in (rows if axis == "slew" else zip(*rows))]
+    if how == "exchanged":
+        m[p], m[p + 1] = m[p + 1], m[p]
+    else:
+        m[p] = list(m[p + 1])
+    if len(rows) == 1:
+        return [[v for (v,) in m]]
+    return m if axis == "slew" else [list(c) for c in zip(*m)]
+
+
+@pytest.mark.parametrize("how", ["exchanged", "neighbour"])
+@pytest.mark.parametrize("axis", ["slew", "load"])
+@pytest.mark.parametrize("k", range(len(LIBS)), ids=[p.stem for p in LIBS])
+def test_rows_and_columns_misplaced_are_caught(library, k, axis, how):
+    """Every table of every cell of one file with two neighbouring rows (slews) or columns
+    (loads) exchanged, or one written with its neighbour's values (a result filed under
+    another index), the pair moving from table to table so that every neighbouring pair is
+    damaged in many tables (one pair for a default group and its `when` groups, so that the
+    default stays their worst): the re-simulation names every table where the damage moves a
+    value by more than twice the bench's tolerance (and twice its floor), and only tables the
+    damage changed; nothing else of the file fails. Nearly every delay table is among them (a
+    column pair of a slow arc of a drive-4 cell moves its delays less)."""
+    cells, cache, committed = library
+    assert committed[k].ok, committed[k].failures[:5]
+    sem = resim.semantics(LIBS[k])
+    text = LIBS[k].read_text()
+    changed, clear, delays, family = set(), set(), set(), {}
+    for cell in cells_of(text):
+        for t in tables_of(text, cell):
+            rows = rows_of(text, t)
+            size = len(rows[0]) if (len(rows) == 1) == (axis == "slew") else len(rows)
+            if size < 2:
+                continue
+            fam = family.setdefault((cell, t.path, t.attr("related_pin"), t.attr("timing_type"), t.kind), len(family))
+            p = fam % (size - 1)
+            new = _misplaced(rows, axis, how, p)
+            key = _table_key(cell, t)
+            power = key[1] == "internal_power"
+            tol, floor = (resim.POWER_TOL, resim.FLOOR["power"] / sem.energy) if power else \
+                (resim.DELAY_TOL, resim.FLOOR["delay"] / sem.time)
+            moves = [abs(w - v) for rv, rw in zip(rows, new) for v, w in zip(rv, rw)]
+            if max(moves) > 0:
+                changed.add(key)
+                text = edit_rows(text, t, lambda _, new=new: new)
+            if any(m > 2 * tol * abs(v) and m > 2 * floor for m, v in zip(moves, (v for rv in rows for v in rv))):
+                clear.add(key)
+            if key[1].endswith(("cell_rise", "cell_fall")) and not key[1].startswith("three_state_disable"):
+                delays.add(key)
+    dst = WORK / "misplaced" / f"{axis}-{how}" / LIBS[k].name
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text(text)
+    r = resim.check([dst], cells, WORK / "sim", 1, cache=cache)[0]
+    assert not r.findings, r.findings[:5]
+    caught = _caught_tables(r, changed)
+    assert not caught - changed, sorted(caught - changed)[:5]
+    assert not clear - caught, sorted(clear - caught)[:5]
+    assert len(delays) == 264 and len(delays & clear) >= 250, (len(delays & clear), sorted(delays - clear)[:5])
+    assert not [x for x in r.limits if not x.ok] and all(e.ok for e in r.entries if e.kind == "max_capacitance")
+
+
+# Garbled tables: (what, edit of the rows of sw_einvn_tg_1's A->Z cell_rise, the finding's end)
+SHAPES = [("a row removed", lambda rows: rows[:-1], "values rows of [7, 7, 7, 7, 7, 7] numbers"),
+          ("a row added", lambda rows: rows + [rows[-1]], "values rows of [7, 7, 7, 7, 7, 7, 7, 7] numbers"),
+          ("a value removed", lambda rows: rows[:3] + [rows[3][:-1]] + rows[4:], "values rows of [7, 7, 7, 6, 7, 7, 7] numbers")]
+
+
+@pytest.mark.parametrize("what, edit, finding", SHAPES, ids=[s[0] for s in SHAPES])
+def test_table_of_another_shape_is_a_finding(library, what, edit, finding):
+    """A table whose values are not one number per index point (a row or a value removed, a
+    row added), read by position, would put a row under another slew: a finding naming the
+    table, not a crash or a pass; its other tables are still judged."""
+    cells, _, _ = library
+    name = "sw_einvn_tg_1"
+    text = LIBS[0].read_text()
+    t = _table(text, name, "cell_rise", related_pin="A")
+    lines = text.split("\n")
+    rows = edit(rows_of(text, t))
+    body = [f'{lines[t.rows[0]].split(chr(34))[0]}"{", ".join(f"{v:g}" for v in row)}"' +
+            (", \\" if q < len(rows) - 1 else " \\") for q, row in enumerate(rows)]
+    dst = WORK / "shape" / what.replace(" ", "-") / LIBS[0].name
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(lines[:t.rows[0]] + body + lines[t.rows[1] + 1:]))
+    c = resim.Checker(dst, {name: cells[name]}).plan()
+    assert [f.describe() for f in c.findings] == [f"{name}: A->Z combinational when '-' cell_rise: {finding}, its "
+                                                  "indices (7 slews, 7 loads) give [7, 7, 7, 7, 7, 7, 7]"]
+    assert any(w[1] == "combinational cell_fall" for w in c._plans) and \
+        not any(w[1] == "combinational cell_rise" and w[2].startswith("A->Z") for w in c._plans)
+
+
+@pytest.mark.parametrize("what, old, new", [
+    ("index_1 garbled", 'index_1 ("0.0186, ', 'index_1 ("0.0186 ns, '),
+    ("a value garbled", '"0.0421015, ', '"0.0421O15, ')])
+def test_table_unreadable_is_a_finding(library, what, old, new):
+    """An index or a value of one table that is not a number: a finding naming the table."""
+    cells, _, _ = library
+    name = "sw_einvn_tg_1"
+    text = LIBS[0].read_text()
+    t = _table(text, name, "cell_rise", related_pin="A")
+    lines = text.split("\n")
+    span = range(t.rows[0] - 3, t.rows[1] + 1)
+    hits = [i for i in span if old in lines[i]]
+    assert len(hits) == 1, (what, hits)
+    lines[hits[0]] = lines[hits[0]].replace(old, new)
+    dst = WORK / "shape" / what.replace(" ", "-") / LIBS[0].name
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join(lines))
+    c = resim.Checker(dst, {name: cells[name]}).plan()
+    fs = [f.describe() for f in c.findings]
+    assert len(fs) == 1 and fs[0].startswith(f"{name}: A->Z combinational when '-' cell_rise: not a list of numbers"), fs
 
 
 # ---------------------------------------------------------------- limits at the tables' edge

@@ -26,18 +26,24 @@ class RegenError(SelWeaveError):
     """A regeneration that could not run."""
 
 
-def regenerate(corner: str, workdir: Path, jobs: Optional[int] = None, cells: Optional[Sequence[str]] = None,
-               timing: Optional[dict] = None, progress: bool = False) -> str:
-    """The Liberty text of `cells` (default: the release) characterized now at `corner` on
-    fresh extractions in workdir, as `make views` writes it."""
+def characterize(corner: str, workdir: Path, jobs: Optional[int] = None, cells: Optional[Sequence[str]] = None,
+                 timing: Optional[dict] = None, progress: bool = False):
+    """The characterization (LibraryData) of `cells` (default: the release) at `corner`, now,
+    on fresh extractions in workdir, as `make views` runs it."""
     from ..cells import RELEASE
     from ..characterize.extracted import characterize_extracted
-    from ..views.liberty import render
     if corner not in COMMITTED:
         raise RegenError(f"unknown corner '{corner}' (known: {', '.join(COMMITTED)})")
-    data = characterize_extracted(list(cells or RELEASE), corner, Path(workdir) / f"pex_{corner}", jobs=jobs,
+    return characterize_extracted(list(cells or RELEASE), corner, Path(workdir) / f"pex_{corner}", jobs=jobs,
                                   progress=progress, timing=timing)
-    return render(data, corner)
+
+
+def regenerate(corner: str, workdir: Path, jobs: Optional[int] = None, cells: Optional[Sequence[str]] = None,
+               timing: Optional[dict] = None, progress: bool = False) -> str:
+    """The Liberty text of `cells` characterized now at `corner` (characterize), as `make views`
+    writes it."""
+    from ..views.liberty import render
+    return render(characterize(corner, workdir, jobs, cells, timing, progress), corner)
 
 
 def _label(g: libread.Group) -> str:

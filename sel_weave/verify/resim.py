@@ -784,12 +784,23 @@ def arc_states(cell: Cell, output: str, pin: str, ttype: str, when: Optional[str
 
 
 def sampled_points(i1: Sequence[float], i2: Sequence[float]) -> List[Tuple[int, int]]:
-    """The table points re-simulated: the four corners and the middle. Two of them lie off
-    the diagonal, (first slew, last load) and (last slew, first load), where a transposed
+    """The table points re-simulated, so that every index value of each axis is read:
+      - every slew at the first load (the first column): there the output follows its input
+        most closely, and one slew's row differs most from its neighbours' (a transition row
+        often only there);
+      - the diagonal, from (first slew, first load) to (last slew, last load): every load at a
+        slew of its own rank, and the middle;
+      - (first slew, last load), off the diagonal like (last slew, first load).
+    A row or a column written under another index, two of them exchanged, or one written with
+    its neighbour's values differs from the cell at that row's or column's points; a transposed
     table, its index axes exchanged or a table of another `when` that shares the diagonal
-    all differ from the cell."""
-    a, b = len(i1) - 1, len(i2) - 1
-    return sorted({(0, 0), (0, b), (a // 2, b // 2), (a, 0), (a, b)})
+    differ at the two corners off it. A one-row table (an input's passive power) is read at
+    every slew. 14 points of a 7x7 table."""
+    a, b = len(i1) - 1, max(len(i2) - 1, 0)
+    n = max(a, b)
+    pts = {(i, 0) for i in range(a + 1)} | {(0, b), (a // 2, b // 2)}
+    pts |= {((k * a + n // 2) // n, (k * b + n // 2) // n) for k in range(n + 1)} if n else {(0, 0)}
+    return sorted(pts)
 
 
 class Checker:
@@ -811,7 +822,39 @@ class Checker:
         tmpl = self.lib.group("lu_table_template", tab.args[0]) or self.lib.group("power_lut_template", tab.args[0])
         i1 = tab.complex("index_1") or (tmpl and tmpl.complex("index_1"))
         i2 = tab.complex("index_2") or (tmpl and tmpl.complex("index_2"))
+        if not i1:
+            raise L.LibertyError(f"table {tab.type} ({tab.args[0] if tab.args else '-'}): no index_1, in it or "
+                                 "in its template")
         return L.floats(i1[0]), (L.floats(i2[0]) if i2 else [])
+
+    def _readable(self, tabs) -> List[Tuple[List[float], List[float]]]:
+        """The axes of the tables whose indices can be read (an unreadable one is _grid's finding)."""
+        out = []
+        for t in tabs:
+            try:
+                out.append(self._axes(t))
+            except L.LibertyError:
+                pass
+        return out
+
+    def _grid(self, cell: Cell, where: str, tab, one_row: bool = False):
+        """A table's slews, loads and value rows, or None and a finding where the values are not
+        one number per index point (a row or a column missing or extra, an index or a value
+        unreadable): the sample reads every index value by its position. `one_row`: a table
+        indexed by the slew alone, one row of a value per slew."""
+        try:
+            i1, i2 = self._axes(tab)
+            rows = L.values(tab)
+        except L.LibertyError as e:
+            self.findings.append(Finding(cell.name, f"{where} {tab.type}: {e}"))
+            return None
+        got = [len(r) for r in rows]
+        want = [len(i1)] if one_row else [len(i2)] * len(i1)
+        if got != want or not i1 or not (one_row or i2):
+            self.findings.append(Finding(cell.name, f"{where} {tab.type}: values rows of {got} numbers, its "
+                                                    f"indices ({len(i1)} slews, {len(i2)} loads) give {want}"))
+            return None
+        return i1, i2, rows
 
     def _want(self, name, kind, where, value, reqs, how, cls, edge=None):
         """An entry to compare: Liberty `value` (SI) against `how` reduces the results of `reqs`.
@@ -940,11 +983,14 @@ class Checker:
         cmax = self._limit_value(pg, "max_capacitance", cell.name, out, s.cap)
         if cmax is None:
             return
-        tab = next((t for tg in pg.groups("timing") for t in tg.groups()), None)
-        if tab is None:
+        tabs = [t for tg in pg.groups("timing") for t in tg.groups()]
+        if not tabs:
             self.findings.append(Finding(cell.name, f"{out}: max_capacitance without a timing table"))
             return
-        i1, i2 = self._axes(tab)
+        axes = [(a, b) for a, b in self._readable(tabs) if a and b]
+        if not axes:      # each table unreadable is _grid's finding
+            return
+        i1, i2 = axes[0]
         top, first, last = i1[-1] * s.time, i2[0] * s.cap, i2[-1] * s.cap
         if cmax > last * (1 + 1e-9):
             self.findings.append(Finding(cell.name, f"{out}: max_capacitance {cmax * 1e15:.4g} fF is past the "
@@ -999,12 +1045,13 @@ class Checker:
             if og.attr("direction") == "output":
                 tabs += [t for g in og.groups("timing") + og.groups("internal_power")
                          if pin in (g.attr("related_pin") or "").split() for t in g.groups()]
-        self._judge_limit(cell.name, pin, pg, "max_transition", [self._axes(t)[0][-1] for t in tabs],
+        self._judge_limit(cell.name, pin, pg, "max_transition", [a[0][-1] for a in self._readable(tabs) if a[0]],
                           self.sem.time, "pin's slew")
 
     def _plan_min_capacitance(self, cell: Cell, pg, out: str):
         """The output's min_capacitance against the first load of every table its load indexes."""
-        loads = [self._axes(t)[1] for g in pg.groups("timing") + pg.groups("internal_power") for t in g.groups()]
+        loads = [a[1] for a in self._readable(t for g in pg.groups("timing") + pg.groups("internal_power")
+                                              for t in g.groups())]
         self._judge_limit(cell.name, out, pg, "min_capacitance", [x[0] for x in loads if x], self.sem.cap,
                           "pin's load")
 
@@ -1040,8 +1087,10 @@ class Checker:
         for tab in tg.groups():
             name = tab.type
             rising = name in ("cell_rise", "rise_transition")
-            i1, i2 = self._axes(tab)
-            rows = L.values(tab)
+            grid = self._grid(cell, f"{rel}->{out} {tt} when '{when or '-'}'", tab)
+            if grid is None:
+                continue
+            i1, i2, rows = grid
             for i, j in sampled_points(i1, i2):
                 slew, load = i1[i] * s.time, i2[j] * s.cap
                 where = f"{rel}->{out} when '{when or '-'}' [{i}][{j}]"
@@ -1072,8 +1121,11 @@ class Checker:
         if not cond or not default:
             return
         for tab in default[0].groups():
-            got = L.values(tab)
-            others = [L.values(g.groups(tab.type)[0]) for g in cond if g.groups(tab.type)]
+            try:
+                got = L.values(tab)
+                others = [L.values(g.groups(tab.type)[0]) for g in cond if g.groups(tab.type)]
+            except L.LibertyError:     # _grid's finding
+                continue
             want = [[max(vals) for vals in zip(*rows)] for rows in zip(*others)]
             if any(abs(a - b) > 1e-5 * max(abs(b), 1e-3) for ra, rb in zip(got, want) for a, b in zip(ra, rb)):
                 self.findings.append(Finding(cell.name, f"{rel}->{out} {tt} default {tab.type} is not the worst "
@@ -1089,8 +1141,10 @@ class Checker:
             return
         for tab in ig.groups():
             rising = tab.type == "rise_power"
-            i1, i2 = self._axes(tab)
-            rows = L.values(tab)
+            grid = self._grid(cell, f"internal_power {rel}->{out} when '{when or '-'}'", tab)
+            if grid is None:
+                continue
+            i1, i2, rows = grid
             for i, j in sampled_points(i1, i2):
                 slew, load = i1[i] * s.time, i2[j] * s.cap
                 if comb:
@@ -1127,9 +1181,11 @@ class Checker:
                                             f"{pin} switches an output (its arc counts that energy)"))
             for tab in ig.groups():
                 rising = tab.type == "rise_power"
-                i1, _ = self._axes(tab)
-                row = L.values(tab)[0]
-                for i in sorted({0, len(i1) // 2, len(i1) - 1}):
+                grid = self._grid(cell, f"{pin} internal_power when '{when or '-'}'", tab, one_row=True)
+                if grid is None:
+                    continue
+                i1, _, (row,) = grid
+                for i in sorted({i for i, _ in sampled_points(i1, ())}):
                     where = f"{pin} when '{when or '-'}' {tab.type} [{i}]"
                     passive = [st for st in sts if not switches(st)]
                     tri = [(st, o) for st in sts for o in switches(st)

@@ -27,11 +27,11 @@ OpenROAD block with its gates: router DRC, antennas, kit DRC, kit LVS, and setup
 SDC's design-rule limits at each corner), both Liberty files regenerated whole and
 compared byte for byte (`tests/test_liberty.py`), plus a case just past every gate that must
 fail (fault injection on copies in `build/`). Every place that takes a least or greatest value feeding a
-verdict, a report or a view (81 of them: the characterizer's default timing group, capacitance
+verdict, a report or a view (83 of them: the characterizer's default timing group, capacitance
 ranges and `max_capacitance`, the Verilog specify and `ifnone` delays and the slowest state their
 check reads, the re-simulation's and
 the figures' worst cases, the comparison's worst and best, the block's fanout and STA's worst
-slack, the compactor's extents, the tables' edge that `max_transition` and `min_capacitance` are judged against, ...) has unit tests on unequal inputs in both orders (`tests/test_min_max_*.py`), and
+slack, the compactor's extents, the tables' edge that `max_transition` and `min_capacitance` are judged against, the table points the re-simulation reads, ...) has unit tests on unequal inputs in both orders (`tests/test_min_max_*.py`), and
 `tests/test_min_max.py` exchanges each one's min and max in a copy of the tree and requires
 its tests to fail; every `min`/`max` of the package is such a place or exempt there with its
 reason (worker counts, simulator steps, text padding, fault code). CI (`.ci/run`) runs exactly `make test`, fails if pytest skipped anything, and prints
@@ -67,11 +67,17 @@ extracted and characterized at both corners, and the text must equal `libs/` byt
 Where it does not, the report names the first differing item of each cell by its place (pin,
 timing or power group with its related pin, `when` and timing type, table, row and column)
 with both values. Damaged copies of the committed files that the gate must name: one
-`cell_rise` entry x1.08 at an index the independent re-simulation's CI sample does not read,
+`cell_rise` entry x1.08 at a point the independent re-simulation's sample does not read,
 a three-state delay table x2, a slow-corner `internal_power` table x1.5, a `max_capacitance`
-doubled, the tables of two `when` groups exchanged, one byte changed. The independent bench
-(below) still re-simulates a sample of every cell's entries: it checks what the
-characterizer computes, the regeneration checks that the files are what it computes.
+doubled, the tables of two `when` groups exchanged, one byte changed. What the regeneration
+cannot see is a fault in the characterizer or the writer themselves: it writes the same wrong
+file again. The independent bench (below) re-simulates a sample of every cell's entries that
+reads every slew and every load of every table: it checks what the characterizer computes and
+the writer writes, the regeneration checks that the files are what they compute and write. A
+writer that puts the rows of two slews in each other's place in every table (a deliberate test
+bug applied to a copy of the tree, `tests/test_liberty.py`) passes the regeneration and fails
+the bench in both files. Not mended: one entry computed wrong alone, at a point the sample does
+not read, passes both (the regeneration reproduces it, the bench does not read it).
 
 *Past one machine.* The characterization's jobs (one ngspice process per arc, input pin,
 floating output and leakage set) are independent and keyed by content (the job, the
@@ -170,7 +176,7 @@ three-state arcs are defined. What a user should know:
   by sub-threshold conduction for microseconds. On sw_einv_cm_4 (TE fall, A high, typ) the window
   holds 78 %, 59 % and 96 % of the edge's energy at 0.0186, 0.174 and 2.5 ns of slew (1.05 of
   1.35 fJ, 0.40 of 0.67, 6.21 of 6.46: a 10 us run less a run without the edge,
-  `docs/experiments/disable-energy-tail.py`); sw_einvn_cm_4's entries are below zero (down to
+  `docs/experiments/disable-energy-tail.py`, run at be933b2); sw_einvn_cm_4's entries are below zero (down to
   -0.95 fJ at typ, -0.58 at slow), which no run here has explained. A row of `docs/unmet.md`.
 - **Floating output capacitance.** The three-state outputs carry `capacitance`,
   `rise_capacitance` and `fall_capacitance`: the load a disabled driver puts on its bus.
@@ -214,9 +220,22 @@ at 0 or 10 fF was up to 15 % off a simulation there).
 
 Every entry type is re-simulated by `sel_weave.verify.resim`, a second bench that shares no code
 with the characterizer (its own decks and ngspice `meas` statements, the file's own stated units,
-thresholds and definitions, the cell's logic from its description). It reads five points of every
-table: the four corners and the middle, so two lie off the diagonal and a table transposed, its
-index axes exchanged or a table of another `when` fails. CI runs it on every cell and both files
+thresholds and definitions, the cell's logic from its description). It reads every slew and every
+load of every table (`resim.sampled_points`; 14 points of a 7x7 table): every slew at the first
+load, where the output follows its input most closely and one slew's row differs most from its
+neighbours'; the diagonal from the first slew and load to the last, every load at a slew of its
+own rank (the middle among them); and the first slew at the last load. An input's passive-power
+table (one row) is read at every slew. So a row or a column written under another index, two
+exchanged, or one written with its neighbour's values (a result filed under another slew) fails
+wherever it moves a value read past the tolerance (`../shared/cases/c-r2-rows`: sw_einvn_tg_1
+A->Z `cell_rise` with the rows of 0.6408 and 1.263 ns exchanged, caught at its four points in
+those rows); and two points lie off the diagonal, so a table transposed, its index axes
+exchanged or a table of another `when` fails. A table whose values are not one number per index
+point (a row or a value missing or extra), or that does not read as numbers, is a finding. In
+each committed file, every table of every cell with two neighbouring rows or columns exchanged,
+or one written with its neighbour's values, is named wherever that moves a value anywhere in it
+by more than twice the tolerance (tests/test_resim.py); a move within that, at points the
+sample does not read, can pass. CI runs it on every cell and both files
 (the sign-off's Liberty stage); `make resim` does the same and writes `docs/liberty-resim.md`.
 What it does not judge: `area` (checked against the cell widths by tests/test_signoff_cells.py),
 `cell_footprint` beyond its presence (judged against the pins and functions by
@@ -267,7 +286,7 @@ files in the same run); in each file, every pin's rise and fall capacitance and 
 exchanged, every group's `cell_rise` and `cell_fall`, its transitions, and every output arc's
 `rise_power` and `fall_power` (each family in a copy of its own: exactly the decided pairs are
 named, no other); one power group alone (sw_mux2_cm_1 A0->X when `!A1&!S`). Like every entry,
-a pair is judged at the five sampled points of its tables only.
+a pair is judged at the sampled points of its tables only.
 
 ## The Verilog's specify delays
 
