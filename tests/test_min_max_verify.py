@@ -31,7 +31,7 @@ def _t(*names):
     return tuple(f"{HERE}::{n}" for n in names)
 
 
-SAMPLE_TEST = ("tests/test_resim.py::test_sample_reads_every_index_of_each_axis",)
+SAMPLE_TEST = _t("test_sample_reads_every_index_of_each_axis")
 SITES = [
     # which table points the bench reads: every column (the last load's index, at least 0 for a
     # one-row table) and the diagonal across the longer axis (3x5 and 5x3: both orders)
@@ -89,6 +89,24 @@ def both_orders(items):
     """The items as given and reversed: the larger value first, then second."""
     items = list(items)
     return [items, items[::-1]]
+
+
+# ---------------------------------------------------------------- resim: the table points read
+
+@pytest.mark.parametrize("n1, n2", [(7, 7), (3, 5), (5, 3), (7, 1), (2, 2), (1, 1), (7, 0)])
+def test_sample_reads_every_index_of_each_axis(n1, n2):
+    """Every slew (row) and every load (column) of a table has a sampled point, the whole first
+    column among them, and the four corners and the middle: a row or a column written under
+    another index cannot lie outside the sample, and two points lie off the diagonal. A table
+    of one row (n2 0: an input's passive power) is read at every slew."""
+    pts = resim.sampled_points(range(n1), range(n2))
+    a, b = n1 - 1, max(n2 - 1, 0)
+    assert len(pts) == len(set(pts)) and pts == sorted(pts)
+    assert {i for i, _ in pts} == set(range(n1)) and {j for _, j in pts} == set(range(b + 1)), pts
+    assert {(i, 0) for i in range(n1)} | {(0, b), (a, 0), (a, b), (a // 2, b // 2)} <= set(pts), pts
+    if (n1, n2) == (7, 7):
+        assert {(k, k) for k in range(7)} <= set(pts) and len(pts) == 14, pts
+        assert {(0, 6), (6, 0)} <= set(pts)
 
 
 # ---------------------------------------------------------------- resim: one window's figures
