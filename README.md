@@ -274,9 +274,9 @@ entries of one place that differ only in their edge is judged as a pair too: `ce
 Where the re-simulated edges differ by more than the bench's floor for that quantity (its
 resolution near zero: 1 ps, 0.05 fJ, 0.02 fF), the Liberty must put them in the same order; in
 the wrong order or written equal, the pair fails and is named with both values. In the committed
-files this decides the rise/fall capacitance of 34 of the 72 pins and 2027 (typ) and 2000 (slow)
-of the 2316 pairs each file's sampled points form, and the order agrees on every one
-(`docs/liberty-resim.md`, run at 0f9a103). A pair the floor does not decide (edges within 1 ps, 0.05 fJ or
+files this decides the rise/fall capacitance of 34 of the 72 pins and 5350 (typ) and 5296 (slow)
+of the 6096 pairs each file's sampled points form, and the order agrees on every one
+(`docs/liberty-resim.md`, run at adccc38). A pair the floor does not decide (edges within 1 ps, 0.05 fJ or
 0.02 fF of each other) is not judged: exchanged, it moves no figure by more than the bench can
 measure. Passive and disable energies form no pair: a passive toggle's cycle energy is split
 evenly between its two edges by definition (in both benches), and a disable group holds its
