@@ -86,19 +86,21 @@ any batch system as they are: a SLURM job array over the job list, or an existin
 engine, each task writing its result under its key, and one assembly step that renders the
 Liberty from the keyed results. The project does not ship a scheduler of its own.
 *CI's budget.* From 32a6528 the characterizer takes about a third of the ngspice CPU it took
-(above), and from c2d0cf0 the independent re-simulation sizes its windows by the cell's drive:
-the 2-core CI (`taskset -c 0,1`, clean clone, empty HOME) at 43c6b7a took 2143 s (35.7 min;
-pytest 2110 s, 956 passed; the whole regeneration 376 s typ + 369 s slow, the sign-off 815 s), against
-3757 s at ce1c455 and 3284 s at 8315cae (the regeneration 1833 s of the latter). It is within the
-project's 60-minute limit at today's 24 cells and 2 corners, not with room to grow: the whole
-regeneration and the re-simulation of every cell still grow with cells x corners, and
-each added cell costs about 59 s of 2-core CI at two corners (the regeneration 31 s, the
-sign-off's per-cell stages 28 s), so `docs/unmet.md` projects the 2-core CI past 60 minutes at
-about 49 cells at two corners (80 cells: about 5,400 s) and sooner with more corners. Past
-that, CI will regenerate in full every cell whose key changed (a netlist, the bench or the
-runner) at every corner, plus a fixed-seed sample of the rest, while the full regeneration of
-every file runs as such a job array on each landing. Until that array exists, the full
-regeneration stays in CI.
+(above), and from c2d0cf0 the independent re-simulation sizes its windows by the cell's drive;
+from fac26e6 that re-simulation reads every slew and every load of each table (14 points of a
+7x7 table, from 5), which costs it 1.64x the CPU (the Liberty stage summed over cells 2016 s
+against 1230 s on 8 cores). The 2-core CI (`taskset -c 0,1`, clean clone, empty HOME) at adccc38
+took 2846 s (47.4 min; pytest 2822 s, 982 passed; the whole regeneration 434 s typ + 458 s slow,
+the sign-off 1250 s, its per-cell stages 1117 s), against 2143 s at 43c6b7a with the 5-point
+sample, 3757 s at ce1c455 and 3284 s at 8315cae. It is within the project's 60-minute limit at
+today's 24 cells and 2 corners, not with room to grow: the whole regeneration and the
+re-simulation of every cell grow with cells x corners, and each added cell costs about 84 s of
+2-core CI at two corners (the regeneration 37 s, the sign-off's per-cell stages 47 s), so
+`docs/unmet.md` projects the 2-core CI past 60 minutes at about 33 cells at two corners (80
+cells: about 7,500 s) and sooner with more corners. Past that, CI will regenerate in full every
+cell whose key changed (a netlist, the bench or the runner) at every corner, plus a fixed-seed
+sample of the rest, while the full regeneration of every file runs as such a job array on each
+landing. Until that array exists, the full regeneration stays in CI.
 
 ## Sign-off that scales: one kit DRC run and one kit LVS run for the library
 
