@@ -88,8 +88,8 @@ Liberty from the keyed results. The project does not ship a scheduler of its own
 *CI's budget.* From 32a6528 the characterizer takes about a third of the ngspice CPU it took
 (above), and from c2d0cf0 the independent re-simulation sizes its windows by the cell's drive;
 from fac26e6 that re-simulation reads every slew and every load of each table (14 points of a
-7x7 table, from 5), which costs it 1.64x the CPU (the Liberty stage summed over cells 2016 s
-against 1230 s on 8 cores). The 2-core CI (`taskset -c 0,1`, clean clone, empty HOME) at adccc38
+7x7 table, from 5), which costs about 1.7x (the sign-off's per-cell stages, mostly that bench,
+1117 s of 2-core CI at adccc38 against 662 s at 43c6b7a). The 2-core CI (`taskset -c 0,1`, clean clone, empty HOME) at adccc38
 took 2846 s (47.4 min; pytest 2822 s, 982 passed; the whole regeneration 434 s typ + 458 s slow,
 the sign-off 1250 s, its per-cell stages 1117 s), against 2143 s at 43c6b7a with the 5-point
 sample, 3757 s at ce1c455 and 3284 s at 8315cae. It is within the project's 60-minute limit at
