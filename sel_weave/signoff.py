@@ -213,7 +213,7 @@ def library_checks(root: Path, gds: Dict[str, Path], kit) -> dict:
     """The abutment array's kit DRC (from the library run `kit`) and its boundaries; LEF and
     Verilog regenerated from the fresh layouts byte-equal to the committed ones; the
     committed LEF checked against them."""
-    from .verify import footprint, specify
+    from .verify import antenna, footprint, specify
     from .verify.abut import TOP, boundary_problems
     from .views.lef import check_lef_against_layout
     out, t0 = {}, time.monotonic()
@@ -227,6 +227,10 @@ def library_checks(root: Path, gds: Dict[str, Path], kit) -> dict:
     out["view_differences"] = {k: v for k, v in diff.items() if v}
     out["lef_problems"] = {n: p for n in gds
                            if (p := check_lef_against_layout(LIBS / "sel_weave.lef", n, gds[n]))}
+    # The committed LEF's antenna areas against the cells' CDLs (gate) and Magic's extraction of
+    # this run (diffusion), read apart from the LEF's writer and its measure on the layout.
+    ant = antenna.check(LIBS / VIEW_FILES["lef"], antenna.signoff_inputs(root, list(gds)))
+    out["antenna_statements"], out["antenna_failures"] = ant.statements, ant.failures()
     # The committed specify delays against the Liberty tables at the spec's point, read apart
     # from the generator (byte-equality alone reproduces whatever the generator reads wrong).
     sp = specify.check(LIBS / VIEW_FILES["verilog"])
@@ -262,7 +266,8 @@ class Signoff:
                                  and lib["lef_equal"]
                                  and lib["verilog_equal"] and not lib["lef_problems"]
                                  and lib["specify_paths"] > 0 and not lib["specify_failures"]
-                                 and lib["footprint_cells"] > 0 and not lib["footprint_failures"]))
+                                 and lib["footprint_cells"] > 0 and not lib["footprint_failures"]
+                                 and lib["antenna_statements"] > 0 and not lib["antenna_failures"]))
                 and not self.block_error and (self.block is None or self.block.ok))
 
     def to_json(self) -> str:
@@ -390,7 +395,12 @@ def markdown(rep: dict, title="Sign-off") -> str:
                   f"Liberty beside ours (sel_weave.verify.footprint): {lib['footprint_cells']} cells under "
                   f"{len(lib['footprints'])} footprints ({', '.join(lib['footprints'])}), "
                   f"{len(lib['footprint_failures'])} failures"
-                  + "".join(f"; {f}" for f in lib["footprint_failures"][:3]) + "."]
+                  + "".join(f"; {f}" for f in lib["footprint_failures"][:3]) + ".",
+                  f"LEF antenna areas against the cells' CDLs (gate) and this run's Magic extraction "
+                  f"(diffusion), within the rounding of sel_weave/views/antenna.yaml "
+                  f"(sel_weave.verify.antenna): {lib['antenna_statements']} areas compared, "
+                  f"{len(lib['antenna_failures'])} failures"
+                  + "".join(f"; {f}" for f in lib["antenna_failures"][:3]) + "."]
     b = rep.get("block")
     if b:
         lines += ["", f"Routed block ({b['top']}, ORFS ihp-sg13g2): {b['instances']} instances, "

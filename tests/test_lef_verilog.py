@@ -13,7 +13,7 @@ import pytest
 from sel_weave.build import BUILD, build_cell
 from sel_weave.cells import RELEASE, describe
 from sel_weave.tech import load
-from sel_weave.views.lef import (LefError, check_lef_against_layout, extract, lef_macro,
+from sel_weave.views.lef import (LefError, _area, check_lef_against_layout, extract, lef_macro,
                                  library_lef, parse_lef, write_library_lef)
 from sel_weave.views.verilog import (VerilogError, library_verilog, timing_arcs,
                                      verilog_module, write_library_verilog)
@@ -126,8 +126,10 @@ def test_size_is_whole_sites_and_equals_prboundary(builds, cell):
 
 @pytest.mark.parametrize("cell", RELEASE)
 def test_antenna_areas_measured_from_layout(builds, cell):
-    """Gate area per input, measured on GatPoly & Activ, equals the schematic's W*L*ng;
-    every output reaches some diffusion."""
+    """Gate area per input, measured on GatPoly & Activ, equals the description's W*L*ng;
+    every output reaches some diffusion; the LEF states each pin's measured area, to its 4
+    decimals, under the statement of its kind (what the areas are against references apart
+    from this measure: tests/test_antenna.py)."""
     spec = describe(cell)
     a = extract(cell, builds[cell].gds)
     for pin in spec.circuit.inputs:
@@ -140,11 +142,12 @@ def test_antenna_areas_measured_from_layout(builds, cell):
         # a gate input declares its gate area, a pass-gate input its diffusion area
         kind = "ANTENNAGATEAREA" if a.gate_area[pin] else "ANTENNADIFFAREA"
         assert a.gate_area[pin] or a.diff_area[pin], pin
-        assert re.search(rf"PIN {pin}\n.*?{kind} [0-9.]+ LAYER Metal1 ;.*?END {pin}",
-                         text, flags=re.S)
+        block = re.search(rf"  PIN {pin}\n(.*?)  END {pin}\n", text, flags=re.S).group(1)
+        assert f"{kind} {_area(a.gate_area[pin] or a.diff_area[pin])} LAYER Metal1 ;\n" in block, block
     direction = "OUTPUT TRISTATE" if spec.function.three_state else "OUTPUT"
     for pin in spec.circuit.outputs:
-        assert f"PIN {pin}\n    DIRECTION {direction} ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA" in text
+        assert (f"PIN {pin}\n    DIRECTION {direction} ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA "
+                f"{_area(a.diff_area[pin])} LAYER Metal1 ;\n") in text
     for pin, use in (("VDD", "POWER"), ("VSS", "GROUND")):
         assert f"PIN {pin}\n    DIRECTION INOUT ;\n    USE {use} ;\n    SHAPE ABUTMENT ;" in text
 

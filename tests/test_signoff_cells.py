@@ -163,7 +163,8 @@ def test_footprints_judged(signoff):
 
 
 @pytest.mark.parametrize("key, value", [("specify_failures", ["one path off"]), ("specify_paths", 0),
-                                        ("footprint_failures", ["one cell"]), ("footprint_cells", 0)])
+                                        ("footprint_failures", ["one cell"]), ("footprint_cells", 0),
+                                        ("antenna_failures", ["one pin"]), ("antenna_statements", 0)])
 def test_library_term_fails_the_signoff(signoff, key, value):
     """Each term of the library checks' verdict alone, on a copy of the sign-off's result: a
     failure, or nothing judged, fails the sign-off; the copy unchanged passes as the run did."""

@@ -20,6 +20,8 @@ Connectivity is extracted with ``klayout.db.LayoutToNetlist`` on these layers:
   i.e. the gate area the pin drives directly through Cont.
 * ANTENNADIFFAREA of an output = area of the diffusion (Activ minus GatPoly) of the
   output's net, i.e. the source/drain islands reached from the pin through Cont.
+  Both are the kit LEF's own measures, and both are checked against references made apart
+  from this module (the cell's CDL; Magic's extraction) by sel_weave.verify.antenna.
 * PORT rectangles: the merged pin layer (8/2) of the net covered by rectangles (see
   _rects: slabs from klayout's trapezoid decomposition, grown to maximal rectangles,
   redundant ones dropped; they may overlap, as in the kit); any non-Manhattan
@@ -35,7 +37,7 @@ import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Dict, List, Tuple
+from typing import Dict, List, Optional, Tuple
 
 import klayout.db as db
 
@@ -322,31 +324,53 @@ def write_library_lef(names, path, gds_paths=None) -> Path:
 _NUM = r"-?\d+(?:\.\d+)?"
 
 
+@dataclass(frozen=True)
+class Antenna:
+    """One antenna statement of a pin, as written: `keyword value LAYER layer ;` (the value
+    as its text, so that a reader compares it exactly); `model` is the ANTENNAMODEL stated
+    before it in the pin (None: none stated)."""
+    keyword: str
+    value: str
+    layer: str
+    model: Optional[str] = None
+
+
 @dataclass
 class LefMacro:
     name: str
     size: Tuple[float, float] = None
     pins: Dict[str, List[Tuple[str, Tuple[float, ...]]]] = field(default_factory=dict)
     obs: List[Tuple[str, Tuple[float, ...]]] = field(default_factory=list)
+    antenna: Dict[str, List[Antenna]] = field(default_factory=dict)   # pin -> its statements
 
 
 def parse_lef(text: str) -> Dict[str, LefMacro]:
     """Read the MACROs of a LEF (the subset this module writes: SIZE, PIN/PORT, OBS,
-    LAYER, RECT, POLYGON). Raises LefError on anything malformed."""
+    LAYER, RECT, POLYGON, and a pin's ANTENNAMODEL and ANTENNA... statements). Raises
+    LefError on anything malformed."""
     toks = re.findall(r'"[^"]*"|;|[^\s;]+', re.sub(r"#[^\n]*", "", text))
     macros, i = {}, 0
 
     def upto_semicolon(j):
+        if ";" not in toks[j:]:
+            raise LefError(f"LEF: '{' '.join(toks[j - 1:j + 4])}' has no ';'")
         k = toks.index(";", j)
         return toks[j:k], k + 1
 
     while i < len(toks):
+        if toks[i] == "PROPERTYDEFINITIONS":      # its MACRO lines name properties, not cells
+            while i < len(toks) and toks[i:i + 2] != ["END", "PROPERTYDEFINITIONS"]:
+                i += 1
+            if i >= len(toks):
+                raise LefError("LEF: PROPERTYDEFINITIONS is not closed")
+            i += 2
+            continue
         if toks[i] != "MACRO":
             i += 1
             continue
         m = LefMacro(toks[i + 1])
         i += 2
-        where, layer, pin = None, None, None
+        where, layer, pin, model = None, None, None, None
         while True:
             if i >= len(toks):
                 raise LefError(f"LEF: MACRO {m.name} is not closed")
@@ -364,8 +388,9 @@ def parse_lef(text: str) -> Dict[str, LefMacro]:
                     i += 1                      # END of PORT
                 continue
             if tk == "PIN":
-                pin, where, layer, i = toks[i + 1], "pin", None, i + 2
+                pin, where, layer, model, i = toks[i + 1], "pin", None, None, i + 2
                 m.pins[pin] = []
+                m.antenna[pin] = []
                 continue
             if tk == "OBS":
                 where, layer, i = "obs", None, i + 1
@@ -378,6 +403,17 @@ def parse_lef(text: str) -> Dict[str, LefMacro]:
                 if len(args) != 3 or args[1] != "BY":
                     raise LefError(f"LEF: bad SIZE in {m.name}")
                 m.size = (float(args[0]), float(args[2]))
+            elif tk.startswith("ANTENNA") and where == "pin":
+                if tk == "ANTENNAMODEL":
+                    if len(args) != 1:
+                        raise LefError(f"LEF: bad ANTENNAMODEL in {m.name} pin {pin}")
+                    model = args[0]
+                elif len(args) != 3 or args[1] != "LAYER" or not re.fullmatch(_NUM, args[0]):
+                    raise LefError(f"LEF: bad {tk} in {m.name} pin {pin}: {' '.join(args)}")
+                else:
+                    m.antenna[pin].append(Antenna(tk, args[0], args[2], model))
+            elif tk.startswith("ANTENNA"):
+                raise LefError(f"LEF: {tk} in {m.name} outside a pin: {' '.join(args)}")
             elif tk == "LAYER":
                 layer = args[0]
             elif tk in ("RECT", "POLYGON"):
