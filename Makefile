@@ -58,8 +58,9 @@ bench-char: setup
 	$(PY) -m sel_weave.reports.bench_char --cores 2,8 $(if $(BEFORE),--before $(BEFORE))
 
 # Both Liberty files against the independent re-simulation (sel_weave.verify.resim, which shares
-# no code with the characterizer): every cell, every entry type, five points per table (CI the same
-# points on every cell: the sign-off's Liberty stage); the short report is committed (docs/liberty-resim.md).
+# no code with the characterizer): every cell, every entry type, every slew and every load of each
+# table (resim.sampled_points; CI the same points on every cell: the sign-off's Liberty stage); the
+# short report is committed (docs/liberty-resim.md).
 resim: build
 	$(PY) -m sel_weave.verify.resim --jobs $(NPROC) --report docs/liberty-resim.md \
 		libs/sel_weave_typ_1p20V_25C.lib libs/sel_weave_slow_1p08V_125C.lib
