@@ -86,6 +86,7 @@ The fault suite puts every damaged copy beside every original (all 24 release ce
 | abutment | a cell 5 nm into its neighbour; 5 nm away | boundary check (into); boundary check and kit DRC Act.b/M1.b (away, library run) | the kit DRC passes the 5 nm overlap: the boundary check is the gate for it |
 | novelty XOR | kit sg13g2_inv_1 renamed as ours; the same with one Activ shape moved 5 nm | novelty check | equal; novel (XOR 0.0112 um2) |
 | LEF vs layout | a pin RECT moved 5 nm | LEF check | pin not inside its layout Metal1 |
+| LEF antenna areas (`ANTENNAGATEAREA` against the CDL's w x l x m, `ANTENNADIFFAREA` against Magic's as + ad, within the LEF's rounding, 0.00005 um2) | `../shared/cases/c-r2-antenna`: sw_einvn_cm_1 A's 0.2002 written 2.002; one pin of each kind (sw_mux2_cm_4 S gate, sw_mux2i_tg_4 Y output diffusion, sw_mux2i_tg_2 A1 pass-gate input diffusion) at its reference +/- 0.00005 and +/- 0.00006; a statement removed, on an output, on Metal2, under OXIDE2 or no model, twice, of another kind, on VDD; a writer writing 10x every gate area, a measure counting diffusion twice, one taking GatPoly without Activ (deliberate test bugs applied to copies of the tree) | verify.antenna (tests/test_antenna.py) | the case: that pin alone, 2.002 against 0.2002; +/- 0.00006 names that pin alone, +/- 0.00005 passes; each fault names its pin alone; each bug names every pin of its kind (54 gate areas, 30 diffusions) and nothing else, while its LEF passes the regeneration and the LEF-vs-layout check |
 | routed block, DRC | one Metal1 bar 0.155 um wide in a copy of the final GDS | block kit DRC (flat, unsplit) | exactly `{M1.a: 1}` |
 | routed block, LVS | A0/A1 nets swapped on one of our instances in the LVS netlist | kit LVS (deep) | NoMatch naming both nets |
 | routed block, LVS, port order | A0/A1 exchanged on the `.subckt` line of sw_mux2_cm_1 in a copy of the cells' CDL, the block's LVS netlist written again from the routed database (write_cdl orders our cells' pins by their descriptions) | kit LVS (deep) | NoMatch (tests/test_routed_block.py) |
