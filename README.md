@@ -90,15 +90,18 @@ Liberty from the keyed results. The project does not ship a scheduler of its own
 (above), and from c2d0cf0 the independent re-simulation sizes its windows by the cell's drive;
 from fac26e6 that re-simulation reads every slew and every load of each table (14 points of a
 7x7 table, from 5), which costs about 1.7x (the sign-off's per-cell stages, mostly that bench,
-1117 s of 2-core CI at adccc38 against 662 s at 43c6b7a). The 2-core CI (`taskset -c 0,1`, clean clone, empty HOME) at adccc38
-took 2846 s (47.4 min; pytest 2822 s, 982 passed; the whole regeneration 434 s typ + 458 s slow,
-the sign-off 1250 s, its per-cell stages 1117 s), against 2143 s at 43c6b7a with the 5-point
-sample, 3757 s at ce1c455 and 3284 s at 8315cae. It is within the project's 60-minute limit at
-today's 24 cells and 2 corners, not with room to grow: the whole regeneration and the
-re-simulation of every cell grow with cells x corners, and each added cell costs about 84 s of
-2-core CI at two corners (the regeneration 37 s, the sign-off's per-cell stages 47 s), so
-`docs/unmet.md` projects the 2-core CI past 60 minutes at about 33 cells at two corners (80
-cells: about 7,500 s) and sooner with more corners. Past that, CI will regenerate in full every
+1117 s of 2-core CI at adccc38 against 662 s at 43c6b7a, one machine). The 2-core CI
+(`taskset -c 0,1`, clean clone, empty HOME) at 93c1279 took 1996 s (33.3 min; pytest 1965 s,
+1019 passed; the whole regeneration 314 s typ + 300 s slow, the sign-off 815 s, its per-cell
+stages 721 s) on another machine than the runs before it (on that one: 2846 s at adccc38,
+whose code lacks only the antenna check; 2143 s at 43c6b7a with the 5-point sample, 3757 s at
+ce1c455 and 3284 s at 8315cae). It is within the project's 60-minute limit at today's 24 cells and 2 corners, not
+with room to grow: the whole regeneration and the re-simulation of every cell grow with
+cells x corners, and each added cell costs about 56 s of 2-core CI at two corners on the
+machine of 93c1279 (the regeneration 26 s, the sign-off's per-cell stages 30 s) and 84 s on the
+one of adccc38, so `docs/unmet.md` projects the 2-core CI past 60 minutes at about 52 cells at
+two corners on the first and about 33 on the second (80 cells: about 5,100 s and 7,500 s), and
+sooner with more corners. Past that, CI will regenerate in full every
 cell whose key changed (a netlist, the bench or the runner) at every corner, plus a fixed-seed
 sample of the rest, while the full regeneration of every file runs as such a job array on each
 landing. Until that array exists, the full regeneration stays in CI.

@@ -1,10 +1,10 @@
-# Sign-off summary (last full run: clean-clone CI at fac26e6, 8 cores, 2026-12-18): 24/24 cells pass every CI check
+# Sign-off summary (last full run: clean-clone CI at 93c1279, 8 cores, 2026-12-19): 24/24 cells pass every CI check
 
-CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at every slew and every load of each table (14 points of a 7x7 table from fac26e6, five before; with its rise-against-fall pairs and, from 37f465d on, the limits at the tables' edge): 2 cores (`taskset -c 0,1`, nproc 2) at adccc38 (the same code as below, its tests' fixes in): 982 passed, 0 skipped, 0 failed; pytest 2822 s, CI wall time 2846 s (47.4 min, within the 60-minute limit; the regeneration 434 s typ + 458 s slow; its sign-off 1250.4 s, cells 1116.8 s, routed block 132.0 s, 24/24 cells), the machine's other six cores running the re-simulation's report for the run's first minutes. 8 cores at fac26e6 (the sample reading every slew and load; from be933b2 the disable energy over the window the header states): 980 passed, 2 failed, 0 skipped; pytest 1070 s, CI wall time 1098 s (its sign-off 392.2 s, cells 305.5 s, the Liberty stage summed over cells 2016 s, against 1230 s in a run at 8919309 on this machine the same day that shared it with other simulations); the failures were tests/test_figures.py reading this summary's per-cell Liberty figures of c2d0cf0 (674 and 238 entries a cell at five points a table, now 1742 and 558) and tests/test_min_max.py requiring the two new sites' test to stand in tests/test_min_max_*.py (moved there, run alone: both sites caught); the table below is that run's sign-off. 2 cores (`taskset -c 0,1`, nproc 2) at 43c6b7a (from 32a6528 the characterizer's arc time points by ngspice's truncation-error control; from c2d0cf0 the re-simulation's windows by the cell's drive): 956 passed, 0 skipped, 0 failed; pytest 2110 s, CI wall time 2143 s (35.7 min, within the 60-minute limit; the regeneration 376 s typ + 369 s slow; its sign-off 815.0 s, cells 661.9 s, routed block 151.4 s), the machine's other six cores running a simulation. 8 cores at c2d0cf0: 955 passed, 1 failed, 0 skipped; CI wall time 971 s (its sign-off 316.3 s, 24/24 cells as below); the failure was tests/test_figures.py reading this summary's per-cell Liberty figures, then those of 55e98f1, against the re-simulation of c2d0cf0 (the old Liberty has one entry off it: sw_mux2i_tg_1); the table below is that run's sign-off, and tests/test_figures.py passed on it alone (7 passed) and in the 2-core run. 8 cores at ce1c455 (the cell footprints judged against the cells' pins and functions, tests/test_footprint.py): 956 passed, 0 skipped, 0 failed; pytest 1598 s, CI wall time 1636 s (27.3 min; its sign-off 460.5 s, 24/24 cells as below, and its line `Cell footprints against the cells' pins and functions, every corner with the kit's Liberty beside ours (sel_weave.verify.footprint): 24 cells under 4 footprints (sw_einv, sw_einvn, sw_mux2, sw_mux2i), 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at ce1c455: 956 passed, 0 skipped, 0 failed; pytest 3716 s, CI wall time 3757 s (62.6 min, past the 60-minute limit: a row of `docs/unmet.md`; its sign-off 994.4 s). 8 cores at ca91aaf (the Verilog's specify delays judged against the Liberty at the spec's point, tests/test_specify.py): 912 passed, 0 skipped, 0 failed; pytest 1318 s, CI wall time 1352 s (22.5 min; its sign-off 381.8 s, every cell as below, and its line `Verilog specify delays against the Liberty at the point of sel_weave/views/specify.yaml (sel_weave.verify.specify): 120 paths judged, 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at 2cec73a (the same code and tests): 912 passed, 0 skipped, 0 failed; pytest 3327 s, CI wall time 3350 s (55.8 min; the sign-off 855.8 s, cells 736.2 s). 8 cores at 0a193ec (the last code commit: a specify statement without its `;` a finding, and its test): 913 passed, 0 skipped, 0 failed; pytest 1456 s, CI wall time 1483 s (its sign-off 354.1 s, 24/24 cells, the specify line as above). 8 cores at ddb0c58 (the limits and their tests): 853 passed, 0 skipped, 0 failed; pytest 1240 s, CI wall time 1265 s (21.1 min; the sign-off 366.2 s, its table as below but for the seconds). 2 cores (`taskset -c 0,1`, nproc 2) at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 3236 s, CI wall time 3269 s (54.5 min; the regeneration 926 s typ + 934 s slow; the sign-off 894.8 s). 8 cores at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 1292 s, CI wall time 1325 s (22.1 min; the regeneration 282 s typ + 254 s slow). Both on one machine on 2026-12-18; its predecessor a0f6d87 took 2558 s on 8 cores on the machine of the session before (its sign-off 711.7 s against 342.3 s here), so these figures move with the machine by up to about 2x. Earlier: 2 cores 3638 s at a517335 (816 passed), 3997 s at a1a2664 (682 passed); 8 cores 1679 s at fac8998 (816 passed). Past the 30-minute goal with the regeneration and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at fac26e6.
+CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at every slew and every load of each table (14 points of a 7x7 table from fac26e6, five before; with its rise-against-fall pairs and, from 37f465d on, the limits at the tables' edge): 8 cores at 93c1279 (from 6414aa0 the LEF's antenna areas judged against the cells' CDLs and their Magic extraction, tests/test_antenna.py), on another machine than the runs below it: 1019 passed, 0 skipped, 0 failed; pytest 810 s, CI wall time 834 s (13.9 min; its sign-off 286.6 s, cells 221.2 s, the Liberty stage summed over cells 1470 s, its antenna line 84 areas compared, 0 failures); the table below is that run's sign-off. 2 cores (`taskset -c 0,1`, nproc 2) at 93c1279 on that machine: 1019 passed, 0 skipped, 0 failed; pytest 1965 s, CI wall time 1996 s (33.3 min, within the 60-minute limit; the regeneration 314 s typ + 300 s slow; its sign-off 815.4 s, cells 720.7 s, routed block 93.3 s, 24/24 cells, its antenna line as above), nothing else running on the machine. 2 cores (`taskset -c 0,1`, nproc 2) at adccc38 (the same code as below, its tests' fixes in): 982 passed, 0 skipped, 0 failed; pytest 2822 s, CI wall time 2846 s (47.4 min, within the 60-minute limit; the regeneration 434 s typ + 458 s slow; its sign-off 1250.4 s, cells 1116.8 s, routed block 132.0 s, 24/24 cells), the machine's other six cores running the re-simulation's report for the run's first minutes. 8 cores at fac26e6 (the sample reading every slew and load; from be933b2 the disable energy over the window the header states): 980 passed, 2 failed, 0 skipped; pytest 1070 s, CI wall time 1098 s (its sign-off 392.2 s, cells 305.5 s, the Liberty stage summed over cells 2016 s, against 1230 s in a run at 8919309 on this machine the same day that shared it with other simulations); the failures were tests/test_figures.py reading this summary's per-cell Liberty figures of c2d0cf0 (674 and 238 entries a cell at five points a table, now 1742 and 558) and tests/test_min_max.py requiring the two new sites' test to stand in tests/test_min_max_*.py (moved there, run alone: both sites caught); the table below was that run's sign-off until a later run's replaced it. 2 cores (`taskset -c 0,1`, nproc 2) at 43c6b7a (from 32a6528 the characterizer's arc time points by ngspice's truncation-error control; from c2d0cf0 the re-simulation's windows by the cell's drive): 956 passed, 0 skipped, 0 failed; pytest 2110 s, CI wall time 2143 s (35.7 min, within the 60-minute limit; the regeneration 376 s typ + 369 s slow; its sign-off 815.0 s, cells 661.9 s, routed block 151.4 s), the machine's other six cores running a simulation. 8 cores at c2d0cf0: 955 passed, 1 failed, 0 skipped; CI wall time 971 s (its sign-off 316.3 s, 24/24 cells as below); the failure was tests/test_figures.py reading this summary's per-cell Liberty figures, then those of 55e98f1, against the re-simulation of c2d0cf0 (the old Liberty has one entry off it: sw_mux2i_tg_1); the table below was that run's sign-off until a later run's replaced it, and tests/test_figures.py passed on it alone (7 passed) and in the 2-core run. 8 cores at ce1c455 (the cell footprints judged against the cells' pins and functions, tests/test_footprint.py): 956 passed, 0 skipped, 0 failed; pytest 1598 s, CI wall time 1636 s (27.3 min; its sign-off 460.5 s, 24/24 cells as below, and its line `Cell footprints against the cells' pins and functions, every corner with the kit's Liberty beside ours (sel_weave.verify.footprint): 24 cells under 4 footprints (sw_einv, sw_einvn, sw_mux2, sw_mux2i), 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at ce1c455: 956 passed, 0 skipped, 0 failed; pytest 3716 s, CI wall time 3757 s (62.6 min, past the 60-minute limit: a row of `docs/unmet.md`; its sign-off 994.4 s). 8 cores at ca91aaf (the Verilog's specify delays judged against the Liberty at the spec's point, tests/test_specify.py): 912 passed, 0 skipped, 0 failed; pytest 1318 s, CI wall time 1352 s (22.5 min; its sign-off 381.8 s, every cell as below, and its line `Verilog specify delays against the Liberty at the point of sel_weave/views/specify.yaml (sel_weave.verify.specify): 120 paths judged, 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at 2cec73a (the same code and tests): 912 passed, 0 skipped, 0 failed; pytest 3327 s, CI wall time 3350 s (55.8 min; the sign-off 855.8 s, cells 736.2 s). 8 cores at 0a193ec (the last code commit: a specify statement without its `;` a finding, and its test): 913 passed, 0 skipped, 0 failed; pytest 1456 s, CI wall time 1483 s (its sign-off 354.1 s, 24/24 cells, the specify line as above). 8 cores at ddb0c58 (the limits and their tests): 853 passed, 0 skipped, 0 failed; pytest 1240 s, CI wall time 1265 s (21.1 min; the sign-off 366.2 s, its table as below but for the seconds). 2 cores (`taskset -c 0,1`, nproc 2) at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 3236 s, CI wall time 3269 s (54.5 min; the regeneration 926 s typ + 934 s slow; the sign-off 894.8 s). 8 cores at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 1292 s, CI wall time 1325 s (22.1 min; the regeneration 282 s typ + 254 s slow). Both on one machine on 2026-12-18; its predecessor a0f6d87 took 2558 s on 8 cores on the machine of the session before (its sign-off 711.7 s against 342.3 s here), so these figures move with the machine by up to about 2x. Earlier: 2 cores 3638 s at a517335 (816 passed), 3997 s at a1a2664 (682 passed); 8 cores 1679 s at fac8998 (816 passed). Past the 30-minute goal with the regeneration and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at 93c1279.
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
-nproc 8; wall time: cells 305.5 s, library 1.5 s, routed block 85.2 s, total 392.2 s.
+nproc 8; wall time: cells 221.2 s, library 1.6 s, routed block 63.7 s, total 286.6 s.
 
 Liberty: the cell's entries in both committed files (typ, slow; every slew and every load of each table: the first
 load's column, the diagonal and the first slew at the last load; every entry type) against the independent
@@ -14,42 +14,43 @@ bench's floor (ten floors from zero).
 
 | cell | sites | DRC | LVS | schematic | PEX vs Verilog tt | ss | novel | Liberty entries | off | worst | s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.9% | 131 |
-| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.7% | 121 |
-| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.7% | 133 |
-| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.9% | 123 |
-| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.6% | 117 |
-| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.5% | 132 |
-| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 2.1% | 119 |
-| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.6% | 136 |
-| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.6% | 147 |
-| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 1.4% | 89 |
-| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 1.0% | 86 |
-| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.8% | 106 |
-| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 558 | 0 | 2.1% | 40 |
-| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 558 | 0 | 4.1% | 54 |
-| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 558 | 0 | 7.1% | 82 |
-| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 558 | 0 | 1.5% | 40 |
-| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 558 | 0 | 1.2% | 55 |
-| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 558 | 0 | 5.0% | 80 |
-| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 558 | 0 | 2.1% | 41 |
-| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 558 | 0 | 4.1% | 54 |
-| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 558 | 0 | 7.1% | 80 |
-| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 558 | 0 | 2.1% | 43 |
-| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 558 | 0 | 1.0% | 48 |
-| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 558 | 0 | 4.8% | 75 |
+| sw_mux2_cm_1 | 9 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.9% | 96 |
+| sw_mux2_cm_2 | 10 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.7% | 91 |
+| sw_mux2_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.7% | 102 |
+| sw_mux2_tg_1 | 10 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.9% | 94 |
+| sw_mux2_tg_2 | 12 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.6% | 92 |
+| sw_mux2_tg_4 | 15 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.5% | 104 |
+| sw_mux2i_cm_1 | 7 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 2.1% | 87 |
+| sw_mux2i_cm_2 | 11 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.6% | 102 |
+| sw_mux2i_cm_4 | 13 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.6% | 106 |
+| sw_mux2i_tg_1 | 9 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 1.4% | 62 |
+| sw_mux2i_tg_2 | 11 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 1.0% | 64 |
+| sw_mux2i_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 1742 | 0 | 0.8% | 74 |
+| sw_einvn_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 558 | 0 | 2.1% | 29 |
+| sw_einvn_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 558 | 0 | 4.1% | 39 |
+| sw_einvn_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 558 | 0 | 7.1% | 60 |
+| sw_einvn_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 558 | 0 | 1.5% | 28 |
+| sw_einvn_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 558 | 0 | 1.2% | 36 |
+| sw_einvn_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 558 | 0 | 5.0% | 55 |
+| sw_einv_cm_1 | 5 | 0 | match | ok | ok | ok | ok | 558 | 0 | 2.1% | 27 |
+| sw_einv_cm_2 | 8 | 0 | match | ok | ok | ok | ok | 558 | 0 | 4.1% | 36 |
+| sw_einv_cm_4 | 12 | 0 | match | ok | ok | ok | ok | 558 | 0 | 7.1% | 55 |
+| sw_einv_tg_1 | 6 | 0 | match | ok | ok | ok | ok | 558 | 0 | 2.1% | 29 |
+| sw_einv_tg_2 | 8 | 0 | match | ok | ok | ok | ok | 558 | 0 | 1.0% | 35 |
+| sw_einv_tg_4 | 14 | 0 | match | ok | ok | ok | ok | 558 | 0 | 4.8% | 54 |
 
-Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 18.5 s, LVS 5.0 s; markers outside every layout: 0; library top in the LVS: ok.
+Kit DRC and kit LVS: one run each over the library (25 layouts in one GDS: 25 through the DRC, 24 through the LVS): DRC 14.4 s, LVS 5.3 s; markers outside every layout: 0; library top in the LVS: ok.
 
 Abutment array (every cell, both orientations, beside kit cells, two rows sharing VDD): kit DRC 0 errors; cells not meeting their neighbours exactly: 0.
 LEF regenerated byte-equal: True; Verilog byte-equal: True; LEF-vs-layout problems: 0.
 Verilog specify delays against the Liberty at the point of sel_weave/views/specify.yaml (sel_weave.verify.specify): 120 paths judged, 0 failures.
 Cell footprints against the cells' pins and functions, every corner with the kit's Liberty beside ours (sel_weave.verify.footprint): 24 cells under 4 footprints (sw_einv, sw_einvn, sw_mux2, sw_mux2i), 0 failures.
+LEF antenna areas against the cells' CDLs (gate) and this run's Magic extraction (diffusion), within the rounding of sel_weave/views/antenna.yaml (sel_weave.verify.antenna): 84 areas compared, 0 failures.
 
 Routed block (sw_block, ORFS ihp-sg13g2): 148 instances, 24/24 release cells, die 150 x 150 um; router DRC 0, antenna nets 0, kit DRC 0, kit LVS (deep) match; STA (corner/RC corner: WNS, WHS) typ/nom: 3.2412, 0.326 ns; slow/max: 2.763, 0.5289 ns.
-Block stages (s): prepare 0, synth 4, floorplan 6, place 8, cts 4, route 21, finish 9, antenna 0, drc 24, lvs 8, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 85
+Block stages (s): prepare 0, synth 4, floorplan 6, place 6, cts 3, route 14, finish 7, antenna 0, drc 17, lvs 6, rcx_nom 0, rcx_max 0, sta_typ 0, sta_slow 0, total 64
 
-Cell-stage time summed over cells (s): build 0, function 11, pex 7, pex_sim_tt 52, pex_sim_ss 49, novelty 0, liberty 2016
+Cell-stage time summed over cells (s): build 0, function 8, pex 6, pex_sim_tt 36, pex_sim_ss 37, novelty 0, liberty 1470
 
 ## Just-past cases (CI at a1a2664, fault seed 1729; the routed block's rows from setup down and min against max at fac8998): every damaged copy caught, every original passing in the same run
 
