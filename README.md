@@ -95,13 +95,20 @@ from fac26e6 that re-simulation reads every slew and every load of each table (1
 1019 passed; the whole regeneration 314 s typ + 300 s slow, the sign-off 815 s, its per-cell
 stages 721 s) on another machine than the runs before it (on that one: 2846 s at adccc38,
 whose code lacks only the antenna check; 2143 s at 43c6b7a with the 5-point sample, 3757 s at
-ce1c455 and 3284 s at 8315cae). It is within the project's 60-minute limit at today's 24 cells and 2 corners, not
-with room to grow: the whole regeneration and the re-simulation of every cell grow with
-cells x corners, and each added cell costs about 56 s of 2-core CI at two corners on the
-machine of 93c1279 (the regeneration 26 s, the sign-off's per-cell stages 30 s) and 84 s on the
-one of adccc38, so `docs/unmet.md` projects the 2-core CI past 60 minutes at about 52 cells at
-two corners on the first and about 33 on the second (80 cells: about 5,100 s and 7,500 s), and
-sooner with more corners. Past that, CI will regenerate in full every
+ce1c455 and 3284 s at 8315cae). On that machine it is within the project's 60-minute limit at
+today's 24 cells and 2 corners; on a slower one (an Intel Xeon at 2.0 GHz, whose ngspice took
+3.8x the CPU for the same simulations) the 2-core CI at ab227a6, the same code, took 7289 s
+(121.5 min; pytest 7221 s, 1019 passed; the regeneration 1174 s typ + 1201 s slow, the sign-off
+3127 s; its 8-core CI 2863 s), past the limit: a row of `docs/unmet.md`. Of the three machines
+measured, the limit is met on the two before (1996 s and 2846 s), and there not with room to
+grow: the whole
+regeneration and the re-simulation of every cell grow with cells x corners, and each added cell
+costs about 56 s of 2-core CI at two corners on the machine of 93c1279 (the regeneration 26 s,
+the sign-off's per-cell stages 30 s), 84 s on the one of adccc38 and about 215 s on that of
+ab227a6, so `docs/unmet.md` projects the 2-core CI past 60 minutes at about 52 cells at
+two corners on the machine of 93c1279 and about 33 on that of adccc38 (80 cells: about 5,100 s
+and 7,500 s), and finds it past them at today's 24 on that of ab227a6 (80 cells: about
+19,300 s), sooner with more corners. Past that, CI will regenerate in full every
 cell whose key changed (a netlist, the bench or the runner) at every corner, plus a fixed-seed
 sample of the rest, while the full regeneration of every file runs as such a job array on each
 landing. Until that array exists, the full regeneration stays in CI.

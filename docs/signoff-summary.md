@@ -1,6 +1,6 @@
 # Sign-off summary (last full run: clean-clone CI at 93c1279, 8 cores, 2026-12-19): 24/24 cells pass every CI check
 
-CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at every slew and every load of each table (14 points of a 7x7 table from fac26e6, five before; with its rise-against-fall pairs and, from 37f465d on, the limits at the tables' edge): 8 cores at 93c1279 (from 6414aa0 the LEF's antenna areas judged against the cells' CDLs and their Magic extraction, tests/test_antenna.py), on another machine than the runs below it: 1019 passed, 0 skipped, 0 failed; pytest 810 s, CI wall time 834 s (13.9 min; its sign-off 286.6 s, cells 221.2 s, the Liberty stage summed over cells 1470 s, its antenna line 84 areas compared, 0 failures); the table below is that run's sign-off. 2 cores (`taskset -c 0,1`, nproc 2) at 93c1279 on that machine: 1019 passed, 0 skipped, 0 failed; pytest 1965 s, CI wall time 1996 s (33.3 min, within the 60-minute limit; the regeneration 314 s typ + 300 s slow; its sign-off 815.4 s, cells 720.7 s, routed block 93.3 s, 24/24 cells, its antenna line as above), nothing else running on the machine. 2 cores (`taskset -c 0,1`, nproc 2) at adccc38 (the same code as below, its tests' fixes in): 982 passed, 0 skipped, 0 failed; pytest 2822 s, CI wall time 2846 s (47.4 min, within the 60-minute limit; the regeneration 434 s typ + 458 s slow; its sign-off 1250.4 s, cells 1116.8 s, routed block 132.0 s, 24/24 cells), the machine's other six cores running the re-simulation's report for the run's first minutes. 8 cores at fac26e6 (the sample reading every slew and load; from be933b2 the disable energy over the window the header states): 980 passed, 2 failed, 0 skipped; pytest 1070 s, CI wall time 1098 s (its sign-off 392.2 s, cells 305.5 s, the Liberty stage summed over cells 2016 s, against 1230 s in a run at 8919309 on this machine the same day that shared it with other simulations); the failures were tests/test_figures.py reading this summary's per-cell Liberty figures of c2d0cf0 (674 and 238 entries a cell at five points a table, now 1742 and 558) and tests/test_min_max.py requiring the two new sites' test to stand in tests/test_min_max_*.py (moved there, run alone: both sites caught); the table below was that run's sign-off until a later run's replaced it. 2 cores (`taskset -c 0,1`, nproc 2) at 43c6b7a (from 32a6528 the characterizer's arc time points by ngspice's truncation-error control; from c2d0cf0 the re-simulation's windows by the cell's drive): 956 passed, 0 skipped, 0 failed; pytest 2110 s, CI wall time 2143 s (35.7 min, within the 60-minute limit; the regeneration 376 s typ + 369 s slow; its sign-off 815.0 s, cells 661.9 s, routed block 151.4 s), the machine's other six cores running a simulation. 8 cores at c2d0cf0: 955 passed, 1 failed, 0 skipped; CI wall time 971 s (its sign-off 316.3 s, 24/24 cells as below); the failure was tests/test_figures.py reading this summary's per-cell Liberty figures, then those of 55e98f1, against the re-simulation of c2d0cf0 (the old Liberty has one entry off it: sw_mux2i_tg_1); the table below was that run's sign-off until a later run's replaced it, and tests/test_figures.py passed on it alone (7 passed) and in the 2-core run. 8 cores at ce1c455 (the cell footprints judged against the cells' pins and functions, tests/test_footprint.py): 956 passed, 0 skipped, 0 failed; pytest 1598 s, CI wall time 1636 s (27.3 min; its sign-off 460.5 s, 24/24 cells as below, and its line `Cell footprints against the cells' pins and functions, every corner with the kit's Liberty beside ours (sel_weave.verify.footprint): 24 cells under 4 footprints (sw_einv, sw_einvn, sw_mux2, sw_mux2i), 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at ce1c455: 956 passed, 0 skipped, 0 failed; pytest 3716 s, CI wall time 3757 s (62.6 min, past the 60-minute limit: a row of `docs/unmet.md`; its sign-off 994.4 s). 8 cores at ca91aaf (the Verilog's specify delays judged against the Liberty at the spec's point, tests/test_specify.py): 912 passed, 0 skipped, 0 failed; pytest 1318 s, CI wall time 1352 s (22.5 min; its sign-off 381.8 s, every cell as below, and its line `Verilog specify delays against the Liberty at the point of sel_weave/views/specify.yaml (sel_weave.verify.specify): 120 paths judged, 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at 2cec73a (the same code and tests): 912 passed, 0 skipped, 0 failed; pytest 3327 s, CI wall time 3350 s (55.8 min; the sign-off 855.8 s, cells 736.2 s). 8 cores at 0a193ec (the last code commit: a specify statement without its `;` a finding, and its test): 913 passed, 0 skipped, 0 failed; pytest 1456 s, CI wall time 1483 s (its sign-off 354.1 s, 24/24 cells, the specify line as above). 8 cores at ddb0c58 (the limits and their tests): 853 passed, 0 skipped, 0 failed; pytest 1240 s, CI wall time 1265 s (21.1 min; the sign-off 366.2 s, its table as below but for the seconds). 2 cores (`taskset -c 0,1`, nproc 2) at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 3236 s, CI wall time 3269 s (54.5 min; the regeneration 926 s typ + 934 s slow; the sign-off 894.8 s). 8 cores at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 1292 s, CI wall time 1325 s (22.1 min; the regeneration 282 s typ + 254 s slow). Both on one machine on 2026-12-18; its predecessor a0f6d87 took 2558 s on 8 cores on the machine of the session before (its sign-off 711.7 s against 342.3 s here), so these figures move with the machine by up to about 2x. Earlier: 2 cores 3638 s at a517335 (816 passed), 3997 s at a1a2664 (682 passed); 8 cores 1679 s at fac8998 (816 passed). Past the 30-minute goal with the regeneration and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at 93c1279.
+CI on a clean clone with an empty HOME, with both Liberty files regenerated whole in it (tests/test_liberty.py) and the independent re-simulation of every cell at every slew and every load of each table (14 points of a 7x7 table from fac26e6, five before; with its rise-against-fall pairs and, from 37f465d on, the limits at the tables' edge): 8 cores and 2 cores (`taskset -c 0,1`, nproc 2) at ab227a6 (docs only since 93c1279), on a slower machine (an Intel Xeon at 2.0 GHz; the regeneration's ngspice CPU 3.8x that of the runs at 93c1279), nothing else running on it: 1019 passed, 0 skipped, 0 failed in each; 8 cores pytest 2802 s, CI wall time 2863 s (its sign-off 975.6 s, cells 767.4 s, routed block 204.6 s, the Liberty stage summed over cells 5015 s); 2 cores pytest 7221 s, CI wall time 7289 s (121.5 min, past the 60-minute limit on that machine: a row of `docs/unmet.md`; the regeneration 1174 s typ + 1201 s slow; its sign-off 3127.4 s, cells 2779.4 s, routed block 344.0 s); both sign-offs' tables equal to the one below but for the seconds, their antenna lines 84 areas compared, 0 failures. 8 cores at 93c1279 (from 6414aa0 the LEF's antenna areas judged against the cells' CDLs and their Magic extraction, tests/test_antenna.py), on another machine than the runs below it: 1019 passed, 0 skipped, 0 failed; pytest 810 s, CI wall time 834 s (13.9 min; its sign-off 286.6 s, cells 221.2 s, the Liberty stage summed over cells 1470 s, its antenna line 84 areas compared, 0 failures); the table below is that run's sign-off. 2 cores (`taskset -c 0,1`, nproc 2) at 93c1279 on that machine: 1019 passed, 0 skipped, 0 failed; pytest 1965 s, CI wall time 1996 s (33.3 min, within the 60-minute limit; the regeneration 314 s typ + 300 s slow; its sign-off 815.4 s, cells 720.7 s, routed block 93.3 s, 24/24 cells, its antenna line as above), nothing else running on the machine. 2 cores (`taskset -c 0,1`, nproc 2) at adccc38 (the same code as below, its tests' fixes in): 982 passed, 0 skipped, 0 failed; pytest 2822 s, CI wall time 2846 s (47.4 min, within the 60-minute limit; the regeneration 434 s typ + 458 s slow; its sign-off 1250.4 s, cells 1116.8 s, routed block 132.0 s, 24/24 cells), the machine's other six cores running the re-simulation's report for the run's first minutes. 8 cores at fac26e6 (the sample reading every slew and load; from be933b2 the disable energy over the window the header states): 980 passed, 2 failed, 0 skipped; pytest 1070 s, CI wall time 1098 s (its sign-off 392.2 s, cells 305.5 s, the Liberty stage summed over cells 2016 s, against 1230 s in a run at 8919309 on this machine the same day that shared it with other simulations); the failures were tests/test_figures.py reading this summary's per-cell Liberty figures of c2d0cf0 (674 and 238 entries a cell at five points a table, now 1742 and 558) and tests/test_min_max.py requiring the two new sites' test to stand in tests/test_min_max_*.py (moved there, run alone: both sites caught); the table below was that run's sign-off until a later run's replaced it. 2 cores (`taskset -c 0,1`, nproc 2) at 43c6b7a (from 32a6528 the characterizer's arc time points by ngspice's truncation-error control; from c2d0cf0 the re-simulation's windows by the cell's drive): 956 passed, 0 skipped, 0 failed; pytest 2110 s, CI wall time 2143 s (35.7 min, within the 60-minute limit; the regeneration 376 s typ + 369 s slow; its sign-off 815.0 s, cells 661.9 s, routed block 151.4 s), the machine's other six cores running a simulation. 8 cores at c2d0cf0: 955 passed, 1 failed, 0 skipped; CI wall time 971 s (its sign-off 316.3 s, 24/24 cells as below); the failure was tests/test_figures.py reading this summary's per-cell Liberty figures, then those of 55e98f1, against the re-simulation of c2d0cf0 (the old Liberty has one entry off it: sw_mux2i_tg_1); the table below was that run's sign-off until a later run's replaced it, and tests/test_figures.py passed on it alone (7 passed) and in the 2-core run. 8 cores at ce1c455 (the cell footprints judged against the cells' pins and functions, tests/test_footprint.py): 956 passed, 0 skipped, 0 failed; pytest 1598 s, CI wall time 1636 s (27.3 min; its sign-off 460.5 s, 24/24 cells as below, and its line `Cell footprints against the cells' pins and functions, every corner with the kit's Liberty beside ours (sel_weave.verify.footprint): 24 cells under 4 footprints (sw_einv, sw_einvn, sw_mux2, sw_mux2i), 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at ce1c455: 956 passed, 0 skipped, 0 failed; pytest 3716 s, CI wall time 3757 s (62.6 min, past the 60-minute limit: a row of `docs/unmet.md`; its sign-off 994.4 s). 8 cores at ca91aaf (the Verilog's specify delays judged against the Liberty at the spec's point, tests/test_specify.py): 912 passed, 0 skipped, 0 failed; pytest 1318 s, CI wall time 1352 s (22.5 min; its sign-off 381.8 s, every cell as below, and its line `Verilog specify delays against the Liberty at the point of sel_weave/views/specify.yaml (sel_weave.verify.specify): 120 paths judged, 0 failures.`). 2 cores (`taskset -c 0,1`, nproc 2) at 2cec73a (the same code and tests): 912 passed, 0 skipped, 0 failed; pytest 3327 s, CI wall time 3350 s (55.8 min; the sign-off 855.8 s, cells 736.2 s). 8 cores at 0a193ec (the last code commit: a specify statement without its `;` a finding, and its test): 913 passed, 0 skipped, 0 failed; pytest 1456 s, CI wall time 1483 s (its sign-off 354.1 s, 24/24 cells, the specify line as above). 8 cores at ddb0c58 (the limits and their tests): 853 passed, 0 skipped, 0 failed; pytest 1240 s, CI wall time 1265 s (21.1 min; the sign-off 366.2 s, its table as below but for the seconds). 2 cores (`taskset -c 0,1`, nproc 2) at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 3236 s, CI wall time 3269 s (54.5 min; the regeneration 926 s typ + 934 s slow; the sign-off 894.8 s). 8 cores at 55e98f1: 828 passed, 0 skipped, 0 failed; pytest 1292 s, CI wall time 1325 s (22.1 min; the regeneration 282 s typ + 254 s slow). Both on one machine on 2026-12-18; its predecessor a0f6d87 took 2558 s on 8 cores on the machine of the session before (its sign-off 711.7 s against 342.3 s here), so these figures move with the machine by up to about 2x. Earlier: 2 cores 3638 s at a517335 (816 passed), 3997 s at a1a2664 (682 passed); 8 cores 1679 s at fac8998 (816 passed). Past the 30-minute goal with the regeneration and the 15-minute target on 2 cores: rows of `docs/unmet.md`. The sign-off below is the 8-core run's at 93c1279.
 
 Kit DRC and kit LVS run ONCE each for the whole library (`sel_weave.verify.library`): every cell and the abutment array copied into one GDS 24 um apart, each marker given to the layout whose box holds it, each circuit of the LVS cross-reference to its cell. The DRC and LVS columns below are those per-cell verdicts.
 
