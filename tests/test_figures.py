@@ -7,7 +7,14 @@ cells, each re-simulated by sel_weave.verify.resim at the point it states. In th
 copies of one sampled datasheet under build/ with one figure changed: a delay +10.5 % and
 -10.5 %, an energy x2; each must fail while the original's figure passes. Then the same
 delay set just inside and just outside its tolerance band (5 % + half a printed unit) around the
-simulated value, judged on the same simulations.
+simulated value, judged on the same simulations. The sample holds the sign-off's Liberty columns
+(entries, off, worst) of cells of drive 1, 2 and 4 (figures.SAMPLE_SIGNOFF), on the sign-off's
+own simulations where the bench cell is the same (resim.bench_key; tests/test_bench_cell.py).
+
+Without a simulation: the committed full report (docs/figures-check.md) is current -- the
+inputs it records (each document's stated figures, both Liberty files, the bench's source) are
+the working tree's -- and a figure one printed unit off either way, one byte of a file input,
+and a report garbled, partial or of a sample each make it stale.
 """
 import math
 import re
@@ -111,6 +118,9 @@ def test_sampled_figures_agree(run):
     assert {f"{n}.md" for n in F.SAMPLE_DATASHEETS} <= kinds
     checked = [f for f in originals if f.checked]
     assert len(checked) > 600
+    from sel_weave.cells import describe
+    worst = [f for f in checked if f.doc == "docs/signoff-summary.md" and f.quantity == "worst"]
+    assert {describe(f.what.split()[0]).drive for f in worst} == {1, 2, 4}, [f.what for f in worst]
     bad = [f.describe() for f in checked if not f.ok]
     assert not bad, f"{len(bad)} of {len(checked)} sampled figures disagree with the bench:\n" + "\n".join(bad)
 
@@ -169,3 +179,105 @@ def test_reuses_simulations_only_of_the_same_netlist(tmp_path):
     assert F._reusable(reuse, replace(cell, netlist=str(other))) == {}
     assert F._reusable(reuse, replace(cell, name="sw_einv_cm_2", netlist=str(same))) == {}
     assert F._reusable(None, cell) == {}
+
+
+# ------------------------------------------------------------------------ the committed report is current
+# docs/figures-check.md is what `make figures` wrote; it records a digest of each input its
+# results follow from (figures.inputs). Judged here without a simulation.
+
+COMMITTED_REPORT = REPO / "docs" / "figures-check.md"
+
+
+def test_committed_report_is_current():
+    """The committed full run's inputs are the working tree's: every document's stated
+    figures, both Liberty files, the bench's source (else `make figures` must be run again)."""
+    found = F.stale(COMMITTED_REPORT.read_text(), F.inputs())
+    assert not found, "docs/figures-check.md is older than what it judges:\n" + "\n".join(found)
+
+
+def test_committed_report_names_its_commit_and_has_no_disagreement():
+    text = COMMITTED_REPORT.read_text()
+    assert re.search(r"jobs, at [0-9a-f]{7,40}\)", text.split("\n")[2]), text.split("\n")[2][:300]
+    assert "-dirty)" not in text.split("\n")[2]
+    assert "## Disagreements (0)" in text
+
+
+@pytest.fixture(scope="module")
+def inputs_now():
+    return F.inputs()
+
+
+def _report(inputs, sample=False):
+    return F.report(F.Run([], 0, 0.0, 1, sample, [], {}, "abc1234", dict(inputs)))
+
+
+def test_fresh_report_is_current(inputs_now):
+    assert F.stale(_report(inputs_now), inputs_now) == []
+
+
+def _doc_copy(tmp_path, text) -> Path:
+    p = tmp_path / f"{SHEET}.md"
+    p.write_text(text)
+    return p
+
+
+@pytest.mark.parametrize("step", [+1, -1])
+def test_one_figure_one_unit_off_makes_the_report_stale(tmp_path, inputs_now, step):
+    """A datasheet copy with one delay one printed unit up (or down): its stated digest
+    differs, and the report is stale naming that document and nothing else."""
+    key = f"docs/datasheets/{SHEET}.md (figures stated)"
+    text = ORIGINAL.read_text()
+    assert F.stated_digest(_doc_copy(tmp_path, text)) == inputs_now[key]
+    now = {**inputs_now, key: F.stated_digest(_doc_copy(tmp_path, with_delay(text, lambda v: v + step)))}
+    found = F.stale(_report(inputs_now), now)
+    assert len(found) == 1 and found[0].startswith(key + ": changed since the run"), found
+
+
+def test_prose_edit_leaves_the_report_current(tmp_path, inputs_now):
+    key = f"docs/datasheets/{SHEET}.md (figures stated)"
+    text = ORIGINAL.read_text().replace("![layout]", "A sentence more.\n\n![layout]", 1)
+    assert text != ORIGINAL.read_text()
+    assert F.stated_digest(_doc_copy(tmp_path, text)) == inputs_now[key]
+
+
+@pytest.mark.parametrize("src", ["libs/sel_weave_typ_1p20V_25C.lib", "libs/sel_weave_slow_1p08V_125C.lib",
+                                 "sel_weave/verify/resim.py", "sel_weave/verify/figures.py"])
+def test_one_byte_of_a_file_input_makes_the_report_stale(tmp_path, inputs_now, src):
+    from sel_weave.fileio import change_one_byte
+    out = tmp_path / Path(src).name
+    change_one_byte(REPO / src, out)
+    now = {**inputs_now, src: F._digest(out.read_bytes())}
+    found = F.stale(_report(inputs_now), now)
+    assert len(found) == 1 and found[0].startswith(src + ": changed since the run"), found
+
+
+GARBLED = {
+    "no section": lambda t: t.replace(F.INPUTS_HEADING, "## Inputs"),
+    "no table": lambda t: t.replace("| input | sha256 |\n|---|---|\n", ""),
+    "short digest": lambda t: re.sub(r"`([0-9a-f]{16})` \|\n", lambda m: f"`{m.group(1)[:15]}` |\n", t, count=1),
+    "row twice": lambda t: t + t.splitlines()[-1] + "\n",
+    "row removed": lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("| README.md (figures")) + "\n",
+    "row extra": lambda t: t + "| docs/other.md (figures stated) | `0123456789abcdef` |\n",
+    "empty table": lambda t: "\n".join(l for l in t.splitlines() if not (l.startswith("| ") and "`" in l)) + "\n",
+    "a sample's report": None,
+}
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_or_partial_report_is_not_current(inputs_now, name):
+    text = _report(inputs_now, sample=True) if name == "a sample's report" else GARBLED[name](_report(inputs_now))
+    found = F.stale(text, inputs_now)
+    assert found, name
+
+
+def test_report_of_a_run_that_could_not_read_its_inputs_is_not_current(inputs_now):
+    assert F.stale(_report({}), inputs_now) == ["the report has no '## Inputs of this run' section"]
+
+
+def test_inputs_of_a_document_missing_or_unreadable_fail(tmp_path):
+    with pytest.raises(OSError):
+        F.inputs([tmp_path / "missing.md"])
+    bad = tmp_path / "bad.md"
+    bad.write_text("# not a document\n")
+    with pytest.raises(F.FigureError):
+        F.inputs([bad])

@@ -409,15 +409,18 @@ class Shared:
     locks: Dict[tuple, threading.Lock] = field(default_factory=dict)
     guard: threading.Lock = field(default_factory=threading.Lock)
 
-    def simulations(self, cell: str, netlist: Path):
-        """(lock, cache) of the netlist's re-simulations: hold the lock while using the cache."""
-        key = (cell, _digest(netlist))
+    def simulations(self, bench_cell):
+        """(lock, cache) of the bench cell's re-simulations (keyed by resim.bench_key: the
+        netlist's bytes, the logic, the drive): hold the lock while using the cache."""
+        from .resim import bench_key
+        key = (bench_cell.name, bench_key(bench_cell))
         with self.guard:
             return self.locks.setdefault(key, threading.Lock()), self.sims.setdefault(key, {})
 
     def seed(self, reuse: Optional[dict]) -> None:
+        from .resim import bench_key
         for name, (bench_cell, sims) in (reuse or {}).items():
-            self.sims[(name, _digest(Path(bench_cell.netlist)))] = dict(sims)
+            self.sims[(name, bench_key(bench_cell))] = dict(sims)
 
 
 def library_name(cell: str, fault: Optional[str] = None, array: bool = False) -> str:
@@ -517,10 +520,10 @@ def _liberty(cell, art, rundir, shared=None) -> Verdict:
     from .pex import extract
     with _HEAVY:
         net = extract(cell, art["gds"], Path(rundir) / "pex", circuit=_spec(cell).circuit)
-        lock, sims = (shared or Shared()).simulations(cell, Path(net))
+        bench = resim.cell_from_description(cell, net)
+        lock, sims = (shared or Shared()).simulations(bench)
         with lock:
-            r = resim.check([art["liberty"]], {cell: resim.cell_from_description(cell, net)},
-                            Path(rundir) / "resim", jobs=2, cache=sims)[0]
+            r = resim.check([art["liberty"]], {cell: bench}, Path(rundir) / "resim", jobs=2, cache=sims)[0]
     detail = "; ".join(r.failures[:3]) if r.failures else f"{len(r.entries)} entries agree"
     return Verdict("Liberty re-simulation (resim)", not r.ok, r.ok, detail)
 

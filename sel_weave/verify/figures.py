@@ -60,6 +60,15 @@ a definition the Liberty does not state) or whose simulation fails is reported f
 its reason; a figure the document states without a point (the README's "down to -0.6 aJ") is
 listed as not checked.
 
+The bench cell of each cell is resim's (resim.described: the description's logic and drive, as
+the sign-off builds it; a kit cell's drive is the number its name ends in), and the sign-off's
+simulations stand in for this module's own only for the same resim.bench_key.
+
+A full run (no document named, no --sample) records in its report what its results follow from
+(`inputs`: each document's figures as stated, our Liberty files, the bench's source) and the
+commit it ran at; `stale` compares a committed report's record with the working tree, so that
+tests/test_figures.py fails on a report older than what it judges.
+
 Imports nothing of sel_weave.characterize (tests/test_figures.py checks it).
 """
 import argparse
@@ -74,7 +83,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
@@ -108,8 +117,11 @@ PRBOUNDARY = (189, 4)
 
 # --sample: every figure of these datasheets, these rows of every compare table (with what
 # their ratios need), the compare headline, the README's areas, the sign-off's widths and the
-# sign-off error of these cells.
+# sign-off's Liberty columns of SAMPLE_SIGNOFF.
 SAMPLE_DATASHEETS = ("sw_mux2i_tg_1", "sw_einvn_tg_1", "sw_einv_cm_1")
+# ... and the sign-off's Liberty columns of cells of drive 2 and 4 too (the bench divides its
+# settle windows by the drive); CI has the sign-off's simulations of them to reuse.
+SAMPLE_SIGNOFF = SAMPLE_DATASHEETS + ("sw_mux2_cm_2", "sw_einvn_cm_4")
 SAMPLE_ROWS = ("sg13g2_einvn_2", "sw_mux2i_tg_1", "sw_einv_cm_1")
 
 
@@ -224,21 +236,26 @@ def _kit_logic(name: str):
     raise FigureError(f"{name}: no logic known for this kit cell")
 
 
+def _kit_drive(name: str) -> int:
+    """A kit cell's drive: the number its name ends in (sg13g2_mux2_2: 2)."""
+    m = re.fullmatch(r"sg13g2_\w+?_(\d+)", name)
+    if not m:
+        raise FigureError(f"{name}: no drive in the kit cell's name")
+    return int(m.group(1))
+
+
 _LOGIC: Dict[str, R.Cell] = {}
 
 
 def logic(name: str) -> R.Cell:
-    """The cell's function as a resim Cell without a netlist (ours from the description)."""
+    """The cell's function and drive as a resim Cell without a netlist: ours from the
+    description (resim.described, the sign-off's constructor), the kit's from its name."""
     if name not in _LOGIC:
         if name.startswith("sw_"):
-            from ..cells import describe
-            f = describe(name).function
-            ins, outs, fn = tuple(f.inputs), tuple(f.outputs), f.logic
+            _LOGIC[name] = R.described(name)
         else:
             ins, outs, fn = _kit_logic(name)
-        rows = tuple((bits, tuple(fn(dict(zip(ins, bits)))[o] for o in outs))
-                     for bits in itertools.product((0, 1), repeat=len(ins)))
-        _LOGIC[name] = R.Cell(name, ins, outs, rows, "", ())
+            _LOGIC[name] = R.logic_cell(name, ins, outs, fn, _kit_drive(name))
     return _LOGIC[name]
 
 
@@ -281,10 +298,7 @@ def netlist(kind: str, name: str) -> Path:
 
 
 def bench_cell(kind: str, name: str) -> R.Cell:
-    net = netlist(kind, name)
-    lg = logic(name)
-    ports, devices = R.subckt_ports(str(net), name)
-    return replace(lg, netlist=str(Path(net).resolve()), ports=ports, devices=devices)
+    return R.with_netlist(logic(name), netlist(kind, name))
 
 
 @functools.lru_cache(maxsize=None)
@@ -653,8 +667,9 @@ def _ff(ff: float) -> float:
 class Doc:
     """Figures of one document, added line by line."""
 
-    def __init__(self, path: Path):
+    def __init__(self, path: Path, nodes: bool = True):
         self.path = Path(path)
+        self.nodes = nodes     # False: the figures as stated, without working out their points
         try:
             self.name = str(self.path.resolve().relative_to(REPO))
         except ValueError:
@@ -667,7 +682,7 @@ class Doc:
         """`build`: a function returning the node (in the printed unit), or raising FigureError."""
         f = Figure(self.name, line, text.strip(), what, quantity, unit, _num(text), _half(text), source,
                    checked=checked)
-        if checked:
+        if checked and self.nodes:
             try:
                 f.node = build()
             except SelWeaveError as e:
@@ -1077,7 +1092,7 @@ def signoff(doc: Doc, sample: bool):
         name = cells["cell"]
         doc.add(k, cells["sites"], f"{name} width in sites of {site[0]:g} um", "sites", "sites",
                 "layout (GDS prBoundary)", lambda name=name: Const(layout_box(name)[0] / site[0]))
-        if sample and name not in SAMPLE_DATASHEETS:
+        if sample and name not in SAMPLE_SIGNOFF:
             continue
         at = commit or "the working tree"
         if "arc" in cells and "error" in cells:
@@ -1172,8 +1187,10 @@ def documents() -> List[Path]:
             + [REPO / "docs" / "compare-release1.md", REPO / "docs" / "signoff-summary.md"])
 
 
-def read_document(path: Path, sample: bool = False) -> List[Figure]:
-    doc = Doc(path)
+def read_document(path: Path, sample: bool = False, nodes: bool = True) -> List[Figure]:
+    """The document's figures; with `nodes` False only as stated (nothing built or read to
+    work out their points)."""
+    doc = Doc(path, nodes)
     text = "\n".join(doc.lines)
     if "## Delay and transition" in text:
         datasheet(doc, sample)
@@ -1191,11 +1208,91 @@ def read_document(path: Path, sample: bool = False) -> List[Figure]:
 _RESIM_SOURCE = Path(R.__file__).read_bytes()     # the bench as this process loaded it
 
 
+# ---------------------------------------------------------------- what a full run stands on
+# A full run's report (`make figures`: docs/figures-check.md) records a digest of each input
+# its results follow from; `stale` compares them with the working tree's, so that a report
+# older than what it judges fails (tests/test_figures.py) instead of standing as current.
+BENCH_SOURCES = ("sel_weave/verify/resim.py", "sel_weave/verify/figures.py")
+INPUTS_HEADING = "## Inputs of this run"
+DIGEST_HEX = 16
+
+
+def _digest(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()[:DIGEST_HEX]
+
+
+def stated_digest(path: Path) -> str:
+    """A document's figures as stated, in order: each one's printed text, point, quantity and
+    unit (not its prose, nor its line numbers)."""
+    figs = read_document(path, nodes=False)
+    return _digest(repr([(f.text, f.what, f.quantity, f.unit, f.checked) for f in figs]).encode())
+
+
+def inputs(paths: Sequence[Path] = None) -> Dict[str, str]:
+    """{input: digest} of what a run's results follow from: each document's stated figures,
+    our two Liberty files (their headers define the points; the datasheets quote them), the
+    bench's source."""
+    out: Dict[str, str] = {}
+    for p in paths or documents():
+        out[f"{Doc(p, nodes=False).name} (figures stated)"] = stated_digest(Path(p))
+    for corner in ("typ", "slow"):
+        lib = our_liberty(corner)
+        out[str(lib.relative_to(REPO))] = _digest(lib.read_bytes())
+    for src in BENCH_SOURCES:
+        out[src] = _digest((REPO / src).read_bytes())
+    return out
+
+
+def recorded_inputs(report_text: str) -> Dict[str, str]:
+    """The Inputs table of a report; FigureError if it is missing or a row is unreadable."""
+    lines = report_text.splitlines()
+    if INPUTS_HEADING not in lines:
+        raise FigureError(f"the report has no '{INPUTS_HEADING}' section")
+    k = lines.index(INPUTS_HEADING) + 1
+    while k < len(lines) and not lines[k].startswith("|"):
+        k += 1
+    if k + 1 >= len(lines) or lines[k] != "| input | sha256 |" or lines[k + 1] != "|---|---|":
+        raise FigureError(f"the report's '{INPUTS_HEADING}' section has no '| input | sha256 |' table")
+    out: Dict[str, str] = {}
+    for line in lines[k + 2:]:
+        if not line.startswith("|"):
+            break
+        m = re.fullmatch(rf"\| (.+?) \| `([0-9a-f]{{{DIGEST_HEX}}})` \|", line)
+        if not m or m.group(1) in out:
+            raise FigureError(f"the report's inputs: cannot read '{line}'" if not m else
+                              f"the report's inputs: {m.group(1)} twice")
+        out[m.group(1)] = m.group(2)
+    if not out:
+        raise FigureError("the report's inputs table is empty")
+    return out
+
+
+def stale(report_text: str, current: Dict[str, str]) -> List[str]:
+    """Why a committed full run's report is not what `make figures` writes now: not a full
+    run, an input recorded with another digest than `current`'s, one missing from either side;
+    an unreadable report is a finding too. Empty: current."""
+    try:
+        got = recorded_inputs(report_text)
+    except FigureError as e:
+        return [str(e)]
+    out = []
+    if not report_text.startswith("# Published figures against the independent bench\n\nEvery figure of "):
+        out.append("the report is not a full run's (its first lines do not say 'Every figure of')")
+    for k in sorted(set(got) | set(current)):
+        if k not in got:
+            out.append(f"{k}: not in the report's inputs")
+        elif k not in current:
+            out.append(f"{k}: in the report's inputs, not an input now")
+        elif got[k] != current[k]:
+            out.append(f"{k}: changed since the run (report {got[k]}, now {current[k]})")
+    return out
+
+
 def _cache_key(cell: R.Cell, sem: R.Semantics, reqs) -> str:
     h = hashlib.sha256()
     h.update(_RESIM_SOURCE)
-    h.update(Path(cell.netlist).read_bytes())
-    h.update(repr((cell.name, cell.inputs, cell.outputs, cell.table, cell.ports, cell.devices, sem, reqs)).encode())
+    h.update(R.bench_key(cell).encode())
+    h.update(repr((sem, reqs)).encode())
     return h.hexdigest()
 
 
@@ -1219,11 +1316,12 @@ def _run_batch(args):
 
 def _reusable(reuse, cell) -> dict:
     """The simulations `reuse` holds for this bench cell -- {(corner, Request): figures}, from a
-    run of this same bench (the sign-off's) -- if they were made on a netlist of the same bytes."""
+    run of this same bench (the sign-off's) -- if they were made for the same bench cell
+    (resim.bench_key: the netlist's bytes, the logic, the drive ...)."""
     if not reuse or cell.name not in reuse:
         return {}
     other, sims = reuse[cell.name]
-    return dict(sims) if Path(other.netlist).read_bytes() == Path(cell.netlist).read_bytes() else {}
+    return dict(sims) if R.bench_key(other) == R.bench_key(cell) else {}
 
 
 def simulate(figures: Sequence[Figure], workdir: Path, jobs: int, cache: Optional[Path] = None,
@@ -1323,6 +1421,8 @@ class Run:
     sample: bool
     docs: List[str] = field(default_factory=list)
     results: Dict[tuple, object] = field(default_factory=dict, repr=False)
+    commit: str = "?"
+    inputs: Dict[str, str] = field(default_factory=dict)    # a full run's: what its results follow from
 
     @property
     def failures(self) -> List[Figure]:
@@ -1339,7 +1439,15 @@ def check(paths: Sequence[Path] = None, sample: bool = False, jobs: int = None,
     """Read the documents' figures, simulate what they need, judge each; `reuse` as for
     simulate."""
     t0 = time.monotonic()
+    full = not paths and not sample
     paths = [Path(p) for p in (paths or documents())]
+    # read before the simulations: the inputs as the run finds them, not as they are later; a
+    # run that cannot read them records none (its report is then never current: `stale`)
+    try:
+        found = inputs(paths) if full else {}
+    except (SelWeaveError, OSError):
+        found = {}
+    commit = R.tree_commit()
     jobs = jobs or nproc()
     workdir = Path(workdir or BUILD / "sim")
     figures = []
@@ -1355,7 +1463,7 @@ def check(paths: Sequence[Path] = None, sample: bool = False, jobs: int = None,
     for f in figures:
         f.judge(results)
     nb = len({(k, c, r.batch) for k, c, r in results if isinstance(r, R.Request)})
-    return Run(figures, nb, time.monotonic() - t0, jobs, sample, [str(p) for p in paths], results)
+    return Run(figures, nb, time.monotonic() - t0, jobs, sample, [str(p) for p in paths], results, commit, found)
 
 
 def report(run: Run) -> str:
@@ -1367,7 +1475,7 @@ def report(run: Run) -> str:
     lines = ["# Published figures against the independent bench", "",
              f"{'Sample' if run.sample else 'Every figure'} of {len(by_doc)} documents, "
              f"{len(run.figures)} figures, re-simulated by `sel_weave.verify.resim` at the point each states "
-             f"({run.batches} ngspice batches, {run.seconds:.0f} s on {run.jobs} jobs). Agreement: "
+             f"({run.batches} ngspice batches, {run.seconds:.0f} s on {run.jobs} jobs, at {run.commit}). Agreement: "
              f"|stated - computed| <= tolerance x |computed| + half a unit of the last printed digit; "
              f"delays and transitions {TOL['delay']:.0%}, energy, capacitance and leakage {TOL['energy']:.0%}, "
              f"layout and kit-Liberty figures the rounding only, the sign-off error {ERROR_POINTS:g} points; "
@@ -1403,6 +1511,15 @@ def report(run: Run) -> str:
     unchecked = [f for f in run.figures if not f.checked]
     if unchecked:
         lines += ["", "## Not checked", ""] + [f"- {f.describe()}" for f in unchecked]
+    if run.inputs:
+        lines += ["", INPUTS_HEADING, "",
+                  "What the results follow from, as the run read it (sha256, its first "
+                  f"{DIGEST_HEX} hex digits): each document's figures as stated (printed text, point, "
+                  "quantity, unit, in order; not its prose), our Liberty files, the bench's source. "
+                  "`figures.stale` compares them with the working tree's (tests/test_figures.py): a "
+                  "report older than one of them fails there until `make figures` is run again.", "",
+                  "| input | sha256 |", "|---|---|"]
+        lines += [f"| {k} | `{v}` |" for k, v in run.inputs.items()]
     return "\n".join(lines) + "\n"
 
 

@@ -56,6 +56,7 @@ templates. The last row and the first column of every table are among the sample
 every figure at a limit is re-simulated; past it a timer would read extrapolations only.
 """
 import argparse
+import hashlib
 import itertools
 import math
 import os
@@ -63,7 +64,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
@@ -295,15 +296,45 @@ def subckt_ports(netlist: str, subckt: str) -> Tuple[Tuple[str, ...], Tuple[str,
     return ports, tuple(devices)
 
 
-def cell_from_description(name: str, netlist) -> Cell:
+def logic_cell(name: str, inputs, outputs, logic, drive: int) -> Cell:
+    """The bench's view of a cell without a netlist: its truth table (`logic` maps input
+    values to output values, 'z' floating) and its drive. The one constructor of a bench cell:
+    every check that re-simulates a cell (the sign-off's, the figures', the damage runs') builds
+    it here, so that the same cell is the same bench whichever check asks."""
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise ResimError(f"{name}: drive {drive!r} is not a whole number of at least 1")
+    inputs, outputs = tuple(inputs), tuple(outputs)
+    rows = tuple((bits, tuple(logic(dict(zip(inputs, bits)))[o] for o in outputs))
+                 for bits in itertools.product((0, 1), repeat=len(inputs)))
+    return Cell(name, inputs, outputs, rows, "", (), drive=drive)
+
+
+def described(name: str) -> Cell:
+    """Our cell's logic and drive from its description (no netlist)."""
     from ..cells import describe
     spec = describe(name)
     f = spec.function
+    return logic_cell(name, f.inputs, f.outputs, f.logic, spec.drive)
+
+
+def with_netlist(cell: Cell, netlist) -> Cell:
+    """`cell` on `netlist` (a flat transistor netlist with a .subckt of the cell's name)."""
     netlist = Path(netlist).resolve()
-    rows = tuple((bits, tuple(f.logic(dict(zip(f.inputs, bits)))[o] for o in f.outputs))
-                 for bits in itertools.product((0, 1), repeat=len(f.inputs)))
-    return Cell(name, tuple(f.inputs), tuple(f.outputs), rows, str(netlist), *subckt_ports(str(netlist), name),
-                drive=spec.drive)
+    ports, devices = subckt_ports(str(netlist), cell.name)
+    return replace(cell, netlist=str(netlist), ports=ports, devices=devices)
+
+
+def cell_from_description(name: str, netlist) -> Cell:
+    return with_netlist(described(name), netlist)
+
+
+def bench_key(cell: Cell) -> str:
+    """What makes two bench cells simulate alike: the netlist's bytes and every other field
+    of the Cell (its drive too), not where the netlist lies. Simulations made for one bench
+    cell stand in for another's only under the same key."""
+    h = hashlib.sha256(Path(cell.netlist).read_bytes() if cell.netlist else b"")
+    h.update(repr(tuple((f.name, getattr(cell, f.name)) for f in fields(cell) if f.name != "netlist")).encode())
+    return h.hexdigest()
 
 
 def _e(x: float) -> str:
