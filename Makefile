@@ -66,7 +66,8 @@ resim: build
 		libs/sel_weave_typ_1p20V_25C.lib libs/sel_weave_slow_1p08V_125C.lib
 
 # Every figure the documents publish, simulated again by that bench at the point it states
-# (sel_weave.verify.figures); the short report is committed. CI checks a sample (tests/test_figures.py).
+# (sel_weave.verify.figures); the short report is committed, with the commit it ran at and what its
+# results follow from: CI checks a sample, and that the committed report is current (tests/test_figures.py).
 figures: build
 	$(PY) -m sel_weave.verify.figures --no-cache --jobs $(NPROC) --report docs/figures-check.md --tsv build/figures/figures-check.tsv
 

@@ -231,6 +231,23 @@ summary) is simulated again by that bench at the point it states (`sel_weave.ver
 therefore quote our tables at their grid points, never between them (interpolating the 7x7 grid
 at 0 or 10 fF was up to 15 % off a simulation there).
 
+The bench's settle windows are divided by the cell's drive, so a figure at the noise of the
+bench depends on the drive it is given: the sign-off summary's "worst" deviation of
+sw_einvn_cm_4 is 7.08 % re-simulated as drive 4 and 6.34 % as drive 1 (both Liberty files, its
+sign-off extraction, at 01ee888; the entries that move most are passive input-pin energies of
+about 1 aJ, below the bench's 0.05 fJ floor). Every check that re-simulates a cell (the
+sign-off, the figures check, the damage runs) therefore builds its bench cell through one
+constructor, `resim.described` (the description's logic and drive; a kit cell's drive is the
+number its name ends in), and takes another check's simulations only for the same
+`resim.bench_key` (the netlist's bytes and the cell's every other field); tests/test_bench_cell.py
+holds both for every cell of the release. CI's sample holds the sign-off's Liberty columns of
+cells of drive 1, 2 and 4. `docs/figures-check.md` names the commit it ran at and records what
+its results follow from (each document's figures as stated, both Liberty files, the bench's
+source); tests/test_figures.py fails while any of these differs from the working tree, so a
+report older than what it judges cannot stand as current: run `make figures` again (16 min
+wall on 8 cores of the Xeon at 2.0 GHz at 0470c97, 927 s of it checking 6677 figures, 0
+disagreeing; the full run is not part of CI).
+
 Every entry type is re-simulated by `sel_weave.verify.resim`, a second bench that shares no code
 with the characterizer (its own decks and ngspice `meas` statements, the file's own stated units,
 thresholds and definitions, the cell's logic from its description). It reads every slew and every
