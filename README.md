@@ -99,7 +99,10 @@ ce1c455 and 3284 s at 8315cae). On that machine it is within the project's 60-mi
 today's 24 cells and 2 corners; on a slower one (an Intel Xeon at 2.0 GHz, whose ngspice took
 3.8x the CPU for the same simulations) the 2-core CI at ab227a6, the same code, took 7289 s
 (121.5 min; pytest 7221 s, 1019 passed; the regeneration 1174 s typ + 1201 s slow, the sign-off
-3127 s; its 8-core CI 2863 s), past the limit: a row of `docs/unmet.md`. Of the three machines
+3127 s; its 8-core CI 2863 s), past the limit: a row of `docs/unmet.md`. On the same slower
+machine at fa6f1d9 (67 tests more, the figures sample holding two more cells' sign-off columns on
+the sign-off's own simulations): 2 cores 6740 s (112.3 min; pytest 6687 s, 1086 passed; the
+sign-off 2915 s), 8 cores 2636 s. Of the three machines
 measured, the limit is met on the two before (1996 s and 2846 s), and there not with room to
 grow: the whole
 regeneration and the re-simulation of every cell grow with cells x corners, and each added cell
